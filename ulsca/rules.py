@@ -1,0 +1,30 @@
+"""Values from the SG13G2 layout rules that the drawing code builds to, in um."""
+
+activ_width = 0.15          # Act.a
+activ_space = 0.21          # Act.b
+activ_extension = 0.23      # Act.c
+gate_length_min = 0.13      # Gat.a1, Gat.a2
+poly_space = 0.18           # Gat.b
+poly_endcap = 0.18          # Gat.c
+poly_activ_space = 0.07     # Gat.d
+contact = 0.16              # Cnt.a
+contact_space = 0.18        # Cnt.b
+activ_contact_enclosure = 0.07   # Cnt.c
+poly_contact_enclosure = 0.07    # Cnt.d
+poly_contact_activ_space = 0.14  # Cnt.e
+contact_gate_space = 0.11   # Cnt.f
+metal1_width = 0.16         # M1.a
+metal1_space = 0.18         # M1.b
+metal1_endcap = 0.05        # M1.c1
+metal1_area = 0.09          # M1.d
+via1 = 0.19                 # V1.a
+via1_space = 0.22           # V1.b
+metal1_via1_enclosure = 0.01     # V1.c
+metal1_via1_endcap = 0.05        # V1.c1
+metal2_width = 0.20         # Mn.a
+metal2_space = 0.21         # Mn.b
+metal2_via1_enclosure = 0.005    # Mn.c
+metal2_via1_endcap = 0.05        # Mn.c1
+metal2_area = 0.144         # Mn.d
+nmos_width_min = 0.15       # model range of sg13_lv_nmos
+pmos_width_min = 0.15       # model range of sg13_lv_pmos
