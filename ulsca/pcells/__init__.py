@@ -1,0 +1,25 @@
+"""The slices as KLayout PCells, registered in the library ulsca."""
+
+import klayout.db as db
+
+from ulsca.pcells.tspc_dff import TspcDff
+
+cells = {"ulsca_tspc_dff": TspcDff}
+
+
+class Library(db.Library):
+    def __init__(self):
+        self.description = "Ulsca slices for IHP SG13G2"
+        for name, declaration in cells.items():
+            self.layout().register_pcell(name, declaration())
+        self.register("ulsca")
+
+
+library = None
+
+
+def register():
+    global library
+    if library is None:
+        library = Library()
+    return library
