@@ -1,0 +1,202 @@
+Design review
+=============
+
+The architecture was examined before any layout was drawn, for faults in
+ordinary operation, at limits and mode changes, and against the CI budgets.
+The design review of the architecture lists the findings R1 to R11. The first
+table keeps each finding with its fix and the test or run that covers it.
+
+Where that test or run is not built yet, the row of ``signoff/pending`` that
+stands for it is named. A key that contains ``*`` stands for every pending row
+that it matches.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - With MC = 1 the NMOS that embeds the first NOR fights the stage-3
+       PMOS of flip-flop 1 in every second clock-high phase. At constant
+       widths S3 sits near 0.46 V at tt and divide-by-2 power roughly
+       doubles.
+     - high
+     - ``ulsca_div23_merged`` keeps the contention as a stated property.
+       ``ulsca_div23_balanced`` sizes the NMOS to hold S3 below 20 % of VDD
+       at tt and ss, and its datasheet states the current. A gated cell is
+       planned.
+     - Power rows of the mode bench, the power ratio goals, the contention
+       current in the datasheet and a unit test on the level of S3. Pending:
+       ``ulsca:spec:power_div2_merged*``,
+       ``ulsca:spec:power_div2_balanced*``,
+       ``ulsca:goals:power_ratio_div2_merged``,
+       ``ulsca:goals:power_ratio_div2_balanced``,
+       ``unbuilt:cell:ulsca_div23_balanced``,
+       ``unbuilt:datasheet:all_cells``, ``unbuilt:later:gated_merged``.
+   * - R2
+     - Diffusion drawn 0.30 um from the NWell edge breaks NW.c and NW.d,
+       which need 0.31 um. Every slice that fills a device band fails DRC.
+     - medium
+     - NMOS diffusion ends at y = 1.44 um and PMOS diffusion starts at
+       y = 2.06 um. The check in the template module raises an error for a
+       band edge closer to the NWell edge.
+     - signoff's drc check on every cell and its abutment check on every
+       pair of row cells, and the band check of the template module
+       (``ulsca/template.py``).
+   * - R3
+     - At 2 GHz the kit-cell divider fails at ss, so its power and the
+       power ratio goals cannot be measured. One swing figure also hides
+       that divide-by-2 and divide-by-3 need different swings.
+     - high
+     - Power, lock and swing are measured at 1 GHz at both corners. Swing
+       is reported for each mode.
+     - Mode and swing benches and the power ratio goals. Pending:
+       ``ulsca:spec:power_div*``, ``ulsca:spec:lock_*``,
+       ``ulsca:spec:swing_div*``, ``ulsca:goals:power_ratio_*``.
+   * - R4
+     - A planted cut that patches only the CDL either fails LVS before any
+       bench runs or leaves the extracted netlist whole, because the PCell
+       draws its own wiring. A cut gate left open floats near 0.67 V.
+     - medium
+     - Each fault patch edits the CDL and the PCell source together, so
+       LVS still passes, and ties a cut input to a rail.
+     - Faults ``cut_nor_nmos`` and ``cut_nor_node`` in signoff's faults
+       check. Pending: ``unbuilt:fault:cut_nor_nmos``,
+       ``unbuilt:fault:cut_nor_node``.
+   * - R5
+     - The requirement expects the divide-by-3 test to catch a removed
+       embedding NMOS. That NMOS acts only in divide-by-2 mode, and
+       without it the cell always divides by 3.
+     - medium
+     - None in the circuit. The departure from the requirement is recorded
+       here. ``cut_nor_nmos`` must fail the divide-by-2 period rows and
+       ``cut_nor_node`` (S3 cut between the flip-flops) must fail the
+       divide-by-3 period rows of ``ulsca_div23_merged``.
+     - signoff's faults check with both faults. Pending:
+       ``unbuilt:fault:cut_nor_nmos``, ``unbuilt:fault:cut_nor_node``,
+       ``ulsca:spec:div2_periods_min_merged*``,
+       ``ulsca:spec:div3_periods_min_merged*``.
+   * - R6
+     - The lowest working frequency was set at ss only, where it is lowest.
+       A full-swing sine stops dividing at 50 to 100 MHz at ss and 125 C
+       but at 0.5 to 1 GHz at ff and 125 C.
+     - medium
+     - fmin is measured at 125 C at tt and ss, with a bound that keeps an
+       operating window and a stretch bound. The datasheet states the
+       square-clock and sine limits.
+     - fmin and toggle benches, and the stretch row
+       ``stretch_fmin_div3_balanced``. Pending: ``ulsca:spec:fmin_div*``,
+       ``ulsca:spec:toggle_fmin_tspc*``, ``ulsca:spec:toggle_fmin_etspc*``.
+   * - R7
+     - "PMOS stronger" gives no size for the E-TSPC flip-flop. At a ratio
+       of 3 stage 2 droops and leaks into the stored node, which lost a 0
+       after 18 ns at tt and 125 C.
+     - medium
+     - PMOS to NMOS ratio near 7 in stage 3 and at least 4 in stage 2,
+       reached with a longer L on the weak device. The stored state is
+       checked at 125 C at tt and ss, and the datasheet states the static
+       current of each ratioed state.
+     - signoff's logic check at tt and ss and the fmin row of the toggle
+       bench. Pending: ``unbuilt:cell:ulsca_etspc_dff``,
+       ``ulsca:spec:toggle_fmin_etspc*``.
+   * - R8
+     - The comparison divider's equations assume inverting flip-flops.
+       ``sg13g2_dfrbpq_1`` is non-inverting, and wired literally the
+       divider settles to a fixed state.
+     - low
+     - OUT = Q2, D1 = Q2, N1 = NOR(not Q1, MC), D2 = NOR(Q2, N1) with
+       RESET_B tied high, checked by a switch-level model over every start
+       state.
+     - Period rows of the kit divider's mode bench. Pending:
+       ``ulsca:spec:div2_periods_min_kit*``,
+       ``ulsca:spec:div2_periods_max_kit*``,
+       ``ulsca:spec:div3_periods_min_kit*``,
+       ``ulsca:spec:div3_periods_max_kit*``,
+       ``unbuilt:study:kit_comparison``.
+   * - R9
+     - About 550 loaded bench runs and a kit-cell comparison of 26 to 36 s
+       a run take 106 to 152 core-minutes, which is 53 to 76 minutes on a
+       2-core machine before anything else runs.
+     - high
+     - A core-minute budget for each stage and a fixed run count for every
+       bench. Mode, power and lock share one run, the grid bench runs on
+       the balanced cell at tt only, and the sensitivity map runs outside
+       CI.
+     - ``.ci/run``, which prints each stage's wall time and the core count.
+   * - R10
+     - 7 by 7 tables, 3 by 3 constraints and prescaler states reached by
+       clocking cost 191 core-minutes.
+     - medium
+     - 5 by 5 delay and slew tables, state set by ``.ic``, energy from the
+       arc runs, within 20 core-minutes for both corners. Setup and hold
+       later became tables under C3.
+     - The characteriser (``ulsca/characterise.py``) and the
+       characterisation stage time printed by ``.ci/run``.
+   * - R11
+     - The datasheet comparison fault runs a full fmax bisection, and
+       signoff runs a command fault twice in series. That takes 7 to 10
+       minutes of wall time that more cores cannot shorten.
+     - medium
+     - One mode and corner, bracketed to 20 % around the committed figure,
+       6 steps.
+     - Fault ``reverse_balanced_pmos`` and the faults stage time printed by
+       ``.ci/run``. Pending: ``unbuilt:fault:reverse_balanced_pmos``.
+
+Cases of the second review
+--------------------------
+
+A second review of the architecture and the specification found three cases
+by reading alone. Its cases 1 to 3 are C1 to C3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - In a merged or balanced cell with MC = 1, S3 is held low until CLK
+       falls and then floats. A fall of MC while CLK is low cannot raise
+       S3, so the cell gives a period of 2 where the equation
+       S3 = q1 and not MC and the conventional cell give 3.
+     - high
+     - The merged cells are not built. Their rule is that MC settles
+       before the CLK fall that follows a rise of OUT and holds through the
+       next rising edge. It stands in the description of the merged and
+       balanced cells, and their Verilog and Liberty will model it. Their
+       mode bench will switch MC both ways and judge every period.
+     - Pending: ``unbuilt:cell:ulsca_div23_merged``,
+       ``unbuilt:cell:ulsca_div23_balanced``, and the period rows of both
+       cells (for example ``ulsca:spec:div3_periods_max_merged*``).
+   * - C2
+     - With QN = 1 stored and CLK falling slowly, PMOS(CLK) lifts S2 while
+       NMOS(CLK) still conducts, and QN discharges. The delay tables time
+       QN after the rising edge only, so a routed clock past that slew
+       passes timing and loses data.
+     - high
+     - The largest CLK slew on either edge at which each cell keeps its
+       state is found at tt and ss. It is written as the CLK
+       max_transition, and the CLK slew tables end there.
+     - The characteriser's CLK slew search at tt and ss
+       (``ulsca/characterise.py``) and the CLK max_transition of both
+       Liberty files.
+   * - C3
+     - On a slow CLK rise, PMOS(CLK) still conducts above 50 % of VDD while
+       NMOS(CLK) is on, and a fall of D in that window is stored. The
+       window grows with the clock slew, so a hold time taken at the
+       middle slew is short for slower clocks.
+     - medium
+     - Setup and hold are characterised as tables over CLK and D slew, up
+       to the CLK max_transition of C2.
+     - The characteriser's setup and hold tables over CLK and D slew at tt
+       and ss (``ulsca/characterise.py``).

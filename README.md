@@ -1,0 +1,61 @@
+# Ulsca
+
+Ulsca is a cell library of true-single-phase-clock (TSPC) and extended TSPC (E-TSPC) flip-flops and 2/3 prescalers for IHP SG13G2. Every cell is a pitch-matched full-custom row slice on the kit's standard-cell site CoreSite. It is placed in the same rows as the kit's `sg13g2_stdcell` cells, abuts them and can be placed and routed by OpenROAD. The circuits follow the TSPC prescaler study (sections on the TSPC and E-TSPC flip-flops and on the merged-NOR 2/3 prescaler), with every device re-sized for `sg13_lv_nmos` and `sg13_lv_pmos` at 1.2 V.
+
+Each cell is signed off with the machine's `signoff` command. Its timing, power and speed are measured in ngspice on the netlist extracted from its layout, at the kit's typical corner (`typ_1p20V_25C`) and slow corner (`slow_1p08V_125C`). The slice template (height, rails, taps, device bands and Metal2 spines) is given in cells/README.md, which is generated from the template module.
+
+## Cells
+
+Both flip-flops are positive-edge and inverting (QN = not D after a rising CLK edge). In every prescaler MC = 1 selects divide-by-2 and MC = 0 selects divide-by-3.
+
+| cell | content | ports | state |
+|---|---|---|---|
+| ulsca_tspc_dff | TSPC flip-flop | D CLK QN VDD VSS | built |
+| ulsca_etspc_dff | E-TSPC flip-flop | D CLK QN VDD VSS | planned |
+| ulsca_div23_conv | conventional 2/3 prescaler, constant widths | CLK MC OUT VDD VSS | planned |
+| ulsca_div23_merged | merged-NOR 2/3 prescaler, constant widths | CLK MC OUT VDD VSS | planned |
+| ulsca_div23_balanced | merged-NOR 2/3 prescaler, balanced widths | CLK MC OUT VDD VSS | planned |
+| ulsca_outbuf | output buffer slice | A Y VDD VSS | planned |
+
+These six cells form the first release. A planned cell stands in signoff/pending as `unbuilt:cell:CELL` until it is built. Each cell's datasheet is cells/CELL/README.md.
+
+## Folders
+
+| folder | content |
+|---|---|
+| ulsca/ | the Python package: template numbers, layer map, device and tap drawing, PCells, LEF writer, characteriser, Liberty and Verilog writers, datasheet writer |
+| cells/ | one folder for each cell with its CDL, LEF, Verilog and datasheet, and the slice template README |
+| lib/ | the Liberty files, one for each corner |
+| benches/ | ngspice decks and bench scripts that signoff runs as benches |
+| signoff/ | the configuration ulsca.toml, the locked limits ulsca.limits.toml, and pending |
+| block/ | the OpenROAD flow configuration and the netlist of the routed block |
+| doc/ | the study report and the design review table (design_review.rst) |
+| tests/ | unit tests (pytest), with inputs in tests/cases, files taken from elsewhere in tests/fixtures and planted-fault patches in tests/faults |
+| .ci/run | the CI entry, which runs `make check` |
+
+Everything built goes to build/, which is never committed.
+
+## Tools
+
+| tool | use |
+|---|---|
+| signoff | judges every cell, the Liberty, the benches and the routed block |
+| ngspice 45 | characterisation and benches |
+| KLayout 0.30 | layout drawing (Python module) and the kit's DRC |
+| Magic and Netgen | extraction and LVS, called by signoff |
+| OpenROAD-flow-scripts | the routed block, from `$FLOW_HOME` with the ihp-sg13g2 platform |
+| IHP SG13G2 PDK | device models, rule decks and standard cells, from `$PDK_ROOT` |
+| python3 with venv | the build scripts and unit tests |
+
+The Python requirements in requirements.txt (klayout, numpy and pytest) are all served by PyPI, and `make` installs them into build/venv.
+
+## Building and checking
+
+| command | action |
+|---|---|
+| `make` | installs the Python requirements into build/venv, then builds every view, the routed block and the Liberty from source |
+| `make check` | runs the unit tests, then `signoff run signoff/ulsca.toml` whole, then prints signoff/pending |
+
+The last line of the signoff run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, which names each figure not yet met and each cell, bench and fault not yet built.
+
+The LEF, Verilog and Liberty views are committed under cells/ and lib/. They are regenerated into build/ by `make` and copied in with `make views`, which also rewrites the template table in cells/README.md. signoff's rebuilt check compares every committed view with the one just built, so a view must be copied in again after each change to its source.
