@@ -46,20 +46,25 @@ def width_of(sites):
     return round(sites * site_width, 3)
 
 
-def check():
-    """Raise ValueError naming the first band edge that breaks a clearance of the kit."""
+def check(**changes):
+    """Raise ValueError naming every band edge that breaks a clearance of the kit; changes replace module values."""
+    value = {name: changes.get(name, globals()[name]) for name in (
+        "nwell_bottom", "nmos_bottom", "nmos_top", "pmos_bottom", "pmos_top", "psd_tap", "psd_band", "gate_pitch", "site_width")}
+    unknown = set(changes) - set(value)
+    if unknown:
+        raise ValueError(f"no template number {', '.join(sorted(unknown))}")
     problems = []
-    if round(nwell_bottom - nmos_top, 3) < nwell_clearance:
-        problems.append(f"nmos_top {nmos_top} is {nwell_bottom - nmos_top:.3f} um from the NWell edge, under NW.d {nwell_clearance}")
-    if round(pmos_bottom - nwell_bottom, 3) < nwell_clearance:
-        problems.append(f"pmos_bottom {pmos_bottom} is {pmos_bottom - nwell_bottom:.3f} um from the NWell edge, under NW.c {nwell_clearance}")
-    if round(nmos_bottom - psd_tap[1], 3) < gate_psd_clearance:
-        problems.append(f"nmos_bottom {nmos_bottom} is under pSD.j {gate_psd_clearance} from the ptap pSD")
-    if round(psd_band[0] - nmos_top, 3) < gate_psd_clearance:
-        problems.append(f"nmos_top {nmos_top} is under pSD.j {gate_psd_clearance} from the band pSD")
-    if round(psd_band[1] - pmos_top, 3) < gate_psd_clearance:
-        problems.append(f"pmos_top {pmos_top} is under pSD.i {gate_psd_clearance} inside the band pSD")
-    if round(site_width / gate_pitch) * gate_pitch != site_width and round(gate_pitch / site_width) * site_width != gate_pitch:
-        problems.append(f"gate_pitch {gate_pitch} and site_width {site_width} are not multiples")
+    if round(value["nwell_bottom"] - value["nmos_top"], 6) < nwell_clearance:
+        problems.append(f"nmos_top {value['nmos_top']} is closer than NW.d {nwell_clearance} um to the NWell edge")
+    if round(value["pmos_bottom"] - value["nwell_bottom"], 6) < nwell_clearance:
+        problems.append(f"pmos_bottom {value['pmos_bottom']} is closer than NW.c {nwell_clearance} um to the NWell edge")
+    if round(value["nmos_bottom"] - value["psd_tap"][1], 6) < gate_psd_clearance:
+        problems.append(f"nmos_bottom {value['nmos_bottom']} is closer than pSD.j {gate_psd_clearance} um to the ptap pSD")
+    if round(value["psd_band"][0] - value["nmos_top"], 6) < gate_psd_clearance:
+        problems.append(f"nmos_top {value['nmos_top']} is closer than pSD.j {gate_psd_clearance} um to the band pSD")
+    if round(value["psd_band"][1] - value["pmos_top"], 6) < gate_psd_clearance:
+        problems.append(f"pmos_top {value['pmos_top']} is closer than pSD.i {gate_psd_clearance} um to the band pSD edge")
+    if abs(value["gate_pitch"] / value["site_width"] - round(value["gate_pitch"] / value["site_width"])) > 1e-9:
+        problems.append(f"gate_pitch {value['gate_pitch']} is not a multiple of the site width {value['site_width']}")
     if problems:
         raise ValueError("; ".join(problems))
