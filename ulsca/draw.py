@@ -9,6 +9,7 @@ from ulsca.cdl import CdlError, length_um
 from ulsca.layers import layers
 
 dbu = 0.001
+grid = 0.005
 band = {"n": (template.nmos_bottom, template.nmos_top), "p": (template.pmos_bottom, template.pmos_top)}
 width_min = {"n": rules.nmos_width_min, "p": rules.pmos_width_min}
 contacted_height = rules.contact + 2 * rules.activ_contact_enclosure
@@ -16,11 +17,18 @@ gate_pad = 0.30
 gate_pad_metal = 0.145
 
 
+def clk_via_bottom():
+    return template.track_y(template.clk_track) - rules.via1 / 2 - rules.metal1_via1_enclosure
+
+
+nmos_contact_top = round(clk_via_bottom() - rules.metal1_space - rules.metal1_endcap, 3)
+
+
 def pad_span():
-    """Metal1 over a gate contact; a via on it brings its own enclosure."""
-    low = template.gate_contact_y - rules.contact / 2 - rules.metal1_endcap
-    high = template.gate_contact_y + rules.contact / 2 + rules.metal1_endcap
-    return low, high
+    """Metal1 over a gate contact, as tall as the channel allows, so that it meets the area rule alone."""
+    low = clk_via_bottom()
+    high = template.pmos_bottom + rules.activ_contact_enclosure - rules.metal1_endcap - rules.metal1_space
+    return round(low, 3), round(high, 3)
 
 
 class LayoutError(ValueError):
@@ -93,14 +101,16 @@ class Canvas:
         self.rect(f"{layer}.pin", x1, y1, x2, y2)
         self.label(f"{layer}.text", net, x, y)
 
-    def metal1(self, x, y1, y2, half=rules.metal1_width / 2):
+    def metal1(self, x, y1, y2, half=rules.via1 / 2 + rules.metal1_via1_enclosure):
         self.rect("Metal1", x - half, y1, x + half, y2)
 
-    def via1(self, x, y):
+    def via1(self, x, y, along="y"):
+        """Via1 with its Metal1 endcaps along y (on a vertical strip) or along x (on a gate pad)."""
         half = rules.via1 / 2
+        side, end = rules.metal1_via1_enclosure, rules.metal1_via1_endcap
+        reach_x, reach_y = (side, end) if along == "y" else (end, side)
         self.rect("Via1", x - half, y - half, x + half, y + half)
-        self.rect("Metal1", x - half - rules.metal1_via1_enclosure, y - half - rules.metal1_via1_endcap,
-                  x + half + rules.metal1_via1_enclosure, y + half + rules.metal1_via1_endcap)
+        self.rect("Metal1", x - half - reach_x, y - half - reach_y, x + half + reach_x, y + half + reach_y)
         self.rect("Metal2", x - half - rules.metal2_via1_endcap, y - rules.metal2_width / 2,
                   x + half + rules.metal2_via1_endcap, y + rules.metal2_width / 2)
 
@@ -174,16 +184,24 @@ class Slice:
                 canvas.rect("Activ", left, y1, right, y2)
                 continue
             height = max(height, contacted_height)
+            if row.kind == "n":
+                height = max(height, high - nmos_contact_top + rules.contact + rules.activ_contact_enclosure)
             y1, y2 = span(height)
             canvas.rect("Activ", left, y1, right, y2)
-            count = max(1, math.floor((height - contacted_height + rules.contact_space) / (rules.contact + rules.contact_space) + 1e-9) + 1)
+            room_low = y1 + rules.activ_contact_enclosure
+            room_high = y2 - rules.activ_contact_enclosure
+            if row.kind == "n":
+                room_high = min(room_high, nmos_contact_top)
+            pitch_contact = rules.contact + rules.contact_space
+            count = max(1, math.floor((room_high - room_low - rules.contact) / pitch_contact + 1e-9) + 1)
             stack = count * rules.contact + (count - 1) * rules.contact_space
-            bottom = (y1 + y2) / 2 - stack / 2
+            bottom = round(((room_low + room_high) / 2 - stack / 2) / grid) * grid
+            bottom = round(min(max(bottom, room_low), room_high - stack), 3)
             for k in range(count):
                 canvas.contact(x, bottom + k * (rules.contact + rules.contact_space) + rules.contact / 2)
             top = bottom + stack
             self.contacts[(row.kind, track)] = (what, bottom - rules.metal1_endcap, top + rules.metal1_endcap)
-            canvas.metal1(x, bottom - rules.metal1_endcap, top + rules.metal1_endcap)
+            canvas.metal1(x, bottom - rules.metal1_endcap, top + rules.metal1_endcap, rules.metal1_width / 2)
 
     def poly(self):
         canvas = self.canvas

@@ -14,8 +14,8 @@ MACRO ulsca_tspc_dff
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.815 1.62 1.105 1.88 ;
-        RECT 0.88 1.88 1.04 2.96 ;
+        RECT 0.815 1.575 1.105 1.9 ;
+        RECT 0.855 1.9 1.065 2.96 ;
     END
   END D
   PIN CLK
@@ -31,8 +31,7 @@ MACRO ulsca_tspc_dff
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.255 0.695 3.465 0.985 ;
-        RECT 3.28 0.985 3.44 3.09 ;
+        RECT 3.255 0.695 3.465 3.09 ;
     END
   END QN
   PIN VDD
@@ -42,8 +41,8 @@ MACRO ulsca_tspc_dff
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 5.76 4 ;
-        RECT 0.4 2.15 0.56 3.56 ;
-        RECT 4.24 2.15 4.4 3.56 ;
+        RECT 0.375 2.15 0.585 3.56 ;
+        RECT 4.215 2.15 4.425 3.56 ;
     END
   END VDD
   PIN VSS
@@ -53,30 +52,23 @@ MACRO ulsca_tspc_dff
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 5.76 0.22 ;
-        RECT 1.36 0.22 1.52 1.37 ;
-        RECT 3.76 0.22 3.92 1.37 ;
+        RECT 1.335 0.22 1.545 1.36 ;
+        RECT 3.735 0.22 3.945 1.36 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.375 0.695 0.585 0.985 ;
-      RECT 0.4 0.985 0.56 1.37 ;
-      RECT 1.775 1.62 2.065 1.88 ;
-      RECT 1.815 1.535 2.025 1.62 ;
-      RECT 2.255 1.62 2.545 1.88 ;
-      RECT 2.295 0.695 2.505 0.985 ;
-      RECT 2.32 0.985 2.48 1.62 ;
-      RECT 2.32 1.88 2.48 3.09 ;
-      RECT 2.775 2.375 2.985 2.665 ;
-      RECT 2.8 0.77 2.96 2.375 ;
-      RECT 3.695 1.62 4.465 1.88 ;
-      RECT 3.735 2.375 3.945 2.665 ;
-      RECT 3.76 1.88 3.92 2.375 ;
-      RECT 4.655 1.62 4.945 1.88 ;
-      RECT 4.695 1.535 4.905 1.62 ;
-      RECT 5.175 0.695 5.385 0.985 ;
+      RECT 0.375 0.695 0.585 1.36 ;
+      RECT 1.775 1.575 2.065 1.9 ;
+      RECT 2.255 1.575 2.545 1.9 ;
+      RECT 2.295 0.695 2.505 1.575 ;
+      RECT 2.295 1.9 2.505 3.09 ;
+      RECT 2.775 0.76 2.985 2.665 ;
+      RECT 3.695 1.575 4.465 1.9 ;
+      RECT 3.735 1.9 3.945 2.665 ;
+      RECT 4.655 1.575 4.945 1.9 ;
+      RECT 5.175 0.695 5.385 1.36 ;
       RECT 5.175 2.375 5.385 2.665 ;
-      RECT 5.2 0.985 5.36 1.37 ;
       RECT 5.2 2.15 5.36 2.375 ;
       RECT 5.2 2.665 5.36 3.09 ;
     LAYER Metal2 ;

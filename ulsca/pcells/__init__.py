@@ -2,9 +2,10 @@
 
 import klayout.db as db
 
+from ulsca.pcells.etspc_dff import EtspcDff
 from ulsca.pcells.tspc_dff import TspcDff
 
-cells = {"ulsca_tspc_dff": TspcDff}
+cells = {"ulsca_tspc_dff": TspcDff, "ulsca_etspc_dff": EtspcDff}
 
 
 class Library(db.Library):

@@ -67,8 +67,8 @@ class TspcDff(SlicePCell):
 
         # CLK spine over the gates of MP2, MN3 at 4 and MP3, MN4 at 10
         canvas.spine(clk_track, "CLK")
-        canvas.via1(x(4), template.track_y(clk_track))
-        canvas.via1(x(10), template.track_y(clk_track))
+        canvas.via1(x(4), template.track_y(clk_track), along="x")
+        canvas.via1(x(10), template.track_y(clk_track), along="x")
 
         # D reaches up the pmos row so a via can land clear of the metal2 wiring
         d_top = template.pmos_bottom + 0.9

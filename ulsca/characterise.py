@@ -1,0 +1,1023 @@
+"""Characterises the library's cells from their extracted netlists and writes one Liberty file for each corner."""
+
+import argparse
+import concurrent.futures
+import dataclasses
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from . import liberty
+from .liberty import Group, Quoted, row_text
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = "ihp-sg13g2"
+PROCESSES = ("tt", "ss", "ff")
+PASSIVES = ("typ", "bcs", "wcs")
+
+# signoff's rig: the least settling time of a cell with a Liberty view, the slew of the edges that lead up
+# to a measurement, its light load for abstol, and its transient options
+STEP = 2e-9
+QUICK = 50e-12
+RIG_LOAD = 2e-15
+OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+
+FIRST_SLEW = 10e-12
+SLEW_SPAN = (10e-12, 2.56e-9)
+SLEW_STEPS = 8
+CONSTRAINT_POINTS = 3
+TABLE_POINTS = 5
+PUSH_OUT = 0.10
+GLITCH_MARGIN = 0.10
+SETTLED = 0.10
+RESOLUTION = 1e-12
+MOST_STEPS = 12
+SESSION_MINUTES = 10
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# corners
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    library: str
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+    params: tuple = ()
+
+
+def read_config(path):
+    """The configuration with its included files merged, as signoff reads it."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no such configuration")
+    try:
+        config = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{path}: {error}") from None
+    included = config.pop("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        other = read_config(ROOT / name)
+        for key, value in other.items():
+            if isinstance(value, list) and isinstance(config.get(key), list):
+                config[key] = config[key] + value
+            elif isinstance(value, dict) and isinstance(config.get(key), dict):
+                config[key] = {**value, **config[key]}
+            else:
+                config.setdefault(key, value)
+    config["path"] = str(path)
+    return config
+
+
+def corners(config):
+    where = config.get("path", "the configuration")
+    if config.get("kit") != KIT:
+        raise CharacteriseError(f"{where}: kit is {config.get('kit')!r}; the characteriser knows only {KIT}")
+    found = []
+    for entry in config.get("corner", []):
+        name = entry.get("name", "?")
+        process = entry.get("process", name)
+        if process not in PROCESSES:
+            raise CharacteriseError(f"{where}: corner {name}: process {process!r} is not one of {', '.join(PROCESSES)}")
+        for part in ("res", "cap", "hbt"):
+            if entry.get(part, "typ") not in PASSIVES:
+                raise CharacteriseError(f"{where}: corner {name}: {part} {entry.get(part)!r} is not one of {', '.join(PASSIVES)}")
+        if "vdd" not in entry or "temp" not in entry:
+            raise CharacteriseError(f"{where}: corner {name} needs vdd and temp")
+        libs = entry.get("lib", [])
+        if len(libs) != 1:
+            raise CharacteriseError(f"{where}: corner {name} names {len(libs)} lib files; the characteriser writes exactly one")
+        found.append(Corner(name, process, float(entry["vdd"]), float(entry["temp"]), Path(libs[0]).stem,
+                            entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ"),
+                            tuple(entry.get("params", {}).items())))
+    if not found:
+        raise CharacteriseError(f"{where}: no [[corner]] with a lib")
+    return found
+
+
+def model_lines(corner):
+    """The kit's model sections, as signoff's re-simulation loads them."""
+    if corner.process not in PROCESSES:
+        raise CharacteriseError(f"corner {corner.name}: process {corner.process!r} is not one of {', '.join(PROCESSES)}")
+    folder = f"{pdk_root()}/ihp-sg13g2/libs.tech/ngspice/models"
+    sections = {"MOSlv": f"mos_{corner.process}", "MOShv": f"mos_{corner.process}", "RES": f"res_{corner.res}",
+                "CAP": f"cap_{corner.cap}", "HBT": f"hbt_{corner.hbt}",
+                "DIO": f"dio_{corner.process if corner.process in ('ss', 'ff') else 'tt'}"}
+    return [f".lib {folder}/corner{file}.lib {section}" for file, section in sections.items()] + [f".include {folder}/sg13g2_bondpad.lib"]
+
+
+def header(corner, spice):
+    lines = model_lines(corner)
+    lines += [f".option seed=1 {spice.get('options', '')}".rstrip(), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines += [f".param {name}={value}" for name, value in corner.params]
+    lines += [f'.include "{ROOT / os.path.expandvars(path)}"' for path in spice.get("include", [])]
+    return lines
+
+
+def spiceinit(spice):
+    root = pdk_root()
+    osdi = sorted(Path(root, "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi] + [f"osdi '{ROOT / os.path.expandvars(path)}'" for path in spice.get("osdi", [])]
+    lines += [f"setcs sourcepath = ( $sourcepath '{ROOT}' )", *map(str, spice.get("init", []))]
+    return "\n".join(lines) + "\n"
+
+
+def pdk_root():
+    if not os.environ.get("PDK_ROOT"):
+        raise CharacteriseError("PDK_ROOT is not set")
+    return os.environ["PDK_ROOT"]
+
+
+# cells
+
+@dataclasses.dataclass(frozen=True)
+class FlipFlop:
+    """A positive-edge flip-flop whose output is the complement of the data it stored."""
+
+    data: str = "D"
+    clock: str = "CLK"
+    output: str = "QN"
+    loads: tuple = (1e-15, 32e-15)
+
+
+CELLS = {"ulsca_tspc_dff": FlipFlop()}
+
+
+def node(port):
+    return re.sub(r"\W", "_", port.lower())
+
+
+def read_netlist(path, name):
+    """The ports of the .subckt NAME in a SPICE file."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no such netlist (run `signoff extract signoff/ulsca.toml {name}`)")
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise CharacteriseError(f"{path}: no .subckt {name}")
+
+
+def solvable(text):
+    """signoff's copy of a netlist: resistors under 0.05 ohm raised, and no '#' in node names."""
+    def raise_resistor(match):
+        value = spice_number(match[2])
+        return f"{match[1]}0.05" if value is not None and value < 0.05 else match[0]
+
+    return re.sub(r"(?im)^(r\S* +\S+ +\S+ +)(\S+)", raise_resistor, text).replace("#", "_h")
+
+
+def spice_number(word):
+    scales = {"": 1, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)[a-z]*", word.lower())
+    return float(match[1]) * scales[match[2]] if match else None
+
+
+def lef_area(cell, paths):
+    for path in paths:
+        if path.is_file():
+            text = path.read_text()
+            macro = re.search(rf"(?s)\bMACRO\s+{re.escape(cell)}\b(.*?)\bEND\s+{re.escape(cell)}\b", text)
+            size = macro and re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro[1])
+            if not size:
+                raise CharacteriseError(f"{path}: no MACRO {cell} with a SIZE")
+            return float(size[1]) * float(size[2])
+    raise CharacteriseError(f"no LEF for {cell}: looked for {', '.join(str(path) for path in paths)}")
+
+
+# stimulus
+
+def ramp(slew):
+    """How long a straight 0 to 100 % edge lasts whose 20 to 80 % slew is this."""
+    return slew / 0.6
+
+
+@dataclasses.dataclass
+class Trial:
+    """One transient run: the inputs start at `start`, then each edge crosses 50 % at its time."""
+
+    start: dict
+    edges: list
+    load: float
+    watch: float
+    end: float
+    events: list
+    measures: dict = dataclasses.field(default_factory=dict)
+    optional: set = dataclasses.field(default_factory=set)
+    info: dict = dataclasses.field(default_factory=dict)
+
+
+def trial(inputs, path, events, load, settle=STEP):
+    """signoff's trial: the path's vectors a step apart from the operating point of the first, then the events,
+    each (pin, time after the first, slew). With no events, the last 0.5 ns of a step after the path is watched."""
+    edges = [(pin, at * STEP, QUICK) for at in range(1, len(path)) for pin in inputs if path[at][pin] != path[at - 1][pin]]
+    if not events:
+        end = len(path) * STEP
+        return Trial(dict(path[0]), edges, load, end - 0.5e-9, end, [])
+    longest = max(ramp(slew) for _, _, slew in events)
+    watch = (len(path) if len(path) > 1 else 0.02) * STEP
+    first = watch + longest - min(offset for _, offset, _ in events)
+    timed = [(pin, first + offset, slew) for pin, offset, slew in events]
+    end = max(at for _, at, _ in edges + timed) + longest + settle
+    return Trial(dict(path[0]), edges + timed, load, watch, end, timed)
+
+
+def pwl(start, edges, pin, vdd):
+    """The source's points: the sum of each edge's ramp, clipped to the rails."""
+    shapes, level = [], start
+    for _, at, slew in sorted(edge for edge in edges if edge[0] == pin):
+        level = 1 - level
+        half = ramp(slew) / 2
+        shapes.append((at - half, at + half, 1 if level else -1))
+    times = sorted({0.0, *(time for shape in shapes for time in shape[:2])})
+
+    def share(time):
+        total = start
+        for begin, end, sign in shapes:
+            total += sign * min(1.0, max(0.0, (time - begin) / (end - begin)))
+        return min(1.0, max(0.0, total))
+
+    return " ".join(f"{time:.12g} {share(time) * vdd:.9g}" for time in times + [1e3])
+
+
+# ngspice sessions
+
+@dataclasses.dataclass
+class Bench:
+    """One cell at one corner: what a deck needs."""
+
+    cell: str
+    kind: FlipFlop
+    corner: Corner
+    netlist: Path
+    ports: list
+    folder: Path
+    spice: dict
+
+    @property
+    def inputs(self):
+        return [self.kind.data, self.kind.clock]
+
+    def supply(self, port):
+        if re.fullmatch(r"(?i)vdd\w*", port):
+            return self.corner.vdd
+        if re.fullmatch(r"(?i)(vss|gnd)\w*", port):
+            return 0.0
+        return None
+
+
+_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|"
+                    r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
+                    r"Message: .*(failed to|cannot open|mismatched)|^Too (few|many) parameters for subcircuit")
+_FAILED = re.compile(r"\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
+_MEASURED = re.compile(r"^\s*(m\d+_\w+)\s*=\s*(\S*)")
+_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+def deck(bench, trials, title):
+    corner, kind = bench.corner, bench.kind
+    names = {port: node(port) for port in bench.ports}
+    lines = [f"* {bench.cell} at {corner.name}: {title}", *header(corner, bench.spice), f'.include "{bench.netlist}"',
+             f"xdut {' '.join(names[port] for port in bench.ports)} {bench.cell}"]
+    lines += [f"v{names[port]} {names[port]} 0 {bench.supply(port):.9g}" for port in bench.ports if bench.supply(port) is not None]
+    first = trials[0]
+    lines += [f"v{names[pin]} {names[pin]} 0 pwl({pwl(first.start[pin], first.edges, pin, corner.vdd)})" for pin in bench.inputs]
+    output = names[kind.output]
+    lines += [f"cload_{output} {output} 0 {first.load:.9g}"]
+    abstol = RIG_LOAD * corner.vdd / STEP / 1000
+    supplies = [names[port] for port in bench.ports if bench.supply(port) is not None]
+    probes = [f"v({names[pin]})" for pin in bench.inputs + [kind.output]] + [f"i(v{name})" for name in [names[pin] for pin in bench.inputs] + supplies]
+    lines += [f".option noinit {OPTIONS} abstol={abstol:.3g}", ".control", f"save {' '.join(probes)}"]
+    for at, one in enumerate(trials):
+        if at:
+            lines += [f"alter @v{names[pin]}[pwl] = [ {pwl(one.start[pin], one.edges, pin, corner.vdd)} ]" for pin in bench.inputs]
+            lines += [f"alter cload_{output} = {one.load:.9g}"]
+        longest = min((one.end - one.watch) / 20, 20e-12)
+        lines += [f"tran {longest / 10:.6g} {one.end:.12g} {max(0.0, one.watch - longest):.12g} {longest:.6g}"]
+        lines += [f"meas tran m{at}_{name} {text}" for name, text in one.measures.items()]
+        lines += ["destroy all"]
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+
+def parse(text, trials, log):
+    """[{name: value}] for each trial. A measure in optional may fail and is then None."""
+    found, failed = [{} for _ in trials], set()
+    for number, line in enumerate(text.splitlines(), 1):
+        if (match := _FAILED.match(line)) and (name := (match[1] or match[2]).lower()).startswith("m"):
+            failed.add(name)
+            continue
+        if _ERROR.search(line):
+            raise CharacteriseError(f"{log}:{number}: ngspice: {line.strip()[:160]}")
+        if not (match := _MEASURED.match(line)):
+            continue
+        name = match[1].lower()
+        at, _, key = name[1:].partition("_")
+        if not at.isdigit() or int(at) >= len(trials) or key not in trials[int(at)].measures:
+            raise CharacteriseError(f"{log}:{number}: a measurement that no trial asked for: {line.strip()[:120]}")
+        if not _NUMBER.fullmatch(match[2]) or not math.isfinite(float(match[2])):
+            raise CharacteriseError(f"{log}:{number}: garbled measurement line: {line.strip()[:120]}")
+        found[int(at)][key] = float(match[2])
+    if not any(found):
+        raise CharacteriseError(f"{log}: ngspice printed no measurement")
+    for at, (one, values) in enumerate(zip(trials, found)):
+        for key in one.measures:
+            if key in values:
+                continue
+            if key in one.optional and f"m{at}_{key}" in failed:
+                values[key] = None
+            else:
+                raise CharacteriseError(f"{log}: ngspice printed no measurement m{at}_{key}" + " (the measure failed)" * (f"m{at}_{key}" in failed))
+    return found
+
+
+def simulate(bench, trials, title, folder):
+    """Run the trials in one ngspice session of one thread, in a folder of its own."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*"):
+        stale.unlink()
+    (folder / "deck.sp").write_text(deck(bench, trials, title))
+    (folder / ".spiceinit").write_text(spiceinit(bench.spice))
+    log = folder / "ngspice.log"
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, errors="replace", timeout=SESSION_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise CharacteriseError(f"{log}: ngspice ran past {SESSION_MINUTES} minutes") from None
+    log.write_text(done.stdout)
+    results = parse(done.stdout, trials, log)
+    if done.returncode:
+        raise CharacteriseError(f"{log}: ngspice exited with {done.returncode}")
+    return results
+
+
+class Pool:
+    """Runs every request of a round at once, spread over sessions and worker processes."""
+
+    def __init__(self, jobs):
+        self.jobs = jobs
+        self.executor = concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
+        self.sessions = 0
+
+    def drive(self, tasks):
+        """Run generators that yield lists of (bench, trial) and receive their {name: value} results."""
+        asked = {}
+        for task in tasks:
+            self._advance(task, None, asked)
+        round_ = 0
+        while asked:
+            round_ += 1
+            groups = {}
+            for task, requests in asked.items():
+                for at, (bench, one) in enumerate(requests):
+                    groups.setdefault((bench.cell, bench.corner.name), (bench, []))[1].append((task, at, one))
+            futures, answers = [], {task: [None] * len(requests) for task, requests in asked.items()}
+            for (cell, corner), (bench, items) in groups.items():
+                parts = min(len(items), max(self.jobs, -(-len(items) // 8)))
+                for part in range(parts):
+                    chunk = items[part::parts]
+                    self.sessions += 1
+                    folder = bench.folder / f"session{self.sessions:04d}"
+                    futures.append((chunk, self.executor.submit(simulate, bench, [one for _, _, one in chunk], f"round {round_}", folder)))
+            for chunk, future in futures:
+                for (task, at, _), values in zip(chunk, future.result()):
+                    answers[task][at] = values
+            current, asked = asked, {}
+            for task in current:
+                self._advance(task, answers[task], asked)
+
+    @staticmethod
+    def _advance(task, answer, asked):
+        try:
+            requests = task.send(answer)
+        except StopIteration:
+            return
+        if not requests:
+            raise CharacteriseError("a task asked for no trial")
+        asked[task] = requests
+
+
+# measures
+
+def crossing(net, volts, edge, which, since):
+    return f"when v({net})={volts:.9g} {'rise' if edge else 'fall'}={which} from={since:.12g}"
+
+
+def edge_measures(bench, one, edge, since):
+    """The output's crossings of 50 % for delay and of 20 and 80 % for slew, first and last."""
+    net, vdd = node(bench.kind.output), bench.corner.vdd
+    one.measures |= {"d1": crossing(net, vdd / 2, edge, 1, since), "dn": crossing(net, vdd / 2, edge, "last", since)}
+    low, high = (0.2, 0.8) if edge else (0.8, 0.2)
+    one.measures |= {"a1": crossing(net, low * vdd, edge, 1, since), "an": crossing(net, low * vdd, edge, "last", since),
+                     "b1": crossing(net, high * vdd, edge, 1, since), "bn": crossing(net, high * vdd, edge, "last", since)}
+
+
+def charge_measures(bench, one, source):
+    """The charge that a source delivers from the watch to the end, and its standing current at the end."""
+    one.measures |= {f"q_{source}": f"integ i(v{source}) from={one.watch:.12g} to={finish(one):.12g}",
+                     f"i_{source}": f"find i(v{source}) at={finish(one):.12g}"}
+
+
+def finish(one):
+    """A time just inside the end of the run, which rounding cannot put past its last point."""
+    return one.end - 1e-13
+
+
+def delivered(values, one, source):
+    """Charge delivered by the source, less its standing current."""
+    return -(values[f"q_{source}"] - values[f"i_{source}"] * (finish(one) - one.watch))
+
+
+def level_measures(bench, one, since):
+    net = node(bench.kind.output)
+    one.measures |= {"lo": f"min v({net}) from={since:.12g} to={finish(one):.12g}", "hi": f"max v({net}) from={since:.12g} to={finish(one):.12g}",
+                     "fin": f"find v({net}) at={finish(one):.12g}"}
+
+
+def worst(values, key=None):
+    """The greatest of the values, in whatever order they come."""
+    values = list(values)
+    if not values:
+        raise CharacteriseError("no value to take the worst of")
+    return max(values, key=key)
+
+
+def least(values):
+    values = list(values)
+    if not values:
+        raise CharacteriseError("no value to take the least of")
+    return min(values)
+
+
+def mean(values):
+    values = list(values)
+    if not values:
+        raise CharacteriseError("no value to take the mean of")
+    return sum(values) / len(values)
+
+
+def search(failing, passing, steps, make, judge):
+    """Task steps: bisection between a failing and a passing value, either way round, in a fixed number of steps.
+    make(value) gives the requests for a probe and judge(value, trials, results) its verdict.
+    Returns (the last passing value, whether any probe failed, whether any passed)."""
+    failed = passed = False
+    for _ in range(steps):
+        middle = (failing + passing) / 2
+        requests = make(middle)
+        results = yield requests
+        if judge(middle, [one for _, one in requests], results):
+            passing, passed = middle, True
+        else:
+            failing, failed = middle, True
+    return passing, failed, passed
+
+
+def steps_for(span):
+    return min(MOST_STEPS, max(6, math.ceil(math.log2(span / RESOLUTION))))
+
+
+def geometric(first, last, count, digits=4):
+    if count == 1:
+        return [float(f"{last:.{digits}g}")]
+    return [float(f"{first * (last / first) ** (at / (count - 1)):.{digits}g}") for at in range(count)]
+
+
+# the flip-flop's sequences
+
+def vector(bench, data, clock):
+    return {bench.kind.data: data, bench.kind.clock: clock}
+
+
+def stored_path(bench, stored, clock, data):
+    """A path from power-up to a state: the output holds `stored`, then the clock and data stand at these levels."""
+    captured = 1 - stored
+    path = [vector(bench, captured, 0), vector(bench, captured, 1)]
+    if clock == 0:
+        path.append(vector(bench, captured, 0))
+    if data != captured:
+        path.append(vector(bench, data, clock))
+    return path
+
+
+def settles(bench, values, level):
+    """Whether the output ends within SETTLED of the rail of this level."""
+    vdd = bench.corner.vdd
+    return abs(values["fin"] - level * vdd) <= SETTLED * vdd
+
+
+def deviation(bench, values, level):
+    """How far an output that should stand at this level strays toward the other rail, as a share of the swing."""
+    vdd = bench.corner.vdd
+    return (vdd - values["lo"]) / vdd if level else values["hi"] / vdd
+
+
+def delay_of(values, one):
+    return None if values.get("dn") is None else values["dn"] - one.info["reference"]
+
+
+# tasks
+
+def max_transition_task(bench, edge, found):
+    """The largest clock slew of this edge at which the output keeps its state, by bisection on a log scale."""
+    kind, load = bench.kind, bench.kind.loads[0]
+
+    def make(scaled):
+        slew, requests = math.exp(scaled), []
+        for stored in (0, 1):
+            for data in (0, 1):
+                one = trial(bench.inputs, stored_path(bench, stored, 1 - edge, data), [(kind.clock, 0.0, slew)], load)
+                expected = 1 - data if edge else stored
+                one.info = {"expected": expected, "standing": expected == stored}
+                level_measures(bench, one, one.events[0][1] - ramp(slew) / 2)
+                requests.append((bench, one))
+        return requests
+
+    def judge(_, trials, results):
+        return all(settles(bench, values, one.info["expected"])
+                   and (not one.info["standing"] or deviation(bench, values, one.info["expected"]) < 0.5)
+                   for one, values in zip(trials, results))
+
+    low, high = (math.log(value) for value in SLEW_SPAN)
+    value, failed, passed = yield from search(high, low, SLEW_STEPS, make, judge)
+    if not passed:
+        raise CharacteriseError(f"{bench.cell} at {bench.corner.name}: the output loses its state at every "
+                                f"{('falling', 'rising')[edge]} clock slew down to {SLEW_SPAN[0] * 1e12:g} ps")
+    found[("fall", "rise")[edge]] = {"slew": math.exp(value), "bounded": failed}
+
+
+def arc_task(bench, edge, slews, loads, found):
+    """Delay, slew and energy of the output's edge from the rising clock, over clock slew and load."""
+    kind, vdd = bench.kind, bench.corner.vdd
+    path = stored_path(bench, 1 - edge, 0, 1 - edge)
+    requests = []
+    for slew in slews:
+        for load in loads:
+            one = trial(bench.inputs, path, [(kind.clock, 0.0, slew)], load)
+            one.info = {"reference": one.events[0][1]}
+            edge_measures(bench, one, edge, one.watch)
+            charge_measures(bench, one, node(supply_port(bench)))
+            requests.append((bench, one))
+    results = yield requests
+    table = {"delay": [], "slew": [], "energy": []}
+    for at, (one, values) in enumerate(zip((one for _, one in requests), results)):
+        if at % len(loads) == 0:
+            for rows in table.values():
+                rows.append([])
+        timed = timed_edge(values, one)
+        if timed is None:
+            raise CharacteriseError(f"{bench.cell} at {bench.corner.name}: {kind.output} never made its {('fall', 'rise')[edge]} "
+                                    f"at clock slew {slews[at // len(loads)] * 1e12:g} ps, load {one.load * 1e15:g} fF")
+        energy = vdd * delivered(values, one, node(supply_port(bench))) - (one.load * vdd ** 2 if edge else 0.0)
+        for key, value in zip(("delay", "slew", "energy"), (*timed, energy)):
+            table[key][-1].append(value)
+    found[("fall", "rise")[edge]] = table
+
+
+def timed_edge(values, one):
+    """(delay, slew) by the last crossings, or None where the output never made the edge."""
+    if any(values.get(key) is None for key in ("dn", "an", "bn")):
+        return None
+    return values["dn"] - one.info["reference"], abs(values["bn"] - values["an"])
+
+
+def supply_port(bench):
+    return next(port for port in bench.ports if bench.supply(port) == bench.corner.vdd and bench.supply(port))
+
+
+def input_task(bench, slews, found):
+    """Pin capacitance (charge over swing at the quick slew) and the energy of edges that leave the output standing."""
+    kind, vdd = bench.kind, bench.corner.vdd
+    supply = node(supply_port(bench))
+    cases = {kind.data: [(1, stored_path(bench, 1, clock, 0)) for clock in (0, 1)] + [(0, stored_path(bench, 0, clock, 1)) for clock in (0, 1)],
+             kind.clock: [(1, stored_path(bench, 1, 0, 0)), (1, stored_path(bench, 0, 0, 1)),
+                          (0, stored_path(bench, 1, 1, 0)), (0, stored_path(bench, 0, 1, 1))]}
+    requests = []
+    for pin, paths in cases.items():
+        for slew in [QUICK, *slews]:
+            for edge, path in paths:
+                requests.append((pin, edge, slew, path, True))
+    requests += [(kind.clock, 1, QUICK, stored_path(bench, stored, 0, stored), False) for stored in (0, 1)]
+    trials = []
+    for pin, edge, slew, path, quiet in requests:
+        one = trial(bench.inputs, path, [(pin, 0.0, slew)], kind.loads[0])
+        one.info = {"pin": pin, "edge": edge, "slew": slew, "quiet": quiet}
+        charge_measures(bench, one, node(pin))
+        charge_measures(bench, one, supply)
+        trials.append(one)
+    results = yield [(bench, one) for one in trials]
+    for pin in cases:
+        runs = [(one, values) for one, values in zip(trials, results) if one.info["pin"] == pin]
+        quick = {edge: [abs(delivered(values, one, node(pin))) / vdd for one, values in runs
+                        if one.info["slew"] == QUICK and one.info["edge"] == edge] for edge in (0, 1)}
+        energy = {edge: [mean(vdd * delivered(values, one, supply) for one, values in runs
+                              if one.info["quiet"] and one.info["slew"] == slew and one.info["edge"] == edge) for slew in slews]
+                  for edge in (0, 1)}
+        found[pin] = {"capacitance": mean(quick[0] + quick[1]), "rise_capacitance": mean(quick[1]), "fall_capacitance": mean(quick[0]),
+                      "span": [least(quick[0] + quick[1]), worst(quick[0] + quick[1])], "rise_energy": energy[1], "fall_energy": energy[0]}
+
+
+def leakage_task(bench, found):
+    """Static power of each input level and stored value, from the supplies, 2 ns after the last edge."""
+    kind, vdd = bench.kind, bench.corner.vdd
+    supply = node(supply_port(bench))
+    states = [(data, clock, stored) for clock in (0, 1) for data in (0, 1) for stored in (0, 1)]
+    trials = []
+    for data, clock, stored in states:
+        one = trial(bench.inputs, stored_path(bench, stored, clock, data), [], kind.loads[0])
+        one.measures[f"a_{supply}"] = f"avg i(v{supply}) from={one.watch:.12g} to={finish(one):.12g}"
+        trials.append(one)
+    results = yield [(bench, one) for one in trials]
+    for (data, clock, stored), values in zip(states, results):
+        when = " & ".join(f"{'' if level else '!'}{pin}" for pin, level in ((kind.data, data), (kind.clock, clock), (kind.output, stored)))
+        found[when] = -vdd * values[f"a_{supply}"]
+
+
+def constraint_task(bench, kind_name, data_edge, clock_slew, data_slew, switching, found, key):
+    """Setup or hold of a data edge against the rising clock, for one stored value: the least gap at which the output
+    ends right, and its delay pushes out by at most PUSH_OUT (or, where it stands, its glitch grows by at most GLITCH_MARGIN)."""
+    kind = bench.kind
+    captured = data_edge if kind_name == "setup" else 1 - data_edge
+    expected = 1 - captured
+    stored = captured if switching else expected
+    path = stored_path(bench, stored, 0, 1 - data_edge)
+    load = kind.loads[0]
+
+    def make(gap):
+        if kind_name == "setup":
+            events = [(kind.data, 0.0, data_slew), (kind.clock, gap, clock_slew)]
+        else:
+            events = [(kind.clock, 0.0, clock_slew), (kind.data, gap, data_slew)]
+        one = trial(bench.inputs, path, events, load)
+        clock_time = next(at for pin, at, _ in one.events if pin == kind.clock)
+        since = min(at - ramp(slew) / 2 for _, at, slew in one.events)
+        one.info = {"reference": clock_time}
+        level_measures(bench, one, since)
+        if switching:
+            edge_measures(bench, one, expected, since)
+            one.optional |= {"d1", "dn", "a1", "an", "b1", "bn"}
+        return [(bench, one)]
+
+    far = ramp(clock_slew) + ramp(data_slew) + 1e-9
+    requests = make(far)
+    reference_values, = yield requests
+    if not settles(bench, reference_values, expected):
+        raise CharacteriseError(f"{bench.cell} at {bench.corner.name}: {kind_name} race of {kind.data} {('fall', 'rise')[data_edge]} "
+                                f"ends wrong even {far * 1e12:.0f} ps apart")
+    if switching:
+        limit = delay_of(reference_values, requests[0][1])
+        if limit is None:
+            raise CharacteriseError(f"{bench.cell} at {bench.corner.name}: no output edge in the {kind_name} reference run")
+
+    def judge(_, trials, results):
+        one, values = trials[0], results[0]
+        if not settles(bench, values, expected):
+            return False
+        if switching:
+            delay = delay_of(values, one)
+            return delay is not None and delay <= (1 + PUSH_OUT) * limit
+        return deviation(bench, values, expected) <= deviation(bench, reference_values, expected) + GLITCH_MARGIN
+
+    span = ramp(clock_slew) / 2 + ramp(data_slew) / 2 + 300e-12
+    value, failed, passed = yield from search(-span, span, steps_for(2 * span), make, judge)
+    if not failed or not passed:
+        raise CharacteriseError(f"{bench.cell} at {bench.corner.name}: the {kind_name} search of {kind.data} {('fall', 'rise')[data_edge]} "
+                                f"never {'failed' if not failed else 'passed'} within +-{span * 1e12:.0f} ps")
+    found[key] = value
+
+
+def pulse_task(bench, high, slew, data, found, key):
+    """The least clock pulse, high or low, after which the output takes the new value with its delay pushed out by at most PUSH_OUT."""
+    kind = bench.kind
+    path = stored_path(bench, data, 0 if high else 1, data)
+    expected = 1 - data
+
+    def make(width):
+        one = trial(bench.inputs, path, [(kind.clock, 0.0, slew), (kind.clock, width, slew)], kind.loads[0])
+        rise = one.events[0][1] if high else one.events[1][1]
+        since = one.events[0][1] - ramp(slew) / 2
+        one.info = {"reference": rise}
+        level_measures(bench, one, since)
+        edge_measures(bench, one, expected, since)
+        one.optional |= {"d1", "dn", "a1", "an", "b1", "bn"}
+        return [(bench, one)]
+
+    far = ramp(slew) + 1e-9
+    requests = make(far)
+    reference, = yield requests
+    limit = delay_of(reference, requests[0][1])
+    if not settles(bench, reference, expected) or limit is None:
+        raise CharacteriseError(f"{bench.cell} at {bench.corner.name}: a {far * 1e12:.0f} ps {'high' if high else 'low'} clock pulse leaves the output wrong")
+
+    def judge(_, trials, results):
+        delay = delay_of(results[0], trials[0])
+        return settles(bench, results[0], expected) and delay is not None and delay <= (1 + PUSH_OUT) * limit
+
+    span = ramp(slew) + 600e-12
+    value, failed, passed = yield from search(0.0, span, steps_for(span), make, judge)
+    if not failed or not passed:
+        raise CharacteriseError(f"{bench.cell} at {bench.corner.name}: the {'high' if high else 'low'} pulse search "
+                                f"never {'failed' if not failed else 'passed'} within {span * 1e12:.0f} ps")
+    found[key] = value
+
+
+# liberty
+
+def ns(seconds):
+    return seconds * 1e9
+
+
+def ff(farads):
+    return farads * 1e15
+
+
+def fj(joules):
+    return joules * 1e15
+
+
+def table_group(kind, template, index_1, rows, index_2=None, scale=ns):
+    group = Group(kind, template).complex("index_1", row_text(index_1))
+    if index_2 is not None:
+        group.complex("index_2", row_text(index_2))
+    return group.complex("values", *(row_text([scale(value) for value in row]) for row in rows))
+
+
+def library_group(corner, cells):
+    """The whole library of one corner: header, templates and cells."""
+    top = Group("library", corner.library)
+    top.set("comment", Quoted("Ulsca TSPC slices, characterised from the extracted netlists by ulsca.characterise"))
+    top.set("delay_model", "table_lookup")
+    top.complex("technology", "cmos")
+    top.set("time_unit", Quoted("1ns")).set("voltage_unit", Quoted("1V")).set("current_unit", Quoted("1uA"))
+    top.set("pulling_resistance_unit", Quoted("1kohm")).set("leakage_power_unit", Quoted("1pW"))
+    top.complex("capacitive_load_unit", 1, "ff")
+    top.set("nom_process", 1).set("nom_temperature", corner.temp).set("nom_voltage", corner.vdd)
+    top.complex("voltage_map", "VDD", corner.vdd).complex("voltage_map", "VSS", 0)
+    for edge in ("rise", "fall"):
+        top.set(f"input_threshold_pct_{edge}", 50).set(f"output_threshold_pct_{edge}", 50)
+        top.set(f"slew_lower_threshold_pct_{edge}", 20).set(f"slew_upper_threshold_pct_{edge}", 80)
+    top.set("slew_derate_from_library", 1)
+    top.set("default_cell_leakage_power", 0).set("default_fanout_load", 1)
+    top.set("default_inout_pin_cap", 0).set("default_input_pin_cap", 0).set("default_output_pin_cap", 0)
+    top.set("default_max_transition", ns(min(cell["max_transition"] for cell in cells.values())))
+    top.set("default_operating_conditions", corner.library)
+    top.add(Group("operating_conditions", corner.library).set("process", 1).set("temperature", corner.temp).set("voltage", corner.vdd)
+            .set("tree_type", "balanced_tree"))
+    templates = {}
+    for name, cell in cells.items():
+        templates[f"delay_{name}"] = ("lu_table_template", [("input_net_transition", cell["slews"]), ("total_output_net_capacitance", cell["loads"])])
+        templates[f"constraint_{name}"] = ("lu_table_template", [("related_pin_transition", cell["constraint_slews"]),
+                                                                  ("constrained_pin_transition", cell["constraint_slews"])])
+        templates[f"pulse_{name}"] = ("lu_table_template", [("related_pin_transition", cell["constraint_slews"])])
+        templates[f"energy_{name}"] = ("power_lut_template", [("input_transition_time", cell["slews"]), ("total_output_net_capacitance", cell["loads"])])
+        templates[f"pin_energy_{name}"] = ("power_lut_template", [("input_transition_time", cell["slews"])])
+    for name, (kind, axes) in templates.items():
+        group = Group(kind, name)
+        for at, (variable, _) in enumerate(axes, 1):
+            group.set(f"variable_{at}", variable)
+        for at, (variable, index) in enumerate(axes, 1):
+            group.complex(f"index_{at}", row_text([ff(value) if "capacitance" in variable else ns(value) for value in index]))
+        top.add(group)
+    for name, cell in cells.items():
+        top.add(cell_group(name, cell))
+    return top
+
+
+def cell_group(name, cell):
+    kind = cell["kind"]
+    slews, loads, constraint_slews = cell["slews"], cell["loads"], cell["constraint_slews"]
+    loads_ff = [ff(load) for load in loads]
+    group = Group("cell", name).set("area", round(cell["area"], 4))
+    group.set("cell_leakage_power", round(mean(cell["leakage"].values()) * 1e12, 4))
+    for when, watts in cell["leakage"].items():
+        group.add(Group("leakage_power").set("when", Quoted(when)).set("value", round(watts * 1e12, 4)).set("related_pg_pin", "VDD"))
+    group.add(Group("pg_pin", "VDD").set("voltage_name", "VDD").set("pg_type", "primary_power"))
+    group.add(Group("pg_pin", "VSS").set("voltage_name", "VSS").set("pg_type", "primary_ground"))
+    group.add(Group("ff", "IQ, IQN").set("clocked_on", Quoted(kind.clock)).set("next_state", Quoted(kind.data)))
+
+    def input_pin(pin, clock):
+        found = cell["inputs"][pin]
+        one = Group("pin", pin).set("direction", "input").set("related_power_pin", "VDD").set("related_ground_pin", "VSS")
+        if clock:
+            one.set("clock", "true")
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            one.set(key, round(ff(found[key]), 5))
+        one.set("max_transition", ns(cell["max_transition"]))
+        one.add(Group("internal_power").set("related_pg_pin", "VDD")
+                .add(table_group("rise_power", f"pin_energy_{name}", [ns(slew) for slew in slews], [found["rise_energy"]], scale=fj))
+                .add(table_group("fall_power", f"pin_energy_{name}", [ns(slew) for slew in slews], [found["fall_energy"]], scale=fj)))
+        return one
+
+    data = input_pin(kind.data, False)
+    for kind_name in ("setup", "hold"):
+        timing = Group("timing").set("related_pin", Quoted(kind.clock)).set("timing_type", f"{kind_name}_rising")
+        for edge in ("rise", "fall"):
+            timing.add(table_group(f"{edge}_constraint", f"constraint_{name}", [ns(slew) for slew in constraint_slews],
+                                   cell[kind_name][edge], [ns(slew) for slew in constraint_slews]))
+        data.add(timing)
+    clock = input_pin(kind.clock, True)
+    pulse = Group("timing").set("related_pin", Quoted(kind.clock)).set("timing_type", "min_pulse_width")
+    for edge, level in (("rise", "high"), ("fall", "low")):
+        pulse.add(table_group(f"{edge}_constraint", f"pulse_{name}", [ns(slew) for slew in constraint_slews], [cell["pulse"][level]]))
+    clock.add(pulse)
+    output = Group("pin", kind.output).set("direction", "output").set("function", Quoted("IQN"))
+    output.set("related_power_pin", "VDD").set("related_ground_pin", "VSS").set("max_capacitance", round(loads_ff[-1], 4))
+    timing = Group("timing").set("related_pin", Quoted(kind.clock)).set("timing_type", "rising_edge")
+    power = Group("internal_power").set("related_pin", Quoted(kind.clock)).set("related_pg_pin", "VDD")
+    slews_ns = [ns(slew) for slew in slews]
+    for edge in ("rise", "fall"):
+        arc = cell["arcs"][edge]
+        timing.add(table_group(f"cell_{edge}", f"delay_{name}", slews_ns, arc["delay"], loads_ff))
+        timing.add(table_group(f"{edge}_transition", f"delay_{name}", slews_ns, arc["slew"], loads_ff))
+        power.add(table_group(f"{edge}_power", f"energy_{name}", slews_ns, arc["energy"], loads_ff, scale=fj))
+    output.add(timing, power)
+    group.add(data, clock, output)
+    return group
+
+
+def write_atomically(path, text):
+    """Replace the file only once the new text is whole on disk."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
+# hand check
+
+TGOX = {"n": 2.45e-9, "p": 2.65e-9}      # SG13G2 process spec, TGOXNW and TGOXPW
+MILLER = {"n": 0.36e-9, "p": 0.35e-9}     # CMILLERN and CMILLERP, F/m of width on each side
+EPSILON_OX = 3.9 * 8.854e-12
+
+
+def hand_check(cell, schematic, found):
+    """Pin capacitance from the gate areas that each input drives, against the characterised figure."""
+    from . import cdl
+    circuit = cdl.subckt(schematic, cell)
+    lines = [f"{cell}: input capacitance from gate area, Cox = 3.9 eps0 / TGOX (process spec) and overlap CMILLER on each side of the gate",
+             f"Cox: nmos {EPSILON_OX / TGOX['n'] * 1e3:.2f} fF/um2 (TGOXNW {TGOX['n'] * 1e9} nm), pmos {EPSILON_OX / TGOX['p'] * 1e3:.2f} fF/um2 "
+             f"(TGOXPW {TGOX['p'] * 1e9} nm); CMILLERN {MILLER['n'] * 1e6} fF/um, CMILLERP {MILLER['p'] * 1e6} fF/um", ""]
+    ratios = {}
+    for pin in found["tt"]["inputs"]:
+        total = 0.0
+        for device in circuit.devices.values():
+            if device.gate != pin:
+                continue
+            w, l = (cdl.length_um(value, schematic) * 1e-6 for value in (device.w, device.l))
+            area = w * l * device.m
+            channel = EPSILON_OX / TGOX[device.kind] * area
+            overlap = 2 * MILLER[device.kind] * w * device.m
+            total += channel + overlap
+            lines.append(f"  {pin}: {device.name} {device.model} W {w * 1e6:g} um L {l * 1e6:g} um: area {area * 1e12:.4f} um2, "
+                         f"channel {channel * 1e15:.3f} fF, overlap {overlap * 1e15:.3f} fF")
+        for corner, results in found.items():
+            stated = results["inputs"][pin]["capacitance"]
+            ratios[pin, corner] = stated / total
+            lines.append(f"  {pin} at {corner}: hand {total * 1e15:.3f} fF, Liberty {stated * 1e15:.3f} fF, ratio {stated / total:.2f}")
+        lines.append("")
+    return "\n".join(lines), ratios
+
+
+# command
+
+def bench_for(cell, corner, netlist_pattern, spice):
+    if cell not in CELLS:
+        raise CharacteriseError(f"{cell}: the characteriser has no description of this cell (known: {', '.join(CELLS)})")
+    kind = CELLS[cell]
+    source = ROOT / netlist_pattern.format(cell=cell)
+    ports = read_netlist(source, cell)
+    for pin in (kind.data, kind.clock, kind.output):
+        if pin not in ports:
+            raise CharacteriseError(f"{source}: .subckt {cell} has no port {pin}")
+    folder = ROOT / "build/char" / cell
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "netlist.spice"
+    netlist.write_text(solvable(source.read_text(errors="replace")))
+    return Bench(cell, kind, corner, netlist, ports, folder / corner.name, spice)
+
+
+def characterise(cells, jobs, config_path, netlist_pattern, lef_patterns):
+    config = read_config(config_path)
+    chosen = corners(config)
+    spice = config.get("spice", {})
+    benches = {(cell, corner.name): bench_for(cell, corner, netlist_pattern, spice) for cell in cells for corner in chosen}
+    areas = {cell: lef_area(cell, [ROOT / pattern.format(cell=cell) for pattern in lef_patterns]) for cell in cells}
+    pool = Pool(jobs)
+    found = {key: {"max_transition": {}, "arcs": {}, "inputs": {}, "leakage": {}, "setup": {}, "hold": {}, "pulse": {}} for key in benches}
+
+    pool.drive([max_transition_task(bench, edge, found[key]["max_transition"]) for key, bench in benches.items() for edge in (0, 1)])
+
+    tasks = []
+    for key, bench in benches.items():
+        results = found[key]
+        limit = float(f"{least(entry['slew'] for entry in results['max_transition'].values()):.3g}")
+        slews = geometric(FIRST_SLEW, limit, TABLE_POINTS)
+        constraint_slews = slews[::(TABLE_POINTS - 1) // (CONSTRAINT_POINTS - 1)]
+        loads = geometric(*bench.kind.loads, TABLE_POINTS)
+        results |= {"limit": limit, "slews": slews, "constraint_slews": constraint_slews, "loads": loads}
+        tasks += [arc_task(bench, edge, slews, loads, results["arcs"]) for edge in (0, 1)]
+        tasks += [input_task(bench, slews, results["inputs"]), leakage_task(bench, results["leakage"])]
+        for kind_name in ("setup", "hold"):
+            for data_edge in (0, 1):
+                for i, clock_slew in enumerate(constraint_slews):
+                    for j, data_slew in enumerate(constraint_slews):
+                        for switching in (True, False):
+                            tasks.append(constraint_task(bench, kind_name, data_edge, clock_slew, data_slew, switching,
+                                                         results[kind_name], (data_edge, i, j, switching)))
+        for high in (True, False):
+            for i, slew in enumerate(constraint_slews):
+                for data in (0, 1):
+                    tasks.append(pulse_task(bench, high, slew, data, results["pulse"], (high, i, data)))
+    pool.drive(tasks)
+
+    libraries = {corner.name: {} for corner in chosen}
+    for (cell, corner_name), results in found.items():
+        count = len(results["constraint_slews"])
+        entry = {"kind": benches[cell, corner_name].kind, "area": areas[cell], "max_transition": results["limit"],
+                 "slews": results["slews"], "loads": results["loads"], "constraint_slews": results["constraint_slews"],
+                 "arcs": results["arcs"], "inputs": results["inputs"], "leakage": results["leakage"]}
+        for kind_name in ("setup", "hold"):
+            entry[kind_name] = {edge: [[worst(results[kind_name][data_edge, i, j, switching] for switching in (True, False))
+                                        for j in range(count)] for i in range(count)]
+                                for edge, data_edge in (("rise", 1), ("fall", 0))}
+        entry["pulse"] = {level: [worst(results["pulse"][high, i, data] for data in (0, 1)) for i in range(count)]
+                          for level, high in (("high", True), ("low", False))}
+        libraries[corner_name][cell] = entry
+    return chosen, libraries, found, pool.sessions
+
+
+def report(found):
+    """The raw figures, for the datasheets, with keys made readable."""
+    def plain(value):
+        if isinstance(value, dict):
+            return {" ".join(map(str, key)) if isinstance(key, tuple) else str(key): plain(item) for key, item in value.items()}
+        if isinstance(value, (list, tuple)):
+            return [plain(item) for item in value]
+        if isinstance(value, FlipFlop):
+            return dataclasses.asdict(value)
+        return value
+
+    return json.dumps({f"{cell}/{corner}": plain(results) for (cell, corner), results in found.items()}, indent=1)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ulsca.characterise", description="Characterise cells into build/lib/*.lib.")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice sessions at once (default: nproc)")
+    parser.add_argument("--config", default=None, help="signoff configuration (default: signoff/ulsca.toml)")
+    parser.add_argument("--netlist", default="build/extracted/{cell}.spice", help="netlist of each cell, {cell} for its name")
+    parser.add_argument("--lef", action="append", default=None, help="LEF of each cell, {cell} for its name; the first that exists")
+    args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs takes 1 or more")
+    config = Path(args.config) if args.config else ROOT / "signoff/ulsca.toml"
+    lefs = args.lef or ["build/lef/{cell}.lef", "cells/{cell}/{cell}.lef"]
+    started = time.monotonic()
+    try:
+        chosen, libraries, found, sessions = characterise(args.cells, args.jobs, config, args.netlist, lefs)
+        texts = {corner.library: liberty.write(library_group(corner, libraries[corner.name])) + "\n" for corner in chosen}
+        schematic = ROOT / "cells" / args.cells[0] / f"{args.cells[0]}.cdl"
+        checks = []
+        for cell in args.cells:
+            text, ratios = hand_check(cell, ROOT / "cells" / cell / f"{cell}.cdl",
+                                      {corner.name: libraries[corner.name][cell] for corner in chosen})
+            checks.append(text)
+    except (CharacteriseError, liberty.LibertyError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    for name, text in texts.items():
+        write_atomically(ROOT / "build/lib" / f"{name}.lib", text)
+        print(f"wrote build/lib/{name}.lib")
+    write_atomically(ROOT / "build/char/hand_check.txt", "\n".join(checks))
+    write_atomically(ROOT / "build/char/results.json", report(found) + "\n")
+    for (cell, corner_name), results in found.items():
+        edges = results["max_transition"]
+        print(f"{cell} {corner_name}: clock max_transition {results['limit'] * 1e12:.0f} ps "
+              f"(falling edge {edges['fall']['slew'] * 1e12:.0f} ps, rising edge {edges['rise']['slew'] * 1e12:.0f} ps"
+              + "".join(f"; the {edge} edge held at every slew tried" for edge, entry in edges.items() if not entry["bounded"]) + ")")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    cpu = sum(one.ru_utime + one.ru_stime for one in usage)
+    print(f"characterised {len(args.cells)} cell(s) at {len(chosen)} corners in {sessions} ngspice sessions: "
+          f"wall {time.monotonic() - started:.1f} s, {cpu:.1f} core-seconds on {args.jobs} jobs")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
