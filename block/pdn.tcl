@@ -1,0 +1,10 @@
+# the platform's ring needs a core of 100 um, so the rails are tied by Metal4 stripes that are the supply pins
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {Metal4}
+add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -followpins
+add_pdn_stripe -grid {grid} -layer {Metal4} -width {1.2} -pitch {14.4} -offset {3.6} \
+  -extend_to_boundary
+add_pdn_connect -grid {grid} -layers {Metal1 Metal4}

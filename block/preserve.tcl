@@ -1,0 +1,5 @@
+# join the glue buffers' supplies before marking them do-not-touch, because global_connect skips such instances (ODB-0383)
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+set_dont_touch [get_cells {in_buf out_buf}]
