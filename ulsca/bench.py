@@ -100,6 +100,8 @@ def deck(conditions, transient, data):
         f'.include "{conditions.header}"',
         f'.include "{conditions.netlist}"',
         *transient.circuit,
+        # with trapezoidal integration a floating node of a PMOS stack drove the step to 1e-21 s at 125 C
+        ".option method=gear",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -205,6 +207,7 @@ class Judgement:
 def judge(time, clock, output, vdd, ratio, periods, clock_level, start=0.0, stop=None):
     stop = time[-1] if stop is None else stop
     clock_edges = crossings(time, clock, clock_level)
+    clock_edges = clock_edges[clock_edges >= start]
     output_edges = crossings(time, output, vdd / 2)
     output_edges = output_edges[(output_edges >= start) & (output_edges <= stop)]
     if not len(clock_edges):
@@ -219,7 +222,7 @@ def judge(time, clock, output, vdd, ratio, periods, clock_level, start=0.0, stop
         bottom, top = output[inside].min(), output[inside].max()
         counts.append(count)
         if count != ratio:
-            reasons.append(f"an output period at {begin * 1e9:.3f} ns holds {count} input periods, not {ratio}")
+            reasons.append(f"the output period at {begin * 1e9:.3f} ns holds {count} input period{'s' * (count != 1)}, not {ratio}")
         elif bottom >= low_fraction * vdd or top <= high_fraction * vdd:
             reasons.append(f"OUT swings only from {bottom:.3f} to {top:.3f} V in the output period at {begin * 1e9:.3f} ns")
         else:
@@ -287,7 +290,8 @@ def bisect(search, passes):
         else:
             low = point
 
-    # The bracket's ends are never simulated, so a search is refused unless its own points straddle pass and fail.
+    # The bracket's ends are never simulated, so a search whose own points do not straddle pass and fail raises
+    # rather than print an edge, because signoff judges every number printed under a figure's name and reads no flag.
     passing = [point for point, passed in trials if passed]
     if not passing or len(passing) == len(trials):
         word = "passed" if passing else "failed"

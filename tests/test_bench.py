@@ -1,0 +1,276 @@
+import math
+from pathlib import Path
+
+import numpy
+import pytest
+
+from ulsca import bench
+from conftest import root
+
+cases = root / "tests/cases"
+vdd = 1.2
+period = 1e-9
+vectors = ("v(clk)", "v(qn)", "i(vdut)")
+
+
+def record(counts, levels=None, delay=0.3, tail=1.5):
+    """A sine clock and an output whose k-th whole period holds counts[k] input periods."""
+    levels = levels or {}
+    ramp = 0.05 * period
+    clock_edges = period / 4 + period * numpy.arange(sum(counts) + 8)
+    rises = clock_edges[1 + numpy.concatenate(([0], numpy.cumsum(counts)))] + delay * period
+    points, low = [(0.0, 0.0)], 0.0
+    for index, (start, end) in enumerate(zip(rises[:-1], rises[1:])):
+        bottom, top = levels.get(index, (0.0, vdd))
+        middle = (start + end) / 2
+        points += [(start - ramp, low), (start + ramp, top), (middle - ramp, top), (middle + ramp, bottom)]
+        low = bottom
+    last = rises[-1]
+    points += [(last - ramp, low), (last + ramp, vdd), (last + period / 2 - ramp, vdd), (last + period / 2 + ramp, 0.0)]
+    time = numpy.arange(0, last + tail * period, period / 200)
+    clock = vdd / 2 - vdd / 2 * numpy.cos(2 * math.pi * time / period)
+    output = numpy.interp(time, *zip(*points))
+    return time, clock, output
+
+
+def judged(counts, levels=None, periods=10, **options):
+    time, clock, output = record(counts, levels, **options)
+    return bench.judge(time, clock, output, vdd, 2, periods, vdd / 2)
+
+
+# parser
+
+def test_reads_waveforms():
+    waves = bench.read_waveforms(cases / "waves_good.txt", vectors)
+    assert len(waves.time) == 3
+    assert waves["i(vdut)"][0] == pytest.approx(-6.4147600456e-08)
+
+
+def test_garbled_line_is_refused():
+    with pytest.raises(bench.BenchError, match=r"waves_garbled\.txt:3: garbled line"):
+        bench.read_waveforms(cases / "waves_garbled.txt", vectors)
+
+
+def test_short_line_is_refused():
+    with pytest.raises(bench.BenchError, match=r"waves_short\.txt:3: garbled line"):
+        bench.read_waveforms(cases / "waves_short.txt", vectors)
+
+
+def test_missing_measurement_is_refused():
+    with pytest.raises(bench.BenchError, match=r"lacks the vector i\(vdut\)"):
+        bench.read_waveforms(cases / "waves_missing.txt", vectors)
+
+
+def test_empty_run_is_refused():
+    with pytest.raises(bench.BenchError, match="empty run"):
+        bench.read_waveforms(cases / "waves_empty.txt", vectors)
+
+
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(bench.BenchError, match="no waveform file"):
+        bench.read_waveforms(tmp_path / "none.txt", vectors)
+
+
+def test_ngspice_failures_are_recognised():
+    assert bench.ngspice_errors.search('doAnalyses: TRAN:  Timestep too small; time = 2.2e-05: trouble with node "xdut.p1"')
+    assert bench.ngspice_errors.search("Error: unknown subckt: xdut qn clk qn vdd_dut 0 nokit_dff")
+    assert not bench.ngspice_errors.search("No. of Data Rows : 2608")
+
+
+# judge
+
+def test_exact_division_passes():
+    verdict = judged([2] * 12)
+    assert verdict.passed, verdict.reason
+    assert (verdict.lowest, verdict.highest) == (2, 2)
+    assert len(verdict.counts) == 12
+    assert verdict.lock == pytest.approx(1.3 * period, abs=0.02 * period)
+
+
+@pytest.mark.parametrize("counts", [[2, 2, 3, 2, 2, 1] + [2] * 6, [2, 2, 1, 2, 2, 3] + [2] * 6])
+def test_lowest_and_highest_in_either_order(counts):
+    verdict = judged(counts)
+    assert not verdict.passed
+    assert (verdict.lowest, verdict.highest) == (1, 3)
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_one_wrong_period_fails(count):
+    verdict = judged([2] * 5 + [count] + [2] * 6)
+    assert not verdict.passed
+    assert f"holds {count} input period" in verdict.reason
+
+
+@pytest.mark.parametrize("bottom, top, passes", [
+    (0.105 * vdd, vdd, False),
+    (0.095 * vdd, vdd, True),
+    (0.0, 0.895 * vdd, False),
+    (0.0, 0.905 * vdd, True),
+])
+def test_swing_limits(bottom, top, passes):
+    verdict = judged([2] * 12, {5: (bottom, top)})
+    assert verdict.passed == passes, verdict.reason
+    assert passes or "swings only" in verdict.reason
+
+
+def test_lock_is_the_first_exact_period():
+    verdict = judged([1, 3] + [2] * 11)
+    assert verdict.passed, verdict.reason
+    assert len(verdict.counts) == 11
+    assert verdict.lock == pytest.approx(5.3 * period, abs=0.02 * period)
+
+
+def test_too_few_periods_after_lock_fail():
+    verdict = judged([2] * 6)
+    assert not verdict.passed
+    assert "only 6 output periods after lock, 10 needed" in verdict.reason
+
+
+def test_output_that_stops_fails():
+    verdict = judged([2] * 12, tail=6)
+    assert not verdict.passed
+    assert "stops rising" in verdict.reason
+
+
+def test_flat_output_fails():
+    time, clock, _ = record([2] * 12)
+    verdict = bench.judge(time, clock, numpy.full_like(time, vdd), vdd, 2, 10, vdd / 2)
+    assert not verdict.passed
+    assert verdict.counts == ()
+
+
+def test_window_leaves_out_earlier_periods():
+    time, clock, output = record([3, 3] + [2] * 12)
+    verdict = bench.judge(time, clock, output, vdd, 2, 10, vdd / 2, start=7 * period)
+    assert verdict.passed, verdict.reason
+    assert verdict.start >= 7 * period
+
+
+# supply power
+
+def test_power_of_a_constant_current():
+    time = numpy.linspace(0, 10e-9, 101)
+    current = numpy.full_like(time, -2e-3)
+    assert bench.supply_power(time, current, vdd, 1.05e-9, 8.95e-9) == pytest.approx(2.4e-3)
+
+
+def test_power_window_cuts_between_samples():
+    time = numpy.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    current = numpy.array([0.0, 0.0, -1e-3, -1e-3, -1e-3])
+    assert bench.supply_power(time, current, 1.0, 1.5e-9, 3.5e-9) == pytest.approx((0.5 * 0.75 + 1.5) / 2 * 1e-3)
+
+
+def test_power_window_outside_the_run_is_refused():
+    time = numpy.linspace(0, 1e-9, 11)
+    with pytest.raises(bench.BenchError, match="outside the run"):
+        bench.supply_power(time, numpy.zeros_like(time), vdd, 0.5e-9, 2e-9)
+
+
+# bisection
+
+def counted(threshold, passes_above):
+    calls = []
+
+    def passes(point):
+        calls.append(point)
+        return point >= threshold if passes_above else point < threshold
+
+    return calls, passes
+
+
+def test_fmax_stops_after_eight_steps():
+    search = bench.Search("fmax", 1e9, 13e9, 8, passes_above=False)
+    calls, passes = counted(5.2e9, False)
+    found = bench.bisect(search, passes)
+    assert len(calls) == 8
+    assert found.value <= 5.2e9 < found.value + 12e9 / 256 + 1
+    assert found.high - found.low == pytest.approx(12e9 / 256)
+
+
+def test_fmin_stops_after_four_steps_on_a_log_scale():
+    search = bench.Search("fmin", 25e6, 1.6e9, 4, passes_above=True, logarithmic=True)
+    calls, passes = counted(70e6, True)
+    found = bench.bisect(search, passes)
+    assert len(calls) == 4
+    assert found.value >= 70e6 > found.low
+    assert found.high / found.low == pytest.approx(64 ** (1 / 16))
+
+
+def test_swing_stops_after_five_steps():
+    search = bench.Search("swing", 0.0, vdd, 5, passes_above=True)
+    calls, passes = counted(0.41, True)
+    found = bench.bisect(search, passes)
+    assert len(calls) == 5
+    assert found.value - vdd / 32 < 0.41 <= found.value
+
+
+linear = bench.Search("fmax", 0.0, 256.0, 8, passes_above=False)
+logarithmic = bench.Search("fmin", 1.0, 2.0 ** 16, 4, passes_above=True, logarithmic=True)
+
+
+@pytest.mark.parametrize("search, threshold, end", [
+    (linear, 257.0, "upper"),
+    (linear, -1.0, "lower"),
+    (logarithmic, 0.5, "lower"),
+    (logarithmic, 2.0 ** 17, "upper"),
+])
+def test_one_step_past_the_bracket_is_refused(search, threshold, end):
+    calls, passes = counted(threshold, search.passes_above)
+    with pytest.raises(bench.BracketError, match=f"past its {end} end"):
+        bench.bisect(search, passes)
+    assert len(calls) == search.steps
+
+
+@pytest.mark.parametrize("search, threshold, value", [
+    (linear, 254.5, 254.0),
+    (linear, 1.5, 1.0),
+    (logarithmic, 3.0, 4.0),
+    (logarithmic, 2.0 ** 14 + 1, 2.0 ** 15),
+])
+def test_one_step_inside_the_bracket_is_found(search, threshold, value):
+    _, passes = counted(threshold, search.passes_above)
+    assert bench.bisect(search, passes).value == value
+
+
+def test_empty_bracket_is_refused():
+    with pytest.raises(bench.BenchError, match="is no search"):
+        bench.bisect(bench.Search("fmax", 2.0, 1.0, 8, passes_above=False), lambda point: True)
+
+
+# run conditions and deck
+
+def environment(folder):
+    return {
+        "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "125", "SIGNOFF_DIR": str(folder),
+        "SIGNOFF_HEADER": str(cases / "waves_good.txt"), "SIGNOFF_NETLIST": str(cases / "waves_good.txt"),
+    }
+
+
+def test_plain_and_conditioned_runs(tmp_path):
+    assert not bench.conditions(environment(tmp_path / "tt")).conditioned
+    assert bench.conditions(environment(tmp_path / "tt_temp_125")).conditioned
+
+
+def test_run_outside_signoff_is_refused(tmp_path):
+    told = environment(tmp_path / "tt")
+    del told["SIGNOFF_HEADER"]
+    with pytest.raises(bench.BenchError, match="SIGNOFF_HEADER unset"):
+        bench.conditions(told)
+
+
+def test_deck_reads_header_and_netlist(tmp_path):
+    conditions = bench.conditions(environment(tmp_path / "tt"))
+    sine = bench.Sine.full(1e9, vdd)
+    text = bench.deck(conditions, bench.Transient("power", (sine.source("vclk", "clk"),), 26e-9, 1e-11, vectors), "power.txt")
+    assert text.startswith("* power at tt")
+    assert f'.include "{cases / "waves_good.txt"}"' in text
+    assert "vclk clk 0 sin(0.6 0.6 1e+09 0 0 -90)" in text
+    assert "set num_threads=1" in text
+    assert "tran 1e-11 2.6e-08 0 1e-11" in text
+    assert "wrdata power.txt v(clk) v(qn) i(vdut)" in text
+    assert Path(text.splitlines()[1].split('"')[1]).is_file()
+
+
+def test_mode_input_steps_with_its_edge():
+    line = bench.step_source("vmc", "mc", 1.2, 0.0, 20e-9)
+    assert line == "vmc mc 0 pwl(0 1.2 2e-08 1.2 2.002e-08 0)"
