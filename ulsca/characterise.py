@@ -8,6 +8,7 @@ import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -19,7 +20,7 @@ from .liberty import Group, Quoted, row_text
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = "ihp-sg13g2"
-PROCESSES = ("tt", "ss", "ff")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "bcs", "wcs")
 
 # signoff's rig: the least settling time of a cell with a Liberty view, the slew of the edges that lead up
@@ -30,15 +31,16 @@ RIG_LOAD = 2e-15
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
 FIRST_SLEW = 10e-12
-SLEW_SPAN = (10e-12, 2.56e-9)
+SLEW_SPAN = (FIRST_SLEW, 2.56e-9)
 SLEW_STEPS = 8
 CONSTRAINT_POINTS = 3
 TABLE_POINTS = 5
 PUSH_OUT = 0.10
 GLITCH_MARGIN = 0.10
 SETTLED = 0.10
-RESOLUTION = 1e-12
+RESOLUTION = 2e-12
 MOST_STEPS = 12
+FEWEST_TRIALS = 6
 SESSION_MINUTES = 10
 
 
@@ -168,11 +170,31 @@ def read_netlist(path, name):
     path = Path(path)
     if not path.is_file():
         raise CharacteriseError(f"{path}: no such netlist (run `signoff extract signoff/ulsca.toml {name}`)")
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+    for line in path.read_text(errors="replace").splitlines():
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
             return words[2:]
     raise CharacteriseError(f"{path}: no .subckt {name}")
+
+
+def inner_nodes(text, name, ports):
+    """The nets of the .subckt NAME that are not its ports."""
+    found, inside = set(), False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == name
+            continue
+        if words[0].lower().startswith(".ends"):
+            inside = False
+            continue
+        if not inside or words[0].startswith((".", "+")):
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        found |= set(plain[:2] if words[0][0].lower() in "rcl" else plain[:-1])
+    return sorted(net for net in found - set(ports) if net != "0")
 
 
 def solvable(text):
@@ -222,6 +244,18 @@ class Trial:
     measures: dict = dataclasses.field(default_factory=dict)
     optional: set = dataclasses.field(default_factory=set)
     info: dict = dataclasses.field(default_factory=dict)
+    operating_point: bool = False
+    vectors: dict = dataclasses.field(default_factory=dict)
+
+    @property
+    def longest(self):
+        """signoff's longest time step, a twentieth of the watched span."""
+        return (self.end - self.watch) / 20
+
+    @property
+    def saved(self):
+        """When the saved waveforms begin."""
+        return max(0.0, self.watch - self.longest)
 
 
 def trial(inputs, path, events, load, settle=STEP):
@@ -270,6 +304,7 @@ class Bench:
     ports: list
     folder: Path
     spice: dict
+    nodes: tuple = ()
 
     @property
     def inputs(self):
@@ -304,16 +339,35 @@ def deck(bench, trials, title):
     abstol = RIG_LOAD * corner.vdd / STEP / 1000
     supplies = [names[port] for port in bench.ports if bench.supply(port) is not None]
     probes = [f"v({names[pin]})" for pin in bench.inputs + [kind.output]] + [f"i(v{name})" for name in [names[pin] for pin in bench.inputs] + supplies]
+    probes += sorted({probe for one in trials for text in one.measures.values() for probe in re.findall(r"\bv\(xdut\.[^)]+\)", text)})
     lines += [f".option noinit {OPTIONS} abstol={abstol:.3g}", ".control", f"save {' '.join(probes)}"]
     for at, one in enumerate(trials):
         if at:
             lines += [f"alter @v{names[pin]}[pwl] = [ {pwl(one.start[pin], one.edges, pin, corner.vdd)} ]" for pin in bench.inputs]
             lines += [f"alter cload_{output} = {one.load:.9g}"]
-        longest = min((one.end - one.watch) / 20, 20e-12)
-        lines += [f"tran {longest / 10:.6g} {one.end:.12g} {max(0.0, one.watch - longest):.12g} {longest:.6g}"]
-        lines += [f"meas tran m{at}_{name} {text}" for name, text in one.measures.items()]
+        lines += [f"tran {one.longest / 10:.6g} {one.end:.12g} {one.saved:.12g} {one.longest:.6g}"]
+        lines += [f"let m{at}_{name} = {text}" for name, text in one.vectors.items()]
+        lines += [f"meas tran m{at}_{name} {text.format(trial=f'm{at}')}" for name, text in one.measures.items()]
         lines += ["destroy all"]
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+
+def operating_deck(bench, trials, title):
+    """Each trial is a state of its own subcircuit, with its inputs held and its nets set to where a transient left them."""
+    corner, kind = bench.corner, bench.kind
+    names = {port: node(port) for port in bench.ports}
+    lines = [f"* {bench.cell} at {corner.name}: {title}", *header(corner, bench.spice), f'.include "{bench.netlist}"']
+    control = []
+    for at, one in enumerate(trials):
+        lines += [f".subckt state{at}", f"xdut {' '.join(names[port] for port in bench.ports)} {bench.cell}"]
+        lines += [f"v{names[port]} {names[port]} 0 {bench.supply(port):.9g}" for port in bench.ports if bench.supply(port) is not None]
+        lines += [f"v{names[pin]} {names[pin]} 0 {one.start[pin] * corner.vdd:.9g}" for pin in bench.inputs]
+        lines += [f"cload_{names[kind.output]} {names[kind.output]} 0 {one.load:.9g}", ".ends", f"x{at} state{at}"]
+        lines += [f".nodeset v(x{at}.{net})={volts:.9g}" for net, volts in one.info["nodes"].items()]
+        for name, text in one.measures.items():
+            control += [f"let m{at}_{name} = {text.format(state=f'x{at}', source=f'v.x{at}.v')}", f"print m{at}_{name}"]
+    lines += [".option klu abstol=1e-9 vntol=1e-5 itl1=1000", ".control", "op", *control, "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def parse(text, trials, log):
@@ -352,7 +406,7 @@ def simulate(bench, trials, title, folder):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*"):
         stale.unlink()
-    (folder / "deck.sp").write_text(deck(bench, trials, title))
+    (folder / "deck.sp").write_text((operating_deck if trials[0].operating_point else deck)(bench, trials, title))
     (folder / ".spiceinit").write_text(spiceinit(bench.spice))
     log = folder / "ngspice.log"
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK=KIT, OMP_NUM_THREADS="1")
@@ -377,31 +431,48 @@ class Pool:
         self.sessions = 0
 
     def drive(self, tasks):
-        """Run generators that yield lists of (bench, trial) and receive their {name: value} results."""
+        """Run generators that yield lists of (bench, trial) and receive their {name: value} results. A trial that
+        several tasks ask for in one round is run once."""
         asked = {}
         for task in tasks:
             self._advance(task, None, asked)
+        try:
+            self._rounds(asked)
+        except BaseException:
+            self.executor.shutdown(wait=True, cancel_futures=True)
+            raise
+
+    def _rounds(self, asked):
         round_ = 0
         while asked:
             round_ += 1
-            groups = {}
+            groups, wanted = {}, {}
             for task, requests in asked.items():
                 for at, (bench, one) in enumerate(requests):
-                    groups.setdefault((bench.cell, bench.corner.name), (bench, []))[1].append((task, at, one))
+                    key = (bench.cell, bench.corner.name, signature(one))
+                    if key not in wanted:
+                        groups.setdefault((bench.cell, bench.corner.name, one.operating_point), (bench, []))[1].append((key, one))
+                    wanted.setdefault(key, []).append((task, at))
             futures, answers = [], {task: [None] * len(requests) for task, requests in asked.items()}
-            for (cell, corner), (bench, items) in groups.items():
-                parts = min(len(items), max(self.jobs, -(-len(items) // 8)))
+            total = sum(len(items) for _, items in groups.values())
+            for (cell, corner, _), (bench, items) in groups.items():
+                # about one session for each worker in a round, since each session first spends 0.2 s reading the models
+                parts = max(1, min(-(-len(items) // FEWEST_TRIALS), round(self.jobs * len(items) / total)))
                 for part in range(parts):
                     chunk = items[part::parts]
                     self.sessions += 1
                     folder = bench.folder / f"session{self.sessions:04d}"
-                    futures.append((chunk, self.executor.submit(simulate, bench, [one for _, _, one in chunk], f"round {round_}", folder)))
+                    futures.append((chunk, self.executor.submit(simulate, bench, [one for _, one in chunk], f"round {round_}", folder)))
             for chunk, future in futures:
-                for (task, at, _), values in zip(chunk, future.result()):
-                    answers[task][at] = values
+                for (key, _), values in zip(chunk, future.result()):
+                    for task, at in wanted[key]:
+                        answers[task][at] = values
             current, asked = asked, {}
             for task in current:
                 self._advance(task, answers[task], asked)
+
+    def close(self):
+        self.executor.shutdown(wait=True)
 
     @staticmethod
     def _advance(task, answer, asked):
@@ -412,6 +483,11 @@ class Pool:
         if not requests:
             raise CharacteriseError("a task asked for no trial")
         asked[task] = requests
+
+
+def signature(one):
+    return (one.operating_point, tuple(sorted(one.start.items())), tuple(one.edges), one.load, one.watch, one.end,
+            tuple(sorted(one.measures.items())), tuple(sorted(one.vectors.items())), tuple(sorted(one.info.get("nodes", {}).items())))
 
 
 # measures
@@ -430,8 +506,11 @@ def edge_measures(bench, one, edge, since):
 
 
 def charge_measures(bench, one, source):
-    """The charge that a source delivers from the watch to the end, and its standing current at the end."""
-    one.measures |= {f"q_{source}": f"integ i(v{source}) from={one.watch:.12g} to={finish(one):.12g}",
+    """The charge that a source delivers over the saved span, and its standing current at the end. ngspice's own
+    meas integ resamples the current and misses a tenth of a short pulse at the trial's coarse steps, so the charge is
+    the trapezoid sum over the simulated points, as signoff takes it."""
+    one.vectors[f"qv_{source}"] = f"integ(i(v{source}))"
+    one.measures |= {f"q_{source}": f"find {{trial}}_qv_{source} at={finish(one):.12g}",
                      f"i_{source}": f"find i(v{source}) at={finish(one):.12g}"}
 
 
@@ -442,7 +521,7 @@ def finish(one):
 
 def delivered(values, one, source):
     """Charge delivered by the source, less its standing current."""
-    return -(values[f"q_{source}"] - values[f"i_{source}"] * (finish(one) - one.watch))
+    return -(values[f"q_{source}"] - values[f"i_{source}"] * (finish(one) - one.saved))
 
 
 def level_measures(bench, one, since):
@@ -489,8 +568,40 @@ def search(failing, passing, steps, make, judge):
     return passing, failed, passed
 
 
+def widening(low, high, make, judge, what, floor=None, most=2):
+    """Task steps: bisect between low (failing) and high (passing), widening the bracket about its middle, but not
+    below the floor, up to `most` times where no probe failed or none passed."""
+    for _ in range(most + 1):
+        value, failed, passed = yield from search(low, high, steps_for(abs(high - low)), make, judge)
+        if failed and passed:
+            return value
+        middle, half = (low + high) / 2, (high - low)
+        low, high = middle - half, middle + half
+        if floor is not None and low < floor:
+            low, high = floor, high + floor - low
+    raise CharacteriseError(f"{what}: the search never {'failed' if not failed else 'passed'} between {low * 1e12:.0f} and {high * 1e12:.0f} ps")
+
+
+def stepping(failing, step, make, judge, what, most=6, refine=3):
+    """Task steps: from a failing value, probe at doubling distances until one passes, then bisect the last gap."""
+    for _ in range(most):
+        probe = failing + step
+        requests = make(probe)
+        if judge(probe, [one for _, one in requests], (yield requests)):
+            value, _, _ = yield from search(failing, probe, refine, make, judge)
+            return value
+        failing, step = probe, 2 * step
+    raise CharacteriseError(f"{what}: still failing at {failing * 1e12:.0f} ps")
+
+
 def steps_for(span):
     return min(MOST_STEPS, max(6, math.ceil(math.log2(span / RESOLUTION))))
+
+
+def round_down(value, digits=3):
+    """The value cut, not rounded, to so many significant digits, so that a limit found to pass stays inside."""
+    scale = 10 ** (math.floor(math.log10(value)) - digits + 1)
+    return float(f"{math.floor(value / scale + 1e-9) * scale:.{digits}g}")
 
 
 def geometric(first, last, count, digits=4):
@@ -506,20 +617,22 @@ def vector(bench, data, clock):
 
 
 def stored_path(bench, stored, clock, data):
-    """A path from power-up to a state: the output holds `stored`, then the clock and data stand at these levels."""
+    """The path from power-up to a state that signoff's breadth-first search takes: a rising clock stores the
+    output's level, the data then changes while the clock is still high, and the clock falls last."""
     captured = 1 - stored
     path = [vector(bench, captured, 0), vector(bench, captured, 1)]
-    if clock == 0:
-        path.append(vector(bench, captured, 0))
     if data != captured:
-        path.append(vector(bench, data, clock))
+        path.append(vector(bench, data, 1))
+    if clock == 0:
+        path.append(vector(bench, data, 0))
     return path
 
 
 def settles(bench, values, level):
-    """Whether the output ends within SETTLED of the rail of this level."""
+    """Whether the output ends no further than SETTLED of the swing from the rail of this level. Coupling may push a
+    floating output past its rail, which is no loss."""
     vdd = bench.corner.vdd
-    return abs(values["fin"] - level * vdd) <= SETTLED * vdd
+    return values["fin"] >= (1 - SETTLED) * vdd if level else values["fin"] <= SETTLED * vdd
 
 
 def deviation(bench, values, level):
@@ -532,34 +645,54 @@ def delay_of(values, one):
     return None if values.get("dn") is None else values["dn"] - one.info["reference"]
 
 
+def reference_trial(bench, captured, stored, slew):
+    """A rising clock edge long after the data settled: the delay and the glitch that the races are judged against."""
+    one = trial(bench.inputs, stored_path(bench, stored, 0, captured), [(bench.kind.clock, 0.0, slew)], bench.kind.loads[0])
+    since = one.events[0][1] - ramp(slew) / 2
+    one.info = {"reference": one.events[0][1]}
+    level_measures(bench, one, since)
+    edge_measures(bench, one, 1 - captured, since)
+    one.optional |= {"d1", "dn", "a1", "an", "b1", "bn"}
+    return one
+
+
 # tasks
 
 def max_transition_task(bench, edge, found):
-    """The largest clock slew of this edge at which the output keeps its state, by bisection on a log scale."""
+    """The largest clock slew of this edge at which the output keeps its state, by bisection on a log scale. Kept means
+    that it ends within SETTLED of its rail, and that an output which should stand strays toward the other rail by no
+    more than GLITCH_MARGIN beyond what it does at the fastest edge. In a TSPC flip-flop a rising clock dips a
+    standing 1 at any speed, since the precharged S2 holds the last stage's pull-down on until S2 discharges."""
     kind, load = bench.kind, bench.kind.loads[0]
+    cases = [(stored, data) for stored in (0, 1) for data in (0, 1)]
 
-    def make(scaled):
-        slew, requests = math.exp(scaled), []
-        for stored in (0, 1):
-            for data in (0, 1):
-                one = trial(bench.inputs, stored_path(bench, stored, 1 - edge, data), [(kind.clock, 0.0, slew)], load)
-                expected = 1 - data if edge else stored
-                one.info = {"expected": expected, "standing": expected == stored}
-                level_measures(bench, one, one.events[0][1] - ramp(slew) / 2)
-                requests.append((bench, one))
+    def make(slew):
+        requests = []
+        for stored, data in cases:
+            one = trial(bench.inputs, stored_path(bench, stored, 1 - edge, data), [(kind.clock, 0.0, slew)], load)
+            expected = 1 - data if edge else stored
+            one.info = {"expected": expected, "standing": expected == stored}
+            level_measures(bench, one, one.events[0][1] - ramp(slew) / 2)
+            requests.append((bench, one))
         return requests
+
+    fastest = yield make(SLEW_SPAN[0])
+    glitches = [deviation(bench, values, expected) for values, (stored, data) in zip(fastest, cases)
+                for expected in [1 - data if edge else stored]]
 
     def judge(_, trials, results):
         return all(settles(bench, values, one.info["expected"])
-                   and (not one.info["standing"] or deviation(bench, values, one.info["expected"]) < 0.5)
-                   for one, values in zip(trials, results))
+                   and (not one.info["standing"] or deviation(bench, values, one.info["expected"]) <= glitch + GLITCH_MARGIN)
+                   for one, values, glitch in zip(trials, results, glitches))
 
     low, high = (math.log(value) for value in SLEW_SPAN)
-    value, failed, passed = yield from search(high, low, SLEW_STEPS, make, judge)
+    value, failed, passed = yield from search(high, low, SLEW_STEPS, lambda scaled: make(math.exp(scaled)), judge)
     if not passed:
         raise CharacteriseError(f"{bench.cell} at {bench.corner.name}: the output loses its state at every "
                                 f"{('falling', 'rising')[edge]} clock slew down to {SLEW_SPAN[0] * 1e12:g} ps")
-    found[("fall", "rise")[edge]] = {"slew": math.exp(value), "bounded": failed}
+    found[("fall", "rise")[edge]] = {"slew": math.exp(value), "bounded": failed,
+                                     "glitch_at_fastest": max(glitch for glitch, (stored, data) in zip(glitches, cases)
+                                                              if (1 - data if edge else stored) == stored)}
 
 
 def arc_task(bench, edge, slews, loads, found):
@@ -634,71 +767,76 @@ def input_task(bench, slews, found):
 
 
 def leakage_task(bench, found):
-    """Static power of each input level and stored value, from the supplies, 2 ns after the last edge."""
+    """Static power of each input level and stored value from the supplies, at the DC operating point that the nets
+    settle to from where a transient left them 2 ns after the last edge, as signoff measures it."""
     kind, vdd = bench.kind, bench.corner.vdd
     supply = node(supply_port(bench))
+    output = node(kind.output)
     states = [(data, clock, stored) for clock in (0, 1) for data in (0, 1) for stored in (0, 1)]
     trials = []
     for data, clock, stored in states:
         one = trial(bench.inputs, stored_path(bench, stored, clock, data), [], kind.loads[0])
-        one.measures[f"a_{supply}"] = f"avg i(v{supply}) from={one.watch:.12g} to={finish(one):.12g}"
+        one.measures |= {f"n{at}": f"find v(xdut.{net}) at={finish(one):.12g}" for at, net in enumerate(bench.nodes)}
+        one.measures["out"] = f"find v({output}) at={finish(one):.12g}"
         trials.append(one)
-    results = yield [(bench, one) for one in trials]
+    settled = yield [(bench, one) for one in trials]
+    points = []
+    for (data, clock, stored), values in zip(states, settled):
+        one = Trial(vector(bench, data, clock), [], kind.loads[0], 0.0, 0.0, [], operating_point=True)
+        one.info["nodes"] = {f"xdut.{net}": values[f"n{at}"] for at, net in enumerate(bench.nodes)} | {output: values["out"]}
+        one.measures = {"p": f"-{vdd:.9g} * i({{source}}{supply})", "out": f"v({{state}}.{output})"}
+        points.append(one)
+    results = yield [(bench, one) for one in points]
     for (data, clock, stored), values in zip(states, results):
         when = " & ".join(f"{'' if level else '!'}{pin}" for pin, level in ((kind.data, data), (kind.clock, clock), (kind.output, stored)))
-        found[when] = -vdd * values[f"a_{supply}"]
+        held = values["out"] >= (1 - SETTLED) * vdd if stored else values["out"] <= SETTLED * vdd
+        found[when] = {"watts": values["p"], "held": held}
 
 
-def constraint_task(bench, kind_name, data_edge, clock_slew, data_slew, switching, found, key):
-    """Setup or hold of a data edge against the rising clock, for one stored value: the least gap at which the output
-    ends right, and its delay pushes out by at most PUSH_OUT (or, where it stands, its glitch grows by at most GLITCH_MARGIN)."""
+def constraint_task(bench, kind_name, data_edge, clock_slew, data_slew, found, key):
+    """Setup or hold of a data edge against the rising clock: the least gap at which the output ends right with its
+    delay pushed out by at most PUSH_OUT. Where the output should stand, its glitch may grow by at most GLITCH_MARGIN;
+    that race is checked at the switching race's figure and searched on from there only if it fails."""
     kind = bench.kind
     captured = data_edge if kind_name == "setup" else 1 - data_edge
     expected = 1 - captured
-    stored = captured if switching else expected
-    path = stored_path(bench, stored, 0, 1 - data_edge)
-    load = kind.loads[0]
+    what = f"{bench.cell} at {bench.corner.name}: the {kind_name} of {kind.data} {('fall', 'rise')[data_edge]}"
 
-    def make(gap):
+    def make(gap, switching):
+        path = stored_path(bench, captured if switching else expected, 0, 1 - data_edge)
         if kind_name == "setup":
             events = [(kind.data, 0.0, data_slew), (kind.clock, gap, clock_slew)]
         else:
             events = [(kind.clock, 0.0, clock_slew), (kind.data, gap, data_slew)]
-        one = trial(bench.inputs, path, events, load)
-        clock_time = next(at for pin, at, _ in one.events if pin == kind.clock)
+        one = trial(bench.inputs, path, events, bench.kind.loads[0])
         since = min(at - ramp(slew) / 2 for _, at, slew in one.events)
-        one.info = {"reference": clock_time}
+        one.info = {"reference": next(at for pin, at, _ in one.events if pin == kind.clock), "switching": switching}
         level_measures(bench, one, since)
         if switching:
             edge_measures(bench, one, expected, since)
             one.optional |= {"d1", "dn", "a1", "an", "b1", "bn"}
         return [(bench, one)]
 
-    far = ramp(clock_slew) + ramp(data_slew) + 1e-9
-    requests = make(far)
-    reference_values, = yield requests
-    if not settles(bench, reference_values, expected):
-        raise CharacteriseError(f"{bench.cell} at {bench.corner.name}: {kind_name} race of {kind.data} {('fall', 'rise')[data_edge]} "
-                                f"ends wrong even {far * 1e12:.0f} ps apart")
-    if switching:
-        limit = delay_of(reference_values, requests[0][1])
-        if limit is None:
-            raise CharacteriseError(f"{bench.cell} at {bench.corner.name}: no output edge in the {kind_name} reference run")
+    requests = [(bench, reference_trial(bench, captured, stored, clock_slew)) for stored in (captured, expected)]
+    references = yield requests
+    if not all(settles(bench, values, expected) for values in references) or delay_of(references[0], requests[0][1]) is None:
+        raise CharacteriseError(f"{what}: the clock edge alone leaves the output wrong")
+    limit, glitch = delay_of(references[0], requests[0][1]), deviation(bench, references[1], expected)
 
     def judge(_, trials, results):
         one, values = trials[0], results[0]
         if not settles(bench, values, expected):
             return False
-        if switching:
+        if one.info["switching"]:
             delay = delay_of(values, one)
             return delay is not None and delay <= (1 + PUSH_OUT) * limit
-        return deviation(bench, values, expected) <= deviation(bench, reference_values, expected) + GLITCH_MARGIN
+        return deviation(bench, values, expected) <= glitch + GLITCH_MARGIN
 
-    span = ramp(clock_slew) / 2 + ramp(data_slew) / 2 + 300e-12
-    value, failed, passed = yield from search(-span, span, steps_for(2 * span), make, judge)
-    if not failed or not passed:
-        raise CharacteriseError(f"{bench.cell} at {bench.corner.name}: the {kind_name} search of {kind.data} {('fall', 'rise')[data_edge]} "
-                                f"never {'failed' if not failed else 'passed'} within +-{span * 1e12:.0f} ps")
+    span = (ramp(clock_slew) + ramp(data_slew)) / 4 + 150e-12
+    value = yield from widening(-span, span, lambda gap: make(gap, True), judge, what)
+    requests = make(value, False)
+    if not judge(value, [requests[0][1]], (yield requests)):
+        value = yield from stepping(value, 4 * RESOLUTION, lambda gap: make(gap, False), judge, what + " with the output standing")
     found[key] = value
 
 
@@ -718,23 +856,18 @@ def pulse_task(bench, high, slew, data, found, key):
         one.optional |= {"d1", "dn", "a1", "an", "b1", "bn"}
         return [(bench, one)]
 
-    far = ramp(slew) + 1e-9
-    requests = make(far)
+    requests = [(bench, reference_trial(bench, data, data, slew))]
     reference, = yield requests
     limit = delay_of(reference, requests[0][1])
     if not settles(bench, reference, expected) or limit is None:
-        raise CharacteriseError(f"{bench.cell} at {bench.corner.name}: a {far * 1e12:.0f} ps {'high' if high else 'low'} clock pulse leaves the output wrong")
+        raise CharacteriseError(f"{bench.cell} at {bench.corner.name}: the clock edge alone leaves the output wrong")
 
     def judge(_, trials, results):
         delay = delay_of(results[0], trials[0])
         return settles(bench, results[0], expected) and delay is not None and delay <= (1 + PUSH_OUT) * limit
 
-    span = ramp(slew) + 600e-12
-    value, failed, passed = yield from search(0.0, span, steps_for(span), make, judge)
-    if not failed or not passed:
-        raise CharacteriseError(f"{bench.cell} at {bench.corner.name}: the {'high' if high else 'low'} pulse search "
-                                f"never {'failed' if not failed else 'passed'} within {span * 1e12:.0f} ps")
-    found[key] = value
+    span = ramp(slew) + 250e-12
+    found[key] = yield from widening(0.0, span, make, judge, f"{bench.cell} at {bench.corner.name}: the {'high' if high else 'low'} pulse", floor=0.0)
 
 
 # liberty
@@ -804,9 +937,9 @@ def cell_group(name, cell):
     slews, loads, constraint_slews = cell["slews"], cell["loads"], cell["constraint_slews"]
     loads_ff = [ff(load) for load in loads]
     group = Group("cell", name).set("area", round(cell["area"], 4))
-    group.set("cell_leakage_power", round(mean(cell["leakage"].values()) * 1e12, 4))
-    for when, watts in cell["leakage"].items():
-        group.add(Group("leakage_power").set("when", Quoted(when)).set("value", round(watts * 1e12, 4)).set("related_pg_pin", "VDD"))
+    group.set("cell_leakage_power", round(mean(state["watts"] for state in cell["leakage"].values()) * 1e12, 4))
+    for when, state in cell["leakage"].items():
+        group.add(Group("leakage_power").set("when", Quoted(when)).set("value", round(state["watts"] * 1e12, 4)).set("related_pg_pin", "VDD"))
     group.add(Group("pg_pin", "VDD").set("voltage_name", "VDD").set("pg_type", "primary_power"))
     group.add(Group("pg_pin", "VSS").set("voltage_name", "VSS").set("pg_type", "primary_ground"))
     group.add(Group("ff", "IQ, IQN").set("clocked_on", Quoted(kind.clock)).set("next_state", Quoted(kind.data)))
@@ -862,37 +995,50 @@ def write_atomically(path, text):
 
 # hand check
 
-TGOX = {"n": 2.45e-9, "p": 2.65e-9}      # SG13G2 process spec, TGOXNW and TGOXPW
-MILLER = {"n": 0.36e-9, "p": 0.35e-9}     # CMILLERN and CMILLERP, F/m of width on each side
+TGOX = {"n": 2.45e-9, "p": 2.65e-9}        # SG13G2 process spec: TGOXNW, TGOXPW
+MILLER = {"n": 0.36e-9, "p": 0.35e-9}       # CMILLERN, CMILLERP, F/m of gate width on each side
+THRESHOLD = {"n": 0.50, "p": 0.47}          # VTN10x013, |VTP10x013|
 EPSILON_OX = 3.9 * 8.854e-12
+HAND_FACTOR = 1.35
 
 
-def hand_check(cell, schematic, found):
-    """Pin capacitance from the gate areas that each input drives, against the characterised figure."""
+def hand_check(cell, schematic, stated):
+    """Pin capacitance from the gate area that each input drives, against the characterised figure. A swing to VDD
+    puts channel charge on a gate only above threshold, so each gate counts Cox W L (VDD - |Vt|) / VDD, plus its
+    overlap on both sides. stated is {corner: (vdd, {pin: farads})}. Returns (the text, the pins out of bounds)."""
     from . import cdl
-    circuit = cdl.subckt(schematic, cell)
-    lines = [f"{cell}: input capacitance from gate area, Cox = 3.9 eps0 / TGOX (process spec) and overlap CMILLER on each side of the gate",
-             f"Cox: nmos {EPSILON_OX / TGOX['n'] * 1e3:.2f} fF/um2 (TGOXNW {TGOX['n'] * 1e9} nm), pmos {EPSILON_OX / TGOX['p'] * 1e3:.2f} fF/um2 "
-             f"(TGOXPW {TGOX['p'] * 1e9} nm); CMILLERN {MILLER['n'] * 1e6} fF/um, CMILLERP {MILLER['p'] * 1e6} fF/um", ""]
-    ratios = {}
-    for pin in found["tt"]["inputs"]:
-        total = 0.0
-        for device in circuit.devices.values():
-            if device.gate != pin:
-                continue
+    try:
+        circuit = cdl.subckt(schematic, cell)
+    except cdl.CdlError as error:
+        raise CharacteriseError(str(error)) from None
+    lines = [f"{cell}: input capacitance by hand from the gate areas in {schematic.relative_to(ROOT) if schematic.is_relative_to(ROOT) else schematic}",
+             f"Cox = 3.9 eps0 / TGOX: nmos {EPSILON_OX / TGOX['n'] * 1e3:.2f} fF/um2 (TGOXNW {TGOX['n'] * 1e9:g} nm), "
+             f"pmos {EPSILON_OX / TGOX['p'] * 1e3:.2f} fF/um2 (TGOXPW {TGOX['p'] * 1e9:g} nm)",
+             f"overlap on each side: CMILLERN {MILLER['n'] * 1e9:g} fF/um, CMILLERP {MILLER['p'] * 1e9:g} fF/um; "
+             f"thresholds VTN10x013 {THRESHOLD['n']:g} V, |VTP10x013| {THRESHOLD['p']:g} V (SG13G2 process spec)",
+             f"each gate: Cox W L (VDD - |Vt|) / VDD + 2 Cmiller W; pass within a factor {HAND_FACTOR:g} of Liberty", ""]
+    wrong = []
+    pins = sorted({pin for _, figures in stated.values() for pin in figures})
+    for pin in pins:
+        devices = [device for device in circuit.devices.values() if device.gate == pin]
+        if not devices:
+            raise CharacteriseError(f"{schematic}: no device of {cell} has its gate on {pin}")
+        for device in devices:
             w, l = (cdl.length_um(value, schematic) * 1e-6 for value in (device.w, device.l))
-            area = w * l * device.m
-            channel = EPSILON_OX / TGOX[device.kind] * area
-            overlap = 2 * MILLER[device.kind] * w * device.m
-            total += channel + overlap
-            lines.append(f"  {pin}: {device.name} {device.model} W {w * 1e6:g} um L {l * 1e6:g} um: area {area * 1e12:.4f} um2, "
-                         f"channel {channel * 1e15:.3f} fF, overlap {overlap * 1e15:.3f} fF")
-        for corner, results in found.items():
-            stated = results["inputs"][pin]["capacitance"]
-            ratios[pin, corner] = stated / total
-            lines.append(f"  {pin} at {corner}: hand {total * 1e15:.3f} fF, Liberty {stated * 1e15:.3f} fF, ratio {stated / total:.2f}")
+            lines.append(f"  {pin}: {device.name} {device.model} W {w * 1e6:g} um L {l * 1e6:g} um m {device.m}: gate area "
+                         f"{w * l * device.m * 1e12:.4f} um2, Cox W L {EPSILON_OX / TGOX[device.kind] * w * l * device.m * 1e15:.3f} fF, "
+                         f"overlap {2 * MILLER[device.kind] * w * device.m * 1e15:.3f} fF")
+        for corner, (vdd, figures) in stated.items():
+            hand = sum(EPSILON_OX / TGOX[device.kind] * w * l * device.m * max(0.0, vdd - THRESHOLD[device.kind]) / vdd
+                       + 2 * MILLER[device.kind] * w * device.m
+                       for device in devices for w, l in [[cdl.length_um(value, schematic) * 1e-6 for value in (device.w, device.l)]])
+            ratio = figures[pin] / hand
+            good = 1 / HAND_FACTOR <= ratio <= HAND_FACTOR
+            wrong += [] if good else [f"{pin} at {corner} ({ratio:.2f})"]
+            lines.append(f"  {pin} at {corner}, VDD {vdd:g} V: hand {hand * 1e15:.3f} fF, Liberty {figures[pin] * 1e15:.3f} fF, "
+                         f"ratio {ratio:.2f} ({'pass' if good else 'FAIL'})")
         lines.append("")
-    return "\n".join(lines), ratios
+    return "\n".join(lines), wrong
 
 
 # command
@@ -909,58 +1055,93 @@ def bench_for(cell, corner, netlist_pattern, spice):
     folder = ROOT / "build/char" / cell
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "netlist.spice"
-    netlist.write_text(solvable(source.read_text(errors="replace")))
-    return Bench(cell, kind, corner, netlist, ports, folder / corner.name, spice)
+    text = solvable(source.read_text(errors="replace"))
+    netlist.write_text(text)
+    shutil.rmtree(folder / corner.name, ignore_errors=True)
+    bench = Bench(cell, kind, corner, netlist, ports, folder / corner.name, spice, tuple(inner_nodes(text, cell, ports)))
+    if strangers := [port for port in ports if port not in (kind.data, kind.clock, kind.output) and bench.supply(port) is None]:
+        raise CharacteriseError(f"{source}: port {', '.join(strangers)} of {cell} is neither a pin of its description nor a supply")
+    return bench
+
+
+def clock_limit(edges):
+    """The clock's max_transition: the lesser of the two edges' limits, cut to three digits."""
+    return round_down(least(entry["slew"] for entry in edges.values()))
+
+
+def constraint_table(results, count):
+    return [[results[i, j] for j in range(count)] for i in range(count)]
+
+
+def pulse_row(results, high, count):
+    """A pulse width for each clock slew: the worse of storing either level."""
+    return [worst(results[high, i, data] for data in (0, 1)) for i in range(count)]
+
+
+def entry_for(kind, area, results):
+    """What the Liberty writer needs of one cell at one corner."""
+    count = len(results["constraint_slews"])
+    entry = {"kind": kind, "area": area, "max_transition": results["limit"], "slews": results["slews"], "loads": results["loads"],
+             "constraint_slews": results["constraint_slews"], "arcs": results["arcs"], "inputs": results["inputs"],
+             "leakage": results["leakage"]}
+    for kind_name in ("setup", "hold"):
+        entry[kind_name] = {edge: constraint_table({key[1:]: value for key, value in results[kind_name].items() if key[0] == data_edge}, count)
+                            for edge, data_edge in (("rise", 1), ("fall", 0))}
+    entry["pulse"] = {level: pulse_row(results["pulse"], high, count) for level, high in (("high", True), ("low", False))}
+    return entry
 
 
 def characterise(cells, jobs, config_path, netlist_pattern, lef_patterns):
+    """Run every cell at every corner. Returns (the corners, {corner: {cell: entry}}, the raw results, the hand check
+    text, the number of sessions)."""
     config = read_config(config_path)
     chosen = corners(config)
     spice = config.get("spice", {})
     benches = {(cell, corner.name): bench_for(cell, corner, netlist_pattern, spice) for cell in cells for corner in chosen}
     areas = {cell: lef_area(cell, [ROOT / pattern.format(cell=cell) for pattern in lef_patterns]) for cell in cells}
-    pool = Pool(jobs)
+    schematics = {cell: ROOT / "cells" / cell / f"{cell}.cdl" for cell in cells}
+    for cell, path in schematics.items():
+        hand_check(cell, path, {})
     found = {key: {"max_transition": {}, "arcs": {}, "inputs": {}, "leakage": {}, "setup": {}, "hold": {}, "pulse": {}} for key in benches}
-
-    pool.drive([max_transition_task(bench, edge, found[key]["max_transition"]) for key, bench in benches.items() for edge in (0, 1)])
-
-    tasks = []
-    for key, bench in benches.items():
-        results = found[key]
-        limit = float(f"{least(entry['slew'] for entry in results['max_transition'].values()):.3g}")
-        slews = geometric(FIRST_SLEW, limit, TABLE_POINTS)
-        constraint_slews = slews[::(TABLE_POINTS - 1) // (CONSTRAINT_POINTS - 1)]
-        loads = geometric(*bench.kind.loads, TABLE_POINTS)
-        results |= {"limit": limit, "slews": slews, "constraint_slews": constraint_slews, "loads": loads}
-        tasks += [arc_task(bench, edge, slews, loads, results["arcs"]) for edge in (0, 1)]
-        tasks += [input_task(bench, slews, results["inputs"]), leakage_task(bench, results["leakage"])]
-        for kind_name in ("setup", "hold"):
-            for data_edge in (0, 1):
-                for i, clock_slew in enumerate(constraint_slews):
-                    for j, data_slew in enumerate(constraint_slews):
-                        for switching in (True, False):
-                            tasks.append(constraint_task(bench, kind_name, data_edge, clock_slew, data_slew, switching,
-                                                         results[kind_name], (data_edge, i, j, switching)))
-        for high in (True, False):
-            for i, slew in enumerate(constraint_slews):
-                for data in (0, 1):
-                    tasks.append(pulse_task(bench, high, slew, data, results["pulse"], (high, i, data)))
-    pool.drive(tasks)
-
+    pool = Pool(jobs)
+    try:
+        pool.drive([max_transition_task(bench, edge, found[key]["max_transition"]) for key, bench in benches.items() for edge in (0, 1)])
+        tasks = []
+        for key, bench in benches.items():
+            results = found[key]
+            limit = clock_limit(results["max_transition"])
+            slews = geometric(FIRST_SLEW, limit, TABLE_POINTS)
+            constraint_slews = slews[::(TABLE_POINTS - 1) // (CONSTRAINT_POINTS - 1)]
+            loads = geometric(*bench.kind.loads, TABLE_POINTS)
+            results |= {"limit": limit, "slews": slews, "constraint_slews": constraint_slews, "loads": loads}
+            tasks += [arc_task(bench, edge, slews, loads, results["arcs"]) for edge in (0, 1)]
+            tasks += [input_task(bench, slews, results["inputs"]), leakage_task(bench, results["leakage"])]
+            for kind_name in ("setup", "hold"):
+                for data_edge in (0, 1):
+                    for i, clock_slew in enumerate(constraint_slews):
+                        for j, data_slew in enumerate(constraint_slews):
+                            tasks.append(constraint_task(bench, kind_name, data_edge, clock_slew, data_slew, results[kind_name], (data_edge, i, j)))
+            for high in (True, False):
+                for i, slew in enumerate(constraint_slews):
+                    for data in (0, 1):
+                        tasks.append(pulse_task(bench, high, slew, data, results["pulse"], (high, i, data)))
+        pool.drive(tasks)
+    finally:
+        pool.close()
     libraries = {corner.name: {} for corner in chosen}
     for (cell, corner_name), results in found.items():
-        count = len(results["constraint_slews"])
-        entry = {"kind": benches[cell, corner_name].kind, "area": areas[cell], "max_transition": results["limit"],
-                 "slews": results["slews"], "loads": results["loads"], "constraint_slews": results["constraint_slews"],
-                 "arcs": results["arcs"], "inputs": results["inputs"], "leakage": results["leakage"]}
-        for kind_name in ("setup", "hold"):
-            entry[kind_name] = {edge: [[worst(results[kind_name][data_edge, i, j, switching] for switching in (True, False))
-                                        for j in range(count)] for i in range(count)]
-                                for edge, data_edge in (("rise", 1), ("fall", 0))}
-        entry["pulse"] = {level: [worst(results["pulse"][high, i, data] for data in (0, 1)) for i in range(count)]
-                          for level, high in (("high", True), ("low", False))}
-        libraries[corner_name][cell] = entry
-    return chosen, libraries, found, pool.sessions
+        libraries[corner_name][cell] = entry_for(benches[cell, corner_name].kind, areas[cell], results)
+    checks = []
+    for cell in cells:
+        stated = {corner.name: (corner.vdd, {pin: figures["capacitance"] for pin, figures in libraries[corner.name][cell]["inputs"].items()})
+                  for corner in chosen}
+        text, wrong = hand_check(cell, schematics[cell], stated)
+        checks.append(text)
+        if wrong:
+            write_atomically(ROOT / "build/char/hand_check.txt", "\n".join(checks))
+            raise CharacteriseError(f"{cell}: pin capacitance is more than a factor {HAND_FACTOR:g} from the gate-area estimate "
+                                    f"for {', '.join(wrong)}; see build/char/hand_check.txt")
+    return chosen, libraries, found, "\n".join(checks), pool.sessions
 
 
 def report(found):
@@ -980,7 +1161,7 @@ def report(found):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ulsca.characterise", description="Characterise cells into build/lib/*.lib.")
     parser.add_argument("cells", nargs="+", metavar="CELL")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice sessions at once (default: nproc)")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice sessions at once (default: nproc)")
     parser.add_argument("--config", default=None, help="signoff configuration (default: signoff/ulsca.toml)")
     parser.add_argument("--netlist", default="build/extracted/{cell}.spice", help="netlist of each cell, {cell} for its name")
     parser.add_argument("--lef", action="append", default=None, help="LEF of each cell, {cell} for its name; the first that exists")
@@ -991,21 +1172,15 @@ def main(argv=None):
     lefs = args.lef or ["build/lef/{cell}.lef", "cells/{cell}/{cell}.lef"]
     started = time.monotonic()
     try:
-        chosen, libraries, found, sessions = characterise(args.cells, args.jobs, config, args.netlist, lefs)
+        chosen, libraries, found, checks, sessions = characterise(args.cells, args.jobs, config, args.netlist, lefs)
         texts = {corner.library: liberty.write(library_group(corner, libraries[corner.name])) + "\n" for corner in chosen}
-        schematic = ROOT / "cells" / args.cells[0] / f"{args.cells[0]}.cdl"
-        checks = []
-        for cell in args.cells:
-            text, ratios = hand_check(cell, ROOT / "cells" / cell / f"{cell}.cdl",
-                                      {corner.name: libraries[corner.name][cell] for corner in chosen})
-            checks.append(text)
     except (CharacteriseError, liberty.LibertyError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     for name, text in texts.items():
         write_atomically(ROOT / "build/lib" / f"{name}.lib", text)
         print(f"wrote build/lib/{name}.lib")
-    write_atomically(ROOT / "build/char/hand_check.txt", "\n".join(checks))
+    write_atomically(ROOT / "build/char/hand_check.txt", checks)
     write_atomically(ROOT / "build/char/results.json", report(found) + "\n")
     for (cell, corner_name), results in found.items():
         edges = results["max_transition"]

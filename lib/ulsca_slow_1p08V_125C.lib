@@ -1,0 +1,298 @@
+library (ulsca_slow_1p08V_125C) {
+  comment : "Ulsca TSPC slices, characterised from the extracted netlists by ulsca.characterise";
+  delay_model : table_lookup;
+  technology (cmos);
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, ff);
+  nom_process : 1;
+  nom_temperature : 125;
+  nom_voltage : 1.08;
+  voltage_map (VDD, 1.08);
+  voltage_map (VSS, 0);
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0;
+  default_input_pin_cap : 0;
+  default_output_pin_cap : 0;
+  default_max_transition : 1.12;
+  default_operating_conditions : ulsca_slow_1p08V_125C;
+  operating_conditions (ulsca_slow_1p08V_125C) {
+    process : 1;
+    temperature : 125;
+    voltage : 1.08;
+    tree_type : balanced_tree;
+  }
+  lu_table_template (delay_ulsca_tspc_dff) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+    index_2 ("1, 2.378, 5.657, 13.45, 32");
+  }
+  lu_table_template (constraint_ulsca_tspc_dff) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.01, 0.1058, 1.12");
+    index_2 ("0.01, 0.1058, 1.12");
+  }
+  lu_table_template (pulse_ulsca_tspc_dff) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.01, 0.1058, 1.12");
+  }
+  power_lut_template (energy_ulsca_tspc_dff) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+    index_2 ("1, 2.378, 5.657, 13.45, 32");
+  }
+  power_lut_template (pin_energy_ulsca_tspc_dff) {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+  }
+  cell (ulsca_tspc_dff) {
+    area : 21.7728;
+    cell_leakage_power : 849.693;
+    leakage_power () {
+      when : "!D & !CLK & !QN";
+      value : 383.551;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D & !CLK & QN";
+      value : 383.551;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D & !CLK & !QN";
+      value : 785.92;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D & !CLK & QN";
+      value : 785.92;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D & CLK & !QN";
+      value : 720.92;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D & CLK & QN";
+      value : 720.976;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D & CLK & !QN";
+      value : 1508.35;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D & CLK & QN";
+      value : 1508.35;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 2.72766;
+      rise_capacitance : 2.7295;
+      fall_capacitance : 2.72581;
+      max_transition : 1.12;
+      internal_power () {
+        related_pg_pin : VDD;
+        rise_power (pin_energy_ulsca_tspc_dff) {
+          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+          values ("0.613914, 0.531923, 0.440005, 0.45552, 0.9008");
+        }
+        fall_power (pin_energy_ulsca_tspc_dff) {
+          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+          values ("3.82712, 3.77167, 3.72213, 3.70266, 3.91955");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_ulsca_tspc_dff) {
+          index_1 ("0.01, 0.1058, 1.12");
+          index_2 ("0.01, 0.1058, 1.12");
+          values ( \
+            "-0.00989583, 0.0139395, 0.117619", \
+            "-0.0495625, -0.0260495, 0.0645264", \
+            "-0.195223, -0.166478, -0.129069" \
+          );
+        }
+        fall_constraint (constraint_ulsca_tspc_dff) {
+          index_1 ("0.01, 0.1058, 1.12");
+          index_2 ("0.01, 0.1058, 1.12");
+          values ( \
+            "0.0952474, 0.13165, 0.33103", \
+            "0.122357, 0.158158, 0.327794", \
+            "0.286165, 0.316179, 0.449626" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_ulsca_tspc_dff) {
+          index_1 ("0.01, 0.1058, 1.12");
+          index_2 ("0.01, 0.1058, 1.12");
+          values ( \
+            "0.0556641, 0.0340742, 0.0921549", \
+            "0.099125, 0.0781484, 0.143249", \
+            "0.300716, 0.271011, 0.288818" \
+          );
+        }
+        fall_constraint (constraint_ulsca_tspc_dff) {
+          index_1 ("0.01, 0.1058, 1.12");
+          index_2 ("0.01, 0.1058, 1.12");
+          values ( \
+            "-0.0445313, -0.0774414, -0.163696", \
+            "-0.0789902, -0.10978, -0.197451", \
+            "-0.117831, -0.140667, -0.233805" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 5.25404;
+      rise_capacitance : 5.25059;
+      fall_capacitance : 5.26094;
+      max_transition : 1.12;
+      internal_power () {
+        related_pg_pin : VDD;
+        rise_power (pin_energy_ulsca_tspc_dff) {
+          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+          values ("1.23244, 1.05154, 0.795029, 0.770673, 1.50448");
+        }
+        fall_power (pin_energy_ulsca_tspc_dff) {
+          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+          values ("5.44734, 5.32735, 5.17055, 5.12031, 5.54868");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_ulsca_tspc_dff) {
+          index_1 ("0.01, 0.1058, 1.12");
+          values ("0.1, 0.159875, 1.13688");
+        }
+        fall_constraint (pulse_ulsca_tspc_dff) {
+          index_1 ("0.01, 0.1058, 1.12");
+          values ("0.0885417, 0.153214, 0.860929");
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      function : "IQN";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 32;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (delay_ulsca_tspc_dff) {
+          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.110911, 0.118358, 0.134527, 0.169985, 0.251206", \
+            "0.123494, 0.131034, 0.147319, 0.182919, 0.264285", \
+            "0.156979, 0.164648, 0.181143, 0.217031, 0.298646", \
+            "0.234872, 0.243525, 0.261426, 0.298751, 0.380863", \
+            "0.374263, 0.385703, 0.407753, 0.449083, 0.533593" \
+          );
+        }
+        rise_transition (delay_ulsca_tspc_dff) {
+          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.038312, 0.04657, 0.066045, 0.11284, 0.226553", \
+            "0.039119, 0.047321, 0.066715, 0.113399, 0.226915", \
+            "0.040638, 0.048798, 0.067971, 0.114225, 0.227356", \
+            "0.045756, 0.053562, 0.072081, 0.116768, 0.228236", \
+            "0.06282, 0.07008, 0.08646, 0.12651, 0.23212" \
+          );
+        }
+        cell_fall (delay_ulsca_tspc_dff) {
+          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.0421833, 0.0514313, 0.0722513, 0.120165, 0.23254", \
+            "0.0521833, 0.0615963, 0.0827323, 0.131307, 0.245742", \
+            "0.0838687, 0.0938117, 0.115332, 0.16486, 0.281743", \
+            "0.142922, 0.163972, 0.202336, 0.267473, 0.38735", \
+            "0.197003, 0.244203, 0.327993, 0.465033, 0.678683" \
+          );
+        }
+        fall_transition (delay_ulsca_tspc_dff) {
+          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.032441, 0.044082, 0.071612, 0.137034, 0.292479", \
+            "0.033145, 0.044936, 0.072914, 0.139409, 0.29742", \
+            "0.039527, 0.049534, 0.075735, 0.142981, 0.30494", \
+            "0.08096, 0.09415, 0.120669, 0.172082, 0.315779", \
+            "0.186554, 0.211726, 0.2603, 0.34379, 0.47701" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : VDD;
+        rise_power (energy_ulsca_tspc_dff) {
+          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "4.88177, 4.92824, 4.98916, 5.03441, 5.05194", \
+            "4.58544, 4.63392, 4.69187, 4.74614, 4.77412", \
+            "4.14743, 4.18659, 4.24204, 4.31206, 4.37478", \
+            "3.75501, 3.80325, 3.87898, 3.99655, 4.11185", \
+            "4.29093, 4.32556, 4.39175, 4.50159, 4.67074" \
+          );
+        }
+        fall_power (energy_ulsca_tspc_dff) {
+          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "-0.179758, -0.214739, -0.269961, -0.319831, -0.358171", \
+            "-0.276866, -0.311033, -0.363334, -0.411718, -0.444881", \
+            "-0.393964, -0.427015, -0.475992, -0.527305, -0.557919", \
+            "-0.42999, -0.472592, -0.534864, -0.593567, -0.636664", \
+            "-0.236072, -0.314932, -0.438885, -0.553476, -0.633232" \
+          );
+        }
+      }
+    }
+  }
+}
