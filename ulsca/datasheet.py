@@ -1,0 +1,196 @@
+"""Writes a cell's datasheet, cells/CELL/README.md, from its views, the Liberty files and signoff's spec values."""
+
+import argparse
+import csv
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from ulsca import cdl, liberty
+from ulsca.characterise import hand_check
+
+root = Path(__file__).resolve().parents[1]
+corners = {"tt": "lib/ulsca_typ_1p20V_25C.lib", "ss": "lib/ulsca_slow_1p08V_125C.lib"}
+values_path = "build/signoff/ulsca/spec/values.csv"
+
+about = {
+    "ulsca_tspc_dff": (
+        "A positive-edge true-single-phase-clock flip-flop with an inverting output: QN = not D after a rising CLK edge. "
+        "Three stages of three devices each precharge on the low clock phase and evaluate on the high phase. "
+        "The stored state is dynamic, so the clock must keep running and its edges must stay within CLK max_transition. "
+        "A CLK edge slower than that limit lets both clock devices of a stage conduct and loses a stored 1. "
+        "QN = 1 dips on every rising CLK edge while stage 2 evaluates, because stage 3 sees the precharged S2 first, "
+        "so QN must be sampled by edge-triggered logic only. "
+        "Setup and hold are tables over CLK and D slew, since the hold time grows with the CLK slew. "
+        "With the clock stopped high the floating S2 drifts and stage 3 conducts, which dominates the mean leakage."
+    ),
+}
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def run_stamp():
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise DatasheetError(f"git cannot name the commit: {error}") from None
+    return commit + ("+" if dirty else "")
+
+
+def cell_group(path, name):
+    top = liberty.read(root / path)
+    found = top.first("cell", name)
+    if found is None:
+        raise DatasheetError(f"{path}: no cell {name}")
+    return top, found
+
+
+def table_at(group, kind, row=None, column=None):
+    table = group.table(kind)
+    if table is None:
+        return None
+    first, second, values = table
+    i = len(first) // 2 if row is None else row
+    j = (len(second) // 2 if second else 0) if column is None else column
+    return values[i][j] if second else values[0][i] if len(values) == 1 else values[i][0]
+
+
+def worst_constraint(pin, kind):
+    worst = None
+    for timing in pin.all("timing"):
+        if timing.get("timing_type") == kind:
+            for table in ("rise_constraint", "fall_constraint"):
+                found = timing.table(table)
+                if found:
+                    value = max(max(row) for row in found[2])
+                    worst = value if worst is None else max(worst, value)
+    return worst
+
+
+def spec_rows(name):
+    """The specification's rows for this cell, by row name."""
+    with open(root / "signoff/ulsca.limits.toml", "rb") as stream:
+        limits = tomllib.load(stream)
+    return {row["name"]: row for row in limits.get("spec", []) if row.get("cell") == name}
+
+
+def spec_values(name):
+    path = root / values_path
+    if not path.is_file():
+        return []
+    rows = spec_rows(name)
+    with open(path) as stream:
+        return [(row, rows[row["row"]]) for row in csv.DictReader(stream) if row["row"] in rows]
+
+
+def text(name):
+    schematic = root / "cells" / name / f"{name}.cdl"
+    circuit = cdl.subckt(schematic, name)
+    groups = {corner: cell_group(path, name) for corner, path in corners.items()}
+    _, typical = groups["tt"]
+    pins = {pin.name: pin for pin in typical.all("pin")}
+    lines = [f"# {name}", "", about.get(name, ""), ""]
+
+    lines += ["## Ports", "", "| port | direction | capacitance tt (fF) | capacitance ss (fF) | max transition tt / ss (ns) |", "|---|---|---|---|---|"]
+    for port in circuit.ports:
+        if port in pins:
+            pin = pins[port]
+            slow = groups["ss"][1].first("pin", port)
+            capacitance = [pin.get("capacitance"), slow.get("capacitance")]
+            limits = [pin.get("max_transition"), slow.get("max_transition")]
+            lines.append(f"| {port} | {pin.get('direction')} | {capacitance[0] or '-'} | {capacitance[1] or '-'} | "
+                         f"{limits[0] or '-'} / {limits[1] or '-'} |")
+        else:
+            lines.append(f"| {port} | supply | - | - | - |")
+    lines.append("")
+
+    lines += ["## Devices", "", "| device | model | drain | gate | source | W | L |", "|---|---|---|---|---|---|---|"]
+    for device in circuit.devices.values():
+        lines.append(f"| {device.name} | {device.model} | {device.drain} | {device.gate} | {device.source} | {device.w} | {device.l} |")
+    lines += ["", f"Area: {float(typical.get('area')):.2f} um2.", ""]
+
+    lines += ["## Timing", "",
+              "Delays are at the middle point of the tables (input slew and load), constraints are the largest entry of each table.", "",
+              "| figure | tt | ss |", "|---|---|---|"]
+    rows = []
+    for pin in typical.all("pin"):
+        for timing in pin.all("timing"):
+            if timing.get("timing_type") in ("rising_edge", "falling_edge"):
+                related = timing.get("related_pin")
+                for kind, label in (("cell_rise", "rise"), ("cell_fall", "fall")):
+                    rows.append((f"{related} to {pin.name} {label} delay (ns)", pin.name, related, timing.get("timing_type"), kind))
+    for label, pin_name, related, sort, kind in rows:
+        values = []
+        for corner in corners:
+            pin = groups[corner][1].first("pin", pin_name)
+            timing = next(t for t in pin.all("timing") if t.get("related_pin") == related and t.get("timing_type") == sort)
+            values.append(f"{table_at(timing, kind):.4g}")
+        lines.append(f"| {label} | {values[0]} | {values[1]} |")
+    for pin_name in pins:
+        for kind, label in (("setup_rising", "setup"), ("hold_rising", "hold")):
+            found = [worst_constraint(groups[corner][1].first("pin", pin_name), kind) for corner in corners]
+            if found[0] is not None:
+                lines.append(f"| {pin_name} {label}, worst over the slews (ns) | {found[0]:.4g} | {found[1]:.4g} |")
+    leakage = [float(groups[corner][1].get("cell_leakage_power")) / 1e3 for corner in corners]
+    lines += [f"| cell leakage, mean of the states (nW) | {leakage[0]:.4g} | {leakage[1]:.4g} |", ""]
+
+    measured = spec_values(name)
+    if measured:
+        lines += ["## Bench figures", "", "Measured by signoff's spec check on the extracted netlist, against the specification's limits.", "",
+                  "| row | figure | corner | value | limit |", "|---|---|---|---|---|"]
+        for row, limit in measured:
+            bound = " and ".join(f"{word} {limit[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in limit)
+            lines.append(f"| {row['row']} | {limit.get('about', '').split(': ', 1)[-1]} | {row['where']} | "
+                         f"{float(row['value']):.4g} {row['unit']} | {bound} {row['unit']} |")
+        lines.append("")
+
+    stated = {corner: (float(groups[corner][0].get("nom_voltage")),
+                       {pin: float(pins[pin].get("capacitance")) * 1e-15 if corner == "tt"
+                        else float(groups[corner][1].first("pin", pin).get("capacitance")) * 1e-15
+                        for pin in pins if pins[pin].get("direction") == "input"})
+              for corner in corners}
+    check, wrong = hand_check(name, schematic, stated)
+    lines += ["## Hand check of the input capacitance", "",
+              "Each gate counts Cox W L (VDD - |Vt|) / VDD plus its overlap on both sides, with the oxide thickness, "
+              "overlap capacitance and thresholds of the SG13G2 process specification. "
+              "The characteriser refuses a Liberty whose pin capacitance is more than a factor 1.35 from this figure.", "", "```"]
+    lines += [line for line in check.splitlines() if line.strip() and "by hand" not in line]
+    lines += ["```", ""]
+    if wrong:
+        raise DatasheetError(f"{name}: hand check out of bounds for {', '.join(wrong)}")
+    power = root / "build/bench/hand_power.txt"
+    if power.is_file() and name in power.read_text():
+        lines += ["## Hand check of the toggle power", "", "Written by `python -m ulsca.hand_power` after the toggle bench.", "", "```"]
+        lines += power.read_text().strip().splitlines()
+        lines += ["```", ""]
+    lines += ["## Run", "",
+              f"Generated by `python -m ulsca.datasheet {name}` at commit {run_stamp()} from lib/ (written by `make lib`) "
+              f"and {values_path} (written by `make check`).", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ulsca.datasheet")
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+    for name in args.cells:
+        try:
+            body = text(name)
+        except (DatasheetError, cdl.CdlError, liberty.LibertyError) as error:
+            print(f"datasheet: {error}", file=sys.stderr)
+            return 1
+        out = root / "cells" / name / "README.md"
+        temporary = out.with_name("README.md.part")
+        temporary.write_text(body)
+        os.replace(temporary, out)
+        print(f"datasheet: wrote {out.relative_to(root)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
