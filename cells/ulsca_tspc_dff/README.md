@@ -1,0 +1,113 @@
+# ulsca_tspc_dff
+
+A positive-edge true-single-phase-clock flip-flop with an inverting output: QN = not D after a rising CLK edge. Three stages of three devices each precharge on the low clock phase and evaluate on the high phase. The stored state is dynamic, so the clock must keep running and its edges must stay within CLK max_transition. A CLK edge slower than that limit lets both clock devices of a stage conduct and loses a stored 1. QN = 1 dips on every rising CLK edge while stage 2 evaluates, because stage 3 sees the precharged S2 first, so QN must be sampled by edge-triggered logic only. Setup and hold are tables over CLK and D slew, since the hold time grows with the CLK slew. With the clock stopped high the floating S2 drifts and stage 3 conducts, which dominates the mean leakage.
+
+## Ports
+
+| port | direction | capacitance tt (fF) | capacitance ss (fF) | max transition tt / ss (ns) |
+|---|---|---|---|---|
+| D | input | 2.84429 | 2.72766 | 0.713 / 1.12 |
+| CLK | input | 5.44147 | 5.25404 | 0.713 / 1.12 |
+| QN | output | - | - | - / - |
+| VDD | supply | - | - | - |
+| VSS | supply | - | - | - |
+
+## Devices
+
+| device | model | drain | gate | source | W | L |
+|---|---|---|---|---|---|---|
+| MP1 | sg13_lv_pmos | p1 | D | VDD | 1.12u | 0.13u |
+| MP2 | sg13_lv_pmos | S1 | CLK | p1 | 1.12u | 0.13u |
+| MN1 | sg13_lv_nmos | S1 | D | VSS | 0.74u | 0.13u |
+| MP3 | sg13_lv_pmos | S2 | CLK | VDD | 1.12u | 0.13u |
+| MN2 | sg13_lv_nmos | S2 | S1 | n2 | 0.74u | 0.13u |
+| MN3 | sg13_lv_nmos | n2 | CLK | VSS | 0.74u | 0.13u |
+| MP4 | sg13_lv_pmos | QN | S2 | VDD | 1.12u | 0.13u |
+| MN4 | sg13_lv_nmos | QN | CLK | n3 | 0.74u | 0.13u |
+| MN5 | sg13_lv_nmos | n3 | S2 | VSS | 0.74u | 0.13u |
+
+Area: 21.77 um2.
+
+## Timing
+
+Delays are at the middle point of the tables (input slew and load), constraints are the largest entry of each table.
+
+| figure | tt | ss |
+|---|---|---|
+| CLK to QN rise delay (ns) | 0.1163 | 0.1811 |
+| CLK to QN fall delay (ns) | 0.07723 | 0.1153 |
+| D setup, worst over the slews (ns) | 0.2485 | 0.4496 |
+| D hold, worst over the slews (ns) | 0.1692 | 0.3007 |
+| cell leakage, mean of the states (nW) | 7.323 | 0.8497 |
+
+## Bench figures
+
+Measured by signoff's spec check on the extracted netlist, against the specification's limits.
+
+| row | figure | corner | value | limit |
+|---|---|---|---|---|
+| toggle_fmax_tspc_tt | highest sine clock frequency as a divide-by-2 with exact ratio and full swing | tt | 5.219 GHz | at least 4 GHz |
+| toggle_fmax_tspc_ss | highest sine clock frequency as a divide-by-2 with exact ratio and full swing | ss | 3.156 GHz | at least 2.5 GHz |
+| toggle_power_tspc | supply power as a divide-by-2 at 1 GHz clock | tt | 15.2 uW | at most 300 uW |
+| toggle_power_tspc | supply power as a divide-by-2 at 1 GHz clock | ss | 12.46 uW | at most 300 uW |
+| toggle_fmin_tspc | lowest full-swing sine clock frequency that still divides, at 125 C | tt temp=125 | 259.4 MHz | at most 1000 MHz |
+| toggle_fmin_tspc | lowest full-swing sine clock frequency that still divides, at 125 C | ss temp=125 | 70.71 MHz | at most 1000 MHz |
+
+## Hand check of the input capacitance
+
+Each gate counts Cox W L (VDD - |Vt|) / VDD plus its overlap on both sides, with the oxide thickness, overlap capacitance and thresholds of the SG13G2 process specification. The characteriser refuses a Liberty whose pin capacitance is more than a factor 1.35 from this figure.
+
+```
+Cox = 3.9 eps0 / TGOX: nmos 14.09 fF/um2 (TGOXNW 2.45 nm), pmos 13.03 fF/um2 (TGOXPW 2.65 nm)
+overlap on each side: CMILLERN 0.36 fF/um, CMILLERP 0.35 fF/um; thresholds VTN10x013 0.5 V, |VTP10x013| 0.47 V (SG13G2 process spec)
+each gate: Cox W L (VDD - |Vt|) / VDD + 2 Cmiller W; pass within a factor 1.35 of Liberty
+  CLK: MP2 sg13_lv_pmos W 1.12 um L 0.13 um m 1: gate area 0.1456 um2, Cox W L 1.897 fF, overlap 0.784 fF
+  CLK: MP3 sg13_lv_pmos W 1.12 um L 0.13 um m 1: gate area 0.1456 um2, Cox W L 1.897 fF, overlap 0.784 fF
+  CLK: MN3 sg13_lv_nmos W 0.74 um L 0.13 um m 1: gate area 0.0962 um2, Cox W L 1.356 fF, overlap 0.533 fF
+  CLK: MN4 sg13_lv_nmos W 0.74 um L 0.13 um m 1: gate area 0.0962 um2, Cox W L 1.356 fF, overlap 0.533 fF
+  CLK at tt, VDD 1.2 V: hand 6.524 fF, Liberty 5.441 fF, ratio 0.83 (pass)
+  CLK at ss, VDD 1.08 V: hand 6.233 fF, Liberty 5.254 fF, ratio 0.84 (pass)
+  D: MP1 sg13_lv_pmos W 1.12 um L 0.13 um m 1: gate area 0.1456 um2, Cox W L 1.897 fF, overlap 0.784 fF
+  D: MN1 sg13_lv_nmos W 0.74 um L 0.13 um m 1: gate area 0.0962 um2, Cox W L 1.356 fF, overlap 0.533 fF
+  D at tt, VDD 1.2 V: hand 3.262 fF, Liberty 2.844 fF, ratio 0.87 (pass)
+  D at ss, VDD 1.08 V: hand 3.117 fF, Liberty 2.728 fF, ratio 0.88 (pass)
+```
+
+## Hand check of the toggle power
+
+Written by `python -m ulsca.hand_power` after the toggle bench.
+
+```
+Toggle power of ulsca_tspc_dff at tt (1.2 V, 25 C) and a 1 GHz sine clock
+
+Each node's energy from VDD is activity x C x VDD x swing per clock period. C is taken from build/signoff/ulsca.sim.toggle_tspc/spec/toggle_tspc/tt/cells.spice:
+the extracted capacitors counted at every switching end, the gate capacitance Cox W L plus both overlaps (LOV),
+and the junctions of the drains and sources from their AD, PD, AS and PS, averaged over the node's swing.
+QN carries the D net of the DUT and the D net and D gates of the load copy. CLK is driven by the clock source,
+so its own capacitance is excluded, as in the bench.
+
+| node | wiring fF | gates fF | junctions fF | activity | swing V | power uW |
+|---|---|---|---|---|---|---|
+| QN | 1.91 | 10.29 | 0.99 | 0.5 | 1.20 | 9.50 |
+| S1 | 1.07 | 1.95 | 0.99 | 0.5 | 1.20 | 2.89 |
+| S2 | 1.77 | 5.14 | 0.99 | 0.5 | 1.20 | 5.69 |
+| P1 | 0.07 | 0.00 | 0.87 | 0.5 | 0.80 | 0.45 |
+| N2 | 0.02 | 0.00 | 0.31 | 0.5 | 0.75 | 0.15 |
+| N3 | 0.02 | 0.00 | 0.31 | 0.5 | 0.75 | 0.15 |
+
+Switched-capacitance power: 18.84 uW
+Bench power (power_uw, build/signoff/ulsca.sim.toggle_tspc/spec/toggle_tspc/tt): 15.20 uW
+Hand over bench: 1.24, inside 0.67 to 1.5, a range that a factor of 2 in either method would leave
+
+Output edges
+
+The judge counts 12 output periods after lock, each of 2 to 2 input periods.
+A Schmitt trigger at 25 and 75 % of VDD counts 26 CLK rises over the whole record, and one at 10 and 90 %
+counts 13 QN rises, so QN rises once in 2.000 clock periods.
+The spectrum of QN over the last 22 ns peaks at 500.0 MHz for a 1000 MHz clock.
+The methods agree.
+```
+
+## Run
+
+Generated by `python -m ulsca.datasheet ulsca_tspc_dff` at commit 46907e8 from lib/ (written by `make lib`) and build/signoff/ulsca/spec/values.csv (written by `make check`).
