@@ -1,14 +1,20 @@
 CELLS := ulsca_tspc_dff
-CORNERS := typ_1p20V_25C slow_1p08V_125C
 VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/ulsca.toml
 NPROC := $(shell nproc)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv gds extract lef lib verilog views block test check clean
+SOURCES := $(wildcard ulsca/*.py ulsca/pcells/*.py)
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := build/lib/ulsca_typ_1p20V_25C.lib build/lib/ulsca_slow_1p08V_125C.lib
+VERILOG := $(CELLS:%=build/verilog/%.v)
 
-all: venv gds extract lef lib verilog block
+.PHONY: all venv gds extract lef lib verilog views datasheets block test check clean
+
+all: venv gds lef extract lib verilog block
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -16,27 +22,35 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-gds: venv
-	$(PY) -m ulsca.build_gds $(CELLS)
+gds: $(GDS)
+build/gds/%.gds: cells/%/%.cdl $(SOURCES) | venv
+	$(PY) -m ulsca.build_gds $*
 
-extract: gds
-	signoff extract $(CONFIG) $(CELLS)
+lef: $(LEF)
+build/lef/%.lef: build/gds/%.gds cells/%/%.cdl
+	$(PY) -m ulsca.lef $*
 
-lef: gds
-	$(PY) -m ulsca.lef $(CELLS)
+extract: $(EXTRACTED)
+build/extracted/%.spice: build/gds/%.gds cells/%/%.cdl $(CONFIG)
+	signoff extract $(CONFIG) $*
 
-lib: extract
+lib: $(LIBS)
+$(LIBS) &: $(EXTRACTED) $(LEF) ulsca/characterise.py ulsca/liberty.py ulsca/cdl.py
 	$(PY) -m ulsca.characterise --jobs $(NPROC) $(CELLS)
 
-verilog: lib
+verilog: $(VERILOG)
+$(VERILOG) &: $(LIBS) ulsca/verilog.py
 	$(PY) -m ulsca.verilog $(CELLS)
 
-views:
+views: lef lib verilog
 	for cell in $(CELLS); do cp build/lef/$$cell.lef build/verilog/$$cell.v cells/$$cell/; done
-	cp build/lib/*.lib lib/
-	$(PY) -m ulsca.template_readme > cells/README.md
+	cp $(LIBS) lib/
+	$(PY) -m ulsca.template_readme > build/README.md && mv build/README.md cells/README.md
 
-block: gds lef
+datasheets: venv
+	$(PY) -m ulsca.datasheet $(CELLS)
+
+block: gds
 	$(MAKE) -C block NUM_CORES=$(NPROC)
 
 test: venv
