@@ -57,7 +57,9 @@ test: venv
 	$(PY) -m pytest -q tests
 
 check: test
-	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	signoff run $(CONFIG); status=$$?; \
+	$(PY) -m ulsca.kit_check || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build/gds build/lef build/lib build/verilog build/extracted build/block build/signoff build/char

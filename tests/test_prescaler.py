@@ -1,0 +1,480 @@
+import importlib.util
+import itertools
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+from ulsca import bench, cdl, second_method
+from conftest import root
+
+spec = importlib.util.spec_from_file_location("prescaler", root / "benches/prescaler.py")
+prescaler = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(prescaler)
+
+vdd = 1.2
+period = 1e-9
+plan = prescaler.ModePlan.at(1 / period)
+first_div3_edge = 49
+schematic = root / "cells/ulsca_div23_conv/ulsca_div23_conv.cdl"
+kit_library = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def output_wave(time, counts, levels, delay):
+    """OUT rises a delay after CLK rise 0 and then once every counts[k] CLK rises, high for half of each period."""
+    ramp = 0.05 * period
+    rises = period * (0.25 + delay + numpy.concatenate(([0], numpy.cumsum(counts))))
+    points, low = [(0.0, 0.0)], 0.0
+    for index, (start, end) in enumerate(zip(rises[:-1], rises[1:])):
+        bottom, top = levels.get(index, (0.0, vdd))
+        middle = (start + end) / 2
+        points += [(start - ramp, low), (start + ramp, top), (middle - ramp, top), (middle + ramp, bottom)]
+        low = bottom
+    last = rises[-1]
+    points += [(last - ramp, low), (last + ramp, vdd), (last + period / 2 - ramp, vdd), (last + period / 2 + ramp, 0.0)]
+    return numpy.interp(time, *zip(*points))
+
+
+def clock_wave(time):
+    return vdd / 2 - vdd / 2 * numpy.cos(2 * math.pi * time / period)
+
+
+def mode_waves(div2, div3, hold=None, levels=None, currents=(20e-6, 15e-6), delay=0.3):
+    """A mode run: div2 periods, the period that holds the MC step, then div3 periods."""
+    hold = first_div3_edge - sum(div2) if hold is None else hold
+    assert sum(div2) + delay + 0.25 < plan.switch / period < sum(div2) + hold + 0.25
+    time = numpy.arange(0, plan.stop, period / 100)
+    output = output_wave(time, [*div2, hold, *div3], levels or {}, delay)
+    before = time < plan.switch
+    columns = {
+        "v(clk)": clock_wave(time),
+        "v(mc)": numpy.where(before, vdd, 0.0),
+        "v(out)": output,
+        "i(vdut)": numpy.where(before, -currents[0], -currents[1]),
+    }
+    return bench.Waveforms(time, columns)
+
+
+def figures(div2, div3, **options):
+    return prescaler.mode_result(mode_waves(div2, div3, **options), vdd, plan, vdd / 2).figures
+
+
+exact2 = [2] * 23
+exact3 = [3] * 21
+
+
+# mode bench
+
+def test_exact_mode_run():
+    found = figures(exact2, exact3)
+    assert set(found) == {"div2_periods_min", "div2_periods_max", "div3_periods_min", "div3_periods_max", "lock_ns", "power_div2_uw", "power_div3_uw"}
+    assert (found["div2_periods_min"], found["div2_periods_max"]) == (2, 2)
+    assert (found["div3_periods_min"], found["div3_periods_max"]) == (3, 3)
+    assert found["lock_ns"] == pytest.approx(2.3, abs=0.02)
+
+
+@pytest.mark.parametrize("count, name, after", [(1, "div2_periods_min", 17), (3, "div2_periods_max", 16)])
+def test_wrong_period_in_divide_by_2(count, name, after):
+    found = figures([2] * 5 + [count] + [2] * after, exact3)
+    assert found[name] == count
+    assert "lock_ns" not in found and "power_div2_uw" not in found
+    assert "power_div3_uw" in found
+
+
+@pytest.mark.parametrize("count, name", [(2, "div3_periods_min"), (4, "div3_periods_max")])
+def test_wrong_period_in_divide_by_3(count, name):
+    found = figures(exact2, [3] * 10 + [count] + [3] * 10)
+    assert found[name] == count
+    assert "lock_ns" not in found and "power_div3_uw" not in found
+    assert "power_div2_uw" in found
+
+
+@pytest.mark.parametrize("div2", [[2] * 10 + [1] + [2] * 5 + [3] + [2] * 6, [2] * 10 + [3] + [2] * 5 + [1] + [2] * 6])
+def test_lowest_and_highest_of_divide_by_2_in_either_order(div2):
+    found = figures(div2, exact3)
+    assert (found["div2_periods_min"], found["div2_periods_max"]) == (1, 3)
+
+
+@pytest.mark.parametrize("div3", [[3] * 8 + [2] + [3] * 4 + [4] + [3] * 7, [3] * 8 + [4] + [3] * 4 + [2] + [3] * 7])
+def test_lowest_and_highest_of_divide_by_3_in_either_order(div3):
+    found = figures(exact2, div3)
+    assert (found["div3_periods_min"], found["div3_periods_max"]) == (2, 4)
+
+
+swing_cases = [
+    ((0.105 * vdd, vdd), False),
+    ((0.095 * vdd, vdd), True),
+    ((0.0, 0.895 * vdd), False),
+    ((0.0, 0.905 * vdd), True),
+]
+
+
+@pytest.mark.parametrize("index, mode", [(5, "div2"), (len(exact2) + 1 + 5, "div3")])
+@pytest.mark.parametrize("level, passes", swing_cases)
+def test_swing_limits_in_each_mode(index, mode, level, passes):
+    found = figures(exact2, exact3, levels={index: level})
+    assert (f"power_{mode}_uw" in found) == passes
+    assert ("lock_ns" in found) == passes
+    assert (found[f"{mode}_periods_min"], found[f"{mode}_periods_max"]) == ((2, 2) if mode == "div2" else (3, 3))
+
+
+@pytest.mark.parametrize("div2, div3, lock", [
+    ([1, 3] + [2] * 21, exact3, 4.3),
+    (exact2, [4] + [3] * 20, 6.3),
+])
+def test_lock_is_the_worse_mode_in_either_order(div2, div3, lock):
+    found = figures(div2, div3)
+    assert found["lock_ns"] == pytest.approx(lock, abs=0.02)
+    assert (found["div2_periods_min"], found["div3_periods_max"]) == (2, 3)
+
+
+@pytest.mark.parametrize("hold", [1, 2, 3, 4])
+def test_period_that_holds_the_mode_step_is_not_counted(hold):
+    result = prescaler.mode_result(mode_waves(exact2, exact3, hold=hold), vdd, plan, vdd / 2)
+    assert result.passed
+    assert len(result.verdicts["div2"].counts) == 23
+    assert len(result.verdicts["div3"].counts) == 21
+    assert result.figures["lock_ns"] == pytest.approx(hold - 0.7, abs=0.02)
+
+
+def test_too_few_periods_in_divide_by_3_fail():
+    found = figures(exact2, [3] * 19)
+    assert "lock_ns" not in found and "power_div3_uw" not in found
+
+
+def test_power_of_each_mode_over_whole_periods():
+    found = figures(exact2, exact3, currents=(20e-6, 15e-6))
+    assert found["power_div2_uw"] == pytest.approx(24.0)
+    assert found["power_div3_uw"] == pytest.approx(18.0)
+
+
+def test_flat_output_prints_no_figure():
+    waves = mode_waves(exact2, exact3)
+    waves.columns["v(out)"] = numpy.zeros_like(waves.time)
+    assert prescaler.mode_result(waves, vdd, plan, vdd / 2).figures == {}
+
+
+# search trials
+
+def search_waves(ratio, counts, levels=None):
+    time = numpy.arange(0, (prescaler.settle + ratio * (prescaler.search_periods + 1)) * period, period / 100)
+    return bench.Waveforms(time, {"v(clk)": clock_wave(time), "v(out)": output_wave(time, counts, levels or {}, 0.3)})
+
+
+def conditions(folder, netlist=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f"* tt\n.param vdd={vdd}\n")
+    if netlist is None:
+        netlist = folder / "cells.spice"
+        netlist.write_text(".subckt ulsca_div23_conv CLK MC OUT VDD VSS\n.ends\n")
+    return bench.Conditions("tt", vdd, 25.0, folder, header, netlist)
+
+
+def run_trial(monkeypatch, tmp_path, mode, counts, levels=None):
+    monkeypatch.setattr(bench, "simulate", lambda conditions, transient: search_waves(prescaler.ratios[mode], counts, levels))
+    return prescaler.trial(conditions(tmp_path / "tt"), prescaler.divider("ulsca_div23_conv"), "fmax_1", mode, bench.Sine.full(1 / period, vdd))
+
+
+@pytest.mark.parametrize("mode, counts, passes", [
+    ("div2", [2] * 12, True),
+    ("div2", [2] * 5 + [1] + [2] * 6, False),
+    ("div2", [2] * 5 + [3] + [2] * 5, False),
+    ("div3", [3] * 11, True),
+    ("div3", [3] * 5 + [2] + [3] * 6, False),
+    ("div3", [3] * 5 + [4] + [3] * 5, False),
+])
+def test_trial_needs_the_exact_ratio(monkeypatch, tmp_path, mode, counts, passes):
+    assert run_trial(monkeypatch, tmp_path, mode, counts) == passes
+
+
+@pytest.mark.parametrize("mode, counts", [("div2", [2] * 12), ("div3", [3] * 11)])
+@pytest.mark.parametrize("level, passes", swing_cases)
+def test_trial_needs_full_swing(monkeypatch, tmp_path, mode, counts, level, passes):
+    assert run_trial(monkeypatch, tmp_path, mode, counts, {6: level}) == passes
+
+
+def test_trial_with_too_few_periods_fails(monkeypatch, tmp_path):
+    assert not run_trial(monkeypatch, tmp_path, "div3", [3] * 9)
+
+
+def test_fmin_refuses_a_plain_run(tmp_path):
+    with pytest.raises(bench.BenchError, match="only in the runs"):
+        prescaler.fmin_bench(conditions(tmp_path / "tt"), prescaler.divider("ulsca_div23_conv"))
+
+
+# netlist
+
+def kit_netlist(folder, marked=True, cells=prescaler.kit_cells):
+    text = "".join(f"{'* ' + name + ', extracted by Magic' if marked else '*'}\n.subckt {name} A\n.ends {name}\n" for name in cells)
+    (folder / "cells.spice").write_text(text)
+    return folder / "cells.spice"
+
+
+def test_kit_netlist_is_accepted(tmp_path):
+    prescaler.check_netlist(conditions(tmp_path, kit_netlist(tmp_path)), prescaler.divider("kit"))
+
+
+def test_kit_netlist_without_a_cell_is_refused(tmp_path):
+    netlist = kit_netlist(tmp_path, cells=prescaler.kit_cells[:2])
+    with pytest.raises(bench.BenchError, match="defines no sg13g2_inv_1"):
+        prescaler.check_netlist(conditions(tmp_path, netlist), prescaler.divider("kit"))
+
+
+def test_kit_schematic_is_refused(tmp_path):
+    with pytest.raises(bench.BenchError, match="not as extracted"):
+        prescaler.check_netlist(conditions(tmp_path, kit_netlist(tmp_path, marked=False)), prescaler.divider("kit"))
+
+
+def test_cell_missing_from_the_netlist_is_refused(tmp_path):
+    with pytest.raises(bench.BenchError, match="defines no ulsca_div23_merged"):
+        prescaler.check_netlist(conditions(tmp_path / "tt"), prescaler.divider("ulsca_div23_merged"))
+
+
+# whole bench with a stand-in for ngspice
+
+stand_in = """#!/bin/sh
+deck=$2
+data=$(sed -n 's/^wrdata \\([^ ]*\\) .*/\\1/p' "$deck")
+case "$FAKE_RUN" in
+good) cp "$FAKE_WAVES" "$data" ;;
+garbled) head -c 40000 "$FAKE_WAVES" > "$data"; echo "1.0e-9 0.6 1.2 nan" >> "$data" ;;
+error) cp "$FAKE_WAVES" "$data"; echo 'Error: unknown subckt: xdut clk mc out vdd_dut 0 nokit_div23' ;;
+missing) ;;
+esac
+exit 0
+"""
+
+
+@pytest.fixture(scope="module")
+def mode_record(tmp_path_factory):
+    waves = mode_waves(exact2, exact3)
+    path = tmp_path_factory.mktemp("record") / "mode.txt"
+    names = ["time", *prescaler.mode_vectors]
+    table = numpy.column_stack([waves.time, *(waves[name] for name in prescaler.mode_vectors)])
+    numpy.savetxt(path, table, fmt="%.10e", header=" ".join(names), comments="")
+    return path
+
+
+def run_bench(tmp_path, record, kind):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    (bin_folder / "ngspice").write_text(stand_in)
+    (bin_folder / "ngspice").chmod(0o755)
+    told = conditions(tmp_path / "tt")
+    environment = os.environ | {
+        "PATH": f"{bin_folder}:{os.environ['PATH']}", "PYTHONPATH": str(root), "FAKE_RUN": kind, "FAKE_WAVES": str(record),
+        "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": "25", "SIGNOFF_DIR": str(told.folder),
+        "SIGNOFF_HEADER": str(told.header), "SIGNOFF_NETLIST": str(told.netlist),
+    }
+    return subprocess.run([sys.executable, str(root / "benches/prescaler.py"), "mode", "ulsca_div23_conv"],
+                          env=environment, cwd=root, capture_output=True, text=True, timeout=120)
+
+
+def test_bench_prints_only_its_figures(tmp_path, mode_record):
+    done = run_bench(tmp_path, mode_record, "good")
+    assert done.returncode == 0, done.stderr
+    names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
+    assert names == ["div2_periods_min", "div2_periods_max", "div3_periods_min", "div3_periods_max", "lock_ns", "power_div2_uw", "power_div3_uw"]
+    assert all(float(line.split(" = ")[1]) > 0 for line in done.stdout.splitlines())
+
+
+@pytest.mark.parametrize("kind, says", [
+    ("missing", "no waveform file"),
+    ("garbled", "garbled line"),
+    ("error", "ngspice failed"),
+])
+def test_bad_ngspice_output_fails_the_bench(tmp_path, mode_record, kind, says):
+    done = run_bench(tmp_path, mode_record, kind)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert says in done.stderr
+
+
+def test_second_method_agrees_with_the_bench(tmp_path, mode_record):
+    done = run_bench(tmp_path, mode_record, "good")
+    log = tmp_path / "tt/command.log"
+    log.write_text(done.stderr + done.stdout)
+    assert second_method.main(["--run", str(log.parent), "--out", str(tmp_path / "second.txt")]) == 0
+    assert "The methods agree." in (tmp_path / "second.txt").read_text()
+
+    log.write_text(re.sub(r"(?m)^lock_ns = .*$", "lock_ns = 2.35", done.stderr + done.stdout))
+    assert second_method.main(["--run", str(log.parent), "--out", str(tmp_path / "second.txt")]) == 1
+
+
+def test_second_method_without_a_run_fails(tmp_path):
+    assert second_method.main(["--run", str(tmp_path / "tt"), "--out", str(tmp_path / "second.txt")]) == 1
+
+
+# switch-level models over every start state
+
+class ConventionalEquations:
+    """OUT = not q2, D1 = OUT, N1 = NOR(q1, MC), D2 = NOR(OUT, N1), with inverting flip-flops (q = not D)."""
+
+    @staticmethod
+    def step(state, mode):
+        q1, q2 = state
+        out = 1 - q2
+        n1 = 1 - (q1 | mode)
+        d2 = 1 - (out | n1)
+        return (1 - out, 1 - d2)
+
+    @staticmethod
+    def out(state):
+        return 1 - state[1]
+
+
+class KitEquations:
+    """OUT = Q2, D1 = Q2, N1 = NOR(not Q1, MC), D2 = NOR(Q2, N1), with non-inverting flip-flops (Q = D)."""
+
+    @staticmethod
+    def step(state, mode):
+        q1, q2 = state
+        n1 = 1 - ((1 - q1) | mode)
+        return (q2, 1 - (q2 | n1))
+
+    @staticmethod
+    def out(state):
+        return state[1]
+
+
+kit_ports = {"sg13g2_dfrbpq_1": "Q CLK D RESET_B VDD VSS", "sg13g2_nor2_1": "Y A B VDD VSS", "sg13g2_inv_1": "Y A VDD VSS"}
+
+
+def kit_cell_ports():
+    return {words[1]: " ".join(words[2:]) for line in kit_library.read_text().splitlines()
+            if (words := line.split()) and words[0].lower() == ".subckt" and words[1] in kit_ports}
+
+
+def test_kit_ports_match_the_kit():
+    assert kit_cell_ports() == kit_ports
+
+
+class DeckModel:
+    """The bench's own kit divider netlist, with each kit cell as its logic function."""
+
+    def __init__(self):
+        lines = [line.split() for line in prescaler.kit_divider if line.startswith("x")]
+        self.instances = [(words[-1], dict(zip(kit_ports[words[-1]].lower().split(), words[1:-1]))) for words in lines]
+        self.registers = [pins["q"] for cell, pins in self.instances if cell == "sg13g2_dfrbpq_1"]
+
+    def nets(self, state, mode):
+        values = {"vdd": 1, "vss": 0, "mc": mode, **dict(zip(self.registers, state))}
+        for _ in range(len(self.instances)):
+            for cell, pins in self.instances:
+                if cell == "sg13g2_nor2_1" and pins["a"] in values and pins["b"] in values:
+                    values[pins["y"]] = 1 - (values[pins["a"]] | values[pins["b"]])
+                elif cell == "sg13g2_inv_1" and pins["a"] in values:
+                    values[pins["y"]] = 1 - values[pins["a"]]
+        return values
+
+    def step(self, state, mode):
+        values = self.nets(state, mode)
+        flops = {pins["q"]: pins for cell, pins in self.instances if cell == "sg13g2_dfrbpq_1"}
+        return tuple(values[flops[name]["d"]] & values[flops[name]["reset_b"]] for name in self.registers)
+
+    def out(self, state):
+        return state[self.registers.index("out")]
+
+
+class SwitchModel:
+    """The schematic's transistors as switches: a node follows a conducting path to a rail and keeps its charge without one."""
+
+    def __init__(self, path):
+        self.devices = list(cdl.subckt(path, "ulsca_div23_conv").devices.values())
+        self.nodes = sorted({node for device in self.devices for node in (device.drain, device.source, device.gate)} - {"VDD", "VSS", "CLK", "MC"})
+
+    def reached(self, rail, values):
+        found, waiting = {rail}, [rail]
+        while waiting:
+            node = waiting.pop()
+            for device in self.devices:
+                if values[device.gate] == (device.kind == "n") and node in (device.drain, device.source):
+                    other = device.source if node == device.drain else device.drain
+                    if other not in found and other not in ("CLK", "MC"):
+                        found.add(other)
+                        if other not in ("VDD", "VSS"):
+                            waiting.append(other)
+        return found
+
+    def settle(self, values):
+        for _ in range(4 * len(self.nodes)):
+            high, low = self.reached("VDD", values), self.reached("VSS", values)
+            assert not {"VDD", "VSS"} & (high & low), "a rail-to-rail path"
+            changed = {node: int(node in high) for node in self.nodes if (node in high) != (node in low)}
+            if all(values[node] == value for node, value in changed.items()):
+                assert not (high & low) - {"VDD", "VSS"}, f"{sorted(high & low)} driven both ways"
+                return values
+            values = values | changed
+        raise AssertionError("the nodes never settle")
+
+    def start(self, q1, q2, fill):
+        return self.settle({node: fill for node in self.nodes} | {"VDD": 1, "VSS": 0, "CLK": 0, "MC": 1, "Q1": q1, "Q2": q2})
+
+    def step(self, values, mode):
+        low = self.settle(values | {"CLK": 0, "MC": mode})
+        return self.settle(low | {"CLK": 1})
+
+    def out(self, values):
+        return values["OUT"]
+
+
+def conventional_model():
+    return SwitchModel(schematic)
+
+
+def starts_of(name):
+    if name == "switches":
+        model = conventional_model()
+        return model, [model.start(q1, q2, fill) for q1, q2, fill in itertools.product((0, 1), repeat=3)]
+    model = {"conventional": ConventionalEquations, "kit": KitEquations, "deck": DeckModel()}[name]
+    return model, list(itertools.product((0, 1), repeat=2))
+
+
+def run(model, state, modes):
+    states, outs = [], []
+    for mode in modes:
+        state = model.step(state, mode)
+        states.append(state)
+        outs.append(model.out(state))
+    return states, outs
+
+
+def periods_of(outs):
+    rises = [index for index in range(1, len(outs)) if outs[index] and not outs[index - 1]]
+    return [end - start for start, end in zip(rises, rises[1:])]
+
+
+def cycle(states):
+    last = states[-1]
+    return next(length for length in range(1, len(states)) if states[-1 - length] == last)
+
+
+models = ["conventional", "kit", "deck", "switches"]
+
+
+@pytest.mark.parametrize("name", models)
+@pytest.mark.parametrize("mode, ratio", [(1, 2), (0, 3)])
+def test_every_start_state_settles_to_the_ratio(name, mode, ratio):
+    model, starts = starts_of(name)
+    for start in starts:
+        states, outs = run(model, start, [mode] * 14)
+        assert cycle(states) == ratio
+        assert set(periods_of(outs)) == {ratio}
+
+
+@pytest.mark.parametrize("name", models)
+@pytest.mark.parametrize("before, after, ratio", [(1, 0, 3), (0, 1, 2)])
+def test_mode_change_gives_only_periods_of_2_or_3(name, before, after, ratio):
+    model, starts = starts_of(name)
+    for start in starts:
+        for held in range(6, 12):
+            states, outs = run(model, start, [before] * held + [after] * 14)
+            found = periods_of(outs)
+            assert set(found) <= {2, 3}, (start, held, found)
+            assert set(periods_of(outs[held + 4:])) == {ratio}
