@@ -51,7 +51,7 @@ datasheets: venv
 	$(PY) -m ulsca.datasheet $(CELLS)
 
 block: gds
-	$(MAKE) -C block NUM_CORES=$(NPROC)
+	$(MAKE) -C block NUM_CORES=$(NPROC) ULSCA_CELLS="$(CELLS)"
 
 test: venv
 	$(PY) -m pytest -q tests

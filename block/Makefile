@@ -5,9 +5,10 @@ NUM_CORES ?= $(shell nproc)
 RESULTS   := $(WORK)/results/ihp-sg13g2/ulsca_block/base
 
 # row cells of the library
-ULSCA_LEF ?= $(ROOT)/cells/ulsca_tspc_dff/ulsca_tspc_dff.lef
+ULSCA_CELLS ?= ulsca_tspc_dff
+ULSCA_LEF ?= $(foreach cell,$(ULSCA_CELLS),$(ROOT)/cells/$(cell)/$(cell).lef)
 ULSCA_LIB ?= $(ROOT)/lib/ulsca_typ_1p20V_25C.lib
-ULSCA_GDS ?= $(ROOT)/build/gds/ulsca_tspc_dff.gds
+ULSCA_GDS ?= $(foreach cell,$(ULSCA_CELLS),$(ROOT)/build/gds/$(cell).gds)
 
 SOURCES := $(addprefix $(CURDIR)/,Makefile config.mk constraint.sdc ulsca_block.v pdn.tcl preserve.tcl)
 

@@ -10,10 +10,7 @@ export VERILOG_FILES       = $(BLOCK_DIR)/ulsca_block.v
 export SYNTH_NETLIST_FILES = $(BLOCK_DIR)/ulsca_block.v
 export SDC_FILE            = $(BLOCK_DIR)/constraint.sdc
 
-# The project's cells (overridable, e.g. for stand-in views).
-ULSCA_LEF ?= $(ULSCA_ROOT)/cells/ulsca_tspc_dff/ulsca_tspc_dff.lef
-ULSCA_LIB ?= $(ULSCA_ROOT)/lib/ulsca_typ_1p20V_25C.lib
-ULSCA_GDS ?= $(ULSCA_ROOT)/build/gds/ulsca_tspc_dff.gds
+# the library's views, from block/Makefile
 export ADDITIONAL_LEFS     = $(ULSCA_LEF)
 export ADDITIONAL_LIBS     = $(ULSCA_LIB)
 export ADDITIONAL_TYP_LIBS = $(ULSCA_LIB)
