@@ -1,5 +1,4 @@
 BLOCK_DIR  := $(abspath $(dir $(DESIGN_CONFIG)))
-ULSCA_ROOT := $(abspath $(BLOCK_DIR)/..)
 
 export DESIGN_NAME     = ulsca_block
 export DESIGN_NICKNAME = ulsca_block
