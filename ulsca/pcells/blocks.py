@@ -42,7 +42,7 @@ class Tspc:
         ]
         return nmos, pmos
 
-    def wire(self, canvas, body, d_top=None):
+    def wire(self, canvas, body, d_low=None):
         t = self.t
         pad_low, pad_high = pad_span()
 
@@ -79,9 +79,10 @@ class Tspc:
         canvas.via1(x(t(4)), clk_y, along="x")
         canvas.via1(x(t(10)), clk_y, along="x")
 
-        # D runs up the pmos row, clear of the flip-flop's own metal2
-        top = d_top if d_top is not None else template.pmos_bottom + 0.9
-        canvas.metal1(x(t(2)), pad_low, top)
+        # D runs up the pmos row, clear of the flip-flop's own metal2, or down to a via on the track below CLK
+        top = template.pmos_bottom + 0.9
+        low = pad_low if d_low is None else d_low
+        canvas.metal1(x(t(2)), low, top)
         return {"D": (t(2), pad_low, top), "QN": (t(7), low_y, body.strip("p", t(7))[2])}
 
 

@@ -44,8 +44,8 @@ class Div23Conv(SlicePCell):
         canvas.spine(template.clk_track, "CLK")
         canvas.spine(template.mc_track, "MC")
         via_top = top_y + 0.145
-        first.wire(canvas, body, d_top=via_top)
-        second.wire(canvas, body, d_top=via_top)
+        first.wire(canvas, body, d_low=mid_y - 0.145)
+        second.wire(canvas, body, d_low=mid_y - 0.145)
         pad_low, pad_high = pad_span()
 
         # supplies
@@ -66,26 +66,29 @@ class Div23Conv(SlicePCell):
         canvas.metal1(x(24), pad_low, high_y + 0.145)
         canvas.via1(x(24), high_y)
 
+        # Q1 and Q2 are dynamic, so they run on the top track, away from the CLK spine
         # Q1: flip-flop 1 output to NOR1
-        canvas.via1(x(7), mid_y)
-        canvas.metal2(mid_y, x(7), x(16))
-        canvas.metal1(x(16), mid_y - 0.145, pad_high)
-        canvas.via1(x(16), mid_y)
+        canvas.metal1(x(7), low_y, via_top)
+        canvas.via1(x(7), top_y)
+        canvas.metal2(top_y, x(7), x(16))
+        canvas.metal1(x(16), pad_low, via_top)
+        canvas.via1(x(16), top_y)
 
         # Q2: flip-flop 2 output to the inverter
-        canvas.metal1(x(18), mid_y - 0.145, pad_high)
-        canvas.via1(x(18), mid_y)
-        canvas.metal2(mid_y, x(18), x(33))
-        canvas.via1(x(33), mid_y)
+        canvas.metal1(x(18), pad_low, via_top)
+        canvas.via1(x(18), top_y)
+        canvas.metal2(top_y, x(18), x(33))
+        canvas.metal1(x(33), low_y, via_top)
+        canvas.via1(x(33), top_y)
 
         # OUT: inverter drains to D of flip-flop 1 and the OUT gate of NOR2
         out_low, out_high = body.strip("n", 19)[1], body.strip("p", 19)[2]
         canvas.metal1(x(19), out_low, out_high)
-        canvas.via1(x(19), top_y)
-        canvas.metal2(top_y, x(2), x(22))
-        canvas.via1(x(2), top_y)
-        canvas.metal1(x(22), pad_low, via_top)
-        canvas.via1(x(22), top_y)
+        canvas.via1(x(19), mid_y)
+        canvas.metal2(mid_y, x(2), x(22))
+        canvas.via1(x(2), mid_y)
+        canvas.metal1(x(22), mid_y - 0.145, pad_high)
+        canvas.via1(x(22), mid_y)
         canvas.pin("Metal1", "OUT", x(19) - strip_half, out_low, x(19) + strip_half, out_high, x(19), template.gate_contact_y)
 
         # D2: NOR2 drains to D of flip-flop 2
@@ -94,6 +97,6 @@ class Div23Conv(SlicePCell):
         canvas.metal1(x(21), low_y, body.strip("n", 21)[2])
         canvas.metal2(low_y, x(21), x(25))
         canvas.via1(x(25), low_y)
-        canvas.via1(x(25), top_y)
-        canvas.metal2(top_y, x(25), x(28))
-        canvas.via1(x(28), top_y)
+        canvas.via1(x(25), mid_y)
+        canvas.metal2(mid_y, x(25), x(28))
+        canvas.via1(x(28), mid_y)
