@@ -1,4 +1,4 @@
-CELLS := ulsca_tspc_dff
+CELLS := ulsca_tspc_dff ulsca_div23_conv
 VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/ulsca.toml
@@ -12,6 +12,8 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := build/lib/ulsca_typ_1p20V_25C.lib build/lib/ulsca_slow_1p08V_125C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
+.SECONDEXPANSION:
+
 .PHONY: all venv gds extract lef lib verilog views datasheets block test check clean
 
 all: venv gds lef extract lib verilog block
@@ -23,15 +25,15 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 gds: $(GDS)
-build/gds/%.gds: cells/%/%.cdl $(SOURCES) | venv
+build/gds/%.gds: cells/$$*/$$*.cdl $(SOURCES) | venv
 	$(PY) -m ulsca.build_gds $*
 
 lef: $(LEF)
-build/lef/%.lef: build/gds/%.gds cells/%/%.cdl
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl
 	$(PY) -m ulsca.lef $*
 
 extract: $(EXTRACTED)
-build/extracted/%.spice: build/gds/%.gds cells/%/%.cdl $(CONFIG)
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG)
 	signoff extract $(CONFIG) $*
 
 lib: $(LIBS)

@@ -1,8 +1,10 @@
-// eight inverting flip-flops, so q is d delayed by eight clock edges
-module ulsca_block (clk, d, q);
+// eight inverting flip-flops, so q is d delayed by eight clock edges, and a 2/3 prescaler on the same clock
+module ulsca_block (clk, d, mc, q, div);
   input clk;
   input d;
+  input mc;
   output q;
+  output div;
 
   wire [8:0] s;
 
@@ -18,4 +20,9 @@ module ulsca_block (clk, d, q);
   ulsca_tspc_dff ff7 (.D(s[7]), .CLK(clk), .QN(s[8]));
 
   sg13g2_buf_1 out_buf (.A(s[8]), .X(q));
+
+  wire mc_in, div_out;
+  sg13g2_buf_1 mc_buf (.A(mc), .X(mc_in));
+  ulsca_div23_conv div23_conv (.CLK(clk), .MC(mc_in), .OUT(div_out));
+  sg13g2_buf_1 div_buf (.A(div_out), .X(div));
 endmodule

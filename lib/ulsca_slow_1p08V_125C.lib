@@ -61,6 +61,32 @@ library (ulsca_slow_1p08V_125C) {
     variable_1 : input_transition_time;
     index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
   }
+  lu_table_template (delay_ulsca_div23_conv) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
+    index_2 ("1, 2.378, 5.657, 13.45, 32");
+  }
+  lu_table_template (constraint_ulsca_div23_conv) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.01, 0.1118, 1.25");
+    index_2 ("0.01, 0.1118, 1.25");
+  }
+  lu_table_template (pulse_ulsca_div23_conv) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.01, 0.1118, 1.25");
+  }
+  power_lut_template (energy_ulsca_div23_conv) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
+    index_2 ("1, 2.378, 5.657, 13.45, 32");
+  }
+  power_lut_template (pin_energy_ulsca_div23_conv) {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
+  }
   cell (ulsca_tspc_dff) {
     area : 21.7728;
     cell_leakage_power : 849.693;
@@ -290,6 +316,247 @@ library (ulsca_slow_1p08V_125C) {
             "-0.393964, -0.427015, -0.475992, -0.527305, -0.557919", \
             "-0.42999, -0.472592, -0.534864, -0.593567, -0.636664", \
             "-0.236072, -0.314932, -0.438885, -0.553476, -0.633232" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulsca_div23_conv) {
+    area : 68.9472;
+    cell_leakage_power : 9.93349e+06;
+    leakage_power () {
+      when : "!CLK & !MC & !OUT";
+      value : 2836.21;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !MC & OUT";
+      value : 2836.21;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & MC & !OUT";
+      value : 2241.92;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & MC & OUT";
+      value : 2241.92;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !MC & !OUT";
+      value : 2.48453e+07;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !MC & OUT";
+      value : 2.48453e+07;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & MC & !OUT";
+      value : 1.48836e+07;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & MC & OUT";
+      value : 1.48836e+07;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    statetable ("CLK MC", "IQ1 IQ2") {
+      table : "R L : L L : L H, \
+               R L : L H : H L, \
+               R L : H L : L L, \
+               R L : H H : H L, \
+               R H : L L : L H, \
+               R H : L H : H L, \
+               R H : H L : L H, \
+               R H : H H : H L, \
+               ~R - : - - : N N";
+    }
+    pin (MC) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 9.40244;
+      rise_capacitance : 9.45504;
+      fall_capacitance : 9.34984;
+      max_transition : 1.25;
+      internal_power () {
+        related_pg_pin : VDD;
+        rise_power (pin_energy_ulsca_div23_conv) {
+          index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
+          values ("1.56012, 1.48962, 1.3603, 1.27861, 1.50023");
+        }
+        fall_power (pin_energy_ulsca_div23_conv) {
+          index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
+          values ("6.5525, 6.46411, 6.35718, 6.30812, 6.53188");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_ulsca_div23_conv) {
+          index_1 ("0.01, 0.1118, 1.25");
+          index_2 ("0.01, 0.1118, 1.25");
+          values ( \
+            "0.174414, 0.218002, 0.499658", \
+            "0.141152, 0.184275, 0.4652", \
+            "-0.0421875, 0.0112096, 0.310718" \
+          );
+        }
+        fall_constraint (constraint_ulsca_div23_conv) {
+          index_1 ("0.01, 0.1118, 1.25");
+          index_2 ("0.01, 0.1118, 1.25");
+          values ( \
+            "0.283268, 0.31524, 0.59458", \
+            "0.323082, 0.355251, 0.633344", \
+            "0.468018, 0.50023, 0.772721" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_ulsca_div23_conv) {
+          index_1 ("0.01, 0.1118, 1.25");
+          index_2 ("0.01, 0.1118, 1.25");
+          values ( \
+            "-0.137305, -0.180361, -0.458789", \
+            "-0.0972383, -0.140581, -0.417559", \
+            "0.130518, 0.0826711, -0.209473" \
+          );
+        }
+        fall_constraint (constraint_ulsca_div23_conv) {
+          index_1 ("0.01, 0.1118, 1.25");
+          index_2 ("0.01, 0.1118, 1.25");
+          values ( \
+            "0.0123698, -0.297988, -0.573486", \
+            "0.0486191, -0.336254, -0.610925", \
+            "-0.362549, -0.39514, -0.669149" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 15.1196;
+      rise_capacitance : 15.1432;
+      fall_capacitance : 15.0959;
+      max_transition : 1.25;
+      internal_power () {
+        related_pg_pin : VDD;
+        rise_power (pin_energy_ulsca_div23_conv) {
+          index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
+          values ("23.1213, 22.664, 22.0164, 21.8292, 23.7577");
+        }
+        fall_power (pin_energy_ulsca_div23_conv) {
+          index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
+          values ("14.5503, 14.3968, 14.1608, 14.0097, 14.4528");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_ulsca_div23_conv) {
+          index_1 ("0.01, 0.1118, 1.25");
+          values ("0.198958, 0.25396, 1.30794");
+        }
+        fall_constraint (pulse_ulsca_div23_conv) {
+          index_1 ("0.01, 0.1118, 1.25");
+          values ("0.0822917, 0.158512, 0.949056");
+        }
+      }
+    }
+    pin (OUT) {
+      direction : output;
+      state_function : "IQ2";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 32;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (delay_ulsca_div23_conv) {
+          index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.17547, 0.182627, 0.198868, 0.235748, 0.322455", \
+            "0.18733, 0.194646, 0.211213, 0.248582, 0.335565", \
+            "0.221788, 0.229196, 0.246139, 0.284481, 0.372912", \
+            "0.321664, 0.329518, 0.347168, 0.386627, 0.476864", \
+            "0.503858, 0.513085, 0.533099, 0.57505, 0.6661" \
+          );
+        }
+        rise_transition (delay_ulsca_div23_conv) {
+          index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.090519, 0.100103, 0.123099, 0.178432, 0.30941", \
+            "0.090883, 0.100352, 0.123291, 0.178582, 0.309296", \
+            "0.091956, 0.101351, 0.124055, 0.178995, 0.309217", \
+            "0.096809, 0.105645, 0.127427, 0.181188, 0.30986", \
+            "0.125992, 0.132859, 0.150069, 0.195246, 0.314739" \
+          );
+        }
+        cell_fall (delay_ulsca_div23_conv) {
+          index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.23437, 0.241349, 0.257572, 0.295707, 0.385475", \
+            "0.248379, 0.255304, 0.271498, 0.309464, 0.398973", \
+            "0.285561, 0.292474, 0.308591, 0.346265, 0.435217", \
+            "0.380665, 0.38764, 0.403835, 0.441295, 0.529071", \
+            "0.564673, 0.571755, 0.588082, 0.625674, 0.713483" \
+          );
+        }
+        fall_transition (delay_ulsca_div23_conv) {
+          index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.077439, 0.085725, 0.105483, 0.153092, 0.268577", \
+            "0.077503, 0.085806, 0.105574, 0.153148, 0.2686", \
+            "0.077642, 0.085918, 0.105674, 0.153236, 0.268642", \
+            "0.077429, 0.085739, 0.105564, 0.153219, 0.268675", \
+            "0.080405, 0.088647, 0.10837, 0.156057, 0.272237" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : VDD;
+        rise_power (energy_ulsca_div23_conv) {
+          index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "19.9609, 19.9308, 19.8153, 19.5043, 18.9762", \
+            "19.6857, 19.671, 19.5994, 19.3545, 18.8603", \
+            "19.1051, 19.0984, 19.0633, 18.935, 18.6179", \
+            "18.5446, 18.5472, 18.5372, 18.5012, 18.4185", \
+            "19.5158, 19.5329, 19.5614, 19.5832, 19.5865" \
+          );
+        }
+        fall_power (energy_ulsca_div23_conv) {
+          index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "19.2716, 19.2891, 19.3377, 19.4985, 19.9092", \
+            "18.9118, 18.9272, 18.9649, 19.1029, 19.4842", \
+            "18.4021, 18.412, 18.4373, 18.5324, 18.8359", \
+            "18.1966, 18.215, 18.2488, 18.3135, 18.4551", \
+            "19.1751, 19.1894, 19.2144, 19.2413, 19.3022" \
           );
         }
       }

@@ -61,6 +61,32 @@ library (ulsca_typ_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.01, 0.02906, 0.08444, 0.2454, 0.713");
   }
+  lu_table_template (delay_ulsca_div23_conv) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
+    index_2 ("1, 2.378, 5.657, 13.45, 32");
+  }
+  lu_table_template (constraint_ulsca_div23_conv) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.01, 0.09105, 0.829");
+    index_2 ("0.01, 0.09105, 0.829");
+  }
+  lu_table_template (pulse_ulsca_div23_conv) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.01, 0.09105, 0.829");
+  }
+  power_lut_template (energy_ulsca_div23_conv) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
+    index_2 ("1, 2.378, 5.657, 13.45, 32");
+  }
+  power_lut_template (pin_energy_ulsca_div23_conv) {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
+  }
   cell (ulsca_tspc_dff) {
     area : 21.7728;
     cell_leakage_power : 7323.14;
@@ -290,6 +316,247 @@ library (ulsca_typ_1p20V_25C) {
             "-0.726244, -0.765917, -0.821133, -0.872143, -0.905624", \
             "-0.72459, -0.782749, -0.86307, -0.938334, -0.985642", \
             "-0.423519, -0.547318, -0.716885, -0.873788, -0.980278" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulsca_div23_conv) {
+    area : 68.9472;
+    cell_leakage_power : 2.44594e+07;
+    leakage_power () {
+      when : "!CLK & !MC & !OUT";
+      value : 10876.3;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !MC & OUT";
+      value : 10876.3;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & MC & !OUT";
+      value : 6693.96;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & MC & OUT";
+      value : 6693.96;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !MC & !OUT";
+      value : 6.11014e+07;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !MC & OUT";
+      value : 6.11014e+07;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & MC & !OUT";
+      value : 3.67187e+07;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & MC & OUT";
+      value : 3.67187e+07;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    statetable ("CLK MC", "IQ1 IQ2") {
+      table : "R L : L L : L H, \
+               R L : L H : H L, \
+               R L : H L : L L, \
+               R L : H H : H L, \
+               R H : L L : L H, \
+               R H : L H : H L, \
+               R H : H L : L H, \
+               R H : H H : H L, \
+               ~R - : - - : N N";
+    }
+    pin (MC) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 9.46766;
+      rise_capacitance : 9.52057;
+      fall_capacitance : 9.41475;
+      max_transition : 0.829;
+      internal_power () {
+        related_pg_pin : VDD;
+        rise_power (pin_energy_ulsca_div23_conv) {
+          index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
+          values ("1.822, 1.71605, 1.55853, 1.51577, 1.88925");
+        }
+        fall_power (pin_energy_ulsca_div23_conv) {
+          index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
+          values ("8.00493, 7.88444, 7.77394, 7.78057, 8.18808");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_ulsca_div23_conv) {
+          index_1 ("0.01, 0.09105, 0.829");
+          index_2 ("0.01, 0.09105, 0.829");
+          values ( \
+            "0.103906, 0.136574, 0.290773", \
+            "0.0825448, 0.116467, 0.267719", \
+            "-0.0214665, 0.0187507, 0.179006" \
+          );
+        }
+        fall_constraint (constraint_ulsca_div23_conv) {
+          index_1 ("0.01, 0.09105, 0.829");
+          index_2 ("0.01, 0.09105, 0.829");
+          values ( \
+            "0.176888, 0.20261, 0.359076", \
+            "0.205611, 0.231169, 0.386473", \
+            "0.275161, 0.300012, 0.453262" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_ulsca_div23_conv) {
+          index_1 ("0.01, 0.09105, 0.829");
+          index_2 ("0.01, 0.09105, 0.829");
+          values ( \
+            "-0.0828776, -0.115563, -0.267355", \
+            "-0.0555301, -0.0882324, -0.238551", \
+            "0.105381, 0.0302095, -0.124811" \
+          );
+        }
+        fall_constraint (constraint_ulsca_div23_conv) {
+          index_1 ("0.01, 0.09105, 0.829");
+          index_2 ("0.01, 0.09105, 0.829");
+          values ( \
+            "-0.163281, -0.189103, -0.343464", \
+            "-0.189103, -0.215287, -0.368764", \
+            "-0.193198, -0.2198, -0.374434" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 15.419;
+      rise_capacitance : 15.4499;
+      fall_capacitance : 15.3882;
+      max_transition : 0.829;
+      internal_power () {
+        related_pg_pin : VDD;
+        rise_power (pin_energy_ulsca_div23_conv) {
+          index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
+          values ("28.0892, 27.3957, 26.5857, 26.7005, 30.1856");
+        }
+        fall_power (pin_energy_ulsca_div23_conv) {
+          index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
+          values ("18.0574, 17.8475, 17.5663, 17.5221, 18.4808");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_ulsca_div23_conv) {
+          index_1 ("0.01, 0.09105, 0.829");
+          values ("0.11875, 0.16635, 0.836548");
+        }
+        fall_constraint (pulse_ulsca_div23_conv) {
+          index_1 ("0.01, 0.09105, 0.829");
+          values ("0.0520833, 0.112992, 0.599128");
+        }
+      }
+    }
+    pin (OUT) {
+      direction : output;
+      state_function : "IQ2";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 32;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (delay_ulsca_div23_conv) {
+          index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.108078, 0.112634, 0.123028, 0.146633, 0.202115", \
+            "0.117403, 0.122051, 0.132653, 0.156639, 0.212416", \
+            "0.142298, 0.146999, 0.157821, 0.182435, 0.239251", \
+            "0.203433, 0.208288, 0.219329, 0.244641, 0.302556", \
+            "0.292497, 0.298372, 0.311128, 0.337885, 0.396027" \
+          );
+        }
+        rise_transition (delay_ulsca_div23_conv) {
+          index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.059396, 0.065736, 0.08094, 0.117335, 0.201025", \
+            "0.059654, 0.065942, 0.081084, 0.117357, 0.200885", \
+            "0.060443, 0.066674, 0.081612, 0.11756, 0.200825", \
+            "0.063467, 0.069466, 0.083856, 0.118837, 0.20154", \
+            "0.082763, 0.087246, 0.098556, 0.128087, 0.204266" \
+          );
+        }
+        cell_fall (delay_ulsca_div23_conv) {
+          index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.145007, 0.149236, 0.159082, 0.18206, 0.235704", \
+            "0.155611, 0.159813, 0.169628, 0.192473, 0.245988", \
+            "0.180646, 0.184856, 0.194635, 0.217318, 0.270488", \
+            "0.235666, 0.239847, 0.249587, 0.272035, 0.32442", \
+            "0.330608, 0.334874, 0.34474, 0.367331, 0.419705" \
+          );
+        }
+        fall_transition (delay_ulsca_div23_conv) {
+          index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.047926, 0.052845, 0.06457, 0.092966, 0.162164", \
+            "0.047995, 0.052915, 0.064646, 0.093015, 0.162181", \
+            "0.048051, 0.052953, 0.064681, 0.093063, 0.162206", \
+            "0.04828, 0.053152, 0.064804, 0.093085, 0.162291", \
+            "0.049885, 0.054753, 0.066433, 0.094822, 0.164306" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : VDD;
+        rise_power (energy_ulsca_div23_conv) {
+          index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "24.2714, 24.2384, 24.1113, 23.76, 23.1548", \
+            "23.8032, 23.7918, 23.7184, 23.4592, 22.9254", \
+            "22.9754, 22.9695, 22.941, 22.8278, 22.5438", \
+            "22.5863, 22.5912, 22.59, 22.5506, 22.4847", \
+            "24.4476, 24.472, 24.5059, 24.5209, 24.5428" \
+          );
+        }
+        fall_power (energy_ulsca_div23_conv) {
+          index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "23.5239, 23.5531, 23.6317, 23.8708, 24.4104", \
+            "23.0094, 23.0351, 23.0948, 23.2963, 23.7997", \
+            "22.3843, 22.4046, 22.4553, 22.6037, 23.0065", \
+            "22.5306, 22.556, 22.6007, 22.6798, 22.8471", \
+            "24.1408, 24.1597, 24.184, 24.2249, 24.2911" \
           );
         }
       }

@@ -1,6 +1,6 @@
+import dataclasses
 import math
-import os
-import shutil
+from pathlib import Path
 
 import pytest
 
@@ -9,7 +9,6 @@ from conftest import root
 
 cases = root / "tests/cases"
 schematic = root / "cells/ulsca_tspc_dff/ulsca_tspc_dff.cdl"
-kit_ready = bool(os.environ.get("PDK_ROOT")) and shutil.which("ngspice") is not None
 
 
 def corner(name="tt"):
@@ -71,8 +70,8 @@ def test_nokit_is_refused():
 def test_corners_take_the_kit_sections_and_library_names():
     slow = corner("ss")
     assert slow.library == "ulsca_slow_1p08V_125C"
-    lines = characterise.model_lines(slow) if os.environ.get("PDK_ROOT") else []
-    assert not lines or [line.split()[-1] for line in lines[:6]] == ["mos_ss", "mos_ss", "res_wcs", "cap_wcs", "hbt_typ", "dio_ss"]
+    lines = characterise.model_lines(slow)
+    assert [line.split()[-1] for line in lines[:6]] == ["mos_ss", "mos_ss", "res_wcs", "cap_wcs", "hbt_typ", "dio_ss"]
 
 
 def trials_with(*names, optional=()):
@@ -193,7 +192,6 @@ def bench(tmp_path, monkeypatch):
     return characterise.bench_for("ulsca_tspc_dff", corner(), "cell.spice", {})
 
 
-@pytest.mark.skipif(not kit_ready, reason="needs ngspice and PDK_ROOT")
 def test_run_that_prints_no_measurement_fails(bench, tmp_path):
     one = characterise.trial(bench.inputs, characterise.stored_path(bench, 1, 0, 1), [("CLK", 0.0, 20e-12)], 1e-15)
     one.measures["dn"] = characterise.crossing("qn", 5.0, 1, "last", one.watch)
@@ -201,7 +199,6 @@ def test_run_that_prints_no_measurement_fails(bench, tmp_path):
         characterise.simulate(bench, [one], "no measurement", tmp_path / "session")
 
 
-@pytest.mark.skipif(not kit_ready, reason="needs ngspice and PDK_ROOT")
 def test_a_clock_edge_gives_a_delay_and_an_energy(bench, tmp_path):
     path = characterise.stored_path(bench, 1, 0, 1)
     one = characterise.trial(bench.inputs, path, [("CLK", 0.0, 20e-12)], 2e-15)
@@ -212,3 +209,382 @@ def test_a_clock_edge_gives_a_delay_and_an_energy(bench, tmp_path):
     delay, slew = characterise.timed_edge(values, one)
     assert 5e-12 < delay < 200e-12 and 5e-12 < slew < 200e-12
     assert math.isfinite(characterise.delivered(values, one, "vdd"))
+
+
+# the prescaler
+
+prescaler_schematic = root / "cells/ulsca_div23_conv/ulsca_div23_conv.cdl"
+PRESCALER_NETS = ("s1a", "s2a", "q1", "s1b", "s2b", "q2", "n1", "d2")
+
+
+def prescaler_bench(nodes=PRESCALER_NETS):
+    return characterise.Bench("ulsca_div23_conv", characterise.CELLS["ulsca_div23_conv"], corner(), "cell.spice",
+                              ["CLK", "MC", "OUT", "VDD", "VSS"], None, {}, tuple(nodes))
+
+
+def drive(task, respond):
+    """Run a task generator against a stand-in for ngspice: respond(trial) gives its values."""
+    requests = next(task)
+    try:
+        while True:
+            requests = task.send([respond(one) for _, one in requests])
+    except StopIteration as done:
+        return done.value
+
+
+def clock_edges(one):
+    return [at for pin, at, _ in one.events if pin == "CLK"]
+
+
+def state_values(levels, vdd=1.2, dips=None):
+    """Measures of a trial whose output and flip-flop outputs end at these levels, with dips as shares of the swing."""
+    dips = dips or {}
+    values = {}
+    for prefix, level in levels.items():
+        dip = dips.get(prefix, 0.0) * vdd
+        values |= {f"{prefix}fin": level * vdd, f"{prefix}lo": level * vdd - dip if level else 0.0,
+                   f"{prefix}hi": vdd if level else dip}
+    return values
+
+
+def test_prescaler_divides_by_two_and_three_from_every_state():
+    for mode, period in ((1, 2), (0, 3)):
+        for start in ((0, 0), (0, 1), (1, 0), (1, 1)):
+            state, outputs = start, []
+            for _ in range(12):
+                state = characterise.next_state(state, mode)
+                outputs.append(state[1])
+            assert all(outputs[at] == outputs[at + period] for at in range(2, len(outputs) - period))
+            assert sum(outputs[2:2 + period]) == 1
+    after = {characterise.next_state(state, mode) for state in ((0, 0), (0, 1), (1, 0), (1, 1)) for mode in (0, 1)}
+    assert after == set(characterise.REACHABLE)
+
+
+def test_prescaler_cases():
+    assert characterise.switching_cases(1) == [((0, 0), 0), ((0, 0), 1), ((1, 0), 1)]
+    assert characterise.switching_cases(0) == [((0, 1), 0), ((0, 1), 1)]
+    assert characterise.deciding_states() == [(1, 0)]
+    moves = [(state, characterise.next_state(state, mode)) for state, mode in characterise.pulse_cases()]
+    assert moves == [((0, 0), (0, 1)), ((0, 1), (1, 0)), ((1, 0), (0, 1))]
+
+
+def test_power_up_sets_every_flip_flop_node_with_the_clock_high():
+    bench = prescaler_bench()
+    initial, path = characterise.holding(bench, (1, 0), 0, 1)
+    assert initial == {"xdut.s1a": 0.0, "xdut.s2a": 1.2, "xdut.q1": 0.0, "xdut.s1b": 0.0, "xdut.s2b": 0.0, "xdut.q2": 1.2}
+    assert path == [{"CLK": 1, "MC": 1}, {"CLK": 0, "MC": 1}]
+    initial, path = characterise.holding(bench, (1, 0), 1, 0)
+    assert initial["xdut.s1b"] == 1.2 and initial["xdut.s1a"] == 0.0 and path == [{"CLK": 1, "MC": 0}]
+    one = characterise.prescaler_trial(bench, (0, 1), 0, 0, [("CLK", 0.0, 20e-12)], 1e-15)
+    assert one.initial["xdut.q2"] == 0.0 and one.start == {"CLK": 1, "MC": 0}
+    assert [(pin, at) for pin, at, _ in one.edges[:1]] == [("CLK", characterise.STEP)]
+
+
+def test_missing_flip_flop_net_is_refused():
+    bench = prescaler_bench(nodes=[net for net in PRESCALER_NETS if net != "s2b"])
+    with pytest.raises(characterise.CharacteriseError, match=r"cell\.spice: \.subckt ulsca_div23_conv has no net S2B"):
+        characterise.power_up(bench, (0, 0), 0)
+
+
+def test_deck_holds_the_ic_of_its_trials(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    bench = prescaler_bench()
+    one = characterise.prescaler_trial(bench, (1, 0), 0, 1, [("CLK", 0.0, 20e-12)], 1e-15)
+    text = characterise.deck(bench, [one], "one edge")
+    assert ".ic v(xdut.q1)=0" in text.splitlines() and ".ic v(xdut.q2)=1.2" in text.splitlines()
+    assert ".ic" not in characterise.deck(prescaler_bench(), [characterise.trial(["CLK", "MC"], [{"CLK": 0, "MC": 0}], [], 1e-15)], "none")
+
+
+def test_each_power_up_state_has_sessions_of_its_own(monkeypatch):
+    sessions = []
+
+    def simulate(bench, trials, title, folder):
+        sessions.append([tuple(sorted(one.initial.items())) for one in trials])
+        return [{} for _ in trials]
+
+    monkeypatch.setattr(characterise, "simulate", simulate)
+    bench = dataclasses.replace(prescaler_bench(), folder=Path("/nowhere"))
+
+    def task():
+        yield [(bench, characterise.prescaler_trial(bench, state, 0, 0, [("CLK", 0.0, slew)], 1e-15))
+               for state in ((0, 0), (1, 0)) for slew in (10e-12, 20e-12, 30e-12)]
+
+    pool = characterise.Pool(1)
+    try:
+        pool.drive([task()])
+    finally:
+        pool.close()
+    assert len(sessions) == 2 and all(len(set(session)) == 1 for session in sessions)
+
+
+def test_keeps_fails_just_past_settling_and_glitch_margin():
+    bench = prescaler_bench()
+    after = (0, 1)
+    wanted = characterise.expected_levels(after)
+    assert characterise.keeps(bench, state_values(wanted), after)
+    edge = state_values(wanted)
+    edge["fin"] = 1.2 * (1 - characterise.SETTLED) + 1e-6
+    assert characterise.keeps(bench, edge, after)
+    edge["fin"] = 1.2 * (1 - characterise.SETTLED) - 1e-6
+    assert not characterise.keeps(bench, edge, after)
+    glitches = {"": 0.0, "q1_": 0.2, "q2_": 0.0}
+    inside = state_values(wanted, dips={"q1_": 0.2 + characterise.GLITCH_MARGIN - 1e-3})
+    past = state_values(wanted, dips={"q1_": 0.2 + characterise.GLITCH_MARGIN + 1e-3})
+    assert characterise.keeps(bench, inside, after, glitches, ["q1_"])
+    assert not characterise.keeps(bench, past, after, glitches, ["q1_"])
+
+
+def stored_state(one):
+    """The state that a trial's .ic sets: each flip-flop output is the complement of its data."""
+    return tuple(int(one.initial[net] < 0.6) for net in ("xdut.q1", "xdut.q2"))
+
+
+def test_prescaler_arc_takes_the_worst_state_in_either_order():
+    bench = prescaler_bench()
+    for delays in ((120e-12, 130e-12, 125e-12), (130e-12, 120e-12, 125e-12)):
+        by_case = dict(zip(characterise.switching_cases(1), delays))
+
+        def respond(one):
+            delay = by_case[stored_state(one), one.start["MC"]]
+            slew, start = 40e-12 + delay / 10, clock_edges(one)[0]
+            return {"d1": start + delay, "dn": start + delay, "a1": start + delay - slew / 2, "an": start + delay - slew / 2,
+                    "b1": start + delay + slew / 2, "bn": start + delay + slew / 2, "q_vdd": -delay / 50, "i_vdd": 0.0}
+
+        found = {}
+        drive(characterise.prescaler_arc_task(bench, 1, [10e-12, 100e-12], [1e-15, 10e-15], found), respond)
+        table = found["rise"]
+        assert table["delay"] == [[pytest.approx(130e-12)] * 2] * 2
+        assert table["slew"] == [[pytest.approx(53e-12)] * 2] * 2
+        assert table["energy"][0][0] == pytest.approx(1.2 * 125e-12 / 50 - 1e-15 * 1.2 ** 2)
+
+
+def test_prescaler_arc_that_never_switches_fails():
+    bench = prescaler_bench()
+    with pytest.raises(characterise.CharacteriseError, match=r"OUT never made its fall from state \(0, 1\) with MC=0"):
+        drive(characterise.prescaler_arc_task(bench, 0, [10e-12], [1e-15], {}),
+              lambda one: {"d1": None, "dn": None, "a1": None, "an": None, "b1": None, "bn": None, "q_vdd": 0.0, "i_vdd": 0.0})
+
+
+def test_pulse_row_takes_the_worst_of_the_prescaler_cases():
+    for widths in ((50e-12, 90e-12, 70e-12), (90e-12, 70e-12, 50e-12)):
+        results = {(True, 0, at): width for at, width in enumerate(widths)} | {(False, 0, at): 10e-12 for at in range(3)}
+        assert characterise.pulse_row(results, True, 1) == [90e-12]
+    with pytest.raises(characterise.CharacteriseError, match="no value"):
+        characterise.pulse_row({}, True, 1)
+
+
+def test_prescaler_leakage_shares_a_when_by_the_mean():
+    bench = prescaler_bench()
+    states = [(clock, mode, state) for clock in (0, 1) for mode in (0, 1) for state in characterise.REACHABLE]
+    watts = {(clock, mode, state): (1 + 10 * clock + 100 * mode + state[0]) * 1e-9 for clock, mode, state in states}
+    outputs = {key: 0.5 if key == (1, 1, (1, 0)) else 1.2 * key[2][1] for key in states}
+    points = iter(states)
+
+    def respond(one):
+        if not one.operating_point:
+            return {f"n{at}": 0.6 for at in range(len(bench.nodes))} | {"out": 0.0}
+        key = next(points)
+        return {"p": watts[key], "out": outputs[key]}
+
+    found = {}
+    drive(characterise.prescaler_leakage_task(bench, found), respond)
+    whens = {f"{'' if clock else '!'}CLK & {'' if mode else '!'}MC & {'' if out else '!'}OUT" for clock in (0, 1) for mode in (0, 1) for out in (0, 1)}
+    assert set(found) == whens
+    assert found["!CLK & !MC & !OUT"]["watts"] == pytest.approx(mean_of(watts[0, 0, (0, 0)], watts[0, 0, (1, 0)]))
+    assert found["!CLK & !MC & OUT"]["watts"] == pytest.approx(watts[0, 0, (0, 1)])
+    assert found["!CLK & !MC & !OUT"]["held"] and not found["CLK & MC & !OUT"]["held"]
+
+
+def mean_of(*values):
+    return sum(values) / len(values)
+
+
+def fake_race(kind_name, boundary, delay=150e-12):
+    """A stand-in cell in state (1, 0). Setup: an MC edge that leads the clock by more than boundary is taken.
+    Hold: the old MC is kept where its edge trails the clock by more than boundary. Within 20 ps of the boundary the
+    output's edge is pushed out by 20 % and a standing output dips to 80 %."""
+
+    def respond(one):
+        clock = clock_edges(one)[0]
+        moves = [at for pin, at, _ in one.events if pin == "MC"]
+        taken, near = one.start["MC"], False
+        if moves:
+            gap = clock - moves[0] if kind_name == "setup" else moves[0] - clock
+            late = gap <= boundary
+            taken = (1 - taken if not late else taken) if kind_name == "setup" else (1 - taken if late else taken)
+            near = gap < boundary + 20e-12
+        level = characterise.next_state((1, 0), taken)[1]
+        crossing = clock + delay * (1.2 if near else 1.0) if level else None
+        return state_values({"": level}) | {"hi": 1.2 if level else 0.8 if near else 0.02} | {
+            key: crossing for key in ("d1", "dn", "a1", "an", "b1", "bn")}
+
+    return respond
+
+
+@pytest.mark.parametrize("kind_name, mode_edge", [("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0)])
+def test_prescaler_constraint_lands_just_past_the_fake_boundary(kind_name, mode_edge):
+    bench = prescaler_bench()
+    boundary = 80e-12 if kind_name == "setup" else -40e-12
+    found = {}
+    drive(characterise.prescaler_constraint_task(bench, kind_name, mode_edge, 20e-12, 20e-12, found, "key"), fake_race(kind_name, boundary))
+    assert boundary + 20e-12 <= found["key"] <= boundary + 20e-12 + 2 * characterise.RESOLUTION
+
+
+def test_prescaler_constraint_whose_reference_is_wrong_fails():
+    bench = prescaler_bench()
+    with pytest.raises(characterise.CharacteriseError, match=r"the setup of MC rise from state \(1, 0\): the clock edge alone leaves the output wrong"):
+        drive(characterise.prescaler_constraint_task(bench, "setup", 1, 20e-12, 20e-12, {}, "key"),
+              lambda one: state_values({"": 0}) | dict.fromkeys(("d1", "dn", "a1", "an", "b1", "bn")))
+
+
+def fake_pulse(least_width, delay=150e-12):
+    """A stand-in cell that moves from (0, 0) to the next state after a clock pulse of at least least_width."""
+
+    def respond(one):
+        edges = clock_edges(one)
+        width = edges[1] - edges[0] if len(edges) > 1 else math.inf
+        after = characterise.next_state((0, 0), 0) if width >= least_width else (0, 0)
+        before = one.start["CLK"] ^ sum(1 for pin, at, _ in one.edges if pin == "CLK" and at < edges[0]) % 2
+        rise = edges[0] if before == 0 else edges[1]
+        crossing = rise + delay if after != (0, 0) else None
+        return state_values(characterise.expected_levels(after)) | {key: crossing for key in ("d1", "dn", "a1", "an", "b1", "bn")}
+
+    return respond
+
+
+@pytest.mark.parametrize("high", [True, False])
+def test_prescaler_pulse_lands_just_past_the_fake_boundary(high):
+    bench = prescaler_bench()
+    found = {}
+    drive(characterise.prescaler_pulse_task(bench, high, 20e-12, ((0, 0), 0), found, "key"), fake_pulse(90e-12))
+    assert 90e-12 <= found["key"] <= 90e-12 + 2 * characterise.RESOLUTION
+
+
+def test_prescaler_max_transition_stops_where_a_standing_output_dips():
+    bench = prescaler_bench()
+    limit = 500e-12
+
+    def respond(one):
+        slew = one.events[0][2]
+        after = one.info["after"]
+        dip = 0.25 + (0.15 if slew > limit else 0.0)
+        return state_values(characterise.expected_levels(after), dips={prefix: dip for prefix in one.info["standing"]})
+
+    for edge in (0, 1):
+        found = {}
+        drive(characterise.prescaler_max_transition_task(bench, edge, found), respond)
+        entry = found[("fall", "rise")[edge]]
+        assert limit / 1.03 <= entry["slew"] <= limit and entry["bounded"] and entry["glitch_at_fastest"] == pytest.approx(0.25)
+    with pytest.raises(characterise.CharacteriseError, match="loses its state at every rising clock slew"):
+        drive(characterise.prescaler_max_transition_task(bench, 1, {}), lambda one: state_values(characterise.expected_levels((1, 1))))
+
+
+def test_prescaler_pin_capacitance_and_energy():
+    bench = prescaler_bench()
+    found = {}
+    slews = [10e-12, 100e-12]
+
+    def respond(one):
+        pin, edge = one.info["pin"], one.info["edge"]
+        farads = {"CLK": 15e-15, "MC": 9e-15}[pin] * (1.1 if edge else 0.9)
+        return {f"q_{pin.lower()}": (-1 if edge else 1) * farads * 1.2, f"i_{pin.lower()}": 0.0, "q_vdd": -3e-15, "i_vdd": 0.0}
+
+    drive(characterise.prescaler_input_task(bench, slews, found), respond)
+    assert found["CLK"]["capacitance"] == pytest.approx(15e-15) and found["MC"]["rise_capacitance"] == pytest.approx(9.9e-15)
+    assert found["MC"]["span"] == [pytest.approx(8.1e-15), pytest.approx(9.9e-15)]
+    assert found["CLK"]["rise_energy"] == [pytest.approx(3.6e-15)] * 2 and len(found["MC"]["fall_energy"]) == 2
+
+
+def synthetic_prescaler_entry():
+    entry = synthetic_entry()
+    states = [f"{'' if c else '!'}CLK & {'' if m else '!'}MC & {'' if o else '!'}OUT" for c in (0, 1) for m in (0, 1) for o in (0, 1)]
+    entry |= {"kind": characterise.CELLS["ulsca_div23_conv"], "area": 68.9472, "max_transition": 515e-12,
+              "inputs": {"MC": entry["inputs"]["D"] | {"capacitance": 9.4e-15}, "CLK": entry["inputs"]["CLK"] | {"capacitance": 15.6e-15}},
+              "leakage": {when: {"watts": (at + 1) * 1e-9, "held": True} for at, when in enumerate(states)},
+              "setup": {"rise": [[140e-12] * 3] * 3, "fall": [[190e-12] * 3] * 3},
+              "hold": {"rise": [[-110e-12] * 3] * 3, "fall": [[-180e-12] * 3] * 3},
+              "pulse": {"high": [127e-12, 150e-12, 600e-12], "low": [55e-12, 100e-12, 450e-12]}}
+    return entry
+
+
+def prescaler_liberty_text():
+    cells = {"ulsca_tspc_dff": synthetic_entry(), "ulsca_div23_conv": synthetic_prescaler_entry()}
+    return liberty.write(characterise.library_group(corner(), cells)) + "\n"
+
+
+def test_prescaler_liberty_states_the_machine_as_a_statetable():
+    text = prescaler_liberty_text()
+    assert liberty.write(liberty.parse(text, "round.lib")) + "\n" == text
+    top = liberty.parse(text)
+    cell = top.first("cell", "ulsca_div23_conv")
+    table = cell.first("statetable")
+    assert table.name == '"CLK MC", "IQ1 IQ2"'
+    rows = table.get("table").split(",\n")
+    assert rows[0] == "R L : L L : L H" and rows[2] == "R L : H L : L L" and rows[6] == "R H : H L : L H" and rows[-1] == "~R - : - - : N N"
+    assert 'R H : H H : H L, \\\n               ~R - : - - : N N";' in text
+    assert cell.first("pin", "OUT").get("state_function") == "IQ2" and cell.first("pin", "OUT").get("function") is None
+    kinds = [group.get("timing_type") for group in cell.first("pin", "MC").all("timing")]
+    assert kinds == ["setup_rising", "hold_rising"] and cell.first("pin", "CLK").get("clock") == "true"
+    assert top.number("default_max_transition") == pytest.approx(0.515)
+    assert liberty_text().split("  cell (ulsca_tspc_dff)")[1] == text.split("  cell (ulsca_tspc_dff)")[1].split("  cell (ulsca_div23_conv)")[0] + "}\n"
+
+
+def test_liberty_keeps_quoted_group_names_with_spaces():
+    group = liberty.parse('library (x) {\n  cell ("y") {\n    statetable ("A B", "Q") {\n    }\n  }\n}\n')
+    assert group.first("cell").name == "y" and group.first("cell").first("statetable").name == '"A B", Q'
+
+
+def test_hand_check_adds_wiring_and_counts_stacked_gates_by_overlap(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt ulsca_div23_conv CLK MC OUT VDD VSS\nX0 n1 MC VSS VSS sg13_lv_nmos w=0.6u l=0.13u\n"
+                       "Cw0 CLK MC 3.9e-15\nCw1 n1 MC 1.4f\nCw2 OUT VDD 1e-15\n.ends\n")
+    wiring = characterise.wiring_capacitance(netlist, "ulsca_div23_conv", ["CLK", "MC"])
+    assert wiring == {"CLK": pytest.approx(3.9e-15), "MC": pytest.approx(5.3e-15)}
+    text, wrong = characterise.hand_check("ulsca_div23_conv", prescaler_schematic, {"tt": (1.2, {"MC": 1e-15})}, wiring)
+    assert "MP32 sg13_lv_pmos W 1 um L 0.13 um m 1: gate area 0.1300 um2, Cox W L 1.694 fF, overlap 0.700 fF, in a stack" in text
+    assert "MN32 sg13_lv_nmos W 0.6 um L 0.13 um m 1: gate area 0.0780 um2, Cox W L 1.099 fF, overlap 0.432 fF\n" in text
+    hand = float(text.split("MC at tt, VDD 1.2 V: hand ")[1].split()[0]) * 1e-15
+    assert hand == pytest.approx(5.3e-15 + 0.700e-15 + 1.099e-15 * 0.7 / 1.2 + 0.432e-15, rel=1e-3)
+    for factor, failing in ((1.349, False), (1.351, True), (1 / 1.349, False), (1 / 1.351, True)):
+        _, wrong = characterise.hand_check("ulsca_div23_conv", prescaler_schematic, {"tt": (1.2, {"MC": hand * factor})}, wiring)
+        assert bool(wrong) == failing
+
+
+def test_garbled_capacitor_fails(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt ulsca_div23_conv CLK MC OUT VDD VSS\nCw0 CLK MC\nCw1 CLK MC lots\n.ends\n")
+    with pytest.raises(characterise.CharacteriseError, match=r"cell\.spice:2: garbled capacitor: Cw0 CLK MC"):
+        characterise.wiring_capacitance(netlist, "ulsca_div23_conv", ["CLK"])
+    netlist.write_text(".subckt ulsca_div23_conv CLK MC OUT VDD VSS\nCw1 CLK MC lots\n.ends\n")
+    with pytest.raises(characterise.CharacteriseError, match=r"cell\.spice:2: garbled capacitor"):
+        characterise.wiring_capacitance(netlist, "ulsca_div23_conv", ["CLK"])
+    with pytest.raises(characterise.CharacteriseError, match=r"nowhere\.spice: no such netlist"):
+        characterise.wiring_capacitance(tmp_path / "nowhere.spice", "ulsca_div23_conv", ["CLK"])
+
+
+@pytest.fixture
+def prescaler_netlist(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "ROOT", tmp_path)
+    lines = ["* derived from the CDL"]
+    for line in prescaler_schematic.read_text().splitlines():
+        lines.append(("X" + line) if line.startswith("M") else line)
+    (tmp_path / "cell.spice").write_text("\n".join(lines) + "\n")
+    return tmp_path / "cell.spice"
+
+
+def test_bench_refuses_a_prescaler_netlist_without_its_flip_flop_nets(prescaler_netlist):
+    prescaler_netlist.write_text(prescaler_netlist.read_text().replace("S2B", "S2X"))
+    with pytest.raises(characterise.CharacteriseError, match=r"has no net S2B"):
+        characterise.bench_for("ulsca_div23_conv", corner(), "cell.spice", {})
+
+
+def test_ic_state_moves_by_the_machine_on_one_clock_edge(prescaler_netlist, tmp_path):
+    bench = characterise.bench_for("ulsca_div23_conv", corner(), "cell.spice", {})
+    trials = []
+    for state, mode in (((0, 1), 0), ((1, 0), 1)):
+        one = characterise.prescaler_trial(bench, state, 0, mode, [("CLK", 0.0, 20e-12)], 1e-15)
+        characterise.state_measures(bench, one, one.events[0][1] - 20e-12)
+        trials.append(one)
+    for one, (state, mode) in zip(trials, (((0, 1), 0), ((1, 0), 1))):
+        values, = characterise.simulate(bench, [one], "one edge", tmp_path / f"session{state}")
+        assert characterise.keeps(bench, values, characterise.next_state(state, mode))

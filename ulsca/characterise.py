@@ -157,8 +157,47 @@ class FlipFlop:
     output: str = "QN"
     loads: tuple = (1e-15, 32e-15)
 
+    @property
+    def inputs(self):
+        return [self.data, self.clock]
 
-CELLS = {"ulsca_tspc_dff": FlipFlop()}
+    @property
+    def constrained(self):
+        return self.data
+
+
+@dataclasses.dataclass(frozen=True)
+class Prescaler:
+    """A 2/3 prescaler of two positive-edge inverting flip-flops with no reset. IQ1 and IQ2 are the data that the
+    flip-flops stored, so their output nets are Q1 = !IQ1 and Q2 = !IQ2, and OUT = IQ2. A rising clock takes
+    IQ1 = IQ2 and IQ2 = !IQ2 & (!IQ1 | MC): MC = 1 divides by 2, MC = 0 by 3. flip_flops names the stage 1, stage 2
+    and output net of each flip-flop."""
+
+    clock: str = "CLK"
+    mode: str = "MC"
+    output: str = "OUT"
+    flip_flops: tuple = (("S1A", "S2A", "Q1"), ("S1B", "S2B", "Q2"))
+    loads: tuple = (1e-15, 32e-15)
+
+    @property
+    def inputs(self):
+        return [self.clock, self.mode]
+
+    @property
+    def constrained(self):
+        return self.mode
+
+
+CELLS = {"ulsca_tspc_dff": FlipFlop(), "ulsca_div23_conv": Prescaler()}
+
+
+def next_state(state, mode):
+    first, second = state
+    return second, int(not second and (not first or mode))
+
+
+# the states that a rising clock can lead to; (1, 1) occurs only at power-up
+REACHABLE = ((0, 0), (0, 1), (1, 0))
 
 
 def node(port):
@@ -233,7 +272,8 @@ def ramp(slew):
 
 @dataclasses.dataclass
 class Trial:
-    """One transient run: the inputs start at `start`, then each edge crosses 50 % at its time."""
+    """One transient run: the inputs start at `start`, then each edge crosses 50 % at its time. `initial` holds the
+    .ic of inner nets, {net: volts}."""
 
     start: dict
     edges: list
@@ -246,6 +286,7 @@ class Trial:
     info: dict = dataclasses.field(default_factory=dict)
     operating_point: bool = False
     vectors: dict = dataclasses.field(default_factory=dict)
+    initial: dict = dataclasses.field(default_factory=dict)
 
     @property
     def longest(self):
@@ -308,7 +349,7 @@ class Bench:
 
     @property
     def inputs(self):
-        return [self.kind.data, self.kind.clock]
+        return self.kind.inputs
 
     def supply(self, port):
         if re.fullmatch(r"(?i)vdd\w*", port):
@@ -336,6 +377,7 @@ def deck(bench, trials, title):
     lines += [f"v{names[pin]} {names[pin]} 0 pwl({pwl(first.start[pin], first.edges, pin, corner.vdd)})" for pin in bench.inputs]
     output = names[kind.output]
     lines += [f"cload_{output} {output} 0 {first.load:.9g}"]
+    lines += [f".ic v({net})={volts:.9g}" for net, volts in first.initial.items()]
     abstol = RIG_LOAD * corner.vdd / STEP / 1000
     supplies = [names[port] for port in bench.ports if bench.supply(port) is not None]
     probes = [f"v({names[pin]})" for pin in bench.inputs + [kind.output]] + [f"i(v{name})" for name in [names[pin] for pin in bench.inputs] + supplies]
@@ -451,11 +493,13 @@ class Pool:
                 for at, (bench, one) in enumerate(requests):
                     key = (bench.cell, bench.corner.name, signature(one))
                     if key not in wanted:
-                        groups.setdefault((bench.cell, bench.corner.name, one.operating_point), (bench, []))[1].append((key, one))
+                        # .ic holds for every run of a session, so each power-up state has sessions of its own
+                        group = (bench.cell, bench.corner.name, one.operating_point, tuple(sorted(one.initial.items())))
+                        groups.setdefault(group, (bench, []))[1].append((key, one))
                     wanted.setdefault(key, []).append((task, at))
             futures, answers = [], {task: [None] * len(requests) for task, requests in asked.items()}
             total = sum(len(items) for _, items in groups.values())
-            for (cell, corner, _), (bench, items) in groups.items():
+            for bench, items in groups.values():
                 # about one session for each worker in a round, since each session first spends 0.2 s reading the models
                 parts = max(1, min(-(-len(items) // FEWEST_TRIALS), round(self.jobs * len(items) / total)))
                 for part in range(parts):
@@ -487,7 +531,8 @@ class Pool:
 
 def signature(one):
     return (one.operating_point, tuple(sorted(one.start.items())), tuple(one.edges), one.load, one.watch, one.end,
-            tuple(sorted(one.measures.items())), tuple(sorted(one.vectors.items())), tuple(sorted(one.info.get("nodes", {}).items())))
+            tuple(sorted(one.measures.items())), tuple(sorted(one.vectors.items())), tuple(sorted(one.info.get("nodes", {}).items())),
+            tuple(sorted(one.initial.items())))
 
 
 # measures
@@ -524,10 +569,11 @@ def delivered(values, one, source):
     return -(values[f"q_{source}"] - values[f"i_{source}"] * (finish(one) - one.saved))
 
 
-def level_measures(bench, one, since):
-    net = node(bench.kind.output)
-    one.measures |= {"lo": f"min v({net}) from={since:.12g} to={finish(one):.12g}", "hi": f"max v({net}) from={since:.12g} to={finish(one):.12g}",
-                     "fin": f"find v({net}) at={finish(one):.12g}"}
+def level_measures(bench, one, since, net=None, prefix=""):
+    net = net or node(bench.kind.output)
+    one.measures |= {f"{prefix}lo": f"min v({net}) from={since:.12g} to={finish(one):.12g}",
+                     f"{prefix}hi": f"max v({net}) from={since:.12g} to={finish(one):.12g}",
+                     f"{prefix}fin": f"find v({net}) at={finish(one):.12g}"}
 
 
 def worst(values, key=None):
@@ -628,17 +674,17 @@ def stored_path(bench, stored, clock, data):
     return path
 
 
-def settles(bench, values, level):
+def settles(bench, values, level, prefix=""):
     """Whether the output ends no further than SETTLED of the swing from the rail of this level. Coupling may push a
     floating output past its rail, which is no loss."""
     vdd = bench.corner.vdd
-    return values["fin"] >= (1 - SETTLED) * vdd if level else values["fin"] <= SETTLED * vdd
+    return values[f"{prefix}fin"] >= (1 - SETTLED) * vdd if level else values[f"{prefix}fin"] <= SETTLED * vdd
 
 
-def deviation(bench, values, level):
+def deviation(bench, values, level, prefix=""):
     """How far an output that should stand at this level strays toward the other rail, as a share of the swing."""
     vdd = bench.corner.vdd
-    return (vdd - values["lo"]) / vdd if level else values["hi"] / vdd
+    return (vdd - values[f"{prefix}lo"]) / vdd if level else values[f"{prefix}hi"] / vdd
 
 
 def delay_of(values, one):
@@ -654,6 +700,91 @@ def reference_trial(bench, captured, stored, slew):
     edge_measures(bench, one, 1 - captured, since)
     one.optional |= {"d1", "dn", "a1", "an", "b1", "bn"}
     return one
+
+
+# the prescaler's sequences
+
+def levels(bench, clock, mode):
+    return {bench.kind.clock: clock, bench.kind.mode: mode}
+
+
+def flip_flop_nets(bench):
+    """[(stage 1, stage 2, output)] of each flip-flop, as the netlist spells them, for .ic and probes."""
+    spelt = {net.lower(): net for net in bench.nodes}
+    wanted = [net for nets in bench.kind.flip_flops for net in nets]
+    if missing := [net for net in wanted if net.lower() not in spelt]:
+        raise CharacteriseError(f"{bench.netlist}: .subckt {bench.cell} has no net {', '.join(missing)}")
+    return [tuple(f"xdut.{spelt[net.lower()]}" for net in nets) for nets in bench.kind.flip_flops]
+
+
+def stored_nets(bench):
+    return [output for _, _, output in flip_flop_nets(bench)]
+
+
+def power_up(bench, state, mode):
+    """The .ic of every flip-flop node with the clock high, just after a rising edge stored this state. Stage 2 holds
+    the stored data and the output its complement. Stage 1 holds the complement too, unless the data input is now
+    high and pulls it low."""
+    data = next_state(state, mode)
+    held = {}
+    for (first, second, output), stored, level in zip(flip_flop_nets(bench), state, data):
+        held |= {first: 0 if level else 1 - stored, second: stored, output: 1 - stored}
+    return {net: level * bench.corner.vdd for net, level in held.items()}
+
+
+def holding(bench, state, clock, mode):
+    """(the .ic, the path) after which the cell holds this state with these inputs. The state is set with the clock
+    high, and a clock that should be low falls once, which stores nothing but leaves the floating outputs where a
+    falling clock leaves them in operation, past the rails by their coupling."""
+    path = [levels(bench, 1, mode)] + [levels(bench, 0, mode)] * (not clock)
+    return power_up(bench, state, mode), path
+
+
+def prescaler_trial(bench, state, clock, mode, events, load):
+    initial, path = holding(bench, state, clock, mode)
+    one = trial(bench.inputs, path, events, load)
+    one.initial = initial
+    return one
+
+
+def expected_levels(state):
+    """{measure prefix: level} of the output and of both flip-flop outputs."""
+    return {"": state[1], "q1_": 1 - state[0], "q2_": 1 - state[1]}
+
+
+def state_measures(bench, one, since):
+    level_measures(bench, one, since)
+    for at, net in enumerate(stored_nets(bench), 1):
+        level_measures(bench, one, since, net, f"q{at}_")
+
+
+def keeps(bench, values, state, glitches=None, standing=()):
+    """Whether every watched net ends at the state's level, and each that should stand strays by no more than
+    GLITCH_MARGIN beyond its glitch in glitches."""
+    wanted = expected_levels(state)
+    return (all(settles(bench, values, level, prefix) for prefix, level in wanted.items())
+            and all(deviation(bench, values, wanted[prefix], prefix) <= glitches[prefix] + GLITCH_MARGIN for prefix in standing))
+
+
+def switching_cases(edge):
+    """The reachable (state, mode) whose rising clock makes the output's edge."""
+    return [(state, mode) for state in REACHABLE for mode in (0, 1) if state[1] != edge and next_state(state, mode)[1] == edge]
+
+
+def pulse_cases():
+    """One (state, mode) for each distinct move of the two flip-flops that switches the output."""
+    found = {}
+    for state in REACHABLE:
+        for mode in (0, 1):
+            after = next_state(state, mode)
+            if after[1] != state[1]:
+                found.setdefault((state, after), (state, mode))
+    return list(found.values())
+
+
+def deciding_states():
+    """The reachable states in which MC decides the output's next level."""
+    return [state for state in REACHABLE if next_state(state, 0)[1] != next_state(state, 1)[1]]
 
 
 # tasks
@@ -870,6 +1001,224 @@ def pulse_task(bench, high, slew, data, found, key):
     found[key] = yield from widening(0.0, span, make, judge, f"{bench.cell} at {bench.corner.name}: the {'high' if high else 'low'} pulse", floor=0.0)
 
 
+def prescaler_max_transition_task(bench, edge, found):
+    """As for the flip-flop, from every reachable state and mode, judged on the output and on both flip-flop outputs,
+    since a flip-flop that loses its state may not show at the output until the next edge."""
+    kind, load = bench.kind, bench.kind.loads[0]
+    cases = [(state, mode) for state in REACHABLE for mode in (0, 1)]
+
+    def make(slew):
+        requests = []
+        for state, mode in cases:
+            one = prescaler_trial(bench, state, 1 - edge, mode, [(kind.clock, 0.0, slew)], load)
+            after = next_state(state, mode) if edge else state
+            before, wanted = expected_levels(state), expected_levels(after)
+            one.info = {"after": after, "standing": [prefix for prefix in wanted if before[prefix] == wanted[prefix]]}
+            state_measures(bench, one, one.events[0][1] - ramp(slew) / 2)
+            requests.append((bench, one))
+        return requests
+
+    requests = make(SLEW_SPAN[0])
+    fastest = yield requests
+    glitches = [{prefix: deviation(bench, values, level, prefix) for prefix, level in expected_levels(one.info["after"]).items()}
+                for (_, one), values in zip(requests, fastest)]
+
+    def judge(_, trials, results):
+        return all(keeps(bench, values, one.info["after"], glitch, one.info["standing"]) for one, values, glitch in zip(trials, results, glitches))
+
+    low, high = (math.log(value) for value in SLEW_SPAN)
+    value, failed, passed = yield from search(high, low, SLEW_STEPS, lambda scaled: make(math.exp(scaled)), judge)
+    if not passed:
+        raise CharacteriseError(f"{bench.cell} at {bench.corner.name}: the cell loses its state at every "
+                                f"{('falling', 'rising')[edge]} clock slew down to {SLEW_SPAN[0] * 1e12:g} ps")
+    found[("fall", "rise")[edge]] = {"slew": math.exp(value), "bounded": failed,
+                                     "glitch_at_fastest": worst(glitch[prefix] for glitch, (_, one) in zip(glitches, requests) for prefix in one.info["standing"])}
+
+
+def prescaler_arc_task(bench, edge, slews, loads, found):
+    """Delay, slew and energy of the output's edge from the rising clock, over clock slew and load. Liberty's arc names
+    no side state, so delay and slew are the worst of the states and modes that make the edge, and energy their mean."""
+    kind, vdd = bench.kind, bench.corner.vdd
+    supply = node(supply_port(bench))
+    cases = switching_cases(edge)
+    requests = []
+    for slew in slews:
+        for load in loads:
+            for state, mode in cases:
+                one = prescaler_trial(bench, state, 0, mode, [(kind.clock, 0.0, slew)], load)
+                one.info = {"reference": one.events[0][1]}
+                edge_measures(bench, one, edge, one.watch)
+                charge_measures(bench, one, supply)
+                requests.append((bench, one))
+    results = iter(zip((one for _, one in requests), (yield requests)))
+    table = {"delay": [], "slew": [], "energy": []}
+    for slew in slews:
+        for rows in table.values():
+            rows.append([])
+        for load in loads:
+            timed, energies = [], []
+            for state, mode in cases:
+                one, values = next(results)
+                if (edge_time := timed_edge(values, one)) is None:
+                    raise CharacteriseError(f"{bench.cell} at {bench.corner.name}: {kind.output} never made its {('fall', 'rise')[edge]} "
+                                            f"from state {state} with {kind.mode}={mode} at clock slew {slew * 1e12:g} ps, load {load * 1e15:g} fF")
+                timed.append(edge_time)
+                energies.append(vdd * delivered(values, one, supply) - (load * vdd ** 2 if edge else 0.0))
+            table["delay"][-1].append(worst(delay for delay, _ in timed))
+            table["slew"][-1].append(worst(edge_slew for _, edge_slew in timed))
+            table["energy"][-1].append(mean(energies))
+    found[("fall", "rise")[edge]] = table
+
+
+def prescaler_input_task(bench, slews, found):
+    """Pin capacitance (charge over swing at the quick slew, from every reachable state with the clock low and high)
+    and the energy of edges that leave the output standing."""
+    kind, vdd = bench.kind, bench.corner.vdd
+    supply = node(supply_port(bench))
+    cases = []
+    for state in REACHABLE:
+        for mode in (0, 1):
+            cases.append((kind.clock, 1, state, 0, mode, next_state(state, mode)[1] == state[1]))
+            cases.append((kind.clock, 0, state, 1, mode, True))
+        for clock in (0, 1):
+            cases += [(kind.mode, 1, state, clock, 0, True), (kind.mode, 0, state, clock, 1, True)]
+    runs = [(case, QUICK) for case in cases] + [(case, slew) for case in cases if case[-1] for slew in slews]
+    trials = []
+    for (pin, edge, state, clock, mode, quiet), slew in runs:
+        one = prescaler_trial(bench, state, clock, mode, [(pin, 0.0, slew)], kind.loads[0])
+        one.info = {"pin": pin, "edge": edge, "slew": slew, "quiet": quiet}
+        charge_measures(bench, one, node(pin))
+        charge_measures(bench, one, supply)
+        trials.append(one)
+    results = yield [(bench, one) for one in trials]
+    for pin in kind.inputs:
+        runs = [(one, values) for one, values in zip(trials, results) if one.info["pin"] == pin]
+        quick = {edge: [abs(delivered(values, one, node(pin))) / vdd for one, values in runs
+                        if one.info["slew"] == QUICK and one.info["edge"] == edge] for edge in (0, 1)}
+        energy = {edge: [mean(vdd * delivered(values, one, supply) for one, values in runs
+                              if one.info["quiet"] and one.info["slew"] == slew and one.info["edge"] == edge) for slew in slews]
+                  for edge in (0, 1)}
+        found[pin] = {"capacitance": mean(quick[0] + quick[1]), "rise_capacitance": mean(quick[1]), "fall_capacitance": mean(quick[0]),
+                      "span": [least(quick[0] + quick[1]), worst(quick[0] + quick[1])], "rise_energy": energy[1], "fall_energy": energy[0]}
+
+
+def prescaler_leakage_task(bench, found):
+    """Static power of each input level and reachable state, at the DC operating point that the nets settle to from
+    where a transient left them, as for the flip-flop. Liberty's when can name pins only, so states that show the same
+    output share one entry, the mean of theirs."""
+    kind, vdd = bench.kind, bench.corner.vdd
+    supply = node(supply_port(bench))
+    output = node(kind.output)
+    states = [(clock, mode, state) for clock in (0, 1) for mode in (0, 1) for state in REACHABLE]
+    trials = []
+    for clock, mode, state in states:
+        one = prescaler_trial(bench, state, clock, mode, [], kind.loads[0])
+        one.measures |= {f"n{at}": f"find v(xdut.{net}) at={finish(one):.12g}" for at, net in enumerate(bench.nodes)}
+        one.measures["out"] = f"find v({output}) at={finish(one):.12g}"
+        trials.append(one)
+    settled = yield [(bench, one) for one in trials]
+    points = []
+    for (clock, mode, state), values in zip(states, settled):
+        one = Trial(levels(bench, clock, mode), [], kind.loads[0], 0.0, 0.0, [], operating_point=True)
+        one.info["nodes"] = {f"xdut.{net}": values[f"n{at}"] for at, net in enumerate(bench.nodes)} | {output: values["out"]}
+        one.measures = {"p": f"-{vdd:.9g} * i({{source}}{supply})", "out": f"v({{state}}.{output})"}
+        points.append(one)
+    results = yield [(bench, one) for one in points]
+    shared = {}
+    for (clock, mode, state), values in zip(states, results):
+        when = " & ".join(f"{'' if level else '!'}{pin}" for pin, level in ((kind.clock, clock), (kind.mode, mode), (kind.output, state[1])))
+        held = values["out"] >= (1 - SETTLED) * vdd if state[1] else values["out"] <= SETTLED * vdd
+        shared.setdefault(when, []).append((values["p"], held))
+    for when, entries in shared.items():
+        found[when] = {"watts": mean(watts for watts, _ in entries), "held": all(held for _, held in entries)}
+
+
+def prescaler_constraint_task(bench, kind_name, mode_edge, clock_slew, mode_slew, found, key):
+    """Setup or hold of an MC edge against the rising clock, in each state where MC decides the output's next level,
+    by the flip-flop's rule: where the output switches, its delay is pushed out by at most PUSH_OUT, and where it
+    stands, its glitch grows by at most GLITCH_MARGIN. The worst of those states."""
+    kind, load = bench.kind, bench.kind.loads[0]
+    captured = mode_edge if kind_name == "setup" else 1 - mode_edge
+    limits = []
+    for state in deciding_states():
+        expected = next_state(state, captured)[1]
+        switching = expected != state[1]
+        what = f"{bench.cell} at {bench.corner.name}: the {kind_name} of {kind.mode} {('fall', 'rise')[mode_edge]} from state {state}"
+
+        def make(gap, state=state, expected=expected, switching=switching):
+            if kind_name == "setup":
+                events = [(kind.mode, 0.0, mode_slew), (kind.clock, gap, clock_slew)]
+            else:
+                events = [(kind.clock, 0.0, clock_slew), (kind.mode, gap, mode_slew)]
+            one = prescaler_trial(bench, state, 0, 1 - mode_edge, events, load)
+            since = min(at - ramp(slew) / 2 for _, at, slew in one.events)
+            one.info = {"reference": next(at for pin, at, _ in one.events if pin == kind.clock)}
+            level_measures(bench, one, since)
+            if switching:
+                edge_measures(bench, one, expected, since)
+                one.optional |= {"d1", "dn", "a1", "an", "b1", "bn"}
+            return [(bench, one)]
+
+        reference = prescaler_trial(bench, state, 0, captured, [(kind.clock, 0.0, clock_slew)], load)
+        reference.info = {"reference": reference.events[0][1]}
+        since = reference.events[0][1] - ramp(clock_slew) / 2
+        level_measures(bench, reference, since)
+        edge_measures(bench, reference, expected, since)
+        reference.optional |= {"d1", "dn", "a1", "an", "b1", "bn"}
+        values, = yield [(bench, reference)]
+        limit, glitch = delay_of(values, reference), deviation(bench, values, expected)
+        if not settles(bench, values, expected) or switching and limit is None:
+            raise CharacteriseError(f"{what}: the clock edge alone leaves the output wrong")
+
+        def judge(_, trials, results, expected=expected, switching=switching, limit=limit, glitch=glitch):
+            one, values = trials[0], results[0]
+            if not settles(bench, values, expected):
+                return False
+            if switching:
+                delay = delay_of(values, one)
+                return delay is not None and delay <= (1 + PUSH_OUT) * limit
+            return deviation(bench, values, expected) <= glitch + GLITCH_MARGIN
+
+        span = (ramp(clock_slew) + ramp(mode_slew)) / 4 + 150e-12
+        limits.append((yield from widening(-span, span, make, judge, what)))
+    found[key] = worst(limits)
+
+
+def prescaler_pulse_task(bench, high, slew, case, found, key):
+    """The least clock pulse, high or low, after which the output takes its new value with its delay pushed out by at
+    most PUSH_OUT and both flip-flop outputs end at their new levels."""
+    kind, load = bench.kind, bench.kind.loads[0]
+    state, mode = case
+    after = next_state(state, mode)
+
+    def make(width):
+        one = prescaler_trial(bench, state, 0 if high else 1, mode, [(kind.clock, 0.0, slew), (kind.clock, width, slew)], load)
+        one.info = {"reference": one.events[0][1] if high else one.events[1][1]}
+        since = one.events[0][1] - ramp(slew) / 2
+        state_measures(bench, one, since)
+        edge_measures(bench, one, after[1], since)
+        one.optional |= {"d1", "dn", "a1", "an", "b1", "bn"}
+        return [(bench, one)]
+
+    reference = prescaler_trial(bench, state, 0, mode, [(kind.clock, 0.0, slew)], load)
+    reference.info = {"reference": reference.events[0][1]}
+    state_measures(bench, reference, reference.events[0][1] - ramp(slew) / 2)
+    edge_measures(bench, reference, after[1], reference.watch)
+    reference.optional |= {"d1", "dn", "a1", "an", "b1", "bn"}
+    values, = yield [(bench, reference)]
+    limit = delay_of(values, reference)
+    if not keeps(bench, values, after) or limit is None:
+        raise CharacteriseError(f"{bench.cell} at {bench.corner.name}: the clock edge alone leaves the state wrong from {state}")
+
+    def judge(_, trials, results):
+        delay = delay_of(results[0], trials[0])
+        return keeps(bench, results[0], after) and delay is not None and delay <= (1 + PUSH_OUT) * limit
+
+    span = ramp(slew) + 250e-12
+    what = f"{bench.cell} at {bench.corner.name}: the {'high' if high else 'low'} pulse from state {state}"
+    found[key] = yield from widening(0.0, span, make, judge, what, floor=0.0)
+
+
 # liberty
 
 def ns(seconds):
@@ -942,7 +1291,7 @@ def cell_group(name, cell):
         group.add(Group("leakage_power").set("when", Quoted(when)).set("value", round(state["watts"] * 1e12, 4)).set("related_pg_pin", "VDD"))
     group.add(Group("pg_pin", "VDD").set("voltage_name", "VDD").set("pg_type", "primary_power"))
     group.add(Group("pg_pin", "VSS").set("voltage_name", "VSS").set("pg_type", "primary_ground"))
-    group.add(Group("ff", "IQ, IQN").set("clocked_on", Quoted(kind.clock)).set("next_state", Quoted(kind.data)))
+    group.add(storage_group(kind))
 
     def input_pin(pin, clock):
         found = cell["inputs"][pin]
@@ -957,7 +1306,7 @@ def cell_group(name, cell):
                 .add(table_group("fall_power", f"pin_energy_{name}", [ns(slew) for slew in slews], [found["fall_energy"]], scale=fj)))
         return one
 
-    data = input_pin(kind.data, False)
+    data = input_pin(kind.constrained, False)
     for kind_name in ("setup", "hold"):
         timing = Group("timing").set("related_pin", Quoted(kind.clock)).set("timing_type", f"{kind_name}_rising")
         for edge in ("rise", "fall"):
@@ -969,7 +1318,7 @@ def cell_group(name, cell):
     for edge, level in (("rise", "high"), ("fall", "low")):
         pulse.add(table_group(f"{edge}_constraint", f"pulse_{name}", [ns(slew) for slew in constraint_slews], [cell["pulse"][level]]))
     clock.add(pulse)
-    output = Group("pin", kind.output).set("direction", "output").set("function", Quoted("IQN"))
+    output = Group("pin", kind.output).set("direction", "output").set(*output_function(kind))
     output.set("related_power_pin", "VDD").set("related_ground_pin", "VSS").set("max_capacitance", round(loads_ff[-1], 4))
     timing = Group("timing").set("related_pin", Quoted(kind.clock)).set("timing_type", "rising_edge")
     power = Group("internal_power").set("related_pin", Quoted(kind.clock)).set("related_pg_pin", "VDD")
@@ -982,6 +1331,21 @@ def cell_group(name, cell):
     output.add(timing, power)
     group.add(data, clock, output)
     return group
+
+
+def storage_group(kind):
+    """The flip-flop's ff group, or the prescaler's statetable with a row for every state and mode."""
+    if isinstance(kind, FlipFlop):
+        return Group("ff", "IQ, IQN").set("clocked_on", Quoted(kind.clock)).set("next_state", Quoted(kind.data))
+    letter = "LH"
+    rows = [f"R {letter[mode]} : {letter[first]} {letter[second]} : {' '.join(letter[level] for level in next_state((first, second), mode))}"
+            for mode in (0, 1) for first in (0, 1) for second in (0, 1)]
+    rows.append("~R - : - - : N N")
+    return Group("statetable", f'"{kind.clock} {kind.mode}", "IQ1 IQ2"').set("table", Quoted(",\n".join(rows)))
+
+
+def output_function(kind):
+    return ("function", Quoted("IQN")) if isinstance(kind, FlipFlop) else ("state_function", Quoted("IQ2"))
 
 
 def write_atomically(path, text):
@@ -1000,38 +1364,49 @@ MILLER = {"n": 0.36e-9, "p": 0.35e-9}       # CMILLERN, CMILLERP, F/m of gate wi
 THRESHOLD = {"n": 0.50, "p": 0.47}          # VTN10x013, |VTP10x013|
 EPSILON_OX = 3.9 * 8.854e-12
 HAND_FACTOR = 1.35
+RAIL = re.compile(r"(?i)vdd\w*|(vss|gnd)\w*")
 
 
-def hand_check(cell, schematic, stated):
-    """Pin capacitance from the gate area that each input drives, against the characterised figure. A swing to VDD
-    puts channel charge on a gate only above threshold, so each gate counts Cox W L (VDD - |Vt|) / VDD, plus its
-    overlap on both sides. stated is {corner: (vdd, {pin: farads})}. Returns (the text, the pins out of bounds)."""
+def hand_check(cell, schematic, stated, wiring=None):
+    """Pin capacitance from the gate area that each input drives and the wiring on its net, against the characterised
+    figure. A swing to VDD puts channel charge on a gate only above threshold, so each gate counts
+    Cox W L (VDD - |Vt|) / VDD, plus its overlap on both sides. A gate in a series stack (neither source nor drain on a
+    rail) gets channel charge only while the device between it and the rail conducts, so it counts its overlap alone.
+    stated is {corner: (vdd, {pin: farads})}, wiring {pin: farads} from the extracted netlist.
+    Returns (the text, the pins out of bounds)."""
     from . import cdl
     try:
         circuit = cdl.subckt(schematic, cell)
     except cdl.CdlError as error:
         raise CharacteriseError(str(error)) from None
-    lines = [f"{cell}: input capacitance by hand from the gate areas in {schematic.relative_to(ROOT) if schematic.is_relative_to(ROOT) else schematic}",
+    wiring = wiring or {}
+    lines = [f"{cell}: input capacitance from the gate areas and wiring in {schematic.relative_to(ROOT) if schematic.is_relative_to(ROOT) else schematic}"
+             + " and the wiring in the extracted netlist" * bool(wiring),
              f"Cox = 3.9 eps0 / TGOX: nmos {EPSILON_OX / TGOX['n'] * 1e3:.2f} fF/um2 (TGOXNW {TGOX['n'] * 1e9:g} nm), "
              f"pmos {EPSILON_OX / TGOX['p'] * 1e3:.2f} fF/um2 (TGOXPW {TGOX['p'] * 1e9:g} nm)",
              f"overlap on each side: CMILLERN {MILLER['n'] * 1e9:g} fF/um, CMILLERP {MILLER['p'] * 1e9:g} fF/um; "
              f"thresholds VTN10x013 {THRESHOLD['n']:g} V, |VTP10x013| {THRESHOLD['p']:g} V (SG13G2 process spec)",
-             f"each gate: Cox W L (VDD - |Vt|) / VDD + 2 Cmiller W; pass within a factor {HAND_FACTOR:g} of Liberty", ""]
+             f"each gate: Cox W L (VDD - |Vt|) / VDD + 2 Cmiller W, in a stack 2 Cmiller W; pass within a factor {HAND_FACTOR:g} of Liberty", ""]
     wrong = []
     pins = sorted({pin for _, figures in stated.values() for pin in figures})
     for pin in pins:
         devices = [device for device in circuit.devices.values() if device.gate == pin]
         if not devices:
             raise CharacteriseError(f"{schematic}: no device of {cell} has its gate on {pin}")
+        sizes = {}
         for device in devices:
             w, l = (cdl.length_um(value, schematic) * 1e-6 for value in (device.w, device.l))
+            stacked = not any(RAIL.fullmatch(net) for net in (device.drain, device.source))
+            sizes[device.name] = (device, w, l, stacked)
             lines.append(f"  {pin}: {device.name} {device.model} W {w * 1e6:g} um L {l * 1e6:g} um m {device.m}: gate area "
                          f"{w * l * device.m * 1e12:.4f} um2, Cox W L {EPSILON_OX / TGOX[device.kind] * w * l * device.m * 1e15:.3f} fF, "
-                         f"overlap {2 * MILLER[device.kind] * w * device.m * 1e15:.3f} fF")
+                         f"overlap {2 * MILLER[device.kind] * w * device.m * 1e15:.3f} fF" + ", in a stack" * stacked)
+        if pin in wiring:
+            lines.append(f"  {pin}: wiring {wiring[pin] * 1e15:.3f} fF")
         for corner, (vdd, figures) in stated.items():
-            hand = sum(EPSILON_OX / TGOX[device.kind] * w * l * device.m * max(0.0, vdd - THRESHOLD[device.kind]) / vdd
-                       + 2 * MILLER[device.kind] * w * device.m
-                       for device in devices for w, l in [[cdl.length_um(value, schematic) * 1e-6 for value in (device.w, device.l)]])
+            hand = wiring.get(pin, 0.0) + sum(
+                (0.0 if stacked else EPSILON_OX / TGOX[device.kind] * w * l * device.m * max(0.0, vdd - THRESHOLD[device.kind]) / vdd)
+                + 2 * MILLER[device.kind] * w * device.m for device, w, l, stacked in sizes.values())
             ratio = figures[pin] / hand
             good = 1 / HAND_FACTOR <= ratio <= HAND_FACTOR
             wrong += [] if good else [f"{pin} at {corner} ({ratio:.2f})"]
@@ -1039,6 +1414,32 @@ def hand_check(cell, schematic, stated):
                          f"ratio {ratio:.2f} ({'pass' if good else 'FAIL'})")
         lines.append("")
     return "\n".join(lines), wrong
+
+
+def wiring_capacitance(path, name, pins):
+    """{pin: farads} of the capacitors of the .subckt NAME that touch each pin."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no such netlist")
+    found, inside = dict.fromkeys(pins, 0.0), False
+    for number_, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == name
+            continue
+        if words[0].lower().startswith(".ends"):
+            inside = False
+            continue
+        if not inside or words[0][0].lower() != "c":
+            continue
+        farads = spice_number(words[3]) if len(words) >= 4 else None
+        if farads is None:
+            raise CharacteriseError(f"{path}:{number_}: garbled capacitor: {line.strip()[:120]}")
+        for pin in {*words[1:3]} & set(pins):
+            found[pin] += farads
+    return found
 
 
 # command
@@ -1049,7 +1450,7 @@ def bench_for(cell, corner, netlist_pattern, spice):
     kind = CELLS[cell]
     source = ROOT / netlist_pattern.format(cell=cell)
     ports = read_netlist(source, cell)
-    for pin in (kind.data, kind.clock, kind.output):
+    for pin in (*kind.inputs, kind.output):
         if pin not in ports:
             raise CharacteriseError(f"{source}: .subckt {cell} has no port {pin}")
     folder = ROOT / "build/char" / cell
@@ -1059,8 +1460,10 @@ def bench_for(cell, corner, netlist_pattern, spice):
     netlist.write_text(text)
     shutil.rmtree(folder / corner.name, ignore_errors=True)
     bench = Bench(cell, kind, corner, netlist, ports, folder / corner.name, spice, tuple(inner_nodes(text, cell, ports)))
-    if strangers := [port for port in ports if port not in (kind.data, kind.clock, kind.output) and bench.supply(port) is None]:
+    if strangers := [port for port in ports if port not in (*kind.inputs, kind.output) and bench.supply(port) is None]:
         raise CharacteriseError(f"{source}: port {', '.join(strangers)} of {cell} is neither a pin of its description nor a supply")
+    if isinstance(kind, Prescaler):
+        flip_flop_nets(bench)
     return bench
 
 
@@ -1074,8 +1477,40 @@ def constraint_table(results, count):
 
 
 def pulse_row(results, high, count):
-    """A pulse width for each clock slew: the worse of storing either level."""
-    return [worst(results[high, i, data] for data in (0, 1)) for i in range(count)]
+    """A pulse width for each clock slew: the worst of its cases (for the flip-flop, storing either level)."""
+    return [worst(value for key, value in results.items() if key[:2] == (high, i)) for i in range(count)]
+
+
+def flip_flop_tasks(bench, results):
+    slews, loads, constraint_slews = results["slews"], results["loads"], results["constraint_slews"]
+    tasks = [arc_task(bench, edge, slews, loads, results["arcs"]) for edge in (0, 1)]
+    tasks += [input_task(bench, slews, results["inputs"]), leakage_task(bench, results["leakage"])]
+    for kind_name in ("setup", "hold"):
+        for data_edge in (0, 1):
+            for i, clock_slew in enumerate(constraint_slews):
+                for j, data_slew in enumerate(constraint_slews):
+                    tasks.append(constraint_task(bench, kind_name, data_edge, clock_slew, data_slew, results[kind_name], (data_edge, i, j)))
+    for high in (True, False):
+        for i, slew in enumerate(constraint_slews):
+            for data in (0, 1):
+                tasks.append(pulse_task(bench, high, slew, data, results["pulse"], (high, i, data)))
+    return tasks
+
+
+def prescaler_tasks(bench, results):
+    slews, loads, constraint_slews = results["slews"], results["loads"], results["constraint_slews"]
+    tasks = [prescaler_arc_task(bench, edge, slews, loads, results["arcs"]) for edge in (0, 1)]
+    tasks += [prescaler_input_task(bench, slews, results["inputs"]), prescaler_leakage_task(bench, results["leakage"])]
+    for kind_name in ("setup", "hold"):
+        for mode_edge in (0, 1):
+            for i, clock_slew in enumerate(constraint_slews):
+                for j, mode_slew in enumerate(constraint_slews):
+                    tasks.append(prescaler_constraint_task(bench, kind_name, mode_edge, clock_slew, mode_slew, results[kind_name], (mode_edge, i, j)))
+    for high in (True, False):
+        for i, slew in enumerate(constraint_slews):
+            for at, case in enumerate(pulse_cases()):
+                tasks.append(prescaler_pulse_task(bench, high, slew, case, results["pulse"], (high, i, at)))
+    return tasks
 
 
 def entry_for(kind, area, results):
@@ -1105,7 +1540,8 @@ def characterise(cells, jobs, config_path, netlist_pattern, lef_patterns):
     found = {key: {"max_transition": {}, "arcs": {}, "inputs": {}, "leakage": {}, "setup": {}, "hold": {}, "pulse": {}} for key in benches}
     pool = Pool(jobs)
     try:
-        pool.drive([max_transition_task(bench, edge, found[key]["max_transition"]) for key, bench in benches.items() for edge in (0, 1)])
+        pool.drive([(prescaler_max_transition_task if isinstance(bench.kind, Prescaler) else max_transition_task)(bench, edge, found[key]["max_transition"])
+                    for key, bench in benches.items() for edge in (0, 1)])
         tasks = []
         for key, bench in benches.items():
             results = found[key]
@@ -1114,17 +1550,7 @@ def characterise(cells, jobs, config_path, netlist_pattern, lef_patterns):
             constraint_slews = slews[::(TABLE_POINTS - 1) // (CONSTRAINT_POINTS - 1)]
             loads = geometric(*bench.kind.loads, TABLE_POINTS)
             results |= {"limit": limit, "slews": slews, "constraint_slews": constraint_slews, "loads": loads}
-            tasks += [arc_task(bench, edge, slews, loads, results["arcs"]) for edge in (0, 1)]
-            tasks += [input_task(bench, slews, results["inputs"]), leakage_task(bench, results["leakage"])]
-            for kind_name in ("setup", "hold"):
-                for data_edge in (0, 1):
-                    for i, clock_slew in enumerate(constraint_slews):
-                        for j, data_slew in enumerate(constraint_slews):
-                            tasks.append(constraint_task(bench, kind_name, data_edge, clock_slew, data_slew, results[kind_name], (data_edge, i, j)))
-            for high in (True, False):
-                for i, slew in enumerate(constraint_slews):
-                    for data in (0, 1):
-                        tasks.append(pulse_task(bench, high, slew, data, results["pulse"], (high, i, data)))
+            tasks += (prescaler_tasks if isinstance(bench.kind, Prescaler) else flip_flop_tasks)(bench, results)
         pool.drive(tasks)
     finally:
         pool.close()
@@ -1135,7 +1561,8 @@ def characterise(cells, jobs, config_path, netlist_pattern, lef_patterns):
     for cell in cells:
         stated = {corner.name: (corner.vdd, {pin: figures["capacitance"] for pin, figures in libraries[corner.name][cell]["inputs"].items()})
                   for corner in chosen}
-        text, wrong = hand_check(cell, schematics[cell], stated)
+        bench = benches[cell, chosen[0].name]
+        text, wrong = hand_check(cell, schematics[cell], stated, wiring_capacitance(bench.netlist, cell, bench.kind.inputs))
         checks.append(text)
         if wrong:
             write_atomically(ROOT / "build/char/hand_check.txt", "\n".join(checks))
@@ -1151,7 +1578,7 @@ def report(found):
             return {" ".join(map(str, key)) if isinstance(key, tuple) else str(key): plain(item) for key, item in value.items()}
         if isinstance(value, (list, tuple)):
             return [plain(item) for item in value]
-        if isinstance(value, FlipFlop):
+        if isinstance(value, (FlipFlop, Prescaler)):
             return dataclasses.asdict(value)
         return value
 

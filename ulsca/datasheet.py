@@ -159,7 +159,7 @@ def text(name):
               "Each gate counts Cox W L (VDD - |Vt|) / VDD plus its overlap on both sides, with the oxide thickness, "
               "overlap capacitance and thresholds of the SG13G2 process specification. "
               "The characteriser refuses a Liberty whose pin capacitance is more than a factor 1.35 from this figure.", "", "```"]
-    lines += [line for line in check.splitlines() if line.strip() and "by hand" not in line]
+    lines += [line for line in check.splitlines() if line.strip() and "input capacitance from" not in line]
     lines += ["```", ""]
     if wrong:
         raise DatasheetError(f"{name}: hand check out of bounds for {', '.join(wrong)}")

@@ -103,7 +103,9 @@ def write(group, indent=0):
             else:
                 lines.append(f"{pad}  {entry[0]} ({', '.join(values)});")
         else:
-            lines.append(f"{pad}  {entry[0]} : {_value_text(entry[1])};")
+            # a string of several rows, such as a statetable's, is continued under its first row
+            text = (" \\\n" + " " * (len(pad) + len(entry[0]) + 6)).join(_value_text(entry[1]).split("\n"))
+            lines.append(f"{pad}  {entry[0]} : {text};")
     lines.append(f"{pad}}}")
     return "\n".join(lines)
 
@@ -143,7 +145,10 @@ def parse(text, path="<liberty>"):
         return line, kind, word
 
     def value(kind, word):
-        return Quoted(word) if kind == "string" else word
+        return Quoted(re.sub(r"\s*\\\n\s*", "\n", word)) if kind == "string" else word
+
+    def name_text(word):
+        return f'"{word}"' if isinstance(word, Quoted) and re.search(r"[\s,]", word) else word
 
     def body(group):
         while tokens[at][1] != "}":
@@ -163,7 +168,7 @@ def parse(text, path="<liberty>"):
             take(")")
             if at < len(tokens) and tokens[at][1] == "{":
                 take("{")
-                child = Group(key, ", ".join(values))
+                child = Group(key, ", ".join(map(name_text, values)))
                 body(child)
                 take("}")
                 group.entries.append(child)

@@ -81,8 +81,8 @@ class Div23Conv(SlicePCell):
         canvas.metal1(x(33), low_y, via_top)
         canvas.via1(x(33), top_y)
 
-        # OUT: inverter drains to D of flip-flop 1 and the OUT gate of NOR2
-        out_low, out_high = body.strip("n", 19)[1], body.strip("p", 19)[2]
+        # OUT: inverter drains to D of flip-flop 1 and the OUT gate of NOR2; the strip reaches down to a free metal2 track for pin access
+        out_low, out_high = low_y - 0.145, body.strip("p", 19)[2]
         canvas.metal1(x(19), out_low, out_high)
         canvas.via1(x(19), mid_y)
         canvas.metal2(mid_y, x(2), x(22))
