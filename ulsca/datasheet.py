@@ -9,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 from ulsca import cdl, liberty
-from ulsca.characterise import hand_check
+from ulsca.characterise import hand_check, wiring_capacitance
 
 root = Path(__file__).resolve().parents[1]
 corners = {"tt": "lib/ulsca_typ_1p20V_25C.lib", "ss": "lib/ulsca_slow_1p08V_125C.lib"}
@@ -25,6 +25,14 @@ about = {
         "so QN must be sampled by edge-triggered logic only. "
         "Setup and hold are tables over CLK and D slew, since the hold time grows with the CLK slew. "
         "With the clock stopped high the floating S2 drifts and stage 3 conducts, which dominates the mean leakage."
+    ),
+    "ulsca_div23_conv": (
+        "A 2/3 prescaler of two TSPC flip-flops with static NOR gates between them, at the constant widths of the "
+        "TSPC prescaler study (every NMOS 0.6 um, every PMOS 1.0 um). With Q1 and Q2 the flip-flop outputs, "
+        "OUT = not Q2, D1 = OUT, N1 = NOR(Q1, MC) and D2 = NOR(OUT, N1). MC = 1 divides CLK by 2 and MC = 0 by 3. "
+        "The cell has no reset, and it reaches its cycle within three clock periods from any state. "
+        "The Liberty describes the two bits with a statetable whose variables IQ1 and IQ2 are the data the flip-flops "
+        "stored (Q1 = not IQ1, Q2 = not IQ2, OUT = IQ2), and MC has setup and hold against the rising CLK."
     ),
 }
 
@@ -154,10 +162,15 @@ def text(name):
                         else float(groups[corner][1].first("pin", pin).get("capacitance")) * 1e-15
                         for pin in pins if pins[pin].get("direction") == "input"})
               for corner in corners}
-    check, wrong = hand_check(name, schematic, stated)
+    netlist = root / "build/extracted" / f"{name}.spice"
+    if not netlist.is_file():
+        raise DatasheetError(f"{netlist}: no extracted netlist; run make extract first")
+    inputs = [pin for pin in pins if pins[pin].get("direction") == "input"]
+    check, wrong = hand_check(name, schematic, stated, wiring_capacitance(netlist, name, inputs))
     lines += ["## Hand check of the input capacitance", "",
               "Each gate counts Cox W L (VDD - |Vt|) / VDD plus its overlap on both sides, with the oxide thickness, "
-              "overlap capacitance and thresholds of the SG13G2 process specification. "
+              "overlap capacitance and thresholds of the SG13G2 process specification, and the pin's net adds the wiring "
+              "capacitance of the extracted netlist. A gate inside a series stack counts its overlap alone. "
               "The characteriser refuses a Liberty whose pin capacitance is more than a factor 1.35 from this figure.", "", "```"]
     lines += [line for line in check.splitlines() if line.strip() and "input capacitance from" not in line]
     lines += ["```", ""]

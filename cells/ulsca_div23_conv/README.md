@@ -1,0 +1,124 @@
+# ulsca_div23_conv
+
+A 2/3 prescaler of two TSPC flip-flops with static NOR gates between them, at the constant widths of the TSPC prescaler study (every NMOS 0.6 um, every PMOS 1.0 um). With Q1 and Q2 the flip-flop outputs, OUT = not Q2, D1 = OUT, N1 = NOR(Q1, MC) and D2 = NOR(OUT, N1). MC = 1 divides CLK by 2 and MC = 0 by 3. The cell has no reset, and it reaches its cycle within three clock periods from any state. The Liberty describes the two bits with a statetable whose variables IQ1 and IQ2 are the data the flip-flops stored (Q1 = not IQ1, Q2 = not IQ2, OUT = IQ2), and MC has setup and hold against the rising CLK.
+
+## Ports
+
+| port | direction | capacitance tt (fF) | capacitance ss (fF) | max transition tt / ss (ns) |
+|---|---|---|---|---|
+| CLK | input | 15.419 | 15.1196 | 0.829 / 1.25 |
+| MC | input | 9.46766 | 9.40244 | 0.829 / 1.25 |
+| OUT | output | - | - | - / - |
+| VDD | supply | - | - | - |
+| VSS | supply | - | - | - |
+
+## Devices
+
+| device | model | drain | gate | source | W | L |
+|---|---|---|---|---|---|---|
+| MP11 | sg13_lv_pmos | P1A | OUT | VDD | 1.0u | 0.13u |
+| MP12 | sg13_lv_pmos | S1A | CLK | P1A | 1.0u | 0.13u |
+| MN11 | sg13_lv_nmos | S1A | OUT | VSS | 0.6u | 0.13u |
+| MP13 | sg13_lv_pmos | S2A | CLK | VDD | 1.0u | 0.13u |
+| MN12 | sg13_lv_nmos | S2A | S1A | N2A | 0.6u | 0.13u |
+| MN13 | sg13_lv_nmos | N2A | CLK | VSS | 0.6u | 0.13u |
+| MP14 | sg13_lv_pmos | Q1 | S2A | VDD | 1.0u | 0.13u |
+| MN14 | sg13_lv_nmos | Q1 | CLK | N3A | 0.6u | 0.13u |
+| MN15 | sg13_lv_nmos | N3A | S2A | VSS | 0.6u | 0.13u |
+| MP31 | sg13_lv_pmos | X1 | Q1 | VDD | 1.0u | 0.13u |
+| MP32 | sg13_lv_pmos | N1 | MC | X1 | 1.0u | 0.13u |
+| MN31 | sg13_lv_nmos | N1 | Q1 | VSS | 0.6u | 0.13u |
+| MN32 | sg13_lv_nmos | N1 | MC | VSS | 0.6u | 0.13u |
+| MP41 | sg13_lv_pmos | X2 | OUT | VDD | 1.0u | 0.13u |
+| MP42 | sg13_lv_pmos | D2 | N1 | X2 | 1.0u | 0.13u |
+| MN41 | sg13_lv_nmos | D2 | OUT | VSS | 0.6u | 0.13u |
+| MN42 | sg13_lv_nmos | D2 | N1 | VSS | 0.6u | 0.13u |
+| MP21 | sg13_lv_pmos | P1B | D2 | VDD | 1.0u | 0.13u |
+| MP22 | sg13_lv_pmos | S1B | CLK | P1B | 1.0u | 0.13u |
+| MN21 | sg13_lv_nmos | S1B | D2 | VSS | 0.6u | 0.13u |
+| MP23 | sg13_lv_pmos | S2B | CLK | VDD | 1.0u | 0.13u |
+| MN22 | sg13_lv_nmos | S2B | S1B | N2B | 0.6u | 0.13u |
+| MN23 | sg13_lv_nmos | N2B | CLK | VSS | 0.6u | 0.13u |
+| MP24 | sg13_lv_pmos | Q2 | S2B | VDD | 1.0u | 0.13u |
+| MN24 | sg13_lv_nmos | Q2 | CLK | N3B | 0.6u | 0.13u |
+| MN25 | sg13_lv_nmos | N3B | S2B | VSS | 0.6u | 0.13u |
+| MP51 | sg13_lv_pmos | OUT | Q2 | VDD | 1.0u | 0.13u |
+| MN51 | sg13_lv_nmos | OUT | Q2 | VSS | 0.6u | 0.13u |
+
+Area: 68.95 um2.
+
+## Timing
+
+Delays are at the middle point of the tables (input slew and load), constraints are the largest entry of each table.
+
+| figure | tt | ss |
+|---|---|---|
+| CLK to OUT rise delay (ns) | 0.1578 | 0.2461 |
+| CLK to OUT fall delay (ns) | 0.1946 | 0.3086 |
+| MC setup, worst over the slews (ns) | 0.4533 | 0.7727 |
+| MC hold, worst over the slews (ns) | 0.1054 | 0.1305 |
+| cell leakage, mean of the states (nW) | 2.446e+04 | 9933 |
+
+## Bench figures
+
+Measured by signoff's spec check on the extracted netlist, against the specification's limits.
+
+| row | figure | corner | value | limit |
+|---|---|---|---|---|
+| div2_periods_min_conv | fewest input periods in one output period at 1 GHz | tt | 2 periods | at least 2 and at most 2 periods |
+| div2_periods_min_conv | fewest input periods in one output period at 1 GHz | ss | 2 periods | at least 2 and at most 2 periods |
+| div2_periods_max_conv | most input periods in one output period at 1 GHz | tt | 2 periods | at least 2 and at most 2 periods |
+| div2_periods_max_conv | most input periods in one output period at 1 GHz | ss | 2 periods | at least 2 and at most 2 periods |
+| power_div2_conv | supply power at 1 GHz input, clock source excluded | tt | 53.55 uW | at most 120 uW |
+| power_div2_conv | supply power at 1 GHz input, clock source excluded | ss | 43.54 uW | at most 120 uW |
+| div3_periods_min_conv | fewest input periods in one output period at 1 GHz | tt | 3 periods | at least 3 and at most 3 periods |
+| div3_periods_min_conv | fewest input periods in one output period at 1 GHz | ss | 3 periods | at least 3 and at most 3 periods |
+| div3_periods_max_conv | most input periods in one output period at 1 GHz | tt | 3 periods | at least 3 and at most 3 periods |
+| div3_periods_max_conv | most input periods in one output period at 1 GHz | ss | 3 periods | at least 3 and at most 3 periods |
+| power_div3_conv | supply power at 1 GHz input, clock source excluded | tt | 49.46 uW | at most 120 uW |
+| power_div3_conv | supply power at 1 GHz input, clock source excluded | ss | 39.81 uW | at most 120 uW |
+| fmax_div2_conv_tt | highest sine input frequency with exact ratio and full swing | tt | 2.875 GHz | at least 3 GHz |
+| fmax_div2_conv_ss | highest sine input frequency with exact ratio and full swing | ss | 1.719 GHz | at least 1.8 GHz |
+| fmax_div3_conv_tt | highest sine input frequency with exact ratio and full swing | tt | 2.812 GHz | at least 3.5 GHz |
+| fmax_div3_conv_ss | highest sine input frequency with exact ratio and full swing | ss | 1.688 GHz | at least 2 GHz |
+| lock_conv | from the first clock edge to the first exact output period, worse mode, 1 GHz input | tt | 2.226 ns | at most 3 ns |
+| lock_conv | from the first clock edge to the first exact output period, worse mode, 1 GHz input | ss | 2.331 ns | at most 3 ns |
+| swing_div2_conv | smallest peak-to-peak sine at DC level VDD/2 that divides at 1 GHz | tt | 187.5 mV | at most 800 mV |
+| swing_div2_conv | smallest peak-to-peak sine at DC level VDD/2 that divides at 1 GHz | ss | 405 mV | at most 800 mV |
+| fmin_div2_conv | lowest full-swing sine input frequency that still divides, at 125 C | tt temp=125 | 154.2 MHz | at most 1000 MHz |
+| fmin_div2_conv | lowest full-swing sine input frequency that still divides, at 125 C | ss temp=125 | 42.04 MHz | at most 1000 MHz |
+| swing_div3_conv | smallest peak-to-peak sine at DC level VDD/2 that divides at 1 GHz | tt | 187.5 mV | at most 800 mV |
+| swing_div3_conv | smallest peak-to-peak sine at DC level VDD/2 that divides at 1 GHz | ss | 405 mV | at most 800 mV |
+| fmin_div3_conv | lowest full-swing sine input frequency that still divides, at 125 C | tt temp=125 | 154.2 MHz | at most 1000 MHz |
+| fmin_div3_conv | lowest full-swing sine input frequency that still divides, at 125 C | ss temp=125 | 42.04 MHz | at most 1000 MHz |
+| area_conv | cell area | the bounding box of ulsca_div23_conv | 82.18 um2 | at most 60 um2 |
+
+## Hand check of the input capacitance
+
+Each gate counts Cox W L (VDD - |Vt|) / VDD plus its overlap on both sides, with the oxide thickness, overlap capacitance and thresholds of the SG13G2 process specification, and the pin's net adds the wiring capacitance of the extracted netlist. A gate inside a series stack counts its overlap alone. The characteriser refuses a Liberty whose pin capacitance is more than a factor 1.35 from this figure.
+
+```
+Cox = 3.9 eps0 / TGOX: nmos 14.09 fF/um2 (TGOXNW 2.45 nm), pmos 13.03 fF/um2 (TGOXPW 2.65 nm)
+overlap on each side: CMILLERN 0.36 fF/um, CMILLERP 0.35 fF/um; thresholds VTN10x013 0.5 V, |VTP10x013| 0.47 V (SG13G2 process spec)
+each gate: Cox W L (VDD - |Vt|) / VDD + 2 Cmiller W, in a stack 2 Cmiller W; pass within a factor 1.35 of Liberty
+  CLK: MP12 sg13_lv_pmos W 1 um L 0.13 um m 1: gate area 0.1300 um2, Cox W L 1.694 fF, overlap 0.700 fF, in a stack
+  CLK: MP13 sg13_lv_pmos W 1 um L 0.13 um m 1: gate area 0.1300 um2, Cox W L 1.694 fF, overlap 0.700 fF
+  CLK: MN13 sg13_lv_nmos W 0.6 um L 0.13 um m 1: gate area 0.0780 um2, Cox W L 1.099 fF, overlap 0.432 fF
+  CLK: MN14 sg13_lv_nmos W 0.6 um L 0.13 um m 1: gate area 0.0780 um2, Cox W L 1.099 fF, overlap 0.432 fF, in a stack
+  CLK: MP22 sg13_lv_pmos W 1 um L 0.13 um m 1: gate area 0.1300 um2, Cox W L 1.694 fF, overlap 0.700 fF, in a stack
+  CLK: MP23 sg13_lv_pmos W 1 um L 0.13 um m 1: gate area 0.1300 um2, Cox W L 1.694 fF, overlap 0.700 fF
+  CLK: MN23 sg13_lv_nmos W 0.6 um L 0.13 um m 1: gate area 0.0780 um2, Cox W L 1.099 fF, overlap 0.432 fF
+  CLK: MN24 sg13_lv_nmos W 0.6 um L 0.13 um m 1: gate area 0.0780 um2, Cox W L 1.099 fF, overlap 0.432 fF, in a stack
+  CLK: wiring 8.381 fF
+  CLK at tt, VDD 1.2 V: hand 16.252 fF, Liberty 15.419 fF, ratio 0.95 (pass)
+  CLK at ss, VDD 1.08 V: hand 16.003 fF, Liberty 15.120 fF, ratio 0.94 (pass)
+  MC: MP32 sg13_lv_pmos W 1 um L 0.13 um m 1: gate area 0.1300 um2, Cox W L 1.694 fF, overlap 0.700 fF, in a stack
+  MC: MN32 sg13_lv_nmos W 0.6 um L 0.13 um m 1: gate area 0.0780 um2, Cox W L 1.099 fF, overlap 0.432 fF
+  MC: wiring 7.432 fF
+  MC at tt, VDD 1.2 V: hand 9.206 fF, Liberty 9.468 fF, ratio 1.03 (pass)
+  MC at ss, VDD 1.08 V: hand 9.155 fF, Liberty 9.402 fF, ratio 1.03 (pass)
+```
+
+## Run
+
+Generated by `python -m ulsca.datasheet ulsca_div23_conv` at commit 2c9e57b+ from lib/ (written by `make lib`) and build/signoff/ulsca/spec/values.csv (written by `make check`).
