@@ -57,9 +57,12 @@ Findings of the design review
      - high
      - Power, lock and swing are measured at 1 GHz at both corners. Swing
        is reported for each mode.
-     - Mode and swing benches and the power ratio goals. Pending:
-       ``ulsca:spec:power_div*``, ``ulsca:spec:lock_*``,
-       ``ulsca:spec:swing_div*``, ``ulsca:goals:power_ratio_*``.
+     - The mode and swing benches (``benches/prescaler.py``), which run
+       at 1 GHz at tt and ss and report swing for each mode; the kit
+       divider's rows through ``ulsca.kit_check``. Pending: the rows of
+       the merged and balanced cells (``ulsca:spec:power_div*``,
+       ``ulsca:spec:lock_*``, ``ulsca:spec:swing_div*``) and the power
+       ratio goals (``ulsca:goals:power_ratio_*``).
    * - R4
      - A planted cut that patches only the CDL either fails LVS before any
        bench runs or leaves the extracted netlist whole, because the PCell
@@ -114,12 +117,12 @@ Findings of the design review
      - OUT = Q2, D1 = Q2, N1 = NOR(not Q1, MC), D2 = NOR(Q2, N1) with
        RESET_B tied high, checked by a switch-level model over every start
        state.
-     - Period rows of the kit divider's mode bench. Pending:
-       ``ulsca:spec:div2_periods_min_kit*``,
-       ``ulsca:spec:div2_periods_max_kit*``,
-       ``ulsca:spec:div3_periods_min_kit*``,
-       ``ulsca:spec:div3_periods_max_kit*``,
-       ``unbuilt:study:kit_comparison``.
+     - The switch-level model of the kit mapping over every start state
+       in ``tests/test_prescaler.py``, and the period rows of the kit
+       divider's mode bench, judged by ``ulsca.kit_check`` because signoff
+       judges no binding row of a bench of kit cells only (pending rows
+       ``ulsca:spec:*_kit*`` with a 'tool:' reason). The datasheet
+       comparison stays under ``unbuilt:study:kit_comparison``.
    * - R9
      - About 550 loaded bench runs and a kit-cell comparison of 26 to 36 s
        a run take 106 to 152 core-minutes, which is 53 to 76 minutes on a
@@ -182,7 +185,8 @@ by reading alone. Its cases 1 to 3 are C1 to C3.
      - With QN = 1 stored and CLK falling slowly, PMOS(CLK) lifts S2 while
        NMOS(CLK) still conducts, and QN discharges. The delay tables time
        QN after the rising edge only, so a routed clock past that slew
-       passes timing and loses data.
+       passes timing and loses data. The characteriser's slew search on
+       the extracted ulsca_tspc_dff showed the loss at both corners.
      - high
      - The largest CLK slew on either edge at which each cell keeps its
        state is found at tt and ss. It is written as the CLK
@@ -194,7 +198,8 @@ by reading alone. Its cases 1 to 3 are C1 to C3.
      - On a slow CLK rise, PMOS(CLK) still conducts above 50 % of VDD while
        NMOS(CLK) is on, and a fall of D in that window is stored. The
        window grows with the clock slew, so a hold time taken at the
-       middle slew is short for slower clocks.
+       middle slew is short for slower clocks. The hold tables of
+       ulsca_tspc_dff show the growth at both corners.
      - medium
      - Setup and hold are characterised as tables over CLK and D slew, up
        to the CLK max_transition of C2.
