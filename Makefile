@@ -1,4 +1,4 @@
-CELLS := ulsca_tspc_dff ulsca_div23_conv
+CELLS := ulsca_tspc_dff ulsca_etspc_dff ulsca_div23_conv
 VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/ulsca.toml
@@ -50,6 +50,7 @@ views: lef lib verilog
 	$(PY) -m ulsca.template_readme > build/README.md && mv build/README.md cells/README.md
 
 datasheets: venv
+	$(PY) benches/etspc_states.py
 	$(PY) -m ulsca.datasheet $(CELLS)
 
 block: gds

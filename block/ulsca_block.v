@@ -1,9 +1,11 @@
-// eight inverting flip-flops, so q is d delayed by eight clock edges, and a 2/3 prescaler on the same clock
-module ulsca_block (clk, d, mc, q, div);
+// eight inverting TSPC flip-flops, so q is d delayed by eight clock edges, an E-TSPC flip-flop after them,
+// and a 2/3 prescaler on the same clock
+module ulsca_block (clk, d, mc, q, eq, div);
   input clk;
   input d;
   input mc;
   output q;
+  output eq;
   output div;
 
   wire [8:0] s;
@@ -20,6 +22,11 @@ module ulsca_block (clk, d, mc, q, div);
   ulsca_tspc_dff ff7 (.D(s[7]), .CLK(clk), .QN(s[8]));
 
   sg13g2_buf_1 out_buf (.A(s[8]), .X(q));
+
+  wire e_in, e_out;
+  sg13g2_buf_1 e_buf (.A(q), .X(e_in));
+  ulsca_etspc_dff eff (.D(e_in), .CLK(clk), .QN(e_out));
+  sg13g2_buf_1 e_out_buf (.A(e_out), .X(eq));
 
   wire mc_in, div_out;
   sg13g2_buf_1 mc_buf (.A(mc), .X(mc_in));

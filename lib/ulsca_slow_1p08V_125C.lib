@@ -61,6 +61,32 @@ library (ulsca_slow_1p08V_125C) {
     variable_1 : input_transition_time;
     index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
   }
+  lu_table_template (delay_ulsca_etspc_dff) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
+    index_2 ("1, 2.378, 5.657, 13.45, 32");
+  }
+  lu_table_template (constraint_ulsca_etspc_dff) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.01, 0.1315, 1.73");
+    index_2 ("0.01, 0.1315, 1.73");
+  }
+  lu_table_template (pulse_ulsca_etspc_dff) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.01, 0.1315, 1.73");
+  }
+  power_lut_template (energy_ulsca_etspc_dff) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
+    index_2 ("1, 2.378, 5.657, 13.45, 32");
+  }
+  power_lut_template (pin_energy_ulsca_etspc_dff) {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
+  }
   lu_table_template (delay_ulsca_div23_conv) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -316,6 +342,240 @@ library (ulsca_slow_1p08V_125C) {
             "-0.393964, -0.427015, -0.475992, -0.527305, -0.557919", \
             "-0.42999, -0.472592, -0.534864, -0.593567, -0.636664", \
             "-0.236072, -0.314932, -0.438885, -0.553476, -0.633232" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulsca_etspc_dff) {
+    area : 21.7728;
+    cell_leakage_power : 1.84194e+07;
+    leakage_power () {
+      when : "!D & !CLK & !QN";
+      value : 2.78303e+07;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D & !CLK & QN";
+      value : 2.78303e+07;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D & !CLK & !QN";
+      value : 1.80147e+07;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D & !CLK & QN";
+      value : 1.80147e+07;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D & CLK & !QN";
+      value : 2.78306e+07;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D & CLK & QN";
+      value : 2.78306e+07;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D & CLK & !QN";
+      value : 2115.9;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D & CLK & QN";
+      value : 2115.9;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.79368;
+      rise_capacitance : 0.87161;
+      fall_capacitance : 0.71576;
+      max_transition : 1.73;
+      internal_power () {
+        related_pg_pin : VDD;
+        rise_power (pin_energy_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
+          values ("1.33561, 1.39948, 2.42466, 6.0195, 18.7814");
+        }
+        fall_power (pin_energy_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
+          values ("-1.2579, -1.00612, -1.86108, -4.72913, -12.7736");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.1315, 1.73");
+          index_2 ("0.01, 0.1315, 1.73");
+          values ( \
+            "-0.00742188, 0.0342822, 0.449463", \
+            "0.00489746, 0.0466439, 0.385074", \
+            "0.263332, 0.304716, 0.371384" \
+          );
+        }
+        fall_constraint (constraint_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.1315, 1.73");
+          index_2 ("0.01, 0.1315, 1.73");
+          values ( \
+            "0.173177, 0.135496, 0.0324707", \
+            "0.228548, 0.191646, 0.142821", \
+            "0.900635, 0.864158, 0.811377" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.1315, 1.73");
+          index_2 ("0.01, 0.1315, 1.73");
+          values ( \
+            "0.0853516, 0.0408122, 0.00512695", \
+            "0.0881543, 0.0425879, 0.0614673", \
+            "0.170898, 0.12655, -0.0450765" \
+          );
+        }
+        fall_constraint (constraint_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.1315, 1.73");
+          index_2 ("0.01, 0.1315, 1.73");
+          values ( \
+            "-0.0247396, 0.0195898, 0.411865", \
+            "-0.0783594, -0.0354899, 0.321799", \
+            "-0.235549, -0.185018, -0.106251" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 3.9865;
+      rise_capacitance : 3.97912;
+      fall_capacitance : 4.00125;
+      max_transition : 1.73;
+      internal_power () {
+        related_pg_pin : VDD;
+        rise_power (pin_energy_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
+          values ("-0.0575233, -0.87047, -0.178231, 2.32369, 8.02501");
+        }
+        fall_power (pin_energy_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
+          values ("2.54306, 2.01546, -1.32972, -10.6872, -41.405");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.1315, 1.73");
+          values ("0.14375, 0.240081, 1.57585");
+        }
+        fall_constraint (pulse_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.1315, 1.73");
+          values ("0.221875, 0.329883, 1.56055");
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      function : "IQN";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 32;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (delay_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.126243, 0.136157, 0.156045, 0.195781, 0.280474", \
+            "0.123826, 0.133849, 0.153931, 0.193914, 0.278713", \
+            "0.120647, 0.131751, 0.152916, 0.193635, 0.278823", \
+            "0.074936, 0.088891, 0.113931, 0.158492, 0.246275", \
+            "-0.114333, -0.0910433, -0.0512833, 0.0134267, 0.124307" \
+          );
+        }
+        rise_transition (delay_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.049743, 0.05886, 0.079899, 0.13038, 0.255255", \
+            "0.050876, 0.059949, 0.080991, 0.131217, 0.255922", \
+            "0.060504, 0.068192, 0.086964, 0.134581, 0.257688", \
+            "0.058399, 0.066533, 0.085183, 0.130247, 0.253371", \
+            "0.10008, 0.10953, 0.12995, 0.17563, 0.27954" \
+          );
+        }
+        cell_fall (delay_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.0956203, 0.128883, 0.203716, 0.371539, 0.752677", \
+            "0.104774, 0.138057, 0.212697, 0.380757, 0.761711", \
+            "0.140845, 0.174149, 0.248852, 0.417263, 0.798099", \
+            "0.236901, 0.290391, 0.382136, 0.550454, 0.932067", \
+            "0.291847, 0.416047, 0.622997, 0.941797, 1.41727" \
+          );
+        }
+        fall_transition (delay_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.081672, 0.123408, 0.222792, 0.45935, 1.02111", \
+            "0.081614, 0.123478, 0.22313, 0.459477, 1.02216", \
+            "0.082402, 0.12356, 0.223188, 0.459741, 1.02343", \
+            "0.148199, 0.182592, 0.25571, 0.466115, 1.02374", \
+            "0.34715, 0.41461, 0.53966, 0.75452, 1.17346" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : VDD;
+        rise_power (energy_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "-1.11649, -1.3401, -1.83098, -2.91493, -5.37318", \
+            "-1.38582, -1.61129, -2.10538, -3.19368, -5.64969", \
+            "-1.82848, -2.04304, -2.53519, -3.64209, -6.12739", \
+            "-5.75018, -5.81214, -6.02582, -6.66339, -8.44309", \
+            "-21.3597, -21.3986, -21.5558, -22.0622, -23.4153" \
+          );
+        }
+        fall_power (energy_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.971027, 0.64565, 0.832475, 0.41352, -0.284339", \
+            "0.239107, 0.5933, 0.931383, 0.108403, 1.44958", \
+            "3.77426, 3.72101, 2.25698, 4.08301, 3.04246", \
+            "11.63, 12.9356, 11.2839, 9.69022, 11.1612", \
+            "43.0576, 41.784, 41.6301, 38.4999, 42.4953" \
           );
         }
       }

@@ -61,6 +61,32 @@ library (ulsca_typ_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.01, 0.02906, 0.08444, 0.2454, 0.713");
   }
+  lu_table_template (delay_ulsca_etspc_dff) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
+    index_2 ("1, 2.378, 5.657, 13.45, 32");
+  }
+  lu_table_template (constraint_ulsca_etspc_dff) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.01, 0.09011, 0.812");
+    index_2 ("0.01, 0.09011, 0.812");
+  }
+  lu_table_template (pulse_ulsca_etspc_dff) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.01, 0.09011, 0.812");
+  }
+  power_lut_template (energy_ulsca_etspc_dff) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
+    index_2 ("1, 2.378, 5.657, 13.45, 32");
+  }
+  power_lut_template (pin_energy_ulsca_etspc_dff) {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
+  }
   lu_table_template (delay_ulsca_div23_conv) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -316,6 +342,240 @@ library (ulsca_typ_1p20V_25C) {
             "-0.726244, -0.765917, -0.821133, -0.872143, -0.905624", \
             "-0.72459, -0.782749, -0.86307, -0.938334, -0.985642", \
             "-0.423519, -0.547318, -0.716885, -0.873788, -0.980278" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulsca_etspc_dff) {
+    area : 21.7728;
+    cell_leakage_power : 3.88957e+07;
+    leakage_power () {
+      when : "!D & !CLK & !QN";
+      value : 6.01005e+07;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D & !CLK & QN";
+      value : 6.01005e+07;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D & !CLK & !QN";
+      value : 3.53802e+07;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D & !CLK & QN";
+      value : 3.53802e+07;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D & CLK & !QN";
+      value : 6.01006e+07;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D & CLK & QN";
+      value : 6.01006e+07;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D & CLK & !QN";
+      value : 1490.62;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D & CLK & QN";
+      value : 1490.63;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.80693;
+      rise_capacitance : 0.88396;
+      fall_capacitance : 0.7299;
+      max_transition : 0.812;
+      internal_power () {
+        related_pg_pin : VDD;
+        rise_power (pin_energy_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
+          values ("1.34919, 2.59014, 3.84952, 8.03433, 22.3103");
+        }
+        fall_power (pin_energy_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
+          values ("-2.19763, -1.87616, -3.03444, -7.56722, -17.708");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.09011, 0.812");
+          index_2 ("0.01, 0.09011, 0.812");
+          values ( \
+            "0.00123698, 0.0254618, 0.18084", \
+            "0.00898652, 0.0316535, 0.144822", \
+            "0.115963, 0.133199, 0.135625" \
+          );
+        }
+        fall_constraint (constraint_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.09011, 0.812");
+          index_2 ("0.01, 0.09011, 0.812");
+          values ( \
+            "0.107617, 0.0883675, 0.0654102", \
+            "0.148278, 0.130131, 0.132497", \
+            "0.480957, 0.462198, 0.498906" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.09011, 0.812");
+          index_2 ("0.01, 0.09011, 0.812");
+          values ( \
+            "0.0494792, 0.0269596, 0.0384766", \
+            "0.0524214, 0.0281365, 0.066762", \
+            "0.0884961, 0.0647078, 0.0306771" \
+          );
+        }
+        fall_constraint (constraint_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.09011, 0.812");
+          index_2 ("0.01, 0.09011, 0.812");
+          values ( \
+            "-0.00989583, 0.011982, 0.136592", \
+            "-0.0434349, -0.0211023, 0.0914126", \
+            "-0.116354, -0.093521, -0.0942604" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 4.12718;
+      rise_capacitance : 4.12052;
+      fall_capacitance : 4.14051;
+      max_transition : 0.812;
+      internal_power () {
+        related_pg_pin : VDD;
+        rise_power (pin_energy_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
+          values ("0.0790859, -0.883355, -0.341208, 3.15218, 9.45021");
+        }
+        fall_power (pin_energy_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
+          values ("3.22554, 1.09848, -2.26509, -12.12, -38.5404");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.09011, 0.812");
+          values ("0.08125, 0.139126, 0.731208");
+        }
+        fall_constraint (pulse_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.09011, 0.812");
+          values ("0.140625, 0.215724, 0.784443");
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      function : "IQN";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 32;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (delay_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.0731353, 0.0793283, 0.0917953, 0.116993, 0.171457", \
+            "0.0715707, 0.0778157, 0.0903787, 0.115684, 0.170282", \
+            "0.0655507, 0.0731737, 0.0877217, 0.113978, 0.168723", \
+            "0.0439527, 0.0524367, 0.0677677, 0.0953257, 0.151118", \
+            "-0.0317813, -0.0188173, 0.00345267, 0.0402827, 0.105131" \
+          );
+        }
+        rise_transition (delay_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.031111, 0.037108, 0.051258, 0.085295, 0.169634", \
+            "0.031817, 0.037802, 0.051851, 0.085576, 0.169688", \
+            "0.037798, 0.043372, 0.056389, 0.088681, 0.171226", \
+            "0.035316, 0.04045, 0.052473, 0.08261, 0.16863", \
+            "0.055017, 0.060577, 0.072917, 0.101141, 0.168832" \
+          );
+        }
+        cell_fall (delay_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.0542273, 0.0730133, 0.115602, 0.211823, 0.427684", \
+            "0.0607217, 0.0795567, 0.122222, 0.218371, 0.434626", \
+            "0.0818147, 0.100502, 0.143069, 0.239356, 0.454917", \
+            "0.120189, 0.151202, 0.205824, 0.303009, 0.518324", \
+            "0.13063, 0.191678, 0.2961, 0.461069, 0.711127" \
+          );
+        }
+        fall_transition (delay_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.04449, 0.068167, 0.12449, 0.25829, 0.577127", \
+            "0.04444, 0.068158, 0.124592, 0.258267, 0.577116", \
+            "0.047421, 0.068889, 0.124527, 0.258624, 0.577316", \
+            "0.083082, 0.104188, 0.146408, 0.263661, 0.576766", \
+            "0.166066, 0.202361, 0.269478, 0.385681, 0.635569" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : VDD;
+        rise_power (energy_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "-1.67607, -2.00267, -2.69944, -4.23227, -7.70359", \
+            "-2.02004, -2.34734, -3.04986, -4.58199, -8.04968", \
+            "-2.53253, -2.81153, -3.46363, -4.98138, -8.4745", \
+            "-6.64218, -6.7704, -7.12047, -8.08827, -10.7354", \
+            "-19.6884, -19.7917, -20.075, -20.8758, -22.966" \
+          );
+        }
+        fall_power (energy_ulsca_etspc_dff) {
+          index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "2.87672, 2.63456, 2.07716, 1.87305, 1.86792", \
+            "3.07842, 3.57897, 1.74202, 3.20354, 0.333452", \
+            "4.18056, 4.55032, 4.73551, 2.94165, 3.40892", \
+            "12.8482, 13.5107, 14.0209, 12.7024, 12.5049", \
+            "38.2109, 38.1728, 36.6653, 41.0752, 36.8849" \
           );
         }
       }

@@ -588,3 +588,137 @@ def test_ic_state_moves_by_the_machine_on_one_clock_edge(prescaler_netlist, tmp_
     for one, (state, mode) in zip(trials, (((0, 1), 0), ((1, 0), 1))):
         values, = characterise.simulate(bench, [one], "one edge", tmp_path / f"session{state}")
         assert characterise.keeps(bench, values, characterise.next_state(state, mode))
+
+
+# the ratioed flip-flop
+
+etspc_schematic = root / "cells/ulsca_etspc_dff/ulsca_etspc_dff.cdl"
+
+
+def flip_flop_bench(cell="ulsca_etspc_dff"):
+    return characterise.Bench(cell, characterise.CELLS[cell], corner(), "cell.spice", ["D", "CLK", "QN", "VDD", "VSS"], None, {})
+
+
+def test_only_the_etspc_flip_flop_is_ratioed():
+    assert characterise.CELLS["ulsca_etspc_dff"].ratioed
+    assert not characterise.CELLS["ulsca_tspc_dff"].ratioed and not characterise.CELLS["ulsca_div23_conv"].ratioed
+
+
+@pytest.mark.parametrize("limit", [50e-12, -30e-12])
+def test_on_time_allows_a_push_out_of_a_tenth_of_the_reference_either_side_of_the_clock(limit):
+    allowed = limit + characterise.PUSH_OUT * abs(limit)
+    assert characterise.on_time(limit, limit)
+    assert characterise.on_time(allowed - 1e-15, limit)
+    assert not characterise.on_time(allowed + 1e-15, limit)
+    assert not characterise.on_time(None, limit) and not characterise.on_time(limit, None)
+
+
+def levels_at(times, start, moves):
+    """The level of an input at each time, from its start and the times of its edges."""
+    return [start ^ (sum(1 for at in moves if at < time) % 2) for time in times]
+
+
+def fake_flip_flop(kind_name, boundary, delay):
+    """A stand-in flip-flop whose output crosses 50 % delay after the clock, ahead of it where delay is negative.
+    Setup: a D edge that leads the clock by more than boundary is taken. Hold: the old D is kept where its edge trails
+    the clock by more than boundary. Within 20 ps of the boundary the output's edge is 10 ps late and a standing
+    output dips by two thirds of the swing."""
+
+    def respond(one):
+        clocks = sorted(at for pin, at, _ in one.edges if pin == "CLK")
+        rises = [at for at, level in zip(clocks, levels_at([at + 1e-15 for at in clocks], one.start["CLK"], clocks)) if level]
+        moves = sorted(at for pin, at, _ in one.edges if pin == "D")
+        clock = rises[-1]
+        before = 1 - levels_at([rises[-2]], one.start["D"], moves)[0] if len(rises) > 1 else None
+        taken, = levels_at([clock - boundary if kind_name == "setup" else clock + boundary], one.start["D"], moves)
+        gaps = [clock - at if kind_name == "setup" else at - clock for pin, at, _ in one.events if pin == "D"]
+        near = any(boundary < gap < boundary + 20e-12 for gap in gaps)
+        level = 1 - taken
+        crossing = clock + delay + 10e-12 * near if level != before else None
+        return {"fin": 1.2 * level, "lo": 0.4 if level and near else 1.2 * level, "hi": 0.8 if not level and near else 1.2 * level,
+                **{key: crossing for key in ("d1", "dn", "a1", "an", "b1", "bn")}}
+
+    return respond
+
+
+@pytest.mark.parametrize("kind_name, data_edge", [("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0)])
+@pytest.mark.parametrize("delay", [60e-12, -30e-12])
+def test_constraint_lands_just_past_the_fake_boundary_with_the_output_on_either_side_of_the_clock(kind_name, data_edge, delay):
+    bench = flip_flop_bench()
+    boundary = 80e-12 if kind_name == "setup" else -40e-12
+    found = {}
+    drive(characterise.constraint_task(bench, kind_name, data_edge, 20e-12, 20e-12, found, "key"), fake_flip_flop(kind_name, boundary, delay))
+    assert boundary + 20e-12 <= found["key"] <= boundary + 20e-12 + 2 * characterise.RESOLUTION
+
+
+@pytest.mark.parametrize("delay", [60e-12, -30e-12])
+def test_pulse_lands_just_past_the_fake_boundary_with_the_output_on_either_side_of_the_clock(delay):
+    bench = flip_flop_bench()
+
+    def respond(one):
+        edges = [at for pin, at, _ in one.events if pin == "CLK"]
+        wide = len(edges) == 1 or edges[1] - edges[0] >= 90e-12
+        stored = 1 - levels_at([0.0], one.start["D"], [])[0]
+        crossing = edges[0] + delay if wide else None
+        return {"fin": 1.2 * (1 - stored if wide else stored), "lo": 0.0, "hi": 1.2, **{key: crossing for key in ("d1", "dn", "a1", "an", "b1", "bn")}}
+
+    found = {}
+    drive(characterise.pulse_task(bench, True, 20e-12, 1, found, "key"), respond)
+    assert 90e-12 <= found["key"] <= 90e-12 + 2 * characterise.RESOLUTION
+
+
+def test_ratioed_charge_loses_the_end_current_over_the_simulated_span():
+    values = {"q_vdd": -3e-15, "i_vdd": -50e-6, "s_vdd": 2.0e-9}
+    for cell, span in (("ulsca_etspc_dff", 2.0e-9), ("ulsca_tspc_dff", None)):
+        bench = flip_flop_bench(cell)
+        one = characterise.trial(bench.inputs, characterise.stored_path(bench, 1, 0, 1), [("CLK", 0.0, 20e-12)], 1e-15)
+        characterise.charge_measures(bench, one, "vdd")
+        span = span or characterise.finish(one) - one.saved
+        assert ("s_vdd" in one.measures) == bench.kind.ratioed
+        assert characterise.delivered(values, one, "vdd") == pytest.approx(-(-3e-15 + 50e-6 * span))
+
+
+def test_ratioed_charge_without_its_span_fails():
+    bench = flip_flop_bench()
+    one = characterise.trial(bench.inputs, characterise.stored_path(bench, 1, 0, 1), [("CLK", 0.0, 20e-12)], 1e-15)
+    characterise.charge_measures(bench, one, "vdd")
+    with pytest.raises(characterise.CharacteriseError, match=r"run\.log: ngspice printed no measurement m0_s_vdd"):
+        characterise.parse("m0_q_vdd = -1e-15\nm0_i_vdd = -5e-05\n", [one], "run.log")
+    with pytest.raises(characterise.CharacteriseError, match=r"run\.log:3: garbled measurement line"):
+        characterise.parse("m0_q_vdd = -1e-15\nm0_i_vdd = -5e-05\nm0_s_vdd = 2.0.1e-09\n", [one], "run.log")
+
+
+def test_exact_edges_round_their_corners_to_a_tenth_of_a_femtosecond(monkeypatch, tmp_path):
+    edges = [("CLK", 4e-9, 50e-12)]
+    assert characterise.pwl(0, edges, "CLK", 1.2, exact=True).split()[2:6] == ["3.9583333e-09", "0", "4.0416667e-09", "1.2"]
+    assert characterise.pwl(0, edges, "CLK", 1.2).split()[2:6] == ["3.95833333333e-09", "0", "4.04166666667e-09", "1.2"]
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    for cell, corner_text in (("ulsca_etspc_dff", "1.9583333e-09"), ("ulsca_tspc_dff", "1.95833333333e-09")):
+        bench = flip_flop_bench(cell)
+        one = characterise.trial(bench.inputs, characterise.stored_path(bench, 1, 0, 1), [("CLK", 0.0, 50e-12)], 1e-15)
+        later = characterise.trial(bench.inputs, characterise.stored_path(bench, 0, 0, 0), [("CLK", 0.0, 50e-12)], 1e-15)
+        text = characterise.deck(bench, [one, later], "two edges")
+        clock = [line for line in text.splitlines() if line.startswith(("vclk", "alter @vclk"))]
+        assert len(clock) == 2 and all(f" {corner_text} " in line for line in clock)
+
+
+@pytest.fixture
+def etspc_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "ROOT", tmp_path)
+    lines = ["* derived from the CDL"]
+    for line in etspc_schematic.read_text().splitlines():
+        lines.append(("X" + line) if line.startswith("M") else line)
+    (tmp_path / "cell.spice").write_text("\n".join(lines) + "\n")
+    return characterise.bench_for("ulsca_etspc_dff", corner(), "cell.spice", {})
+
+
+def test_a_ratioed_edge_counts_its_charge_over_the_span_that_ngspice_saved(etspc_bench, tmp_path):
+    bench = etspc_bench
+    one = characterise.trial(bench.inputs, characterise.stored_path(bench, 0, 0, 0), [("CLK", 0.0, 20e-12)], 1e-15)
+    one.info["reference"] = one.events[0][1]
+    characterise.edge_measures(bench, one, 1, one.watch)
+    characterise.charge_measures(bench, one, "vdd")
+    values, = characterise.simulate(bench, [one], "one edge", tmp_path / "session")
+    whole = characterise.finish(one) - one.saved
+    assert whole - one.longest <= values["s_vdd"] <= whole
+    assert values["i_vdd"] < -10e-6 and math.isfinite(characterise.delivered(values, one, "vdd"))

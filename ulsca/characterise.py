@@ -150,12 +150,15 @@ def pdk_root():
 
 @dataclasses.dataclass(frozen=True)
 class FlipFlop:
-    """A positive-edge flip-flop whose output is the complement of the data it stored."""
+    """A positive-edge flip-flop whose output is the complement of the data it stored. A ratioed flip-flop draws a
+    standing current in some states, which makes its energies hang on ngspice's exact time steps, so its trials follow
+    signoff's rig to the step."""
 
     data: str = "D"
     clock: str = "CLK"
     output: str = "QN"
     loads: tuple = (1e-15, 32e-15)
+    ratioed: bool = False
 
     @property
     def inputs(self):
@@ -178,6 +181,7 @@ class Prescaler:
     output: str = "OUT"
     flip_flops: tuple = (("S1A", "S2A", "Q1"), ("S1B", "S2B", "Q2"))
     loads: tuple = (1e-15, 32e-15)
+    ratioed: bool = False
 
     @property
     def inputs(self):
@@ -188,7 +192,7 @@ class Prescaler:
         return self.mode
 
 
-CELLS = {"ulsca_tspc_dff": FlipFlop(), "ulsca_div23_conv": Prescaler()}
+CELLS = {"ulsca_tspc_dff": FlipFlop(), "ulsca_etspc_dff": FlipFlop(ratioed=True), "ulsca_div23_conv": Prescaler()}
 
 
 def next_state(state, mode):
@@ -314,13 +318,15 @@ def trial(inputs, path, events, load, settle=STEP):
     return Trial(dict(path[0]), edges + timed, load, watch, end, timed)
 
 
-def pwl(start, edges, pin, vdd):
-    """The source's points: the sum of each edge's ramp, clipped to the rails."""
+def pwl(start, edges, pin, vdd, exact=False):
+    """The source's points: the sum of each edge's ramp, clipped to the rails. exact rounds each corner to 0.1 fs
+    as signoff's rig does, so that ngspice takes the same time steps."""
     shapes, level = [], start
     for _, at, slew in sorted(edge for edge in edges if edge[0] == pin):
         level = 1 - level
         half = ramp(slew) / 2
-        shapes.append((at - half, at + half, 1 if level else -1))
+        begin, end = (round(at - half, 16), round(at + half, 16)) if exact else (at - half, at + half)
+        shapes.append((begin, end, 1 if level else -1))
     times = sorted({0.0, *(time for shape in shapes for time in shape[:2])})
 
     def share(time):
@@ -374,7 +380,8 @@ def deck(bench, trials, title):
              f"xdut {' '.join(names[port] for port in bench.ports)} {bench.cell}"]
     lines += [f"v{names[port]} {names[port]} 0 {bench.supply(port):.9g}" for port in bench.ports if bench.supply(port) is not None]
     first = trials[0]
-    lines += [f"v{names[pin]} {names[pin]} 0 pwl({pwl(first.start[pin], first.edges, pin, corner.vdd)})" for pin in bench.inputs]
+    exact = kind.ratioed
+    lines += [f"v{names[pin]} {names[pin]} 0 pwl({pwl(first.start[pin], first.edges, pin, corner.vdd, exact)})" for pin in bench.inputs]
     output = names[kind.output]
     lines += [f"cload_{output} {output} 0 {first.load:.9g}"]
     lines += [f".ic v({net})={volts:.9g}" for net, volts in first.initial.items()]
@@ -385,7 +392,7 @@ def deck(bench, trials, title):
     lines += [f".option noinit {OPTIONS} abstol={abstol:.3g}", ".control", f"save {' '.join(probes)}"]
     for at, one in enumerate(trials):
         if at:
-            lines += [f"alter @v{names[pin]}[pwl] = [ {pwl(one.start[pin], one.edges, pin, corner.vdd)} ]" for pin in bench.inputs]
+            lines += [f"alter @v{names[pin]}[pwl] = [ {pwl(one.start[pin], one.edges, pin, corner.vdd, exact)} ]" for pin in bench.inputs]
             lines += [f"alter cload_{output} = {one.load:.9g}"]
         lines += [f"tran {one.longest / 10:.6g} {one.end:.12g} {one.saved:.12g} {one.longest:.6g}"]
         lines += [f"let m{at}_{name} = {text}" for name, text in one.vectors.items()]
@@ -557,6 +564,11 @@ def charge_measures(bench, one, source):
     one.vectors[f"qv_{source}"] = f"integ(i(v{source}))"
     one.measures |= {f"q_{source}": f"find {{trial}}_qv_{source} at={finish(one):.12g}",
                      f"i_{source}": f"find i(v{source}) at={finish(one):.12g}"}
+    if bench.kind.ratioed:
+        # the first saved point lands up to a step after the span opens, and a ratioed cell's standing current makes
+        # the charge depend on it, so the end current comes off the span that was simulated
+        one.vectors[f"sv_{source}"] = "time - time[0]"
+        one.measures[f"s_{source}"] = f"find {{trial}}_sv_{source} at={finish(one):.12g}"
 
 
 def finish(one):
@@ -565,8 +577,9 @@ def finish(one):
 
 
 def delivered(values, one, source):
-    """Charge delivered by the source, less its standing current."""
-    return -(values[f"q_{source}"] - values[f"i_{source}"] * (finish(one) - one.saved))
+    """Charge delivered by the source, less its standing current over the span that the charge covers."""
+    span = values[f"s_{source}"] if f"s_{source}" in one.measures else finish(one) - one.saved
+    return -(values[f"q_{source}"] - values[f"i_{source}"] * span)
 
 
 def level_measures(bench, one, since, net=None, prefix=""):
@@ -689,6 +702,14 @@ def deviation(bench, values, level, prefix=""):
 
 def delay_of(values, one):
     return None if values.get("dn") is None else values["dn"] - one.info["reference"]
+
+
+def on_time(delay, limit):
+    """Whether the output made its edge no later than PUSH_OUT of the reference delay's size after it. On a slow clock
+    a ratioed output can cross 50 % before the clock does, and a negative reference still allows a later edge."""
+    if delay is None or limit is None:
+        return False
+    return delay <= ((1 + PUSH_OUT) * limit if limit >= 0 else (1 - PUSH_OUT) * limit)
 
 
 def reference_trial(bench, captured, stored, slew):
@@ -960,7 +981,7 @@ def constraint_task(bench, kind_name, data_edge, clock_slew, data_slew, found, k
             return False
         if one.info["switching"]:
             delay = delay_of(values, one)
-            return delay is not None and delay <= (1 + PUSH_OUT) * limit
+            return on_time(delay, limit)
         return deviation(bench, values, expected) <= glitch + GLITCH_MARGIN
 
     span = (ramp(clock_slew) + ramp(data_slew)) / 4 + 150e-12
@@ -995,7 +1016,7 @@ def pulse_task(bench, high, slew, data, found, key):
 
     def judge(_, trials, results):
         delay = delay_of(results[0], trials[0])
-        return settles(bench, results[0], expected) and delay is not None and delay <= (1 + PUSH_OUT) * limit
+        return settles(bench, results[0], expected) and on_time(delay, limit)
 
     span = ramp(slew) + 250e-12
     found[key] = yield from widening(0.0, span, make, judge, f"{bench.cell} at {bench.corner.name}: the {'high' if high else 'low'} pulse", floor=0.0)
@@ -1176,7 +1197,7 @@ def prescaler_constraint_task(bench, kind_name, mode_edge, clock_slew, mode_slew
                 return False
             if switching:
                 delay = delay_of(values, one)
-                return delay is not None and delay <= (1 + PUSH_OUT) * limit
+                return on_time(delay, limit)
             return deviation(bench, values, expected) <= glitch + GLITCH_MARGIN
 
         span = (ramp(clock_slew) + ramp(mode_slew)) / 4 + 150e-12
@@ -1212,7 +1233,7 @@ def prescaler_pulse_task(bench, high, slew, case, found, key):
 
     def judge(_, trials, results):
         delay = delay_of(results[0], trials[0])
-        return keeps(bench, results[0], after) and delay is not None and delay <= (1 + PUSH_OUT) * limit
+        return keeps(bench, results[0], after) and on_time(delay, limit)
 
     span = ramp(slew) + 250e-12
     what = f"{bench.cell} at {bench.corner.name}: the {'high' if high else 'low'} pulse from state {state}"

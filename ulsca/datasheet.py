@@ -26,6 +26,14 @@ about = {
         "Setup and hold are tables over CLK and D slew, since the hold time grows with the CLK slew. "
         "With the clock stopped high the floating S2 drifts and stage 3 conducts, which dominates the mean leakage."
     ),
+    "ulsca_etspc_dff": (
+        "A positive-edge extended true-single-phase-clock flip-flop with an inverting output: QN = not D after a rising "
+        "CLK edge. Each of its three stages has two devices and is ratioed, so it draws static current while both "
+        "conduct: the NMOS wins in stage 1 (MN1 against MP1) and the PMOS in stages 2 and 3 (MP2 against MN2, MP3 against MN3). "
+        "The weak device of each stage has a longer gate. The ratioed levels stay within 10 % of the rail at tt and ss. "
+        "A stored 0 decays in tens of nanoseconds at 125 C with the clock stopped low, so the clock must keep running. "
+        "The cell is the candidate netlist of the architecture, unchanged."
+    ),
     "ulsca_div23_conv": (
         "A 2/3 prescaler of two TSPC flip-flops with static NOR gates between them, at the constant widths of the "
         "TSPC prescaler study (every NMOS 0.6 um, every PMOS 1.0 um). With Q1 and Q2 the flip-flop outputs, "
@@ -176,6 +184,15 @@ def text(name):
     lines += ["```", ""]
     if wrong:
         raise DatasheetError(f"{name}: hand check out of bounds for {', '.join(wrong)}")
+    states = root / "build/etspc/states.md"
+    if name == "ulsca_etspc_dff":
+        if not states.is_file():
+            raise DatasheetError(f"{states}: run benches/etspc_states.py first")
+        lines += ["## Ratioed states and retention", "",
+                  "Measured on the extracted netlist by `python benches/etspc_states.py`: each ratioed state's level and static "
+                  "current, how long a stored QN survives with the clock stopped at 125 C (QN loaded by a second copy's D), "
+                  "and the lowest square clock at which the toggle still divides by 2 at 125 C.", ""]
+        lines += states.read_text().strip().splitlines() + [""]
     power = root / "build/bench/hand_power.txt"
     if power.is_file() and name in power.read_text():
         lines += ["## Hand check of the toggle power", "", "Written by `python -m ulsca.hand_power` after the toggle bench.", "", "```"]

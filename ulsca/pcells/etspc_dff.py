@@ -4,7 +4,7 @@ from ulsca import rules, template
 from ulsca.draw import Row, Slice
 from ulsca.pcells.base import SlicePCell
 
-s1_track = 3
+s1_track = 2
 s2_track = 6
 
 
@@ -53,14 +53,15 @@ class EtspcDff(SlicePCell):
         canvas.metal1(x(8), template.gate_contact_y, s2_y)
         canvas.via1(x(8), s2_y)
 
-        # S1: nmos drain at 6 rises to the pmos drain at 5, gate of MN2 at 3
+        # S1: nmos drain at 6 rises to the pmos drain at 5, gate of MN2 at 3; kept off the track next to CLK
+        s1_low = s1_y - rules.via1 / 2 - rules.metal1_via1_endcap
         p5 = body.strip("p", 5)
         n6 = body.strip("n", 6)
-        canvas.metal1(x(6), s1_y, p5[1] + 2 * half)
+        canvas.metal1(x(6), s1_low, p5[1] + 2 * half)
         canvas.rect("Metal1", x(5) - half, p5[1], x(6) + half, p5[1] + 2 * half)
         canvas.via1(x(6), s1_y)
         canvas.metal2(s1_y, x(3), x(6))
-        canvas.metal1(x(3), s1_y, template.gate_contact_y)
+        canvas.metal1(x(3), s1_low, template.gate_contact_y)
         canvas.via1(x(3), s1_y)
 
         # QN: one strip through the channel
@@ -73,7 +74,7 @@ class EtspcDff(SlicePCell):
         for track in (2, 4, 10):
             canvas.via1(x(track), clk_y, along="x")
 
-        # D reaches down the nmos row so a via can land clear of the metal2 wiring
-        d_low = template.nmos_top - 0.8
+        # D reaches down the nmos row to a via site on the track below CLK, clear of the S1 wiring
+        d_low = template.track_y(3) - rules.via1 / 2 - rules.metal1_via1_endcap
         canvas.metal1(x(5), d_low, template.gate_contact_y)
         canvas.pin("Metal1", "D", x(5) - half, d_low, x(5) + half, template.gate_contact_y + 0.08, x(5), template.gate_contact_y)

@@ -11,8 +11,8 @@ Both flip-flops are positive-edge and inverting (QN = not D after a rising CLK e
 | cell | content | ports | state |
 |---|---|---|---|
 | ulsca_tspc_dff | TSPC flip-flop | D CLK QN VDD VSS | built |
-| ulsca_etspc_dff | E-TSPC flip-flop | D CLK QN VDD VSS | planned |
-| ulsca_div23_conv | conventional 2/3 prescaler, constant widths | CLK MC OUT VDD VSS | planned |
+| ulsca_etspc_dff | E-TSPC flip-flop | D CLK QN VDD VSS | built |
+| ulsca_div23_conv | conventional 2/3 prescaler, constant widths | CLK MC OUT VDD VSS | built |
 | ulsca_div23_merged | merged-NOR 2/3 prescaler, constant widths | CLK MC OUT VDD VSS | planned |
 | ulsca_div23_balanced | merged-NOR 2/3 prescaler, balanced widths | CLK MC OUT VDD VSS | planned |
 | ulsca_outbuf | output buffer slice | A Y VDD VSS | planned |
@@ -56,6 +56,8 @@ The Python requirements in requirements.txt (klayout, numpy and pytest) are all 
 | `make` | installs the Python requirements into build/venv, then builds every view, the routed block and the Liberty from source |
 | `make check` | runs the unit tests, then `signoff run signoff/ulsca.toml` whole, then prints signoff/pending |
 
-The last line of the signoff run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, which names each figure not yet met and each cell, bench and fault not yet built.
+The last line of the signoff run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending, which names each figure not yet met and each cell, bench and fault not yet built, with its reason. A reason that starts with `tool:` marks an item that signoff itself cannot judge. The spec rows of the kit-cell comparison divider are such items, because signoff judges no binding row of a bench that holds only kit cells. For them `make check` runs `python -m ulsca.kit_check` after signoff, which judges the figures that the benches mode_kit and fmax_kit printed in the same run against the specification's limits and fails on a miss.
 
-The LEF, Verilog and Liberty views are committed under cells/ and lib/. They are regenerated into build/ by `make` and copied in with `make views`, which also rewrites the template table in cells/README.md. signoff's rebuilt check compares every committed view with the one just built, so a view must be copied in again after each change to its source.
+The LEF, Verilog and Liberty views are committed under cells/ and lib/. They are regenerated into build/ by `make` and copied in with `make views`, which also rewrites the template table in cells/README.md. signoff's rebuilt check compares every committed view with the one just built, so a view must be copied in again after each change to its source. Each cell's datasheet, cells/CELL/README.md, is written by `make datasheets` after `make check`, from the Liberty files, the schematic and the spec values of that run, and names the commit it was made at.
+
+CI runs .ci/run, which installs the Python requirements, builds every view and the routed block stage by stage, runs `make check`, and prints each stage's wall time and the core count.
