@@ -1,0 +1,112 @@
+# ulsca_etspc_dff
+
+A positive-edge extended true-single-phase-clock flip-flop with an inverting output: QN = not D after a rising CLK edge. Each of its three stages has two devices and is ratioed, so it draws static current while both conduct: the NMOS wins in stage 1 (MN1 against MP1) and the PMOS in stages 2 and 3 (MP2 against MN2, MP3 against MN3). The weak device of each stage has a longer gate. The ratioed levels stay within 10 % of the rail at tt and ss. A stored 0 decays in tens of nanoseconds at 125 C with the clock stopped low, so the clock must keep running. The cell is the candidate netlist of the architecture, unchanged.
+
+## Ports
+
+| port | direction | capacitance tt (fF) | capacitance ss (fF) | max transition tt / ss (ns) |
+|---|---|---|---|---|
+| D | input | 0.80693 | 0.79368 | 0.812 / 1.73 |
+| CLK | input | 4.12718 | 3.9865 | 0.812 / 1.73 |
+| QN | output | - | - | - / - |
+| VDD | supply | - | - | - |
+| VSS | supply | - | - | - |
+
+## Devices
+
+| device | model | drain | gate | source | W | L |
+|---|---|---|---|---|---|---|
+| MP1 | sg13_lv_pmos | S1 | CLK | VDD | 0.3u | 0.3u |
+| MN1 | sg13_lv_nmos | S1 | D | VSS | 0.15u | 0.13u |
+| MP2 | sg13_lv_pmos | S2 | CLK | VDD | 1.24u | 0.13u |
+| MN2 | sg13_lv_nmos | S2 | S1 | VSS | 0.15u | 0.3u |
+| MP3 | sg13_lv_pmos | QN | S2 | VDD | 1.24u | 0.13u |
+| MN3 | sg13_lv_nmos | QN | CLK | VSS | 0.15u | 0.3u |
+
+Area: 21.77 um2.
+
+## Timing
+
+Delays are at the middle point of the tables (input slew and load), constraints are the largest entry of each table.
+
+| figure | tt | ss |
+|---|---|---|
+| CLK to QN rise delay (ns) | 0.08772 | 0.1529 |
+| CLK to QN fall delay (ns) | 0.1431 | 0.2489 |
+| D setup, worst over the slews (ns) | 0.4989 | 0.9006 |
+| D hold, worst over the slews (ns) | 0.1366 | 0.4119 |
+| cell leakage, mean of the states (nW) | 3.89e+04 | 1.842e+04 |
+
+## Bench figures
+
+Measured by signoff's spec check on the extracted netlist, against the specification's limits.
+
+| row | figure | corner | value | limit |
+|---|---|---|---|---|
+| toggle_fmax_etspc_tt | highest sine clock frequency as a divide-by-2 with exact ratio and full swing | tt | 4 GHz | at least 4 GHz |
+| toggle_fmax_etspc_ss | highest sine clock frequency as a divide-by-2 with exact ratio and full swing | ss | 2.359 GHz | at least 2.5 GHz |
+| toggle_power_etspc | supply power as a divide-by-2 at 1 GHz clock | tt | 30.96 uW | at most 300 uW |
+| toggle_power_etspc | supply power as a divide-by-2 at 1 GHz clock | ss | 15.75 uW | at most 300 uW |
+| toggle_fmin_etspc | lowest full-swing sine clock frequency that still divides, at 125 C | tt temp=125 | 436.2 MHz | at most 1000 MHz |
+| toggle_fmin_etspc | lowest full-swing sine clock frequency that still divides, at 125 C | ss temp=125 | 200 MHz | at most 1000 MHz |
+
+## Hand check of the input capacitance
+
+Each gate counts Cox W L (VDD - |Vt|) / VDD plus its overlap on both sides, with the oxide thickness, overlap capacitance and thresholds of the SG13G2 process specification, and the pin's net adds the wiring capacitance of the extracted netlist. A gate inside a series stack counts its overlap alone. The characteriser refuses a Liberty whose pin capacitance is more than a factor 1.35 from this figure.
+
+```
+Cox = 3.9 eps0 / TGOX: nmos 14.09 fF/um2 (TGOXNW 2.45 nm), pmos 13.03 fF/um2 (TGOXPW 2.65 nm)
+overlap on each side: CMILLERN 0.36 fF/um, CMILLERP 0.35 fF/um; thresholds VTN10x013 0.5 V, |VTP10x013| 0.47 V (SG13G2 process spec)
+each gate: Cox W L (VDD - |Vt|) / VDD + 2 Cmiller W, in a stack 2 Cmiller W; pass within a factor 1.35 of Liberty
+  CLK: MP1 sg13_lv_pmos W 0.3 um L 0.3 um m 1: gate area 0.0900 um2, Cox W L 1.173 fF, overlap 0.210 fF
+  CLK: MP2 sg13_lv_pmos W 1.24 um L 0.13 um m 1: gate area 0.1612 um2, Cox W L 2.101 fF, overlap 0.868 fF
+  CLK: MN3 sg13_lv_nmos W 0.15 um L 0.3 um m 1: gate area 0.0450 um2, Cox W L 0.634 fF, overlap 0.108 fF
+  CLK: wiring 1.583 fF
+  CLK at tt, VDD 1.2 V: hand 5.130 fF, Liberty 4.127 fF, ratio 0.80 (pass)
+  CLK at ss, VDD 1.08 V: hand 4.958 fF, Liberty 3.987 fF, ratio 0.80 (pass)
+  D: MN1 sg13_lv_nmos W 0.15 um L 0.13 um m 1: gate area 0.0195 um2, Cox W L 0.275 fF, overlap 0.108 fF
+  D: wiring 0.431 fF
+  D at tt, VDD 1.2 V: hand 0.699 fF, Liberty 0.807 fF, ratio 1.15 (pass)
+  D at ss, VDD 1.08 V: hand 0.686 fF, Liberty 0.794 fF, ratio 1.16 (pass)
+```
+
+## Ratioed states and retention
+
+Measured on the extracted netlist by `python benches/etspc_states.py`: each ratioed state's level and static current, how long a stored QN survives with the clock stopped at 125 C (QN loaded by a second copy's D), and the lowest square clock at which the toggle still divides by 2 at 125 C.
+
+| state | corner | level (V) | static current (uA) |
+|---|---|---|---|
+| S1 low (CLK 0, D 1) | tt | 0.0974 | 29.5 |
+| S2 high (CLK 0, D 0) | tt | 1.1175 | 50.1 |
+| QN high (CLK 1, stored 0) | tt | 1.1175 | 50.1 |
+| S1 low (CLK 0, D 1) | ss | 0.0901 | 16.7 |
+| S2 high (CLK 0, D 0) | ss | 1.0183 | 25.8 |
+| QN high (CLK 1, stored 0) | ss | 1.0183 | 25.8 |
+
+| stored QN, clock stopped at 125 C | D | corner | leaves the 10 % band | crosses VDD/2 |
+|---|---|---|---|---|
+| 0, CLK low | 0 | tt | 28.55 ns | 145 ns |
+| 0, CLK low | 1 | tt | 130.5 ns | 1017 ns |
+| 0, CLK high | 0 | tt | 1320 ns | 1641 ns |
+| 0, CLK high | 1 | tt | kept 20 us | kept 20 us |
+| 1, CLK low | 0 | tt | kept 20 us | kept 20 us |
+| 1, CLK low | 1 | tt | 757.2 ns | kept 20 us |
+| 1, CLK high | 0 | tt | kept 20 us | kept 20 us |
+| 1, CLK high | 1 | tt | 644.3 ns | 1702 ns |
+| 0, CLK low | 0 | ss | 246.5 ns | 1255 ns |
+| 0, CLK low | 1 | ss | 749.8 ns | 4723 ns |
+| 0, CLK high | 0 | ss | 5828 ns | 6481 ns |
+| 0, CLK high | 1 | ss | kept 20 us | kept 20 us |
+| 1, CLK low | 0 | ss | kept 20 us | kept 20 us |
+| 1, CLK low | 1 | ss | kept 20 us | kept 20 us |
+| 1, CLK high | 0 | ss | kept 20 us | kept 20 us |
+| 1, CLK high | 1 | ss | 3067 ns | 6607 ns |
+
+| corner | lowest square clock at 125 C, 20 ps edges |
+|---|---|
+| tt | 4.958 MHz (fails at 4.903 MHz) |
+| ss | 0.6407 MHz (fails at 0.6335 MHz) |
+
+## Run
+
+Generated by `python -m ulsca.datasheet ulsca_etspc_dff` at commit fb3ea53+ from lib/ (written by `make lib`) and build/signoff/ulsca/spec/values.csv (written by `make check`).
