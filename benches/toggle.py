@@ -64,6 +64,7 @@ def main(argv):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
+        bench.report_cpu()
     except bench.BenchError as error:
         print(f"toggle bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,7 +4,9 @@ import dataclasses
 import math
 import os
 import re
+import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy
@@ -302,3 +304,10 @@ def bisect(search, passes):
         )
     value = min(passing) if search.passes_above else max(passing)
     return Found(value, low, high, tuple(trials))
+
+
+def report_cpu(stream=sys.stderr):
+    """The core-seconds this bench process and its ngspice runs used, for the budget table of CI."""
+    used = sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for field in ("ru_utime", "ru_stime"))
+    print(f"bench core-seconds: {used:.1f}", file=stream, flush=True)
