@@ -909,13 +909,18 @@ def input_task(bench, slews, found):
     results = yield [(bench, one) for one in trials]
     for pin in cases:
         runs = [(one, values) for one, values in zip(trials, results) if one.info["pin"] == pin]
-        quick = {edge: [abs(delivered(values, one, node(pin))) / vdd for one, values in runs
-                        if one.info["slew"] == QUICK and one.info["edge"] == edge] for edge in (0, 1)}
-        energy = {edge: [mean(vdd * delivered(values, one, supply) for one, values in runs
-                              if one.info["quiet"] and one.info["slew"] == slew and one.info["edge"] == edge) for slew in slews]
-                  for edge in (0, 1)}
-        found[pin] = {"capacitance": mean(quick[0] + quick[1]), "rise_capacitance": mean(quick[1]), "fall_capacitance": mean(quick[0]),
-                      "span": [least(quick[0] + quick[1]), worst(quick[0] + quick[1])], "rise_energy": energy[1], "fall_energy": energy[0]}
+        found[pin] = pin_figures(runs, pin, slews, vdd, supply)
+
+
+def pin_figures(runs, pin, slews, vdd, supply):
+    """Capacitance from the charge of the quick edges, and energy from the quiet edges at each slew."""
+    quick = {edge: [abs(delivered(values, one, node(pin))) / vdd for one, values in runs
+                    if one.info["slew"] == QUICK and one.info["edge"] == edge] for edge in (0, 1)}
+    energy = {edge: [mean(vdd * delivered(values, one, supply) for one, values in runs
+                          if one.info["quiet"] and one.info["slew"] == slew and one.info["edge"] == edge) for slew in slews]
+              for edge in (0, 1)}
+    return {"capacitance": mean(quick[0] + quick[1]), "rise_capacitance": mean(quick[1]), "fall_capacitance": mean(quick[0]),
+            "span": [least(quick[0] + quick[1]), worst(quick[0] + quick[1])], "rise_energy": energy[1], "fall_energy": energy[0]}
 
 
 def leakage_task(bench, found):
@@ -1114,13 +1119,7 @@ def prescaler_input_task(bench, slews, found):
     results = yield [(bench, one) for one in trials]
     for pin in kind.inputs:
         runs = [(one, values) for one, values in zip(trials, results) if one.info["pin"] == pin]
-        quick = {edge: [abs(delivered(values, one, node(pin))) / vdd for one, values in runs
-                        if one.info["slew"] == QUICK and one.info["edge"] == edge] for edge in (0, 1)}
-        energy = {edge: [mean(vdd * delivered(values, one, supply) for one, values in runs
-                              if one.info["quiet"] and one.info["slew"] == slew and one.info["edge"] == edge) for slew in slews]
-                  for edge in (0, 1)}
-        found[pin] = {"capacitance": mean(quick[0] + quick[1]), "rise_capacitance": mean(quick[1]), "fall_capacitance": mean(quick[0]),
-                      "span": [least(quick[0] + quick[1]), worst(quick[0] + quick[1])], "rise_energy": energy[1], "fall_energy": energy[0]}
+        found[pin] = pin_figures(runs, pin, slews, vdd, supply)
 
 
 def prescaler_leakage_task(bench, found):
