@@ -62,6 +62,10 @@ test: venv
 check: test
 	signoff run $(CONFIG); status=$$?; \
 	$(PY) -m ulsca.kit_check || status=1; \
+	$(PY) -m ulsca.hand_power --run build/signoff/ulsca/spec/toggle_tspc/tt || status=1; \
+	$(PY) -m ulsca.hand_power --cell ulsca_etspc_dff --run build/signoff/ulsca/spec/toggle_etspc/tt || status=1; \
+	$(PY) -m ulsca.second_method --run build/signoff/ulsca/spec/mode_conv/tt || status=1; \
+	$(PY) -m ulsca.bench_times || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

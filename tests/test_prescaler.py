@@ -311,6 +311,75 @@ def test_second_method_without_a_run_fails(tmp_path):
     assert second_method.main(["--run", str(tmp_path / "tt"), "--out", str(tmp_path / "second.txt")]) == 1
 
 
+def bench_log(tmp_path, record):
+    done = run_bench(tmp_path, record, "good")
+    log = tmp_path / "tt/command.log"
+    log.write_text(done.stderr + done.stdout)
+    return log
+
+
+def second_run(tmp_path, folder):
+    return second_method.main(["--run", str(folder), "--out", str(tmp_path / "second.txt")])
+
+
+@pytest.mark.parametrize("offset, code", [(0.024, 0), (0.026, 1), (-0.024, 0), (-0.026, 1)])
+def test_second_method_lock_limit(tmp_path, mode_record, offset, code):
+    log = bench_log(tmp_path, mode_record)
+    agree, text = second_method.compare(log.parent)
+    assert agree
+    lock = float(re.search(r"the waveform gives (\S+) ns", text)[1])
+    log.write_text(re.sub(r"(?m)^lock_ns = .*$", f"lock_ns = {lock + offset:.4f}", log.read_text()))
+    assert second_run(tmp_path, log.parent) == code
+
+
+@pytest.mark.parametrize("pattern, replacement", [
+    (r"div2: pass: (.*) over 23 output periods", r"div2: pass: \1 over 22 output periods"),
+    (r"(?m)^div2_periods_min = .*$", "div2_periods_min = 1"),
+    (r"(?m)^div3_periods_max = .*$", "div3_periods_max = 4"),
+])
+def test_second_method_needs_the_same_counts(tmp_path, mode_record, pattern, replacement):
+    log = bench_log(tmp_path, mode_record)
+    text, changes = re.subn(pattern, replacement, log.read_text())
+    assert changes == 1
+    log.write_text(text)
+    assert second_run(tmp_path, log.parent) == 1
+    assert "The methods disagree." in (tmp_path / "second.txt").read_text()
+
+
+def rewrite(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+def garble_row(path, row, word):
+    lines = path.read_text().splitlines()
+    lines[row] = " ".join(lines[row].split()[:2] + [word] + lines[row].split()[3:])
+    path.write_text("\n".join(lines) + "\n")
+
+
+second_spoils = {
+    "no waveform": (lambda folder: (folder / "mode.txt").unlink(), "no waveform"),
+    "garbled waveform": (lambda folder: garble_row(folder / "mode.txt", 300, "abc"), "unreadable data"),
+    "non-finite waveform": (lambda folder: garble_row(folder / "mode.txt", 300, "nan"), "finite columns"),
+    "waveform without OUT": (lambda folder: rewrite(folder / "mode.txt", "v(out)", "v(o)"), "no column v(out)"),
+    "garbled lock": (lambda folder: rewrite(folder / "command.log", "lock_ns = ", "lock_ns = x"), "lock_ns is not a number"),
+    "no verdict": (lambda folder: rewrite(folder / "command.log", "mode div3: pass", "mode div3: fail"), "no passing div3 verdict"),
+    "another corner": (lambda folder: rewrite(folder / "header.spice", "* tt", "* ss"), "not the plain tt corner"),
+}
+
+
+@pytest.mark.parametrize("spoil", sorted(second_spoils))
+def test_second_method_refuses_a_spoiled_run(tmp_path, mode_record, capsys, spoil):
+    log = bench_log(tmp_path, mode_record)
+    change, says = second_spoils[spoil]
+    change(log.parent)
+    capsys.readouterr()
+    assert second_run(tmp_path, log.parent) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("second method failed:") and says in error
+
+
 # switch-level models over every start state
 
 class ConventionalEquations:

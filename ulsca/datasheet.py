@@ -193,7 +193,7 @@ def text(name, stamp):
                   "current, how long a stored QN survives with the clock stopped at 125 C (QN loaded by a second copy's D), "
                   "and the lowest square clock at which the toggle still divides by 2 at 125 C.", ""]
         lines += states.read_text().strip().splitlines() + [""]
-    power = root / "build/bench/hand_power.txt"
+    power = root / "build/bench" / {"ulsca_tspc_dff": "hand_power.txt", "ulsca_etspc_dff": "hand_power_etspc.txt"}.get(name, "none")
     if power.is_file() and name in power.read_text():
         lines += ["## Hand check of the toggle power", "", "Written by `python -m ulsca.hand_power` after the toggle bench.", "", "```"]
         lines += power.read_text().strip().splitlines()

@@ -35,30 +35,40 @@ def load(path):
     return {name: table[:, names.index(name)] for name in wanted}
 
 
+def number(word, name, source):
+    try:
+        value = float(word)
+    except ValueError:
+        raise MethodError(f"{source}: {name} is not a number: {word!r}") from None
+    if not numpy.isfinite(value):
+        raise MethodError(f"{source}: {name} is {word}")
+    return value
+
+
 def run_values(folder):
     header = folder / "header.spice"
     log = folder / "command.log"
     for path in (header, log):
         if not path.is_file():
             raise MethodError(f"{path}: missing, run signoff sim for the mode bench at tt first")
-    text = header.read_text()
+    text = header.read_text(errors="replace")
     found = re.findall(r"(?m)^\.param vdd=(\S+)$", text)
-    if len(found) != 1 or text.splitlines()[0] != "* tt":
+    if len(found) != 1 or not text.startswith("* tt\n"):
         raise MethodError(f"{header} is not the plain tt corner")
 
-    printed = log.read_text()
+    printed = log.read_text(errors="replace")
     figures = {}
     for name in ("div2_periods_min", "div2_periods_max", "div3_periods_min", "div3_periods_max", "lock_ns"):
         values = re.findall(rf"(?m)^{name} = (\S+)$", printed)
         if len(values) != 1:
             raise MethodError(f"{log}: {len(values)} lines '{name} = number', one expected")
-        figures[name] = float(values[0])
+        figures[name] = number(values[0], name, log)
     for mode in ratios:
         counted = re.findall(rf"(?m)^mode {mode}: pass: .* over (\d+) output periods", printed)
         if len(counted) != 1:
             raise MethodError(f"{log}: no passing {mode} verdict with its period count")
         figures[f"{mode}_periods"] = int(counted[0])
-    return float(found[0]), figures
+    return number(found[0], "vdd", header), figures
 
 
 def rising_events(values, low, high):
