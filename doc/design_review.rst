@@ -102,13 +102,17 @@ Findings of the design review
        of 3 stage 2 droops and leaks into the stored node, which lost a 0
        after 18 ns at tt and 125 C.
      - medium
-     - PMOS to NMOS ratio near 7 in stage 3 and at least 4 in stage 2,
-       reached with a longer L on the weak device. The stored state is
-       checked at 125 C at tt and ss, and the datasheet states the static
-       current of each ratioed state.
-     - signoff's logic check at tt and ss and the fmin row of the toggle
-       bench. Pending: ``unbuilt:cell:ulsca_etspc_dff``,
-       ``ulsca:spec:toggle_fmin_etspc*``.
+     - Every stage sized by drive ratio with a longer L on the weak device
+       (PMOS over NMOS about 5 in stages 2 and 3, NMOS over PMOS about 3 in
+       stage 1, inside the single-finger widths of the floorplan). The
+       stored state is checked at 125 C at tt and ss, and the datasheet
+       states the level and static current of each ratioed state. A stored
+       0 still decays in tens of nanoseconds at tt and 125 C with the clock
+       stopped low, which the datasheet states.
+     - signoff's logic check at tt and ss, the switch-level tests of
+       ``tests/test_flip_flops.py``, the retention study
+       ``benches/etspc_states.py`` and the fmin row of the toggle bench.
+       Pending: ``ulsca:spec:toggle_fmax_etspc_ss*``.
    * - R8
      - The comparison divider's equations assume inverting flip-flops.
        ``sg13g2_dfrbpq_1`` is non-inverting, and wired literally the
@@ -132,7 +136,9 @@ Findings of the design review
        bench. Mode, power and lock share one run, the grid bench runs on
        the balanced cell at tt only, and the sensitivity map runs outside
        CI.
-     - ``.ci/run``, which prints each stage's wall time and the core count.
+     - ``.ci/run``, which prints each stage's wall time and the core count,
+       and the bench time table of ``python -m ulsca.bench_times`` in
+       ``make check``.
    * - R10
      - 7 by 7 tables, 3 by 3 constraints and prescaler states reached by
        clocking cost 191 core-minutes.
