@@ -274,3 +274,18 @@ def test_deck_reads_header_and_netlist(tmp_path):
 def test_mode_input_steps_with_its_edge():
     line = bench.step_source("vmc", "mc", 1.2, 0.0, 20e-9)
     assert line == "vmc mc 0 pwl(0 1.2 2e-08 1.2 2.002e-08 0)"
+
+
+def test_printed_figures_reads_each_name_once():
+    found = bench.printed_figures("mode div2: pass\nlock_ns = 2.2\npower_div2_uw = 53\n", "log")
+    assert found == {"lock_ns": 2.2, "power_div2_uw": 53.0}
+
+
+@pytest.mark.parametrize("text, says", [
+    ("lock_ns = x\n", "lock_ns is not a number"),
+    ("lock_ns = nan\n", "lock_ns is nan"),
+    ("lock_ns = 2\nlock_ns = 3\n", "printed twice"),
+])
+def test_printed_figures_refuses_a_garbled_or_repeated_line(text, says):
+    with pytest.raises(bench.BenchError, match=says):
+        bench.printed_figures(text, "log")

@@ -311,3 +311,26 @@ def report_cpu(stream=sys.stderr):
     used = sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
                for field in ("ru_utime", "ru_stime"))
     print(f"bench core-seconds: {used:.1f}", file=stream, flush=True)
+
+
+figure_line = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+
+
+def printed_figures(text, source):
+    """{name: value} of the 'name = number' lines a bench printed; each must be a finite number, printed once."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = figure_line.match(line.strip())
+        if not match:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise BenchError(f"{source}:{number}: {name} is not a number: {word!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{source}:{number}: {name} is {word}")
+        if name in found:
+            raise BenchError(f"{source}:{number}: {name} printed twice")
+        found[name] = value
+    return found

@@ -11,10 +11,11 @@ import sys
 import tomllib
 from pathlib import Path
 
+from ulsca import bench
+
 root = Path(__file__).resolve().parents[1]
 benches = ("mode_kit", "fmax_kit")
 corners = ("tt", "ss")
-figure_line = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 goal_term = re.compile(r"spec\.([a-z0-9_]+)")
 
 
@@ -23,22 +24,13 @@ class KitCheckError(RuntimeError):
 
 
 def printed(path):
-    """{name: value} of the 'name = number' lines a bench printed; any other line of that shape must parse."""
+    """{name: value} of the figures a bench printed in a run."""
     if not path.is_file():
         raise KitCheckError(f"{path}: no bench output; signoff run must run mode_kit and fmax_kit first")
-    found = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        match = figure_line.match(line.strip())
-        if not match:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise KitCheckError(f"{path}:{number}: {name} is not a number: {text!r}") from None
-        if name in found:
-            raise KitCheckError(f"{path}:{number}: {name} printed twice")
-        found[name] = value
+    try:
+        found = bench.printed_figures(path.read_text(), path)
+    except bench.BenchError as error:
+        raise KitCheckError(str(error)) from None
     if not found:
         raise KitCheckError(f"{path}: the bench printed no figure")
     return found

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy
 
+from ulsca import bench
+
 ratios = {"div2": 2, "div3": 3}
 clock_band = (0.25, 0.75)
 output_band = (0.1, 0.9)
@@ -57,12 +59,15 @@ def run_values(folder):
         raise MethodError(f"{header} is not the plain tt corner")
 
     printed = log.read_text(errors="replace")
+    try:
+        shown = bench.printed_figures(printed, log)
+    except bench.BenchError as error:
+        raise MethodError(str(error)) from None
     figures = {}
     for name in ("div2_periods_min", "div2_periods_max", "div3_periods_min", "div3_periods_max", "lock_ns"):
-        values = re.findall(rf"(?m)^{name} = (\S+)$", printed)
-        if len(values) != 1:
-            raise MethodError(f"{log}: {len(values)} lines '{name} = number', one expected")
-        figures[name] = number(values[0], name, log)
+        if name not in shown:
+            raise MethodError(f"{log}: no line '{name} = number'")
+        figures[name] = shown[name]
     for mode in ratios:
         counted = re.findall(rf"(?m)^mode {mode}: pass: .* over (\d+) output periods", printed)
         if len(counted) != 1:
