@@ -2,6 +2,7 @@
 
 activ_width = 0.15          # Act.a
 activ_space = 0.21          # Act.b
+psd_activ_enclosure = 0.18  # pSD.c
 activ_extension = 0.23      # Act.c
 gate_length_min = 0.13      # Gat.a1, Gat.a2
 poly_space = 0.18           # Gat.b
@@ -15,6 +16,7 @@ poly_contact_activ_space = 0.14  # Cnt.e
 contact_gate_space = 0.11   # Cnt.f
 metal1_width = 0.16         # M1.a
 metal1_space = 0.18         # M1.b
+metal1_space_wide = 0.22    # M1.e, beside a line over 0.3 um wide for more than 1 um
 metal1_endcap = 0.05        # M1.c1
 metal1_area = 0.09          # M1.d
 via1 = 0.19                 # V1.a

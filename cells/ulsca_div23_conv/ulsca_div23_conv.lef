@@ -6,7 +6,7 @@ MACRO ulsca_div23_conv
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ulsca_div23_conv 0 0 ;
-  SIZE 18.24 BY 3.78 ;
+  SIZE 12 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN CLK
@@ -14,7 +14,7 @@ MACRO ulsca_div23_conv
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.105 1.58 18.135 1.78 ;
+        RECT 0.105 1.58 11.895 1.78 ;
     END
   END CLK
   PIN MC
@@ -22,7 +22,7 @@ MACRO ulsca_div23_conv
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.105 2 18.135 2.2 ;
+        RECT 0.105 0.74 11.895 0.94 ;
     END
   END MC
   PIN OUT
@@ -30,7 +30,9 @@ MACRO ulsca_div23_conv
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 9.015 0.695 9.225 3.03 ;
+        RECT 11.285 2.375 11.495 2.665 ;
+        RECT 11.31 1.01 11.47 2.375 ;
+        RECT 11.31 2.665 11.47 3.03 ;
     END
   END OUT
   PIN VDD
@@ -39,13 +41,14 @@ MACRO ulsca_div23_conv
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 18.24 4 ;
-        RECT 0.375 2.09 0.585 3.56 ;
-        RECT 4.215 2.09 4.425 3.56 ;
-        RECT 8.055 2.09 8.265 3.56 ;
-        RECT 9.975 2.09 10.185 3.56 ;
-        RECT 12.855 2.09 13.065 3.56 ;
-        RECT 16.695 2.09 16.905 3.56 ;
+        RECT 0 3.56 12 4 ;
+        RECT 0.18 2.09 0.34 3.56 ;
+        RECT 2.355 2.09 2.515 3.56 ;
+        RECT 3.82 2.09 3.98 3.56 ;
+        RECT 5.35 2.09 5.51 3.56 ;
+        RECT 7.16 2.09 7.32 3.56 ;
+        RECT 9.335 2.09 9.495 3.56 ;
+        RECT 10.8 2.09 10.96 3.56 ;
     END
   END VDD
   PIN VSS
@@ -54,81 +57,77 @@ MACRO ulsca_div23_conv
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 18.24 0.22 ;
-        RECT 1.335 0.22 1.545 1.255 ;
-        RECT 3.735 0.22 3.945 1.255 ;
-        RECT 6.135 0.22 6.345 1.255 ;
-        RECT 8.055 0.22 8.265 1.255 ;
-        RECT 10.935 0.22 11.145 1.255 ;
-        RECT 13.815 0.22 14.025 1.255 ;
-        RECT 16.215 0.22 16.425 1.255 ;
+        RECT 0 -0.22 12 0.22 ;
+        RECT 0.375 0.22 0.535 1.27 ;
+        RECT 2.355 0.22 2.515 1.27 ;
+        RECT 3.685 0.22 3.845 1.27 ;
+        RECT 4.925 0.22 5.085 1.27 ;
+        RECT 6.565 0.22 6.725 1.27 ;
+        RECT 9.335 0.22 9.495 1.27 ;
+        RECT 10.665 0.22 10.825 1.27 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.375 0.695 0.585 1.255 ;
-      RECT 0.815 1.575 1.105 1.9 ;
-      RECT 0.855 1.115 1.065 1.575 ;
-      RECT 0.855 1.9 1.065 2.96 ;
-      RECT 1.775 1.575 2.065 1.9 ;
-      RECT 2.255 1.575 2.545 1.9 ;
-      RECT 2.295 0.695 2.505 1.575 ;
-      RECT 2.295 1.9 2.505 3.03 ;
-      RECT 2.775 0.995 2.985 2.665 ;
-      RECT 3.255 0.695 3.465 3.085 ;
-      RECT 3.695 1.575 4.465 1.9 ;
-      RECT 3.735 1.9 3.945 2.665 ;
-      RECT 4.655 1.575 4.945 1.9 ;
-      RECT 5.175 0.695 5.385 1.255 ;
-      RECT 5.175 2.375 5.385 2.665 ;
-      RECT 5.2 2.09 5.36 2.375 ;
-      RECT 5.2 2.665 5.36 3.03 ;
-      RECT 6.135 2.375 6.345 2.665 ;
-      RECT 6.16 2.09 6.32 2.375 ;
-      RECT 6.16 2.665 6.32 3.03 ;
-      RECT 6.575 1.575 6.865 1.9 ;
-      RECT 6.615 1.9 6.825 2.245 ;
-      RECT 7.095 0.995 7.305 2.665 ;
-      RECT 7.535 1.575 7.825 1.9 ;
-      RECT 7.575 1.9 7.785 3.085 ;
-      RECT 8.495 1.575 8.785 1.9 ;
-      RECT 8.535 1.9 8.745 3.085 ;
-      RECT 9.975 0.695 10.185 1.255 ;
-      RECT 10.415 1.575 10.705 1.9 ;
-      RECT 10.455 1.115 10.665 1.575 ;
-      RECT 11.375 1.575 11.665 1.9 ;
-      RECT 11.415 1.9 11.625 2.665 ;
-      RECT 11.895 0.695 12.105 3.03 ;
-      RECT 12.855 0.695 13.065 1.255 ;
-      RECT 13.295 1.575 13.585 1.9 ;
-      RECT 13.335 1.115 13.545 1.575 ;
-      RECT 13.335 1.9 13.545 2.96 ;
-      RECT 14.255 1.575 14.545 1.9 ;
-      RECT 14.735 1.575 15.025 1.9 ;
-      RECT 14.775 0.695 14.985 1.575 ;
-      RECT 14.775 1.9 14.985 3.03 ;
-      RECT 15.255 0.995 15.465 2.665 ;
-      RECT 15.735 0.695 15.945 3.085 ;
-      RECT 16.175 1.575 16.945 1.9 ;
-      RECT 16.215 1.9 16.425 2.665 ;
-      RECT 17.135 1.575 17.425 1.9 ;
-      RECT 17.655 0.695 17.865 1.255 ;
-      RECT 17.655 2.375 17.865 2.665 ;
-      RECT 17.68 2.09 17.84 2.375 ;
-      RECT 17.68 2.665 17.84 3.03 ;
+      RECT 0.52 2.375 0.73 2.665 ;
+      RECT 0.545 1.62 0.705 2.375 ;
+      RECT 0.885 0.44 1.915 0.56 ;
+      RECT 0.885 0.56 1.785 0.6 ;
+      RECT 0.885 0.6 1.045 1.67 ;
+      RECT 0.885 1.67 1.355 1.83 ;
+      RECT 1.195 1.83 1.355 3.03 ;
+      RECT 1.535 1.01 1.695 1.67 ;
+      RECT 1.535 1.67 2.005 1.83 ;
+      RECT 1.655 0.4 1.915 0.44 ;
+      RECT 1.82 2.795 2.03 3.085 ;
+      RECT 1.845 1.83 2.005 2.795 ;
+      RECT 2.185 1.575 2.475 1.89 ;
+      RECT 2.865 1.01 3.025 1.67 ;
+      RECT 2.865 1.67 4.15 1.83 ;
+      RECT 3.065 1.83 3.225 3.03 ;
+      RECT 3.38 3.2 3.64 3.36 ;
+      RECT 3.405 2.795 3.615 3.2 ;
+      RECT 3.99 1.62 4.15 1.67 ;
+      RECT 3.99 1.83 4.15 1.88 ;
+      RECT 4.33 1.14 4.49 1.67 ;
+      RECT 4.33 1.67 5 1.83 ;
+      RECT 4.45 0.735 4.74 0.945 ;
+      RECT 4.485 0.4 4.745 0.56 ;
+      RECT 4.485 0.56 4.74 0.735 ;
+      RECT 4.815 2.795 5.025 3.085 ;
+      RECT 4.84 1.83 5 2.795 ;
+      RECT 5.69 2.375 5.9 2.665 ;
+      RECT 5.715 1.62 5.875 2.375 ;
+      RECT 6.055 1.01 6.215 1.67 ;
+      RECT 6.055 1.67 7.685 1.83 ;
+      RECT 6.21 3.2 6.47 3.36 ;
+      RECT 6.235 2.795 6.445 3.2 ;
+      RECT 6.65 1.83 6.81 3.03 ;
+      RECT 7.525 1.62 7.685 1.67 ;
+      RECT 7.525 1.83 7.685 1.88 ;
+      RECT 7.865 0.44 8.895 0.56 ;
+      RECT 7.865 0.56 8.765 0.6 ;
+      RECT 7.865 0.6 8.025 1.67 ;
+      RECT 7.865 1.67 8.335 1.83 ;
+      RECT 8.175 1.83 8.335 3.03 ;
+      RECT 8.515 1.01 8.675 1.67 ;
+      RECT 8.515 1.67 8.985 1.83 ;
+      RECT 8.635 0.4 8.895 0.44 ;
+      RECT 8.8 2.795 9.01 3.085 ;
+      RECT 8.825 1.83 8.985 2.795 ;
+      RECT 9.165 1.575 9.455 1.89 ;
+      RECT 9.845 1.01 10.005 1.67 ;
+      RECT 9.845 1.67 11.13 1.83 ;
+      RECT 10.045 1.83 10.205 3.03 ;
+      RECT 10.36 3.2 10.62 3.36 ;
+      RECT 10.385 2.795 10.595 3.2 ;
+      RECT 10.97 1.62 11.13 1.67 ;
+      RECT 10.97 1.83 11.13 1.88 ;
     LAYER Metal2 ;
-      RECT 0.335 0.74 2.545 0.94 ;
-      RECT 0.815 1.16 10.705 1.36 ;
-      RECT 2.735 2.42 5.425 2.62 ;
-      RECT 3.215 0.74 5.425 0.94 ;
-      RECT 3.215 2.84 7.825 3.04 ;
-      RECT 6.095 2.42 11.665 2.62 ;
-      RECT 8.495 2.84 15.985 3.04 ;
-      RECT 9.935 0.74 12.145 0.94 ;
-      RECT 11.855 1.16 13.585 1.36 ;
-      RECT 12.815 0.74 15.025 0.94 ;
-      RECT 15.215 2.42 17.905 2.62 ;
-      RECT 15.695 0.74 17.905 0.94 ;
+      RECT 0.48 2.42 11.535 2.62 ;
+      RECT 1.78 2.84 3.655 3.04 ;
+      RECT 4.775 2.84 6.485 3.04 ;
+      RECT 8.76 2.84 10.635 3.04 ;
   END
 END ulsca_div23_conv
 

@@ -6,7 +6,7 @@ MACRO ulsca_tspc_dff
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ulsca_tspc_dff 0 0 ;
-  SIZE 5.76 BY 3.78 ;
+  SIZE 4.32 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN D
@@ -14,8 +14,7 @@ MACRO ulsca_tspc_dff
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.815 1.575 1.105 1.9 ;
-        RECT 0.855 1.9 1.065 2.96 ;
+        RECT 0.545 1.62 0.705 2.665 ;
     END
   END D
   PIN CLK
@@ -23,7 +22,7 @@ MACRO ulsca_tspc_dff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.105 1.58 5.655 1.78 ;
+        RECT 0.105 1.58 4.215 1.78 ;
     END
   END CLK
   PIN QN
@@ -31,7 +30,9 @@ MACRO ulsca_tspc_dff
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.255 0.695 3.465 3.09 ;
+        RECT 2.865 0.77 3.025 1.67 ;
+        RECT 2.865 1.67 3.225 1.83 ;
+        RECT 3.065 1.83 3.225 3.09 ;
     END
   END QN
   PIN VDD
@@ -40,9 +41,10 @@ MACRO ulsca_tspc_dff
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 5.76 4 ;
-        RECT 0.375 2.15 0.585 3.56 ;
-        RECT 4.215 2.15 4.425 3.56 ;
+        RECT 0 3.56 4.32 4 ;
+        RECT 0.18 2.15 0.34 3.56 ;
+        RECT 2.355 2.15 2.515 3.56 ;
+        RECT 3.795 2.15 3.955 3.56 ;
     END
   END VDD
   PIN VSS
@@ -51,30 +53,31 @@ MACRO ulsca_tspc_dff
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 5.76 0.22 ;
-        RECT 1.335 0.22 1.545 1.36 ;
-        RECT 3.735 0.22 3.945 1.36 ;
+        RECT 0 -0.22 4.32 0.22 ;
+        RECT 0.375 0.22 0.535 1.37 ;
+        RECT 2.355 0.22 2.515 1.37 ;
+        RECT 3.685 0.22 3.845 1.37 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.375 0.695 0.585 1.36 ;
-      RECT 1.775 1.575 2.065 1.9 ;
-      RECT 2.255 1.575 2.545 1.9 ;
-      RECT 2.295 0.695 2.505 1.575 ;
-      RECT 2.295 1.9 2.505 3.09 ;
-      RECT 2.775 0.76 2.985 2.665 ;
-      RECT 3.695 1.575 4.465 1.9 ;
-      RECT 3.735 1.9 3.945 2.665 ;
-      RECT 4.655 1.575 4.945 1.9 ;
-      RECT 5.175 0.695 5.385 1.36 ;
-      RECT 5.175 2.375 5.385 2.665 ;
-      RECT 5.2 2.15 5.36 2.375 ;
-      RECT 5.2 2.665 5.36 3.09 ;
+      RECT 0.885 0.44 1.915 0.56 ;
+      RECT 0.885 0.56 1.785 0.6 ;
+      RECT 0.885 0.6 1.045 1.67 ;
+      RECT 0.885 1.67 1.355 1.83 ;
+      RECT 1.195 1.83 1.355 3.09 ;
+      RECT 1.535 0.8 1.695 1.67 ;
+      RECT 1.535 1.67 2.005 1.83 ;
+      RECT 1.655 0.4 1.915 0.44 ;
+      RECT 1.82 2.795 2.03 3.085 ;
+      RECT 1.845 1.83 2.005 2.795 ;
+      RECT 1.845 3.085 2.005 3.09 ;
+      RECT 2.185 1.575 2.475 1.89 ;
+      RECT 3.405 2.795 3.615 3.085 ;
+      RECT 3.43 1.62 3.675 1.88 ;
+      RECT 3.43 1.88 3.59 2.795 ;
     LAYER Metal2 ;
-      RECT 0.335 0.74 2.545 0.94 ;
-      RECT 2.735 2.42 5.425 2.62 ;
-      RECT 3.215 0.74 5.425 0.94 ;
+      RECT 1.78 2.84 3.655 3.04 ;
   END
 END ulsca_tspc_dff
 

@@ -1,16 +1,18 @@
 """ulsca_div23_conv: the conventional TSPC 2/3 prescaler slice, constant widths."""
 
 from ulsca import template
-from ulsca.draw import Row, Slice, pad_span
+from ulsca.draw import Slice, strip_half
 from ulsca.pcells.base import SlicePCell
-from ulsca.pcells.blocks import Tspc, clk_y, high_y, low_y, mc_y, mid_y, strip_half, top_y, x
+from ulsca.pcells.blocks import Inverter, Nor2, Tspc, jog_high, jog_low
 
 flop_one = {role: role[:2] + "1" + role[2:] for role in Tspc.roles}
 flop_two = {role: role[:2] + "2" + role[2:] for role in Tspc.roles}
+out_track = 6
+link_track = 7
 
 
 class Div23Conv(SlicePCell):
-    sites = 38
+    sites = 25
     devices = {
         **{name: (name[1].lower(), "1.0u" if name[1] == "P" else "0.6u", "0.13u") for name in (*flop_one.values(), *flop_two.values())},
         "MP31": ("p", "1.0u", "0.13u"), "MP32": ("p", "1.0u", "0.13u"), "MN31": ("n", "0.6u", "0.13u"), "MN32": ("n", "0.6u", "0.13u"),
@@ -20,83 +22,48 @@ class Div23Conv(SlicePCell):
 
     def draw(self, canvas):
         body = Slice(canvas, self.sizes(), self.kinds())
-        first = Tspc(0, flop_one)
-        second = Tspc(26, flop_two)
-        nmos, pmos = [], []
-        for flop in (first, second):
-            n, p = flop.chains()
-            nmos += n
-            pmos += p
 
-        # NOR1 (Q1, MC) with the output inverter (Q2) on its right, NOR2 (OUT, N1)
-        nmos += [
-            (13, [("c", "VSS"), ("g", "MN32"), ("c", "N1"), ("g", "MN31"), ("c", "VSS"), ("g", "MN51"), ("c", "OUT")]),
-            (21, [("c", "D2"), ("g", "MN41"), ("c", "VSS"), ("g", "MN42"), ("c", "D2")]),
-        ]
-        pmos += [
-            (13, [("c", "N1"), ("g", "MP32"), ("d", None), ("g", "MP31"), ("c", "VDD"), ("g", "MP51"), ("c", "OUT")]),
-            (21, [("c", "VDD"), ("g", "MP41"), ("d", None), ("g", "MP42"), ("c", "D2")]),
-        ]
-        body.diffusion(Row("n", nmos))
-        body.diffusion(Row("p", pmos))
-        body.poly()
+        # flip-flop 1, NOR1 (Q1, MC), NOR2 (OUT, N1), flip-flop 2 and the output inverter, left to right
+        first = Tspc(body, flop_one, {"D": "OUT", "S1": "S1A", "S2": "S2A", "QN": "Q1"}, s2_pad="high").place(0.0)
+        nor1 = Nor2(body, ("MN31", "MN32"), ("MP31", "MP32"), {"Y": "N1"}, "low", template.mc_track).place()
+        nor2 = Nor2(body, ("MN41", "MN42"), ("MP41", "MP42"), {"Y": "D2"}, "high", link_track, a_track=out_track).place()
+        second = Tspc(body, flop_two, {"D": "D2", "S1": "S1B", "S2": "S2B", "QN": "Q2"}, s2_pad="high")
+        second.place(body.rows["p"][-1][-1].x + template.diffusion_break - template.edge_contact)
+        inverter = Inverter(body, "MN51", "MP51", {"Y": "OUT"}).place()
+        body.diffusion()
 
+        pads = {}
+        for part in (first, nor1, nor2, second, inverter):
+            pads.update(part.pads())
+        body.poly(pads, first.bridges() + second.bridges())
         canvas.spine(template.clk_track, "CLK")
         canvas.spine(template.mc_track, "MC")
-        via_top = top_y + 0.145
-        first.wire(canvas, body, d_low=mid_y - 0.145)
-        second.wire(canvas, body, d_low=mid_y - 0.145)
-        pad_low, pad_high = pad_span()
+        first.wire(canvas)
+        second.wire(canvas, d_top=jog_high)
+        nor1.wire(canvas)
+        nor2.wire(canvas)
+        out = inverter.wire(canvas)
+        pad = body.pads
 
-        # supplies
-        for track in (13, 17, 23):
-            body.to_rail("n", track)
-        for track in (17, 21):
-            body.to_rail("p", track)
+        # Q1: flip-flop 1's output jog on through the channel to the gate of MN31
+        canvas.metal1(body.strip("p", "Q1")[0], jog_low, pad["MN31"][0], jog_high)
 
-        # MC gate of NOR1
-        canvas.metal1(x(14), pad_low, mc_y + 0.145)
-        canvas.via1(x(14), mc_y)
+        # N1: NOR1's output on Metal2 to the pad over MP42
+        link_y = template.track_y(link_track)
+        n1 = body.strip("p", "N1")
+        canvas.via1(n1[0], link_y)
+        canvas.metal2(link_y, n1[0], pad["MP42"][0])
 
-        # N1: NOR1 drains to the N1 gate of NOR2
-        canvas.via1(x(13), high_y)
-        canvas.metal1(x(15), body.strip("n", 15)[1], high_y)
-        canvas.via1(x(15), high_y)
-        canvas.metal2(high_y, x(13), x(24))
-        canvas.metal1(x(24), pad_low, high_y + 0.145)
-        canvas.via1(x(24), high_y)
+        # D2: NOR2's output jog on through the channel to the D pad of flip-flop 2
+        canvas.metal1(body.strip("p", "D2")[0], jog_low, pad["MN21"][0], jog_high)
 
-        # Q1 and Q2 are dynamic, so they run on the top track, away from the CLK spine
-        # Q1: flip-flop 1 output to NOR1
-        canvas.metal1(x(7), low_y, via_top)
-        canvas.via1(x(7), top_y)
-        canvas.metal2(top_y, x(7), x(16))
-        canvas.metal1(x(16), pad_low, via_top)
-        canvas.via1(x(16), top_y)
+        # Q2: flip-flop 2's output jog on through the channel to the inverter
+        canvas.metal1(body.strip("p", "Q2")[0], jog_low, pad["MN51"][0], jog_high)
 
-        # Q2: flip-flop 2 output to the inverter
-        canvas.metal1(x(18), pad_low, via_top)
-        canvas.via1(x(18), top_y)
-        canvas.metal2(top_y, x(18), x(33))
-        canvas.metal1(x(33), low_y, via_top)
-        canvas.via1(x(33), top_y)
-
-        # OUT: inverter drains to D of flip-flop 1 and the OUT gate of NOR2; the strip reaches down to a free metal2 track for pin access
-        out_low, out_high = low_y - 0.145, body.strip("p", 19)[2]
-        canvas.metal1(x(19), out_low, out_high)
-        canvas.via1(x(19), mid_y)
-        canvas.metal2(mid_y, x(2), x(22))
-        canvas.via1(x(2), mid_y)
-        canvas.metal1(x(22), mid_y - 0.145, pad_high)
-        canvas.via1(x(22), mid_y)
-        canvas.pin("Metal1", "OUT", x(19) - strip_half, out_low, x(19) + strip_half, out_high, x(19), template.gate_contact_y)
-
-        # D2: NOR2 drains to D of flip-flop 2
-        canvas.metal1(x(25), low_y, body.strip("p", 25)[2])
-        canvas.via1(x(21), low_y)
-        canvas.metal1(x(21), low_y, body.strip("n", 21)[2])
-        canvas.metal2(low_y, x(21), x(25))
-        canvas.via1(x(25), low_y)
-        canvas.via1(x(25), mid_y)
-        canvas.metal2(mid_y, x(25), x(28))
-        canvas.via1(x(28), mid_y)
+        # OUT: the inverter's output on Metal2 back to NOR2's A pad and flip-flop 1's D strip
+        out_y = template.track_y(out_track)
+        d = pad["MN11"][0]
+        canvas.via1(out[0], out_y)
+        canvas.metal2(out_y, d, out[0])
+        canvas.via1(d, out_y)
+        canvas.pin("Metal1", "OUT", out[0] - strip_half, out[1], out[0] + strip_half, out[2], out[0], template.gate_contact_y)

@@ -1,80 +1,77 @@
 """ulsca_etspc_dff: the E-TSPC flip-flop slice."""
 
-from ulsca import rules, template
-from ulsca.draw import Row, Slice
-from ulsca.pcells.base import SlicePCell
+import math
 
-s1_track = 2
-s2_track = 6
+from ulsca import rules, template
+from ulsca.draw import Contact, Gate, Slice, grid, strip_half, via_half
+from ulsca.pcells.base import SlicePCell
+from ulsca.pcells.blocks import clk_pad_half, clk_y, jog_high, jog_low, pad_metal_high, strip_to_clk_pad, strip_to_via
+
+pad_low = rules.contact / 2 + rules.metal1_endcap
 
 
 class EtspcDff(SlicePCell):
-    sites = 12
+    sites = 8
     devices = {
-        "MP1": ("p", "0.15u", "0.30u"), "MN1": ("n", "0.74u", "0.13u"),
-        "MP2": ("p", "1.12u", "0.13u"), "MN2": ("n", "0.30u", "0.20u"),
-        "MP3": ("p", "1.12u", "0.13u"), "MN3": ("n", "0.30u", "0.20u"),
+        "MP1": ("p", "0.3u", "0.3u"), "MN1": ("n", "0.15u", "0.13u"),
+        "MP2": ("p", "1.24u", "0.13u"), "MN2": ("n", "0.15u", "0.3u"),
+        "MP3": ("p", "1.24u", "0.13u"), "MN3": ("n", "0.15u", "0.3u"),
     }
 
     def draw(self, canvas):
         body = Slice(canvas, self.sizes(), self.kinds())
-        pmos = Row("p", [
-            (1, [("c", "S2"), ("g", "MP2"), ("c", "VDD"), ("g", "MP1"), ("c", "S1")]),
-            (7, [("c", "VDD"), ("g", "MP3"), ("c", "QN")]),
-        ])
-        nmos = Row("n", [
-            (2, [("c", "S2"), ("g", "MN2"), ("c", "VSS"), ("g", "MN1"), ("c", "S1")]),
-            (9, [("c", "QN"), ("g", "MN3"), ("c", "VSS")]),
-        ])
-        body.diffusion(nmos)
-        body.diffusion(pmos)
-        body.poly()
 
-        x = template.column_x
-        s1_y = template.track_y(s1_track)
-        s2_y = template.track_y(s2_track)
-        clk_y = template.track_y(template.clk_track)
-        half = rules.metal1_width / 2
+        # stage 1, S1 straight across the channel
+        # MP1 sits 20 nm past its pitch so that the CLK via beside the S1 strip clears the corner of the VSS strip
+        p1 = body.chain("p", ["VDD", Gate("MP1", 0.02), "S1"])
+        n1 = body.chain("n", ["VSS", Gate("MN1", at=p1["S1"] - body.pitch("n", Gate("MN1"), Contact("S1"))), "S1"])
 
-        # supplies
-        body.to_rail("p", 3)
-        body.to_rail("p", 7)
-        body.to_rail("n", 4)
-        body.to_rail("n", 11)
+        # stages 2 and 3, S2 and QN straight across the channel, MN3 clear of the QN strip for its CLK pad
+        n2 = body.chain("n", ["S2", "MN2", "VSS"])
+        n3 = body.chain("n", ["QN", Gate("MN3", strip_to_clk_pad - body.pitch("n", Contact("QN"), Gate("MN3"))), "VSS"])
+        p2 = body.chain("p", ["S2", "MP2", "VDD", "MP3", Contact("QN", at=n3["QN"])], after=n2["S2"])
+        body.diffusion()
 
-        # S2: pmos drain at 1 drops to the nmos drain at 2, gate of MP3 at 8
-        p1 = body.strip("p", 1)
-        n2 = body.strip("n", 2)
-        jog = (n2[1] + n2[2]) / 2
-        canvas.metal1(x(1), jog - half, p1[2])
-        canvas.rect("Metal1", x(1) - half, jog - half, x(2) + half, jog + half)
-        canvas.via1(x(1), s2_y)
-        canvas.metal2(s2_y, x(1), x(8))
-        canvas.metal1(x(8), template.gate_contact_y, s2_y)
-        canvas.via1(x(8), s2_y)
-
-        # S1: nmos drain at 6 rises to the pmos drain at 5, gate of MN2 at 3; kept off the track next to CLK
-        s1_low = s1_y - rules.via1 / 2 - rules.metal1_via1_endcap
-        p5 = body.strip("p", 5)
-        n6 = body.strip("n", 6)
-        canvas.metal1(x(6), s1_low, p5[1] + 2 * half)
-        canvas.rect("Metal1", x(5) - half, p5[1], x(6) + half, p5[1] + 2 * half)
-        canvas.via1(x(6), s1_y)
-        canvas.metal2(s1_y, x(3), x(6))
-        canvas.metal1(x(3), s1_low, template.gate_contact_y)
-        canvas.via1(x(3), s1_y)
-
-        # QN: one strip through the channel
-        qn_low, qn_high = body.strip("n", 9)[1], body.strip("p", 9)[2]
-        canvas.metal1(x(9), qn_low, qn_high)
-        canvas.pin("Metal1", "QN", x(9) - half, qn_low, x(9) + half, qn_high, x(9), template.gate_contact_y)
-
-        # CLK spine over the gates of MP2, MP1 and MN3
+        # MP1 takes CLK from a pad over its short diffusion, MP2 over a poly bridge in the channel
+        s1_run = template.low_pad_y + rules.contact / 2 + rules.metal1_space + strip_half
+        mn2_right = body.gates["MN2"] + body.l["MN2"] / 2
+        pads = {
+            "MP1": (body.gates["MP1"], "high"),
+            "MN1": (n1["VSS"] + strip_half + rules.metal1_space + pad_low, "low"),
+            "MN2": (n2["VSS"] - strip_half - rules.metal1_space - pad_low, "low", s1_run),
+            "MP3": (max(body.gates["MP3"] + template.pad_jog, mn2_right + rules.poly_space + template.gate_pad / 2), "channel"),
+            "MN3": (body.gates["MN3"], "channel"),
+        }
+        body.poly(pads, [("channel", ("MP1", "MP2"))])
         canvas.spine(template.clk_track, "CLK")
-        for track in (2, 4, 10):
-            canvas.via1(x(track), clk_y, along="x")
 
-        # D reaches down the nmos row to a via site on the track below CLK, clear of the S1 wiring
-        d_low = template.track_y(3) - rules.via1 / 2 - rules.metal1_via1_endcap
-        canvas.metal1(x(5), d_low, template.gate_contact_y)
-        canvas.pin("Metal1", "D", x(5) - half, d_low, x(5) + half, template.gate_contact_y + 0.08, x(5), template.gate_contact_y)
+        # S1: across the channel, and under the NMOS band to the gate of MN2
+        x = p1["S1"]
+        canvas.metal1(x - strip_half, s1_run - strip_half, x + strip_half, body.strip("p", "S1")[2])
+        canvas.metal1(x, s1_run - strip_half, body.pads["MN2"][0], s1_run + strip_half)
+
+        # S2: across the channel and on to the gate of MP3
+        x = p2["S2"]
+        canvas.metal1(x - strip_half, body.strip("n", "S2")[1], x + strip_half, body.strip("p", "S2")[2])
+        canvas.metal1(x, jog_low, body.pads["MP3"][0], jog_high)
+
+        # QN: across the channel
+        x = n3["QN"]
+        n_qn, p_qn = body.strip("n", "QN"), body.strip("p", "QN")
+        canvas.metal1(x - strip_half, n_qn[1], x + strip_half, p_qn[2])
+        canvas.pin("Metal1", "QN", x - strip_half, n_qn[1], x + strip_half, p_qn[2], x, template.gate_contact_y)
+
+        # CLK: MP1's pad down to a via beside the S1 strip, MN3's pad onto the spine
+        mp1 = body.pads["MP1"]
+        via_x = p1["S1"] - strip_to_via
+        canvas.metal1(mp1[0] - strip_half, clk_y, mp1[0] + strip_half, mp1[1])
+        canvas.via1(via_x, clk_y)
+        mn3 = body.pads["MN3"][0]
+        canvas.via1(mn3, clk_y, along="x")
+        canvas.metal1(mn3 - clk_pad_half, clk_y - via_half, mn3 + clk_pad_half, pad_metal_high + 0.01)
+
+        # D: the pad under MN1, long enough for the Metal1 area rule
+        d = body.pads["MN1"]
+        d_right = d[0] - pad_low + math.ceil(rules.metal1_area / rules.metal1_width / grid) * grid
+        canvas.metal1(d[0], d[1] - rules.contact / 2, d_right, d[1] + rules.contact / 2)
+        canvas.pin("Metal1", "D", d[0] - pad_low, d[1] - rules.contact / 2, d_right, d[1] + rules.contact / 2, d[0], d[1])

@@ -1,13 +1,13 @@
 """ulsca_tspc_dff: the TSPC flip-flop slice."""
 
 from ulsca import template
-from ulsca.draw import Row, Slice
+from ulsca.draw import Slice, strip_half
 from ulsca.pcells.base import SlicePCell
-from ulsca.pcells.blocks import Tspc, strip_half, x
+from ulsca.pcells.blocks import Tspc
 
 
 class TspcDff(SlicePCell):
-    sites = 12
+    sites = 9
     devices = {
         "MP1": ("p", "1.12u", "0.13u"), "MP2": ("p", "1.12u", "0.13u"), "MN1": ("n", "0.74u", "0.13u"),
         "MP3": ("p", "1.12u", "0.13u"), "MN2": ("n", "0.74u", "0.13u"), "MN3": ("n", "0.74u", "0.13u"),
@@ -16,13 +16,10 @@ class TspcDff(SlicePCell):
 
     def draw(self, canvas):
         body = Slice(canvas, self.sizes(), self.kinds())
-        flop = Tspc(0)
-        nmos, pmos = flop.chains()
-        body.diffusion(Row("n", nmos))
-        body.diffusion(Row("p", pmos))
-        body.poly()
-
+        flop = Tspc(body).place(0.0)
+        body.diffusion()
+        body.poly(flop.pads(), flop.bridges())
         canvas.spine(template.clk_track, "CLK")
-        ends = flop.wire(canvas, body)
-        for pin, (track, low, high) in ends.items():
-            canvas.pin("Metal1", pin, x(track) - strip_half, low, x(track) + strip_half, high, x(track), template.gate_contact_y)
+        ends = flop.wire(canvas)
+        for pin, (x, low, high) in ends.items():
+            canvas.pin("Metal1", pin, x - strip_half, low, x + strip_half, high, x, (low + high) / 2)
