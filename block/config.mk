@@ -15,10 +15,12 @@ export ADDITIONAL_LIBS     = $(ULSCA_LIB)
 export ADDITIONAL_TYP_LIBS = $(ULSCA_LIB)
 export ADDITIONAL_GDS      = $(ULSCA_GDS)
 
-# A die of some tens of um: six CoreSite rows of 60 sites.
-export DIE_AREA  = 0 0 38.4 30.24
-export CORE_AREA = 4.8 3.78 33.6 26.46
-export PLACE_DENSITY = 0.45
+# The core is sized from the cells, so it follows their widths. The margin
+# (bottom top left right) holds the pins.
+export CORE_UTILIZATION  = 70
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 3.78 3.78 4.8 4.8
+export PLACE_DENSITY     = 0.7
 
 # No ring: Metal1 rails tied by Metal4 stripes that are the supply pins.
 export PDN_TCL = $(BLOCK_DIR)/pdn.tcl
