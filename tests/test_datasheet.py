@@ -31,3 +31,36 @@ def test_missing_or_empty_record_fails(record, text):
 def test_unknown_cell_fails():
     with pytest.raises(Exception, match="nokit_cell"):
         datasheet.text("nokit_cell", "f53543a")
+
+
+def test_kit_flip_flop_places_1_19_transistors_a_site():
+    devices, sites = datasheet.kit_density()
+    assert (devices, sites) == (32, 27)
+    assert round(devices / sites, 2) == 1.19
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(datasheet.DatasheetError, match="CDL is missing"):
+        datasheet.kit_density()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("MACRO cell_a\n  SIZE 4.32 BY 3.78 ;\nEND cell_a\n", None),
+    ("MACRO cell_a\n  SIZE 4.3 BY 3.78 ;\nEND cell_a\n", "not a whole number of sites"),
+    ("MACRO cell_a\n  SIZE wide BY 3.78 ;\nEND cell_a\n", "no SIZE"),
+    ("MACRO cell_b\n  SIZE 4.32 BY 3.78 ;\nEND cell_b\n", "no SIZE"),
+])
+def test_sites_are_read_from_the_lef(tmp_path, text, message):
+    path = tmp_path / "cell_a.lef"
+    path.write_text(text)
+    if message is None:
+        assert datasheet.lef_sites(path, "cell_a") == 9
+    else:
+        with pytest.raises(datasheet.DatasheetError, match=message):
+            datasheet.lef_sites(path, "cell_a")
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no LEF"):
+        datasheet.lef_sites(tmp_path / "cell_a.lef", "cell_a")

@@ -3,16 +3,18 @@
 import argparse
 import csv
 import os
+import re
 import sys
 import tomllib
 from pathlib import Path
 
-from ulsca import cdl, liberty
+from ulsca import cdl, liberty, template
 from ulsca.characterise import hand_check, wiring_capacitance
 
 root = Path(__file__).resolve().parents[1]
 corners = {"tt": "lib/ulsca_typ_1p20V_25C.lib", "ss": "lib/ulsca_slow_1p08V_125C.lib"}
 values_path = "build/signoff/ulsca/spec/values.csv"
+kit_cell = "sg13g2_dfrbpq_1"
 
 about = {
     "ulsca_tspc_dff": (
@@ -57,6 +59,32 @@ def run_stamp():
     if not lines or not lines[0].strip():
         raise DatasheetError(f"{path}: names no commit")
     return lines[0].strip() + ("+" if len(lines) > 1 and lines[1].strip() else "")
+
+
+def lef_sites(path, name):
+    """Width of a cell's LEF abstract in sites."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no LEF")
+    found = re.search(rf"(?ms)^MACRO {name}\b.*?^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", path.read_text())
+    if not found:
+        raise DatasheetError(f"{path}: no SIZE for {name}")
+    sites = float(found.group(1)) / template.site_width
+    if abs(sites - round(sites)) > 1e-6:
+        raise DatasheetError(f"{path}: {name} is {found.group(1)} um wide, not a whole number of sites")
+    return round(sites)
+
+
+def kit_density():
+    """(transistors, sites) of the kit's flip-flop, from the kit's own CDL and LEF."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+    cdl_path, lef_path = kit / "cdl/sg13g2_stdcell.cdl", kit / "lef/sg13g2_stdcell.lef"
+    if not cdl_path.is_file():
+        raise DatasheetError(f"{cdl_path}: the kit's CDL is missing")
+    found = re.search(rf"(?ms)^\.SUBCKT {kit_cell} .*?^\.ENDS", cdl_path.read_text())
+    if not found:
+        raise DatasheetError(f"{cdl_path}: no subcircuit {kit_cell}")
+    devices = sum(1 for line in found.group(0).splitlines() if line.startswith("M"))
+    return devices, lef_sites(lef_path, kit_cell)
 
 
 def cell_group(path, name):
@@ -113,7 +141,14 @@ def text(name, stamp):
     pins = {pin.name: pin for pin in typical.all("pin")}
     lines = [f"# {name}", "", about.get(name, ""), ""]
 
-    lines += ["## Ports", "", "| port | direction | capacitance tt (fF) | capacitance ss (fF) | max transition tt / ss (ns) |", "|---|---|---|---|---|"]
+    netlist = root / "build/extracted" / f"{name}.spice"
+    if not netlist.is_file():
+        raise DatasheetError(f"{netlist}: no extracted netlist; run make extract first")
+    wiring = wiring_capacitance(netlist, name, list(pins))
+    lines += ["## Ports", "",
+              "The wiring capacitance is the sum of the extracted netlist's capacitors on the pin's net, to every other net.", "",
+              "| port | direction | capacitance tt (fF) | capacitance ss (fF) | wiring (fF) | max transition tt / ss (ns) |",
+              "|---|---|---|---|---|---|"]
     for port in circuit.ports:
         if port in pins:
             pin = pins[port]
@@ -121,15 +156,20 @@ def text(name, stamp):
             capacitance = [pin.get("capacitance"), slow.get("capacitance")]
             limits = [pin.get("max_transition"), slow.get("max_transition")]
             lines.append(f"| {port} | {pin.get('direction')} | {capacitance[0] or '-'} | {capacitance[1] or '-'} | "
-                         f"{limits[0] or '-'} / {limits[1] or '-'} |")
+                         f"{wiring[port] * 1e15:.2f} | {limits[0] or '-'} / {limits[1] or '-'} |")
         else:
-            lines.append(f"| {port} | supply | - | - | - |")
+            lines.append(f"| {port} | supply | - | - | - | - |")
     lines.append("")
 
     lines += ["## Devices", "", "| device | model | drain | gate | source | W | L |", "|---|---|---|---|---|---|---|"]
     for device in circuit.devices.values():
         lines.append(f"| {device.name} | {device.model} | {device.drain} | {device.gate} | {device.source} | {device.w} | {device.l} |")
-    lines += ["", f"Area: {float(typical.get('area')):.2f} um2.", ""]
+    sites = lef_sites(root / "cells" / name / f"{name}.lef", name)
+    kit_devices, kit_sites = kit_density()
+    count = len(circuit.devices)
+    lines += ["", f"Area: {float(typical.get('area')):.2f} um2.", "",
+              f"Density: {count} transistors in {sites} sites, {count / sites:.2f} a site. The kit's {kit_cell} places "
+              f"{kit_devices} in {kit_sites} sites, {kit_devices / kit_sites:.2f} a site.", ""]
 
     lines += ["## Timing", "",
               "Delays are at the middle point of the tables (input slew and load), constraints are the largest entry of each table.", "",
@@ -171,9 +211,6 @@ def text(name, stamp):
                         else float(groups[corner][1].first("pin", pin).get("capacitance")) * 1e-15
                         for pin in pins if pins[pin].get("direction") == "input"})
               for corner in corners}
-    netlist = root / "build/extracted" / f"{name}.spice"
-    if not netlist.is_file():
-        raise DatasheetError(f"{netlist}: no extracted netlist; run make extract first")
     inputs = [pin for pin in pins if pins[pin].get("direction") == "input"]
     check, wrong = hand_check(name, schematic, stated, wiring_capacitance(netlist, name, inputs))
     lines += ["## Hand check of the input capacitance", "",

@@ -1,7 +1,7 @@
 """ulsca_div23_conv: the conventional TSPC 2/3 prescaler slice, constant widths."""
 
-from ulsca import template
-from ulsca.draw import Slice, strip_half
+from ulsca import rules, template
+from ulsca.draw import Slice, strip_half, via_reach
 from ulsca.pcells.base import SlicePCell
 from ulsca.pcells.blocks import Inverter, Nor2, Tspc, jog_high, jog_low
 
@@ -67,3 +67,7 @@ class Div23Conv(SlicePCell):
         canvas.metal2(out_y, d, out[0])
         canvas.via1(d, out_y)
         canvas.pin("Metal1", "OUT", out[0] - strip_half, out[1], out[0] + strip_half, out[2], out[0], template.gate_contact_y)
+
+        # OUT's Metal2 is part of the pin, so that a router reaches OUT from above, clear of the spines
+        half = rules.metal2_width / 2
+        canvas.pin("Metal2", "OUT", d - via_reach, out_y - half, out[0] + via_reach, out_y + half, (d + out[0]) / 2, out_y)

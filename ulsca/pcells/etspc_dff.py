@@ -33,7 +33,7 @@ class EtspcDff(SlicePCell):
         body.diffusion()
 
         # MP1 takes CLK from a pad over its short diffusion, MP2 over a poly bridge in the channel
-        s1_run = template.low_pad_y + rules.contact / 2 + rules.metal1_space + strip_half
+        s1_run = template.low_pad_y - rules.contact / 2 + 2 * via_half + rules.metal1_space + strip_half
         mn2_right = body.gates["MN2"] + body.l["MN2"] / 2
         pads = {
             "MP1": (body.gates["MP1"], "high"),
@@ -70,8 +70,9 @@ class EtspcDff(SlicePCell):
         canvas.via1(mn3, clk_y, along="x")
         canvas.metal1(mn3 - clk_pad_half, clk_y - via_half, mn3 + clk_pad_half, pad_metal_high + 0.01)
 
-        # D: the pad under MN1, long enough for the Metal1 area rule
+        # D: the pad under MN1, as tall as a via landing so that a router can reach it, and long enough for M1.d
         d = body.pads["MN1"]
-        d_right = d[0] - pad_low + math.ceil(rules.metal1_area / rules.metal1_width / grid) * grid
-        canvas.metal1(d[0], d[1] - rules.contact / 2, d_right, d[1] + rules.contact / 2)
-        canvas.pin("Metal1", "D", d[0] - pad_low, d[1] - rules.contact / 2, d_right, d[1] + rules.contact / 2, d[0], d[1])
+        d_low, d_high = d[1] - rules.contact / 2, d[1] - rules.contact / 2 + 2 * via_half
+        d_right = d[0] - pad_low + math.ceil(rules.metal1_area / (d_high - d_low) / grid) * grid
+        canvas.metal1(d[0] - pad_low, d_low, d_right, d_high)
+        canvas.pin("Metal1", "D", d[0] - pad_low, d_low, d_right, d_high, d[0], d[1])
