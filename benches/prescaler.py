@@ -125,10 +125,13 @@ def mode_result(waves, vdd, plan, level):
     for mode, verdict in verdicts.items():
         if verdict.passed:
             figures[f"power_{mode}_uw"] = bench.supply_power(time, waves["i(vdut)"], vdd, verdict.start, verdict.stop) * 1e6
+    for mode, verdict in verdicts.items():
+        if verdict.passed:
+            figures[f"clock_power_{mode}_uw"] = bench.clock_power(time, waves["i(vclk)"], clock, vdd, verdict.start, verdict.stop) * 1e6
     return ModeResult(figures, verdicts)
 
 
-mode_vectors = ("v(clk)", "v(mc)", "v(out)", "i(vdut)")
+mode_vectors = ("v(clk)", "v(mc)", "v(out)", "i(vdut)", "i(vclk)")
 
 
 def mode_bench(conditions, divider):

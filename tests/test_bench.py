@@ -166,6 +166,82 @@ def test_power_window_outside_the_run_is_refused():
         bench.supply_power(time, numpy.zeros_like(time), vdd, 0.5e-9, 2e-9)
 
 
+# clock power
+
+clock_capacitance = 15e-15
+
+
+def driven_capacitor(periods=12, samples=100):
+    time = numpy.arange(periods * samples + 1) * period / samples
+    voltage = vdd / 2 - vdd / 2 * numpy.cos(2 * math.pi * time / period)
+    slope = math.pi * vdd / period * numpy.sin(2 * math.pi * time / period)
+    # the source's own current runs from its + terminal through it, against the capacitor's charging current
+    return time, -clock_capacitance * slope, voltage, slope
+
+
+@pytest.mark.parametrize("start, stop", [(2e-9, 10e-9), (2.37e-9, 9.37e-9), (1.5e-9, 11.5e-9)])
+def test_clock_power_of_a_capacitor_is_c_vdd_squared_f(start, stop):
+    time, current, voltage, _ = driven_capacitor()
+    found = bench.clock_power(time, current, voltage, vdd, start, stop)
+    assert found == pytest.approx(clock_capacitance * vdd ** 2 / period, rel=0.01)
+
+
+def test_clock_power_counts_the_rising_half_only():
+    time, current, voltage, _ = driven_capacitor()
+    assert bench.supply_power(time, current, vdd, 2e-9, 10e-9) == pytest.approx(0.0, abs=1e-3 * clock_capacitance * vdd ** 2 / period)
+    doubled = bench.clock_power(time, 2 * current, voltage, vdd, 2e-9, 10e-9)
+    assert doubled == pytest.approx(2 * clock_capacitance * vdd ** 2 / period, rel=0.01)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_source_charged_only_while_falling_gives_no_clock_power(sign):
+    time, _, voltage, slope = driven_capacitor()
+    current = numpy.where(slope < 0, sign * clock_capacitance * numpy.abs(slope), 0.0)
+    found = bench.clock_power(time, current, voltage, vdd, 2e-9, 10e-9)
+    assert found == pytest.approx(0.0, abs=1e-3 * clock_capacitance * vdd ** 2 / period)
+
+
+@pytest.mark.parametrize("start, stop", [(-0.1e-9, 5e-9), (2e-9, 12.1e-9), (5e-9, 5e-9), (6e-9, 5e-9)])
+def test_clock_power_window_outside_the_run_is_refused(start, stop):
+    time, current, voltage, _ = driven_capacitor()
+    with pytest.raises(bench.BenchError, match="outside the run"):
+        bench.clock_power(time, current, voltage, vdd, start, stop)
+
+
+def spoil_clock(kind):
+    time, current, voltage, _ = driven_capacitor()
+    if kind == "short current":
+        current = current[:-1]
+    elif kind == "short voltage":
+        voltage = voltage[1:]
+    elif kind == "nan":
+        current = current.copy()
+        current[300] = math.nan
+    elif kind == "infinite voltage":
+        voltage = voltage.copy()
+        voltage[300] = math.inf
+    elif kind == "time backwards":
+        time = time.copy()
+        time[300], time[301] = time[301], time[300]
+    elif kind == "one sample":
+        time, current, voltage = time[:1], current[:1], voltage[:1]
+    return time, current, voltage
+
+
+@pytest.mark.parametrize("kind, says", [
+    ("short current", "one length"),
+    ("short voltage", "one length"),
+    ("nan", "not a finite number"),
+    ("infinite voltage", "not a finite number"),
+    ("time backwards", "does not rise"),
+    ("one sample", "two samples"),
+])
+def test_garbled_clock_waveform_is_refused(kind, says):
+    time, current, voltage = spoil_clock(kind)
+    with pytest.raises(bench.BenchError, match=says):
+        bench.clock_power(time, current, voltage, vdd, 0.0, time[-1] if len(time) > 1 else 1e-9)
+
+
 # bisection
 
 def counted(threshold, passes_above):

@@ -44,6 +44,14 @@ def clock_wave(time):
     return vdd / 2 - vdd / 2 * numpy.cos(2 * math.pi * time / period)
 
 
+clock_capacitance = 15e-15
+
+
+def clock_current(time):
+    """The sine source's own current into an ideal capacitor on CLK, read from its + terminal through it."""
+    return -clock_capacitance * math.pi * vdd / period * numpy.sin(2 * math.pi * time / period)
+
+
 def mode_waves(div2, div3, hold=None, levels=None, currents=(20e-6, 15e-6), delay=0.3):
     """A mode run: div2 periods, the period that holds the MC step, then div3 periods."""
     hold = first_div3_edge - sum(div2) if hold is None else hold
@@ -56,6 +64,7 @@ def mode_waves(div2, div3, hold=None, levels=None, currents=(20e-6, 15e-6), dela
         "v(mc)": numpy.where(before, vdd, 0.0),
         "v(out)": output,
         "i(vdut)": numpy.where(before, -currents[0], -currents[1]),
+        "i(vclk)": clock_current(time),
     }
     return bench.Waveforms(time, columns)
 
@@ -72,7 +81,8 @@ exact3 = [3] * 21
 
 def test_exact_mode_run():
     found = figures(exact2, exact3)
-    assert set(found) == {"div2_periods_min", "div2_periods_max", "div3_periods_min", "div3_periods_max", "lock_ns", "power_div2_uw", "power_div3_uw"}
+    assert set(found) == {"div2_periods_min", "div2_periods_max", "div3_periods_min", "div3_periods_max", "lock_ns",
+                          "power_div2_uw", "power_div3_uw", "clock_power_div2_uw", "clock_power_div3_uw"}
     assert (found["div2_periods_min"], found["div2_periods_max"]) == (2, 2)
     assert (found["div3_periods_min"], found["div3_periods_max"]) == (3, 3)
     assert found["lock_ns"] == pytest.approx(2.3, abs=0.02)
@@ -82,16 +92,16 @@ def test_exact_mode_run():
 def test_wrong_period_in_divide_by_2(count, name, after):
     found = figures([2] * 5 + [count] + [2] * after, exact3)
     assert found[name] == count
-    assert "lock_ns" not in found and "power_div2_uw" not in found
-    assert "power_div3_uw" in found
+    assert "lock_ns" not in found and "power_div2_uw" not in found and "clock_power_div2_uw" not in found
+    assert "power_div3_uw" in found and "clock_power_div3_uw" in found
 
 
 @pytest.mark.parametrize("count, name", [(2, "div3_periods_min"), (4, "div3_periods_max")])
 def test_wrong_period_in_divide_by_3(count, name):
     found = figures(exact2, [3] * 10 + [count] + [3] * 10)
     assert found[name] == count
-    assert "lock_ns" not in found and "power_div3_uw" not in found
-    assert "power_div2_uw" in found
+    assert "lock_ns" not in found and "power_div3_uw" not in found and "clock_power_div3_uw" not in found
+    assert "power_div2_uw" in found and "clock_power_div2_uw" in found
 
 
 @pytest.mark.parametrize("div2", [[2] * 10 + [1] + [2] * 5 + [3] + [2] * 6, [2] * 10 + [3] + [2] * 5 + [1] + [2] * 6])
@@ -151,6 +161,13 @@ def test_power_of_each_mode_over_whole_periods():
     found = figures(exact2, exact3, currents=(20e-6, 15e-6))
     assert found["power_div2_uw"] == pytest.approx(24.0)
     assert found["power_div3_uw"] == pytest.approx(18.0)
+
+
+def test_clock_power_of_each_mode_over_whole_periods():
+    found = figures(exact2, exact3)
+    expected = clock_capacitance * vdd ** 2 / period * 1e6
+    assert found["clock_power_div2_uw"] == pytest.approx(expected, rel=0.01)
+    assert found["clock_power_div3_uw"] == pytest.approx(expected, rel=0.01)
 
 
 def test_flat_output_prints_no_figure():
@@ -280,7 +297,8 @@ def test_bench_prints_only_its_figures(tmp_path, mode_record):
     done = run_bench(tmp_path, mode_record, "good")
     assert done.returncode == 0, done.stderr
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
-    assert names == ["div2_periods_min", "div2_periods_max", "div3_periods_min", "div3_periods_max", "lock_ns", "power_div2_uw", "power_div3_uw"]
+    assert names == ["div2_periods_min", "div2_periods_max", "div3_periods_min", "div3_periods_max", "lock_ns",
+                     "power_div2_uw", "power_div3_uw", "clock_power_div2_uw", "clock_power_div3_uw"]
     assert all(float(line.split(" = ")[1]) > 0 for line in done.stdout.splitlines())
 
 

@@ -1,4 +1,4 @@
-"""Spec benches on the extracted netlists: decks, the waveform judge, supply power and bounded searches."""
+"""Spec benches on the extracted netlists: decks, the waveform judge, supply and clock power and bounded searches."""
 
 import dataclasses
 import math
@@ -255,6 +255,33 @@ def supply_power(time, current, vdd, start, stop):
     currents = numpy.concatenate(([numpy.interp(start, time, current)], current[inside], [numpy.interp(stop, time, current)]))
     charge = numpy.sum((currents[1:] + currents[:-1]) * numpy.diff(times)) / 2
     # ngspice gives a source's current from its + terminal through it, so a supply that delivers charge reads negative
+    return -charge / (stop - start) * vdd
+
+
+def clock_power(time, current, voltage, vdd, start, stop):
+    """Charge that a clock source delivers while its voltage rises, per second of the window, times VDD.
+
+    An ideal source takes back on the falling half what it gave on the rising half, so the net charge would read
+    near zero, while a real clock driver draws the rising half from its own supply.
+    """
+    time, current, voltage = (numpy.asarray(values, dtype=float) for values in (time, current, voltage))
+    if time.ndim != 1 or current.shape != time.shape or voltage.shape != time.shape:
+        raise BenchError(f"clock power needs time, current and voltage of one length, not {time.shape}, {current.shape} and {voltage.shape}")
+    if len(time) < 2:
+        raise BenchError(f"clock power needs at least two samples, not {len(time)}")
+    if not all(numpy.all(numpy.isfinite(values)) for values in (time, current, voltage)):
+        raise BenchError("clock power: the waveform holds a value that is not a finite number")
+    if numpy.any(numpy.diff(time) <= 0):
+        raise BenchError("clock power: time does not rise from sample to sample")
+    if not time[0] <= start < stop <= time[-1]:
+        raise BenchError(f"clock power window {start:.4g} to {stop:.4g} s lies outside the run")
+
+    inside = (time > start) & (time < stop)
+    times = numpy.concatenate(([start], time[inside], [stop]))
+    currents = numpy.concatenate(([numpy.interp(start, time, current)], current[inside], [numpy.interp(stop, time, current)]))
+    voltages = numpy.concatenate(([numpy.interp(start, time, voltage)], voltage[inside], [numpy.interp(stop, time, voltage)]))
+    rising = numpy.diff(voltages) > 0
+    charge = numpy.sum(((currents[1:] + currents[:-1]) * numpy.diff(times))[rising]) / 2
     return -charge / (stop - start) * vdd
 
 
