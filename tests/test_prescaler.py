@@ -314,19 +314,26 @@ def test_bad_ngspice_output_fails_the_bench(tmp_path, mode_record, kind, says):
     assert says in done.stderr
 
 
+clock_liberty = root / "tests/cases/clock_pin.lib"
+
+
+def second_run(tmp_path, folder, liberty=clock_liberty):
+    return second_method.main(["--run", str(folder), "--out", str(tmp_path / "second.txt"), "--liberty", str(liberty)])
+
+
 def test_second_method_agrees_with_the_bench(tmp_path, mode_record):
     done = run_bench(tmp_path, mode_record, "good")
     log = tmp_path / "tt/command.log"
     log.write_text(done.stderr + done.stdout)
-    assert second_method.main(["--run", str(log.parent), "--out", str(tmp_path / "second.txt")]) == 0
+    assert second_run(tmp_path, log.parent) == 0
     assert "The methods agree." in (tmp_path / "second.txt").read_text()
 
     log.write_text(re.sub(r"(?m)^lock_ns = .*$", "lock_ns = 2.35", done.stderr + done.stdout))
-    assert second_method.main(["--run", str(log.parent), "--out", str(tmp_path / "second.txt")]) == 1
+    assert second_run(tmp_path, log.parent) == 1
 
 
 def test_second_method_without_a_run_fails(tmp_path):
-    assert second_method.main(["--run", str(tmp_path / "tt"), "--out", str(tmp_path / "second.txt")]) == 1
+    assert second_run(tmp_path, tmp_path / "tt") == 1
 
 
 def bench_log(tmp_path, record):
@@ -336,14 +343,10 @@ def bench_log(tmp_path, record):
     return log
 
 
-def second_run(tmp_path, folder):
-    return second_method.main(["--run", str(folder), "--out", str(tmp_path / "second.txt")])
-
-
 @pytest.mark.parametrize("offset, code", [(0.024, 0), (0.026, 1), (-0.024, 0), (-0.026, 1)])
 def test_second_method_lock_limit(tmp_path, mode_record, offset, code):
     log = bench_log(tmp_path, mode_record)
-    agree, text = second_method.compare(log.parent)
+    agree, text = second_method.compare(log.parent, clock_liberty, "ulsca_div23_conv")
     assert agree
     lock = float(re.search(r"the waveform gives (\S+) ns", text)[1])
     log.write_text(re.sub(r"(?m)^lock_ns = .*$", f"lock_ns = {lock + offset:.4f}", log.read_text()))
@@ -364,6 +367,59 @@ def test_second_method_needs_the_same_counts(tmp_path, mode_record, pattern, rep
     assert "The methods disagree." in (tmp_path / "second.txt").read_text()
 
 
+liberty_clock_power = 15e-15 * vdd ** 2 * 1e9 * 1e6
+
+
+@pytest.mark.parametrize("mode", ["div2", "div3"])
+@pytest.mark.parametrize("ratio, code", [(0.749, 1), (0.751, 0), (1.329, 0), (1.331, 1), (0.5, 1), (2.0, 1)])
+def test_second_method_clock_power_band(tmp_path, mode_record, mode, ratio, code):
+    log = bench_log(tmp_path, mode_record)
+    name = f"clock_power_{mode}_uw"
+    text, changes = re.subn(rf"(?m)^{name} = .*$", f"{name} = {ratio * liberty_clock_power:.6g}", log.read_text())
+    assert changes == 1
+    log.write_text(text)
+    assert second_run(tmp_path, log.parent) == code
+    report = (tmp_path / "second.txt").read_text()
+    assert f"| {mode} | {ratio * liberty_clock_power:.2f} | {liberty_clock_power:.2f} | {ratio:.3f} |" in report
+    assert ("The methods agree." in report) == (code == 0)
+
+
+def liberty_copy(tmp_path, old, new):
+    path = tmp_path / "clock_pin.lib"
+    text = clock_liberty.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+liberty_spoils = {
+    "no Liberty": (lambda tmp_path: tmp_path / "none.lib", "no Liberty file"),
+    "garbled Liberty": (lambda tmp_path: liberty_copy(tmp_path, "pin (MC) {", "pin (MC) {{"), "expected word"),
+    "no capacitance": (lambda tmp_path: liberty_copy(tmp_path, "capacitance : 15;", ""), "has no capacitance"),
+    "no such cell": (lambda tmp_path: liberty_copy(tmp_path, "cell (ulsca_div23_conv)", "cell (ulsca_div23_merged)"), "no pin CLK"),
+    "no CLK pin": (lambda tmp_path: liberty_copy(tmp_path, "pin (CLK)", "pin (CK)"), "no pin CLK"),
+    "another supply": (lambda tmp_path: liberty_copy(tmp_path, "nom_voltage : 1.2;", "nom_voltage : 1.08;"), "not the run's"),
+    "unknown unit": (lambda tmp_path: liberty_copy(tmp_path, "(1, ff)", "(1, nf)"), "capacitive_load_unit"),
+}
+
+
+@pytest.mark.parametrize("spoil", sorted(liberty_spoils))
+def test_second_method_refuses_a_spoiled_liberty(tmp_path, mode_record, capsys, spoil):
+    log = bench_log(tmp_path, mode_record)
+    make, says = liberty_spoils[spoil]
+    liberty = make(tmp_path)
+    capsys.readouterr()
+    assert second_run(tmp_path, log.parent, liberty) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("second method failed:") and says in error, error
+
+
+def test_liberty_capacitance_scales_with_its_unit(tmp_path):
+    assert second_method.clock_capacitance(clock_liberty, "ulsca_div23_conv", vdd) == pytest.approx(15e-15)
+    picofarads = liberty_copy(tmp_path, "(1, ff)", "(1, pf)")
+    assert second_method.clock_capacitance(picofarads, "ulsca_div23_conv", vdd) == pytest.approx(15e-12)
+
+
 def rewrite(path, old, new):
     text = path.read_text()
     assert old in text
@@ -382,6 +438,12 @@ second_spoils = {
     "non-finite waveform": (lambda folder: garble_row(folder / "mode.txt", 300, "nan"), "finite columns"),
     "waveform without OUT": (lambda folder: rewrite(folder / "mode.txt", "v(out)", "v(o)"), "no column v(out)"),
     "garbled lock": (lambda folder: rewrite(folder / "command.log", "lock_ns = ", "lock_ns = x"), "lock_ns is not a number"),
+    "no div2 clock power": (lambda folder: rewrite(folder / "command.log", "clock_power_div2_uw = ", "clock_power_uw = "),
+                            "no line 'clock_power_div2_uw = number'"),
+    "no div3 clock power": (lambda folder: rewrite(folder / "command.log", "clock_power_div3_uw = ", "clock_power_uw = "),
+                            "no line 'clock_power_div3_uw = number'"),
+    "garbled clock power": (lambda folder: rewrite(folder / "command.log", "clock_power_div3_uw = ", "clock_power_div3_uw = 2x"),
+                            "clock_power_div3_uw is not a number"),
     "no verdict": (lambda folder: rewrite(folder / "command.log", "mode div3: pass", "mode div3: fail"), "no passing div3 verdict"),
     "another corner": (lambda folder: rewrite(folder / "header.spice", "* tt", "* ss"), "not the plain tt corner"),
 }

@@ -1,4 +1,5 @@
-"""Second method for the mode bench of a 2/3 prescaler: output periods and lock read again from the saved waveform."""
+"""Second method for the mode bench of a 2/3 prescaler: output periods and lock read again from the saved waveform,
+and clock power from the Liberty CLK capacitance."""
 
 import argparse
 import re
@@ -7,12 +8,15 @@ from pathlib import Path
 
 import numpy
 
-from ulsca import bench
+from ulsca import bench, liberty
 
 ratios = {"div2": 2, "div3": 3}
 clock_band = (0.25, 0.75)
 output_band = (0.1, 0.9)
 lock_tolerance = 0.025e-9
+frequency = 1e9
+clock_power_band = (0.75, 1.33)
+capacitance_units = {"ff": 1e-15, "pf": 1e-12}
 
 
 class MethodError(RuntimeError):
@@ -64,7 +68,9 @@ def run_values(folder):
     except bench.BenchError as error:
         raise MethodError(str(error)) from None
     figures = {}
-    for name in ("div2_periods_min", "div2_periods_max", "div3_periods_min", "div3_periods_max", "lock_ns"):
+    names = ("div2_periods_min", "div2_periods_max", "div3_periods_min", "div3_periods_max", "lock_ns",
+             "clock_power_div2_uw", "clock_power_div3_uw")
+    for name in names:
         if name not in shown:
             raise MethodError(f"{log}: no line '{name} = number'")
         figures[name] = shown[name]
@@ -74,6 +80,48 @@ def run_values(folder):
             raise MethodError(f"{log}: no passing {mode} verdict with its period count")
         figures[f"{mode}_periods"] = int(counted[0])
     return number(found[0], "vdd", header), figures
+
+
+def clock_capacitance(path, cell, vdd):
+    """CLK pin capacitance of a cell in farads, from a Liberty file of the run's supply."""
+    path = Path(path)
+    if not path.is_file():
+        raise MethodError(f"{path}: no Liberty file")
+    try:
+        top = liberty.read(path)
+        unit = top.get("capacitive_load_unit")
+        if not isinstance(unit, list) or len(unit) != 2 or unit[1].lower() not in capacitance_units:
+            raise MethodError(f"{path}: capacitive_load_unit is {unit!r}, where a number and ff or pf are expected")
+        scale = float(unit[0]) * capacitance_units[unit[1].lower()]
+        nominal = top.number("nom_voltage")
+        group = top.first("cell", cell)
+        pin = group.first("pin", "CLK") if group else None
+        if pin is None:
+            raise MethodError(f"{path}: no pin CLK of cell {cell}")
+        value = pin.number("capacitance") * scale
+    except (liberty.LibertyError, ValueError) as error:
+        raise MethodError(f"{path}: {error}") from None
+    if abs(nominal - vdd) > 1e-6:
+        raise MethodError(f"{path}: nom_voltage {nominal:g} V is not the run's {vdd:g} V")
+    if not numpy.isfinite(value) or value <= 0:
+        raise MethodError(f"{path}: CLK capacitance of {cell} is {value:g} F")
+    return value
+
+
+def clock_power_lines(printed, capacitance, vdd):
+    """(agree, report lines) for the printed clock power against C VDD^2 f of the Liberty CLK pin."""
+    expected = capacitance * vdd ** 2 * frequency * 1e6
+    low, high = clock_power_band
+    lines = [f"Clock power from the Liberty CLK capacitance of {capacitance * 1e15:.3f} fF is C VDD^2 f = {expected:.2f} uW "
+             f"at {vdd:g} V and {frequency / 1e9:g} GHz. The bench's figure must lie within {low:g} to {high:g} times it.", "",
+             "| mode | bench uW | Liberty uW | ratio |", "|---|---|---|---|"]
+    agree = True
+    for mode in ratios:
+        value = printed[f"clock_power_{mode}_uw"]
+        ratio = value / expected
+        agree &= low <= ratio <= high
+        lines.append(f"| {mode} | {value:.2f} | {expected:.2f} | {ratio:.3f} |")
+    return agree, lines
 
 
 def rising_events(values, low, high):
@@ -101,8 +149,9 @@ def read_mode(time, clock_rises, output_rises, ratio, begin, end):
     return counts[first:], edges[first] - clocks[0]
 
 
-def compare(folder):
+def compare(folder, liberty_path, cell):
     vdd, printed = run_values(folder)
+    capacitance = clock_capacitance(liberty_path, cell, vdd)
     waves = load(folder / "mode.txt")
     time, clock, output, mode = waves["time"], waves["v(clk)"], waves["v(out)"], waves["v(mc)"]
     clock_rises = rising_events(clock, clock_band[0] * vdd, clock_band[1] * vdd)
@@ -136,6 +185,11 @@ def compare(folder):
     lines.append("")
     lines.append(f"lock_ns printed by the bench is {printed['lock_ns']:.4f} ns, and the waveform gives {lock * 1e9:.4f} ns, "
                  f"{difference * 1e12:.1f} ps apart (at most {lock_tolerance * 1e12:.0f} ps, two samples).")
+    lines.append("")
+    clock_agree, clock_lines = clock_power_lines(printed, capacitance, vdd)
+    agree &= clock_agree
+    lines += clock_lines
+    lines.append("")
     lines.append(f"The methods {'agree' if agree else 'disagree'}.")
     return agree, "\n".join(lines) + "\n"
 
@@ -144,9 +198,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ulsca.second_method")
     parser.add_argument("--run", default="build/signoff/ulsca.sim.mode_conv/spec/mode_conv/tt")
     parser.add_argument("--out", default="build/bench/second_method.txt")
+    parser.add_argument("--liberty", default="lib/ulsca_typ_1p20V_25C.lib")
+    parser.add_argument("--cell", default="ulsca_div23_conv")
     args = parser.parse_args(argv)
     try:
-        agree, text = compare(Path(args.run))
+        agree, text = compare(Path(args.run), Path(args.liberty), args.cell)
     except (MethodError, OSError) as error:
         print(f"second method failed: {error}", file=sys.stderr)
         return 1
