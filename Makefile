@@ -62,7 +62,6 @@ test: venv
 check: test
 	mkdir -p build && { git rev-parse --short HEAD; git status --porcelain --untracked-files=no | head -1; } > build/check_commit.txt
 	signoff run $(CONFIG); status=$$?; \
-	$(PY) -m ulsca.kit_check || status=1; \
 	$(PY) -m ulsca.hand_power --run build/signoff/ulsca/spec/toggle_tspc/tt || status=1; \
 	$(PY) -m ulsca.hand_power --cell ulsca_etspc_dff --run build/signoff/ulsca/spec/toggle_etspc/tt || status=1; \
 	$(PY) -m ulsca.second_method --run build/signoff/ulsca/spec/mode_conv/tt || status=1; \

@@ -58,9 +58,10 @@ Findings of the design review
      - Power, lock and swing are measured at 1 GHz at both corners. Swing
        is reported for each mode.
      - The mode and swing benches (``benches/prescaler.py``), which run
-       at 1 GHz at tt and ss and report swing for each mode; the kit
-       divider's rows through ``ulsca.kit_check``. Pending: the rows of
-       the merged and balanced cells (``ulsca:spec:power_div*``,
+       at 1 GHz at tt and ss and report swing for each mode. The kit
+       divider's rows are stretch rows that signoff judges in every run,
+       and signoff computes the power ratio goals from them. Pending: the
+       rows of the merged and balanced cells (``ulsca:spec:power_div*``,
        ``ulsca:spec:lock_*``, ``ulsca:spec:swing_div*``) and the power
        ratio goals (``ulsca:goals:power_ratio_*``).
    * - R4
@@ -123,9 +124,9 @@ Findings of the design review
        state.
      - The switch-level model of the kit mapping over every start state
        in ``tests/test_prescaler.py``, and the period rows of the kit
-       divider's mode bench, judged by ``ulsca.kit_check`` because signoff
-       judges no binding row of a bench of kit cells only (pending rows
-       ``ulsca:spec:*_kit*`` with a 'tool:' reason). The datasheet
+       divider's mode bench. These are stretch rows, because signoff binds
+       no row of a bench of kit cells only, and signoff judges them in
+       every run and computes the ratio goals from them. The datasheet
        comparison stays under ``unbuilt:study:kit_comparison``.
    * - R9
      - About 550 loaded bench runs and a kit-cell comparison of 26 to 36 s

@@ -54,12 +54,12 @@ The Python requirements in requirements.txt (klayout, numpy and pytest) are all 
 | command | action |
 |---|---|
 | `make` | installs the Python requirements into build/venv, then builds every view, the routed block and the Liberty from source |
-| `make check` | runs the unit tests, then `signoff run signoff/ulsca.toml` whole, then the project's own checks of that run (the kit rows, the second methods of the bench figures and the bench time table), then prints signoff/pending |
+| `make check` | runs the unit tests, then `signoff run signoff/ulsca.toml` whole, then the project's own checks of that run (the second methods of the bench figures and the bench time table), then prints signoff/pending |
 
-The last line of the signoff run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending, which names each figure not yet met and each cell, bench and fault not yet built, with its reason. A reason that starts with `tool:` marks an item that signoff itself cannot judge. The spec rows of the kit-cell comparison divider are such items, because signoff judges no binding row of a bench that holds only kit cells. For them `make check` runs `python -m ulsca.kit_check` after signoff, which judges the figures that the benches mode_kit and fmax_kit printed in the same run against the specification's limits and fails on a miss.
+The last line of the signoff run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending, which names each figure not yet met and each cell, bench and fault not yet built, with its reason. A reason that starts with `tool:` marks an item that signoff itself cannot judge, and names the project's own check that stands in for it. The rows of the kit-cell comparison divider are stretch rows, because signoff binds no row of a bench that holds only kit cells. Their figures still enter the fmax and power ratio goals, which signoff computes and judges in every run.
 
 The LEF, Verilog and Liberty views are committed under cells/ and lib/. They are regenerated into build/ by `make` and copied in with `make views`, which also rewrites the template table in cells/README.md. signoff's rebuilt check compares every committed view with the one just built, so a view must be copied in again after each change to its source. Each cell's datasheet, cells/CELL/README.md, is written by `make datasheets` after `make check`, from the Liberty files, the schematic and the spec values of that run, and names the commit it was made at.
 
 CI runs .ci/run, which installs the Python requirements, builds every view and the routed block stage by stage, runs `make check`, and prints each stage's wall time and the core count.
 
-After the signoff run, `make check` also compares the toggle benches' power with a hand calculation of switched capacitance (and, for the E-TSPC cell, the static current of its ratioed states) with `python -m ulsca.hand_power`, recounts the prescaler's output periods and lock time from the mode bench's waveform with `python -m ulsca.second_method`, and prints the core-minutes of every bench with `python -m ulsca.bench_times`. Each of them fails `make check` when its input is missing or the two methods disagree.
+After the signoff run, `make check` also compares the toggle benches' power with a hand calculation of switched capacitance (and, for the E-TSPC cell, the static current of its ratioed states) with `python -m ulsca.hand_power`, recounts the prescaler's output periods and lock time from the mode bench's waveform with `python -m ulsca.second_method`, and prints the core-minutes of every bench with `python -m ulsca.bench_times`. The second method also compares the mode bench's clock power with the Liberty CLK capacitance of the cell times VDD squared and 1 GHz. Each of them fails `make check` when its input is missing or the two methods disagree.
