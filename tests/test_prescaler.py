@@ -44,6 +44,14 @@ def clock_wave(time):
     return vdd / 2 - vdd / 2 * numpy.cos(2 * math.pi * time / period)
 
 
+clock_capacitance = 15e-15
+
+
+def clock_current(time):
+    """The sine source's own current into an ideal capacitor on CLK, read from its + terminal through it."""
+    return -clock_capacitance * math.pi * vdd / period * numpy.sin(2 * math.pi * time / period)
+
+
 def mode_waves(div2, div3, hold=None, levels=None, currents=(20e-6, 15e-6), delay=0.3):
     """A mode run: div2 periods, the period that holds the MC step, then div3 periods."""
     hold = first_div3_edge - sum(div2) if hold is None else hold
@@ -56,6 +64,7 @@ def mode_waves(div2, div3, hold=None, levels=None, currents=(20e-6, 15e-6), dela
         "v(mc)": numpy.where(before, vdd, 0.0),
         "v(out)": output,
         "i(vdut)": numpy.where(before, -currents[0], -currents[1]),
+        "i(vclk)": clock_current(time),
     }
     return bench.Waveforms(time, columns)
 
@@ -72,7 +81,8 @@ exact3 = [3] * 21
 
 def test_exact_mode_run():
     found = figures(exact2, exact3)
-    assert set(found) == {"div2_periods_min", "div2_periods_max", "div3_periods_min", "div3_periods_max", "lock_ns", "power_div2_uw", "power_div3_uw"}
+    assert set(found) == {"div2_periods_min", "div2_periods_max", "div3_periods_min", "div3_periods_max", "lock_ns",
+                          "power_div2_uw", "power_div3_uw", "clock_power_div2_uw", "clock_power_div3_uw"}
     assert (found["div2_periods_min"], found["div2_periods_max"]) == (2, 2)
     assert (found["div3_periods_min"], found["div3_periods_max"]) == (3, 3)
     assert found["lock_ns"] == pytest.approx(2.3, abs=0.02)
@@ -82,16 +92,16 @@ def test_exact_mode_run():
 def test_wrong_period_in_divide_by_2(count, name, after):
     found = figures([2] * 5 + [count] + [2] * after, exact3)
     assert found[name] == count
-    assert "lock_ns" not in found and "power_div2_uw" not in found
-    assert "power_div3_uw" in found
+    assert "lock_ns" not in found and "power_div2_uw" not in found and "clock_power_div2_uw" not in found
+    assert "power_div3_uw" in found and "clock_power_div3_uw" in found
 
 
 @pytest.mark.parametrize("count, name", [(2, "div3_periods_min"), (4, "div3_periods_max")])
 def test_wrong_period_in_divide_by_3(count, name):
     found = figures(exact2, [3] * 10 + [count] + [3] * 10)
     assert found[name] == count
-    assert "lock_ns" not in found and "power_div3_uw" not in found
-    assert "power_div2_uw" in found
+    assert "lock_ns" not in found and "power_div3_uw" not in found and "clock_power_div3_uw" not in found
+    assert "power_div2_uw" in found and "clock_power_div2_uw" in found
 
 
 @pytest.mark.parametrize("div2", [[2] * 10 + [1] + [2] * 5 + [3] + [2] * 6, [2] * 10 + [3] + [2] * 5 + [1] + [2] * 6])
@@ -151,6 +161,13 @@ def test_power_of_each_mode_over_whole_periods():
     found = figures(exact2, exact3, currents=(20e-6, 15e-6))
     assert found["power_div2_uw"] == pytest.approx(24.0)
     assert found["power_div3_uw"] == pytest.approx(18.0)
+
+
+def test_clock_power_of_each_mode_over_whole_periods():
+    found = figures(exact2, exact3)
+    expected = clock_capacitance * vdd ** 2 / period * 1e6
+    assert found["clock_power_div2_uw"] == pytest.approx(expected, rel=0.01)
+    assert found["clock_power_div3_uw"] == pytest.approx(expected, rel=0.01)
 
 
 def test_flat_output_prints_no_figure():
@@ -280,7 +297,8 @@ def test_bench_prints_only_its_figures(tmp_path, mode_record):
     done = run_bench(tmp_path, mode_record, "good")
     assert done.returncode == 0, done.stderr
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
-    assert names == ["div2_periods_min", "div2_periods_max", "div3_periods_min", "div3_periods_max", "lock_ns", "power_div2_uw", "power_div3_uw"]
+    assert names == ["div2_periods_min", "div2_periods_max", "div3_periods_min", "div3_periods_max", "lock_ns",
+                     "power_div2_uw", "power_div3_uw", "clock_power_div2_uw", "clock_power_div3_uw"]
     assert all(float(line.split(" = ")[1]) > 0 for line in done.stdout.splitlines())
 
 
@@ -296,19 +314,26 @@ def test_bad_ngspice_output_fails_the_bench(tmp_path, mode_record, kind, says):
     assert says in done.stderr
 
 
+clock_liberty = root / "tests/cases/clock_pin.lib"
+
+
+def second_run(tmp_path, folder, liberty=clock_liberty):
+    return second_method.main(["--run", str(folder), "--out", str(tmp_path / "second.txt"), "--liberty", str(liberty)])
+
+
 def test_second_method_agrees_with_the_bench(tmp_path, mode_record):
     done = run_bench(tmp_path, mode_record, "good")
     log = tmp_path / "tt/command.log"
     log.write_text(done.stderr + done.stdout)
-    assert second_method.main(["--run", str(log.parent), "--out", str(tmp_path / "second.txt")]) == 0
+    assert second_run(tmp_path, log.parent) == 0
     assert "The methods agree." in (tmp_path / "second.txt").read_text()
 
     log.write_text(re.sub(r"(?m)^lock_ns = .*$", "lock_ns = 2.35", done.stderr + done.stdout))
-    assert second_method.main(["--run", str(log.parent), "--out", str(tmp_path / "second.txt")]) == 1
+    assert second_run(tmp_path, log.parent) == 1
 
 
 def test_second_method_without_a_run_fails(tmp_path):
-    assert second_method.main(["--run", str(tmp_path / "tt"), "--out", str(tmp_path / "second.txt")]) == 1
+    assert second_run(tmp_path, tmp_path / "tt") == 1
 
 
 def bench_log(tmp_path, record):
@@ -318,14 +343,10 @@ def bench_log(tmp_path, record):
     return log
 
 
-def second_run(tmp_path, folder):
-    return second_method.main(["--run", str(folder), "--out", str(tmp_path / "second.txt")])
-
-
 @pytest.mark.parametrize("offset, code", [(0.024, 0), (0.026, 1), (-0.024, 0), (-0.026, 1)])
 def test_second_method_lock_limit(tmp_path, mode_record, offset, code):
     log = bench_log(tmp_path, mode_record)
-    agree, text = second_method.compare(log.parent)
+    agree, text = second_method.compare(log.parent, clock_liberty, "ulsca_div23_conv")
     assert agree
     lock = float(re.search(r"the waveform gives (\S+) ns", text)[1])
     log.write_text(re.sub(r"(?m)^lock_ns = .*$", f"lock_ns = {lock + offset:.4f}", log.read_text()))
@@ -346,6 +367,59 @@ def test_second_method_needs_the_same_counts(tmp_path, mode_record, pattern, rep
     assert "The methods disagree." in (tmp_path / "second.txt").read_text()
 
 
+liberty_clock_power = 15e-15 * vdd ** 2 * 1e9 * 1e6
+
+
+@pytest.mark.parametrize("mode", ["div2", "div3"])
+@pytest.mark.parametrize("ratio, code", [(0.749, 1), (0.751, 0), (1.329, 0), (1.331, 1), (0.5, 1), (2.0, 1)])
+def test_second_method_clock_power_band(tmp_path, mode_record, mode, ratio, code):
+    log = bench_log(tmp_path, mode_record)
+    name = f"clock_power_{mode}_uw"
+    text, changes = re.subn(rf"(?m)^{name} = .*$", f"{name} = {ratio * liberty_clock_power:.6g}", log.read_text())
+    assert changes == 1
+    log.write_text(text)
+    assert second_run(tmp_path, log.parent) == code
+    report = (tmp_path / "second.txt").read_text()
+    assert f"| {mode} | {ratio * liberty_clock_power:.2f} | {liberty_clock_power:.2f} | {ratio:.3f} |" in report
+    assert ("The methods agree." in report) == (code == 0)
+
+
+def liberty_copy(tmp_path, old, new):
+    path = tmp_path / "clock_pin.lib"
+    text = clock_liberty.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+liberty_spoils = {
+    "no Liberty": (lambda tmp_path: tmp_path / "none.lib", "no Liberty file"),
+    "garbled Liberty": (lambda tmp_path: liberty_copy(tmp_path, "pin (MC) {", "pin (MC) {{"), "expected word"),
+    "no capacitance": (lambda tmp_path: liberty_copy(tmp_path, "capacitance : 15;", ""), "has no capacitance"),
+    "no such cell": (lambda tmp_path: liberty_copy(tmp_path, "cell (ulsca_div23_conv)", "cell (ulsca_div23_merged)"), "no pin CLK"),
+    "no CLK pin": (lambda tmp_path: liberty_copy(tmp_path, "pin (CLK)", "pin (CK)"), "no pin CLK"),
+    "another supply": (lambda tmp_path: liberty_copy(tmp_path, "nom_voltage : 1.2;", "nom_voltage : 1.08;"), "not the run's"),
+    "unknown unit": (lambda tmp_path: liberty_copy(tmp_path, "(1, ff)", "(1, nf)"), "capacitive_load_unit"),
+}
+
+
+@pytest.mark.parametrize("spoil", sorted(liberty_spoils))
+def test_second_method_refuses_a_spoiled_liberty(tmp_path, mode_record, capsys, spoil):
+    log = bench_log(tmp_path, mode_record)
+    make, says = liberty_spoils[spoil]
+    liberty = make(tmp_path)
+    capsys.readouterr()
+    assert second_run(tmp_path, log.parent, liberty) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("second method failed:") and says in error, error
+
+
+def test_liberty_capacitance_scales_with_its_unit(tmp_path):
+    assert second_method.clock_capacitance(clock_liberty, "ulsca_div23_conv", vdd) == pytest.approx(15e-15)
+    picofarads = liberty_copy(tmp_path, "(1, ff)", "(1, pf)")
+    assert second_method.clock_capacitance(picofarads, "ulsca_div23_conv", vdd) == pytest.approx(15e-12)
+
+
 def rewrite(path, old, new):
     text = path.read_text()
     assert old in text
@@ -364,6 +438,12 @@ second_spoils = {
     "non-finite waveform": (lambda folder: garble_row(folder / "mode.txt", 300, "nan"), "finite columns"),
     "waveform without OUT": (lambda folder: rewrite(folder / "mode.txt", "v(out)", "v(o)"), "no column v(out)"),
     "garbled lock": (lambda folder: rewrite(folder / "command.log", "lock_ns = ", "lock_ns = x"), "lock_ns is not a number"),
+    "no div2 clock power": (lambda folder: rewrite(folder / "command.log", "clock_power_div2_uw = ", "clock_power_uw = "),
+                            "no line 'clock_power_div2_uw = number'"),
+    "no div3 clock power": (lambda folder: rewrite(folder / "command.log", "clock_power_div3_uw = ", "clock_power_uw = "),
+                            "no line 'clock_power_div3_uw = number'"),
+    "garbled clock power": (lambda folder: rewrite(folder / "command.log", "clock_power_div3_uw = ", "clock_power_div3_uw = 2x"),
+                            "clock_power_div3_uw is not a number"),
     "no verdict": (lambda folder: rewrite(folder / "command.log", "mode div3: pass", "mode div3: fail"), "no passing div3 verdict"),
     "another corner": (lambda folder: rewrite(folder / "header.spice", "* tt", "* ss"), "not the plain tt corner"),
 }
