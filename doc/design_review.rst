@@ -3,8 +3,9 @@ Design review
 
 The architecture was examined before any layout was drawn, for faults in
 ordinary operation, at limits and mode changes, and against the CI budgets.
-The design review of the architecture lists the findings R1 to R11. The first
-table keeps each finding with its fix and the test or run that covers it.
+The design review of the architecture lists the findings R1 to R11, and its
+review of the template, leakage and comparison changes the findings L1 to L5.
+Each table keeps a finding with its fix and the test or run that covers it.
 
 Where that test or run is not built yet, the row of ``signoff/pending`` that
 stands for it is named. A key that contains ``*`` stands for every pending row
@@ -212,3 +213,79 @@ by reading alone. Its cases 1 to 3 are C1 to C3.
        to the CLK max_transition of C2.
      - The characteriser's setup and hold tables over CLK and D slew at tt
        and ss (``ulsca/characterise.py``).
+
+Findings of the review of the template, leakage and comparison changes
+-----------------------------------------------------------------------
+
+After the first three slices were measured, the device pitch, spine tracks,
+leakage definition, kit comparison rows and output buffer of the plan were
+reviewed again. Its findings L1 to L5 follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - Gate pads cannot follow the 0.31 um series gate pitch. Two 0.30 um
+       pads of a stack at that pitch leave 0.01 um where Gat.b needs
+       0.18 um, and the channel holds one row of gate contacts only.
+     - medium
+     - The template states one gate-contact row (contact centres from 1.66
+       to 1.84 um), a pad pitch of 0.48 um, 0.68 um around a Metal1
+       crossing and pads jogged off a stack. A gate may also take its pad
+       under the NMOS band or over a short PMOS, and poly bridges join
+       gates of one net beyond the bands, so that the channel holds fewer
+       pads. Slice widths follow from pads and crossings.
+     - signoff's drc and abutment checks on the three redrawn slices, the
+       template test with a case just past each pitch
+       (``tests/test_template.py``) and the tests of the device-chain
+       primitive (``tests/test_draw.py``).
+   * - L2
+     - The E-TSPC fighting current is left out of ``leakage_power``, and
+       the leakage of every cell comes from a DC operating point in which
+       floating dynamic nodes settle near mid-rail.
+     - high
+     - Leakage from a transient 1 to 10 ns after the edge that set the
+       state, with the ratioed current in the state's ``leakage_power``.
+     - Not built yet. The characteriser still takes leakage from a DC
+       operating point, and signoff's arcs check notes that it leaves out
+       the states that this operating point loses.
+   * - L3
+     - The power ratio goal left out the clock input, which a TSPC cell
+       charges from the clock source and a kit flip-flop buffers from its
+       own supply.
+     - medium
+     - The mode bench prints ``clock_power_div2_uw`` and
+       ``clock_power_div3_uw``, and the power ratio goals compare supply
+       plus clock power.
+     - Spec rows ``clock_power_*_conv`` and ``clock_power_*_kit``, the
+       goals ``power_ratio_*_conv``, and the second method of the mode
+       bench, which compares the clock power with the Liberty CLK
+       capacitance times VDD squared and the frequency. Pending:
+       ``ulsca:goals:power_ratio_div2_conv``,
+       ``ulsca:goals:power_ratio_div3_conv`` and the rows of the merged
+       and balanced cells.
+   * - L4
+     - The merged cells' MC window leaves half an input period for a
+       counter loop, less than the cell's own CLK to OUT delay at
+       3.5 GHz.
+     - high for the counter, medium for the first release
+     - The merged datasheets state the longest MC loop delay that each
+       frequency allows, and the mode bench runs MC edges just outside
+       each edge of the window.
+     - Pending: ``unbuilt:cell:ulsca_div23_merged``,
+       ``unbuilt:cell:ulsca_div23_balanced``.
+   * - L5
+     - The stage budgets summed to 58 minutes on 2 cores, leaving no time
+       for set-up, views, unit tests and the routed block's DRC and LVS.
+     - medium
+     - Set-up, views, tests and the block's DRC and LVS have a budget line
+       of their own, the block flow is timed on 2 cores, and whole CI is
+       held to 45 minutes on 2 cores.
+     - ``.ci/run``, which prints each stage's wall time and the core
+       count, run once more under ``taskset -c 0,1`` before a landing.

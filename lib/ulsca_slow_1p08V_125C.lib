@@ -27,7 +27,7 @@ library (ulsca_slow_1p08V_125C) {
   default_inout_pin_cap : 0;
   default_input_pin_cap : 0;
   default_output_pin_cap : 0;
-  default_max_transition : 1.12;
+  default_max_transition : 1.07;
   default_operating_conditions : ulsca_slow_1p08V_125C;
   operating_conditions (ulsca_slow_1p08V_125C) {
     process : 1;
@@ -38,122 +38,122 @@ library (ulsca_slow_1p08V_125C) {
   lu_table_template (delay_ulsca_tspc_dff) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+    index_1 ("0.01, 0.03216, 0.1034, 0.3327, 1.07");
     index_2 ("1, 2.378, 5.657, 13.45, 32");
   }
   lu_table_template (constraint_ulsca_tspc_dff) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.01, 0.1058, 1.12");
-    index_2 ("0.01, 0.1058, 1.12");
+    index_1 ("0.01, 0.1034, 1.07");
+    index_2 ("0.01, 0.1034, 1.07");
   }
   lu_table_template (pulse_ulsca_tspc_dff) {
     variable_1 : related_pin_transition;
-    index_1 ("0.01, 0.1058, 1.12");
+    index_1 ("0.01, 0.1034, 1.07");
   }
   power_lut_template (energy_ulsca_tspc_dff) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+    index_1 ("0.01, 0.03216, 0.1034, 0.3327, 1.07");
     index_2 ("1, 2.378, 5.657, 13.45, 32");
   }
   power_lut_template (pin_energy_ulsca_tspc_dff) {
     variable_1 : input_transition_time;
-    index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+    index_1 ("0.01, 0.03216, 0.1034, 0.3327, 1.07");
   }
   lu_table_template (delay_ulsca_etspc_dff) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
+    index_1 ("0.01, 0.03452, 0.1192, 0.4114, 1.42");
     index_2 ("1, 2.378, 5.657, 13.45, 32");
   }
   lu_table_template (constraint_ulsca_etspc_dff) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.01, 0.1315, 1.73");
-    index_2 ("0.01, 0.1315, 1.73");
+    index_1 ("0.01, 0.1192, 1.42");
+    index_2 ("0.01, 0.1192, 1.42");
   }
   lu_table_template (pulse_ulsca_etspc_dff) {
     variable_1 : related_pin_transition;
-    index_1 ("0.01, 0.1315, 1.73");
+    index_1 ("0.01, 0.1192, 1.42");
   }
   power_lut_template (energy_ulsca_etspc_dff) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
+    index_1 ("0.01, 0.03452, 0.1192, 0.4114, 1.42");
     index_2 ("1, 2.378, 5.657, 13.45, 32");
   }
   power_lut_template (pin_energy_ulsca_etspc_dff) {
     variable_1 : input_transition_time;
-    index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
+    index_1 ("0.01, 0.03452, 0.1192, 0.4114, 1.42");
   }
   lu_table_template (delay_ulsca_div23_conv) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
+    index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
     index_2 ("1, 2.378, 5.657, 13.45, 32");
   }
   lu_table_template (constraint_ulsca_div23_conv) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.01, 0.1118, 1.25");
-    index_2 ("0.01, 0.1118, 1.25");
+    index_1 ("0.01, 0.1058, 1.12");
+    index_2 ("0.01, 0.1058, 1.12");
   }
   lu_table_template (pulse_ulsca_div23_conv) {
     variable_1 : related_pin_transition;
-    index_1 ("0.01, 0.1118, 1.25");
+    index_1 ("0.01, 0.1058, 1.12");
   }
   power_lut_template (energy_ulsca_div23_conv) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
+    index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
     index_2 ("1, 2.378, 5.657, 13.45, 32");
   }
   power_lut_template (pin_energy_ulsca_div23_conv) {
     variable_1 : input_transition_time;
-    index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
+    index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
   }
   cell (ulsca_tspc_dff) {
-    area : 21.7728;
-    cell_leakage_power : 849.693;
+    area : 16.3296;
+    cell_leakage_power : 849.33;
     leakage_power () {
       when : "!D & !CLK & !QN";
-      value : 383.551;
+      value : 383.338;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & !CLK & QN";
-      value : 383.551;
+      value : 383.338;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & !CLK & !QN";
-      value : 785.92;
+      value : 785.763;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & !CLK & QN";
-      value : 785.92;
+      value : 785.763;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & CLK & !QN";
-      value : 720.92;
+      value : 720.774;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & CLK & QN";
-      value : 720.976;
+      value : 720.813;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & CLK & !QN";
-      value : 1508.35;
+      value : 1507.43;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & CLK & QN";
-      value : 1508.35;
+      value : 1507.43;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -172,40 +172,40 @@ library (ulsca_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 2.72766;
-      rise_capacitance : 2.7295;
-      fall_capacitance : 2.72581;
-      max_transition : 1.12;
+      capacitance : 2.78515;
+      rise_capacitance : 2.81966;
+      fall_capacitance : 2.75064;
+      max_transition : 1.07;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (pin_energy_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
-          values ("0.613914, 0.531923, 0.440005, 0.45552, 0.9008");
+          index_1 ("0.01, 0.03216, 0.1034, 0.3327, 1.07");
+          values ("0.080455, -0.0133352, -0.105067, -0.0765622, 0.37032");
         }
         fall_power (pin_energy_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
-          values ("3.82712, 3.77167, 3.72213, 3.70266, 3.91955");
+          index_1 ("0.01, 0.03216, 0.1034, 0.3327, 1.07");
+          values ("3.51724, 3.45567, 3.40411, 3.3924, 3.6694");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.1058, 1.12");
-          index_2 ("0.01, 0.1058, 1.12");
+          index_1 ("0.01, 0.1034, 1.07");
+          index_2 ("0.01, 0.1034, 1.07");
           values ( \
-            "-0.00989583, 0.0139395, 0.117619", \
-            "-0.0495625, -0.0260495, 0.0645264", \
-            "-0.195223, -0.166478, -0.129069" \
+            "-0.0136068, 0.0138691, 0.09375", \
+            "-0.0508535, -0.0258307, 0.0436759", \
+            "-0.176953, -0.149746, -0.125122" \
           );
         }
         fall_constraint (constraint_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.1058, 1.12");
-          index_2 ("0.01, 0.1058, 1.12");
+          index_1 ("0.01, 0.1034, 1.07");
+          index_2 ("0.01, 0.1034, 1.07");
           values ( \
-            "0.0952474, 0.13165, 0.33103", \
-            "0.122357, 0.158158, 0.327794", \
-            "0.286165, 0.316179, 0.449626" \
+            "0.0828776, 0.117117, 0.290625", \
+            "0.109412, 0.143914, 0.288261", \
+            "0.257812, 0.282022, 0.393677" \
           );
         }
       }
@@ -213,21 +213,21 @@ library (ulsca_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.1058, 1.12");
-          index_2 ("0.01, 0.1058, 1.12");
+          index_1 ("0.01, 0.1034, 1.07");
+          index_2 ("0.01, 0.1034, 1.07");
           values ( \
-            "0.0556641, 0.0340742, 0.0921549", \
-            "0.099125, 0.0781484, 0.143249", \
-            "0.300716, 0.271011, 0.288818" \
+            "0.0494792, 0.0308203, 0.100781", \
+            "0.0909199, 0.071957, 0.155986", \
+            "0.270703, 0.243337, 0.268555" \
           );
         }
         fall_constraint (constraint_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.1058, 1.12");
-          index_2 ("0.01, 0.1058, 1.12");
+          index_1 ("0.01, 0.1034, 1.07");
+          index_2 ("0.01, 0.1034, 1.07");
           values ( \
-            "-0.0445313, -0.0774414, -0.163696", \
-            "-0.0789902, -0.10978, -0.197451", \
-            "-0.117831, -0.140667, -0.233805" \
+            "-0.0395833, -0.0708867, -0.153516", \
+            "-0.0724277, -0.0996328, -0.174704", \
+            "-0.105469, -0.121045, -0.198364" \
           );
         }
       }
@@ -237,31 +237,31 @@ library (ulsca_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 5.25404;
-      rise_capacitance : 5.25059;
-      fall_capacitance : 5.26094;
-      max_transition : 1.12;
+      capacitance : 5.00456;
+      rise_capacitance : 5.00346;
+      fall_capacitance : 5.00676;
+      max_transition : 1.07;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (pin_energy_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
-          values ("1.23244, 1.05154, 0.795029, 0.770673, 1.50448");
+          index_1 ("0.01, 0.03216, 0.1034, 0.3327, 1.07");
+          values ("0.989018, 0.825777, 0.595632, 0.594592, 1.30449");
         }
         fall_power (pin_energy_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
-          values ("5.44734, 5.32735, 5.17055, 5.12031, 5.54868");
+          index_1 ("0.01, 0.03216, 0.1034, 0.3327, 1.07");
+          values ("4.88318, 4.76815, 4.63315, 4.61296, 5.05139");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (pulse_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.1058, 1.12");
-          values ("0.1, 0.159875, 1.13688");
+          index_1 ("0.01, 0.1034, 1.07");
+          values ("0.0895833, 0.150126, 1.07624");
         }
         fall_constraint (pulse_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.1058, 1.12");
-          values ("0.0885417, 0.153214, 0.860929");
+          index_1 ("0.01, 0.1034, 1.07");
+          values ("0.078125, 0.141878, 0.812142");
         }
       }
     }
@@ -275,47 +275,47 @@ library (ulsca_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+          index_1 ("0.01, 0.03216, 0.1034, 0.3327, 1.07");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.110911, 0.118358, 0.134527, 0.169985, 0.251206", \
-            "0.123494, 0.131034, 0.147319, 0.182919, 0.264285", \
-            "0.156979, 0.164648, 0.181143, 0.217031, 0.298646", \
-            "0.234872, 0.243525, 0.261426, 0.298751, 0.380863", \
-            "0.374263, 0.385703, 0.407753, 0.449083, 0.533593" \
+            "0.100289, 0.107985, 0.124333, 0.159812, 0.240977", \
+            "0.113352, 0.121188, 0.137721, 0.173378, 0.254693", \
+            "0.145367, 0.153355, 0.170157, 0.206154, 0.28772", \
+            "0.214487, 0.223642, 0.241977, 0.279385, 0.361435", \
+            "0.337517, 0.349617, 0.372047, 0.413157, 0.497267" \
           );
         }
         rise_transition (delay_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+          index_1 ("0.01, 0.03216, 0.1034, 0.3327, 1.07");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.038312, 0.04657, 0.066045, 0.11284, 0.226553", \
-            "0.039119, 0.047321, 0.066715, 0.113399, 0.226915", \
-            "0.040638, 0.048798, 0.067971, 0.114225, 0.227356", \
-            "0.045756, 0.053562, 0.072081, 0.116768, 0.228236", \
-            "0.06282, 0.07008, 0.08646, 0.12651, 0.23212" \
+            "0.033247, 0.041458, 0.060885, 0.107628, 0.22137", \
+            "0.034309, 0.042508, 0.061793, 0.10828, 0.221805", \
+            "0.036027, 0.044177, 0.063223, 0.109104, 0.222329", \
+            "0.040691, 0.048524, 0.066836, 0.11138, 0.222962", \
+            "0.05573, 0.0631, 0.07943, 0.11965, 0.22614" \
           );
         }
         cell_fall (delay_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+          index_1 ("0.01, 0.03216, 0.1034, 0.3327, 1.07");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.0421833, 0.0514313, 0.0722513, 0.120165, 0.23254", \
-            "0.0521833, 0.0615963, 0.0827323, 0.131307, 0.245742", \
-            "0.0838687, 0.0938117, 0.115332, 0.16486, 0.281743", \
-            "0.142922, 0.163972, 0.202336, 0.267473, 0.38735", \
-            "0.197003, 0.244203, 0.327993, 0.465033, 0.678683" \
+            "0.0352633, 0.0445923, 0.0655133, 0.11353, 0.22667", \
+            "0.045041, 0.054526, 0.075737, 0.124496, 0.239008", \
+            "0.0745457, 0.0857187, 0.107293, 0.15701, 0.27411", \
+            "0.124243, 0.14756, 0.188292, 0.25511, 0.37571", \
+            "0.160399, 0.212593, 0.301057, 0.441247, 0.653997" \
           );
         }
         fall_transition (delay_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+          index_1 ("0.01, 0.03216, 0.1034, 0.3327, 1.07");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.032441, 0.044082, 0.071612, 0.137034, 0.292479", \
-            "0.033145, 0.044936, 0.072914, 0.139409, 0.29742", \
-            "0.039527, 0.049534, 0.075735, 0.142981, 0.30494", \
-            "0.08096, 0.09415, 0.120669, 0.172082, 0.315779", \
-            "0.186554, 0.211726, 0.2603, 0.34379, 0.47701" \
+            "0.026454, 0.038075, 0.065739, 0.131258, 0.2871", \
+            "0.027007, 0.038887, 0.06695, 0.133608, 0.29176", \
+            "0.035333, 0.044663, 0.069941, 0.136882, 0.298871", \
+            "0.073815, 0.08767, 0.115162, 0.166024, 0.309278", \
+            "0.170529, 0.197264, 0.2482, 0.331, 0.4614" \
           );
         }
       }
@@ -323,32 +323,32 @@ library (ulsca_slow_1p08V_125C) {
         related_pin : "CLK";
         related_pg_pin : VDD;
         rise_power (energy_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+          index_1 ("0.01, 0.03216, 0.1034, 0.3327, 1.07");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "4.88177, 4.92824, 4.98916, 5.03441, 5.05194", \
-            "4.58544, 4.63392, 4.69187, 4.74614, 4.77412", \
-            "4.14743, 4.18659, 4.24204, 4.31206, 4.37478", \
-            "3.75501, 3.80325, 3.87898, 3.99655, 4.11185", \
-            "4.29093, 4.32556, 4.39175, 4.50159, 4.67074" \
+            "3.64361, 3.6964, 3.75961, 3.81267, 3.82498", \
+            "3.37032, 3.42319, 3.48525, 3.54285, 3.56531", \
+            "2.99708, 3.03768, 3.09586, 3.16879, 3.22212", \
+            "2.70332, 2.75005, 2.82463, 2.93811, 3.03426", \
+            "3.29511, 3.33044, 3.38817, 3.49616, 3.65609" \
           );
         }
         fall_power (energy_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+          index_1 ("0.01, 0.03216, 0.1034, 0.3327, 1.07");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "-0.179758, -0.214739, -0.269961, -0.319831, -0.358171", \
-            "-0.276866, -0.311033, -0.363334, -0.411718, -0.444881", \
-            "-0.393964, -0.427015, -0.475992, -0.527305, -0.557919", \
-            "-0.42999, -0.472592, -0.534864, -0.593567, -0.636664", \
-            "-0.236072, -0.314932, -0.438885, -0.553476, -0.633232" \
+            "-0.291632, -0.331485, -0.381703, -0.424436, -0.451816", \
+            "-0.378997, -0.413961, -0.461948, -0.503189, -0.52976", \
+            "-0.474826, -0.508013, -0.55661, -0.598677, -0.624792", \
+            "-0.495482, -0.539767, -0.599785, -0.655449, -0.688923", \
+            "-0.306945, -0.393816, -0.514387, -0.622288, -0.693888" \
           );
         }
       }
     }
   }
   cell (ulsca_etspc_dff) {
-    area : 21.7728;
+    area : 14.5152;
     cell_leakage_power : 1.84194e+07;
     leakage_power () {
       when : "!D & !CLK & !QN";
@@ -382,12 +382,12 @@ library (ulsca_slow_1p08V_125C) {
     }
     leakage_power () {
       when : "D & CLK & !QN";
-      value : 2115.9;
+      value : 2114.86;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & CLK & QN";
-      value : 2115.9;
+      value : 2114.86;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -406,40 +406,40 @@ library (ulsca_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.79368;
-      rise_capacitance : 0.87161;
-      fall_capacitance : 0.71576;
-      max_transition : 1.73;
+      capacitance : 0.61281;
+      rise_capacitance : 0.64118;
+      fall_capacitance : 0.58444;
+      max_transition : 1.42;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (pin_energy_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
-          values ("1.33561, 1.39948, 2.42466, 6.0195, 18.7814");
+          index_1 ("0.01, 0.03452, 0.1192, 0.4114, 1.42");
+          values ("0.77327, 1.29956, 1.98116, 4.96851, 15.4464");
         }
         fall_power (pin_energy_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
-          values ("-1.2579, -1.00612, -1.86108, -4.72913, -12.7736");
+          index_1 ("0.01, 0.03452, 0.1192, 0.4114, 1.42");
+          values ("-0.958413, -0.90696, -1.77453, -3.42702, -10.9538");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.1315, 1.73");
-          index_2 ("0.01, 0.1315, 1.73");
+          index_1 ("0.01, 0.1192, 1.42");
+          index_2 ("0.01, 0.1192, 1.42");
           values ( \
-            "-0.00742188, 0.0342822, 0.449463", \
-            "0.00489746, 0.0466439, 0.385074", \
-            "0.263332, 0.304716, 0.371384" \
+            "0.00247396, 0.0414036, 0.420988", \
+            "0.014332, 0.0506458, 0.340026", \
+            "0.218411, 0.243014, 0.298458" \
           );
         }
         fall_constraint (constraint_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.1315, 1.73");
-          index_2 ("0.01, 0.1315, 1.73");
+          index_1 ("0.01, 0.1192, 1.42");
+          index_2 ("0.01, 0.1192, 1.42");
           values ( \
-            "0.173177, 0.135496, 0.0324707", \
-            "0.228548, 0.191646, 0.142821", \
-            "0.900635, 0.864158, 0.811377" \
+            "0.128646, 0.0971393, 0.0160238", \
+            "0.184724, 0.151938, 0.132919", \
+            "0.716699, 0.68778, 0.64974" \
           );
         }
       }
@@ -447,21 +447,21 @@ library (ulsca_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.1315, 1.73");
-          index_2 ("0.01, 0.1315, 1.73");
+          index_1 ("0.01, 0.1192, 1.42");
+          index_2 ("0.01, 0.1192, 1.42");
           values ( \
-            "0.0853516, 0.0408122, 0.00512695", \
-            "0.0881543, 0.0425879, 0.0614673", \
-            "0.170898, 0.12655, -0.0450765" \
+            "0.059375, 0.0238867, -0.00582682", \
+            "0.0636979, 0.0292188, 0.0602773", \
+            "0.113623, 0.0772786, -0.0208333" \
           );
         }
         fall_constraint (constraint_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.1315, 1.73");
-          index_2 ("0.01, 0.1315, 1.73");
+          index_1 ("0.01, 0.1192, 1.42");
+          index_2 ("0.01, 0.1192, 1.42");
           values ( \
-            "-0.0247396, 0.0195898, 0.411865", \
-            "-0.0783594, -0.0354899, 0.321799", \
-            "-0.235549, -0.185018, -0.106251" \
+            "-0.00989583, 0.0254792, 0.365633", \
+            "-0.0573281, -0.0214271, 0.265839", \
+            "-0.1413, -0.10819, -0.0664062" \
           );
         }
       }
@@ -471,31 +471,31 @@ library (ulsca_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 3.9865;
-      rise_capacitance : 3.97912;
-      fall_capacitance : 4.00125;
-      max_transition : 1.73;
+      capacitance : 3.54121;
+      rise_capacitance : 3.53635;
+      fall_capacitance : 3.55094;
+      max_transition : 1.42;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (pin_energy_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
-          values ("-0.0575233, -0.87047, -0.178231, 2.32369, 8.02501");
+          index_1 ("0.01, 0.03452, 0.1192, 0.4114, 1.42");
+          values ("-0.629285, -1.03436, -0.210208, 0.516748, 7.08465");
         }
         fall_power (pin_energy_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
-          values ("2.54306, 2.01546, -1.32972, -10.6872, -41.405");
+          index_1 ("0.01, 0.03452, 0.1192, 0.4114, 1.42");
+          values ("2.3894, 1.08667, -1.22511, -8.49108, -35.3023");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (pulse_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.1315, 1.73");
-          values ("0.14375, 0.240081, 1.57585");
+          index_1 ("0.01, 0.1192, 1.42");
+          values ("0.138542, 0.224333, 1.32494");
         }
         fall_constraint (pulse_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.1315, 1.73");
-          values ("0.221875, 0.329883, 1.56055");
+          index_1 ("0.01, 0.1192, 1.42");
+          values ("0.169792, 0.271654, 1.24445");
         }
       }
     }
@@ -509,47 +509,47 @@ library (ulsca_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
+          index_1 ("0.01, 0.03452, 0.1192, 0.4114, 1.42");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.126243, 0.136157, 0.156045, 0.195781, 0.280474", \
-            "0.123826, 0.133849, 0.153931, 0.193914, 0.278713", \
-            "0.120647, 0.131751, 0.152916, 0.193635, 0.278823", \
-            "0.074936, 0.088891, 0.113931, 0.158492, 0.246275", \
-            "-0.114333, -0.0910433, -0.0512833, 0.0134267, 0.124307" \
+            "0.0990863, 0.108287, 0.126946, 0.165139, 0.248584", \
+            "0.0977917, 0.107122, 0.126018, 0.164438, 0.24812", \
+            "0.0926273, 0.104068, 0.124991, 0.164466, 0.248533", \
+            "0.0597333, 0.0725053, 0.0955203, 0.137424, 0.222396", \
+            "-0.0884267, -0.0673967, -0.0315967, 0.0277233, 0.131833" \
           );
         }
         rise_transition (delay_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
+          index_1 ("0.01, 0.03452, 0.1192, 0.4114, 1.42");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.049743, 0.05886, 0.079899, 0.13038, 0.255255", \
-            "0.050876, 0.059949, 0.080991, 0.131217, 0.255922", \
-            "0.060504, 0.068192, 0.086964, 0.134581, 0.257688", \
-            "0.058399, 0.066533, 0.085183, 0.130247, 0.253371", \
-            "0.10008, 0.10953, 0.12995, 0.17563, 0.27954" \
+            "0.043714, 0.052772, 0.073978, 0.125007, 0.251199", \
+            "0.044948, 0.053956, 0.074893, 0.125789, 0.252179", \
+            "0.052822, 0.061152, 0.080847, 0.129107, 0.253752", \
+            "0.051557, 0.059383, 0.077757, 0.122746, 0.248649", \
+            "0.08678, 0.09562, 0.11579, 0.16029, 0.26379" \
           );
         }
         cell_fall (delay_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
+          index_1 ("0.01, 0.03452, 0.1192, 0.4114, 1.42");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.0956203, 0.128883, 0.203716, 0.371539, 0.752677", \
-            "0.104774, 0.138057, 0.212697, 0.380757, 0.761711", \
-            "0.140845, 0.174149, 0.248852, 0.417263, 0.798099", \
-            "0.236901, 0.290391, 0.382136, 0.550454, 0.932067", \
-            "0.291847, 0.416047, 0.622997, 0.941797, 1.41727" \
+            "0.0912473, 0.123867, 0.197749, 0.365302, 0.745995", \
+            "0.10002, 0.132629, 0.206682, 0.373932, 0.754656", \
+            "0.132313, 0.164792, 0.238755, 0.406045, 0.787053", \
+            "0.219171, 0.267708, 0.352246, 0.518947, 0.900667", \
+            "0.287083, 0.394843, 0.577523, 0.861623, 1.29167" \
           );
         }
         fall_transition (delay_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
+          index_1 ("0.01, 0.03452, 0.1192, 0.4114, 1.42");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.081672, 0.123408, 0.222792, 0.45935, 1.02111", \
-            "0.081614, 0.123478, 0.22313, 0.459477, 1.02216", \
-            "0.082402, 0.12356, 0.223188, 0.459741, 1.02343", \
-            "0.148199, 0.182592, 0.25571, 0.466115, 1.02374", \
-            "0.34715, 0.41461, 0.53966, 0.75452, 1.17346" \
+            "0.07996, 0.121867, 0.221285, 0.458175, 1.01924", \
+            "0.080031, 0.121899, 0.221632, 0.458024, 1.02051", \
+            "0.080409, 0.121686, 0.221232, 0.458121, 1.02013", \
+            "0.135796, 0.168188, 0.244246, 0.460867, 1.02185", \
+            "0.30389, 0.36599, 0.48123, 0.6747, 1.11152" \
           );
         }
       }
@@ -557,51 +557,51 @@ library (ulsca_slow_1p08V_125C) {
         related_pin : "CLK";
         related_pg_pin : VDD;
         rise_power (energy_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
+          index_1 ("0.01, 0.03452, 0.1192, 0.4114, 1.42");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "-1.11649, -1.3401, -1.83098, -2.91493, -5.37318", \
-            "-1.38582, -1.61129, -2.10538, -3.19368, -5.64969", \
-            "-1.82848, -2.04304, -2.53519, -3.64209, -6.12739", \
-            "-5.75018, -5.81214, -6.02582, -6.66339, -8.44309", \
-            "-21.3597, -21.3986, -21.5558, -22.0622, -23.4153" \
+            "-1.20767, -1.41817, -1.88608, -2.94234, -5.36729", \
+            "-1.45236, -1.66311, -2.13189, -3.18863, -5.61449", \
+            "-1.86895, -2.04498, -2.48752, -3.54049, -5.97882", \
+            "-5.28693, -5.34268, -5.54968, -6.17911, -7.9723", \
+            "-17.7909, -17.8244, -17.9846, -18.491, -19.8632" \
           );
         }
         fall_power (energy_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.03627, 0.1315, 0.477, 1.73");
+          index_1 ("0.01, 0.03452, 0.1192, 0.4114, 1.42");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.971027, 0.64565, 0.832475, 0.41352, -0.284339", \
-            "0.239107, 0.5933, 0.931383, 0.108403, 1.44958", \
-            "3.77426, 3.72101, 2.25698, 4.08301, 3.04246", \
-            "11.63, 12.9356, 11.2839, 9.69022, 11.1612", \
-            "43.0576, 41.784, 41.6301, 38.4999, 42.4953" \
+            "0.145798, 1.13606, -0.300074, 1.34172, -0.511331", \
+            "0.916712, 0.276541, 0.743188, 0.922968, 1.28352", \
+            "2.95756, 2.4321, 3.94847, 1.95032, 1.69129", \
+            "10.0945, 8.59784, 11.0903, 8.19046, 8.02574", \
+            "35.6313, 32.4662, 35.6009, 32.9264, 32.6063" \
           );
         }
       }
     }
   }
   cell (ulsca_div23_conv) {
-    area : 68.9472;
-    cell_leakage_power : 9.93349e+06;
+    area : 45.36;
+    cell_leakage_power : 9.93348e+06;
     leakage_power () {
       when : "!CLK & !MC & !OUT";
-      value : 2836.21;
+      value : 2834.61;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !MC & OUT";
-      value : 2836.21;
+      value : 2834.61;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & MC & !OUT";
-      value : 2241.92;
+      value : 2240.67;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & MC & OUT";
-      value : 2241.92;
+      value : 2240.67;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -647,40 +647,40 @@ library (ulsca_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 9.40244;
-      rise_capacitance : 9.45504;
-      fall_capacitance : 9.34984;
-      max_transition : 1.25;
+      capacitance : 3.66078;
+      rise_capacitance : 3.69462;
+      fall_capacitance : 3.62694;
+      max_transition : 1.12;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (pin_energy_ulsca_div23_conv) {
-          index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
-          values ("1.56012, 1.48962, 1.3603, 1.27861, 1.50023");
+          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+          values ("1.80038, 1.76692, 1.70069, 1.69943, 1.95544");
         }
         fall_power (pin_energy_ulsca_div23_conv) {
-          index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
-          values ("6.5525, 6.46411, 6.35718, 6.30812, 6.53188");
+          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+          values ("3.51362, 3.47693, 3.43418, 3.44237, 3.68548");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_ulsca_div23_conv) {
-          index_1 ("0.01, 0.1118, 1.25");
-          index_2 ("0.01, 0.1118, 1.25");
+          index_1 ("0.01, 0.1058, 1.12");
+          index_2 ("0.01, 0.1058, 1.12");
           values ( \
-            "0.174414, 0.218002, 0.499658", \
-            "0.141152, 0.184275, 0.4652", \
-            "-0.0421875, 0.0112096, 0.310718" \
+            "0.119987, 0.162627, 0.374683", \
+            "0.0867344, 0.128387, 0.34199", \
+            "-0.0375895, 0.00387158, 0.220052" \
           );
         }
         fall_constraint (constraint_ulsca_div23_conv) {
-          index_1 ("0.01, 0.1118, 1.25");
-          index_2 ("0.01, 0.1118, 1.25");
+          index_1 ("0.01, 0.1058, 1.12");
+          index_2 ("0.01, 0.1058, 1.12");
           values ( \
-            "0.283268, 0.31524, 0.59458", \
-            "0.323082, 0.355251, 0.633344", \
-            "0.468018, 0.50023, 0.772721" \
+            "0.192969, 0.227678, 0.437736", \
+            "0.229227, 0.264216, 0.473624", \
+            "0.390446, 0.425874, 0.631592" \
           );
         }
       }
@@ -688,21 +688,21 @@ library (ulsca_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_ulsca_div23_conv) {
-          index_1 ("0.01, 0.1118, 1.25");
-          index_2 ("0.01, 0.1118, 1.25");
+          index_1 ("0.01, 0.1058, 1.12");
+          index_2 ("0.01, 0.1058, 1.12");
           values ( \
-            "-0.137305, -0.180361, -0.458789", \
-            "-0.0972383, -0.140581, -0.417559", \
-            "0.130518, 0.0826711, -0.209473" \
+            "-0.0878255, -0.130102, -0.341943", \
+            "-0.0464648, -0.0874518, -0.301983", \
+            "0.128532, 0.0877559, -0.129069" \
           );
         }
         fall_constraint (constraint_ulsca_div23_conv) {
-          index_1 ("0.01, 0.1118, 1.25");
-          index_2 ("0.01, 0.1118, 1.25");
+          index_1 ("0.01, 0.1058, 1.12");
+          index_2 ("0.01, 0.1058, 1.12");
           values ( \
-            "0.0123698, -0.297988, -0.573486", \
-            "0.0486191, -0.336254, -0.610925", \
-            "-0.362549, -0.39514, -0.669149" \
+            "-0.170703, -0.205994, -0.413485", \
+            "-0.202896, -0.238167, -0.443941", \
+            "-0.230387, -0.264558, -0.470785" \
           );
         }
       }
@@ -712,31 +712,31 @@ library (ulsca_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 15.1196;
-      rise_capacitance : 15.1432;
-      fall_capacitance : 15.0959;
-      max_transition : 1.25;
+      capacitance : 10.147;
+      rise_capacitance : 10.1904;
+      fall_capacitance : 10.1037;
+      max_transition : 1.12;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (pin_energy_ulsca_div23_conv) {
-          index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
-          values ("23.1213, 22.664, 22.0164, 21.8292, 23.7577");
+          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+          values ("14.4259, 13.9894, 13.3508, 13.2758, 16.3141");
         }
         fall_power (pin_energy_ulsca_div23_conv) {
-          index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
-          values ("14.5503, 14.3968, 14.1608, 14.0097, 14.4528");
+          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
+          values ("11.6834, 11.5195, 11.3174, 11.2507, 11.7318");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (pulse_ulsca_div23_conv) {
-          index_1 ("0.01, 0.1118, 1.25");
-          values ("0.198958, 0.25396, 1.30794");
+          index_1 ("0.01, 0.1058, 1.12");
+          values ("0.127083, 0.179859, 1.15859");
         }
         fall_constraint (pulse_ulsca_div23_conv) {
-          index_1 ("0.01, 0.1118, 1.25");
-          values ("0.0822917, 0.158512, 0.949056");
+          index_1 ("0.01, 0.1058, 1.12");
+          values ("0.0677083, 0.138225, 1.07487");
         }
       }
     }
@@ -750,47 +750,47 @@ library (ulsca_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_ulsca_div23_conv) {
-          index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
+          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.17547, 0.182627, 0.198868, 0.235748, 0.322455", \
-            "0.18733, 0.194646, 0.211213, 0.248582, 0.335565", \
-            "0.221788, 0.229196, 0.246139, 0.284481, 0.372912", \
-            "0.321664, 0.329518, 0.347168, 0.386627, 0.476864", \
-            "0.503858, 0.513085, 0.533099, 0.57505, 0.6661" \
+            "0.12385, 0.130755, 0.146779, 0.184076, 0.272668", \
+            "0.134524, 0.141548, 0.157784, 0.195348, 0.284021", \
+            "0.16585, 0.172984, 0.189542, 0.227811, 0.317277", \
+            "0.24515, 0.252428, 0.26921, 0.308081, 0.398365", \
+            "0.35962, 0.367978, 0.386294, 0.425934, 0.515738" \
           );
         }
         rise_transition (delay_ulsca_div23_conv) {
-          index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
+          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.090519, 0.100103, 0.123099, 0.178432, 0.30941", \
-            "0.090883, 0.100352, 0.123291, 0.178582, 0.309296", \
-            "0.091956, 0.101351, 0.124055, 0.178995, 0.309217", \
-            "0.096809, 0.105645, 0.127427, 0.181188, 0.30986", \
-            "0.125992, 0.132859, 0.150069, 0.195246, 0.314739" \
+            "0.073392, 0.083262, 0.106785, 0.16305, 0.293479", \
+            "0.073707, 0.083489, 0.10699, 0.163143, 0.293369", \
+            "0.074223, 0.083926, 0.107341, 0.163286, 0.29329", \
+            "0.077223, 0.08686, 0.10953, 0.164462, 0.293806", \
+            "0.104049, 0.110876, 0.128507, 0.175696, 0.297731" \
           );
         }
         cell_fall (delay_ulsca_div23_conv) {
-          index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
+          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.23437, 0.241349, 0.257572, 0.295707, 0.385475", \
-            "0.248379, 0.255304, 0.271498, 0.309464, 0.398973", \
-            "0.285561, 0.292474, 0.308591, 0.346265, 0.435217", \
-            "0.380665, 0.38764, 0.403835, 0.441295, 0.529071", \
-            "0.564673, 0.571755, 0.588082, 0.625674, 0.713483" \
+            "0.184409, 0.191234, 0.207259, 0.244747, 0.332689", \
+            "0.198363, 0.20519, 0.221152, 0.258524, 0.346392", \
+            "0.232531, 0.239344, 0.255256, 0.292428, 0.380028", \
+            "0.311907, 0.318756, 0.334701, 0.371673, 0.458564", \
+            "0.45764, 0.464565, 0.480638, 0.517848, 0.605126" \
           );
         }
         fall_transition (delay_ulsca_div23_conv) {
-          index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
+          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.077439, 0.085725, 0.105483, 0.153092, 0.268577", \
-            "0.077503, 0.085806, 0.105574, 0.153148, 0.2686", \
-            "0.077642, 0.085918, 0.105674, 0.153236, 0.268642", \
-            "0.077429, 0.085739, 0.105564, 0.153219, 0.268675", \
-            "0.080405, 0.088647, 0.10837, 0.156057, 0.272237" \
+            "0.066321, 0.074691, 0.094573, 0.142621, 0.259044", \
+            "0.066259, 0.074624, 0.09452, 0.14267, 0.259048", \
+            "0.066272, 0.074638, 0.094523, 0.142705, 0.259071", \
+            "0.066435, 0.074749, 0.094669, 0.142847, 0.259141", \
+            "0.067796, 0.076073, 0.095973, 0.144249, 0.260853" \
           );
         }
       }
@@ -798,25 +798,25 @@ library (ulsca_slow_1p08V_125C) {
         related_pin : "CLK";
         related_pg_pin : VDD;
         rise_power (energy_ulsca_div23_conv) {
-          index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
+          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "19.9609, 19.9308, 19.8153, 19.5043, 18.9762", \
-            "19.6857, 19.671, 19.5994, 19.3545, 18.8603", \
-            "19.1051, 19.0984, 19.0633, 18.935, 18.6179", \
-            "18.5446, 18.5472, 18.5372, 18.5012, 18.4185", \
-            "19.5158, 19.5329, 19.5614, 19.5832, 19.5865" \
+            "15.3095, 15.2967, 15.2313, 15.07, 14.841", \
+            "14.9933, 14.9935, 14.9647, 14.8434, 14.632", \
+            "14.3952, 14.4132, 14.4256, 14.3937, 14.2836", \
+            "14.062, 14.0976, 14.1424, 14.1585, 14.156", \
+            "14.9151, 15.022, 15.1949, 15.3834, 15.4489" \
           );
         }
         fall_power (energy_ulsca_div23_conv) {
-          index_1 ("0.01, 0.03344, 0.1118, 0.3738, 1.25");
+          index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "19.2716, 19.2891, 19.3377, 19.4985, 19.9092", \
-            "18.9118, 18.9272, 18.9649, 19.1029, 19.4842", \
-            "18.4021, 18.412, 18.4373, 18.5324, 18.8359", \
-            "18.1966, 18.215, 18.2488, 18.3135, 18.4551", \
-            "19.1751, 19.1894, 19.2144, 19.2413, 19.3022" \
+            "14.3397, 14.3545, 14.3862, 14.4677, 14.6541", \
+            "13.9988, 14.0103, 14.0349, 14.1081, 14.2872", \
+            "13.5704, 13.5802, 13.5949, 13.6417, 13.7835", \
+            "13.4203, 13.4302, 13.4485, 13.4662, 13.5117", \
+            "14.0369, 14.0528, 14.0765, 14.1064, 14.1383" \
           );
         }
       }

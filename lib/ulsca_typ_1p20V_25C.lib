@@ -27,7 +27,7 @@ library (ulsca_typ_1p20V_25C) {
   default_inout_pin_cap : 0;
   default_input_pin_cap : 0;
   default_output_pin_cap : 0;
-  default_max_transition : 0.713;
+  default_max_transition : 0.668;
   default_operating_conditions : ulsca_typ_1p20V_25C;
   operating_conditions (ulsca_typ_1p20V_25C) {
     process : 1;
@@ -38,84 +38,84 @@ library (ulsca_typ_1p20V_25C) {
   lu_table_template (delay_ulsca_tspc_dff) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.02906, 0.08444, 0.2454, 0.713");
+    index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
     index_2 ("1, 2.378, 5.657, 13.45, 32");
   }
   lu_table_template (constraint_ulsca_tspc_dff) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.01, 0.08444, 0.713");
-    index_2 ("0.01, 0.08444, 0.713");
+    index_1 ("0.01, 0.08173, 0.668");
+    index_2 ("0.01, 0.08173, 0.668");
   }
   lu_table_template (pulse_ulsca_tspc_dff) {
     variable_1 : related_pin_transition;
-    index_1 ("0.01, 0.08444, 0.713");
+    index_1 ("0.01, 0.08173, 0.668");
   }
   power_lut_template (energy_ulsca_tspc_dff) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.02906, 0.08444, 0.2454, 0.713");
+    index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
     index_2 ("1, 2.378, 5.657, 13.45, 32");
   }
   power_lut_template (pin_energy_ulsca_tspc_dff) {
     variable_1 : input_transition_time;
-    index_1 ("0.01, 0.02906, 0.08444, 0.2454, 0.713");
+    index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
   }
   lu_table_template (delay_ulsca_etspc_dff) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
+    index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
     index_2 ("1, 2.378, 5.657, 13.45, 32");
   }
   lu_table_template (constraint_ulsca_etspc_dff) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.01, 0.09011, 0.812");
-    index_2 ("0.01, 0.09011, 0.812");
+    index_1 ("0.01, 0.08173, 0.668");
+    index_2 ("0.01, 0.08173, 0.668");
   }
   lu_table_template (pulse_ulsca_etspc_dff) {
     variable_1 : related_pin_transition;
-    index_1 ("0.01, 0.09011, 0.812");
+    index_1 ("0.01, 0.08173, 0.668");
   }
   power_lut_template (energy_ulsca_etspc_dff) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
+    index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
     index_2 ("1, 2.378, 5.657, 13.45, 32");
   }
   power_lut_template (pin_energy_ulsca_etspc_dff) {
     variable_1 : input_transition_time;
-    index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
+    index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
   }
   lu_table_template (delay_ulsca_div23_conv) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
+    index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
     index_2 ("1, 2.378, 5.657, 13.45, 32");
   }
   lu_table_template (constraint_ulsca_div23_conv) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.01, 0.09105, 0.829");
-    index_2 ("0.01, 0.09105, 0.829");
+    index_1 ("0.01, 0.08532, 0.728");
+    index_2 ("0.01, 0.08532, 0.728");
   }
   lu_table_template (pulse_ulsca_div23_conv) {
     variable_1 : related_pin_transition;
-    index_1 ("0.01, 0.09105, 0.829");
+    index_1 ("0.01, 0.08532, 0.728");
   }
   power_lut_template (energy_ulsca_div23_conv) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
+    index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
     index_2 ("1, 2.378, 5.657, 13.45, 32");
   }
   power_lut_template (pin_energy_ulsca_div23_conv) {
     variable_1 : input_transition_time;
-    index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
+    index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
   }
   cell (ulsca_tspc_dff) {
-    area : 21.7728;
-    cell_leakage_power : 7323.14;
+    area : 16.3296;
+    cell_leakage_power : 7323.09;
     leakage_power () {
       when : "!D & !CLK & !QN";
       value : 132.72;
@@ -128,7 +128,7 @@ library (ulsca_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "D & !CLK & !QN";
-      value : 109.746;
+      value : 109.745;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -138,7 +138,7 @@ library (ulsca_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!D & CLK & !QN";
-      value : 129.294;
+      value : 129.285;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -148,12 +148,12 @@ library (ulsca_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "D & CLK & !QN";
-      value : 28921;
+      value : 28920.7;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & CLK & QN";
-      value : 28920.6;
+      value : 28920.5;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -172,40 +172,40 @@ library (ulsca_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 2.84429;
-      rise_capacitance : 2.84142;
-      fall_capacitance : 2.84716;
-      max_transition : 0.713;
+      capacitance : 2.90074;
+      rise_capacitance : 2.92894;
+      fall_capacitance : 2.87255;
+      max_transition : 0.668;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (pin_energy_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.02906, 0.08444, 0.2454, 0.713");
-          values ("0.502203, 0.388309, 0.298549, 0.387135, 1.06076");
+          index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
+          values ("-0.0786445, -0.197576, -0.281221, -0.182781, 0.468595");
         }
         fall_power (pin_energy_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.02906, 0.08444, 0.2454, 0.713");
-          values ("4.79778, 4.72859, 4.67743, 4.68385, 5.13133");
+          index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
+          values ("4.43388, 4.36074, 4.31183, 4.3362, 4.83931");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.08444, 0.713");
-          index_2 ("0.01, 0.08444, 0.713");
+          index_1 ("0.01, 0.08173, 0.668");
+          index_2 ("0.01, 0.08173, 0.668");
           values ( \
-            "-0.00865885, 0.0103551, 0.063457", \
-            "-0.0340238, -0.0172161, 0.0207224", \
-            "-0.107524, -0.0885411, -0.0784863" \
+            "-0.00865885, 0.00882285, 0.0489941", \
+            "-0.0323505, -0.0170397, 0.00903101", \
+            "-0.0979883, -0.0812791, -0.0759115" \
           );
         }
         fall_constraint (constraint_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.08444, 0.713");
-          index_2 ("0.01, 0.08444, 0.713");
+          index_1 ("0.01, 0.08173, 0.668");
+          index_2 ("0.01, 0.08173, 0.668");
           values ( \
-            "0.060612, 0.0857992, 0.188608", \
-            "0.0813613, 0.10674, 0.188385", \
-            "0.162168, 0.182734, 0.24854" \
+            "0.0531901, 0.0779352, 0.165566", \
+            "0.0749942, 0.0954224, 0.166171", \
+            "0.146982, 0.162558, 0.220833" \
           );
         }
       }
@@ -213,21 +213,21 @@ library (ulsca_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.08444, 0.713");
-          index_2 ("0.01, 0.08444, 0.713");
+          index_1 ("0.01, 0.08173, 0.668");
+          index_2 ("0.01, 0.08173, 0.668");
           values ( \
-            "0.0333984, 0.0221895, 0.063457", \
-            "0.0636098, 0.0533701, 0.103612", \
-            "0.169219, 0.152592, 0.1686" \
+            "0.0296875, 0.0205867, 0.0675781", \
+            "0.0573485, 0.0494152, 0.108372", \
+            "0.152051, 0.135465, 0.155964" \
           );
         }
         fall_constraint (constraint_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.08444, 0.713");
-          index_2 ("0.01, 0.08444, 0.713");
+          index_1 ("0.01, 0.08173, 0.668");
+          index_2 ("0.01, 0.08173, 0.668");
           values ( \
-            "-0.0284505, -0.0488168, -0.0916602", \
-            "-0.0502961, -0.0688646, -0.109264", \
-            "-0.0493555, -0.064051, -0.111916" \
+            "-0.0259766, -0.0455847, -0.0878516", \
+            "-0.0470552, -0.0630469, -0.0993411", \
+            "-0.0456152, -0.0559922, -0.100755" \
           );
         }
       }
@@ -237,31 +237,31 @@ library (ulsca_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 5.44147;
-      rise_capacitance : 5.43756;
-      fall_capacitance : 5.44928;
-      max_transition : 0.713;
+      capacitance : 5.18681;
+      rise_capacitance : 5.18507;
+      fall_capacitance : 5.19028;
+      max_transition : 0.668;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (pin_energy_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.02906, 0.08444, 0.2454, 0.713");
-          values ("1.43048, 1.15433, 0.838116, 0.916244, 2.0457");
+          index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
+          values ("1.16555, 0.92031, 0.642394, 0.737723, 1.79535");
         }
         fall_power (pin_energy_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.02906, 0.08444, 0.2454, 0.713");
-          values ("6.83488, 6.67174, 6.50429, 6.55244, 7.28165");
+          index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
+          values ("6.15288, 6.00587, 5.86949, 5.94422, 6.65605");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (pulse_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.08444, 0.713");
-          values ("0.0614583, 0.11142, 0.706525");
+          index_1 ("0.01, 0.08173, 0.668");
+          values ("0.05625, 0.104097, 0.659033");
         }
         fall_constraint (pulse_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.08444, 0.713");
-          values ("0.05625, 0.105315, 0.523924");
+          index_1 ("0.01, 0.08173, 0.668");
+          values ("0.05, 0.0980628, 0.487285");
         }
       }
     }
@@ -275,47 +275,47 @@ library (ulsca_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.02906, 0.08444, 0.2454, 0.713");
+          index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.0692483, 0.0740243, 0.0843433, 0.106983, 0.158856", \
-            "0.0787837, 0.0836177, 0.0940157, 0.116742, 0.168706", \
-            "0.100841, 0.105769, 0.116341, 0.139273, 0.191445", \
-            "0.142987, 0.148657, 0.160285, 0.184257, 0.236964", \
-            "0.212749, 0.219917, 0.233852, 0.259999, 0.313782" \
+            "0.0633193, 0.0682443, 0.0786783, 0.101321, 0.153183", \
+            "0.072863, 0.077876, 0.088421, 0.111183, 0.163112", \
+            "0.0932503, 0.0983783, 0.109124, 0.132086, 0.184202", \
+            "0.129855, 0.135786, 0.147596, 0.171587, 0.224133", \
+            "0.191038, 0.19854, 0.212584, 0.238491, 0.291978" \
           );
         }
         rise_transition (delay_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.02906, 0.08444, 0.2454, 0.713");
+          index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.024381, 0.029735, 0.042326, 0.07247, 0.145924", \
-            "0.024964, 0.030273, 0.042819, 0.072903, 0.146152", \
-            "0.026051, 0.031257, 0.043561, 0.073336, 0.146314", \
-            "0.029184, 0.034213, 0.046054, 0.075056, 0.147071", \
-            "0.038686, 0.04349, 0.054145, 0.080307, 0.149072" \
+            "0.021312, 0.026659, 0.039192, 0.069315, 0.142694", \
+            "0.022017, 0.027345, 0.039807, 0.069746, 0.143021", \
+            "0.023232, 0.028386, 0.040599, 0.070186, 0.143261", \
+            "0.025769, 0.030844, 0.042615, 0.071662, 0.143689", \
+            "0.034019, 0.038878, 0.049624, 0.075843, 0.145176" \
           );
         }
         cell_fall (delay_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.02906, 0.08444, 0.2454, 0.713");
+          index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.0268043, 0.0324063, 0.0451643, 0.0744733, 0.143335", \
-            "0.0349757, 0.0406397, 0.0535837, 0.0833697, 0.153251", \
-            "0.0560007, 0.0633607, 0.0772257, 0.107481, 0.178646", \
-            "0.086342, 0.100726, 0.127064, 0.171539, 0.247032", \
-            "0.104674, 0.134059, 0.186733, 0.27356, 0.408694" \
+            "0.0227583, 0.0283953, 0.0412023, 0.0706023, 0.139675", \
+            "0.030684, 0.036381, 0.049369, 0.079203, 0.149292", \
+            "0.0493473, 0.0574123, 0.0719773, 0.102283, 0.173844", \
+            "0.074046, 0.089718, 0.117275, 0.162532, 0.238137", \
+            "0.0837647, 0.115617, 0.17034, 0.257796, 0.390752" \
           );
         }
         fall_transition (delay_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.02906, 0.08444, 0.2454, 0.713");
+          index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.019299, 0.026445, 0.043295, 0.083427, 0.178734", \
-            "0.019705, 0.026946, 0.044107, 0.084789, 0.181697", \
-            "0.027901, 0.033369, 0.047893, 0.086781, 0.185618", \
-            "0.053169, 0.062201, 0.080182, 0.112401, 0.195737", \
-            "0.111573, 0.127608, 0.158483, 0.211264, 0.298196" \
+            "0.015841, 0.02299, 0.039887, 0.080002, 0.175307", \
+            "0.016206, 0.023391, 0.040668, 0.081466, 0.178477", \
+            "0.025064, 0.030834, 0.044759, 0.083291, 0.182266", \
+            "0.048056, 0.057655, 0.076001, 0.108081, 0.191115", \
+            "0.101132, 0.118414, 0.149316, 0.201767, 0.284655" \
           );
         }
       }
@@ -323,32 +323,32 @@ library (ulsca_typ_1p20V_25C) {
         related_pin : "CLK";
         related_pg_pin : VDD;
         rise_power (energy_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.02906, 0.08444, 0.2454, 0.713");
+          index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "5.74123, 5.79053, 5.84853, 5.90249, 5.93484", \
-            "5.3241, 5.37424, 5.4267, 5.48232, 5.5349", \
-            "4.75923, 4.80608, 4.87078, 4.96066, 5.06431", \
-            "4.47896, 4.53084, 4.61476, 4.74332, 4.89299", \
-            "5.50122, 5.53135, 5.58859, 5.70194, 5.88923" \
+            "4.31248, 4.37078, 4.43422, 4.48807, 4.52291", \
+            "3.94301, 4.00026, 4.05642, 4.1143, 4.16299", \
+            "3.46767, 3.51766, 3.58354, 3.67283, 3.76464", \
+            "3.2867, 3.33835, 3.41984, 3.54463, 3.67474", \
+            "4.31465, 4.34404, 4.39643, 4.49802, 4.68794" \
           );
         }
         fall_power (energy_ulsca_tspc_dff) {
-          index_1 ("0.01, 0.02906, 0.08444, 0.2454, 0.713");
+          index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "-0.468878, -0.50476, -0.562976, -0.610569, -0.649429", \
-            "-0.603219, -0.640444, -0.690434, -0.739743, -0.771659", \
-            "-0.726244, -0.765917, -0.821133, -0.872143, -0.905624", \
-            "-0.72459, -0.782749, -0.86307, -0.938334, -0.985642", \
-            "-0.423519, -0.547318, -0.716885, -0.873788, -0.980278" \
+            "-0.572588, -0.616669, -0.663337, -0.707845, -0.737007", \
+            "-0.688908, -0.727225, -0.776961, -0.818492, -0.843821", \
+            "-0.78754, -0.829889, -0.882782, -0.927663, -0.955385", \
+            "-0.770638, -0.835293, -0.913356, -0.981422, -1.02239", \
+            "-0.485281, -0.621257, -0.786217, -0.92795, -1.01973" \
           );
         }
       }
     }
   }
   cell (ulsca_etspc_dff) {
-    area : 21.7728;
+    area : 14.5152;
     cell_leakage_power : 3.88957e+07;
     leakage_power () {
       when : "!D & !CLK & !QN";
@@ -382,12 +382,12 @@ library (ulsca_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "D & CLK & !QN";
-      value : 1490.62;
+      value : 1490.58;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & CLK & QN";
-      value : 1490.63;
+      value : 1490.59;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -406,40 +406,40 @@ library (ulsca_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.80693;
-      rise_capacitance : 0.88396;
-      fall_capacitance : 0.7299;
-      max_transition : 0.812;
+      capacitance : 0.62577;
+      rise_capacitance : 0.65396;
+      fall_capacitance : 0.59759;
+      max_transition : 0.668;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (pin_energy_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
-          values ("1.34919, 2.59014, 3.84952, 8.03433, 22.3103");
+          index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
+          values ("1.90774, 2.60179, 4.27371, 6.9516, 18.3678");
         }
         fall_power (pin_energy_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
-          values ("-2.19763, -1.87616, -3.03444, -7.56722, -17.708");
+          index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
+          values ("-1.06282, -1.96261, -3.6274, -5.65074, -13.3271");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.09011, 0.812");
-          index_2 ("0.01, 0.09011, 0.812");
+          index_1 ("0.01, 0.08173, 0.668");
+          index_2 ("0.01, 0.08173, 0.668");
           values ( \
-            "0.00123698, 0.0254618, 0.18084", \
-            "0.00898652, 0.0316535, 0.144822", \
-            "0.115963, 0.133199, 0.135625" \
+            "0.0061849, 0.0294095, 0.172324", \
+            "0.0132343, 0.0340794, 0.130046", \
+            "0.0957148, 0.107922, 0.106276" \
           );
         }
         fall_constraint (constraint_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.09011, 0.812");
-          index_2 ("0.01, 0.09011, 0.812");
+          index_1 ("0.01, 0.08173, 0.668");
+          index_2 ("0.01, 0.08173, 0.668");
           values ( \
-            "0.107617, 0.0883675, 0.0654102", \
-            "0.148278, 0.130131, 0.132497", \
-            "0.480957, 0.462198, 0.498906" \
+            "0.0804036, 0.0647009, 0.0489941", \
+            "0.117638, 0.102238, 0.108372", \
+            "0.386885, 0.372077, 0.386458" \
           );
         }
       }
@@ -447,21 +447,21 @@ library (ulsca_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.09011, 0.812");
-          index_2 ("0.01, 0.09011, 0.812");
+          index_1 ("0.01, 0.08173, 0.668");
+          index_2 ("0.01, 0.08173, 0.668");
           values ( \
-            "0.0494792, 0.0269596, 0.0384766", \
-            "0.0524214, 0.0281365, 0.066762", \
-            "0.0884961, 0.0647078, 0.0306771" \
+            "0.0346354, 0.0176457, 0.0253418", \
+            "0.0367619, 0.0187437, 0.0505736", \
+            "0.0591309, 0.0415426, 0.040026" \
           );
         }
         fall_constraint (constraint_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.09011, 0.812");
-          index_2 ("0.01, 0.09011, 0.812");
+          index_1 ("0.01, 0.08173, 0.668");
+          index_2 ("0.01, 0.08173, 0.668");
           values ( \
-            "-0.00989583, 0.011982, 0.136592", \
-            "-0.0434349, -0.0211023, 0.0914126", \
-            "-0.116354, -0.093521, -0.0942604" \
+            "-0.00371094, 0.0147048, 0.121641", \
+            "-0.0323505, -0.0153357, 0.0740542", \
+            "-0.070957, -0.0577984, -0.0676302" \
           );
         }
       }
@@ -471,31 +471,31 @@ library (ulsca_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 4.12718;
-      rise_capacitance : 4.12052;
-      fall_capacitance : 4.14051;
-      max_transition : 0.812;
+      capacitance : 3.68035;
+      rise_capacitance : 3.67582;
+      fall_capacitance : 3.68939;
+      max_transition : 0.668;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (pin_energy_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
-          values ("0.0790859, -0.883355, -0.341208, 3.15218, 9.45021");
+          index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
+          values ("-1.55551, -0.707307, 0.698382, 1.1057, 5.55273");
         }
         fall_power (pin_energy_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
-          values ("3.22554, 1.09848, -2.26509, -12.12, -38.5404");
+          index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
+          values ("2.59981, 2.13372, -1.99224, -8.84399, -31.0021");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (pulse_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.09011, 0.812");
-          values ("0.08125, 0.139126, 0.731208");
+          index_1 ("0.01, 0.08173, 0.668");
+          values ("0.078125, 0.129745, 0.616429");
         }
         fall_constraint (pulse_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.09011, 0.812");
-          values ("0.140625, 0.215724, 0.784443");
+          index_1 ("0.01, 0.08173, 0.668");
+          values ("0.109375, 0.176513, 0.625749");
         }
       }
     }
@@ -509,47 +509,47 @@ library (ulsca_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
+          index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.0731353, 0.0793283, 0.0917953, 0.116993, 0.171457", \
-            "0.0715707, 0.0778157, 0.0903787, 0.115684, 0.170282", \
-            "0.0655507, 0.0731737, 0.0877217, 0.113978, 0.168723", \
-            "0.0439527, 0.0524367, 0.0677677, 0.0953257, 0.151118", \
-            "-0.0317813, -0.0188173, 0.00345267, 0.0402827, 0.105131" \
+            "0.0577553, 0.0634993, 0.0752313, 0.0995223, 0.153466", \
+            "0.056831, 0.062638, 0.074481, 0.098913, 0.152944", \
+            "0.0509643, 0.0578843, 0.0715763, 0.0973523, 0.151689", \
+            "0.035385, 0.043151, 0.0573, 0.083332, 0.137772", \
+            "-0.0234333, -0.0117503, 0.00844367, 0.0423677, 0.103837" \
           );
         }
         rise_transition (delay_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
+          index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.031111, 0.037108, 0.051258, 0.085295, 0.169634", \
-            "0.031817, 0.037802, 0.051851, 0.085576, 0.169688", \
-            "0.037798, 0.043372, 0.056389, 0.088681, 0.171226", \
-            "0.035316, 0.04045, 0.052473, 0.08261, 0.16863", \
-            "0.055017, 0.060577, 0.072917, 0.101141, 0.168832" \
+            "0.027407, 0.033397, 0.047528, 0.08208, 0.167376", \
+            "0.028152, 0.034042, 0.048109, 0.08255, 0.167981", \
+            "0.030954, 0.037757, 0.05166, 0.084817, 0.169001", \
+            "0.031189, 0.036171, 0.047987, 0.078236, 0.165525", \
+            "0.047805, 0.053127, 0.065194, 0.093283, 0.16111" \
           );
         }
         cell_fall (delay_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
+          index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.0542273, 0.0730133, 0.115602, 0.211823, 0.427684", \
-            "0.0607217, 0.0795567, 0.122222, 0.218371, 0.434626", \
-            "0.0818147, 0.100502, 0.143069, 0.239356, 0.454917", \
-            "0.120189, 0.151202, 0.205824, 0.303009, 0.518324", \
-            "0.13063, 0.191678, 0.2961, 0.461069, 0.711127" \
+            "0.0516933, 0.0701723, 0.112401, 0.207865, 0.423477", \
+            "0.057913, 0.076382, 0.118573, 0.214082, 0.429705", \
+            "0.0766423, 0.0950043, 0.137087, 0.232684, 0.448331", \
+            "0.111805, 0.140431, 0.191121, 0.286316, 0.501791", \
+            "0.12932, 0.183425, 0.276978, 0.424624, 0.655764" \
           );
         }
         fall_transition (delay_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
+          index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.04449, 0.068167, 0.12449, 0.25829, 0.577127", \
-            "0.04444, 0.068158, 0.124592, 0.258267, 0.577116", \
-            "0.047421, 0.068889, 0.124527, 0.258624, 0.577316", \
-            "0.083082, 0.104188, 0.146408, 0.263661, 0.576766", \
-            "0.166066, 0.202361, 0.269478, 0.385681, 0.635569" \
+            "0.043597, 0.067288, 0.123697, 0.257378, 0.575971", \
+            "0.043623, 0.067226, 0.123459, 0.257398, 0.576094", \
+            "0.045906, 0.067712, 0.123417, 0.257758, 0.577101", \
+            "0.076719, 0.09678, 0.139397, 0.260188, 0.576028", \
+            "0.147009, 0.180093, 0.241667, 0.348286, 0.610148" \
           );
         }
       }
@@ -557,51 +557,51 @@ library (ulsca_typ_1p20V_25C) {
         related_pin : "CLK";
         related_pg_pin : VDD;
         rise_power (energy_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
+          index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "-1.67607, -2.00267, -2.69944, -4.23227, -7.70359", \
-            "-2.02004, -2.34734, -3.04986, -4.58199, -8.04968", \
-            "-2.53253, -2.81153, -3.46363, -4.98138, -8.4745", \
-            "-6.64218, -6.7704, -7.12047, -8.08827, -10.7354", \
-            "-19.6884, -19.7917, -20.075, -20.8758, -22.966" \
+            "-1.74971, -2.0504, -2.72491, -4.21557, -7.63785", \
+            "-2.04633, -2.35239, -3.01899, -4.50777, -7.93181", \
+            "-2.59987, -2.82904, -3.40614, -4.83801, -8.25423", \
+            "-6.12381, -6.24113, -6.57755, -7.53808, -10.1933", \
+            "-16.5262, -16.6212, -16.9005, -17.7016, -19.8094" \
           );
         }
         fall_power (energy_ulsca_etspc_dff) {
-          index_1 ("0.01, 0.03002, 0.09011, 0.2705, 0.812");
+          index_1 ("0.01, 0.02859, 0.08173, 0.2337, 0.668");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "2.87672, 2.63456, 2.07716, 1.87305, 1.86792", \
-            "3.07842, 3.57897, 1.74202, 3.20354, 0.333452", \
-            "4.18056, 4.55032, 4.73551, 2.94165, 3.40892", \
-            "12.8482, 13.5107, 14.0209, 12.7024, 12.5049", \
-            "38.2109, 38.1728, 36.6653, 41.0752, 36.8849" \
+            "0.738209, 1.84392, 1.38139, 1.51857, -0.683841", \
+            "2.7067, 0.222246, 3.7293, 1.30122, 1.81341", \
+            "5.71557, 5.11078, 5.42178, 2.40654, 2.77915", \
+            "12.7971, 13.7608, 13.8605, 12.9648, 10.4428", \
+            "31.468, 33.3308, 34.3763, 33.0452, 28.9538" \
           );
         }
       }
     }
   }
   cell (ulsca_div23_conv) {
-    area : 68.9472;
+    area : 45.36;
     cell_leakage_power : 2.44594e+07;
     leakage_power () {
       when : "!CLK & !MC & !OUT";
-      value : 10876.3;
+      value : 10876.1;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !MC & OUT";
-      value : 10876.3;
+      value : 10876.1;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & MC & !OUT";
-      value : 6693.96;
+      value : 6693.97;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & MC & OUT";
-      value : 6693.96;
+      value : 6693.97;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -647,40 +647,40 @@ library (ulsca_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 9.46766;
-      rise_capacitance : 9.52057;
-      fall_capacitance : 9.41475;
-      max_transition : 0.829;
+      capacitance : 3.72662;
+      rise_capacitance : 3.76008;
+      fall_capacitance : 3.69315;
+      max_transition : 0.728;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (pin_energy_ulsca_div23_conv) {
-          index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
-          values ("1.822, 1.71605, 1.55853, 1.51577, 1.88925");
+          index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
+          values ("2.20317, 2.14735, 2.07541, 2.11734, 2.51278");
         }
         fall_power (pin_energy_ulsca_div23_conv) {
-          index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
-          values ("8.00493, 7.88444, 7.77394, 7.78057, 8.18808");
+          index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
+          values ("4.34477, 4.29652, 4.25771, 4.31963, 4.71883");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_ulsca_div23_conv) {
-          index_1 ("0.01, 0.09105, 0.829");
-          index_2 ("0.01, 0.09105, 0.829");
+          index_1 ("0.01, 0.08532, 0.728");
+          index_2 ("0.01, 0.08532, 0.728");
           values ( \
-            "0.103906, 0.136574, 0.290773", \
-            "0.0825448, 0.116467, 0.267719", \
-            "-0.0214665, 0.0187507, 0.179006" \
+            "0.0717448, 0.102269, 0.21624", \
+            "0.0503935, 0.0811852, 0.194789", \
+            "-0.0196582, 0.0114582, 0.125618" \
           );
         }
         fall_constraint (constraint_ulsca_div23_conv) {
-          index_1 ("0.01, 0.09105, 0.829");
-          index_2 ("0.01, 0.09105, 0.829");
+          index_1 ("0.01, 0.08532, 0.728");
+          index_2 ("0.01, 0.08532, 0.728");
           values ( \
-            "0.176888, 0.20261, 0.359076", \
-            "0.205611, 0.231169, 0.386473", \
-            "0.275161, 0.300012, 0.453262" \
+            "0.123698, 0.149698, 0.266279", \
+            "0.148216, 0.176189, 0.290274", \
+            "0.235898, 0.261629, 0.375378" \
           );
         }
       }
@@ -688,21 +688,21 @@ library (ulsca_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_ulsca_div23_conv) {
-          index_1 ("0.01, 0.09105, 0.829");
-          index_2 ("0.01, 0.09105, 0.829");
+          index_1 ("0.01, 0.08532, 0.728");
+          index_2 ("0.01, 0.08532, 0.728");
           values ( \
-            "-0.0828776, -0.115563, -0.267355", \
-            "-0.0555301, -0.0882324, -0.238551", \
-            "0.105381, 0.0302095, -0.124811" \
+            "-0.0544271, -0.0844832, -0.196582", \
+            "-0.0251967, -0.055275, -0.169963", \
+            "0.0679102, 0.0362843, -0.0783268" \
           );
         }
         fall_constraint (constraint_ulsca_div23_conv) {
-          index_1 ("0.01, 0.09105, 0.829");
-          index_2 ("0.01, 0.09105, 0.829");
+          index_1 ("0.01, 0.08532, 0.728");
+          index_2 ("0.01, 0.08532, 0.728");
           values ( \
-            "-0.163281, -0.189103, -0.343464", \
-            "-0.189103, -0.215287, -0.368764", \
-            "-0.193198, -0.2198, -0.374434" \
+            "-0.107617, -0.133395, -0.248408", \
+            "-0.127466, -0.155461, -0.267358", \
+            "-0.119736, -0.145137, -0.260104" \
           );
         }
       }
@@ -712,31 +712,31 @@ library (ulsca_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 15.419;
-      rise_capacitance : 15.4499;
-      fall_capacitance : 15.3882;
-      max_transition : 0.829;
+      capacitance : 10.4461;
+      rise_capacitance : 10.4947;
+      fall_capacitance : 10.3975;
+      max_transition : 0.728;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (pin_energy_ulsca_div23_conv) {
-          index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
-          values ("28.0892, 27.3957, 26.5857, 26.7005, 30.1856");
+          index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
+          values ("17.8705, 17.2122, 16.3565, 16.6642, 21.8637");
         }
         fall_power (pin_energy_ulsca_div23_conv) {
-          index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
-          values ("18.0574, 17.8475, 17.5663, 17.5221, 18.4808");
+          index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
+          values ("14.6256, 14.4125, 14.1984, 14.2388, 15.175");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (pulse_ulsca_div23_conv) {
-          index_1 ("0.01, 0.09105, 0.829");
-          values ("0.11875, 0.16635, 0.836548");
+          index_1 ("0.01, 0.08532, 0.728");
+          values ("0.0791667, 0.124095, 0.788828");
         }
         fall_constraint (pulse_ulsca_div23_conv) {
-          index_1 ("0.01, 0.09105, 0.829");
-          values ("0.0520833, 0.112992, 0.599128");
+          index_1 ("0.01, 0.08532, 0.728");
+          values ("0.04375, 0.099582, 0.738812");
         }
       }
     }
@@ -750,47 +750,47 @@ library (ulsca_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_ulsca_div23_conv) {
-          index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
+          index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.108078, 0.112634, 0.123028, 0.146633, 0.202115", \
-            "0.117403, 0.122051, 0.132653, 0.156639, 0.212416", \
-            "0.142298, 0.146999, 0.157821, 0.182435, 0.239251", \
-            "0.203433, 0.208288, 0.219329, 0.244641, 0.302556", \
-            "0.292497, 0.298372, 0.311128, 0.337885, 0.396027" \
+            "0.0782383, 0.0826713, 0.0929533, 0.116853, 0.173508", \
+            "0.0866307, 0.0911337, 0.101569, 0.125707, 0.1825", \
+            "0.108995, 0.11357, 0.124206, 0.148762, 0.206125", \
+            "0.153299, 0.157958, 0.168711, 0.193364, 0.251218", \
+            "0.204239, 0.209534, 0.221234, 0.246477, 0.303812" \
           );
         }
         rise_transition (delay_ulsca_div23_conv) {
-          index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
+          index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.059396, 0.065736, 0.08094, 0.117335, 0.201025", \
-            "0.059654, 0.065942, 0.081084, 0.117357, 0.200885", \
-            "0.060443, 0.066674, 0.081612, 0.11756, 0.200825", \
-            "0.063467, 0.069466, 0.083856, 0.118837, 0.20154", \
-            "0.082763, 0.087246, 0.098556, 0.128087, 0.204266" \
+            "0.048857, 0.055319, 0.070815, 0.107243, 0.191066", \
+            "0.049024, 0.055478, 0.070937, 0.107217, 0.19098", \
+            "0.0494, 0.055779, 0.071126, 0.107228, 0.190932", \
+            "0.051971, 0.057844, 0.072423, 0.108137, 0.191309", \
+            "0.069089, 0.073536, 0.085013, 0.115365, 0.193634" \
           );
         }
         cell_fall (delay_ulsca_div23_conv) {
-          index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
+          index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.145007, 0.149236, 0.159082, 0.18206, 0.235704", \
-            "0.155611, 0.159813, 0.169628, 0.192473, 0.245988", \
-            "0.180646, 0.184856, 0.194635, 0.217318, 0.270488", \
-            "0.235666, 0.239847, 0.249587, 0.272035, 0.32442", \
-            "0.330608, 0.334874, 0.34474, 0.367331, 0.419705" \
+            "0.115118, 0.119249, 0.128892, 0.151358, 0.203878", \
+            "0.125362, 0.12948, 0.13909, 0.161483, 0.213942", \
+            "0.147708, 0.151812, 0.161402, 0.183683, 0.235965", \
+            "0.191513, 0.195674, 0.205344, 0.227442, 0.279307", \
+            "0.266139, 0.270294, 0.279952, 0.30223, 0.35432" \
           );
         }
         fall_transition (delay_ulsca_div23_conv) {
-          index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
+          index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.047926, 0.052845, 0.06457, 0.092966, 0.162164", \
-            "0.047995, 0.052915, 0.064646, 0.093015, 0.162181", \
-            "0.048051, 0.052953, 0.064681, 0.093063, 0.162206", \
-            "0.04828, 0.053152, 0.064804, 0.093085, 0.162291", \
-            "0.049885, 0.054753, 0.066433, 0.094822, 0.164306" \
+            "0.041017, 0.045986, 0.057827, 0.086651, 0.156508", \
+            "0.040998, 0.045967, 0.057811, 0.086672, 0.156519", \
+            "0.041062, 0.046021, 0.057856, 0.086696, 0.156528", \
+            "0.041616, 0.046527, 0.058291, 0.08705, 0.156619", \
+            "0.042027, 0.04695, 0.058815, 0.087687, 0.157598" \
           );
         }
       }
@@ -798,25 +798,25 @@ library (ulsca_typ_1p20V_25C) {
         related_pin : "CLK";
         related_pg_pin : VDD;
         rise_power (energy_ulsca_div23_conv) {
-          index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
+          index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "24.2714, 24.2384, 24.1113, 23.76, 23.1548", \
-            "23.8032, 23.7918, 23.7184, 23.4592, 22.9254", \
-            "22.9754, 22.9695, 22.941, 22.8278, 22.5438", \
-            "22.5863, 22.5912, 22.59, 22.5506, 22.4847", \
-            "24.4476, 24.472, 24.5059, 24.5209, 24.5428" \
+            "18.7919, 18.784, 18.7225, 18.5515, 18.3109", \
+            "18.2871, 18.2965, 18.2793, 18.1694, 17.9751", \
+            "17.4858, 17.514, 17.5454, 17.5403, 17.4841", \
+            "17.3335, 17.3795, 17.445, 17.4989, 17.542", \
+            "18.9243, 19.0695, 19.3187, 19.5979, 19.7153" \
           );
         }
         fall_power (energy_ulsca_div23_conv) {
-          index_1 ("0.01, 0.03017, 0.09105, 0.2747, 0.829");
+          index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "23.5239, 23.5531, 23.6317, 23.8708, 24.4104", \
-            "23.0094, 23.0351, 23.0948, 23.2963, 23.7997", \
-            "22.3843, 22.4046, 22.4553, 22.6037, 23.0065", \
-            "22.5306, 22.556, 22.6007, 22.6798, 22.8471", \
-            "24.1408, 24.1597, 24.184, 24.2249, 24.2911" \
+            "17.6848, 17.7117, 17.7606, 17.8887, 18.1372", \
+            "17.2284, 17.2452, 17.2844, 17.3924, 17.6308", \
+            "16.7203, 16.7369, 16.7675, 16.843, 17.0312", \
+            "16.7748, 16.7924, 16.8165, 16.8497, 16.9143", \
+            "17.8636, 17.8826, 17.9149, 17.9575, 18.0034" \
           );
         }
       }

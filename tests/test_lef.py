@@ -18,7 +18,7 @@ def test_lef_has_every_port_and_the_site(gds, tmp_path):
     text = lef.write("ulsca_tspc_dff", gds, tmp_path / "a.lef", schematic).read_text()
     for port in ("D", "CLK", "QN", "VDD", "VSS"):
         assert f"  PIN {port}\n" in text
-    assert "SITE CoreSite ;" in text and "CLASS CORE ;" in text and "SIZE 5.76 BY 3.78 ;" in text
+    assert "SITE CoreSite ;" in text and "CLASS CORE ;" in text and "SIZE 4.32 BY 3.78 ;" in text
     assert "USE POWER ;" in text and "USE GROUND ;" in text
     clk = text.split("PIN CLK")[1].split("END CLK")[0]
     assert "LAYER Metal2 ;" in clk and "LAYER Metal1 ;" not in clk

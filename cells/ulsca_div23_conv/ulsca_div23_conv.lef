@@ -33,6 +33,8 @@ MACRO ulsca_div23_conv
         RECT 11.285 2.375 11.495 2.665 ;
         RECT 11.31 1.01 11.47 2.375 ;
         RECT 11.31 2.665 11.47 3.03 ;
+      LAYER Metal2 ;
+        RECT 0.48 2.42 11.535 2.62 ;
     END
   END OUT
   PIN VDD
@@ -124,7 +126,6 @@ MACRO ulsca_div23_conv
       RECT 10.97 1.62 11.13 1.67 ;
       RECT 10.97 1.83 11.13 1.88 ;
     LAYER Metal2 ;
-      RECT 0.48 2.42 11.535 2.62 ;
       RECT 1.78 2.84 3.655 3.04 ;
       RECT 4.775 2.84 6.485 3.04 ;
       RECT 8.76 2.84 10.635 3.04 ;

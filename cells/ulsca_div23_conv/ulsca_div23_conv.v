@@ -19,9 +19,9 @@ module ulsca_div23_conv (CLK, MC, OUT);
   assign OUT = IQ2;
 
   specify
-    (posedge CLK => (OUT : MC)) = (0.158, 0.195);
-    $setuphold(posedge CLK, MC, 0.231, -0.088);
-    $width(posedge CLK, 0.119);
-    $width(negedge CLK, 0.052);
+    (posedge CLK => (OUT : MC)) = (0.124, 0.161);
+    $setuphold(posedge CLK, MC, 0.176, -0.055);
+    $width(posedge CLK, 0.079);
+    $width(negedge CLK, 0.044);
   endspecify
 endmodule

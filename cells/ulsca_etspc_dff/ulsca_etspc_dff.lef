@@ -14,7 +14,7 @@ MACRO ulsca_etspc_dff
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.52 0.4 1.085 0.56 ;
+        RECT 0.52 0.4 0.95 0.61 ;
     END
   END D
   PIN CLK
@@ -60,13 +60,13 @@ MACRO ulsca_etspc_dff
     LAYER Metal1 ;
       RECT 0.49 1.535 0.7 1.825 ;
       RECT 0.54 1.825 0.7 2.71 ;
-      RECT 0.88 0.74 1.9 0.9 ;
-      RECT 0.88 0.9 1.04 2.34 ;
+      RECT 0.88 0.79 1.9 0.95 ;
+      RECT 0.88 0.95 1.04 2.34 ;
       RECT 1.39 1.16 1.55 1.67 ;
       RECT 1.39 1.67 2.4 1.83 ;
       RECT 1.39 1.83 1.55 3.15 ;
-      RECT 1.74 0.69 1.9 0.74 ;
-      RECT 1.74 0.9 1.9 0.95 ;
+      RECT 1.74 0.74 1.9 0.79 ;
+      RECT 1.74 0.95 1.9 1 ;
       RECT 2.24 1.62 2.4 1.67 ;
       RECT 2.24 1.83 2.4 1.88 ;
       RECT 2.98 1.575 3.27 1.89 ;

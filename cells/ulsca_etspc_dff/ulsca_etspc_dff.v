@@ -10,9 +10,9 @@ module ulsca_etspc_dff (D, CLK, QN);
   always @(posedge CLK) QN <= ~D;
 
   specify
-    (posedge CLK => (QN : D)) = (0.088, 0.143);
-    $setuphold(posedge CLK, D, 0.130, 0.028);
-    $width(posedge CLK, 0.081);
-    $width(negedge CLK, 0.141);
+    (posedge CLK => (QN : D)) = (0.072, 0.137);
+    $setuphold(posedge CLK, D, 0.102, 0.019);
+    $width(posedge CLK, 0.078);
+    $width(negedge CLK, 0.109);
   endspecify
 endmodule

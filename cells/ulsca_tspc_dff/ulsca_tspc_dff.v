@@ -10,9 +10,9 @@ module ulsca_tspc_dff (D, CLK, QN);
   always @(posedge CLK) QN <= ~D;
 
   specify
-    (posedge CLK => (QN : D)) = (0.116, 0.077);
-    $setuphold(posedge CLK, D, 0.107, 0.053);
-    $width(posedge CLK, 0.061);
-    $width(negedge CLK, 0.056);
+    (posedge CLK => (QN : D)) = (0.109, 0.072);
+    $setuphold(posedge CLK, D, 0.095, 0.049);
+    $width(posedge CLK, 0.056);
+    $width(negedge CLK, 0.050);
   endspecify
 endmodule

@@ -2,7 +2,7 @@
 
 Ulsca is a cell library of true-single-phase-clock (TSPC) and extended TSPC (E-TSPC) flip-flops and 2/3 prescalers for IHP SG13G2. Every cell is a pitch-matched full-custom row slice on the kit's standard-cell site CoreSite. It is placed in the same rows as the kit's `sg13g2_stdcell` cells, abuts them and can be placed and routed by OpenROAD. The circuits follow the TSPC prescaler study (sections on the TSPC and E-TSPC flip-flops and on the merged-NOR 2/3 prescaler), with every device re-sized for `sg13_lv_nmos` and `sg13_lv_pmos` at 1.2 V.
 
-Each cell is signed off with the machine's `signoff` command. Its timing, power and speed are measured in ngspice on the netlist extracted from its layout, at the kit's typical corner (`typ_1p20V_25C`) and slow corner (`slow_1p08V_125C`). The slice template (height, rails, taps, device bands and Metal2 spines) is given in cells/README.md, which is generated from the template module.
+Each cell is signed off with the machine's `signoff` command. Its timing, power and speed are measured in ngspice on the netlist extracted from its layout, at the kit's typical corner (`typ_1p20V_25C`) and slow corner (`slow_1p08V_125C`). The slice template (height, rails, taps, device bands, device pitch, gate contacts and Metal2 spines) is given in cells/README.md, which is generated from the template module.
 
 ## Cells
 
