@@ -144,7 +144,6 @@ class Gate:
 class Placed:
     item: object
     x: float
-    chain: int
 
 
 class Slice:
@@ -159,7 +158,6 @@ class Slice:
             self.w[device] = size_um(w, f"w_{device}", kinds[device])
             self.l[device] = size_um(l, f"l_{device}", kinds[device], "L")
         self.gates = {}
-        self.contacts = {}
         self.strips = {}
         self.rows = {"n": [], "p": []}
         self.pads = {}
@@ -186,7 +184,8 @@ class Slice:
         return rules.contact / 2 + space + self.l[gate.device] / 2
 
     def chain(self, kind, items, after=None):
-        """Places a chain right of the previous chain of its band (or of x = after) and returns its positions by name."""
+        """Places a chain right of the previous chain of its band, or of x = after, and returns its positions by name.
+        A chain that starts with the net on which the previous one ends goes on through that contact."""
         items = [self.item(raw) for raw in items]
         if not isinstance(items[0], Contact) or not isinstance(items[-1], Contact):
             raise LayoutError(f"a {kind} chain must start and end with a contact: {items[0]} ... {items[-1]}")
@@ -210,7 +209,7 @@ class Slice:
             if index:
                 x = x + self.pitch(kind, items[index - 1], item)
             x = snap(max(x + item.gap, item.at if item.at is not None else -math.inf))
-            placed.append(Placed(item, x, len(row)))
+            placed.append(Placed(item, x))
         if joined:
             row[-1].extend(placed[1:])
             placed = [row[-1][-len(placed)]] + placed[1:]

@@ -33,10 +33,10 @@ class Tspc:
 
     MP2 takes CLK over a poly bridge above the PMOS band from MP3, MN4 over one below the NMOS band
     from MN3, so the one CLK pad sits on the MP3 and MN3 line. S1 reaches the gate of MN2 under the
-    NMOS band, and S2 reaches the MP4 and MN5 line on Metal2."""
+    NMOS band, and S2 reaches the MP4 and MN5 line on Metal2, with its pad in the channel or, with
+    s2_pad 'high', over a PMOS short enough to leave the channel free for QN."""
 
     roles = ("MP1", "MP2", "MN1", "MP3", "MN2", "MN3", "MP4", "MN4", "MN5")
-    clk_track = template.clk_track
     s2_track = 7
 
     def __init__(self, body, names=None, nets=None, s2_pad="channel"):

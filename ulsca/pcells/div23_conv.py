@@ -27,8 +27,7 @@ class Div23Conv(SlicePCell):
         first = Tspc(body, flop_one, {"D": "OUT", "S1": "S1A", "S2": "S2A", "QN": "Q1"}, s2_pad="high").place(0.0)
         nor1 = Nor2(body, ("MN31", "MN32"), ("MP31", "MP32"), {"Y": "N1"}, "low", template.mc_track).place()
         nor2 = Nor2(body, ("MN41", "MN42"), ("MP41", "MP42"), {"Y": "D2"}, "high", link_track, a_track=out_track).place()
-        second = Tspc(body, flop_two, {"D": "D2", "S1": "S1B", "S2": "S2B", "QN": "Q2"}, s2_pad="high")
-        second.place(body.rows["p"][-1][-1].x + template.diffusion_break - template.edge_contact)
+        second = Tspc(body, flop_two, {"D": "D2", "S1": "S1B", "S2": "S2B", "QN": "Q2"}, s2_pad="high").place(0.0)
         inverter = Inverter(body, "MN51", "MP51", {"Y": "OUT"}).place()
         body.diffusion()
 
