@@ -146,6 +146,7 @@ def square_fmin(corner):
 
 def main():
     os.environ.setdefault("OMP_NUM_THREADS", "1")
+    folder.mkdir(parents=True, exist_ok=True)
     jobs = []
     for name, corner in corners.items():
         jobs.append((f"levels_{name}", levels(corner)))

@@ -4,13 +4,15 @@ A positive-edge extended true-single-phase-clock flip-flop with an inverting out
 
 ## Ports
 
-| port | direction | capacitance tt (fF) | capacitance ss (fF) | max transition tt / ss (ns) |
-|---|---|---|---|---|
-| D | input | 0.80693 | 0.79368 | 0.812 / 1.73 |
-| CLK | input | 4.12718 | 3.9865 | 0.812 / 1.73 |
-| QN | output | - | - | - / - |
-| VDD | supply | - | - | - |
-| VSS | supply | - | - | - |
+The wiring capacitance is the sum of the extracted netlist's capacitors on the pin's net, to every other net.
+
+| port | direction | capacitance tt (fF) | capacitance ss (fF) | wiring (fF) | max transition tt / ss (ns) |
+|---|---|---|---|---|---|
+| D | input | 0.62577 | 0.61281 | 0.36 | 0.668 / 1.42 |
+| CLK | input | 3.68035 | 3.54121 | 1.25 | 0.668 / 1.42 |
+| QN | output | - | - | 0.37 | - / - |
+| VDD | supply | - | - | - | - |
+| VSS | supply | - | - | - | - |
 
 ## Devices
 
@@ -23,7 +25,9 @@ A positive-edge extended true-single-phase-clock flip-flop with an inverting out
 | MP3 | sg13_lv_pmos | QN | S2 | VDD | 1.24u | 0.13u |
 | MN3 | sg13_lv_nmos | QN | CLK | VSS | 0.15u | 0.3u |
 
-Area: 21.77 um2.
+Area: 14.52 um2.
+
+Density: 6 transistors in 8 sites, 0.75 a site. The kit's sg13g2_dfrbpq_1 places 32 in 27 sites, 1.19 a site.
 
 ## Timing
 
@@ -31,10 +35,10 @@ Delays are at the middle point of the tables (input slew and load), constraints 
 
 | figure | tt | ss |
 |---|---|---|
-| CLK to QN rise delay (ns) | 0.08772 | 0.1529 |
-| CLK to QN fall delay (ns) | 0.1431 | 0.2489 |
-| D setup, worst over the slews (ns) | 0.4989 | 0.9006 |
-| D hold, worst over the slews (ns) | 0.1366 | 0.4119 |
+| CLK to QN rise delay (ns) | 0.07158 | 0.125 |
+| CLK to QN fall delay (ns) | 0.1371 | 0.2388 |
+| D setup, worst over the slews (ns) | 0.3869 | 0.7167 |
+| D hold, worst over the slews (ns) | 0.1216 | 0.3656 |
 | cell leakage, mean of the states (nW) | 3.89e+04 | 1.842e+04 |
 
 ## Bench figures
@@ -43,12 +47,12 @@ Measured by signoff's spec check on the extracted netlist, against the specifica
 
 | row | figure | corner | value | limit |
 |---|---|---|---|---|
-| toggle_fmax_etspc_tt | highest sine clock frequency as a divide-by-2 with exact ratio and full swing | tt | 4 GHz | at least 4 GHz |
-| toggle_fmax_etspc_ss | highest sine clock frequency as a divide-by-2 with exact ratio and full swing | ss | 2.359 GHz | at least 2.5 GHz |
-| toggle_power_etspc | supply power as a divide-by-2 at 1 GHz clock | tt | 30.96 uW | at most 300 uW |
-| toggle_power_etspc | supply power as a divide-by-2 at 1 GHz clock | ss | 15.75 uW | at most 300 uW |
+| toggle_fmax_etspc_tt | highest sine clock frequency as a divide-by-2 with exact ratio and full swing | tt | 5.219 GHz | at least 4 GHz |
+| toggle_fmax_etspc_ss | highest sine clock frequency as a divide-by-2 with exact ratio and full swing | ss | 3.062 GHz | at least 2.5 GHz |
+| toggle_power_etspc | supply power as a divide-by-2 at 1 GHz clock | tt | 30.62 uW | at most 300 uW |
+| toggle_power_etspc | supply power as a divide-by-2 at 1 GHz clock | ss | 15.26 uW | at most 300 uW |
 | toggle_fmin_etspc | lowest full-swing sine clock frequency that still divides, at 125 C | tt temp=125 | 436.2 MHz | at most 1000 MHz |
-| toggle_fmin_etspc | lowest full-swing sine clock frequency that still divides, at 125 C | ss temp=125 | 200 MHz | at most 1000 MHz |
+| toggle_fmin_etspc | lowest full-swing sine clock frequency that still divides, at 125 C | ss temp=125 | 259.4 MHz | at most 1000 MHz |
 
 ## Hand check of the input capacitance
 
@@ -61,13 +65,13 @@ each gate: Cox W L (VDD - |Vt|) / VDD + 2 Cmiller W, in a stack 2 Cmiller W; pas
   CLK: MP1 sg13_lv_pmos W 0.3 um L 0.3 um m 1: gate area 0.0900 um2, Cox W L 1.173 fF, overlap 0.210 fF
   CLK: MP2 sg13_lv_pmos W 1.24 um L 0.13 um m 1: gate area 0.1612 um2, Cox W L 2.101 fF, overlap 0.868 fF
   CLK: MN3 sg13_lv_nmos W 0.15 um L 0.3 um m 1: gate area 0.0450 um2, Cox W L 0.634 fF, overlap 0.108 fF
-  CLK: wiring 1.583 fF
-  CLK at tt, VDD 1.2 V: hand 5.130 fF, Liberty 4.127 fF, ratio 0.80 (pass)
-  CLK at ss, VDD 1.08 V: hand 4.958 fF, Liberty 3.987 fF, ratio 0.80 (pass)
+  CLK: wiring 1.252 fF
+  CLK at tt, VDD 1.2 V: hand 4.799 fF, Liberty 3.680 fF, ratio 0.77 (pass)
+  CLK at ss, VDD 1.08 V: hand 4.627 fF, Liberty 3.541 fF, ratio 0.77 (pass)
   D: MN1 sg13_lv_nmos W 0.15 um L 0.13 um m 1: gate area 0.0195 um2, Cox W L 0.275 fF, overlap 0.108 fF
-  D: wiring 0.431 fF
-  D at tt, VDD 1.2 V: hand 0.699 fF, Liberty 0.807 fF, ratio 1.15 (pass)
-  D at ss, VDD 1.08 V: hand 0.686 fF, Liberty 0.794 fF, ratio 1.16 (pass)
+  D: wiring 0.359 fF
+  D at tt, VDD 1.2 V: hand 0.627 fF, Liberty 0.626 fF, ratio 1.00 (pass)
+  D at ss, VDD 1.08 V: hand 0.615 fF, Liberty 0.613 fF, ratio 1.00 (pass)
 ```
 
 ## Ratioed states and retention
@@ -85,27 +89,27 @@ Measured on the extracted netlist by `python benches/etspc_states.py`: each rati
 
 | stored QN, clock stopped at 125 C | D | corner | leaves the 10 % band | crosses VDD/2 |
 |---|---|---|---|---|
-| 0, CLK low | 0 | tt | 28.55 ns | 145 ns |
-| 0, CLK low | 1 | tt | 130.5 ns | 1017 ns |
-| 0, CLK high | 0 | tt | 1320 ns | 1641 ns |
+| 0, CLK low | 0 | tt | 33.45 ns | 140 ns |
+| 0, CLK low | 1 | tt | 140 ns | 948.8 ns |
+| 0, CLK high | 0 | tt | 1198 ns | 1593 ns |
 | 0, CLK high | 1 | tt | kept 20 us | kept 20 us |
 | 1, CLK low | 0 | tt | kept 20 us | kept 20 us |
-| 1, CLK low | 1 | tt | 757.2 ns | kept 20 us |
+| 1, CLK low | 1 | tt | 708 ns | kept 20 us |
 | 1, CLK high | 0 | tt | kept 20 us | kept 20 us |
-| 1, CLK high | 1 | tt | 644.3 ns | 1702 ns |
-| 0, CLK low | 0 | ss | 246.5 ns | 1255 ns |
-| 0, CLK low | 1 | ss | 749.8 ns | 4723 ns |
-| 0, CLK high | 0 | ss | 5828 ns | 6481 ns |
+| 1, CLK high | 1 | tt | 509.1 ns | 1345 ns |
+| 0, CLK low | 0 | ss | 287.6 ns | 1227 ns |
+| 0, CLK low | 1 | ss | 823.1 ns | 4520 ns |
+| 0, CLK high | 0 | ss | 4776 ns | 5579 ns |
 | 0, CLK high | 1 | ss | kept 20 us | kept 20 us |
 | 1, CLK low | 0 | ss | kept 20 us | kept 20 us |
 | 1, CLK low | 1 | ss | kept 20 us | kept 20 us |
 | 1, CLK high | 0 | ss | kept 20 us | kept 20 us |
-| 1, CLK high | 1 | ss | 3067 ns | 6607 ns |
+| 1, CLK high | 1 | ss | 2446 ns | 5236 ns |
 
 | corner | lowest square clock at 125 C, 20 ps edges |
 |---|---|
-| tt | 4.958 MHz (fails at 4.903 MHz) |
-| ss | 0.6407 MHz (fails at 0.6335 MHz) |
+| tt | 3.539 MHz (fails at 3.499 MHz) |
+| ss | 0.4371 MHz (fails at 0.4323 MHz) |
 
 ## Hand check of the toggle power
 
@@ -122,9 +126,9 @@ so its own capacitance is excluded, as in the bench.
 
 | node | wiring fF | gates fF | junctions fF | activity | swing V | power uW |
 |---|---|---|---|---|---|---|
-| QN | 1.27 | 0.79 | 0.79 | 0.5 | 1.20 | 2.05 |
-| S1 | 1.12 | 0.79 | 0.32 | 0.5 | 1.20 | 1.61 |
-| S2 | 1.29 | 3.54 | 0.79 | 0.5 | 1.20 | 4.05 |
+| QN | 1.09 | 0.79 | 0.76 | 0.5 | 1.20 | 1.90 |
+| S1 | 0.74 | 0.79 | 0.23 | 0.5 | 1.20 | 1.27 |
+| S2 | 0.70 | 3.54 | 0.54 | 0.5 | 1.20 | 3.44 |
 
 Each ratioed state draws a DC current while the clock device of its stage conducts, in one of the two clock periods
 of the toggle pattern. The currents are taken from a DC operating point of the same netlist at tt (build/bench/hand_power_etspc_states/states.sp),
@@ -135,15 +139,15 @@ overdrive relative to its square at the rail (|Vt| 0.40 V PMOS, 0.45 V NMOS).
 
 | state | level V | DC current uA | clock device | share of the period | activity | power uW |
 |---|---|---|---|---|---|---|
-| S1 low (CLK 0, D 1) | 0.0974 | 29.5 | X1 (PMOS W 0.3 um L 0.3 um) | 0.293 | 0.5 | 5.19 |
-| S2 high (CLK 0, D 0) | 1.1175 | 50.1 | X0 (PMOS W 1.24 um L 0.13 um) | 0.293 | 0.5 | 8.82 |
-| QN high (CLK 1, S2 low) | 1.1175 | 50.1 | X5 (NMOS W 0.15 um L 0.3 um) | 0.283 | 0.5 | 8.50 |
+| S1 low (CLK 0, D 1) | 0.0974 | 29.5 | X4 (PMOS W 0.3 um L 0.3 um) | 0.293 | 0.5 | 5.19 |
+| S2 high (CLK 0, D 0) | 1.1175 | 50.1 | X2 (PMOS W 1.24 um L 0.13 um) | 0.293 | 0.5 | 8.82 |
+| QN high (CLK 1, S2 low) | 1.1175 | 50.1 | X1 (NMOS W 0.15 um L 0.3 um) | 0.283 | 0.5 | 8.50 |
 
-Switched-capacitance power: 7.71 uW
+Switched-capacitance power: 6.61 uW
 Static power of the ratioed states: 22.51 uW
-Hand calculation: 30.22 uW
-Bench power (power_uw, build/signoff/ulsca/spec/toggle_etspc/tt): 30.96 uW
-Hand over bench: 0.98, inside 0.67 to 1.5, a range that a factor of 2 in either method would leave
+Hand calculation: 29.12 uW
+Bench power (power_uw, build/signoff/ulsca/spec/toggle_etspc/tt): 30.62 uW
+Hand over bench: 0.95, inside 0.67 to 1.5, a range that a factor of 2 in either method would leave
 
 Output edges
 
@@ -156,4 +160,4 @@ The methods agree.
 
 ## Run
 
-Generated by `python -m ulsca.datasheet ulsca_etspc_dff` from lib/ (written by `make lib`) and build/signoff/ulsca/spec/values.csv, written by `make check` at commit f53543a.
+Generated by `python -m ulsca.datasheet ulsca_etspc_dff` from lib/ (written by `make lib`) and build/signoff/ulsca/spec/values.csv, written by `make check` at commit 62d9bf8+.

@@ -4,13 +4,15 @@ A positive-edge true-single-phase-clock flip-flop with an inverting output: QN =
 
 ## Ports
 
-| port | direction | capacitance tt (fF) | capacitance ss (fF) | max transition tt / ss (ns) |
-|---|---|---|---|---|
-| D | input | 2.84429 | 2.72766 | 0.713 / 1.12 |
-| CLK | input | 5.44147 | 5.25404 | 0.713 / 1.12 |
-| QN | output | - | - | - / - |
-| VDD | supply | - | - | - |
-| VSS | supply | - | - | - |
+The wiring capacitance is the sum of the extracted netlist's capacitors on the pin's net, to every other net.
+
+| port | direction | capacitance tt (fF) | capacitance ss (fF) | wiring (fF) | max transition tt / ss (ns) |
+|---|---|---|---|---|---|
+| D | input | 2.90074 | 2.78515 | 0.46 | 0.668 / 1.07 |
+| CLK | input | 5.18681 | 5.00456 | 1.23 | 0.668 / 1.07 |
+| QN | output | - | - | 0.61 | - / - |
+| VDD | supply | - | - | - | - |
+| VSS | supply | - | - | - | - |
 
 ## Devices
 
@@ -26,7 +28,9 @@ A positive-edge true-single-phase-clock flip-flop with an inverting output: QN =
 | MN4 | sg13_lv_nmos | QN | CLK | n3 | 0.74u | 0.13u |
 | MN5 | sg13_lv_nmos | n3 | S2 | VSS | 0.74u | 0.13u |
 
-Area: 21.77 um2.
+Area: 16.33 um2.
+
+Density: 9 transistors in 9 sites, 1.00 a site. The kit's sg13g2_dfrbpq_1 places 32 in 27 sites, 1.19 a site.
 
 ## Timing
 
@@ -34,11 +38,11 @@ Delays are at the middle point of the tables (input slew and load), constraints 
 
 | figure | tt | ss |
 |---|---|---|
-| CLK to QN rise delay (ns) | 0.1163 | 0.1811 |
-| CLK to QN fall delay (ns) | 0.07723 | 0.1153 |
-| D setup, worst over the slews (ns) | 0.2485 | 0.4496 |
-| D hold, worst over the slews (ns) | 0.1692 | 0.3007 |
-| cell leakage, mean of the states (nW) | 7.323 | 0.8497 |
+| CLK to QN rise delay (ns) | 0.1091 | 0.1702 |
+| CLK to QN fall delay (ns) | 0.07198 | 0.1073 |
+| D setup, worst over the slews (ns) | 0.2208 | 0.3937 |
+| D hold, worst over the slews (ns) | 0.156 | 0.2707 |
+| cell leakage, mean of the states (nW) | 7.323 | 0.8493 |
 
 ## Bench figures
 
@@ -46,12 +50,12 @@ Measured by signoff's spec check on the extracted netlist, against the specifica
 
 | row | figure | corner | value | limit |
 |---|---|---|---|---|
-| toggle_fmax_tspc_tt | highest sine clock frequency as a divide-by-2 with exact ratio and full swing | tt | 5.219 GHz | at least 4 GHz |
-| toggle_fmax_tspc_ss | highest sine clock frequency as a divide-by-2 with exact ratio and full swing | ss | 3.156 GHz | at least 2.5 GHz |
-| toggle_power_tspc | supply power as a divide-by-2 at 1 GHz clock | tt | 15.2 uW | at most 300 uW |
-| toggle_power_tspc | supply power as a divide-by-2 at 1 GHz clock | ss | 12.46 uW | at most 300 uW |
+| toggle_fmax_tspc_tt | highest sine clock frequency as a divide-by-2 with exact ratio and full swing | tt | 5.5 GHz | at least 4 GHz |
+| toggle_fmax_tspc_ss | highest sine clock frequency as a divide-by-2 with exact ratio and full swing | ss | 3.391 GHz | at least 2.5 GHz |
+| toggle_power_tspc | supply power as a divide-by-2 at 1 GHz clock | tt | 13.37 uW | at most 300 uW |
+| toggle_power_tspc | supply power as a divide-by-2 at 1 GHz clock | ss | 10.8 uW | at most 300 uW |
 | toggle_fmin_tspc | lowest full-swing sine clock frequency that still divides, at 125 C | tt temp=125 | 259.4 MHz | at most 1000 MHz |
-| toggle_fmin_tspc | lowest full-swing sine clock frequency that still divides, at 125 C | ss temp=125 | 70.71 MHz | at most 1000 MHz |
+| toggle_fmin_tspc | lowest full-swing sine clock frequency that still divides, at 125 C | ss temp=125 | 91.7 MHz | at most 1000 MHz |
 
 ## Hand check of the input capacitance
 
@@ -65,14 +69,14 @@ each gate: Cox W L (VDD - |Vt|) / VDD + 2 Cmiller W, in a stack 2 Cmiller W; pas
   CLK: MP3 sg13_lv_pmos W 1.12 um L 0.13 um m 1: gate area 0.1456 um2, Cox W L 1.897 fF, overlap 0.784 fF
   CLK: MN3 sg13_lv_nmos W 0.74 um L 0.13 um m 1: gate area 0.0962 um2, Cox W L 1.356 fF, overlap 0.533 fF
   CLK: MN4 sg13_lv_nmos W 0.74 um L 0.13 um m 1: gate area 0.0962 um2, Cox W L 1.356 fF, overlap 0.533 fF, in a stack
-  CLK: wiring 1.384 fF
-  CLK at tt, VDD 1.2 V: hand 5.963 fF, Liberty 5.441 fF, ratio 0.91 (pass)
-  CLK at ss, VDD 1.08 V: hand 5.817 fF, Liberty 5.254 fF, ratio 0.90 (pass)
+  CLK: wiring 1.227 fF
+  CLK at tt, VDD 1.2 V: hand 5.806 fF, Liberty 5.187 fF, ratio 0.89 (pass)
+  CLK at ss, VDD 1.08 V: hand 5.660 fF, Liberty 5.005 fF, ratio 0.88 (pass)
   D: MP1 sg13_lv_pmos W 1.12 um L 0.13 um m 1: gate area 0.1456 um2, Cox W L 1.897 fF, overlap 0.784 fF
   D: MN1 sg13_lv_nmos W 0.74 um L 0.13 um m 1: gate area 0.0962 um2, Cox W L 1.356 fF, overlap 0.533 fF
-  D: wiring 0.429 fF
-  D at tt, VDD 1.2 V: hand 3.691 fF, Liberty 2.844 fF, ratio 0.77 (pass)
-  D at ss, VDD 1.08 V: hand 3.545 fF, Liberty 2.728 fF, ratio 0.77 (pass)
+  D: wiring 0.462 fF
+  D at tt, VDD 1.2 V: hand 3.724 fF, Liberty 2.901 fF, ratio 0.78 (pass)
+  D at ss, VDD 1.08 V: hand 3.578 fF, Liberty 2.785 fF, ratio 0.78 (pass)
 ```
 
 ## Hand check of the toggle power
@@ -90,16 +94,16 @@ so its own capacitance is excluded, as in the bench.
 
 | node | wiring fF | gates fF | junctions fF | activity | swing V | power uW |
 |---|---|---|---|---|---|---|
-| QN | 1.91 | 10.29 | 0.99 | 0.5 | 1.20 | 9.50 |
-| S1 | 1.07 | 1.95 | 0.99 | 0.5 | 1.20 | 2.89 |
-| S2 | 1.77 | 5.14 | 0.99 | 0.5 | 1.20 | 5.69 |
-| P1 | 0.07 | 0.00 | 0.87 | 0.5 | 0.80 | 0.45 |
-| N2 | 0.02 | 0.00 | 0.31 | 0.5 | 0.75 | 0.15 |
-| N3 | 0.02 | 0.00 | 0.31 | 0.5 | 0.75 | 0.15 |
+| QN | 1.54 | 10.29 | 0.75 | 0.5 | 1.20 | 9.05 |
+| S1 | 0.94 | 1.95 | 0.66 | 0.5 | 1.20 | 2.55 |
+| S2 | 1.48 | 5.14 | 0.66 | 0.5 | 1.20 | 5.24 |
+| P1 | 0.02 | 0.00 | 0.28 | 0.5 | 0.80 | 0.14 |
+| N2 | 0.01 | 0.00 | 0.20 | 0.5 | 0.75 | 0.09 |
+| N3 | 0.01 | 0.00 | 0.20 | 0.5 | 0.75 | 0.09 |
 
-Switched-capacitance power: 18.84 uW
-Bench power (power_uw, build/signoff/ulsca/spec/toggle_tspc/tt): 15.20 uW
-Hand over bench: 1.24, inside 0.67 to 1.5, a range that a factor of 2 in either method would leave
+Switched-capacitance power: 17.18 uW
+Bench power (power_uw, build/signoff/ulsca/spec/toggle_tspc/tt): 13.37 uW
+Hand over bench: 1.28, inside 0.67 to 1.5, a range that a factor of 2 in either method would leave
 
 Output edges
 
@@ -112,4 +116,4 @@ The methods agree.
 
 ## Run
 
-Generated by `python -m ulsca.datasheet ulsca_tspc_dff` from lib/ (written by `make lib`) and build/signoff/ulsca/spec/values.csv, written by `make check` at commit f53543a.
+Generated by `python -m ulsca.datasheet ulsca_tspc_dff` from lib/ (written by `make lib`) and build/signoff/ulsca/spec/values.csv, written by `make check` at commit 62d9bf8+.
