@@ -217,9 +217,9 @@ by reading alone. Its cases 1 to 3 are C1 to C3.
 Findings of the review of the template, leakage and comparison changes
 -----------------------------------------------------------------------
 
-After the first three slices were measured, the device pitch, spine tracks,
-leakage definition, kit comparison rows and output buffer of the plan were
-reviewed again. Its findings L1 to L5 follow.
+After the first three slices were measured, the architecture changed its
+device pitch, spine tracks, leakage definition, kit comparison rows and output
+buffer. The design review of those changes lists the findings L1 to L5.
 
 .. list-table::
    :header-rows: 1

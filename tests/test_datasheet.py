@@ -39,6 +39,12 @@ def test_kit_flip_flop_places_1_19_transistors_a_site():
     assert round(devices / sites, 2) == 1.19
 
 
+def test_unset_kit_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(datasheet.DatasheetError, match="PDK_ROOT is not set"):
+        datasheet.kit_density()
+
+
 def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(datasheet.DatasheetError, match="CDL is missing"):

@@ -76,7 +76,9 @@ def lef_sites(path, name):
 
 def kit_density():
     """(transistors, sites) of the kit's flip-flop, from the kit's own CDL and LEF."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+    if not os.environ.get("PDK_ROOT"):
+        raise DatasheetError("PDK_ROOT is not set, so the kit's cells cannot be read")
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
     cdl_path, lef_path = kit / "cdl/sg13g2_stdcell.cdl", kit / "lef/sg13g2_stdcell.lef"
     if not cdl_path.is_file():
         raise DatasheetError(f"{cdl_path}: the kit's CDL is missing")
