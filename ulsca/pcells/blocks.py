@@ -28,6 +28,16 @@ def join(canvas, via_x, via_y, pad_x, pad_y, along="y"):
     canvas.metal1(x1, min(via_y, pad_y), x2, max(via_y, pad_y))
 
 
+def cross(canvas, body, net, low=None, high=None):
+    """Metal1 from a net's NMOS contact strip through the channel to its PMOS strip, jogging along the pad row
+    where the two differ in x; low and high carry the NMOS strip down and the PMOS strip up. Returns both strips."""
+    n, p = body.strip("n", net), body.strip("p", net)
+    canvas.metal1(n[0] - strip_half, n[1] if low is None else low, n[0] + strip_half, jog_high)
+    canvas.metal1(p[0] - strip_half, jog_low, p[0] + strip_half, p[2] if high is None else high)
+    canvas.metal1(min(n[0], p[0]) - strip_half, jog_low, max(n[0], p[0]) + strip_half, jog_high)
+    return n, p
+
+
 class Tspc:
     """TSPC flip-flop: stage 1 MP1 MP2 MN1, stage 2 MP3 MN2 MN3, stage 3 MP4 MN4 MN5.
 
@@ -90,19 +100,13 @@ class Tspc:
         pads = body.pads
 
         # S1: the jog through the channel, and under the NMOS band to the gate of MN2
-        n_s1, p_s1 = body.strip("n", net["S1"]), body.strip("p", net["S1"])
-        canvas.metal1(n_s1[0] - strip_half, low_run[0], n_s1[0] + strip_half, jog_high)
-        canvas.metal1(p_s1[0] - strip_half, jog_low, p_s1[0] + strip_half, p_s1[2])
-        canvas.metal1(n_s1[0] - strip_half, jog_low, p_s1[0] + strip_half, jog_high)
+        n_s1, _ = cross(canvas, body, net["S1"], low=low_run[0])
         canvas.metal1(n_s1[0], low_run[0], pads[name["MN2"]][0], low_run[1])
 
         # S2: the jog through the channel, and on Metal2 to the MP4 and MN5 line
-        n_s2, p_s2 = body.strip("n", net["S2"]), body.strip("p", net["S2"])
         s2_y = template.track_y(self.s2_track)
         drop = body.gates[name["MP4"]]
-        canvas.metal1(n_s2[0] - strip_half, n_s2[1], n_s2[0] + strip_half, jog_high)
-        canvas.metal1(p_s2[0] - strip_half, jog_low, p_s2[0] + strip_half, s2_y)
-        canvas.metal1(n_s2[0] - strip_half, jog_low, p_s2[0] + strip_half, jog_high)
+        _, p_s2 = cross(canvas, body, net["S2"], high=s2_y)
         canvas.via1(p_s2[0], s2_y)
         canvas.metal2(s2_y, p_s2[0], drop)
         canvas.via1(drop, s2_y)
@@ -113,10 +117,7 @@ class Tspc:
             join(canvas, drop, s2_y, *pads[name["MP4"]])
 
         # QN: the jog through the channel
-        n_qn, p_qn = body.strip("n", net["QN"]), body.strip("p", net["QN"])
-        canvas.metal1(n_qn[0] - strip_half, n_qn[1], n_qn[0] + strip_half, jog_high)
-        canvas.metal1(p_qn[0] - strip_half, jog_low, p_qn[0] + strip_half, p_qn[2])
-        canvas.metal1(n_qn[0] - strip_half, jog_low, p_qn[0] + strip_half, jog_high)
+        n_qn, _ = cross(canvas, body, net["QN"])
 
         # CLK pad onto the spine, with the Metal1 area that M1.d asks of an island
         clk_x = pads[name["MN3"]][0]
@@ -173,11 +174,8 @@ class Nor2:
         return {na: (a, "channel"), self.pmos[1]: (y_p - strip_half - rules.metal1_space - pad_half_low, "high")}
 
     def wire(self, canvas):
-        body, net, (na, nb) = self.body, self.nets, self.nmos
-        n_y, p_y = body.strip("n", net["Y"]), body.strip("p", net["Y"])
-        canvas.metal1(n_y[0] - strip_half, n_y[1], n_y[0] + strip_half, jog_high)
-        canvas.metal1(p_y[0] - strip_half, jog_low, p_y[0] + strip_half, p_y[2])
-        canvas.metal1(n_y[0] - strip_half, jog_low, p_y[0] + strip_half, jog_high)
+        body, (na, nb) = self.body, self.nmos
+        cross(canvas, body, self.nets["Y"])
 
         # B from its Metal2 track; under the band the via sits 20 nm left to clear the VSS strip
         b_x, b_pad_y = body.pads[nb if self.b_pad == "low" else self.pmos[1]]
@@ -219,7 +217,5 @@ class Inverter:
         return {self.nmos: (min(self.body.gates[self.nmos], x), "channel")}
 
     def wire(self, canvas):
-        body, net = self.body, self.nets
-        n_y, p_y = body.strip("n", net["Y"]), body.strip("p", net["Y"])
-        canvas.metal1(n_y[0] - strip_half, n_y[1], n_y[0] + strip_half, p_y[2])
+        n_y, p_y = cross(canvas, self.body, self.nets["Y"])
         return n_y[0], n_y[1], p_y[2]

@@ -5,7 +5,7 @@ import math
 from ulsca import rules, template
 from ulsca.draw import Contact, Gate, Slice, grid, strip_half, via_half
 from ulsca.pcells.base import SlicePCell
-from ulsca.pcells.blocks import clk_pad_half, clk_y, jog_high, jog_low, pad_metal_high, strip_to_clk_pad, strip_to_via
+from ulsca.pcells.blocks import clk_pad_half, clk_y, cross, jog_high, jog_low, pad_metal_high, strip_to_clk_pad, strip_to_via
 
 pad_low = rules.contact / 2 + rules.metal1_endcap
 
@@ -46,19 +46,16 @@ class EtspcDff(SlicePCell):
         canvas.spine(template.clk_track, "CLK")
 
         # S1: across the channel, and under the NMOS band to the gate of MN2
-        x = p1["S1"]
-        canvas.metal1(x - strip_half, s1_run - strip_half, x + strip_half, body.strip("p", "S1")[2])
-        canvas.metal1(x, s1_run - strip_half, body.pads["MN2"][0], s1_run + strip_half)
+        n_s1, _ = cross(canvas, body, "S1", low=s1_run - strip_half)
+        canvas.metal1(n_s1[0], s1_run - strip_half, body.pads["MN2"][0], s1_run + strip_half)
 
         # S2: across the channel and on to the gate of MP3
-        x = p2["S2"]
-        canvas.metal1(x - strip_half, body.strip("n", "S2")[1], x + strip_half, body.strip("p", "S2")[2])
-        canvas.metal1(x, jog_low, body.pads["MP3"][0], jog_high)
+        cross(canvas, body, "S2")
+        canvas.metal1(p2["S2"], jog_low, body.pads["MP3"][0], jog_high)
 
         # QN: across the channel
         x = n3["QN"]
-        n_qn, p_qn = body.strip("n", "QN"), body.strip("p", "QN")
-        canvas.metal1(x - strip_half, n_qn[1], x + strip_half, p_qn[2])
+        n_qn, p_qn = cross(canvas, body, "QN")
         canvas.pin("Metal1", "QN", x - strip_half, n_qn[1], x + strip_half, p_qn[2], x, template.gate_contact_y)
 
         # CLK: MP1's pad down to a via beside the S1 strip, MN3's pad onto the spine
