@@ -64,3 +64,11 @@ def test_bad_size_leaves_no_gds(tmp_path):
     with pytest.raises(LayoutError, match="w_MN1"):
         build("ulsca_tspc_dff", out, schematic)
     assert not out.exists()
+
+
+def test_slice_that_does_not_fit_leaves_no_gds(tmp_path, monkeypatch):
+    monkeypatch.setattr(TspcDff, "sites", 7)
+    out = tmp_path / "out.gds"
+    with pytest.raises(LayoutError, match="does not fit 7 sites"):
+        build("ulsca_tspc_dff", out)
+    assert not out.exists()

@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ulsca import cdl, pcells
+from ulsca.pcells import base
 from ulsca.draw import LayoutError, dbu
 
 
@@ -39,7 +40,10 @@ def build(name, out, schematic=None):
     pcells.register()
     scratch = db.Layout()
     scratch.dbu = dbu
+    base.failures.clear()
     variant = scratch.create_cell(name, "ulsca", parameters)
+    if base.failures:
+        raise LayoutError(f"the PCell failed: {base.failures[0]}")
     layout = db.Layout()
     layout.dbu = dbu
     top = layout.create_cell(name)

@@ -5,6 +5,9 @@ import klayout.db as db
 from ulsca.draw import Canvas, LayoutError, size_um
 
 
+failures = []
+
+
 class SlicePCell(db.PCellDeclarationHelper):
     sites = 0
     devices = {}
@@ -37,6 +40,11 @@ class SlicePCell(db.PCellDeclarationHelper):
         return self.__class__.__name__
 
     def produce_impl(self):
-        canvas = Canvas(self.layout, self.cell, self.sites)
-        canvas.frame()
-        self.draw(canvas)
+        # KLayout reports an error raised here and keeps the half-drawn cell, so the error is also kept for the build
+        try:
+            canvas = Canvas(self.layout, self.cell, self.sites)
+            canvas.frame()
+            self.draw(canvas)
+        except Exception as error:
+            failures.append(f"{self.__class__.__name__}: {error}")
+            raise
