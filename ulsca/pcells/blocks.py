@@ -154,7 +154,7 @@ class Nor2:
         a_gap = strip_to_via + template.pad_jog - template.contacted_gate_pitch / 2 if self.a_y is not None else 0.0
         series = template.contacted_gate_pitch - template.series_gate_pitch
         # the B pad beside the outer contact keeps Gat.b from the A line's endcap
-        b_gap = line_to_pad + rules.gate_length_min / 2 + strip_half + rules.metal1_space + pad_half_low - 3 * template.contacted_gate_pitch / 2
+        b_gap = line_to_pad + strip_to_pad - 3 * template.contacted_gate_pitch / 2
         p_gap, n_gap = (b_gap, 0.0) if self.b_pad == "high" else (0.0, b_gap)
         p = body.chain("p", ["VDD", Gate(pa, a_gap), Gate(pb, series), Contact(net["Y"], p_gap)], after=after)
         y_low = self.b_y + via_half + rules.metal1_space + rules.metal1_endcap if self.b_pad == "low" else None
