@@ -647,19 +647,19 @@ library (ulsca_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 3.66078;
-      rise_capacitance : 3.69462;
-      fall_capacitance : 3.62694;
+      capacitance : 3.68467;
+      rise_capacitance : 3.71847;
+      fall_capacitance : 3.65088;
       max_transition : 1.12;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (pin_energy_ulsca_div23_conv) {
           index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
-          values ("1.80038, 1.76692, 1.70069, 1.69943, 1.95544");
+          values ("1.80094, 1.76716, 1.70062, 1.69896, 1.95434");
         }
         fall_power (pin_energy_ulsca_div23_conv) {
           index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
-          values ("3.51362, 3.47693, 3.43418, 3.44237, 3.68548");
+          values ("3.49368, 3.45659, 3.41349, 3.42177, 3.66538");
         }
       }
       timing () {
@@ -669,18 +669,18 @@ library (ulsca_slow_1p08V_125C) {
           index_1 ("0.01, 0.1058, 1.12");
           index_2 ("0.01, 0.1058, 1.12");
           values ( \
-            "0.119987, 0.162627, 0.374683", \
+            "0.11875, 0.161078, 0.374683", \
             "0.0867344, 0.128387, 0.34199", \
-            "-0.0375895, 0.00387158, 0.220052" \
+            "-0.0388021, 0.00387158, 0.218994" \
           );
         }
         fall_constraint (constraint_ulsca_div23_conv) {
           index_1 ("0.01, 0.1058, 1.12");
           index_2 ("0.01, 0.1058, 1.12");
           values ( \
-            "0.192969, 0.227678, 0.437736", \
-            "0.229227, 0.264216, 0.473624", \
-            "0.390446, 0.425874, 0.631592" \
+            "0.191732, 0.227678, 0.437736", \
+            "0.227678, 0.264216, 0.473624", \
+            "0.390446, 0.424583, 0.631592" \
           );
         }
       }
@@ -691,16 +691,16 @@ library (ulsca_slow_1p08V_125C) {
           index_1 ("0.01, 0.1058, 1.12");
           index_2 ("0.01, 0.1058, 1.12");
           values ( \
-            "-0.0878255, -0.130102, -0.341943", \
-            "-0.0464648, -0.0874518, -0.301983", \
-            "0.128532, 0.0877559, -0.129069" \
+            "-0.0878255, -0.128553, -0.341943", \
+            "-0.044916, -0.0874518, -0.300693", \
+            "0.129744, 0.0877559, -0.128011" \
           );
         }
         fall_constraint (constraint_ulsca_div23_conv) {
           index_1 ("0.01, 0.1058, 1.12");
           index_2 ("0.01, 0.1058, 1.12");
           values ( \
-            "-0.170703, -0.205994, -0.413485", \
+            "-0.170703, -0.205994, -0.412272", \
             "-0.202896, -0.238167, -0.443941", \
             "-0.230387, -0.264558, -0.470785" \
           );
@@ -712,19 +712,19 @@ library (ulsca_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 10.147;
-      rise_capacitance : 10.1904;
-      fall_capacitance : 10.1037;
+      capacitance : 10.1442;
+      rise_capacitance : 10.1878;
+      fall_capacitance : 10.1006;
       max_transition : 1.12;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (pin_energy_ulsca_div23_conv) {
           index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
-          values ("14.4259, 13.9894, 13.3508, 13.2758, 16.3141");
+          values ("14.4299, 13.9928, 13.3548, 13.2798, 16.3192");
         }
         fall_power (pin_energy_ulsca_div23_conv) {
           index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
-          values ("11.6834, 11.5195, 11.3174, 11.2507, 11.7318");
+          values ("11.6825, 11.5186, 11.3165, 11.2499, 11.7308");
         }
       }
       timing () {
@@ -753,44 +753,44 @@ library (ulsca_slow_1p08V_125C) {
           index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.12385, 0.130755, 0.146779, 0.184076, 0.272668", \
-            "0.134524, 0.141548, 0.157784, 0.195348, 0.284021", \
-            "0.16585, 0.172984, 0.189542, 0.227811, 0.317277", \
-            "0.24515, 0.252428, 0.26921, 0.308081, 0.398365", \
-            "0.35962, 0.367978, 0.386294, 0.425934, 0.515738" \
+            "0.123781, 0.130693, 0.146716, 0.18402, 0.272612", \
+            "0.134451, 0.141477, 0.157719, 0.195302, 0.283983", \
+            "0.165781, 0.172914, 0.189484, 0.227755, 0.317216", \
+            "0.24508, 0.25236, 0.269147, 0.308023, 0.398311", \
+            "0.359524, 0.367898, 0.386224, 0.425867, 0.515685" \
           );
         }
         rise_transition (delay_ulsca_div23_conv) {
           index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.073392, 0.083262, 0.106785, 0.16305, 0.293479", \
-            "0.073707, 0.083489, 0.10699, 0.163143, 0.293369", \
-            "0.074223, 0.083926, 0.107341, 0.163286, 0.29329", \
-            "0.077223, 0.08686, 0.10953, 0.164462, 0.293806", \
-            "0.104049, 0.110876, 0.128507, 0.175696, 0.297731" \
+            "0.073326, 0.083196, 0.106731, 0.163015, 0.293455", \
+            "0.073643, 0.083415, 0.106932, 0.163108, 0.293342", \
+            "0.074144, 0.083882, 0.107268, 0.163245, 0.293264", \
+            "0.077156, 0.086802, 0.109486, 0.16443, 0.29378", \
+            "0.103996, 0.11082, 0.128477, 0.175662, 0.297711" \
           );
         }
         cell_fall (delay_ulsca_div23_conv) {
           index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.184409, 0.191234, 0.207259, 0.244747, 0.332689", \
-            "0.198363, 0.20519, 0.221152, 0.258524, 0.346392", \
-            "0.232531, 0.239344, 0.255256, 0.292428, 0.380028", \
-            "0.311907, 0.318756, 0.334701, 0.371673, 0.458564", \
-            "0.45764, 0.464565, 0.480638, 0.517848, 0.605126" \
+            "0.184246, 0.191088, 0.207099, 0.244565, 0.332484", \
+            "0.198218, 0.205037, 0.220995, 0.258353, 0.346211", \
+            "0.232383, 0.239196, 0.255098, 0.292265, 0.379845", \
+            "0.311752, 0.318595, 0.334539, 0.371504, 0.458384", \
+            "0.457501, 0.46443, 0.480505, 0.517754, 0.60497" \
           );
         }
         fall_transition (delay_ulsca_div23_conv) {
           index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.066321, 0.074691, 0.094573, 0.142621, 0.259044", \
-            "0.066259, 0.074624, 0.09452, 0.14267, 0.259048", \
-            "0.066272, 0.074638, 0.094523, 0.142705, 0.259071", \
-            "0.066435, 0.074749, 0.094669, 0.142847, 0.259141", \
-            "0.067796, 0.076073, 0.095973, 0.144249, 0.260853" \
+            "0.066212, 0.074586, 0.094471, 0.142547, 0.258992", \
+            "0.066156, 0.074525, 0.094416, 0.142592, 0.259007", \
+            "0.066169, 0.074536, 0.094419, 0.142639, 0.259028", \
+            "0.066334, 0.074649, 0.094566, 0.142775, 0.259094", \
+            "0.067689, 0.07598, 0.095891, 0.144174, 0.260796" \
           );
         }
       }
@@ -801,22 +801,22 @@ library (ulsca_slow_1p08V_125C) {
           index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "15.3095, 15.2967, 15.2313, 15.07, 14.841", \
-            "14.9933, 14.9935, 14.9647, 14.8434, 14.632", \
-            "14.3952, 14.4132, 14.4256, 14.3937, 14.2836", \
-            "14.062, 14.0976, 14.1424, 14.1585, 14.156", \
-            "14.9151, 15.022, 15.1949, 15.3834, 15.4489" \
+            "15.2204, 15.2072, 15.1419, 14.9817, 14.7539", \
+            "14.9027, 14.9041, 14.875, 14.7542, 14.545", \
+            "14.3045, 14.324, 14.3362, 14.3041, 14.1959", \
+            "13.9715, 14.0076, 14.0527, 14.0691, 14.0669", \
+            "14.8249, 14.9317, 15.1049, 15.2952, 15.3595" \
           );
         }
         fall_power (energy_ulsca_div23_conv) {
           index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "14.3397, 14.3545, 14.3862, 14.4677, 14.6541", \
-            "13.9988, 14.0103, 14.0349, 14.1081, 14.2872", \
-            "13.5704, 13.5802, 13.5949, 13.6417, 13.7835", \
-            "13.4203, 13.4302, 13.4485, 13.4662, 13.5117", \
-            "14.0369, 14.0528, 14.0765, 14.1064, 14.1383" \
+            "14.3388, 14.3532, 14.3831, 14.4656, 14.6514", \
+            "13.9978, 14.0093, 14.0335, 14.1063, 14.2843", \
+            "13.5697, 13.5795, 13.5934, 13.6404, 13.7805", \
+            "13.4185, 13.4285, 13.447, 13.4645, 13.5087", \
+            "14.0353, 14.0526, 14.0759, 14.1062, 14.1369" \
           );
         }
       }

@@ -586,22 +586,22 @@ library (ulsca_typ_1p20V_25C) {
     cell_leakage_power : 2.44594e+07;
     leakage_power () {
       when : "!CLK & !MC & !OUT";
-      value : 10876.1;
+      value : 10876.2;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !MC & OUT";
-      value : 10876.1;
+      value : 10876.2;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & MC & !OUT";
-      value : 6693.97;
+      value : 6693.96;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & MC & OUT";
-      value : 6693.97;
+      value : 6693.96;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -647,19 +647,19 @@ library (ulsca_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 3.72662;
-      rise_capacitance : 3.76008;
-      fall_capacitance : 3.69315;
+      capacitance : 3.75046;
+      rise_capacitance : 3.7839;
+      fall_capacitance : 3.71703;
       max_transition : 0.728;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (pin_energy_ulsca_div23_conv) {
           index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
-          values ("2.20317, 2.14735, 2.07541, 2.11734, 2.51278");
+          values ("2.2039, 2.14723, 2.0749, 2.11688, 2.51111");
         }
         fall_power (pin_energy_ulsca_div23_conv) {
           index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
-          values ("4.34477, 4.29652, 4.25771, 4.31963, 4.71883");
+          values ("4.32438, 4.2756, 4.23656, 4.29848, 4.69772");
         }
       }
       timing () {
@@ -671,7 +671,7 @@ library (ulsca_typ_1p20V_25C) {
           values ( \
             "0.0717448, 0.102269, 0.21624", \
             "0.0503935, 0.0811852, 0.194789", \
-            "-0.0196582, 0.0114582, 0.125618" \
+            "-0.0196582, 0.0095485, 0.125618" \
           );
         }
         fall_constraint (constraint_ulsca_div23_conv) {
@@ -691,16 +691,16 @@ library (ulsca_typ_1p20V_25C) {
           index_1 ("0.01, 0.08532, 0.728");
           index_2 ("0.01, 0.08532, 0.728");
           values ( \
-            "-0.0544271, -0.0844832, -0.196582", \
+            "-0.0531901, -0.0844832, -0.196582", \
             "-0.0251967, -0.055275, -0.169963", \
-            "0.0679102, 0.0362843, -0.0783268" \
+            "0.0679102, 0.038194, -0.076849" \
           );
         }
         fall_constraint (constraint_ulsca_div23_conv) {
           index_1 ("0.01, 0.08532, 0.728");
           index_2 ("0.01, 0.08532, 0.728");
           values ( \
-            "-0.107617, -0.133395, -0.248408", \
+            "-0.10638, -0.133395, -0.248408", \
             "-0.127466, -0.155461, -0.267358", \
             "-0.119736, -0.145137, -0.260104" \
           );
@@ -712,19 +712,19 @@ library (ulsca_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 10.4461;
-      rise_capacitance : 10.4947;
-      fall_capacitance : 10.3975;
+      capacitance : 10.4433;
+      rise_capacitance : 10.4922;
+      fall_capacitance : 10.3944;
       max_transition : 0.728;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (pin_energy_ulsca_div23_conv) {
           index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
-          values ("17.8705, 17.2122, 16.3565, 16.6642, 21.8637");
+          values ("17.8743, 17.217, 16.3613, 16.6692, 21.8722");
         }
         fall_power (pin_energy_ulsca_div23_conv) {
           index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
-          values ("14.6256, 14.4125, 14.1984, 14.2388, 15.175");
+          values ("14.6245, 14.4114, 14.1974, 14.2377, 15.1738");
         }
       }
       timing () {
@@ -753,44 +753,44 @@ library (ulsca_typ_1p20V_25C) {
           index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.0782383, 0.0826713, 0.0929533, 0.116853, 0.173508", \
-            "0.0866307, 0.0911337, 0.101569, 0.125707, 0.1825", \
-            "0.108995, 0.11357, 0.124206, 0.148762, 0.206125", \
-            "0.153299, 0.157958, 0.168711, 0.193364, 0.251218", \
-            "0.204239, 0.209534, 0.221234, 0.246477, 0.303812" \
+            "0.0781913, 0.0826283, 0.0929103, 0.116818, 0.173481", \
+            "0.0865847, 0.0910887, 0.101528, 0.125668, 0.182464", \
+            "0.10895, 0.113523, 0.124165, 0.148729, 0.206095", \
+            "0.153253, 0.157905, 0.168669, 0.193329, 0.251196", \
+            "0.204185, 0.209483, 0.221189, 0.24643, 0.30377" \
           );
         }
         rise_transition (delay_ulsca_div23_conv) {
           index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.048857, 0.055319, 0.070815, 0.107243, 0.191066", \
-            "0.049024, 0.055478, 0.070937, 0.107217, 0.19098", \
-            "0.0494, 0.055779, 0.071126, 0.107228, 0.190932", \
-            "0.051971, 0.057844, 0.072423, 0.108137, 0.191309", \
-            "0.069089, 0.073536, 0.085013, 0.115365, 0.193634" \
+            "0.048818, 0.05528, 0.07078, 0.107217, 0.191039", \
+            "0.048996, 0.05544, 0.070907, 0.107191, 0.190953", \
+            "0.049363, 0.055749, 0.071095, 0.107202, 0.190907", \
+            "0.051938, 0.057814, 0.072397, 0.108116, 0.191285", \
+            "0.069054, 0.073469, 0.084981, 0.11533, 0.193617" \
           );
         }
         cell_fall (delay_ulsca_div23_conv) {
           index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.115118, 0.119249, 0.128892, 0.151358, 0.203878", \
-            "0.125362, 0.12948, 0.13909, 0.161483, 0.213942", \
-            "0.147708, 0.151812, 0.161402, 0.183683, 0.235965", \
-            "0.191513, 0.195674, 0.205344, 0.227442, 0.279307", \
-            "0.266139, 0.270294, 0.279952, 0.30223, 0.35432" \
+            "0.115031, 0.119157, 0.128793, 0.151264, 0.203771", \
+            "0.125271, 0.129388, 0.138991, 0.161383, 0.213846", \
+            "0.147613, 0.151718, 0.161299, 0.183584, 0.235865", \
+            "0.191419, 0.195586, 0.205247, 0.227343, 0.279206", \
+            "0.266065, 0.270218, 0.279872, 0.302146, 0.354228" \
           );
         }
         fall_transition (delay_ulsca_div23_conv) {
           index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "0.041017, 0.045986, 0.057827, 0.086651, 0.156508", \
-            "0.040998, 0.045967, 0.057811, 0.086672, 0.156519", \
-            "0.041062, 0.046021, 0.057856, 0.086696, 0.156528", \
-            "0.041616, 0.046527, 0.058291, 0.08705, 0.156619", \
-            "0.042027, 0.04695, 0.058815, 0.087687, 0.157598" \
+            "0.040951, 0.045923, 0.057763, 0.086601, 0.156479", \
+            "0.040941, 0.045908, 0.057748, 0.086631, 0.15649", \
+            "0.041001, 0.045958, 0.057791, 0.08664, 0.156496", \
+            "0.041556, 0.046468, 0.058225, 0.087004, 0.15659", \
+            "0.041973, 0.046891, 0.058767, 0.087641, 0.157567" \
           );
         }
       }
@@ -801,22 +801,22 @@ library (ulsca_typ_1p20V_25C) {
           index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "18.7919, 18.784, 18.7225, 18.5515, 18.3109", \
-            "18.2871, 18.2965, 18.2793, 18.1694, 17.9751", \
-            "17.4858, 17.514, 17.5454, 17.5403, 17.4841", \
-            "17.3335, 17.3795, 17.445, 17.4989, 17.542", \
-            "18.9243, 19.0695, 19.3187, 19.5979, 19.7153" \
+            "18.6924, 18.6846, 18.6234, 18.4542, 18.2164", \
+            "18.1873, 18.1972, 18.1802, 18.0717, 17.8797", \
+            "17.3862, 17.4146, 17.4465, 17.4421, 17.388", \
+            "17.2338, 17.28, 17.346, 17.4012, 17.4445", \
+            "18.8246, 18.9703, 19.2207, 19.5001, 19.6173" \
           );
         }
         fall_power (energy_ulsca_div23_conv) {
           index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
           index_2 ("1, 2.378, 5.657, 13.45, 32");
           values ( \
-            "17.6848, 17.7117, 17.7606, 17.8887, 18.1372", \
-            "17.2284, 17.2452, 17.2844, 17.3924, 17.6308", \
-            "16.7203, 16.7369, 16.7675, 16.843, 17.0312", \
-            "16.7748, 16.7924, 16.8165, 16.8497, 16.9143", \
-            "17.8636, 17.8826, 17.9149, 17.9575, 18.0034" \
+            "17.6845, 17.7072, 17.7557, 17.8862, 18.1332", \
+            "17.2257, 17.2438, 17.2815, 17.39, 17.627", \
+            "16.719, 16.7355, 16.7657, 16.8421, 17.0269", \
+            "16.773, 16.7887, 16.8153, 16.8474, 16.9109", \
+            "17.8639, 17.8824, 17.9147, 17.9563, 18.0011" \
           );
         }
       }
