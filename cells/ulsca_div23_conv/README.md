@@ -8,9 +8,9 @@ The wiring capacitance is the sum of the extracted netlist's capacitors on the p
 
 | port | direction | capacitance tt (fF) | capacitance ss (fF) | wiring (fF) | max transition tt / ss (ns) |
 |---|---|---|---|---|---|
-| CLK | input | 10.4461 | 10.147 | 3.53 | 0.728 / 1.12 |
-| MC | input | 3.72662 | 3.66078 | 2.08 | 0.728 / 1.12 |
-| OUT | output | - | - | 3.74 | - / - |
+| CLK | input | 10.4433 | 10.1442 | 3.52 | 0.728 / 1.12 |
+| MC | input | 3.75046 | 3.68467 | 2.10 | 0.728 / 1.12 |
+| OUT | output | - | - | 3.73 | - / - |
 | VDD | supply | - | - | - | - |
 | VSS | supply | - | - | - | - |
 
@@ -58,9 +58,9 @@ Delays are at the middle point of the tables (input slew and load), constraints 
 | figure | tt | ss |
 |---|---|---|
 | CLK to OUT rise delay (ns) | 0.1242 | 0.1895 |
-| CLK to OUT fall delay (ns) | 0.1614 | 0.2553 |
+| CLK to OUT fall delay (ns) | 0.1613 | 0.2551 |
 | MC setup, worst over the slews (ns) | 0.3754 | 0.6316 |
-| MC hold, worst over the slews (ns) | 0.06791 | 0.1285 |
+| MC hold, worst over the slews (ns) | 0.06791 | 0.1297 |
 | cell leakage, mean of the states (nW) | 2.446e+04 | 9933 |
 
 ## Bench figures
@@ -73,24 +73,24 @@ Measured by signoff's spec check on the extracted netlist, against the specifica
 | div2_periods_min_conv | fewest input periods in one output period at 1 GHz | ss | 2 periods | at least 2 and at most 2 periods |
 | div2_periods_max_conv | most input periods in one output period at 1 GHz | tt | 2 periods | at least 2 and at most 2 periods |
 | div2_periods_max_conv | most input periods in one output period at 1 GHz | ss | 2 periods | at least 2 and at most 2 periods |
-| power_div2_conv | supply power at 1 GHz input, clock source excluded | tt | 38.72 uW | at most 120 uW |
-| power_div2_conv | supply power at 1 GHz input, clock source excluded | ss | 31 uW | at most 120 uW |
-| clock_power_div2_conv | charge drawn from the clock source while it rises, times VDD and 1 GHz | tt | 14.93 uW | at most 60 uW |
+| power_div2_conv | supply power at 1 GHz input, clock source excluded | tt | 38.67 uW | at most 120 uW |
+| power_div2_conv | supply power at 1 GHz input, clock source excluded | ss | 30.96 uW | at most 120 uW |
+| clock_power_div2_conv | charge drawn from the clock source while it rises, times VDD and 1 GHz | tt | 14.92 uW | at most 60 uW |
 | clock_power_div2_conv | charge drawn from the clock source while it rises, times VDD and 1 GHz | ss | 11.44 uW | at most 60 uW |
 | div3_periods_min_conv | fewest input periods in one output period at 1 GHz | tt | 3 periods | at least 3 and at most 3 periods |
 | div3_periods_min_conv | fewest input periods in one output period at 1 GHz | ss | 3 periods | at least 3 and at most 3 periods |
 | div3_periods_max_conv | most input periods in one output period at 1 GHz | tt | 3 periods | at least 3 and at most 3 periods |
 | div3_periods_max_conv | most input periods in one output period at 1 GHz | ss | 3 periods | at least 3 and at most 3 periods |
-| power_div3_conv | supply power at 1 GHz input, clock source excluded | tt | 36.95 uW | at most 120 uW |
-| power_div3_conv | supply power at 1 GHz input, clock source excluded | ss | 29.36 uW | at most 120 uW |
+| power_div3_conv | supply power at 1 GHz input, clock source excluded | tt | 36.92 uW | at most 120 uW |
+| power_div3_conv | supply power at 1 GHz input, clock source excluded | ss | 29.33 uW | at most 120 uW |
 | clock_power_div3_conv | charge drawn from the clock source while it rises, times VDD and 1 GHz | tt | 15.34 uW | at most 60 uW |
-| clock_power_div3_conv | charge drawn from the clock source while it rises, times VDD and 1 GHz | ss | 11.77 uW | at most 60 uW |
+| clock_power_div3_conv | charge drawn from the clock source while it rises, times VDD and 1 GHz | ss | 11.76 uW | at most 60 uW |
 | fmax_div2_conv_tt | highest sine input frequency with exact ratio and full swing | tt | 4.094 GHz | at least 3 GHz |
 | fmax_div2_conv_ss | highest sine input frequency with exact ratio and full swing | ss | 2.469 GHz | at least 1.8 GHz |
-| fmax_div3_conv_tt | highest sine input frequency with exact ratio and full swing | tt | 3.906 GHz | at least 3.5 GHz |
+| fmax_div3_conv_tt | highest sine input frequency with exact ratio and full swing | tt | 3.938 GHz | at least 3.5 GHz |
 | fmax_div3_conv_ss | highest sine input frequency with exact ratio and full swing | ss | 2.375 GHz | at least 2 GHz |
 | lock_conv | from the first clock edge to the first exact output period, worse mode, 1 GHz input | tt | 2.17 ns | at most 3 ns |
-| lock_conv | from the first clock edge to the first exact output period, worse mode, 1 GHz input | ss | 2.246 ns | at most 3 ns |
+| lock_conv | from the first clock edge to the first exact output period, worse mode, 1 GHz input | ss | 2.245 ns | at most 3 ns |
 | swing_div2_conv | smallest peak-to-peak sine at DC level VDD/2 that divides at 1 GHz | tt | 150 mV | at most 800 mV |
 | swing_div2_conv | smallest peak-to-peak sine at DC level VDD/2 that divides at 1 GHz | ss | 236.2 mV | at most 800 mV |
 | fmin_div2_conv | lowest full-swing sine input frequency that still divides, at 125 C | tt temp=125 | 200 MHz | at most 1000 MHz |
@@ -117,14 +117,14 @@ each gate: Cox W L (VDD - |Vt|) / VDD + 2 Cmiller W, in a stack 2 Cmiller W; pas
   CLK: MP23 sg13_lv_pmos W 1 um L 0.13 um m 1: gate area 0.1300 um2, Cox W L 1.694 fF, overlap 0.700 fF
   CLK: MN23 sg13_lv_nmos W 0.6 um L 0.13 um m 1: gate area 0.0780 um2, Cox W L 1.099 fF, overlap 0.432 fF
   CLK: MN24 sg13_lv_nmos W 0.6 um L 0.13 um m 1: gate area 0.0780 um2, Cox W L 1.099 fF, overlap 0.432 fF, in a stack
-  CLK: wiring 3.526 fF
-  CLK at tt, VDD 1.2 V: hand 11.398 fF, Liberty 10.446 fF, ratio 0.92 (pass)
-  CLK at ss, VDD 1.08 V: hand 11.149 fF, Liberty 10.147 fF, ratio 0.91 (pass)
+  CLK: wiring 3.523 fF
+  CLK at tt, VDD 1.2 V: hand 11.395 fF, Liberty 10.443 fF, ratio 0.92 (pass)
+  CLK at ss, VDD 1.08 V: hand 11.146 fF, Liberty 10.144 fF, ratio 0.91 (pass)
   MC: MP32 sg13_lv_pmos W 1 um L 0.13 um m 1: gate area 0.1300 um2, Cox W L 1.694 fF, overlap 0.700 fF, in a stack
   MC: MN32 sg13_lv_nmos W 0.6 um L 0.13 um m 1: gate area 0.0780 um2, Cox W L 1.099 fF, overlap 0.432 fF
-  MC: wiring 2.079 fF
-  MC at tt, VDD 1.2 V: hand 3.852 fF, Liberty 3.727 fF, ratio 0.97 (pass)
-  MC at ss, VDD 1.08 V: hand 3.801 fF, Liberty 3.661 fF, ratio 0.96 (pass)
+  MC: wiring 2.099 fF
+  MC at tt, VDD 1.2 V: hand 3.872 fF, Liberty 3.750 fF, ratio 0.97 (pass)
+  MC at ss, VDD 1.08 V: hand 3.821 fF, Liberty 3.685 fF, ratio 0.96 (pass)
 ```
 
 ## Second method of the mode bench
@@ -144,11 +144,11 @@ rises 46 times through a band of 10 to 90 %, each rise timed at the first sample
 
 lock_ns printed by the bench is 2.1699 ns, and the waveform gives 2.1700 ns, 0.1 ps apart (at most 25 ps, two samples).
 
-Clock power from the Liberty CLK capacitance of 10.446 fF is C VDD^2 f = 15.04 uW at 1.2 V and 1 GHz. The bench's figure must lie within 0.75 to 1.33 times it.
+Clock power from the Liberty CLK capacitance of 10.443 fF is C VDD^2 f = 15.04 uW at 1.2 V and 1 GHz. The bench's figure must lie within 0.75 to 1.33 times it.
 
 | mode | bench uW | Liberty uW | ratio |
 |---|---|---|---|
-| div2 | 14.93 | 15.04 | 0.992 |
+| div2 | 14.92 | 15.04 | 0.992 |
 | div3 | 15.34 | 15.04 | 1.020 |
 
 The methods agree.
@@ -156,4 +156,4 @@ The methods agree.
 
 ## Run
 
-Generated by `python -m ulsca.datasheet ulsca_div23_conv` from lib/ (written by `make lib`) and build/signoff/ulsca/spec/values.csv, written by `make check` at commit 62d9bf8+.
+Generated by `python -m ulsca.datasheet ulsca_div23_conv` from lib/ (written by `make lib`) and build/signoff/ulsca/spec/values.csv, written by `make check` at commit 1160097.
