@@ -115,45 +115,45 @@ library (ulsca_slow_1p08V_125C) {
   }
   cell (ulsca_tspc_dff) {
     area : 16.3296;
-    cell_leakage_power : 849.33;
+    cell_leakage_power : 4173.37;
     leakage_power () {
       when : "!D & !CLK & !QN";
-      value : 383.338;
+      value : 5520.38;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & !CLK & QN";
-      value : 383.338;
+      value : 137.722;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & !CLK & !QN";
-      value : 785.763;
+      value : 6707.53;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & !CLK & QN";
-      value : 785.763;
+      value : 2924.62;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & CLK & !QN";
-      value : 720.774;
+      value : 1593.75;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & CLK & QN";
-      value : 720.813;
+      value : 9665.55;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & CLK & !QN";
-      value : 1507.43;
+      value : 1456.22;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & CLK & QN";
-      value : 1507.43;
+      value : 5381.22;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -349,45 +349,45 @@ library (ulsca_slow_1p08V_125C) {
   }
   cell (ulsca_etspc_dff) {
     area : 14.5152;
-    cell_leakage_power : 1.84194e+07;
+    cell_leakage_power : 1.8423e+07;
     leakage_power () {
       when : "!D & !CLK & !QN";
-      value : 2.78303e+07;
+      value : 2.78306e+07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & !CLK & QN";
-      value : 2.78303e+07;
+      value : 2.78252e+07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & !CLK & !QN";
-      value : 1.80147e+07;
+      value : 1.80145e+07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & !CLK & QN";
-      value : 1.80147e+07;
+      value : 1.80115e+07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & CLK & !QN";
-      value : 2.78306e+07;
+      value : 1146.17;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & CLK & QN";
-      value : 2.78306e+07;
+      value : 2.78304e+07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & CLK & !QN";
-      value : 2114.86;
+      value : 1129.88;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & CLK & QN";
-      value : 2114.86;
+      value : 2.78696e+07;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -583,45 +583,45 @@ library (ulsca_slow_1p08V_125C) {
   }
   cell (ulsca_div23_conv) {
     area : 45.36;
-    cell_leakage_power : 9.93348e+06;
+    cell_leakage_power : 7938.89;
     leakage_power () {
       when : "!CLK & !MC & !OUT";
-      value : 2834.61;
+      value : 10857.8;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !MC & OUT";
-      value : 2834.61;
+      value : 15094;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & MC & !OUT";
-      value : 2240.67;
+      value : 13885;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & MC & OUT";
-      value : 2240.67;
+      value : 14558.5;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !MC & !OUT";
-      value : 2.48453e+07;
+      value : 2316.49;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !MC & OUT";
-      value : 2.48453e+07;
+      value : 2498.17;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & MC & !OUT";
-      value : 1.48836e+07;
+      value : 2143.92;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & MC & OUT";
-      value : 1.48836e+07;
+      value : 2157.14;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {

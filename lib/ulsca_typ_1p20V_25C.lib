@@ -115,45 +115,45 @@ library (ulsca_typ_1p20V_25C) {
   }
   cell (ulsca_tspc_dff) {
     area : 16.3296;
-    cell_leakage_power : 7323.09;
+    cell_leakage_power : 3788.1;
     leakage_power () {
       when : "!D & !CLK & !QN";
-      value : 132.72;
+      value : 4776.15;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & !CLK & QN";
-      value : 132.72;
+      value : 2077.57;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & !CLK & !QN";
-      value : 109.745;
+      value : 5321.59;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & !CLK & QN";
-      value : 109.745;
+      value : 3682.42;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & CLK & !QN";
-      value : 129.285;
+      value : 345.743;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & CLK & QN";
-      value : 129.295;
+      value : 8468.09;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & CLK & !QN";
-      value : 28920.7;
+      value : 254.423;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & CLK & QN";
-      value : 28920.5;
+      value : 5378.82;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -349,30 +349,30 @@ library (ulsca_typ_1p20V_25C) {
   }
   cell (ulsca_etspc_dff) {
     area : 14.5152;
-    cell_leakage_power : 3.88957e+07;
+    cell_leakage_power : 3.89055e+07;
     leakage_power () {
       when : "!D & !CLK & !QN";
-      value : 6.01005e+07;
+      value : 6.01007e+07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & !CLK & QN";
-      value : 6.01005e+07;
+      value : 6.00967e+07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & !CLK & !QN";
-      value : 3.53802e+07;
+      value : 3.53801e+07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & !CLK & QN";
-      value : 3.53802e+07;
+      value : 3.53787e+07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & CLK & !QN";
-      value : 6.01006e+07;
+      value : 222.972;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -382,12 +382,12 @@ library (ulsca_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "D & CLK & !QN";
-      value : 1490.58;
+      value : 202.929;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & CLK & QN";
-      value : 1490.59;
+      value : 6.01867e+07;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -583,45 +583,45 @@ library (ulsca_typ_1p20V_25C) {
   }
   cell (ulsca_div23_conv) {
     area : 45.36;
-    cell_leakage_power : 2.44594e+07;
+    cell_leakage_power : 6143.17;
     leakage_power () {
       when : "!CLK & !MC & !OUT";
-      value : 10876.2;
+      value : 9927.16;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !MC & OUT";
-      value : 10876.2;
+      value : 12646.5;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & MC & !OUT";
-      value : 6693.96;
+      value : 12558.6;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & MC & OUT";
-      value : 6693.96;
+      value : 12600.4;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !MC & !OUT";
-      value : 6.11014e+07;
+      value : 398.628;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !MC & OUT";
-      value : 6.11014e+07;
+      value : 339.58;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & MC & !OUT";
-      value : 3.67187e+07;
+      value : 364.031;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & MC & OUT";
-      value : 3.67187e+07;
+      value : 310.544;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {

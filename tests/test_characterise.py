@@ -373,26 +373,72 @@ def test_pulse_row_takes_the_worst_of_the_prescaler_cases():
         characterise.pulse_row({}, True, 1)
 
 
+def held_values(one, amps, spoil=None):
+    """Measures of a held-state trial whose nets stand at their levels at both ends, with spoil as {measure: volts}."""
+    values = {"i": amps} | {f"{prefix}{end}": 1.2 * level for prefix, level in one.info["levels"].items() for end in ("first", "fin")}
+    return values | (spoil or {})
+
+
 def test_prescaler_leakage_shares_a_when_by_the_mean():
     bench = prescaler_bench()
     states = [(clock, mode, state) for clock in (0, 1) for mode in (0, 1) for state in characterise.REACHABLE]
-    watts = {(clock, mode, state): (1 + 10 * clock + 100 * mode + state[0]) * 1e-9 for clock, mode, state in states}
-    outputs = {key: 0.5 if key == (1, 1, (1, 0)) else 1.2 * key[2][1] for key in states}
-    points = iter(states)
+    asked = iter(states)
 
     def respond(one):
-        if not one.operating_point:
-            return {f"n{at}": 0.6 for at in range(len(bench.nodes))} | {"out": 0.0}
-        key = next(points)
-        return {"p": watts[key], "out": outputs[key]}
+        clock, mode, state = next(asked)
+        return held_values(one, -(1 + 10 * clock + 100 * mode + state[0]) * 1e-9)
 
     found = {}
     drive(characterise.prescaler_leakage_task(bench, found), respond)
     whens = {f"{'' if clock else '!'}CLK & {'' if mode else '!'}MC & {'' if out else '!'}OUT" for clock in (0, 1) for mode in (0, 1) for out in (0, 1)}
     assert set(found) == whens
-    assert found["!CLK & !MC & !OUT"]["watts"] == pytest.approx(mean_of(watts[0, 0, (0, 0)], watts[0, 0, (1, 0)]))
-    assert found["!CLK & !MC & OUT"]["watts"] == pytest.approx(watts[0, 0, (0, 1)])
-    assert found["!CLK & !MC & !OUT"]["held"] and not found["CLK & MC & !OUT"]["held"]
+    assert found["!CLK & !MC & !OUT"]["watts"] == pytest.approx(1.2e-9 * mean_of(1, 2))
+    assert found["!CLK & !MC & OUT"]["watts"] == pytest.approx(1.2e-9)
+    assert found["CLK & MC & !OUT"]["watts"] == pytest.approx(1.2e-9 * mean_of(111, 112))
+
+
+def test_prescaler_state_whose_flip_flop_output_moves_fails():
+    bench = prescaler_bench()
+    found = {}
+    with pytest.raises(characterise.CharacteriseError, match=r"state \(0, 0\) with !CLK & !MC & !OUT is not held"):
+        drive(characterise.prescaler_leakage_task(bench, found), lambda one: held_values(one, -1e-9, {"q2_fin": 0.6}))
+
+
+def test_leakage_is_the_mean_supply_current_of_each_held_state():
+    bench = flip_flop_bench("ulsca_tspc_dff")
+    asked = []
+
+    def respond(one):
+        asked.append(one)
+        return held_values(one, -len(asked) * 1e-10)
+
+    found = {}
+    drive(characterise.leakage_task(bench, found), respond)
+    assert len(found) == 8 and len(asked) == 8
+    assert found["!D & !CLK & !QN"]["watts"] == pytest.approx(1.2e-10)
+    assert found["D & CLK & QN"]["watts"] == pytest.approx(8 * 1.2e-10)
+    for one in asked:
+        last = max(at for _, at, _ in one.edges)
+        assert one.watch == pytest.approx(last + 1e-9) and one.end == pytest.approx(last + 10e-9)
+        assert one.measures["i"] == f"avg i(vvdd) from={last + 1e-9:.12g} to={last + 10e-9 - 1e-13:.12g}"
+        assert "reltol=1e-6" in one.options
+
+
+@pytest.mark.parametrize("first, final, lost", [(1.08, 1.08, False), (1.07, 1.2, True), (1.2, 1.07, True)])
+def test_state_that_leaves_its_rail_within_the_span_fails(first, final, lost):
+    bench = flip_flop_bench("ulsca_tspc_dff")
+
+    def respond(one):
+        level = one.info["levels"][""]
+        return held_values(one, -1e-10, {"first": first, "fin": final} if level else {})
+
+    found = {}
+    if lost:
+        with pytest.raises(characterise.CharacteriseError, match=r"& QN is not held"):
+            drive(characterise.leakage_task(bench, found), respond)
+    else:
+        drive(characterise.leakage_task(bench, found), respond)
+        assert len(found) == 8
 
 
 def mean_of(*values):

@@ -43,6 +43,12 @@ MOST_STEPS = 12
 FEWEST_TRIALS = 6
 SESSION_MINUTES = 10
 
+# leakage: the span after the edge that set a state, and tolerances far below its off currents, at which the mean
+# current moves by less than 3 % when they are tightened tenfold
+HELD_FROM = 1e-9
+HELD_TO = 10e-9
+HELD_OPTIONS = "klu method=gear reltol=1e-6 vntol=1e-9 abstol=1e-15 chgtol=1e-18 trtol=1"
+
 
 class CharacteriseError(Exception):
     pass
@@ -288,9 +294,9 @@ class Trial:
     measures: dict = dataclasses.field(default_factory=dict)
     optional: set = dataclasses.field(default_factory=set)
     info: dict = dataclasses.field(default_factory=dict)
-    operating_point: bool = False
     vectors: dict = dataclasses.field(default_factory=dict)
     initial: dict = dataclasses.field(default_factory=dict)
+    options: str = ""
 
     @property
     def longest(self):
@@ -389,7 +395,7 @@ def deck(bench, trials, title):
     supplies = [names[port] for port in bench.ports if bench.supply(port) is not None]
     probes = [f"v({names[pin]})" for pin in bench.inputs + [kind.output]] + [f"i(v{name})" for name in [names[pin] for pin in bench.inputs] + supplies]
     probes += sorted({probe for one in trials for text in one.measures.values() for probe in re.findall(r"\bv\(xdut\.[^)]+\)", text)})
-    lines += [f".option noinit {OPTIONS} abstol={abstol:.3g}", ".control", f"save {' '.join(probes)}"]
+    lines += [f".option noinit {first.options or f'{OPTIONS} abstol={abstol:.3g}'}", ".control", f"save {' '.join(probes)}"]
     for at, one in enumerate(trials):
         if at:
             lines += [f"alter @v{names[pin]}[pwl] = [ {pwl(one.start[pin], one.edges, pin, corner.vdd, exact)} ]" for pin in bench.inputs]
@@ -399,24 +405,6 @@ def deck(bench, trials, title):
         lines += [f"meas tran m{at}_{name} {text.format(trial=f'm{at}')}" for name, text in one.measures.items()]
         lines += ["destroy all"]
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
-
-
-def operating_deck(bench, trials, title):
-    """Each trial is a state of its own subcircuit, with its inputs held and its nets set to where a transient left them."""
-    corner, kind = bench.corner, bench.kind
-    names = {port: node(port) for port in bench.ports}
-    lines = [f"* {bench.cell} at {corner.name}: {title}", *header(corner, bench.spice), f'.include "{bench.netlist}"']
-    control = []
-    for at, one in enumerate(trials):
-        lines += [f".subckt state{at}", f"xdut {' '.join(names[port] for port in bench.ports)} {bench.cell}"]
-        lines += [f"v{names[port]} {names[port]} 0 {bench.supply(port):.9g}" for port in bench.ports if bench.supply(port) is not None]
-        lines += [f"v{names[pin]} {names[pin]} 0 {one.start[pin] * corner.vdd:.9g}" for pin in bench.inputs]
-        lines += [f"cload_{names[kind.output]} {names[kind.output]} 0 {one.load:.9g}", ".ends", f"x{at} state{at}"]
-        lines += [f".nodeset v(x{at}.{net})={volts:.9g}" for net, volts in one.info["nodes"].items()]
-        for name, text in one.measures.items():
-            control += [f"let m{at}_{name} = {text.format(state=f'x{at}', source=f'v.x{at}.v')}", f"print m{at}_{name}"]
-    lines += [".option klu abstol=1e-9 vntol=1e-5 itl1=1000", ".control", "op", *control, "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
 
 
 def parse(text, trials, log):
@@ -455,7 +443,7 @@ def simulate(bench, trials, title, folder):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*"):
         stale.unlink()
-    (folder / "deck.sp").write_text((operating_deck if trials[0].operating_point else deck)(bench, trials, title))
+    (folder / "deck.sp").write_text(deck(bench, trials, title))
     (folder / ".spiceinit").write_text(spiceinit(bench.spice))
     log = folder / "ngspice.log"
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK=KIT, OMP_NUM_THREADS="1")
@@ -500,8 +488,8 @@ class Pool:
                 for at, (bench, one) in enumerate(requests):
                     key = (bench.cell, bench.corner.name, signature(one))
                     if key not in wanted:
-                        # .ic holds for every run of a session, so each power-up state has sessions of its own
-                        group = (bench.cell, bench.corner.name, one.operating_point, tuple(sorted(one.initial.items())))
+                        # .ic and the options hold for every run of a session, so each power-up state and each set of options has sessions of its own
+                        group = (bench.cell, bench.corner.name, one.options, tuple(sorted(one.initial.items())))
                         groups.setdefault(group, (bench, []))[1].append((key, one))
                     wanted.setdefault(key, []).append((task, at))
             futures, answers = [], {task: [None] * len(requests) for task, requests in asked.items()}
@@ -537,9 +525,9 @@ class Pool:
 
 
 def signature(one):
-    return (one.operating_point, tuple(sorted(one.start.items())), tuple(one.edges), one.load, one.watch, one.end,
-            tuple(sorted(one.measures.items())), tuple(sorted(one.vectors.items())), tuple(sorted(one.info.get("nodes", {}).items())),
-            tuple(sorted(one.initial.items())))
+    return (tuple(sorted(one.start.items())), tuple(one.edges), one.load, one.watch, one.end,
+            tuple(sorted(one.measures.items())), tuple(sorted(one.vectors.items())),
+            tuple(sorted(one.initial.items())), one.options)
 
 
 # measures
@@ -923,31 +911,39 @@ def pin_figures(runs, pin, slews, vdd, supply):
             "span": [least(quick[0] + quick[1]), worst(quick[0] + quick[1])], "rise_energy": energy[1], "fall_energy": energy[0]}
 
 
-def leakage_task(bench, found):
-    """Static power of each input level and stored value from the supplies, at the DC operating point that the nets
-    settle to from where a transient left them 2 ns after the last edge, as signoff measures it."""
-    kind, vdd = bench.kind, bench.corner.vdd
+def held_trial(bench, path, levels, nets=()):
+    """The path run on to HELD_TO after its last edge, the one that set the state (or after the start, for a path of one
+    vector): the supply's mean current from HELD_FROM to HELD_TO, and the levels of the output and of nets at both
+    ends of that span. levels is {measure prefix: the level that net must hold}."""
+    one = trial(bench.inputs, path, [], bench.kind.loads[0])
+    edge = (len(path) - 1) * STEP
+    one = dataclasses.replace(one, watch=edge + HELD_FROM, end=edge + HELD_TO, options=HELD_OPTIONS, info={"levels": levels})
     supply = node(supply_port(bench))
-    output = node(kind.output)
+    one.measures = {"i": f"avg i(v{supply}) from={one.watch:.12g} to={finish(one):.12g}"}
+    for prefix, net in [("", node(bench.kind.output)), *nets]:
+        one.measures |= {f"{prefix}first": f"find v({net}) at={one.watch:.12g}", f"{prefix}fin": f"find v({net}) at={finish(one):.12g}"}
+    return one
+
+
+def held(bench, values, one):
+    """Whether each watched net stands within SETTLED of its rail at both ends of the span."""
+    return all(settles(bench, values, level, prefix) and settles(bench, {f"{prefix}fin": values[f"{prefix}first"]}, level, prefix)
+               for prefix, level in one.info["levels"].items())
+
+
+def leakage_task(bench, found):
+    """Static power of each input level and stored value: the supply's mean current over a span from 1 to 10 ns after
+    the edge that set the state, while the output holds it. A ratioed state's fighting current is part of it."""
+    kind, vdd = bench.kind, bench.corner.vdd
     states = [(data, clock, stored) for clock in (0, 1) for data in (0, 1) for stored in (0, 1)]
-    trials = []
-    for data, clock, stored in states:
-        one = trial(bench.inputs, stored_path(bench, stored, clock, data), [], kind.loads[0])
-        one.measures |= {f"n{at}": f"find v(xdut.{net}) at={finish(one):.12g}" for at, net in enumerate(bench.nodes)}
-        one.measures["out"] = f"find v({output}) at={finish(one):.12g}"
-        trials.append(one)
-    settled = yield [(bench, one) for one in trials]
-    points = []
-    for (data, clock, stored), values in zip(states, settled):
-        one = Trial(vector(bench, data, clock), [], kind.loads[0], 0.0, 0.0, [], operating_point=True)
-        one.info["nodes"] = {f"xdut.{net}": values[f"n{at}"] for at, net in enumerate(bench.nodes)} | {output: values["out"]}
-        one.measures = {"p": f"-{vdd:.9g} * i({{source}}{supply})", "out": f"v({{state}}.{output})"}
-        points.append(one)
-    results = yield [(bench, one) for one in points]
-    for (data, clock, stored), values in zip(states, results):
+    trials = [held_trial(bench, stored_path(bench, stored, clock, data), {"": stored}) for data, clock, stored in states]
+    results = yield [(bench, one) for one in trials]
+    for (data, clock, stored), one, values in zip(states, trials, results):
         when = " & ".join(f"{'' if level else '!'}{pin}" for pin, level in ((kind.data, data), (kind.clock, clock), (kind.output, stored)))
-        held = values["out"] >= (1 - SETTLED) * vdd if stored else values["out"] <= SETTLED * vdd
-        found[when] = {"watts": values["p"], "held": held}
+        if not held(bench, values, one):
+            raise CharacteriseError(f"{bench.cell} at {bench.corner.name}: {when} is not held from {HELD_FROM * 1e9:g} to "
+                                    f"{HELD_TO * 1e9:g} ns after the edge that set it ({kind.output} {values['first']:.3f} V, then {values['fin']:.3f} V)")
+        found[when] = {"watts": -vdd * values["i"], "held": True}
 
 
 def constraint_task(bench, kind_name, data_edge, clock_slew, data_slew, found, key):
@@ -1123,34 +1119,28 @@ def prescaler_input_task(bench, slews, found):
 
 
 def prescaler_leakage_task(bench, found):
-    """Static power of each input level and reachable state, at the DC operating point that the nets settle to from
-    where a transient left them, as for the flip-flop. Liberty's when can name pins only, so states that show the same
-    output share one entry, the mean of theirs."""
+    """Static power of each input level and reachable state, as for the flip-flop, from 1 to 10 ns after the state was
+    set (by .ic with the clock high) or after the clock fell. Liberty's when can name pins only, so states that show
+    the same output share one entry, the mean of theirs."""
     kind, vdd = bench.kind, bench.corner.vdd
-    supply = node(supply_port(bench))
-    output = node(kind.output)
     states = [(clock, mode, state) for clock in (0, 1) for mode in (0, 1) for state in REACHABLE]
+    nets = [(f"q{at}_", net) for at, net in enumerate(stored_nets(bench), 1)]
     trials = []
     for clock, mode, state in states:
-        one = prescaler_trial(bench, state, clock, mode, [], kind.loads[0])
-        one.measures |= {f"n{at}": f"find v(xdut.{net}) at={finish(one):.12g}" for at, net in enumerate(bench.nodes)}
-        one.measures["out"] = f"find v({output}) at={finish(one):.12g}"
+        initial, path = holding(bench, state, clock, mode)
+        one = held_trial(bench, path, expected_levels(state), nets)
+        one.initial = initial
         trials.append(one)
-    settled = yield [(bench, one) for one in trials]
-    points = []
-    for (clock, mode, state), values in zip(states, settled):
-        one = Trial(levels(bench, clock, mode), [], kind.loads[0], 0.0, 0.0, [], operating_point=True)
-        one.info["nodes"] = {f"xdut.{net}": values[f"n{at}"] for at, net in enumerate(bench.nodes)} | {output: values["out"]}
-        one.measures = {"p": f"-{vdd:.9g} * i({{source}}{supply})", "out": f"v({{state}}.{output})"}
-        points.append(one)
-    results = yield [(bench, one) for one in points]
+    results = yield [(bench, one) for one in trials]
     shared = {}
-    for (clock, mode, state), values in zip(states, results):
+    for (clock, mode, state), one, values in zip(states, trials, results):
         when = " & ".join(f"{'' if level else '!'}{pin}" for pin, level in ((kind.clock, clock), (kind.mode, mode), (kind.output, state[1])))
-        held = values["out"] >= (1 - SETTLED) * vdd if state[1] else values["out"] <= SETTLED * vdd
-        shared.setdefault(when, []).append((values["p"], held))
+        if not held(bench, values, one):
+            raise CharacteriseError(f"{bench.cell} at {bench.corner.name}: state {state} with {when} is not held from "
+                                    f"{HELD_FROM * 1e9:g} to {HELD_TO * 1e9:g} ns after it was set")
+        shared.setdefault(when, []).append(-vdd * values["i"])
     for when, entries in shared.items():
-        found[when] = {"watts": mean(watts for watts, _ in entries), "held": all(held for _, held in entries)}
+        found[when] = {"watts": mean(entries), "held": True}
 
 
 def prescaler_constraint_task(bench, kind_name, mode_edge, clock_slew, mode_slew, found, key):
