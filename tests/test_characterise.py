@@ -129,6 +129,84 @@ def test_search_finds_the_same_boundary_either_way_round():
     assert 37e-12 <= rising[0] <= 37e-12 + step and 37e-12 - step <= falling[0] < 37e-12
 
 
+def probed(steps, passes):
+    """Drive task steps whose probes each make one request; (the values probed in ps, the task's value)."""
+    probes = []
+
+    def judge(value, trials, results):
+        probes.append(round(value * 1e12, 6))
+        return passes(value)
+
+    task = steps(lambda value: [(None, value)], judge)
+    requests = next(task)
+    try:
+        while True:
+            requests = task.send([None] * len(requests))
+    except StopIteration as done:
+        return probes, done.value
+
+
+@pytest.mark.parametrize("boundary, probes, value", [
+    (29e-12, [0, 10, 15, 17.5, 18.75, 19.375, 0, 20, 30, 25, 27.5, 28.75], 30e-12),
+    (-29e-12, [0, -10, -15, -17.5, -18.75, -19.375, 0, -20, -30, -25, -27.5, -28.75], -28.75e-12),
+])
+def test_widening_doubles_the_bracket_about_its_middle_on_either_side(boundary, probes, value):
+    found = probed(lambda make, judge: characterise.widening(-20e-12, 20e-12, make, judge, "race"), lambda gap: gap >= boundary)
+    assert found[0] == probes
+    assert found[1] == pytest.approx(value, abs=1e-18)
+
+
+def test_widening_shifts_the_bracket_up_to_its_floor():
+    found = probed(lambda make, judge: characterise.widening(0.0, 20e-12, make, judge, "pulse", floor=0.0), lambda width: width >= 24e-12)
+    assert found[0] == [10, 15, 17.5, 18.75, 19.375, 19.6875, 20, 30, 25, 22.5, 23.75, 24.375]
+    assert found[1] == pytest.approx(24.375e-12, abs=1e-18)
+
+
+def test_stepping_doubles_its_distance_then_refines_the_last_gap_in_three_steps():
+    found = probed(lambda make, judge: characterise.stepping(-10e-12, 8e-12, make, judge, "race"), lambda gap: gap >= 25e-12)
+    assert found[0] == [-2, 14, 46, 30, 22, 26]
+    assert found[1] == pytest.approx(26e-12, abs=1e-18)
+
+
+def test_stepping_that_passes_at_once_refines_its_first_step():
+    found = probed(lambda make, judge: characterise.stepping(-10e-12, 8e-12, make, judge, "race"), lambda gap: gap >= -4.5e-12)
+    assert found[0] == [-2, -6, -4, -5]
+    assert found[1] == pytest.approx(-4e-12, abs=1e-18)
+
+
+def test_stepping_still_failing_after_six_steps_fails():
+    probes = []
+    with pytest.raises(characterise.CharacteriseError, match="race: still failing at 494 ps"):
+        probed(lambda make, judge: characterise.stepping(-10e-12, 8e-12, make, judge, "race"), lambda gap: probes.append(gap) and False)
+    assert [round(gap * 1e12, 6) for gap in probes] == [-2, 14, 46, 110, 238, 494]
+
+
+@pytest.mark.parametrize("span, steps", [(10e-12, 6), (160e-12, 7), (300e-12, 8), (3000e-12, 11), (9000e-12, 12)])
+def test_steps_resolve_the_span_to_the_resolution_between_six_and_twelve(span, steps):
+    assert characterise.steps_for(span) == steps
+
+
+def test_slew_and_load_grids():
+    assert characterise.geometric(*characterise.SLEW_SPAN, characterise.TABLE_POINTS) == [1e-11, 4e-11, 1.6e-10, 6.4e-10, 2.56e-09]
+    assert characterise.geometric(characterise.FIRST_SLEW, 6.68e-10, characterise.TABLE_POINTS) == [1e-11, 2.859e-11, 8.173e-11, 2.337e-10, 6.68e-10]
+    assert characterise.geometric(characterise.FIRST_SLEW, 7.28e-10, characterise.TABLE_POINTS) == [1e-11, 2.921e-11, 8.532e-11, 2.492e-10, 7.28e-10]
+    assert characterise.geometric(*characterise.CELLS["ulsca_tspc_dff"].loads, characterise.TABLE_POINTS) == [1e-15, 2.378e-15, 5.657e-15, 1.345e-14, 3.2e-14]
+    assert characterise.geometric(1e-15, 32e-15, 1) == [3.2e-14]
+
+
+@pytest.mark.parametrize("value, digits, cut", [
+    (6.683352207535443e-10, 3, 6.68e-10),
+    (7.288247262442796e-10, 3, 7.28e-10),
+    (1.0999163507983806e-09, 3, 1.09e-09),
+    (2.5051444789445146e-09, 3, 2.5e-09),
+    (6.68e-10, 3, 6.68e-10),
+    (9.9999e-10, 3, 9.99e-10),
+    (7.288247262442796e-10, 2, 7.2e-10),
+])
+def test_round_down_cuts_to_its_digits(value, digits, cut):
+    assert characterise.round_down(value, digits) == cut
+
+
 def test_ramp_runs_from_rail_to_rail_over_the_slew_over_0p6():
     points = [float(word) for word in characterise.pwl(0, [("CLK", 1e-9, 60e-12)], "CLK", 1.2).split()]
     times, volts = points[::2], points[1::2]
