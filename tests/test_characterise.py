@@ -162,6 +162,18 @@ def test_widening_shifts_the_bracket_up_to_its_floor():
     assert found[1] == pytest.approx(24.375e-12, abs=1e-18)
 
 
+@pytest.mark.parametrize("passes, word", [(True, "failed"), (False, "passed")])
+@pytest.mark.parametrize("floor, low, high, counts, bracket", [
+    (None, -20e-12, 20e-12, [6, 6, 7], "between -80 and 80 ps"),
+    (0.0, 0.0, 20e-12, [6, 6, 6], "between 0 and 80 ps"),
+])
+def test_widening_that_never_straddles_fails_after_two_widenings(passes, word, floor, low, high, counts, bracket):
+    probes = []
+    with pytest.raises(characterise.CharacteriseError, match=f"race: the search never {word} {bracket}"):
+        probed(lambda make, judge: characterise.widening(low, high, make, judge, "race", floor=floor),
+               lambda gap: probes.append(gap) or passes)
+    assert len(probes) == sum(counts)
+
 def test_stepping_doubles_its_distance_then_refines_the_last_gap_in_three_steps():
     found = probed(lambda make, judge: characterise.stepping(-10e-12, 8e-12, make, judge, "race"), lambda gap: gap >= 25e-12)
     assert found[0] == [-2, 14, 46, 30, 22, 26]

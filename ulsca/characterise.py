@@ -630,14 +630,15 @@ def search(failing, passing, steps, make, judge):
 def widening(low, high, make, judge, what, floor=None, most=2):
     """Task steps: bisect between low (failing) and high (passing), widening the bracket about its middle, but not
     below the floor, up to `most` times where no probe failed or none passed."""
-    for _ in range(most + 1):
+    for widened in range(most + 1):
+        if widened:
+            middle, half = (low + high) / 2, (high - low)
+            low, high = middle - half, middle + half
+            if floor is not None and low < floor:
+                low, high = floor, high + floor - low
         value, failed, passed = yield from search(low, high, steps_for(abs(high - low)), make, judge)
         if failed and passed:
             return value
-        middle, half = (low + high) / 2, (high - low)
-        low, high = middle - half, middle + half
-        if floor is not None and low < floor:
-            low, high = floor, high + floor - low
     raise CharacteriseError(f"{what}: the search never {'failed' if not failed else 'passed'} between {low * 1e12:.0f} and {high * 1e12:.0f} ps")
 
 
