@@ -21,6 +21,9 @@ fmax_searches = {
 fmin_search = bench.Search("fmin", 25e6, 1.6e9, 4, passes_above=True, logarithmic=True)
 swing_steps = 5
 
+# each search's points are volts or hertz, and its log gives them in the units of its figures
+shown = {"fmax": (1e-9, "GHz"), "fmin": (1e-6, "MHz"), "swing": (1e3, "mV peak to peak")}
+
 kit_cells = ("sg13g2_dfrbpq_1", "sg13g2_nor2_1", "sg13g2_inv_1")
 
 # sg13g2_dfrbpq_1 is non-inverting, so OUT = Q2, D1 = Q2, N1 = NOR(not Q1, MC), D2 = NOR(Q2, N1)
@@ -162,7 +165,8 @@ def trial(conditions, divider, name, mode, sine):
 def search(conditions, divider, plan, mode, sine_at):
     trials = iter(range(1, plan.steps + 1))
     found = bench.bisect(plan, lambda point: trial(conditions, divider, f"{plan.name}_{mode}_{next(trials)}", mode, sine_at(point)))
-    report(f"{plan.name} in {mode} lies between {found.low:.6g} and {found.high:.6g}")
+    scale, unit = shown[plan.name]
+    report(f"{plan.name} in {mode} lies between {found.low * scale:.6g} and {found.high * scale:.6g} {unit}")
     return found.value
 
 

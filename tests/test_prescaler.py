@@ -225,6 +225,44 @@ def test_fmin_refuses_a_plain_run(tmp_path):
         prescaler.fmin_bench(conditions(tmp_path / "tt"), prescaler.divider("ulsca_div23_conv"))
 
 
+def test_swing_bench_logs_each_sine_and_its_bracket_in_mv_peak_to_peak(monkeypatch, tmp_path, capsys):
+    def simulate(conditions, transient):
+        source = next(line for line in transient.circuit if line.startswith("vclk "))
+        level, amplitude = (float(word) for word in re.search(r"sin\((\S+) (\S+) ", source).groups())
+        ratio = prescaler.ratios[transient.name.split("_")[1]]
+        wrong = [ratio] * 5 + [ratio - 1] + [ratio] * 6
+        return search_waves(ratio, [ratio] * 12 if 2 * amplitude >= 0.41 else wrong)
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    figures = prescaler.swing_bench(conditions(tmp_path / "tt"), prescaler.divider("ulsca_div23_conv"))
+    assert figures == {"swing_div2_mv": pytest.approx(412.5), "swing_div3_mv": pytest.approx(412.5)}
+    log = capsys.readouterr().err
+    for mode in prescaler.ratios:
+        trials = re.findall(rf"(?m)^swing_{mode}_\d at 1000\.00 MHz, (\S+) mV peak to peak: (pass|fail)", log)
+        assert trials == [("600.0", "pass"), ("300.0", "fail"), ("450.0", "pass"), ("375.0", "fail"), ("412.5", "pass")]
+        assert f"swing in {mode} lies between 375 and 412.5 mV peak to peak\n" in log
+
+
+def test_fmax_bench_logs_its_bracket_in_ghz(monkeypatch, tmp_path, capsys):
+    def simulate(conditions, transient):
+        source = next(line for line in transient.circuit if line.startswith("vclk "))
+        frequency = float(re.search(r"sin\(\S+ \S+ (\S+) ", source)[1])
+        ratio = prescaler.ratios[transient.name.split("_")[1]]
+        wrong = [ratio] * 5 + [ratio - 1] + [ratio] * 6
+        waves = search_waves(ratio, [ratio] * 12 if frequency < 5.2e9 else wrong)
+        return bench.Waveforms(waves.time / (frequency * period), waves.columns)
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    figures = prescaler.fmax_bench(conditions(tmp_path / "tt"), prescaler.divider("ulsca_div23_conv"))
+    assert figures == {"fmax_div2_ghz": pytest.approx(5.1875), "fmax_div3_ghz": pytest.approx(5.1875)}
+    log = capsys.readouterr().err
+    for mode in prescaler.ratios:
+        trials = re.findall(rf"(?m)^fmax_{mode}_\d at (\S+) MHz, 1200\.0 mV peak to peak: (pass|fail)", log)
+        assert trials == [("5000.00", "pass"), ("7000.00", "fail"), ("6000.00", "fail"), ("5500.00", "fail"),
+                          ("5250.00", "fail"), ("5125.00", "pass"), ("5187.50", "pass"), ("5218.75", "fail")]
+        assert f"fmax in {mode} lies between 5.1875 and 5.21875 GHz\n" in log
+
+
 # netlist
 
 def kit_netlist(folder, marked=True, cells=prescaler.kit_cells):
