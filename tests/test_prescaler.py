@@ -498,6 +498,21 @@ def test_second_method_refuses_a_spoiled_run(tmp_path, mode_record, capsys, spoi
     assert error.startswith("second method failed:") and says in error
 
 
+def test_second_method_times_each_rise_at_the_first_sample_past_the_middle():
+    time = numpy.arange(24) * 10e-12
+    output = numpy.array([0.0, 0.0, 0.0, 0.0, 0.2, 0.5, 0.7, 1.0, 1.2, 1.2, 0.7, 0.4, 0.0, 0.0, 0.65, 0.3, 0.55, 0.61,
+                          1.1, 1.2, 1.2, 1.2, 1.2, 1.2])
+    rises = second_method.rising_events(output, 0.1 * vdd, 0.9 * vdd)
+    assert time[rises] == pytest.approx([60e-12, 170e-12], abs=1e-15)
+
+
+def test_second_method_counts_no_rise_before_the_band_bottom_is_reached():
+    time = numpy.arange(12) * 10e-12
+    clock = numpy.array([1.2, 1.2, 0.7, 0.2, 0.2, 0.4, 0.7, 1.2, 0.8, 0.5, 0.62, 1.2])
+    rises = second_method.rising_events(clock, 0.25 * vdd, 0.75 * vdd)
+    assert time[rises] == pytest.approx([60e-12], abs=1e-15)
+
+
 # switch-level models over every start state
 
 class ConventionalEquations:
