@@ -166,6 +166,73 @@ def test_power_window_outside_the_run_is_refused():
         bench.supply_power(time, numpy.zeros_like(time), vdd, 0.5e-9, 2e-9)
 
 
+# levels in a window
+
+level_time = numpy.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+level_values = numpy.array([0.0, 1.32, 0.4, -0.03, 0.6])
+
+
+@pytest.mark.parametrize("start, stop, highest, lowest", [
+    (0.5e-9, 2.5e-9, 1.32, 0.185),
+    (1.5e-9, 1.75e-9, 0.86, 0.63),
+    (1e-9, 3e-9, 1.32, -0.03),
+    (0.0, 4e-9, 1.32, -0.03),
+])
+def test_levels_window_cuts_between_samples(start, stop, highest, lowest):
+    assert bench.window_levels(level_time, level_values, start, stop) == pytest.approx((highest, lowest))
+
+
+@pytest.mark.parametrize("values", [[0.6, 1.32, 0.6, -0.03, 0.6], [0.6, -0.03, 0.6, 1.32, 0.6]])
+def test_levels_in_either_order(values):
+    assert bench.window_levels(level_time, numpy.array(values), 0.0, 4e-9) == (1.32, -0.03)
+
+
+@pytest.mark.parametrize("start, stop", [(0.5e-9, 4.01e-9), (-0.01e-9, 2e-9), (2e-9, 2e-9), (3e-9, 1e-9)])
+def test_levels_window_outside_the_run_is_refused(start, stop):
+    with pytest.raises(bench.BenchError, match="outside the run"):
+        bench.window_levels(level_time, level_values, start, stop)
+
+
+@pytest.mark.parametrize("time, values, says", [
+    (level_time, [0.0, 1.32, math.nan, -0.03, 0.6], "not a finite number"),
+    (level_time, [0.0, 1.32, 0.4, -0.03], "of one length"),
+    ([0.0, 2e-9, 1e-9, 3e-9, 4e-9], level_values, "does not rise"),
+    ([0.0], [0.0], "at least two samples"),
+])
+def test_levels_of_a_garbled_waveform_are_refused(time, values, says):
+    with pytest.raises(bench.BenchError, match=says):
+        bench.window_levels(numpy.array(time), numpy.array(values), 0.0, 1e-9)
+
+
+toggle_log = """power at 1000.00 MHz: pass: periods 2 to 2 over 12 output periods, lock 1.038 ns
+power run QN levels in the counted periods: highest 1.3210 V, lowest -0.0312 V
+power_uw = 30.616
+"""
+
+
+def test_printed_qn_levels_are_read_in_volts():
+    assert bench.printed_qn_levels(toggle_log) == (1.321, -0.0312)
+    assert bench.printed_qn_levels(bench.qn_levels_text(1.25, 0.002)) == (1.25, 0.002)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("power run QN levels", "power run QN level", "no line"),
+    ("highest 1.3210 V", "highest 1.3x V", "garbled QN levels"),
+    ("highest 1.3210 V", "highest nan V", "garbled QN levels"),
+    (", lowest -0.0312 V", "", "garbled QN levels"),
+    ("lowest -0.0312 V", "lowest -0.0312 mV", "garbled QN levels"),
+    ("highest 1.3210 V, lowest -0.0312 V", "highest -0.0312 V, lowest 1.3210 V", "garbled QN levels"),
+    ("power_uw", "power run QN levels in the counted periods: highest 1.3210 V, lowest -0.0312 V\npower_uw", "printed twice"),
+])
+def test_printed_qn_levels_refuse_a_missing_or_garbled_line(old, new, says):
+    with pytest.raises(bench.BenchError, match=says):
+        bench.printed_qn_levels(toggle_log.replace(old, new), "command.log")
+
+
+def test_qn_levels_are_no_figure():
+    assert bench.printed_figures(toggle_log, "command.log") == {"power_uw": 30.616}
+
+
 # clock power
 
 clock_capacitance = 15e-15

@@ -258,6 +258,24 @@ def supply_power(time, current, vdd, start, stop):
     return -charge / (stop - start) * vdd
 
 
+def window_levels(time, values, start, stop):
+    """(highest, lowest) of a waveform over the window from start to stop, whose ends are taken between samples."""
+    time, values = (numpy.asarray(column, dtype=float) for column in (time, values))
+    if time.ndim != 1 or values.shape != time.shape:
+        raise BenchError(f"levels need time and values of one length, not {time.shape} and {values.shape}")
+    if len(time) < 2:
+        raise BenchError(f"levels need at least two samples, not {len(time)}")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(values))):
+        raise BenchError("levels: the waveform holds a value that is not a finite number")
+    if numpy.any(numpy.diff(time) <= 0):
+        raise BenchError("levels: time does not rise from sample to sample")
+    if not time[0] <= start < stop <= time[-1]:
+        raise BenchError(f"level window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    window = numpy.concatenate(([numpy.interp(start, time, values)], values[inside], [numpy.interp(stop, time, values)]))
+    return float(window.max()), float(window.min())
+
+
 def clock_power(time, current, voltage, vdd, start, stop):
     """Charge that a clock source delivers while its voltage rises, per second of the window, times VDD.
 
@@ -361,3 +379,34 @@ def printed_figures(text, source):
             raise BenchError(f"{source}:{number}: {name} printed twice")
         found[name] = value
     return found
+
+
+# QN rises above VDD by clock feed-through in the E-TSPC cell, so the toggle bench prints QN's levels in a
+# sentence, which signoff does not take for a figure
+qn_levels_start = "power run QN levels in the counted periods:"
+qn_levels_line = re.compile(rf"^{re.escape(qn_levels_start)} highest (\S+) V, lowest (\S+) V$")
+
+
+def qn_levels_text(highest, lowest):
+    return f"{qn_levels_start} highest {highest:.4f} V, lowest {lowest:.4f} V"
+
+
+def printed_qn_levels(text, source="the bench log"):
+    """(highest, lowest) in volts from the toggle bench's line of QN levels, which must be printed once."""
+    found = [(number, line.strip()) for number, line in enumerate(text.splitlines(), 1) if line.strip().startswith(qn_levels_start)]
+    if not found:
+        raise BenchError(f"{source}: no line '{qn_levels_start} highest ... V, lowest ... V'")
+    if len(found) > 1:
+        raise BenchError(f"{source}:{found[1][0]}: QN levels printed twice")
+    number, line = found[0]
+    garbled = BenchError(f"{source}:{number}: garbled QN levels {line[:100]!r}")
+    match = qn_levels_line.match(line)
+    if not match:
+        raise garbled
+    try:
+        highest, lowest = (float(word) for word in match.groups())
+    except ValueError:
+        raise garbled from None
+    if not (math.isfinite(highest) and math.isfinite(lowest) and lowest <= highest):
+        raise garbled
+    return highest, lowest
