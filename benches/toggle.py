@@ -44,6 +44,7 @@ def power(conditions, cell):
     waves, verdict = toggle(conditions, cell, "power", power_frequency)
     if not verdict.passed:
         raise bench.BenchError(f"the toggle fails at {power_frequency / 1e9:g} GHz, so its power is no figure: {verdict.reason}")
+    print(bench.qn_levels_text(*bench.window_levels(waves.time, waves["v(qn)"], verdict.start, verdict.stop)), flush=True)
     return bench.supply_power(waves.time, waves["i(vdut)"], conditions.vdd, verdict.start, verdict.stop)
 
 
