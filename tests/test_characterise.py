@@ -550,6 +550,16 @@ def test_hand_check_adds_wiring_and_counts_stacked_gates_by_overlap(tmp_path):
         assert bool(wrong) == failing
 
 
+def test_hand_check_names_its_constants():
+    text, _ = characterise.hand_check("ulsca_tspc_dff", schematic, {"tt": (1.2, {"D": 2.8e-15})})
+    assert text.splitlines()[1:4] == [
+        "Cox = 3.9 eps0 / TGOX: nmos 14.09 fF/um2 (TGOXNW 2.45 nm), pmos 13.03 fF/um2 (TGOXPW 2.65 nm)",
+        "overlap on each side: CMILLERN 0.36 fF/um, CMILLERP 0.35 fF/um; thresholds VTN10x013 0.5 V, |VTP10x013| 0.47 V "
+        "(SG13G2 process specification)",
+        "each gate: Cox W L (VDD - |Vt|) / VDD + 2 Cmiller W, in a stack 2 Cmiller W; pass within a factor 1.35 of Liberty",
+    ]
+
+
 def test_garbled_capacitor_fails(tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(".subckt ulsca_div23_conv CLK MC OUT VDD VSS\nCw0 CLK MC\nCw1 CLK MC lots\n.ends\n")

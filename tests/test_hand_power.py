@@ -16,6 +16,9 @@ tspc = hand_power.flops["ulsca_tspc_dff"]
 netlists = {"ulsca_etspc_dff": cases / "etspc_small.spice", "ulsca_tspc_dff": cases / "tspc_small.spice"}
 currents = {"s1_low": 30e-6, "s2_high": 50e-6, "qn_high": 40e-6}
 levels = {"s1_low": 0.1, "s2_high": 1.12, "qn_high": 1.11}
+# the hand calculation of each small netlist at 1.2 V, worked out from the device constants, with the currents above
+# for the ratioed states: uW
+hand_totals = {"ulsca_etspc_dff": 28.37166, "ulsca_tspc_dff": 14.34091}
 
 stand_in = """#!/bin/sh
 cat "$FAKE_OP"
@@ -75,18 +78,6 @@ def ngspice(tmp_path, monkeypatch):
     return printed
 
 
-def hand_total(cell, netlist):
-    flop = hand_power.flops[cell]
-    devices, capacitors = hand_power.read_netlist(netlist)
-    table = hand_power.node_table(devices, capacitors, vdd, flop)
-    total = sum(activity * (wiring + gates + junctions) * vdd * swing * hand_power.frequency
-                for wiring, gates, junctions, activity, swing in table.values())
-    if flop.states:
-        values = {tag: (levels[tag], currents[tag]) for tag in currents}
-        total += sum(row[-1] for row in hand_power.static_table(flop, devices, values, vdd).values())
-    return total
-
-
 def run(tmp_path, cell, folder):
     out = tmp_path / "out/hand_power.txt"
     return hand_power.main(["--cell", cell, "--run", str(folder), "--out", str(out)]), out
@@ -100,28 +91,63 @@ def square_law_share(threshold):
 
 # node bookkeeping
 
+def device(model, **values):
+    return hand_power.Device("X9", "y", "a", "vss", model, {"w": 1e-6, "l": 0.13e-6, "ad": 1e-12, "pd": 4e-6, "as": 0.0, "ps": 0.0} | values)
+
+
+def femto(values):
+    # pytest.approx keeps an absolute tolerance of 1e-12 beside rel, which passes any two capacitances in farads
+    return [value * 1e15 for value in values]
+
+
+@pytest.mark.parametrize("model, expected", [("sg13_lv_nmos", 2.55224), ("sg13_lv_pmos", 2.39395)])
+def test_gate_capacitance_of_each_kind(model, expected):
+    # Cox W L plus both overlaps at W 1 um, L 0.13 um: 14.094 x 0.13 + 2 x 0.36 fF NMOS, 13.030 x 0.13 + 2 x 0.35 fF PMOS
+    assert femto([hand_power.gate_capacitance(device(model))]) == pytest.approx([expected], rel=1e-5)
+
+
+@pytest.mark.parametrize("model, whole, bottom, edge, gate_edge", [
+    ("sg13_lv_nmos", 0.932275, 0.818372, 0.0219210, 0.0262187),
+    ("sg13_lv_pmos", 0.853283, 0.712461, 0.0296629, 0.0221707),
+])
+def test_junction_capacitance_of_each_kind(model, whole, bottom, edge, gate_edge):
+    # a drain of AD 1 um2, PD 4 um and W 1 um over a reverse swing of 1.2 V, and what one more um2 of AD, one more um
+    # of PD and one more um of W add, in fF
+    found = hand_power.junction_capacitance(device(model), "d", 1.2)
+    more = [hand_power.junction_capacitance(device(model, **{key: value}), "d", 1.2) - found
+            for key, value in (("ad", 2e-12), ("pd", 5e-6), ("w", 2e-6))]
+    assert femto([found, *more]) == pytest.approx([whole, bottom, edge, gate_edge], rel=1e-5)
+
+
+def test_junction_capacitance_falls_with_the_swing():
+    assert femto([hand_power.junction_capacitance(device("sg13_lv_nmos"), "d", 0.7)]) == pytest.approx([0.987339], rel=1e-5)
+
+
 def test_etspc_nodes_of_the_toggle_pattern():
     devices, capacitors = hand_power.read_netlist(netlists["ulsca_etspc_dff"])
     table = hand_power.node_table(devices, capacitors, vdd, etspc)
-    named = {device.name: device for device in devices}
-    gate = hand_power.gate_capacitance
-
-    def junction(name, side):
-        return hand_power.junction_capacitance(named[name], side, vdd)
-
     assert set(table) == {"qn", "s1", "s2"}
     assert all(activity == 0.5 and swing == vdd for *_, activity, swing in table.values())
-    # QN carries its coupling to S2 and the D net of both copies, the DUT's and the load's
-    assert table["qn"][:3] == pytest.approx((2e-15, 2 * gate(named["X2"]), junction("X5", "d") + junction("X6", "s")))
-    assert table["s1"][:3] == pytest.approx((2e-15, gate(named["X4"]), junction("X1", "d") + junction("X2", "d")))
-    assert table["s2"][:3] == pytest.approx((2e-15, gate(named["X5"]), junction("X3", "s") + junction("X4", "s")))
+    # QN carries its coupling to S2 and the D net of both copies, the DUT's and the load's: X2's gate twice, X5's
+    # drain and X6's source
+    assert femto(table["qn"][:3]) == pytest.approx([2.0, 0.765671, 0.579515], rel=1e-5)
+    assert femto(table["s1"][:3]) == pytest.approx([2.0, 0.742236, 0.215251], rel=1e-5)
+    assert femto(table["s2"][:3]) == pytest.approx([2.0, 2.872745, 0.579515], rel=1e-5)
 
 
 def test_tspc_stack_nodes_swing_one_threshold_short():
     devices, capacitors = hand_power.read_netlist(netlists["ulsca_tspc_dff"])
     table = hand_power.node_table(devices, capacitors, vdd, tspc)
     assert {node: entry[4] for node, entry in table.items()} == pytest.approx(
-        {"qn": 1.2, "s1": 1.2, "s2": 1.2, "p1": 0.8, "n2": 0.75, "n3": 0.75})
+        {"qn": 1.2, "s1": 1.2, "s2": 1.2, "p1": 0.73, "n2": 0.70, "n3": 0.70})
+    assert {node: femto(entry[:3]) for node, entry in table.items()} == {
+        "qn": pytest.approx([0.5, 8.361038, 0.939140], rel=1e-5),
+        "s1": pytest.approx([1.0, 1.786565, 0.939140], rel=1e-5),
+        "s2": pytest.approx([0.5, 4.180519, 0.939140], rel=1e-5),
+        "p1": pytest.approx([0.0, 0.0, 0.774583], rel=1e-5),
+        "n2": pytest.approx([0.0, 0.0, 0.258160], rel=1e-5),
+        "n3": pytest.approx([0.0, 0.0, 0.258160], rel=1e-5),
+    }
 
 
 def test_missing_node_is_refused():
@@ -142,16 +168,17 @@ def test_clock_device_of_each_ratioed_state():
 def test_share_is_the_mean_squared_overdrive_along_the_sine():
     devices, _ = hand_power.read_netlist(netlists["ulsca_etspc_dff"])
     named = {device.name: device for device in devices}
-    assert hand_power.conduction_share(named["X1"], vdd) == pytest.approx(square_law_share(hand_power.threshold_pmos), rel=1e-4)
-    assert hand_power.conduction_share(named["X6"], vdd) == pytest.approx(square_law_share(hand_power.threshold_nmos), rel=1e-4)
-    assert 0.28 < square_law_share(hand_power.threshold_nmos) < square_law_share(hand_power.threshold_pmos) < 0.3
+    assert hand_power.conduction_share(named["X1"], vdd) == pytest.approx(square_law_share(0.47), rel=1e-4)
+    assert hand_power.conduction_share(named["X6"], vdd) == pytest.approx(square_law_share(0.50), rel=1e-4)
+    assert square_law_share(0.50) == pytest.approx(0.272192, rel=1e-5)
+    assert square_law_share(0.47) == pytest.approx(0.278656, rel=1e-5)
 
 
 def test_static_power_counts_each_state_in_one_of_two_periods():
     devices, _ = hand_power.read_netlist(netlists["ulsca_etspc_dff"])
     values = {tag: (levels[tag], currents[tag]) for tag in currents}
     table = hand_power.static_table(etspc, devices, values, vdd)
-    pmos, nmos = square_law_share(hand_power.threshold_pmos), square_law_share(hand_power.threshold_nmos)
+    pmos, nmos = square_law_share(0.47), square_law_share(0.50)
     expected = {"s1_low": 0.5 * pmos * 30e-6 * vdd, "s2_high": 0.5 * pmos * 50e-6 * vdd, "qn_high": 0.5 * nmos * 40e-6 * vdd}
     assert {tag: row[-1] for tag, row in table.items()} == pytest.approx(expected, rel=1e-4)
 
@@ -215,7 +242,7 @@ def test_bad_operating_point_is_refused(text, says):
 @pytest.mark.parametrize("ratio, code", [(1.5 * 1.01, 1), (1.5 * 0.99, 0), (0.67 * 1.01, 0), (0.67 * 0.99, 1)])
 def test_agreement_limits(tmp_path, ngspice, cell, ratio, code):
     folder = run_folder(tmp_path, cell)
-    command_log(folder, hand_total(cell, folder / "cells.spice") / ratio * 1e6)
+    command_log(folder, hand_totals[cell] / ratio)
     found, out = run(tmp_path, cell, folder)
     assert found == code
     text = out.read_text()
@@ -225,28 +252,34 @@ def test_agreement_limits(tmp_path, ngspice, cell, ratio, code):
 
 def test_etspc_report_adds_the_ratioed_states(tmp_path, ngspice):
     folder = run_folder(tmp_path, "ulsca_etspc_dff")
-    command_log(folder, hand_total("ulsca_etspc_dff", folder / "cells.spice") * 1e6)
+    command_log(folder, hand_totals["ulsca_etspc_dff"])
     found, out = run(tmp_path, "ulsca_etspc_dff", folder)
     assert found == 0
     text = out.read_text()
-    assert "| S1 low (CLK 0, D 1) | 0.1000 | 30.0 | X1 (PMOS W 0.3 um L 0.3 um) | 0.293 | 0.5 |" in text
-    assert "| QN high (CLK 1, S2 low) | 1.1100 | 40.0 | X6 (NMOS W 0.15 um L 0.3 um) | 0.283 | 0.5 |" in text
+    assert "| S1 low (CLK 0, D 1) | 0.1000 | 30.0 | X1 (PMOS W 0.3 um L 0.3 um) | 0.279 | 0.5 |" in text
+    assert "| QN high (CLK 1, S2 low) | 1.1100 | 40.0 | X6 (NMOS W 0.15 um L 0.3 um) | 0.272 | 0.5 |" in text
+    assert "overdrive relative to its square at the rail (|Vt| 0.47 V PMOS, 0.50 V NMOS)." in text
     assert "Hand over bench: 1.00, inside" in text
     assert (tmp_path / "out/hand_power_states/states.sp").is_file()
 
 
 def test_tspc_report_has_no_static_part(tmp_path, ngspice):
     folder = run_folder(tmp_path, "ulsca_tspc_dff")
-    command_log(folder, hand_total("ulsca_tspc_dff", folder / "cells.spice") * 1e6)
+    command_log(folder, hand_totals["ulsca_tspc_dff"])
     found, out = run(tmp_path, "ulsca_tspc_dff", folder)
     assert found == 0
-    assert "ratioed" not in out.read_text()
+    text = out.read_text()
+    assert "ratioed" not in text
+    assert "Hand over bench: 1.00, inside" in text
+    assert ("Cox is 3.9 eps0 over the electrical oxide thickness, 14.09 fF/um2 NMOS (TGOXNW 2.45 nm) and 13.03 fF/um2 "
+            "PMOS (TGOXPW 2.65 nm),\nand the overlap on each side is 0.36 fF/um NMOS (CMILLERN) and 0.35 fF/um PMOS (CMILLERP),\n"
+            "both of the SG13G2 process specification.") in text
     assert not (tmp_path / "out/hand_power_states").exists()
 
 
 def test_output_that_divides_by_3_disagrees(tmp_path, ngspice):
     folder = run_folder(tmp_path, "ulsca_etspc_dff")
-    command_log(folder, hand_total("ulsca_etspc_dff", folder / "cells.spice") * 1e6)
+    command_log(folder, hand_totals["ulsca_etspc_dff"])
     toggle_record(folder / "power.txt", ratio=3)
     found, out = run(tmp_path, "ulsca_etspc_dff", folder)
     assert found == 1
@@ -271,6 +304,7 @@ spoils = {
     "no run folder": (lambda folder, printed: shutil.rmtree(folder), "tt: no bench run"),
     "no netlist": (lambda folder, printed: (folder / "cells.spice").unlink(), "cells.spice: no netlist"),
     "netlist with an unread line": (lambda folder, printed: spoil_line(folder / "cells.spice", "Cw0 ", "R0 "), "cells.spice:9: unread line"),
+    "netlist with a device of no known kind": (lambda folder, printed: spoil_line(folder / "cells.spice", "sg13_lv_nmos", "sg13_hv_nmos"), "cells.spice:4: unread line"),
     "netlist with a garbled width": (lambda folder, printed: spoil_line(folder / "cells.spice", "w=0.3u", "w=0.3.u"), "'0.3.u' is no number"),
     "netlist without widths": (lambda folder, printed: spoil_line(folder / "cells.spice", " w=0.3u", ""), "a device without W"),
     "no waveform": (lambda folder, printed: (folder / "power.txt").unlink(), "no waveform file"),
@@ -290,7 +324,7 @@ spoils = {
 @pytest.mark.parametrize("spoil", sorted(spoils))
 def test_spoiled_input_fails(tmp_path, ngspice, capsys, spoil):
     folder = run_folder(tmp_path, "ulsca_etspc_dff")
-    command_log(folder, hand_total("ulsca_etspc_dff", folder / "cells.spice") * 1e6)
+    command_log(folder, hand_totals["ulsca_etspc_dff"])
     change, says = spoils[spoil]
     change(folder, ngspice)
     found, out = run(tmp_path, "ulsca_etspc_dff", folder)

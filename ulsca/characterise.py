@@ -1379,10 +1379,6 @@ def write_atomically(path, text):
 
 # hand check
 
-TGOX = {"n": 2.45e-9, "p": 2.65e-9}        # SG13G2 process spec: TGOXNW, TGOXPW
-MILLER = {"n": 0.36e-9, "p": 0.35e-9}       # CMILLERN, CMILLERP, F/m of gate width on each side
-THRESHOLD = {"n": 0.50, "p": 0.47}          # VTN10x013, |VTP10x013|
-EPSILON_OX = 3.9 * 8.854e-12
 HAND_FACTOR = 1.35
 RAIL = re.compile(r"(?i)vdd\w*|(vss|gnd)\w*")
 
@@ -1395,6 +1391,8 @@ def hand_check(cell, schematic, stated, wiring=None):
     stated is {corner: (vdd, {pin: farads})}, wiring {pin: farads} from the extracted netlist.
     Returns (the text, the pins out of bounds)."""
     from . import cdl
+    from .devices import kinds
+    nmos, pmos = kinds["sg13_lv_nmos"], kinds["sg13_lv_pmos"]
     try:
         circuit = cdl.subckt(schematic, cell)
     except cdl.CdlError as error:
@@ -1402,10 +1400,10 @@ def hand_check(cell, schematic, stated, wiring=None):
     wiring = wiring or {}
     lines = [f"{cell}: input capacitance from the gate areas and wiring in {schematic.relative_to(ROOT) if schematic.is_relative_to(ROOT) else schematic}"
              + " and the wiring in the extracted netlist" * bool(wiring),
-             f"Cox = 3.9 eps0 / TGOX: nmos {EPSILON_OX / TGOX['n'] * 1e3:.2f} fF/um2 (TGOXNW {TGOX['n'] * 1e9:g} nm), "
-             f"pmos {EPSILON_OX / TGOX['p'] * 1e3:.2f} fF/um2 (TGOXPW {TGOX['p'] * 1e9:g} nm)",
-             f"overlap on each side: CMILLERN {MILLER['n'] * 1e9:g} fF/um, CMILLERP {MILLER['p'] * 1e9:g} fF/um; "
-             f"thresholds VTN10x013 {THRESHOLD['n']:g} V, |VTP10x013| {THRESHOLD['p']:g} V (SG13G2 process spec)",
+             f"Cox = 3.9 eps0 / TGOX: nmos {nmos.oxide_capacitance * 1e3:.2f} fF/um2 (TGOXNW {nmos.electrical_oxide * 1e9:g} nm), "
+             f"pmos {pmos.oxide_capacitance * 1e3:.2f} fF/um2 (TGOXPW {pmos.electrical_oxide * 1e9:g} nm)",
+             f"overlap on each side: CMILLERN {nmos.overlap * 1e9:g} fF/um, CMILLERP {pmos.overlap * 1e9:g} fF/um; "
+             f"thresholds VTN10x013 {nmos.threshold:g} V, |VTP10x013| {pmos.threshold:g} V (SG13G2 process specification)",
              f"each gate: Cox W L (VDD - |Vt|) / VDD + 2 Cmiller W, in a stack 2 Cmiller W; pass within a factor {HAND_FACTOR:g} of Liberty", ""]
     wrong = []
     pins = sorted({pin for _, figures in stated.values() for pin in figures})
@@ -1417,16 +1415,17 @@ def hand_check(cell, schematic, stated, wiring=None):
         for device in devices:
             w, l = (cdl.length_um(value, schematic) * 1e-6 for value in (device.w, device.l))
             stacked = not any(RAIL.fullmatch(net) for net in (device.drain, device.source))
-            sizes[device.name] = (device, w, l, stacked)
+            kind = kinds[device.model]
+            sizes[device.name] = (kind, w * device.m, l, stacked)
             lines.append(f"  {pin}: {device.name} {device.model} W {w * 1e6:g} um L {l * 1e6:g} um m {device.m}: gate area "
-                         f"{w * l * device.m * 1e12:.4f} um2, Cox W L {EPSILON_OX / TGOX[device.kind] * w * l * device.m * 1e15:.3f} fF, "
-                         f"overlap {2 * MILLER[device.kind] * w * device.m * 1e15:.3f} fF" + ", in a stack" * stacked)
+                         f"{w * l * device.m * 1e12:.4f} um2, Cox W L {kind.oxide_capacitance * w * l * device.m * 1e15:.3f} fF, "
+                         f"overlap {2 * kind.overlap * w * device.m * 1e15:.3f} fF" + ", in a stack" * stacked)
         if pin in wiring:
             lines.append(f"  {pin}: wiring {wiring[pin] * 1e15:.3f} fF")
         for corner, (vdd, figures) in stated.items():
             hand = wiring.get(pin, 0.0) + sum(
-                (0.0 if stacked else EPSILON_OX / TGOX[device.kind] * w * l * device.m * max(0.0, vdd - THRESHOLD[device.kind]) / vdd)
-                + 2 * MILLER[device.kind] * w * device.m for device, w, l, stacked in sizes.values())
+                (0.0 if stacked else kind.oxide_capacitance * width * l * max(0.0, vdd - kind.threshold) / vdd)
+                + 2 * kind.overlap * width for kind, width, l, stacked in sizes.values())
             ratio = figures[pin] / hand
             good = 1 / HAND_FACTOR <= ratio <= HAND_FACTOR
             wrong += [] if good else [f"{pin} at {corner} ({ratio:.2f})"]

@@ -216,7 +216,7 @@ def text(name, stamp):
     inputs = [pin for pin in pins if pins[pin].get("direction") == "input"]
     check, wrong = hand_check(name, schematic, stated, wiring_capacitance(netlist, name, inputs))
     lines += ["## Hand check of the input capacitance", "",
-              "Each gate counts Cox W L (VDD - |Vt|) / VDD plus its overlap on both sides, with the oxide thickness, "
+              "Each gate counts Cox W L (VDD - |Vt|) / VDD plus its overlap on both sides, with the electrical oxide thickness, "
               "overlap capacitance and thresholds of the SG13G2 process specification, and the pin's net adds the wiring "
               "capacitance of the extracted netlist. A gate inside a series stack counts its overlap alone. "
               "The characteriser refuses a Liberty whose pin capacitance is more than a factor 1.35 from this figure.", "", "```"]

@@ -12,44 +12,11 @@ from pathlib import Path
 import numpy
 
 from ulsca import bench, characterise
+from ulsca.devices import kinds
 
-epsilon_oxide = 3.9 * 8.854e-12
 frequency = 1e9
 tolerance = (0.67, 1.5)
-
-
-@dataclasses.dataclass(frozen=True)
-class Junction:
-    per_unit: float
-    built_in: float
-    grading: float
-
-    def charge_factor(self, swing):
-        # large-signal capacitance over a reverse bias from 0 to swing, as a fraction of the zero-bias value
-        exponent = 1 - self.grading
-        return self.built_in / (exponent * swing) * ((1 + swing / self.built_in) ** exponent - 1)
-
-
-@dataclasses.dataclass(frozen=True)
-class Kind:
-    oxide: float
-    overlap_oxide: float
-    overlap: float
-    bottom: Junction
-    isolation: Junction
-    gate_edge: Junction
-
-
-# typical lv MOS constants of the kit's sg13g2_moslv_parm.lib (PSP 103.6), LOV with pre_layout=0 as extracted
-kinds = {
-    "sg13_lv_nmos": Kind(2.2404e-9, 2.2404e-9, 2.9423e-8 - 9e-9,
-                         Junction(9.7636e-4, 0.70829, 0.31309), Junction(2.5279e-11, 0.79368, 0.27362), Junction(3e-11, 2.0, 0.5424)),
-    "sg13_lv_pmos": Kind(1.9704e-9, 1.9704e-9, 2.5254e-8 - 8.85e-9,
-                         Junction(8.6306e-4, 0.7686, 0.3618), Junction(3.1915e-11, 1.7036, 0.2548), Junction(2.7474e-11, 1.399, 0.6475)),
-}
-
-threshold_nmos = 0.45
-threshold_pmos = 0.40
+nmos, pmos = kinds["sg13_lv_nmos"], kinds["sg13_lv_pmos"]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -79,7 +46,7 @@ flops = {
     "ulsca_tspc_dff": Flop(
         "ulsca_tspc_dff", "toggle_tspc", "build/bench/hand_power.txt",
         {"qn": 0.5, "s1": 0.5, "s2": 0.5, "p1": 0.5, "n2": 0.5, "n3": 0.5},
-        {"p1": threshold_pmos, "n2": threshold_nmos, "n3": threshold_nmos},
+        {"p1": pmos.threshold, "n2": nmos.threshold, "n3": nmos.threshold},
     ),
     # toggle pattern with D = QN, traced over two clock periods. After the edge that raises QN, S2 falls, QN is ratioed
     # high until CLK falls, D discharges S1, and S1 is ratioed low while CLK is low. After the edge that lowers QN, S1
@@ -147,7 +114,7 @@ def read_netlist(path):
 
 def gate_capacitance(device):
     kind, width = kinds[device.model], device.values["w"]
-    return epsilon_oxide * width * (device.values["l"] / kind.oxide + 2 * kind.overlap / kind.overlap_oxide)
+    return width * (device.values["l"] * kind.oxide_capacitance + 2 * kind.overlap)
 
 
 def junction_capacitance(device, side, swing):
@@ -191,9 +158,9 @@ def conduction_share(device, vdd):
     phase = numpy.linspace(0, 2 * math.pi, 4096, endpoint=False)
     clock = vdd / 2 - vdd / 2 * numpy.cos(phase)
     if device.model == "sg13_lv_pmos":
-        overdrive, full = vdd - clock - threshold_pmos, vdd - threshold_pmos
+        overdrive, full = vdd - clock - pmos.threshold, vdd - pmos.threshold
     else:
-        overdrive, full = clock - threshold_nmos, vdd - threshold_nmos
+        overdrive, full = clock - nmos.threshold, vdd - nmos.threshold
     return float(numpy.mean(numpy.clip(overdrive, 0, None) ** 2)) / full ** 2
 
 
@@ -359,7 +326,7 @@ def static_lines(flop, folder, netlist, devices, vdd, work):
         "with one instance for each state, D tied to QN as in the bench, CLK at the rail and, for QN high, S2 held at VSS",
         "as after the edge that raises QN. Along the sine a state's current follows the square-law current of its clock",
         "device, so each state counts its DC current for a share of the clock period, the mean over the period of the squared",
-        f"overdrive relative to its square at the rail (|Vt| {threshold_pmos:.2f} V PMOS, {threshold_nmos:.2f} V NMOS).",
+        f"overdrive relative to its square at the rail (|Vt| {pmos.threshold:.2f} V PMOS, {nmos.threshold:.2f} V NMOS).",
         "",
         "| state | level V | DC current uA | clock device | share of the period | activity | power uW |",
         "|---|---|---|---|---|---|---|",
@@ -385,8 +352,13 @@ def report(flop, netlist, folder, work):
         f"Toggle power of {flop.cell} at tt ({vdd:g} V, 25 C) and a {frequency / 1e9:g} GHz sine clock",
         "",
         f"Each node's energy from VDD is activity x C x VDD x swing per clock period. C is taken from {netlist}:",
-        "the extracted capacitors counted at every switching end, the gate capacitance Cox W L plus both overlaps (LOV),",
+        "the extracted capacitors counted at every switching end, the gate capacitance Cox W L plus the overlap on both sides,",
         "and the junctions of the drains and sources from their AD, PD, AS and PS, averaged over the node's swing.",
+        f"Cox is 3.9 eps0 over the electrical oxide thickness, {nmos.oxide_capacitance * 1e3:.2f} fF/um2 NMOS (TGOXNW "
+        f"{nmos.electrical_oxide * 1e9:g} nm) and {pmos.oxide_capacitance * 1e3:.2f} fF/um2 PMOS (TGOXPW {pmos.electrical_oxide * 1e9:g} nm),",
+        f"and the overlap on each side is {nmos.overlap * 1e9:g} fF/um NMOS (CMILLERN) and {pmos.overlap * 1e9:g} fF/um PMOS (CMILLERP),",
+        "both of the SG13G2 process specification. The junctions take the kit model card's CJORBOT, CJORSTI and CJORGAT",
+        "with their built-in voltages and grading coefficients.",
         "QN carries the D net of the DUT and the D net and D gates of the load copy. CLK is driven by the clock source,",
         "so its own capacitance is excluded, as in the bench.",
         "",
