@@ -539,12 +539,12 @@ def test_hand_check_adds_wiring_and_counts_stacked_gates_by_overlap(tmp_path):
     netlist.write_text(".subckt ulsca_div23_conv CLK MC OUT VDD VSS\nX0 n1 MC VSS VSS sg13_lv_nmos w=0.6u l=0.13u\n"
                        "Cw0 CLK MC 3.9e-15\nCw1 n1 MC 1.4f\nCw2 OUT VDD 1e-15\n.ends\n")
     wiring = characterise.wiring_capacitance(netlist, "ulsca_div23_conv", ["CLK", "MC"])
-    assert wiring == {"CLK": pytest.approx(3.9e-15), "MC": pytest.approx(5.3e-15)}
+    assert {pin: value * 1e15 for pin, value in wiring.items()} == {"CLK": pytest.approx(3.9), "MC": pytest.approx(5.3)}
     text, wrong = characterise.hand_check("ulsca_div23_conv", prescaler_schematic, {"tt": (1.2, {"MC": 1e-15})}, wiring)
     assert "MP32 sg13_lv_pmos W 1 um L 0.13 um m 1: gate area 0.1300 um2, Cox W L 1.694 fF, overlap 0.700 fF, in a stack" in text
     assert "MN32 sg13_lv_nmos W 0.6 um L 0.13 um m 1: gate area 0.0780 um2, Cox W L 1.099 fF, overlap 0.432 fF\n" in text
     hand = float(text.split("MC at tt, VDD 1.2 V: hand ")[1].split()[0]) * 1e-15
-    assert hand == pytest.approx(5.3e-15 + 0.700e-15 + 1.099e-15 * 0.7 / 1.2 + 0.432e-15, rel=1e-3)
+    assert hand * 1e15 == pytest.approx(5.3 + 0.700 + 1.099 * 0.7 / 1.2 + 0.432, rel=1e-3)
     for factor, failing in ((1.349, False), (1.351, True), (1 / 1.349, False), (1 / 1.351, True)):
         _, wrong = characterise.hand_check("ulsca_div23_conv", prescaler_schematic, {"tt": (1.2, {"MC": hand * factor})}, wiring)
         assert bool(wrong) == failing
