@@ -223,7 +223,7 @@ def test_ramp_runs_from_rail_to_rail_over_the_slew_over_0p6():
     points = [float(word) for word in characterise.pwl(0, [("CLK", 1e-9, 60e-12)], "CLK", 1.2).split()]
     times, volts = points[::2], points[1::2]
     assert volts[0] == 0 and volts[-1] == pytest.approx(1.2)
-    assert times[1:3] == pytest.approx([0.95e-9, 1.05e-9])
+    assert times[1:3] == pytest.approx([0.95e-9, 1.05e-9], rel=1e-6, abs=0)
     assert volts[1:3] == pytest.approx([0.0, 1.2])
 
 
@@ -443,9 +443,9 @@ def test_prescaler_arc_takes_the_worst_state_in_either_order():
         found = {}
         drive(characterise.prescaler_arc_task(bench, 1, [10e-12, 100e-12], [1e-15, 10e-15], found), respond)
         table = found["rise"]
-        assert table["delay"] == [[pytest.approx(130e-12)] * 2] * 2
-        assert table["slew"] == [[pytest.approx(53e-12)] * 2] * 2
-        assert table["energy"][0][0] == pytest.approx(1.2 * 125e-12 / 50 - 1e-15 * 1.2 ** 2)
+        assert table["delay"] == [[pytest.approx(130e-12, rel=1e-6, abs=0)] * 2] * 2
+        assert table["slew"] == [[pytest.approx(53e-12, rel=1e-6, abs=0)] * 2] * 2
+        assert table["energy"][0][0] == pytest.approx(1.2 * 125e-12 / 50 - 1e-15 * 1.2 ** 2, rel=1e-6, abs=0)
 
 
 def test_prescaler_arc_that_never_switches_fails():
@@ -482,9 +482,9 @@ def test_prescaler_leakage_shares_a_when_by_the_mean():
     drive(characterise.prescaler_leakage_task(bench, found), respond)
     whens = {f"{'' if clock else '!'}CLK & {'' if mode else '!'}MC & {'' if out else '!'}OUT" for clock in (0, 1) for mode in (0, 1) for out in (0, 1)}
     assert set(found) == whens
-    assert found["!CLK & !MC & !OUT"]["watts"] == pytest.approx(1.2e-9 * mean_of(1, 2))
-    assert found["!CLK & !MC & OUT"]["watts"] == pytest.approx(1.2e-9)
-    assert found["CLK & MC & !OUT"]["watts"] == pytest.approx(1.2e-9 * mean_of(111, 112))
+    assert found["!CLK & !MC & !OUT"]["watts"] == pytest.approx(1.2e-9 * mean_of(1, 2), rel=1e-6, abs=0)
+    assert found["!CLK & !MC & OUT"]["watts"] == pytest.approx(1.2e-9, rel=1e-6, abs=0)
+    assert found["CLK & MC & !OUT"]["watts"] == pytest.approx(1.2e-9 * mean_of(111, 112), rel=1e-6, abs=0)
 
 
 def test_prescaler_state_whose_flip_flop_output_moves_fails():
@@ -505,11 +505,11 @@ def test_leakage_is_the_mean_supply_current_of_each_held_state():
     found = {}
     drive(characterise.leakage_task(bench, found), respond)
     assert len(found) == 8 and len(asked) == 8
-    assert found["!D & !CLK & !QN"]["watts"] == pytest.approx(1.2e-10)
-    assert found["D & CLK & QN"]["watts"] == pytest.approx(8 * 1.2e-10)
+    assert found["!D & !CLK & !QN"]["watts"] == pytest.approx(1.2e-10, rel=1e-6, abs=0)
+    assert found["D & CLK & QN"]["watts"] == pytest.approx(8 * 1.2e-10, rel=1e-6, abs=0)
     for one in asked:
         last = max(at for _, at, _ in one.edges)
-        assert one.watch == pytest.approx(last + 1e-9) and one.end == pytest.approx(last + 10e-9)
+        assert one.watch == pytest.approx(last + 1e-9, rel=1e-6, abs=0) and one.end == pytest.approx(last + 10e-9, rel=1e-6, abs=0)
         assert one.measures["i"] == f"avg i(vvdd) from={last + 1e-9:.12g} to={last + 10e-9 - 1e-13:.12g}"
         assert "reltol=1e-6" in one.options
 
@@ -626,9 +626,9 @@ def test_prescaler_pin_capacitance_and_energy():
         return {f"q_{pin.lower()}": (-1 if edge else 1) * farads * 1.2, f"i_{pin.lower()}": 0.0, "q_vdd": -3e-15, "i_vdd": 0.0}
 
     drive(characterise.prescaler_input_task(bench, slews, found), respond)
-    assert found["CLK"]["capacitance"] == pytest.approx(15e-15) and found["MC"]["rise_capacitance"] == pytest.approx(9.9e-15)
-    assert found["MC"]["span"] == [pytest.approx(8.1e-15), pytest.approx(9.9e-15)]
-    assert found["CLK"]["rise_energy"] == [pytest.approx(3.6e-15)] * 2 and len(found["MC"]["fall_energy"]) == 2
+    assert found["CLK"]["capacitance"] == pytest.approx(15e-15, rel=1e-6, abs=0) and found["MC"]["rise_capacitance"] == pytest.approx(9.9e-15, rel=1e-6, abs=0)
+    assert found["MC"]["span"] == [pytest.approx(8.1e-15, rel=1e-6, abs=0), pytest.approx(9.9e-15, rel=1e-6, abs=0)]
+    assert found["CLK"]["rise_energy"] == [pytest.approx(3.6e-15, rel=1e-6, abs=0)] * 2 and len(found["MC"]["fall_energy"]) == 2
 
 
 def synthetic_prescaler_entry():
@@ -821,7 +821,7 @@ def test_ratioed_charge_loses_the_end_current_over_the_simulated_span():
         characterise.charge_measures(bench, one, "vdd")
         span = span or characterise.finish(one) - one.saved
         assert ("s_vdd" in one.measures) == bench.kind.ratioed
-        assert characterise.delivered(values, one, "vdd") == pytest.approx(-(-3e-15 + 50e-6 * span))
+        assert characterise.delivered(values, one, "vdd") == pytest.approx(-(-3e-15 + 50e-6 * span), rel=1e-6, abs=0)
 
 
 def test_ratioed_charge_without_its_span_fails():

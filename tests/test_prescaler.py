@@ -453,9 +453,9 @@ def test_second_method_refuses_a_spoiled_liberty(tmp_path, mode_record, capsys, 
 
 
 def test_liberty_capacitance_scales_with_its_unit(tmp_path):
-    assert second_method.clock_capacitance(clock_liberty, "ulsca_div23_conv", vdd) == pytest.approx(15e-15)
+    assert second_method.clock_capacitance(clock_liberty, "ulsca_div23_conv", vdd) == pytest.approx(15e-15, rel=1e-6, abs=0)
     picofarads = liberty_copy(tmp_path, "(1, ff)", "(1, pf)")
-    assert second_method.clock_capacitance(picofarads, "ulsca_div23_conv", vdd) == pytest.approx(15e-12)
+    assert second_method.clock_capacitance(picofarads, "ulsca_div23_conv", vdd) == pytest.approx(15e-12, rel=1e-6, abs=0)
 
 
 def rewrite(path, old, new):
