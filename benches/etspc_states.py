@@ -71,44 +71,6 @@ quit
     return text
 
 
-def retention(corner, stored, clock, data):
-    vdd = corner.vdd
-    captured = 1 - stored
-    start = 1e-9
-    # the clock stores, D moves to its held value while CLK is high, and a clock stopped low falls last
-    d = [(0, captured), (start + 0.5e-9, captured), (start + 0.5e-9 + edge, data)]
-    clk = [(0, 0), (start, 0), (start + edge, 1)]
-    stopped = start + 0.5e-9 + edge
-    if not clock:
-        clk += [(start + 1e-9, 1), (start + 1e-9 + edge, 0)]
-        stopped = start + 1e-9 + edge
-    stop = 20e-6
-    half = vdd / 2
-    band = 0.1 * vdd if stored == 0 else 0.9 * vdd
-    way = "rise" if stored == 0 else "fall"
-    text = f"""* ulsca_etspc_dff stored {stored}, CLK stopped {'high' if clock else 'low'}, D = {data}, at {corner.name} {corner.temp:g} C
-{header(corner)}
-xdut d clk qn vdd vss ulsca_etspc_dff
-xload qn clk qn_load vdd vss ulsca_etspc_dff
-vvdd vdd 0 {vdd}
-vvss vss 0 0
-vd d 0 pwl({pwl(d, vdd)})
-vclk clk 0 pwl({pwl(clk, vdd)})
-.option noinit klu method=gear
-.control
-tran 10p {stop:.6g} 0 0.5n
-meas tran start find v(qn) at={stopped + 0.5e-9:.6g}
-meas tran final find v(qn) at={stop - 1e-9:.6g}
-meas tran band when v(qn)={band:.6g} {way}=1 from={stopped:.6g}
-meas tran half when v(qn)={half:.6g} {way}=1 from={stopped:.6g}
-echo stopped = {stopped:.6g}
-quit
-.endc
-.end
-"""
-    return text
-
-
 def square_circuit(cell, frequency):
     period = 1 / frequency
     return (
@@ -150,11 +112,6 @@ def main():
     jobs = []
     for name, corner in corners.items():
         jobs.append((f"levels_{name}", levels(corner)))
-        hot = dataclasses.replace(corner, temp=125.0)
-        for stored in (0, 1):
-            for clock in (0, 1):
-                for data in (0, 1):
-                    jobs.append((f"retention_{name}_q{stored}_clk{clock}_d{data}", retention(hot, stored, clock, data)))
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         results = dict(zip([name for name, _ in jobs], pool.map(lambda job: run(*job), jobs)))
         squares = dict(zip(corners, pool.map(square_fmin, corners.values())))
@@ -164,15 +121,6 @@ def main():
         for state, level, amps in (("S1 low (CLK 0, D 1)", "s1_low", "s1_amps"), ("S2 high (CLK 0, D 0)", "s2_high", "s2_amps"),
                                    ("QN high (CLK 1, stored 0)", "qn_high", "qn_amps")):
             lines.append(f"| {state} | {name} | {float(found[level]):.4f} | {-float(found[amps]) * 1e6:.1f} |")
-    lines += ["", "| stored QN, clock stopped at 125 C | D | corner | leaves the 10 % band | crosses VDD/2 |", "|---|---|---|---|---|"]
-    for name in corners:
-        for stored in (0, 1):
-            for clock in (0, 1):
-                for data in (0, 1):
-                    found = results[f"retention_{name}_q{stored}_clk{clock}_d{data}"]
-                    band = f"{float(found['band']) * 1e9:.4g} ns" if "band" in found else "kept 20 us"
-                    half = f"{float(found['half']) * 1e9:.4g} ns" if "half" in found else "kept 20 us"
-                    lines.append(f"| {stored}, CLK {'high' if clock else 'low'} | {data} | {name} | {band} | {half} |")
     lines += ["", "| corner | lowest square clock at 125 C, 20 ps edges |", "|---|---|"]
     for name, (found, record) in squares.items():
         lines.append(f"| {name} | {found.value / 1e6:.4g} MHz (fails at {found.low / 1e6:.4g} MHz) |")

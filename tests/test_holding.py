@@ -1,0 +1,98 @@
+import importlib.util
+import math
+
+import numpy
+import pytest
+
+from ulsca import bench, characterise
+from conftest import root
+
+spec = importlib.util.spec_from_file_location("holding", root / "benches/holding.py")
+holding = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(holding)
+
+vdd = 1.2
+corners = {corner.name: corner for corner in characterise.corners(characterise.read_config(root / "tests/cases/corners_good.toml"))}
+
+
+def test_conditions_are_tt_cold_and_hot_and_ss_hot():
+    found = holding.conditions(corners)
+    assert [label for label, _ in found] == ["tt 25 C", "tt 125 C", "ss 125 C"]
+    assert [corner.temp for _, corner in found] == [25.0, 125.0, 125.0]
+    assert [corner.vdd for _, corner in found] == [1.2, 1.2, 1.08]
+
+
+def test_mean_current_of_a_ramp_cut_between_samples():
+    time = numpy.array([0.0, 1e-9, 2e-9, 3e-9])
+    current = numpy.array([0.0, 1e-9, 2e-9, 3e-9])
+    assert holding.mean_current(time, current, 0.5e-9, 2.5e-9) == pytest.approx(1.5e-9, rel=1e-6, abs=0)
+    assert holding.mean_current(time, numpy.full(4, 2e-10), 0.2e-9, 0.7e-9) == pytest.approx(2e-10, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-9, 2e-9), (1e-9, 4e-9), (2e-9, 1e-9)])
+def test_mean_current_outside_the_run_is_refused(start, stop):
+    time = numpy.array([0.0, 1e-9, 2e-9, 3e-9])
+    with pytest.raises(bench.BenchError, match="outside the run"):
+        holding.mean_current(time, numpy.zeros(4), start, stop)
+
+
+def test_decay_of_a_high_node_is_where_it_leaves_the_band():
+    time = numpy.array([0.0, 1e-9, 100e-9, 200e-9])
+    volts = numpy.array([1.2, 1.2, 1.1, 1.0])
+    # 1.08 V lies 0.2 of the way from 1.1 V at 100 ns to 1.0 V at 200 ns
+    assert holding.decay(time, volts, 1e-9, vdd) == pytest.approx(120e-9 - 1e-9, rel=1e-6, abs=0)
+
+
+def test_decay_of_a_low_node_and_of_one_pushed_past_its_rail():
+    time = numpy.array([0.0, 1e-9, 50e-9, 150e-9])
+    assert holding.decay(time, numpy.array([0.0, -0.1, 0.0, 0.24]), 1e-9, vdd) == pytest.approx(100e-9 - 1e-9, rel=1e-6, abs=0)
+    assert holding.decay(time, numpy.array([1.3, 1.32, 1.2, 1.0]), 1e-9, vdd) == pytest.approx(50e-9 + 0.6 * 100e-9 - 1e-9, rel=1e-6, abs=0)
+
+
+def test_node_just_inside_the_band_is_kept_and_one_just_past_it_is_not():
+    time = numpy.array([0.0, 1e-9, 1e-6])
+    assert holding.decay(time, numpy.array([1.2, 1.2, 1.081]), 1e-9, vdd) == math.inf
+    assert holding.decay(time, numpy.array([1.2, 1.2, 1.079]), 1e-9, vdd) < 1e-6
+
+
+def test_node_between_the_bands_has_no_decay_time():
+    time = numpy.array([0.0, 1e-9, 1e-6])
+    assert holding.decay(time, numpy.array([0.6, 0.6, 0.6]), 1e-9, vdd) is None
+
+
+def test_units():
+    assert holding.quantity(3.5e-12) == "3.5 pA" and holding.quantity(4.44e-9) == "4.44 nA" and holding.quantity(50.1e-6) == "50.1 uA"
+    assert holding.duration(36.6e-9) == "36.6 ns" and holding.duration(1.23e-6) == "1.23 us"
+    assert holding.duration(math.inf) == "beyond 100 us"
+
+
+def fake(label, clock, state, amps, decay):
+    case = holding.Case("ulsca_tspc_dff", label, corners["tt"], state, clock, {}, [], {}, 2e-9)
+    return case, {"amps": amps, "decay": decay}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tables_take_the_mean_and_greatest_current_and_the_least_time_in_either_order(order):
+    results = [fake("tt 25 C", 0, "a", 1e-9, {"s2": 2e-6, "n2": None}), fake("tt 25 C", 0, "b", 3e-9, {"s2": 1e-6, "n2": None}),
+               fake("tt 25 C", 1, "c", 5e-9, {"s2": math.inf, "n2": None}), fake("tt 25 C", 1, "d", 7e-9, {"s2": 4e-6, "n2": None})]
+    text = holding.tables("ulsca_tspc_dff", results[::order], ["tt 25 C"])
+    assert "| tt 25 C | 2 nA (3 nA) | 6 nA (7 nA) |" in text
+    assert "| S2 | 1 us (b) |" in text
+    assert "N2" not in text
+
+
+def test_node_held_in_no_state_says_so():
+    results = [fake(label, clock, "a", 1e-9, {"s2": math.inf if label == "tt 25 C" else None})
+               for label in ("tt 25 C", "ss 125 C") for clock in (0, 1)]
+    text = holding.tables("ulsca_tspc_dff", results, ["tt 25 C", "ss 125 C"])
+    assert "| S2 | beyond 100 us | not held at a rail |" in text
+
+
+def test_condition_without_a_state_at_a_clock_level_is_refused():
+    with pytest.raises(bench.BenchError, match="no state at tt 25 C with the clock stopped high"):
+        holding.tables("ulsca_tspc_dff", [fake("tt 25 C", 0, "a", 1e-9, {})], ["tt 25 C"])
+
+
+def test_unknown_cell_is_refused():
+    with pytest.raises(bench.BenchError, match="no holding bench for nokit_dff"):
+        holding.main(["nokit_dff"])
