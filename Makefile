@@ -51,6 +51,7 @@ views: lef lib verilog
 
 datasheets: venv
 	$(PY) benches/etspc_states.py
+	$(PY) benches/holding.py
 	$(PY) -m ulsca.datasheet $(CELLS)
 
 block: gds
@@ -65,6 +66,7 @@ check: test
 	$(PY) -m ulsca.hand_power --run build/signoff/ulsca/spec/toggle_tspc/tt || status=1; \
 	$(PY) -m ulsca.hand_power --cell ulsca_etspc_dff --run build/signoff/ulsca/spec/toggle_etspc/tt || status=1; \
 	$(PY) -m ulsca.second_method --run build/signoff/ulsca/spec/mode_conv/tt || status=1; \
+	$(PY) -m ulsca.leakage_check || status=1; \
 	$(PY) -m ulsca.bench_times || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
