@@ -252,9 +252,17 @@ buffer. The design review of those changes lists the findings L1 to L5.
      - high
      - Leakage from a transient 1 to 10 ns after the edge that set the
        state, with the ratioed current in the state's ``leakage_power``.
-     - Not built yet. The characteriser still takes leakage from a DC
-       operating point, and signoff's arcs check notes that it leaves out
-       the states that this operating point loses.
+       The datasheets give the current with the clock stopped high and low
+       and the time each dynamic node stays within 10 % of its rail, at tt,
+       tt at 125 C and ss, with the E-TSPC off-state leakage alone.
+     - The characteriser's leakage task, which refuses a state whose nets
+       leave their rails within the span (``tests/test_characterise.py``);
+       the second method ``python -m ulsca.leakage_check`` in
+       ``make check``, from single-device off currents at one state of each
+       flip-flop; the holding bench ``benches/holding.py`` in
+       ``make datasheets``. signoff's arcs check takes leakage from a DC
+       operating point and disagrees in the states that it compares, so
+       those items stand as 'tool:' rows ``ulsca:arcs:*/leakage/*``.
    * - L3
      - The power ratio goal left out the clock input, which a TSPC cell
        charges from the clock source and a kit flip-flop buffers from its
@@ -266,10 +274,9 @@ buffer. The design review of those changes lists the findings L1 to L5.
      - Spec rows ``clock_power_*_conv`` and ``clock_power_*_kit``, the
        goals ``power_ratio_*_conv``, and the second method of the mode
        bench, which compares the clock power with the Liberty CLK
-       capacitance times VDD squared and the frequency. Pending:
-       ``ulsca:goals:power_ratio_div2_conv``,
-       ``ulsca:goals:power_ratio_div3_conv`` and the rows of the merged
-       and balanced cells.
+       capacitance times VDD squared and the frequency. Pending: the rows
+       of the merged and balanced cells (``ulsca:spec:clock_power_*``,
+       ``ulsca:goals:power_ratio_*``).
    * - L4
      - The merged cells' MC window leaves half an input period for a
        counter loop, less than the cell's own CLK to OUT delay at

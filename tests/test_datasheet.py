@@ -70,3 +70,35 @@ def test_sites_are_read_from_the_lef(tmp_path, text, message):
 def test_missing_lef_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no LEF"):
         datasheet.lef_sites(tmp_path / "cell_a.lef", "cell_a")
+
+
+@pytest.mark.parametrize("watts, text", [(254.4e-12, "254 pW"), (999e-12, "999 pW"), (1e-9, "1 nW"), (3.788e-9, "3.79 nW"),
+                                         (60.1e-6, "60.1 uW"), (999.4e-9, "999 nW")])
+def test_power_takes_the_prefix_that_keeps_three_digits(watts, text):
+    assert datasheet.power(watts) == text
+
+
+def test_missing_toggle_output_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "root", tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match="no toggle bench output"):
+        datasheet.qn_lines("ulsca_etspc_dff")
+
+
+def test_garbled_qn_levels_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "root", tmp_path)
+    for corner in ("tt", "ss"):
+        log = tmp_path / "build/signoff/ulsca/spec/toggle_etspc" / corner / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text("power run QN levels in the counted periods: highest 1.32 V, lowest high V\n")
+    with pytest.raises(datasheet.DatasheetError, match="garbled QN levels"):
+        datasheet.qn_lines("ulsca_etspc_dff")
+
+
+def test_qn_levels_are_tabled_for_each_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "root", tmp_path)
+    for corner, high in (("tt", 1.3210), ("ss", 1.2042)):
+        log = tmp_path / "build/signoff/ulsca/spec/toggle_etspc" / corner / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"power at 1000.00 MHz: pass\npower run QN levels in the counted periods: highest {high:.4f} V, lowest -0.0312 V\n")
+    lines = datasheet.qn_lines("ulsca_etspc_dff")
+    assert "| tt | 1.321 | -0.031 |" in lines and "| ss | 1.204 | -0.031 |" in lines

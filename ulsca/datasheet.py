@@ -8,13 +8,16 @@ import sys
 import tomllib
 from pathlib import Path
 
-from ulsca import cdl, liberty, template
+from ulsca import bench, cdl, liberty, template
 from ulsca.characterise import hand_check, wiring_capacitance
 
 root = Path(__file__).resolve().parents[1]
 corners = {"tt": "lib/ulsca_typ_1p20V_25C.lib", "ss": "lib/ulsca_slow_1p08V_125C.lib"}
 values_path = "build/signoff/ulsca/spec/values.csv"
 kit_cell = "sg13g2_dfrbpq_1"
+toggle_benches = {"ulsca_tspc_dff": "toggle_tspc", "ulsca_etspc_dff": "toggle_etspc"}
+# the E-TSPC states in which no stage fights, so that their leakage is the off-state leakage alone
+quiet_states = {"ulsca_etspc_dff": ("D & CLK & !QN", "!D & CLK & !QN")}
 
 about = {
     "ulsca_tspc_dff": (
@@ -24,8 +27,7 @@ about = {
         "A CLK edge slower than that limit lets both clock devices of a stage conduct and loses a stored 1. "
         "QN = 1 dips on every rising CLK edge while stage 2 evaluates, because stage 3 sees the precharged S2 first, "
         "so QN must be sampled by edge-triggered logic only. "
-        "Setup and hold are tables over CLK and D slew, since the hold time grows with the CLK slew. "
-        "With the clock stopped high the floating S2 drifts and stage 3 conducts, which dominates the mean leakage."
+        "Setup and hold are tables over CLK and D slew, since the hold time grows with the CLK slew."
     ),
     "ulsca_etspc_dff": (
         "A positive-edge extended true-single-phase-clock flip-flop with an inverting output: QN = not D after a rising "
@@ -135,6 +137,70 @@ def spec_values(name):
         return [(row, rows[row["row"]]) for row in csv.DictReader(stream) if row["row"] in rows]
 
 
+def power(watts):
+    """A power with a prefix that keeps three significant digits readable."""
+    for scale, unit in ((1e-6, "uW"), (1e-9, "nW")):
+        if abs(watts) >= scale:
+            return f"{watts / scale:.3g} {unit}"
+    return f"{watts / 1e-12:.3g} pW"
+
+
+def state_leakage(group):
+    """{when: watts} of a Liberty cell group, whose leakage unit is 1 pW."""
+    return {entry.get("when"): float(entry.get("value")) * 1e-12 for entry in group.all("leakage_power")}
+
+
+def leakage_lines(name, groups):
+    lines = ["## Leakage and retention", "",
+             "The Liberty leakage of a state is VDD times the supply's mean current from 1 to 10 ns after the edge that set "
+             "the state, while the cell holds it. A ratioed state's fighting current is part of it, since that current is "
+             "the state's static power.", "", "| state | tt | ss |", "|---|---|---|"]
+    found = {corner: state_leakage(group) for corner, (_, group) in groups.items()}
+    for when in found["tt"]:
+        lines.append(f"| {when} | {power(found['tt'][when])} | {power(found['ss'][when])} |")
+    lines.append("")
+    if name in quiet_states:
+        states = quiet_states[name]
+        lines += [f"The off-state leakage alone is that of the states in which no stage fights ({' and '.join(states)}): "
+                  + ", ".join(f"{power(found['tt'][when])} and {power(found['ss'][when])} at tt and ss for {when}" for when in states) + ".", ""]
+    holding = root / "build/holding" / f"{name}.md"
+    if not holding.is_file():
+        raise DatasheetError(f"{holding}: run benches/holding.py first")
+    lines += ["The holding bench (`python benches/holding.py`) sets each state as the characteriser does and stops the clock. "
+              "The first table gives the supply current 1 to 10 ns after the state was set, as the mean and the greatest over "
+              "the states. The second gives, for each dynamic node that stands within 10 % of a rail, the least time over "
+              "the states until it leaves that band. The Liberty leakage holds only within that time, since a node that "
+              "leaves its band can turn on both devices of the stage it drives.", ""]
+    lines += holding.read_text().strip().splitlines() + [""]
+    check = root / "build/bench/leakage_check.txt"
+    if not check.is_file():
+        raise DatasheetError(f"{check}: no second method of the leakage; run make check first")
+    part = [block for block in check.read_text().strip().split("\n\n") if block.startswith(name + ",")]
+    if part:
+        lines += ["The second method (`python -m ulsca.leakage_check` in `make check`) adds the off currents of the devices "
+                  "that the supply feeds in one state, each from a single-device run at the levels that the held state's nets stand at.",
+                  "", "```", *part[0].splitlines(), "```", ""]
+    return lines
+
+
+def qn_lines(name):
+    """QN's highest and lowest level over the counted periods of the toggle bench's 1 GHz power run."""
+    rows = []
+    for corner in corners:
+        log = root / "build/signoff/ulsca/spec" / toggle_benches[name] / corner / "command.log"
+        if not log.is_file():
+            raise DatasheetError(f"{log}: no toggle bench output; run make check first")
+        try:
+            highest, lowest = bench.printed_qn_levels(log.read_text(errors="replace"), str(log))
+        except bench.BenchError as error:
+            raise DatasheetError(str(error)) from None
+        rows.append(f"| {corner} | {highest:.3f} | {lowest:.3f} |")
+    return ["## Output levels", "",
+            "QN's highest and lowest level over the counted periods of the toggle bench's power run at 1 GHz, with QN fed back "
+            "to D and loaded by a second copy. Clock feed-through can carry QN past the rails.", "",
+            "| corner | highest (V) | lowest (V) |", "|---|---|---|", *rows, ""]
+
+
 def text(name, stamp):
     schematic = root / "cells" / name / f"{name}.cdl"
     circuit = cdl.subckt(schematic, name)
@@ -169,7 +235,12 @@ def text(name, stamp):
     sites = lef_sites(root / "cells" / name / f"{name}.lef", name)
     kit_devices, kit_sites = kit_density()
     count = len(circuit.devices)
-    lines += ["", f"Area: {float(typical.get('area')):.2f} um2.", "",
+    area = f"Area: {float(typical.get('area')):.2f} um2 by the cell outline ({sites} sites of {template.site_width:g} um by {template.height:g} um), the figure of the LEF SIZE and of the Liberty area."
+    for row, limit in spec_values(name):
+        if limit.get("figure", "").endswith(".area_um2"):
+            area += (f" The specification's row {row['row']} is judged on signoff's own figure, {float(row['value']):.2f} um2, the bounding "
+                     "box of every drawn layer, which reaches past the outline where the supply rails, the N-well and the taps extend into the neighbouring row and cells, as they do in the kit's cells.")
+    lines += ["", area, "",
               f"Density: {count} transistors in {sites} sites, {count / sites:.2f} a site. The kit's {kit_cell} places "
               f"{kit_devices} in {kit_sites} sites, {kit_devices / kit_sites:.2f} a site.", ""]
 
@@ -195,8 +266,11 @@ def text(name, stamp):
             found = [worst_constraint(groups[corner][1].first("pin", pin_name), kind) for corner in corners]
             if found[0] is not None:
                 lines.append(f"| {pin_name} {label}, worst over the slews (ns) | {found[0]:.4g} | {found[1]:.4g} |")
-    leakage = [float(groups[corner][1].get("cell_leakage_power")) / 1e3 for corner in corners]
-    lines += [f"| cell leakage, mean of the states (nW) | {leakage[0]:.4g} | {leakage[1]:.4g} |", ""]
+    leakage = [float(groups[corner][1].get("cell_leakage_power")) * 1e-12 for corner in corners]
+    lines += [f"| cell leakage, mean of the states | {power(leakage[0])} | {power(leakage[1])} |", ""]
+    lines += leakage_lines(name, groups)
+    if name in toggle_benches:
+        lines += qn_lines(name)
 
     measured = spec_values(name)
     if measured:

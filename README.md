@@ -29,7 +29,7 @@ These six cells form the first release. A planned cell stands in signoff/pending
 | benches/ | ngspice decks and bench scripts that signoff runs as benches |
 | signoff/ | the configuration ulsca.toml, the locked limits ulsca.limits.toml, and pending |
 | block/ | the OpenROAD flow configuration and the netlist of the routed block |
-| doc/ | the study report and the design review table (design_review.rst) |
+| doc/ | the design review table (design_review.rst) |
 | tests/ | unit tests (pytest), with inputs in tests/cases, files taken from elsewhere in tests/fixtures and planted-fault patches in tests/faults |
 | .ci/run | the CI entry, which runs `make check` |
 
@@ -46,6 +46,7 @@ Everything built goes to build/, which is never committed.
 | OpenROAD-flow-scripts | the routed block, from `$FLOW_HOME` with the ihp-sg13g2 platform |
 | IHP SG13G2 PDK | device models, rule decks and standard cells, from `$PDK_ROOT` |
 | python3 with venv | the build scripts and unit tests |
+| klayout-pex | not used yet; the library's users asked for it as a second extractor, and every figure so far comes from the netlist that `signoff extract` writes |
 
 The Python requirements in requirements.txt (klayout, numpy and pytest) are all served by PyPI, and `make` installs them into build/venv.
 
@@ -58,8 +59,8 @@ The Python requirements in requirements.txt (klayout, numpy and pytest) are all 
 
 The last line of the signoff run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending, which names each figure not yet met and each cell, bench and fault not yet built, with its reason. A reason that starts with `tool:` marks an item that signoff itself cannot judge, and names the project's own check that stands in for it. The rows of the kit-cell comparison divider are stretch rows, because signoff binds no row of a bench that holds only kit cells. Their figures still enter the fmax and power ratio goals, which signoff computes and judges in every run.
 
-The LEF, Verilog and Liberty views are committed under cells/ and lib/. They are regenerated into build/ by `make` and copied in with `make views`, which also rewrites the template table in cells/README.md. signoff's rebuilt check compares every committed view with the one just built, so a view must be copied in again after each change to its source. Each cell's datasheet, cells/CELL/README.md, is written by `make datasheets` after `make check`, from the Liberty files, the schematic and the spec values of that run, and names the commit it was made at.
+The LEF, Verilog and Liberty views are committed under cells/ and lib/. They are regenerated into build/ by `make` and copied in with `make views`, which also rewrites the template table in cells/README.md. signoff's rebuilt check compares every committed view with the one just built, so a view must be copied in again after each change to its source. Each cell's datasheet, cells/CELL/README.md, is written by `make datasheets` after `make check`, from the Liberty files, the schematic and the spec values of that run, and names the commit it was made at. It first runs two benches outside signoff: benches/etspc_states.py (the E-TSPC cell's ratioed levels and lowest square clock) and benches/holding.py (every cell's supply current with the clock stopped and the time each dynamic node keeps its level).
 
 CI runs .ci/run, which installs the Python requirements, builds every view and the routed block stage by stage, runs `make check`, and prints each stage's wall time and the core count.
 
-After the signoff run, `make check` also compares the toggle benches' power with a hand calculation of switched capacitance (and, for the E-TSPC cell, the static current of its ratioed states) with `python -m ulsca.hand_power`, recounts the prescaler's output periods and lock time from the mode bench's waveform with `python -m ulsca.second_method`, and prints the core-minutes of every bench with `python -m ulsca.bench_times`. The second method also compares the mode bench's clock power with the Liberty CLK capacitance of the cell times VDD squared and 1 GHz. Each of them fails `make check` when its input is missing or the two methods disagree.
+After the signoff run, `make check` also compares the toggle benches' power with a hand calculation of switched capacitance (and, for the E-TSPC cell, the static current of its ratioed states) with `python -m ulsca.hand_power`, recounts the prescaler's output periods and lock time from the mode bench's waveform with `python -m ulsca.second_method`, compares the Liberty leakage of one held state of each flip-flop with the off currents of its devices from single-device runs with `python -m ulsca.leakage_check`, and prints the core-minutes of every bench with `python -m ulsca.bench_times`. The second method also compares the mode bench's clock power with the Liberty CLK capacitance of the cell times VDD squared and 1 GHz. Each of them fails `make check` when its input is missing or the two methods disagree.
