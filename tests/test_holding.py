@@ -63,7 +63,7 @@ def test_node_between_the_bands_has_no_decay_time():
 def test_units():
     assert holding.quantity(3.5e-12) == "3.5 pA" and holding.quantity(4.44e-9) == "4.44 nA" and holding.quantity(50.1e-6) == "50.1 uA"
     assert holding.duration(36.6e-9) == "36.6 ns" and holding.duration(1.23e-6) == "1.23 us"
-    assert holding.duration(math.inf) == "beyond 100 us"
+    assert holding.duration(math.inf) == "beyond 20 us"
 
 
 def fake(label, clock, state, amps, decay):
@@ -85,7 +85,7 @@ def test_node_held_in_no_state_says_so():
     results = [fake(label, clock, "a", 1e-9, {"s2": math.inf if label == "tt 25 C" else None})
                for label in ("tt 25 C", "ss 125 C") for clock in (0, 1)]
     text = holding.tables("ulsca_tspc_dff", results, ["tt 25 C", "ss 125 C"])
-    assert "| S2 | beyond 100 us | not held at a rail |" in text
+    assert "| S2 | beyond 20 us | not held at a rail |" in text
 
 
 def test_condition_without_a_state_at_a_clock_level_is_refused():
