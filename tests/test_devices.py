@@ -93,7 +93,7 @@ def test_oxide_capacitance_per_area():
 
 
 @pytest.mark.parametrize("kind, swing, expected", [
-    # (1 + V/Vbi)^(1-m) - 1 times Vbi / ((1-m) V), worked out by hand
+    # (1 + V/Vbi)^(1-m) - 1 times Vbi / ((1-m) V), from the model card values
     ("sg13_lv_nmos", 1.2, (0.838187, 0.867162, 0.873956)),
     ("sg13_lv_pmos", 1.2, (0.825505, 0.929434, 0.806970)),
     ("sg13_lv_nmos", 0.7, (0.888763, 0.909976, 0.919107)),

@@ -94,7 +94,7 @@ def test_missing_library_is_refused(tmp_path):
 
 @pytest.mark.parametrize("ratio, agree", [(1.49, True), (1.51, False), (1 / 1.49, True), (1 / 1.51, False)])
 def test_agreement_band(tmp_path, monkeypatch, ratio, agree):
-    # two devices of 40 and 60 pA at 1.2 V give 120 pW by hand
+    # the second method sums two devices of 40 and 60 pA at 1.2 V to 120 pW
     monkeypatch.setattr(leakage_check, "held_levels", lambda *args: {net.lower(): volts for net, volts in etspc_held.items()})
     monkeypatch.setattr(leakage_check, "simulate", lambda text, work: "-i(vs0) = 4.0e-11\n-i(vs1) = 6.0e-11\n")
     path = library(tmp_path / "a.lib", entries=(("D & CLK & !QN", 120.0 * ratio),))
