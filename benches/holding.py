@@ -138,10 +138,11 @@ def measure(case, waves, nodes):
     vdd, kind = case.corner.vdd, characterise.CELLS[case.cell]
     supply = waves[f"i(v{characterise.node('VDD')})"]
     amps = -mean_current(waves.time, supply, case.set_at + characterise.HELD_FROM, case.set_at + characterise.HELD_TO)
+    late = -mean_current(waves.time, supply, case.set_at + characterise.HELD_TO - 1e-9, case.set_at + characterise.HELD_TO)
     times = {}
     for net, probe in [(net, f"v(xdut.{net})") for net in nodes] + [(kind.output, f"v({characterise.node(kind.output)})")]:
         times[net] = decay(waves.time, waves[probe], case.set_at + characterise.HELD_FROM, vdd)
-    return {"amps": amps, "decay": times}
+    return {"amps": amps, "late": late, "decay": times}
 
 
 def quantity(amps):
@@ -161,15 +162,19 @@ def duration(seconds):
 
 
 def tables(cell, results, labels):
-    """The cell's markdown: the current with the clock stopped at each level, and each dynamic node's least decay time."""
-    lines = ["| condition | clock stopped low, mean (greatest) | clock stopped high, mean (greatest) |", "|---|---|---|"]
+    """The cell's markdown: the current with the clock stopped at each level, over the span of the Liberty leakage and
+    over its last nanosecond, and each dynamic node's least decay time."""
+    lines = ["| condition | clock stopped low, 1 to 10 ns, mean (greatest) | 9 to 10 ns, mean | "
+             "clock stopped high, 1 to 10 ns, mean (greatest) | 9 to 10 ns, mean |", "|---|---|---|---|---|"]
     for label in labels:
         cells_ = []
         for clock in (0, 1):
-            amps = [found["amps"] for case, found in results if case.label == label and case.clock == clock]
-            if not amps:
+            found = [entry for case, entry in results if case.label == label and case.clock == clock]
+            if not found:
                 raise bench.BenchError(f"{cell}: no state at {label} with the clock stopped {('low', 'high')[clock]}")
+            amps = [entry["amps"] for entry in found]
             cells_.append(f"{quantity(sum(amps) / len(amps))} ({quantity(max(amps))})")
+            cells_.append(quantity(sum(entry["late"] for entry in found) / len(found)))
         lines.append(f"| {label} | {' | '.join(cells_)} |")
     nodes = sorted({net for _, found in results for net, seconds in found["decay"].items() if seconds is not None})
     lines += ["", "| node | " + " | ".join(f"{label}, least time (state)" for label in labels) + " |", "|---|" + "---|" * len(labels)]

@@ -68,7 +68,7 @@ def test_units():
 
 def fake(label, clock, state, amps, decay):
     case = holding.Case("ulsca_tspc_dff", label, corners["tt"], state, clock, {}, [], {}, 2e-9)
-    return case, {"amps": amps, "decay": decay}
+    return case, {"amps": amps, "late": amps / 2, "decay": decay}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -76,7 +76,7 @@ def test_tables_take_the_mean_and_greatest_current_and_the_least_time_in_either_
     results = [fake("tt 25 C", 0, "a", 1e-9, {"s2": 2e-6, "n2": None}), fake("tt 25 C", 0, "b", 3e-9, {"s2": 1e-6, "n2": None}),
                fake("tt 25 C", 1, "c", 5e-9, {"s2": math.inf, "n2": None}), fake("tt 25 C", 1, "d", 7e-9, {"s2": 4e-6, "n2": None})]
     text = holding.tables("ulsca_tspc_dff", results[::order], ["tt 25 C"])
-    assert "| tt 25 C | 2 nA (3 nA) | 6 nA (7 nA) |" in text
+    assert "| tt 25 C | 2 nA (3 nA) | 1 nA | 6 nA (7 nA) | 3 nA |" in text
     assert "| S2 | 1 us (b) |" in text
     assert "N2" not in text
 

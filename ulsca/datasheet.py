@@ -34,7 +34,7 @@ about = {
         "CLK edge. Each of its three stages has two devices and is ratioed, so it draws static current while both "
         "conduct: the NMOS wins in stage 1 (MN1 against MP1) and the PMOS in stages 2 and 3 (MP2 against MN2, MP3 against MN3). "
         "The weak device of each stage has a longer gate. The ratioed levels stay within 10 % of the rail at tt and ss. "
-        "A stored 0 decays in tens of nanoseconds at 125 C with the clock stopped low, so the clock must keep running. "
+        "A stored 0 leaves its band within tens of nanoseconds at tt and 125 C with the clock stopped low, so the clock must keep running. "
         "The cell is the candidate netlist of the architecture, unchanged."
     ),
     "ulsca_div23_conv": (
@@ -161,14 +161,16 @@ def leakage_lines(name, groups):
     lines.append("")
     if name in quiet_states:
         states = quiet_states[name]
-        lines += [f"The off-state leakage alone is that of the states in which no stage fights ({' and '.join(states)}): "
-                  + ", ".join(f"{power(found['tt'][when])} and {power(found['ss'][when])} at tt and ss for {when}" for when in states) + ".", ""]
+        lines += ["The off-state leakage alone is that of the states in which no stage fights: "
+                  + " and ".join(f"{when} ({power(found['tt'][when])} at tt, {power(found['ss'][when])} at ss)" for when in states) + ".", ""]
     holding = root / "build/holding" / f"{name}.md"
     if not holding.is_file():
         raise DatasheetError(f"{holding}: run benches/holding.py first")
     lines += ["The holding bench (`python benches/holding.py`) sets each state as the characteriser does and stops the clock. "
               "The first table gives the supply current 1 to 10 ns after the state was set, as the mean and the greatest over "
-              "the states. The second gives, for each dynamic node that stands within 10 % of a rail, the least time over "
+              "the states, and over its last nanosecond. Where the current over the last nanosecond is the lower, a node "
+              "that a device in weak inversion charges is still settling, and the Liberty figure of those states lies above "
+              "their current once settled. The second gives, for each dynamic node that stands within 10 % of a rail, the least time over "
               "the states until it leaves that band. The Liberty leakage holds only within that time, since a node that "
               "leaves its band can turn on both devices of the stage it drives.", ""]
     lines += holding.read_text().strip().splitlines() + [""]
@@ -302,10 +304,9 @@ def text(name, stamp):
     if name == "ulsca_etspc_dff":
         if not states.is_file():
             raise DatasheetError(f"{states}: run benches/etspc_states.py first")
-        lines += ["## Ratioed states and retention", "",
+        lines += ["## Ratioed states and square clock", "",
                   "Measured on the extracted netlist by `python benches/etspc_states.py`: each ratioed state's level and static "
-                  "current, how long a stored QN survives with the clock stopped at 125 C (QN loaded by a second copy's D), "
-                  "and the lowest square clock at which the toggle still divides by 2 at 125 C.", ""]
+                  "current, and the lowest square clock at which the toggle still divides by 2 at 125 C.", ""]
         lines += states.read_text().strip().splitlines() + [""]
     method = root / "build/bench/second_method.txt"
     if name == "ulsca_div23_conv":
