@@ -47,7 +47,7 @@ The wiring capacitance is the sum of the extracted netlist's capacitors on the p
 | MP51 | sg13_lv_pmos | OUT | Q2 | VDD | 1.0u | 0.13u |
 | MN51 | sg13_lv_nmos | OUT | Q2 | VSS | 0.6u | 0.13u |
 
-Area: 45.36 um2.
+Area: 45.36 um2 by the cell outline (25 sites of 0.48 um by 3.78 um), the figure of the LEF SIZE and of the Liberty area. The specification's row area_conv is judged on signoff's own figure, 54.79 um2, the bounding box of every drawn layer, which reaches past the outline where the supply rails, the N-well and the taps extend into the neighbouring row and cells, as they do in the kit's cells.
 
 Density: 28 transistors in 25 sites, 1.12 a site. The kit's sg13g2_dfrbpq_1 places 32 in 27 sites, 1.19 a site.
 
@@ -61,7 +61,52 @@ Delays are at the middle point of the tables (input slew and load), constraints 
 | CLK to OUT fall delay (ns) | 0.1613 | 0.2551 |
 | MC setup, worst over the slews (ns) | 0.3754 | 0.6316 |
 | MC hold, worst over the slews (ns) | 0.06791 | 0.1297 |
-| cell leakage, mean of the states (nW) | 2.446e+04 | 9933 |
+| cell leakage, mean of the states | 6.14 nW | 7.94 nW |
+
+## Leakage and retention
+
+The Liberty leakage of a state is VDD times the supply's mean current from 1 to 10 ns after the edge that set the state, while the cell holds it. A ratioed state's fighting current is part of it, since that current is the state's static power.
+
+| state | tt | ss |
+|---|---|---|
+| !CLK & !MC & !OUT | 9.93 nW | 10.9 nW |
+| !CLK & !MC & OUT | 12.6 nW | 15.1 nW |
+| !CLK & MC & !OUT | 12.6 nW | 13.9 nW |
+| !CLK & MC & OUT | 12.6 nW | 14.6 nW |
+| CLK & !MC & !OUT | 399 pW | 2.32 nW |
+| CLK & !MC & OUT | 340 pW | 2.5 nW |
+| CLK & MC & !OUT | 364 pW | 2.14 nW |
+| CLK & MC & OUT | 311 pW | 2.16 nW |
+
+The holding bench (`python benches/holding.py`) sets each state as the characteriser does and stops the clock. The first table gives the supply current 1 to 10 ns after the state was set, as the mean and the greatest over the states, and over its last nanosecond. Where the current over the last nanosecond is the lower, a node that a device in weak inversion charges is still settling, and the Liberty figure of those states lies above their current once settled. The second gives, for each dynamic node that stands within 10 % of a rail, the least time over the states until it leaves that band. The Liberty leakage holds only within that time, since a node that leaves its band can turn on both devices of the stage it drives.
+
+| condition | clock stopped low, 1 to 10 ns, mean (greatest) | 9 to 10 ns, mean | clock stopped high, 1 to 10 ns, mean (greatest) | 9 to 10 ns, mean |
+|---|---|---|---|---|
+| tt 25 C | 9.71 nA (10.5 nA) | 4.11 nA | 302 pA (358 pA) | 302 pA |
+| tt 125 C | 15.4 nA (18.9 nA) | 9.01 nA | 13.7 nA (15.7 nA) | 13.8 nA |
+| ss 125 C | 12.2 nA (13.9 nA) | 5.14 nA | 2.1 nA (2.31 nA) | 2.1 nA |
+
+| node | tt 25 C, least time (state) | tt 125 C, least time (state) | ss 125 C, least time (state) |
+|---|---|---|---|
+| OUT | 18.2 us (CLK & !MC & state 01) | 330 ns (CLK & !MC & state 01) | 2.15 us (CLK & !MC & state 01) |
+| D2 | 18.2 us (CLK & !MC & state 01) | 331 ns (CLK & MC & state 01) | 2.16 us (CLK & MC & state 01) |
+| N1 | 18.5 us (CLK & !MC & state 10) | 336 ns (CLK & !MC & state 10) | 2.19 us (CLK & !MC & state 10) |
+| N2A | beyond 20 us | 1.79 us (!CLK & !MC & state 01) | 10.1 us (!CLK & !MC & state 01) |
+| N2B | beyond 20 us | beyond 20 us | beyond 20 us |
+| N3A | 17.1 us (CLK & !MC & state 10) | 310 ns (CLK & !MC & state 10) | 2.04 us (CLK & MC & state 10) |
+| N3B | 16.9 us (CLK & MC & state 01) | 306 ns (CLK & MC & state 01) | 2.02 us (CLK & MC & state 01) |
+| P1A | 18.2 us (CLK & !MC & state 01) | 331 ns (CLK & !MC & state 01) | 2.15 us (CLK & !MC & state 01) |
+| P1B | beyond 20 us | 718 ns (CLK & MC & state 01) | 4.45 us (CLK & MC & state 01) |
+| Q1 | 13.4 us (!CLK & !MC & state 10) | 279 ns (!CLK & !MC & state 10) | 1.76 us (!CLK & !MC & state 10) |
+| Q2 | 13.2 us (!CLK & MC & state 01) | 276 ns (!CLK & MC & state 01) | 1.74 us (!CLK & !MC & state 01) |
+| S1A | 12.9 us (CLK & !MC & state 10) | 165 ns (CLK & !MC & state 10) | 911 ns (CLK & !MC & state 10) |
+| S1B | 12.6 us (CLK & !MC & state 01) | 161 ns (CLK & MC & state 01) | 890 ns (CLK & !MC & state 01) |
+| S2A | 8.2 us (CLK & MC & state 10) | 158 ns (CLK & MC & state 10) | 1.1 us (CLK & !MC & state 10) |
+| S2B | 8.09 us (CLK & MC & state 01) | 156 ns (CLK & MC & state 01) | 1.08 us (CLK & !MC & state 01) |
+| X1 | 18.5 us (CLK & !MC & state 10) | 337 ns (CLK & !MC & state 10) | 2.19 us (CLK & !MC & state 10) |
+| X2 | beyond 20 us | 1.9 us (CLK & !MC & state 00) | 10.6 us (CLK & !MC & state 00) |
+
+Run by `python benches/holding.py` at commit c944f0c.
 
 ## Bench figures
 
@@ -103,11 +148,11 @@ Measured by signoff's spec check on the extracted netlist, against the specifica
 
 ## Hand check of the input capacitance
 
-Each gate counts Cox W L (VDD - |Vt|) / VDD plus its overlap on both sides, with the oxide thickness, overlap capacitance and thresholds of the SG13G2 process specification, and the pin's net adds the wiring capacitance of the extracted netlist. A gate inside a series stack counts its overlap alone. The characteriser refuses a Liberty whose pin capacitance is more than a factor 1.35 from this figure.
+Each gate counts Cox W L (VDD - |Vt|) / VDD plus its overlap on both sides, with the electrical oxide thickness, overlap capacitance and thresholds of the SG13G2 process specification, and the pin's net adds the wiring capacitance of the extracted netlist. A gate inside a series stack counts its overlap alone. The characteriser refuses a Liberty whose pin capacitance is more than a factor 1.35 from this figure.
 
 ```
 Cox = 3.9 eps0 / TGOX: nmos 14.09 fF/um2 (TGOXNW 2.45 nm), pmos 13.03 fF/um2 (TGOXPW 2.65 nm)
-overlap on each side: CMILLERN 0.36 fF/um, CMILLERP 0.35 fF/um; thresholds VTN10x013 0.5 V, |VTP10x013| 0.47 V (SG13G2 process spec)
+overlap on each side: CMILLERN 0.36 fF/um, CMILLERP 0.35 fF/um; thresholds VTN10x013 0.5 V, |VTP10x013| 0.47 V (SG13G2 process specification)
 each gate: Cox W L (VDD - |Vt|) / VDD + 2 Cmiller W, in a stack 2 Cmiller W; pass within a factor 1.35 of Liberty
   CLK: MP12 sg13_lv_pmos W 1 um L 0.13 um m 1: gate area 0.1300 um2, Cox W L 1.694 fF, overlap 0.700 fF, in a stack
   CLK: MP13 sg13_lv_pmos W 1 um L 0.13 um m 1: gate area 0.1300 um2, Cox W L 1.694 fF, overlap 0.700 fF
@@ -156,4 +201,4 @@ The methods agree.
 
 ## Run
 
-Generated by `python -m ulsca.datasheet ulsca_div23_conv` from lib/ (written by `make lib`) and build/signoff/ulsca/spec/values.csv, written by `make check` at commit 1160097.
+Generated by `python -m ulsca.datasheet ulsca_div23_conv` from lib/ (written by `make lib`) and build/signoff/ulsca/spec/values.csv, written by `make check` at commit f120763.

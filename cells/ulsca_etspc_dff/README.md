@@ -1,6 +1,6 @@
 # ulsca_etspc_dff
 
-A positive-edge extended true-single-phase-clock flip-flop with an inverting output: QN = not D after a rising CLK edge. Each of its three stages has two devices and is ratioed, so it draws static current while both conduct: the NMOS wins in stage 1 (MN1 against MP1) and the PMOS in stages 2 and 3 (MP2 against MN2, MP3 against MN3). The weak device of each stage has a longer gate. The ratioed levels stay within 10 % of the rail at tt and ss. A stored 0 decays in tens of nanoseconds at 125 C with the clock stopped low, so the clock must keep running. The cell is the candidate netlist of the architecture, unchanged.
+A positive-edge extended true-single-phase-clock flip-flop with an inverting output: QN = not D after a rising CLK edge. Each of its three stages has two devices and is ratioed, so it draws static current while both conduct: the NMOS wins in stage 1 (MN1 against MP1) and the PMOS in stages 2 and 3 (MP2 against MN2, MP3 against MN3). The weak device of each stage has a longer gate. The ratioed levels stay within 10 % of the rail at tt and ss. A stored 0 leaves its band within tens of nanoseconds at tt and 125 C with the clock stopped low, so the clock must keep running. The cell is the candidate netlist of the architecture, unchanged.
 
 ## Ports
 
@@ -25,7 +25,7 @@ The wiring capacitance is the sum of the extracted netlist's capacitors on the p
 | MP3 | sg13_lv_pmos | QN | S2 | VDD | 1.24u | 0.13u |
 | MN3 | sg13_lv_nmos | QN | CLK | VSS | 0.15u | 0.3u |
 
-Area: 14.52 um2.
+Area: 14.52 um2 by the cell outline (8 sites of 0.48 um by 3.78 um), the figure of the LEF SIZE and of the Liberty area.
 
 Density: 6 transistors in 8 sites, 0.75 a site. The kit's sg13g2_dfrbpq_1 places 32 in 27 sites, 1.19 a site.
 
@@ -39,7 +39,58 @@ Delays are at the middle point of the tables (input slew and load), constraints 
 | CLK to QN fall delay (ns) | 0.1371 | 0.2388 |
 | D setup, worst over the slews (ns) | 0.3869 | 0.7167 |
 | D hold, worst over the slews (ns) | 0.1216 | 0.3656 |
-| cell leakage, mean of the states (nW) | 3.89e+04 | 1.842e+04 |
+| cell leakage, mean of the states | 38.9 uW | 18.4 uW |
+
+## Leakage and retention
+
+The Liberty leakage of a state is VDD times the supply's mean current from 1 to 10 ns after the edge that set the state, while the cell holds it. A ratioed state's fighting current is part of it, since that current is the state's static power.
+
+| state | tt | ss |
+|---|---|---|
+| !D & !CLK & !QN | 60.1 uW | 27.8 uW |
+| !D & !CLK & QN | 60.1 uW | 27.8 uW |
+| D & !CLK & !QN | 35.4 uW | 18 uW |
+| D & !CLK & QN | 35.4 uW | 18 uW |
+| !D & CLK & !QN | 223 pW | 1.15 nW |
+| !D & CLK & QN | 60.1 uW | 27.8 uW |
+| D & CLK & !QN | 203 pW | 1.13 nW |
+| D & CLK & QN | 60.2 uW | 27.9 uW |
+
+The off-state leakage alone is that of the states in which no stage fights: D & CLK & !QN (203 pW at tt, 1.13 nW at ss) and !D & CLK & !QN (223 pW at tt, 1.15 nW at ss).
+
+The holding bench (`python benches/holding.py`) sets each state as the characteriser does and stops the clock. The first table gives the supply current 1 to 10 ns after the state was set, as the mean and the greatest over the states, and over its last nanosecond. Where the current over the last nanosecond is the lower, a node that a device in weak inversion charges is still settling, and the Liberty figure of those states lies above their current once settled. The second gives, for each dynamic node that stands within 10 % of a rail, the least time over the states until it leaves that band. The Liberty leakage holds only within that time, since a node that leaves its band can turn on both devices of the stage it drives.
+
+| condition | clock stopped low, 1 to 10 ns, mean (greatest) | 9 to 10 ns, mean | clock stopped high, 1 to 10 ns, mean (greatest) | 9 to 10 ns, mean |
+|---|---|---|---|---|
+| tt 25 C | 39.8 uA (50.1 uA) | 39.8 uA | 25.1 uA (50.2 uA) | 25.1 uA |
+| tt 125 C | 34.4 uA (42.7 uA) | 34.4 uA | 21.4 uA (42.8 uA) | 21.4 uA |
+| ss 125 C | 21.2 uA (25.8 uA) | 21.2 uA | 12.9 uA (25.8 uA) | 12.9 uA |
+
+| node | tt 25 C, least time (state) | tt 125 C, least time (state) | ss 125 C, least time (state) |
+|---|---|---|---|
+| QN | 1.23 us (!D & !CLK & !QN) | 36.6 ns (!D & !CLK & !QN) | 342 ns (!D & !CLK & !QN) |
+| S1 | 12.6 us (!D & CLK & QN) | 1.32 us (!D & CLK & QN) | 6.87 us (!D & CLK & !QN) |
+| S2 | 9.55 us (D & CLK & QN) | 203 ns (D & CLK & QN) | 1.2 us (D & CLK & QN) |
+
+Run by `python benches/holding.py` at commit c944f0c.
+
+The second method (`python -m ulsca.leakage_check` in `make check`) adds the off currents of the devices that the supply feeds in one state, each from a single-device run at the levels that the held state's nets stand at.
+
+```
+ulsca_etspc_dff, D & CLK & !QN, at tt (1.2 V, 25 C): off devices fed by the supply, at the levels of the held state
+  MP1 sg13_lv_pmos W 0.3u L 0.3u, gate CLK 1.200 V, source VDD 1.200 V, drain S1 0.000 V: 2.556 pA
+  MP3 sg13_lv_pmos W 1.24u L 0.13u, gate S2 1.156 V, source VDD 1.200 V, drain QN 0.000 V: 151.7 pA
+  VDD times their sum: 185.1 pW; Liberty: 202.9 pW; ratio 1.096, inside 0.667 to 1.5
+```
+
+## Output levels
+
+QN's highest and lowest level over the counted periods of the toggle bench's power run at 1 GHz, with QN fed back to D and loaded by a second copy. Clock feed-through can carry QN past the rails.
+
+| corner | highest (V) | lowest (V) |
+|---|---|---|
+| tt | 1.295 | -0.020 |
+| ss | 1.195 | -0.032 |
 
 ## Bench figures
 
@@ -56,11 +107,11 @@ Measured by signoff's spec check on the extracted netlist, against the specifica
 
 ## Hand check of the input capacitance
 
-Each gate counts Cox W L (VDD - |Vt|) / VDD plus its overlap on both sides, with the oxide thickness, overlap capacitance and thresholds of the SG13G2 process specification, and the pin's net adds the wiring capacitance of the extracted netlist. A gate inside a series stack counts its overlap alone. The characteriser refuses a Liberty whose pin capacitance is more than a factor 1.35 from this figure.
+Each gate counts Cox W L (VDD - |Vt|) / VDD plus its overlap on both sides, with the electrical oxide thickness, overlap capacitance and thresholds of the SG13G2 process specification, and the pin's net adds the wiring capacitance of the extracted netlist. A gate inside a series stack counts its overlap alone. The characteriser refuses a Liberty whose pin capacitance is more than a factor 1.35 from this figure.
 
 ```
 Cox = 3.9 eps0 / TGOX: nmos 14.09 fF/um2 (TGOXNW 2.45 nm), pmos 13.03 fF/um2 (TGOXPW 2.65 nm)
-overlap on each side: CMILLERN 0.36 fF/um, CMILLERP 0.35 fF/um; thresholds VTN10x013 0.5 V, |VTP10x013| 0.47 V (SG13G2 process spec)
+overlap on each side: CMILLERN 0.36 fF/um, CMILLERP 0.35 fF/um; thresholds VTN10x013 0.5 V, |VTP10x013| 0.47 V (SG13G2 process specification)
 each gate: Cox W L (VDD - |Vt|) / VDD + 2 Cmiller W, in a stack 2 Cmiller W; pass within a factor 1.35 of Liberty
   CLK: MP1 sg13_lv_pmos W 0.3 um L 0.3 um m 1: gate area 0.0900 um2, Cox W L 1.173 fF, overlap 0.210 fF
   CLK: MP2 sg13_lv_pmos W 1.24 um L 0.13 um m 1: gate area 0.1612 um2, Cox W L 2.101 fF, overlap 0.868 fF
@@ -74,9 +125,9 @@ each gate: Cox W L (VDD - |Vt|) / VDD + 2 Cmiller W, in a stack 2 Cmiller W; pas
   D at ss, VDD 1.08 V: hand 0.615 fF, Liberty 0.613 fF, ratio 1.00 (pass)
 ```
 
-## Ratioed states and retention
+## Ratioed states and square clock
 
-Measured on the extracted netlist by `python benches/etspc_states.py`: each ratioed state's level and static current, how long a stored QN survives with the clock stopped at 125 C (QN loaded by a second copy's D), and the lowest square clock at which the toggle still divides by 2 at 125 C.
+Measured on the extracted netlist by `python benches/etspc_states.py`: each ratioed state's level and static current, and the lowest square clock at which the toggle still divides by 2 at 125 C.
 
 | state | corner | level (V) | static current (uA) |
 |---|---|---|---|
@@ -86,25 +137,6 @@ Measured on the extracted netlist by `python benches/etspc_states.py`: each rati
 | S1 low (CLK 0, D 1) | ss | 0.0901 | 16.7 |
 | S2 high (CLK 0, D 0) | ss | 1.0183 | 25.8 |
 | QN high (CLK 1, stored 0) | ss | 1.0183 | 25.8 |
-
-| stored QN, clock stopped at 125 C | D | corner | leaves the 10 % band | crosses VDD/2 |
-|---|---|---|---|---|
-| 0, CLK low | 0 | tt | 33.45 ns | 140 ns |
-| 0, CLK low | 1 | tt | 140 ns | 948.8 ns |
-| 0, CLK high | 0 | tt | 1198 ns | 1593 ns |
-| 0, CLK high | 1 | tt | kept 20 us | kept 20 us |
-| 1, CLK low | 0 | tt | kept 20 us | kept 20 us |
-| 1, CLK low | 1 | tt | 708 ns | kept 20 us |
-| 1, CLK high | 0 | tt | kept 20 us | kept 20 us |
-| 1, CLK high | 1 | tt | 509.1 ns | 1345 ns |
-| 0, CLK low | 0 | ss | 287.6 ns | 1227 ns |
-| 0, CLK low | 1 | ss | 823.1 ns | 4520 ns |
-| 0, CLK high | 0 | ss | 4776 ns | 5579 ns |
-| 0, CLK high | 1 | ss | kept 20 us | kept 20 us |
-| 1, CLK low | 0 | ss | kept 20 us | kept 20 us |
-| 1, CLK low | 1 | ss | kept 20 us | kept 20 us |
-| 1, CLK high | 0 | ss | kept 20 us | kept 20 us |
-| 1, CLK high | 1 | ss | 2446 ns | 5236 ns |
 
 | corner | lowest square clock at 125 C, 20 ps edges |
 |---|---|
@@ -119,35 +151,39 @@ Written by `python -m ulsca.hand_power` after the toggle bench.
 Toggle power of ulsca_etspc_dff at tt (1.2 V, 25 C) and a 1 GHz sine clock
 
 Each node's energy from VDD is activity x C x VDD x swing per clock period. C is taken from build/signoff/ulsca/spec/toggle_etspc/tt/cells.spice:
-the extracted capacitors counted at every switching end, the gate capacitance Cox W L plus both overlaps (LOV),
+the extracted capacitors counted at every switching end, the gate capacitance Cox W L plus the overlap on both sides,
 and the junctions of the drains and sources from their AD, PD, AS and PS, averaged over the node's swing.
+Cox is 3.9 eps0 over the electrical oxide thickness, 14.09 fF/um2 NMOS (TGOXNW 2.45 nm) and 13.03 fF/um2 PMOS (TGOXPW 2.65 nm),
+and the overlap on each side is 0.36 fF/um NMOS (CMILLERN) and 0.35 fF/um PMOS (CMILLERP),
+both of the SG13G2 process specification. The junctions take the kit model card's CJORBOT, CJORSTI and CJORGAT
+with their built-in voltages and grading coefficients.
 QN carries the D net of the DUT and the D net and D gates of the load copy. CLK is driven by the clock source,
 so its own capacitance is excluded, as in the bench.
 
 | node | wiring fF | gates fF | junctions fF | activity | swing V | power uW |
 |---|---|---|---|---|---|---|
-| QN | 1.09 | 0.79 | 0.76 | 0.5 | 1.20 | 1.90 |
-| S1 | 0.74 | 0.79 | 0.23 | 0.5 | 1.20 | 1.27 |
-| S2 | 0.70 | 3.54 | 0.54 | 0.5 | 1.20 | 3.44 |
+| QN | 1.09 | 0.77 | 0.76 | 0.5 | 1.20 | 1.88 |
+| S1 | 0.74 | 0.74 | 0.23 | 0.5 | 1.20 | 1.24 |
+| S2 | 0.70 | 2.97 | 0.54 | 0.5 | 1.20 | 3.03 |
 
 Each ratioed state draws a DC current while the clock device of its stage conducts, in one of the two clock periods
 of the toggle pattern. The currents are taken from a DC operating point of the same netlist at tt (build/bench/hand_power_etspc_states/states.sp),
 with one instance for each state, D tied to QN as in the bench, CLK at the rail and, for QN high, S2 held at VSS
 as after the edge that raises QN. Along the sine a state's current follows the square-law current of its clock
 device, so each state counts its DC current for a share of the clock period, the mean over the period of the squared
-overdrive relative to its square at the rail (|Vt| 0.40 V PMOS, 0.45 V NMOS).
+overdrive relative to its square at the rail (|Vt| 0.47 V PMOS, 0.50 V NMOS).
 
 | state | level V | DC current uA | clock device | share of the period | activity | power uW |
 |---|---|---|---|---|---|---|
-| S1 low (CLK 0, D 1) | 0.0974 | 29.5 | X4 (PMOS W 0.3 um L 0.3 um) | 0.293 | 0.5 | 5.19 |
-| S2 high (CLK 0, D 0) | 1.1175 | 50.1 | X2 (PMOS W 1.24 um L 0.13 um) | 0.293 | 0.5 | 8.82 |
-| QN high (CLK 1, S2 low) | 1.1175 | 50.1 | X1 (NMOS W 0.15 um L 0.3 um) | 0.283 | 0.5 | 8.50 |
+| S1 low (CLK 0, D 1) | 0.0974 | 29.5 | X4 (PMOS W 0.3 um L 0.3 um) | 0.279 | 0.5 | 4.93 |
+| S2 high (CLK 0, D 0) | 1.1175 | 50.1 | X2 (PMOS W 1.24 um L 0.13 um) | 0.279 | 0.5 | 8.37 |
+| QN high (CLK 1, S2 low) | 1.1175 | 50.1 | X1 (NMOS W 0.15 um L 0.3 um) | 0.272 | 0.5 | 8.18 |
 
-Switched-capacitance power: 6.61 uW
-Static power of the ratioed states: 22.51 uW
-Hand calculation: 29.12 uW
+Switched-capacitance power: 6.15 uW
+Static power of the ratioed states: 21.48 uW
+Hand calculation: 27.63 uW
 Bench power (power_uw, build/signoff/ulsca/spec/toggle_etspc/tt): 30.62 uW
-Hand over bench: 0.95, inside 0.67 to 1.5, a range that a factor of 2 in either method would leave
+Hand over bench: 0.90, inside 0.67 to 1.5, a range that a factor of 2 in either method would leave
 
 Output edges
 
@@ -160,4 +196,4 @@ The methods agree.
 
 ## Run
 
-Generated by `python -m ulsca.datasheet ulsca_etspc_dff` from lib/ (written by `make lib`) and build/signoff/ulsca/spec/values.csv, written by `make check` at commit 1160097.
+Generated by `python -m ulsca.datasheet ulsca_etspc_dff` from lib/ (written by `make lib`) and build/signoff/ulsca/spec/values.csv, written by `make check` at commit f120763.
