@@ -105,16 +105,6 @@ def run(case, netlist, nodes, spice):
     return measure(case, waves, nodes)
 
 
-def mean_current(time, current, start, stop):
-    """The mean of a sampled current over [start, stop], by the trapezoid rule over the simulated points."""
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise bench.BenchError(f"the span {start:.3g} to {stop:.3g} s lies outside the run ({time[0]:.3g} to {time[-1]:.3g} s)")
-    inside = (time > start) & (time < stop)
-    points = numpy.concatenate(([start], time[inside], [stop]))
-    values = numpy.interp(points, time, current)
-    return float(numpy.sum((values[1:] + values[:-1]) / 2 * numpy.diff(points)) / (stop - start))
-
-
 def decay(time, volts, start, vdd):
     """How long after start a node that stands within band of a rail takes to leave that band: None for a node that
     does not stand near a rail, infinity for one that stays in the band to the end."""
@@ -137,8 +127,8 @@ def decay(time, volts, start, vdd):
 def measure(case, waves, nodes):
     vdd, kind = case.corner.vdd, characterise.CELLS[case.cell]
     supply = waves[f"i(v{characterise.node('VDD')})"]
-    amps = -mean_current(waves.time, supply, case.set_at + characterise.HELD_FROM, case.set_at + characterise.HELD_TO)
-    late = -mean_current(waves.time, supply, case.set_at + characterise.HELD_TO - 1e-9, case.set_at + characterise.HELD_TO)
+    amps = bench.supply_power(waves.time, supply, 1.0, case.set_at + characterise.HELD_FROM, case.set_at + characterise.HELD_TO)
+    late = bench.supply_power(waves.time, supply, 1.0, case.set_at + characterise.HELD_TO - 1e-9, case.set_at + characterise.HELD_TO)
     times = {}
     for net, probe in [(net, f"v(xdut.{net})") for net in nodes] + [(kind.output, f"v({characterise.node(kind.output)})")]:
         times[net] = decay(waves.time, waves[probe], case.set_at + characterise.HELD_FROM, vdd)

@@ -22,18 +22,23 @@ def test_conditions_are_tt_cold_and_hot_and_ss_hot():
     assert [corner.vdd for _, corner in found] == [1.2, 1.2, 1.08]
 
 
-def test_mean_current_of_a_ramp_cut_between_samples():
-    time = numpy.array([0.0, 1e-9, 2e-9, 3e-9])
-    current = numpy.array([0.0, 1e-9, 2e-9, 3e-9])
-    assert holding.mean_current(time, current, 0.5e-9, 2.5e-9) == pytest.approx(1.5e-9, rel=1e-6, abs=0)
-    assert holding.mean_current(time, numpy.full(4, 2e-10), 0.2e-9, 0.7e-9) == pytest.approx(2e-10, rel=1e-6, abs=0)
+def test_measure_takes_the_mean_supply_current_of_the_span_and_of_its_last_nanosecond():
+    case = holding.Case("ulsca_tspc_dff", "tt 25 C", corners["tt"], "a", 0, {}, [], {}, 2e-9)
+    time = numpy.array([0.0, 2e-9, 3e-9, 11e-9, 12e-9])
+    # the supply delivers 4 nA falling to 1 nA over the span, so ngspice reads the current negative
+    supply = -numpy.array([0.0, 4e-9, 4e-9, 1e-9, 1e-9])
+    waves = bench.Waveforms(time, {"i(vvdd)": supply, "v(qn)": numpy.zeros(5)})
+    found = holding.measure(case, waves, [])
+    # 2.5 nA for 8 ns and 1 nA for 1 ns
+    assert found["amps"] == pytest.approx(21e-18 / 9e-9, rel=1e-6, abs=0)
+    assert found["late"] == pytest.approx(1e-9, rel=1e-6, abs=0)
 
 
-@pytest.mark.parametrize("start, stop", [(-1e-9, 2e-9), (1e-9, 4e-9), (2e-9, 1e-9)])
-def test_mean_current_outside_the_run_is_refused(start, stop):
-    time = numpy.array([0.0, 1e-9, 2e-9, 3e-9])
+def test_measure_outside_the_run_is_refused():
+    case = holding.Case("ulsca_tspc_dff", "tt 25 C", corners["tt"], "a", 0, {}, [], {}, 2e-9)
+    waves = bench.Waveforms(numpy.array([0.0, 5e-9]), {"i(vvdd)": numpy.zeros(2), "v(qn)": numpy.zeros(2)})
     with pytest.raises(bench.BenchError, match="outside the run"):
-        holding.mean_current(time, numpy.zeros(4), start, stop)
+        holding.measure(case, waves, [])
 
 
 def test_decay_of_a_high_node_is_where_it_leaves_the_band():
