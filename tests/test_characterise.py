@@ -33,7 +33,7 @@ def synthetic_entry():
     return {"kind": characterise.CELLS["ulsca_tspc_dff"], "area": 21.7728, "max_transition": 800e-12, "slews": slews,
             "loads": loads, "constraint_slews": slews[::2], "arcs": {"rise": arc(60e-12), "fall": arc(40e-12)},
             "inputs": {"D": pin(2.8e-15), "CLK": pin(5.4e-15)},
-            "leakage": {when: {"watts": (at + 1) * 1e-10, "held": True} for at, when in enumerate(states)},
+            "leakage": {when: {"watts": (at + 1) * 1e-10} for at, when in enumerate(states)},
             "setup": {"rise": grid(-20e-12, 3), "fall": grid(80e-12, 3)}, "hold": {"rise": grid(50e-12, 3), "fall": grid(-50e-12, 3)},
             "pulse": {"high": [60e-12, 110e-12, 700e-12], "low": [55e-12, 100e-12, 520e-12]}}
 
@@ -636,7 +636,7 @@ def synthetic_prescaler_entry():
     states = [f"{'' if c else '!'}CLK & {'' if m else '!'}MC & {'' if o else '!'}OUT" for c in (0, 1) for m in (0, 1) for o in (0, 1)]
     entry |= {"kind": characterise.CELLS["ulsca_div23_conv"], "area": 68.9472, "max_transition": 515e-12,
               "inputs": {"MC": entry["inputs"]["D"] | {"capacitance": 9.4e-15}, "CLK": entry["inputs"]["CLK"] | {"capacitance": 15.6e-15}},
-              "leakage": {when: {"watts": (at + 1) * 1e-9, "held": True} for at, when in enumerate(states)},
+              "leakage": {when: {"watts": (at + 1) * 1e-9} for at, when in enumerate(states)},
               "setup": {"rise": [[140e-12] * 3] * 3, "fall": [[190e-12] * 3] * 3},
               "hold": {"rise": [[-110e-12] * 3] * 3, "fall": [[-180e-12] * 3] * 3},
               "pulse": {"high": [127e-12, 150e-12, 600e-12], "low": [55e-12, 100e-12, 450e-12]}}

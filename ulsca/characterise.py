@@ -944,7 +944,7 @@ def leakage_task(bench, found):
         if not held(bench, values, one):
             raise CharacteriseError(f"{bench.cell} at {bench.corner.name}: {when} is not held from {HELD_FROM * 1e9:g} to "
                                     f"{HELD_TO * 1e9:g} ns after the edge that set it ({kind.output} {values['first']:.3f} V, then {values['fin']:.3f} V)")
-        found[when] = {"watts": -vdd * values["i"], "held": True}
+        found[when] = {"watts": -vdd * values["i"]}
 
 
 def constraint_task(bench, kind_name, data_edge, clock_slew, data_slew, found, key):
@@ -1141,7 +1141,7 @@ def prescaler_leakage_task(bench, found):
                                     f"{HELD_FROM * 1e9:g} to {HELD_TO * 1e9:g} ns after it was set")
         shared.setdefault(when, []).append(-vdd * values["i"])
     for when, entries in shared.items():
-        found[when] = {"watts": mean(entries), "held": True}
+        found[when] = {"watts": mean(entries)}
 
 
 def prescaler_constraint_task(bench, kind_name, mode_edge, clock_slew, mode_slew, found, key):
