@@ -110,3 +110,8 @@ def test_negative_device_current_is_refused(tmp_path, monkeypatch):
     corner = characterise.corners(characterise.read_config(cases / "corners_good.toml"))[0]
     with pytest.raises(leakage_check.CheckError, match="where an off current is positive"):
         leakage_check.check("ulsca_etspc_dff", "D & CLK & !QN", corner, {}, library(tmp_path / "a.lib"), tmp_path)
+
+
+def test_library_without_the_cell_is_refused(tmp_path):
+    with pytest.raises(leakage_check.CheckError, match="no cell ulsca_tspc_dff"):
+        leakage_check.stated_leakage(library(tmp_path / "a.lib"), "ulsca_tspc_dff", "D & CLK & !QN")

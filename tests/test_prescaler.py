@@ -434,7 +434,7 @@ liberty_spoils = {
     "no Liberty": (lambda tmp_path: tmp_path / "none.lib", "no Liberty file"),
     "garbled Liberty": (lambda tmp_path: liberty_copy(tmp_path, "pin (MC) {", "pin (MC) {{"), "expected word"),
     "no capacitance": (lambda tmp_path: liberty_copy(tmp_path, "capacitance : 15;", ""), "has no capacitance"),
-    "no such cell": (lambda tmp_path: liberty_copy(tmp_path, "cell (ulsca_div23_conv)", "cell (ulsca_div23_merged)"), "no pin CLK"),
+    "no such cell": (lambda tmp_path: liberty_copy(tmp_path, "cell (ulsca_div23_conv)", "cell (ulsca_div23_merged)"), "no cell ulsca_div23_conv"),
     "no CLK pin": (lambda tmp_path: liberty_copy(tmp_path, "pin (CLK)", "pin (CK)"), "no pin CLK"),
     "another supply": (lambda tmp_path: liberty_copy(tmp_path, "nom_voltage : 1.2;", "nom_voltage : 1.08;"), "not the run's"),
     "unknown unit": (lambda tmp_path: liberty_copy(tmp_path, "(1, ff)", "(1, nf)"), "capacitive_load_unit"),

@@ -92,11 +92,10 @@ def kit_density():
 
 
 def cell_group(path, name):
-    top = liberty.read(root / path)
-    found = top.first("cell", name)
-    if found is None:
-        raise DatasheetError(f"{path}: no cell {name}")
-    return top, found
+    try:
+        return liberty.read_cell(root / path, name)
+    except liberty.LibertyError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def table_at(group, kind, row=None, column=None):

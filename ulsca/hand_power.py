@@ -201,11 +201,11 @@ def state_deck(flop, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def operating_point(deck, work):
+def operating_point(deck, work, name="states"):
     work.mkdir(parents=True, exist_ok=True)
     config = characterise.read_config(characterise.ROOT / "signoff/ulsca.toml")
     (work / ".spiceinit").write_text(characterise.spiceinit(config.get("spice", {})))
-    path, log = work / "states.sp", work / "states.log"
+    path, log = work / f"{name}.sp", work / f"{name}.log"
     path.write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(work), OMP_NUM_THREADS="1")
     with open(log, "w") as stream:

@@ -2,13 +2,11 @@
 from a single-device ngspice run at the levels that the held state's nets stand at."""
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from ulsca import cdl, characterise, liberty
+from ulsca import bench, cdl, characterise, hand_power, liberty
 
 root = characterise.ROOT
 band = (1 / 1.5, 1.5)
@@ -92,16 +90,10 @@ def device_deck(corner, spice, fed, volts):
 
 
 def simulate(text, work):
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "devices.sp").write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(work), OMP_NUM_THREADS="1")
-    (work / ".spiceinit").write_text(characterise.spiceinit({}))
-    done = subprocess.run(["ngspice", "-b", "devices.sp"], cwd=work, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True, errors="replace", stdin=subprocess.DEVNULL)
-    (work / "devices.log").write_text(done.stdout)
-    if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|aborted", done.stdout):
-        raise CheckError(f"{work / 'devices.log'}: ngspice failed")
-    return done.stdout
+    try:
+        return hand_power.operating_point(text, work, "devices")[0]
+    except bench.BenchError as error:
+        raise CheckError(str(error)) from None
 
 
 def currents(text, count, source):
@@ -121,19 +113,16 @@ def currents(text, count, source):
 def stated_leakage(path, cell, when):
     """The Liberty leakage_power of the cell in this state, in watts."""
     path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no Liberty file")
     try:
-        top = liberty.read(path)
+        top, group = liberty.read_cell(path, cell)
         unit = str(top.get("leakage_power_unit", "")).lower()
         match = re.fullmatch(r"(\d+(?:\.\d*)?)(pw|nw|uw|mw)", unit)
         if not match:
             raise CheckError(f"{path}: leakage_power_unit {unit!r} is not a number and pW, nW, uW or mW")
-        group = top.first("cell", cell)
-        if group is None:
-            raise CheckError(f"{path}: no cell {cell}")
         values = [entry.number("value") for entry in group.all("leakage_power") if entry.get("when") == when]
-    except (liberty.LibertyError, ValueError) as error:
+    except liberty.LibertyError as error:
+        raise CheckError(str(error)) from None
+    except ValueError as error:
         raise CheckError(f"{path}: {error}") from None
     if len(values) != 1:
         raise CheckError(f"{path}: {len(values)} leakage_power groups of {cell} for when {when!r}, where one is wanted")

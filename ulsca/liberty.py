@@ -1,6 +1,7 @@
 """Liberty groups: a writer for the characteriser and a reader for the views made from its files."""
 
 import re
+from pathlib import Path
 
 
 class LibertyError(Exception):
@@ -191,3 +192,15 @@ def parse(text, path="<liberty>"):
 def read(path):
     with open(path) as stream:
         return parse(stream.read(), str(path))
+
+
+def read_cell(path, name):
+    """(the library group, the group of cell NAME) of a Liberty file."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no Liberty file")
+    top = read(path)
+    group = top.first("cell", name)
+    if group is None:
+        raise LibertyError(f"{path}: no cell {name}")
+    return top, group

@@ -85,21 +85,20 @@ def run_values(folder):
 def clock_capacitance(path, cell, vdd):
     """CLK pin capacitance of a cell in farads, from a Liberty file of the run's supply."""
     path = Path(path)
-    if not path.is_file():
-        raise MethodError(f"{path}: no Liberty file")
     try:
-        top = liberty.read(path)
+        top, group = liberty.read_cell(path, cell)
         unit = top.get("capacitive_load_unit")
         if not isinstance(unit, list) or len(unit) != 2 or unit[1].lower() not in capacitance_units:
             raise MethodError(f"{path}: capacitive_load_unit is {unit!r}, where a number and ff or pf are expected")
         scale = float(unit[0]) * capacitance_units[unit[1].lower()]
         nominal = top.number("nom_voltage")
-        group = top.first("cell", cell)
-        pin = group.first("pin", "CLK") if group else None
+        pin = group.first("pin", "CLK")
         if pin is None:
             raise MethodError(f"{path}: no pin CLK of cell {cell}")
         value = pin.number("capacitance") * scale
-    except (liberty.LibertyError, ValueError) as error:
+    except liberty.LibertyError as error:
+        raise MethodError(str(error)) from None
+    except ValueError as error:
         raise MethodError(f"{path}: {error}") from None
     if abs(nominal - vdd) > 1e-6:
         raise MethodError(f"{path}: nom_voltage {nominal:g} V is not the run's {vdd:g} V")
