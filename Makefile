@@ -1,4 +1,4 @@
-CELLS := ulsca_tspc_dff ulsca_etspc_dff ulsca_div23_conv
+CELLS := ulsca_tspc_dff ulsca_etspc_dff ulsca_div23_conv ulsca_div23_merged
 VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/ulsca.toml
