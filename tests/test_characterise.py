@@ -7,6 +7,9 @@ import pytest
 from ulsca import characterise, liberty
 from conftest import root
 
+CONVENTIONAL = characterise.CONVENTIONAL
+MERGED = characterise.MERGED
+
 cases = root / "tests/cases"
 schematic = root / "cells/ulsca_tspc_dff/ulsca_tspc_dff.cdl"
 
@@ -342,19 +345,19 @@ def test_prescaler_divides_by_two_and_three_from_every_state():
         for start in ((0, 0), (0, 1), (1, 0), (1, 1)):
             state, outputs = start, []
             for _ in range(12):
-                state = characterise.next_state(state, mode)
+                state = CONVENTIONAL.next_state(state, mode)
                 outputs.append(state[1])
             assert all(outputs[at] == outputs[at + period] for at in range(2, len(outputs) - period))
             assert sum(outputs[2:2 + period]) == 1
-    after = {characterise.next_state(state, mode) for state in ((0, 0), (0, 1), (1, 0), (1, 1)) for mode in (0, 1)}
-    assert after == set(characterise.REACHABLE)
+    after = {CONVENTIONAL.next_state(state, mode) for state in ((0, 0), (0, 1), (1, 0), (1, 1)) for mode in (0, 1)}
+    assert after == set(CONVENTIONAL.reachable)
 
 
 def test_prescaler_cases():
-    assert characterise.switching_cases(1) == [((0, 0), 0), ((0, 0), 1), ((1, 0), 1)]
-    assert characterise.switching_cases(0) == [((0, 1), 0), ((0, 1), 1)]
-    assert characterise.deciding_states() == [(1, 0)]
-    moves = [(state, characterise.next_state(state, mode)) for state, mode in characterise.pulse_cases()]
+    assert characterise.switching_cases(CONVENTIONAL, 1) == [((0, 0), 0), ((0, 0), 1), ((1, 0), 1)]
+    assert characterise.switching_cases(CONVENTIONAL, 0) == [((0, 1), 0), ((0, 1), 1)]
+    assert characterise.deciding_states(CONVENTIONAL) == [(1, 0)]
+    moves = [(state, CONVENTIONAL.next_state(state, mode)) for state, mode in characterise.pulse_cases(CONVENTIONAL)]
     assert moves == [((0, 0), (0, 1)), ((0, 1), (1, 0)), ((1, 0), (0, 1))]
 
 
@@ -410,18 +413,18 @@ def test_each_power_up_state_has_sessions_of_its_own(monkeypatch):
 def test_keeps_fails_just_past_settling_and_glitch_margin():
     bench = prescaler_bench()
     after = (0, 1)
-    wanted = characterise.expected_levels(after)
-    assert characterise.keeps(bench, state_values(wanted), after)
+    wanted = characterise.expected_levels(CONVENTIONAL, after, 0)
+    assert characterise.keeps(bench, state_values(wanted), after, 0)
     edge = state_values(wanted)
     edge["fin"] = 1.2 * (1 - characterise.SETTLED) + 1e-6
-    assert characterise.keeps(bench, edge, after)
+    assert characterise.keeps(bench, edge, after, 0)
     edge["fin"] = 1.2 * (1 - characterise.SETTLED) - 1e-6
-    assert not characterise.keeps(bench, edge, after)
+    assert not characterise.keeps(bench, edge, after, 0)
     glitches = {"": 0.0, "q1_": 0.2, "q2_": 0.0}
     inside = state_values(wanted, dips={"q1_": 0.2 + characterise.GLITCH_MARGIN - 1e-3})
     past = state_values(wanted, dips={"q1_": 0.2 + characterise.GLITCH_MARGIN + 1e-3})
-    assert characterise.keeps(bench, inside, after, glitches, ["q1_"])
-    assert not characterise.keeps(bench, past, after, glitches, ["q1_"])
+    assert characterise.keeps(bench, inside, after, 0, glitches, ["q1_"])
+    assert not characterise.keeps(bench, past, after, 0, glitches, ["q1_"])
 
 
 def stored_state(one):
@@ -432,7 +435,7 @@ def stored_state(one):
 def test_prescaler_arc_takes_the_worst_state_in_either_order():
     bench = prescaler_bench()
     for delays in ((120e-12, 130e-12, 125e-12), (130e-12, 120e-12, 125e-12)):
-        by_case = dict(zip(characterise.switching_cases(1), delays))
+        by_case = dict(zip(characterise.switching_cases(CONVENTIONAL, 1), delays))
 
         def respond(one):
             delay = by_case[stored_state(one), one.start["MC"]]
@@ -471,7 +474,7 @@ def held_values(one, amps, spoil=None):
 
 def test_prescaler_leakage_shares_a_when_by_the_mean():
     bench = prescaler_bench()
-    states = [(clock, mode, state) for clock in (0, 1) for mode in (0, 1) for state in characterise.REACHABLE]
+    states = [(clock, mode, state) for clock in (0, 1) for mode in (0, 1) for state in CONVENTIONAL.reachable]
     asked = iter(states)
 
     def respond(one):
@@ -549,7 +552,7 @@ def fake_race(kind_name, boundary, delay=150e-12):
             late = gap <= boundary
             taken = (1 - taken if not late else taken) if kind_name == "setup" else (1 - taken if late else taken)
             near = gap < boundary + 20e-12
-        level = characterise.next_state((1, 0), taken)[1]
+        level = CONVENTIONAL.next_state((1, 0), taken)[1]
         crossing = clock + delay * (1.2 if near else 1.0) if level else None
         return state_values({"": level}) | {"hi": 1.2 if level else 0.8 if near else 0.02} | {
             key: crossing for key in ("d1", "dn", "a1", "an", "b1", "bn")}
@@ -568,7 +571,7 @@ def test_prescaler_constraint_lands_just_past_the_fake_boundary(kind_name, mode_
 
 def test_prescaler_constraint_whose_reference_is_wrong_fails():
     bench = prescaler_bench()
-    with pytest.raises(characterise.CharacteriseError, match=r"the setup of MC rise from state \(1, 0\): the clock edge alone leaves the output wrong"):
+    with pytest.raises(characterise.CharacteriseError, match=r"the setup of MC rise against the rising clock from state \(1, 0\): the clock edge alone leaves the output wrong"):
         drive(characterise.prescaler_constraint_task(bench, "setup", 1, 20e-12, 20e-12, {}, "key"),
               lambda one: state_values({"": 0}) | dict.fromkeys(("d1", "dn", "a1", "an", "b1", "bn")))
 
@@ -579,11 +582,11 @@ def fake_pulse(least_width, delay=150e-12):
     def respond(one):
         edges = clock_edges(one)
         width = edges[1] - edges[0] if len(edges) > 1 else math.inf
-        after = characterise.next_state((0, 0), 0) if width >= least_width else (0, 0)
+        after = CONVENTIONAL.next_state((0, 0), 0) if width >= least_width else (0, 0)
         before = one.start["CLK"] ^ sum(1 for pin, at, _ in one.edges if pin == "CLK" and at < edges[0]) % 2
         rise = edges[0] if before == 0 else edges[1]
         crossing = rise + delay if after != (0, 0) else None
-        return state_values(characterise.expected_levels(after)) | {key: crossing for key in ("d1", "dn", "a1", "an", "b1", "bn")}
+        return state_values(characterise.expected_levels(CONVENTIONAL, after, 0)) | {key: crossing for key in ("d1", "dn", "a1", "an", "b1", "bn")}
 
     return respond
 
@@ -601,10 +604,10 @@ def test_prescaler_max_transition_stops_where_a_standing_output_dips():
     limit = 500e-12
 
     def respond(one):
-        slew = one.events[0][2]
+        slew = one.events[-1][2]
         after = one.info["after"]
         dip = 0.25 + (0.15 if slew > limit else 0.0)
-        return state_values(characterise.expected_levels(after), dips={prefix: dip for prefix in one.info["standing"]})
+        return state_values(characterise.expected_levels(CONVENTIONAL, after, 0), dips={prefix: dip for prefix in one.info["standing"]})
 
     for edge in (0, 1):
         found = {}
@@ -612,7 +615,25 @@ def test_prescaler_max_transition_stops_where_a_standing_output_dips():
         entry = found[("fall", "rise")[edge]]
         assert limit / 1.03 <= entry["slew"] <= limit and entry["bounded"] and entry["glitch_at_fastest"] == pytest.approx(0.25)
     with pytest.raises(characterise.CharacteriseError, match="loses its state at every rising clock slew"):
-        drive(characterise.prescaler_max_transition_task(bench, 1, {}), lambda one: state_values(characterise.expected_levels((1, 1))))
+        drive(characterise.prescaler_max_transition_task(bench, 1, {}), lambda one: state_values(characterise.expected_levels(CONVENTIONAL, (1, 1), 0)))
+
+
+def test_prescaler_falling_clock_follows_a_storing_edge_of_its_slew():
+    bench = prescaler_bench()
+    seen = []
+
+    def respond(one):
+        seen.append(one)
+        return state_values(characterise.expected_levels(CONVENTIONAL, one.info["after"], 0))
+
+    drive(characterise.prescaler_max_transition_task(bench, 0, {}), respond)
+    for one in seen:
+        (first, at, rising), (second, later, slew) = one.events
+        assert (first, second) == ("CLK", "CLK") and rising == slew and later - at == pytest.approx(characterise.STEP, rel=1e-9, abs=0)
+        assert one.start["CLK"] == 1 and [pin for pin, _, _ in one.edges[:1]] == ["CLK"]
+        assert stored_state(one) in CONVENTIONAL.reachable
+        assert one.info["after"] == CONVENTIONAL.next_state(stored_state(one), one.start["MC"])
+        assert set(one.info["standing"]) == {"", "q1_", "q2_"}
 
 
 def test_prescaler_pin_capacitance_and_energy():
@@ -733,7 +754,7 @@ def test_ic_state_moves_by_the_machine_on_one_clock_edge(prescaler_netlist, tmp_
         trials.append(one)
     for one, (state, mode) in zip(trials, (((0, 1), 0), ((1, 0), 1))):
         values, = characterise.simulate(bench, [one], "one edge", tmp_path / f"session{state}")
-        assert characterise.keeps(bench, values, characterise.next_state(state, mode))
+        assert characterise.keeps(bench, values, CONVENTIONAL.next_state(state, mode), mode)
 
 
 # the ratioed flip-flop
@@ -868,3 +889,130 @@ def test_a_ratioed_edge_counts_its_charge_over_the_span_that_ngspice_saved(etspc
     whole = characterise.finish(one) - one.saved
     assert whole - one.longest <= values["s_vdd"] <= whole
     assert values["i_vdd"] < -10e-6 and math.isfinite(characterise.delivered(values, one, "vdd"))
+
+
+# the merged prescaler
+
+MERGED_NETS = ("s1a", "s2a", "s3", "s1b", "s2b", "q2", "n2a", "n3a")
+
+
+def merged_bench():
+    return characterise.Bench("ulsca_div23_merged", MERGED, corner(), "cell.spice", ["CLK", "MC", "OUT", "VDD", "VSS"], None, {}, MERGED_NETS)
+
+
+def test_merged_machine_divides_by_two_and_three_from_every_state():
+    for mode, period in ((1, 2), (0, 3)):
+        for start in ((0, 0), (0, 1), (1, 0), (1, 1)):
+            state, outputs = start, []
+            for _ in range(12):
+                state = MERGED.next_state(state, mode)
+                outputs.append(state[1])
+            assert all(outputs[at] == outputs[at + period] for at in range(2, len(outputs) - period))
+            assert sum(outputs[2:2 + period]) == period - 1
+    assert MERGED.reachable == ((0, 1), (1, 0), (1, 1))
+    assert CONVENTIONAL.reachable == ((0, 0), (0, 1), (1, 0))
+
+
+def test_merged_machine_follows_its_netlist_equations():
+    # S3 = Q1 & !MC with Q1 = !IQ1, Q2 samples NOR(S3, Q2) with Q2 = !IQ2, and D1 = OUT = IQ2
+    for first, second, mode in ((a, b, m) for a in (0, 1) for b in (0, 1) for m in (0, 1)):
+        s3, q2 = (1 - first) and not mode, 1 - second
+        assert MERGED.next_state((first, second), mode) == (second, 1 - int(not (s3 or q2)))
+
+
+def test_merged_mc_decides_only_after_out_rose():
+    assert characterise.deciding_states(MERGED) == [(0, 1)]
+    assert MERGED.next_state((1, 0), 0)[1] == 1 and MERGED.next_state((1, 0), 1)[1] == 1
+    assert MERGED.mode_fall_edge == "fall" and CONVENTIONAL.mode_fall_edge == "rise"
+
+
+def test_merged_s3_shows_the_state_only_with_mc_low():
+    assert characterise.expected_levels(MERGED, (0, 1), 0) == {"": 1, "q1_": 1, "q2_": 0}
+    assert characterise.expected_levels(MERGED, (0, 1), 1) == {"": 1, "q2_": 0}
+    assert characterise.expected_levels(CONVENTIONAL, (0, 1), 1) == {"": 1, "q1_": 1, "q2_": 0}
+    initial, _ = characterise.holding(merged_bench(), (0, 1), 0, 1)
+    assert initial["xdut.s3"] == 0.0 and initial["xdut.q2"] == 0.0
+    initial, _ = characterise.holding(merged_bench(), (0, 1), 0, 0)
+    assert initial["xdut.s3"] == 1.2
+
+
+def constraint_run(kind_name, mode_edge, bench, boundary):
+    """Drives one constraint task against a stand-in whose cell takes MC as captured once MC leads its timing clock
+    edge by more than boundary (setup) or trails it by more than boundary (hold). Returns the found limit and the
+    trials."""
+    kind = bench.kind
+    captured = mode_edge if kind_name == "setup" else 1 - mode_edge
+    seen = []
+
+    def respond(one):
+        seen.append(one)
+        clocks = sorted(at for pin, at, _ in one.events if pin == "CLK")
+        moves = [at for pin, at, _ in one.events if pin == "MC"]
+        timed = clocks[0]
+        if not moves:
+            taken = captured
+        else:
+            gap = timed - moves[0] if kind_name == "setup" else moves[0] - timed
+            taken = captured if gap > boundary else 1 - captured
+        level = kind.next_state((0, 1), taken)[1]
+        stored = clocks[-1]
+        return {"lo": 1.2 * level, "hi": 1.2 * level, "fin": 1.2 * level} | {
+            key: (stored + 100e-12 if level != 1 else None) for key in ("d1", "dn", "a1", "an", "b1", "bn")}
+
+    found = {}
+    drive(characterise.prescaler_constraint_task(bench, kind_name, mode_edge, 20e-12, 20e-12, found, "key"), respond)
+    return found["key"], seen
+
+
+def test_merged_mc_fall_is_timed_against_the_falling_clock():
+    bench = merged_bench()
+    for kind_name, boundary in (("setup", 30e-12), ("hold", -20e-12), ("setup", -40e-12), ("hold", 25e-12)):
+        limit, seen = constraint_run(kind_name, 0, bench, boundary)
+        assert limit == pytest.approx(boundary, abs=characterise.RESOLUTION)
+        for one in seen:
+            assert one.start["CLK"] == 1 and not one.edges[:-len(one.events)]
+            clocks = sorted(at for pin, at, _ in one.events if pin == "CLK")
+            assert len(clocks) == 2 and clocks[1] - clocks[0] == pytest.approx(characterise.STEP)
+            assert one.info["reference"] == clocks[1]
+
+
+def test_merged_mc_rise_is_timed_against_the_rising_clock():
+    bench = merged_bench()
+    limit, seen = constraint_run("setup", 1, bench, 45e-12)
+    assert limit == pytest.approx(45e-12, abs=characterise.RESOLUTION)
+    assert all(one.start["CLK"] == 1 and len([pin for pin, _, _ in one.events if pin == "CLK"]) == 1 for one in seen)
+    assert all(one.edges[0][0] == "CLK" for one in seen)
+
+
+def synthetic_merged_entry():
+    entry = synthetic_prescaler_entry()
+    entry["kind"] = MERGED
+    entry["setup"] = {"rise": [[140e-12] * 3] * 3, "fall": [[60e-12] * 3] * 3}
+    entry["hold"] = {"rise": [[-30e-12] * 3] * 3, "fall": [[25e-12] * 3] * 3}
+    return entry
+
+
+def merged_liberty_text():
+    return liberty.write(characterise.library_group(corner(), {"ulsca_div23_merged": synthetic_merged_entry()})) + "\n"
+
+
+def test_merged_liberty_times_an_mc_fall_against_the_falling_clock():
+    cell = liberty.parse(merged_liberty_text()).first("cell", "ulsca_div23_merged")
+    timings = {group.get("timing_type"): group for group in cell.first("pin", "MC").all("timing")}
+    assert sorted(timings) == ["hold_falling", "hold_rising", "setup_falling", "setup_rising"]
+    for timing_type, edge, value in (("setup_rising", "rise", 0.14), ("setup_falling", "fall", 0.06),
+                                     ("hold_rising", "rise", -0.03), ("hold_falling", "fall", 0.025)):
+        group = timings[timing_type]
+        assert group.get("related_pin") == "CLK"
+        assert group.table(f"{edge}_constraint")[2][1][1] == pytest.approx(value, rel=1e-6, abs=0)
+        other = "fall" if edge == "rise" else "rise"
+        assert group.table(f"{other}_constraint") is None
+    rows = cell.first("statetable").get("table").split(",\n")
+    assert rows[:4] == ["R L : L L : L H", "R L : L H : H H", "R L : H L : L H", "R L : H H : H L"]
+    assert rows[4:8] == ["R H : L L : L H", "R H : L H : H L", "R H : H L : L H", "R H : H H : H L"]
+
+
+def test_conventional_liberty_times_both_mc_edges_against_the_rising_clock():
+    cell = liberty.parse(prescaler_liberty_text()).first("cell", "ulsca_div23_conv")
+    timings = [group.get("timing_type") for group in cell.first("pin", "MC").all("timing")]
+    assert timings == ["setup_rising", "hold_rising"]

@@ -178,9 +178,10 @@ class FlipFlop:
 @dataclasses.dataclass(frozen=True)
 class Prescaler:
     """A 2/3 prescaler of two positive-edge inverting flip-flops with no reset. IQ1 and IQ2 are the data that the
-    flip-flops stored, so their output nets are Q1 = !IQ1 and Q2 = !IQ2, and OUT = IQ2. A rising clock takes
-    IQ1 = IQ2 and IQ2 = !IQ2 & (!IQ1 | MC): MC = 1 divides by 2, MC = 0 by 3. flip_flops names the stage 1, stage 2
-    and output net of each flip-flop."""
+    flip-flops stored, so their output nets are Q1 = !IQ1 and Q2 = !IQ2, and OUT = IQ2. A rising clock takes IQ1 = IQ2
+    and, in the conventional cell, IQ2 = !IQ2 & (!IQ1 | MC). In the merged cell an NMOS on MC pulls flip-flop 1's
+    output S3 low, and flip-flop 2 samples NOR(S3, Q2), so IQ2 = !IQ2 | (!IQ1 & !MC). MC = 1 divides by 2, MC = 0 by 3.
+    flip_flops names the stage 1, stage 2 and output net of each flip-flop."""
 
     clock: str = "CLK"
     mode: str = "MC"
@@ -188,6 +189,7 @@ class Prescaler:
     flip_flops: tuple = (("S1A", "S2A", "Q1"), ("S1B", "S2B", "Q2"))
     loads: tuple = (1e-15, 32e-15)
     ratioed: bool = False
+    merged: bool = False
 
     @property
     def inputs(self):
@@ -197,17 +199,32 @@ class Prescaler:
     def constrained(self):
         return self.mode
 
+    def next_state(self, state, mode):
+        first, second = state
+        if self.merged:
+            return second, int(not second or (not first and not mode))
+        return second, int(not second and (not first or mode))
 
-CELLS = {"ulsca_tspc_dff": FlipFlop(), "ulsca_etspc_dff": FlipFlop(ratioed=True), "ulsca_div23_conv": Prescaler()}
+    @property
+    def reachable(self):
+        """The states that a rising clock can lead to; the others occur only at power-up."""
+        return tuple(sorted({self.next_state(state, mode) for state in ((0, 0), (0, 1), (1, 0), (1, 1)) for mode in (0, 1)}))
+
+    @property
+    def mode_fall_edge(self):
+        """The clock edge that a fall of MC is timed against. A merged cell's S3, once pulled low by MC while the clock
+        is low, stays low until the next rising edge, so MC must fall before the clock falls."""
+        return "fall" if self.merged else "rise"
+
+    def shown(self, mode):
+        """The flip-flop outputs that show the stored state under this mode; MC = 1 holds a merged cell's S3 low."""
+        return (1, 2) if not (self.merged and mode) else (2,)
 
 
-def next_state(state, mode):
-    first, second = state
-    return second, int(not second and (not first or mode))
-
-
-# the states that a rising clock can lead to; (1, 1) occurs only at power-up
-REACHABLE = ((0, 0), (0, 1), (1, 0))
+CONVENTIONAL = Prescaler()
+MERGED = Prescaler(flip_flops=(("S1A", "S2A", "S3"), ("S1B", "S2B", "Q2")), ratioed=True, merged=True)
+CELLS = {"ulsca_tspc_dff": FlipFlop(), "ulsca_etspc_dff": FlipFlop(ratioed=True), "ulsca_div23_conv": CONVENTIONAL,
+         "ulsca_div23_merged": MERGED}
 
 
 def node(port):
@@ -734,11 +751,12 @@ def stored_nets(bench):
 def power_up(bench, state, mode):
     """The .ic of every flip-flop node with the clock high, just after a rising edge stored this state. Stage 2 holds
     the stored data and the output its complement. Stage 1 holds the complement too, unless the data input is now
-    high and pulls it low."""
-    data = next_state(state, mode)
+    high and pulls it low. An output that MC holds low starts low."""
+    kind = bench.kind
+    data = kind.next_state(state, mode)
     held = {}
-    for (first, second, output), stored, level in zip(flip_flop_nets(bench), state, data):
-        held |= {first: 0 if level else 1 - stored, second: stored, output: 1 - stored}
+    for at, ((first, second, output), stored, level) in enumerate(zip(flip_flop_nets(bench), state, data), 1):
+        held |= {first: 0 if level else 1 - stored, second: stored, output: (1 - stored) * (at in kind.shown(mode))}
     return {net: level * bench.corner.vdd for net, level in held.items()}
 
 
@@ -757,9 +775,9 @@ def prescaler_trial(bench, state, clock, mode, events, load):
     return one
 
 
-def expected_levels(state):
-    """{measure prefix: level} of the output and of both flip-flop outputs."""
-    return {"": state[1], "q1_": 1 - state[0], "q2_": 1 - state[1]}
+def expected_levels(kind, state, mode):
+    """{measure prefix: level} of the output and of the flip-flop outputs that show the state under this mode."""
+    return {"": state[1], **{f"q{at}_": 1 - state[at - 1] for at in kind.shown(mode)}}
 
 
 def state_measures(bench, one, since):
@@ -768,33 +786,33 @@ def state_measures(bench, one, since):
         level_measures(bench, one, since, net, f"q{at}_")
 
 
-def keeps(bench, values, state, glitches=None, standing=()):
+def keeps(bench, values, state, mode, glitches=None, standing=()):
     """Whether every watched net ends at the state's level, and each that should stand strays by no more than
     GLITCH_MARGIN beyond its glitch in glitches."""
-    wanted = expected_levels(state)
+    wanted = expected_levels(bench.kind, state, mode)
     return (all(settles(bench, values, level, prefix) for prefix, level in wanted.items())
             and all(deviation(bench, values, wanted[prefix], prefix) <= glitches[prefix] + GLITCH_MARGIN for prefix in standing))
 
 
-def switching_cases(edge):
+def switching_cases(kind, edge):
     """The reachable (state, mode) whose rising clock makes the output's edge."""
-    return [(state, mode) for state in REACHABLE for mode in (0, 1) if state[1] != edge and next_state(state, mode)[1] == edge]
+    return [(state, mode) for state in kind.reachable for mode in (0, 1) if state[1] != edge and kind.next_state(state, mode)[1] == edge]
 
 
-def pulse_cases():
+def pulse_cases(kind):
     """One (state, mode) for each distinct move of the two flip-flops that switches the output."""
     found = {}
-    for state in REACHABLE:
+    for state in kind.reachable:
         for mode in (0, 1):
-            after = next_state(state, mode)
+            after = kind.next_state(state, mode)
             if after[1] != state[1]:
                 found.setdefault((state, after), (state, mode))
     return list(found.values())
 
 
-def deciding_states():
+def deciding_states(kind):
     """The reachable states in which MC decides the output's next level."""
-    return [state for state in REACHABLE if next_state(state, 0)[1] != next_state(state, 1)[1]]
+    return [state for state in kind.reachable if kind.next_state(state, 0)[1] != kind.next_state(state, 1)[1]]
 
 
 # tasks
@@ -1026,28 +1044,36 @@ def pulse_task(bench, high, slew, data, found, key):
 
 def prescaler_max_transition_task(bench, edge, found):
     """As for the flip-flop, from every reachable state and mode, judged on the output and on both flip-flop outputs,
-    since a flip-flop that loses its state may not show at the output until the next edge."""
+    since a flip-flop that loses its state may not show at the output until the next edge. A falling edge follows a
+    rising one of the same slew that stores the state, since max_transition holds for both edges at once: a state set
+    by .ic alone kept its stage-3 output through a slower fall than the same state stored by a slow rising edge."""
     kind, load = bench.kind, bench.kind.loads[0]
-    cases = [(state, mode) for state in REACHABLE for mode in (0, 1)]
+    cases = [(state, mode) for state in kind.reachable for mode in (0, 1)]
 
     def make(slew):
         requests = []
         for state, mode in cases:
-            one = prescaler_trial(bench, state, 1 - edge, mode, [(kind.clock, 0.0, slew)], load)
-            after = next_state(state, mode) if edge else state
-            before, wanted = expected_levels(state), expected_levels(after)
-            one.info = {"after": after, "standing": [prefix for prefix in wanted if before[prefix] == wanted[prefix]]}
-            state_measures(bench, one, one.events[0][1] - ramp(slew) / 2)
+            after = kind.next_state(state, mode)
+            if edge:
+                one = prescaler_trial(bench, state, 0, mode, [(kind.clock, 0.0, slew)], load)
+                before = state
+            else:
+                one = prescaler_trial(bench, state, 0, mode, [(kind.clock, 0.0, slew), (kind.clock, STEP, slew)], load)
+                before = after
+            before, wanted = expected_levels(kind, before, mode), expected_levels(kind, after, mode)
+            one.info = {"after": after, "mode": mode, "standing": [prefix for prefix in wanted if before[prefix] == wanted[prefix]]}
+            state_measures(bench, one, one.events[-1][1] - ramp(slew) / 2)
             requests.append((bench, one))
         return requests
 
     requests = make(SLEW_SPAN[0])
     fastest = yield requests
-    glitches = [{prefix: deviation(bench, values, level, prefix) for prefix, level in expected_levels(one.info["after"]).items()}
+    glitches = [{prefix: deviation(bench, values, level, prefix) for prefix, level in expected_levels(kind, one.info["after"], one.info["mode"]).items()}
                 for (_, one), values in zip(requests, fastest)]
 
     def judge(_, trials, results):
-        return all(keeps(bench, values, one.info["after"], glitch, one.info["standing"]) for one, values, glitch in zip(trials, results, glitches))
+        return all(keeps(bench, values, one.info["after"], one.info["mode"], glitch, one.info["standing"])
+                   for one, values, glitch in zip(trials, results, glitches))
 
     low, high = (math.log(value) for value in SLEW_SPAN)
     value, failed, passed = yield from search(high, low, SLEW_STEPS, lambda scaled: make(math.exp(scaled)), judge)
@@ -1063,7 +1089,7 @@ def prescaler_arc_task(bench, edge, slews, loads, found):
     no side state, so delay and slew are the worst of the states and modes that make the edge, and energy their mean."""
     kind, vdd = bench.kind, bench.corner.vdd
     supply = node(supply_port(bench))
-    cases = switching_cases(edge)
+    cases = switching_cases(kind, edge)
     requests = []
     for slew in slews:
         for load in loads:
@@ -1099,9 +1125,9 @@ def prescaler_input_task(bench, slews, found):
     kind, vdd = bench.kind, bench.corner.vdd
     supply = node(supply_port(bench))
     cases = []
-    for state in REACHABLE:
+    for state in kind.reachable:
         for mode in (0, 1):
-            cases.append((kind.clock, 1, state, 0, mode, next_state(state, mode)[1] == state[1]))
+            cases.append((kind.clock, 1, state, 0, mode, kind.next_state(state, mode)[1] == state[1]))
             cases.append((kind.clock, 0, state, 1, mode, True))
         for clock in (0, 1):
             cases += [(kind.mode, 1, state, clock, 0, True), (kind.mode, 0, state, clock, 1, True)]
@@ -1124,12 +1150,13 @@ def prescaler_leakage_task(bench, found):
     set (by .ic with the clock high) or after the clock fell. Liberty's when can name pins only, so states that show
     the same output share one entry, the mean of theirs."""
     kind, vdd = bench.kind, bench.corner.vdd
-    states = [(clock, mode, state) for clock in (0, 1) for mode in (0, 1) for state in REACHABLE]
+    states = [(clock, mode, state) for clock in (0, 1) for mode in (0, 1) for state in kind.reachable]
     nets = [(f"q{at}_", net) for at, net in enumerate(stored_nets(bench), 1)]
     trials = []
     for clock, mode, state in states:
         initial, path = holding(bench, state, clock, mode)
-        one = held_trial(bench, path, expected_levels(state), nets)
+        levels = expected_levels(kind, state, mode)
+        one = held_trial(bench, path, levels, [(prefix, net) for prefix, net in nets if prefix in levels])
         one.initial = initial
         trials.append(one)
     results = yield [(bench, one) for one in trials]
@@ -1145,33 +1172,37 @@ def prescaler_leakage_task(bench, found):
 
 
 def prescaler_constraint_task(bench, kind_name, mode_edge, clock_slew, mode_slew, found, key):
-    """Setup or hold of an MC edge against the rising clock, in each state where MC decides the output's next level,
-    by the flip-flop's rule: where the output switches, its delay is pushed out by at most PUSH_OUT, and where it
-    stands, its glitch grows by at most GLITCH_MARGIN. The worst of those states."""
+    """Setup or hold of an MC edge against the clock edge that times it, in each state where MC decides the output's
+    next level, by the flip-flop's rule: where the output switches, its delay is pushed out by at most PUSH_OUT, and
+    where it stands, its glitch grows by at most GLITCH_MARGIN. The worst of those states. An edge timed against the
+    falling clock starts with the clock high, and the clock rises to store STEP after it falls."""
     kind, load = bench.kind, bench.kind.loads[0]
     captured = mode_edge if kind_name == "setup" else 1 - mode_edge
+    falling = not mode_edge and kind.mode_fall_edge == "fall"
+    clock_edges = [(kind.clock, 0.0, clock_slew)] + [(kind.clock, STEP, clock_slew)] * falling
     limits = []
-    for state in deciding_states():
-        expected = next_state(state, captured)[1]
+    for state in deciding_states(kind):
+        expected = kind.next_state(state, captured)[1]
         switching = expected != state[1]
-        what = f"{bench.cell} at {bench.corner.name}: the {kind_name} of {kind.mode} {('fall', 'rise')[mode_edge]} from state {state}"
+        what = (f"{bench.cell} at {bench.corner.name}: the {kind_name} of {kind.mode} {('fall', 'rise')[mode_edge]} "
+                f"against the {'falling' if falling else 'rising'} clock from state {state}")
 
         def make(gap, state=state, expected=expected, switching=switching):
             if kind_name == "setup":
-                events = [(kind.mode, 0.0, mode_slew), (kind.clock, gap, clock_slew)]
+                events = [(kind.mode, 0.0, mode_slew)] + [(pin, gap + at, slew) for pin, at, slew in clock_edges]
             else:
-                events = [(kind.clock, 0.0, clock_slew), (kind.mode, gap, mode_slew)]
-            one = prescaler_trial(bench, state, 0, 1 - mode_edge, events, load)
+                events = clock_edges + [(kind.mode, gap, mode_slew)]
+            one = prescaler_trial(bench, state, int(falling), 1 - mode_edge, events, load)
             since = min(at - ramp(slew) / 2 for _, at, slew in one.events)
-            one.info = {"reference": next(at for pin, at, _ in one.events if pin == kind.clock)}
+            one.info = {"reference": max(at for pin, at, _ in one.events if pin == kind.clock)}
             level_measures(bench, one, since)
             if switching:
                 edge_measures(bench, one, expected, since)
                 one.optional |= {"d1", "dn", "a1", "an", "b1", "bn"}
             return [(bench, one)]
 
-        reference = prescaler_trial(bench, state, 0, captured, [(kind.clock, 0.0, clock_slew)], load)
-        reference.info = {"reference": reference.events[0][1]}
+        reference = prescaler_trial(bench, state, int(falling), captured, clock_edges, load)
+        reference.info = {"reference": reference.events[-1][1]}
         since = reference.events[0][1] - ramp(clock_slew) / 2
         level_measures(bench, reference, since)
         edge_measures(bench, reference, expected, since)
@@ -1200,7 +1231,7 @@ def prescaler_pulse_task(bench, high, slew, case, found, key):
     most PUSH_OUT and both flip-flop outputs end at their new levels."""
     kind, load = bench.kind, bench.kind.loads[0]
     state, mode = case
-    after = next_state(state, mode)
+    after = kind.next_state(state, mode)
 
     def make(width):
         one = prescaler_trial(bench, state, 0 if high else 1, mode, [(kind.clock, 0.0, slew), (kind.clock, width, slew)], load)
@@ -1218,12 +1249,12 @@ def prescaler_pulse_task(bench, high, slew, case, found, key):
     reference.optional |= {"d1", "dn", "a1", "an", "b1", "bn"}
     values, = yield [(bench, reference)]
     limit = delay_of(values, reference)
-    if not keeps(bench, values, after) or limit is None:
+    if not keeps(bench, values, after, mode) or limit is None:
         raise CharacteriseError(f"{bench.cell} at {bench.corner.name}: the clock edge alone leaves the state wrong from {state}")
 
     def judge(_, trials, results):
         delay = delay_of(results[0], trials[0])
-        return keeps(bench, results[0], after) and on_time(delay, limit)
+        return keeps(bench, results[0], after, mode) and on_time(delay, limit)
 
     span = ramp(slew) + 250e-12
     what = f"{bench.cell} at {bench.corner.name}: the {'high' if high else 'low'} pulse from state {state}"
@@ -1319,11 +1350,14 @@ def cell_group(name, cell):
 
     data = input_pin(kind.constrained, False)
     for kind_name in ("setup", "hold"):
-        timing = Group("timing").set("related_pin", Quoted(kind.clock)).set("timing_type", f"{kind_name}_rising")
+        timings = {}
         for edge in ("rise", "fall"):
-            timing.add(table_group(f"{edge}_constraint", f"constraint_{name}", [ns(slew) for slew in constraint_slews],
-                                   cell[kind_name][edge], [ns(slew) for slew in constraint_slews]))
-        data.add(timing)
+            timing_type = f"{kind_name}_{'falling' if constraint_edge(kind, edge) == 'fall' else 'rising'}"
+            if timing_type not in timings:
+                timings[timing_type] = Group("timing").set("related_pin", Quoted(kind.clock)).set("timing_type", timing_type)
+            timings[timing_type].add(table_group(f"{edge}_constraint", f"constraint_{name}", [ns(slew) for slew in constraint_slews],
+                                                 cell[kind_name][edge], [ns(slew) for slew in constraint_slews]))
+        data.add(*timings.values())
     clock = input_pin(kind.clock, True)
     pulse = Group("timing").set("related_pin", Quoted(kind.clock)).set("timing_type", "min_pulse_width")
     for edge, level in (("rise", "high"), ("fall", "low")):
@@ -1344,12 +1378,18 @@ def cell_group(name, cell):
     return group
 
 
+def constraint_edge(kind, edge):
+    """The clock edge that a constrained input's edge is timed against: a merged prescaler's MC fall is timed against
+    the falling clock, every other against the rising clock."""
+    return kind.mode_fall_edge if isinstance(kind, Prescaler) and edge == "fall" else "rise"
+
+
 def storage_group(kind):
     """The flip-flop's ff group, or the prescaler's statetable with a row for every state and mode."""
     if isinstance(kind, FlipFlop):
         return Group("ff", "IQ, IQN").set("clocked_on", Quoted(kind.clock)).set("next_state", Quoted(kind.data))
     letter = "LH"
-    rows = [f"R {letter[mode]} : {letter[first]} {letter[second]} : {' '.join(letter[level] for level in next_state((first, second), mode))}"
+    rows = [f"R {letter[mode]} : {letter[first]} {letter[second]} : {' '.join(letter[level] for level in kind.next_state((first, second), mode))}"
             for mode in (0, 1) for first in (0, 1) for second in (0, 1)]
     rows.append("~R - : - - : N N")
     return Group("statetable", f'"{kind.clock} {kind.mode}", "IQ1 IQ2"').set("table", Quoted(",\n".join(rows)))
@@ -1518,7 +1558,7 @@ def prescaler_tasks(bench, results):
                     tasks.append(prescaler_constraint_task(bench, kind_name, mode_edge, clock_slew, mode_slew, results[kind_name], (mode_edge, i, j)))
     for high in (True, False):
         for i, slew in enumerate(constraint_slews):
-            for at, case in enumerate(pulse_cases()):
+            for at, case in enumerate(pulse_cases(bench.kind)):
                 tasks.append(prescaler_pulse_task(bench, high, slew, case, results["pulse"], (high, i, at)))
     return tasks
 
