@@ -89,7 +89,7 @@ def test_prescaler_without_a_hold_is_refused():
     cell = liberty.parse(text)
     pin = cell.first("cell", "ulsca_div23_conv").first("pin", "MC")
     pin.entries = [entry for entry in pin.entries if not (isinstance(entry, liberty.Group) and entry.get("timing_type") == "hold_rising")]
-    with pytest.raises(verilog.VerilogError, match="cell ulsca_div23_conv has no hold_rising timing of MC from CLK"):
+    with pytest.raises(verilog.VerilogError, match="cell ulsca_div23_conv has no hold table for a rise of MC from CLK"):
         verilog.model("ulsca_div23_conv", cell, "x.lib")
 
 
@@ -121,3 +121,74 @@ endmodule
     assert "START 0" in shown
     levels = "".join(re.findall(r"^OUT ([01])$", shown, re.M))
     assert levels == "10101010" + "01001001"
+
+
+def written_merged():
+    from test_characterise import merged_liberty_text
+    return verilog.model("ulsca_div23_merged", liberty.parse(merged_liberty_text()), "ulsca_typ_1p20V_25C.lib")
+
+
+def run_merged(tmp_path, stimulus):
+    """OUT just before each rising CLK, as a string: the clock rises at k + 0.5 ns and falls at k ns, OUT is read at
+    k + 0.95 ns for k = 0, 1, ..., and stimulus is Verilog statements that drive MC."""
+    (tmp_path / "model.v").write_text(written_merged())
+    (tmp_path / "bench.v").write_text(f"""`timescale 1ns / 1ps
+module bench;
+  reg CLK = 1'b0;
+  reg MC = 1'b1;
+  wire OUT;
+  ulsca_div23_merged dut (CLK, MC, OUT);
+  always #0.5 CLK = ~CLK;
+  always @(posedge CLK) #0.45 $display("%b", OUT);
+  initial begin
+{stimulus}
+    #40 $finish;
+  end
+endmodule
+""")
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "bench.v"), str(tmp_path / "model.v")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    done = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return "".join(line.strip() for line in done.stdout.splitlines() if line.strip() in ("0", "1", "x"))
+
+
+def test_merged_model_keeps_its_mc_window():
+    text = written_merged()
+    assert "$setuphold(posedge CLK, posedge MC, 0.140, -0.030);" in text
+    assert "$setuphold(negedge CLK, negedge MC, 0.060, 0.025);" in text
+    assert "localparam real SETUP = 0.060;" in text and "localparam real HOLD = -0.030;" in text
+    assert "IQ2 <= moved ? 1'bx : ~IQ2 | ~IQ1 & ~MC;" in text
+
+
+def test_merged_model_divides_and_leaves_a_move_inside_its_window_unknown(tmp_path):
+    steady = run_merged(tmp_path, "    #20.2 MC = 1'b0;")
+    assert "x" not in steady
+    assert steady[2:18] in ("10" * 8, "01" * 8)
+    assert steady[24:36] in ("110" * 4, "101" * 4, "011" * 4)
+
+    # OUT rises at the clock rise k + 0.5 ns, and MC decides from the fall at k + 1 ns to the rise at k + 1.5 ns
+    k = next(k for k in range(20, 30) if steady[k - 1] == "0" and steady[k] == "1")
+    for lead, unknown in ((0.2, False), (0.07, False), (0.05, True), (-0.2, True), (-0.45, True)):
+        outputs = run_merged(tmp_path, f"    #{k + 1 - lead:.3f} MC = 1'b0;")
+        assert ("x" in outputs) == unknown, (lead, outputs)
+        if not unknown:
+            assert outputs[k + 1:k + 13] in ("110" * 4, "101" * 4, "011" * 4)
+
+
+def test_merged_model_leaves_an_mc_rise_within_its_hold_unknown(tmp_path):
+    divide_by_three = "    #20.2 MC = 1'b0;"
+    steady = run_merged(tmp_path, divide_by_three)
+    k = next(k for k in range(24, 34) if steady[k - 1] == "0" and steady[k] == "1")
+    rise = k + 1.5
+    for after, unknown in ((-0.2, True), (-0.02, True), (0.02, False), (0.3, False)):
+        outputs = run_merged(tmp_path, f"{divide_by_three}\n    #{rise + after - 20.2:.3f} MC = 1'b1;")
+        assert ("x" in outputs) == unknown, (after, outputs)
+
+
+def test_merged_model_ignores_mc_outside_the_deciding_state(tmp_path):
+    steady = run_merged(tmp_path, "")
+    k = next(k for k in range(4, 20) if steady[k - 1] == "1" and steady[k] == "0")
+    moved = run_merged(tmp_path, f"    #{k + 1.2} MC = 1'b0;\n    #0.1 MC = 1'b1;")
+    assert "x" not in moved and moved[:36] == steady[:36]
