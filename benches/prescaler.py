@@ -5,7 +5,9 @@ import math
 import re
 import sys
 
-from ulsca import bench
+import numpy
+
+from ulsca import bench, characterise, liberty
 
 frequency = 1e9
 settle = 4
@@ -13,6 +15,8 @@ mode_periods = 20
 search_periods = 10
 mode_edge = 20e-12
 ratios = {"div2": 2, "div3": 3}
+window_margin = 10e-12
+window_periods = 3
 
 fmax_searches = {
     "cell": bench.Search("fmax", 1e9, 9e9, 8, passes_above=False),
@@ -45,12 +49,16 @@ class Divider:
     needs: tuple
     extracted: tuple
     fmax: bench.Search
+    kind: characterise.Prescaler = None
 
 
 def divider(name):
     if name == "kit":
         return Divider("kit_div23", kit_divider, kit_cells, kit_cells, fmax_searches["kit"])
-    return Divider(name, (), (name,), (), fmax_searches["cell"])
+    kind = characterise.CELLS.get(name)
+    if not isinstance(kind, characterise.Prescaler):
+        raise bench.BenchError(f"{name} is not a 2/3 prescaler of the library")
+    return Divider(name, (), (name,), (), fmax_searches["cell"], kind)
 
 
 def check_netlist(conditions, divider):
@@ -101,29 +109,245 @@ class ModePlan:
 class ModeResult:
     figures: dict
     verdicts: dict
+    every: str = ""
+    windows: tuple = ()
 
     @property
     def passed(self):
-        return all(verdict.passed for verdict in self.verdicts.values())
+        return all(verdict.passed for verdict in self.verdicts.values()) and not self.every and all(window.passed for window in self.windows)
 
 
-def mode_result(waves, vdd, plan, level):
+def sine_slew(frequency):
+    """The 20 to 80 % time of a full-swing sine's edge, as Liberty's slew thresholds take it."""
+    return 2 * math.asin(0.6) / (2 * math.pi * frequency)
+
+
+def interpolate(table, x, y):
+    """Bilinear value of a Liberty table (index_1, index_2, rows) at x on index_1 and y on index_2, within its range."""
+    first, second, rows = table
+    if not first or not second or len(rows) != len(first) or any(len(row) != len(second) for row in rows):
+        raise bench.BenchError("a constraint table whose indexes and values do not match")
+    if not (first[0] <= x <= first[-1] and second[0] <= y <= second[-1]):
+        raise bench.BenchError(f"slews {x:.4g} and {y:.4g} ns lie outside the table's {first[0]:g} to {first[-1]:g} and {second[0]:g} to {second[-1]:g} ns")
+    i = min(max(0, int(numpy.searchsorted(first, x)) - 1), len(first) - 2)
+    j = min(max(0, int(numpy.searchsorted(second, y)) - 1), len(second) - 2)
+    u = (x - first[i]) / (first[i + 1] - first[i])
+    v = (y - second[j]) / (second[j + 1] - second[j])
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
+            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+
+
+def corner_library(name):
+    """The Liberty file of a corner of the library's configuration."""
+    try:
+        chosen = [corner for corner in characterise.corners(characterise.read_config(characterise.ROOT / "signoff/ulsca.toml")) if corner.name == name]
+    except characterise.CharacteriseError as error:
+        raise bench.BenchError(str(error)) from None
+    if len(chosen) != 1:
+        raise bench.BenchError(f"the configuration has no corner {name}")
+    return characterise.ROOT / "lib" / f"{chosen[0].library}.lib"
+
+
+def window_limits(conditions, divider, path=None):
+    """(setup of an MC fall before the CLK fall, hold of an MC rise after the CLK rise) in seconds, from the Liberty of
+    the run's corner at the bench's CLK and MC slews."""
+    path = path or corner_library(conditions.corner)
+    try:
+        _, cell = liberty.read_cell(path, divider.cell)
+    except liberty.LibertyError as error:
+        raise bench.BenchError(str(error)) from None
+    timings = {group.get("timing_type"): group for group in (cell.first("pin", divider.kind.mode).all("timing") if cell.first("pin", divider.kind.mode) else [])}
+    found = []
+    for timing_type, table in (("setup_falling", "fall_constraint"), ("hold_rising", "rise_constraint")):
+        entry = timings.get(timing_type) and timings[timing_type].table(table)
+        if not entry:
+            raise bench.BenchError(f"{path}: {divider.cell} has no {timing_type} {table} of {divider.kind.mode}")
+        found.append(interpolate(entry, sine_slew(frequency) * 1e9, 0.6 * mode_edge * 1e9) * 1e-9)
+    return tuple(found)
+
+
+@dataclasses.dataclass(frozen=True)
+class WindowCase:
+    """A run that repeats the mode run up to one MC edge placed against the deciding cycle that starts at the OUT rise
+    `begin`. expected holds the counts of the output periods from that rise on, or is empty for a case that is only
+    reported. modes names the mode of each expected count."""
+
+    name: str
+    points: tuple
+    begin: float
+    clock_rise: float
+    expected: tuple
+    modes: tuple
+    stop: float
+    text: str
+
+    def source(self):
+        return f"vmc mc 0 pwl({' '.join(f'{at:.12g} {level:.6g}' for at, level in self.points)})"
+
+    def judge(self, waves, vdd, level):
+        _, _, found = bench.output_periods(waves.time, waves["v(clk)"], waves["v(out)"], vdd, level, start=self.clock_rise)
+        wanted = self.expected or (None,)
+        periods = found[:len(wanted)]
+        reason = ""
+        if len(periods) < len(wanted):
+            reason = f"only {len(periods)} whole output periods after the MC edge, {len(wanted)} needed"
+        elif self.expected:
+            reason = next((text for period, count in zip(periods, self.expected) if (text := period.fault(vdd, (count,)))), "")
+        return WindowResult(self, tuple(period.count for period in periods), periods[0].begin if periods else math.nan, reason)
+
+
+@dataclasses.dataclass(frozen=True)
+class WindowResult:
+    case: WindowCase
+    counts: tuple
+    begin: float
+    reason: str
+
+    @property
+    def passed(self):
+        return not self.reason
+
+    def taken(self):
+        """(mode, count) of each judged output period, for the mode figures."""
+        return list(zip(self.case.modes, self.counts)) if self.case.expected else []
+
+    def __str__(self):
+        counts = " ".join(str(count) for count in self.counts) or "none"
+        at = f" from the OUT rise at {self.begin * 1e9:.3f} ns" if math.isfinite(self.begin) else ""
+        if not self.case.expected:
+            return f"{self.case.text}: periods {counts}{at}, reported as the cell's behaviour and not judged"
+        wanted = " ".join(str(count) for count in self.case.expected)
+        return f"{'pass' if self.passed else 'fail: ' + self.reason}; {self.case.text}: periods {counts}{at}, {wanted} expected"
+
+
+def deciding_rise(output, time, vdd, after, before, period):
+    """(the first OUT rise between after and before, the CLK rise that made it). The sine rises through its middle a
+    quarter period into each period."""
+    rises = bench.crossings(time, output, vdd / 2)
+    rises = rises[(rises >= after) & (rises < before)]
+    if not len(rises):
+        raise bench.BenchError(f"OUT never rises between {after * 1e9:.3f} and {before * 1e9:.3f} ns of the mode run")
+    clock = period / 4 + math.floor((rises[0] - period / 4) / period) * period
+    if rises[0] - clock >= period / 2:
+        raise bench.BenchError(f"OUT rises {(rises[0] - clock) * 1e12:.0f} ps after CLK, past the CLK fall that opens the MC window")
+    return rises[0], clock
+
+
+def mc_points(edges, vdd):
+    """PWL points of an MC that starts high and steps at each 50 % crossing in edges, each step mode_edge long."""
+    points, level = [(0.0, vdd)], vdd
+    for at in edges:
+        points += [(at - mode_edge / 2, level), (at + mode_edge / 2, vdd - level)]
+        level = vdd - level
+    return tuple(points)
+
+
+def window_cases(waves, vdd, plan, verdicts, setup, hold):
+    """The window runs of a merged cell, placed from the mode run's OUT rises: an MC fall window_margin ahead of the
+    Liberty setup before the CLK fall after an OUT rise, an MC rise window_margin past the Liberty hold after the next
+    CLK rise, and an MC fall in the middle of the CLK low phase, inside the window."""
+    period, time, output = plan.period, waves.time, waves["v(out)"]
+    cases = []
+    begin, clock = deciding_rise(output, time, vdd, verdicts["div2"].start + 2 * period, plan.switch - 4 * period, period)
+    fall = clock + period / 2
+    stop = begin + (ratios["div3"] * (window_periods + 1) + 0.5) * period
+    cases.append(WindowCase("setup", mc_points([fall - setup - window_margin], vdd), begin, clock, (3,) * window_periods,
+                            ("div3",) * window_periods, stop,
+                            f"MC falls {window_margin * 1e12:.0f} ps ahead of the Liberty setup of {setup * 1e12:.1f} ps before the CLK fall at {fall * 1e9:.3f} ns"))
+    cases.append(WindowCase("inside", mc_points([fall + period / 4], vdd), begin, clock, (), (), stop,
+                            f"MC falls {period / 4 * 1e12:.0f} ps after the CLK fall at {fall * 1e9:.3f} ns"))
+    begin, clock = deciding_rise(output, time, vdd, verdicts["div3"].start + 3 * period, verdicts["div3"].stop, period)
+    rise = clock + period
+    stop = begin + (ratios["div3"] + ratios["div2"] * (window_periods + 1) + 0.5) * period
+    cases.append(WindowCase("hold", mc_points([plan.switch + mode_edge / 2, rise + hold + window_margin], vdd), begin, clock,
+                            (3,) + (2,) * window_periods, ("div3",) + ("div2",) * window_periods, stop,
+                            f"MC rises {window_margin * 1e12:.0f} ps past the Liberty hold of {hold * 1e12:.1f} ps after the CLK rise at {rise * 1e9:.3f} ns"))
+    return cases
+
+
+def contention_nets(conditions, divider):
+    """{role: net as the netlist spells it} of flip-flop 1's output and its stage 2, whose low level turns on the
+    pull-up that fights the MC NMOS."""
+    nets = {"output": divider.kind.flip_flops[0][2], "stage2": divider.kind.flip_flops[0][1]}
+    text = conditions.netlist.read_text(errors="replace")
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(divider.cell)}\b(.*?)^\.ends", text)
+    words = {word.lower(): word for word in re.findall(r"[^\s=]+", body[1])} if body else {}
+    if missing := [net for net in nets.values() if net.lower() not in words]:
+        raise bench.BenchError(f"{conditions.netlist}: .subckt {divider.cell} has no net {', '.join(missing)}")
+    return {role: words[net.lower()] for role, net in nets.items()}
+
+
+fight_phase = 0.6
+
+
+@dataclasses.dataclass(frozen=True)
+class Contention:
+    fought: int
+    free: int
+    level: float
+    gate: float
+    current: float
+    highest: float
+
+    def __str__(self):
+        return (f"at {fight_phase * 100:.0f} % of the {self.fought} input periods with S2A low, S3 at {self.level * 1e3:.1f} mV with "
+                f"S2A at {self.gate * 1e3:.1f} mV, and the supply current less that of the {self.free} others: {self.current * 1e6:.2f} uA; "
+                f"S3's highest level while CLK is high in those periods: {self.highest * 1e3:.1f} mV")
+
+
+def contention(waves, vdd, sine, nets, verdict):
+    """S3's level and the fighting current in the divide-by-2 periods counted. In each input period S2A is either low
+    while CLK is high, so that flip-flop 1's stage-3 pull-up fights the MC NMOS, or high, and the supply current of the
+    other periods is what the cell draws without the fight. Levels and currents are read at fight_phase of the period,
+    where CLK is still high and OUT has settled; S3's highest level is taken over the whole high half of the sine."""
+    time, period = waves.time, sine.period
+    output, stage2 = (waves[f"v(xdut.{nets[role]})"] for role in ("output", "stage2"))
+    first = math.ceil(verdict.start / period)
+    starts = [k * period for k in range(first, first + 10000) if (k + 1) * period <= verdict.stop]
+    if len(starts) < 2:
+        raise bench.BenchError("no whole input period inside the divide-by-2 periods counted")
+    samples = [start + fight_phase * period for start in starts]
+    levels = numpy.interp(samples, time, output)
+    gates = numpy.interp(samples, time, stage2)
+    lows = gates < vdd / 2
+    currents = -numpy.interp(samples, time, waves["i(vdut)"])
+    if not lows.any() or lows.all():
+        raise bench.BenchError(f"S2A is {'low' if lows.all() else 'high'} in every input period, so the fight cannot be told from the rest")
+    highest = max(bench.window_levels(time, output, start + period / 4, start + 3 * period / 4)[0]
+                  for start, low in zip(starts, lows) if low)
+    return Contention(int(lows.sum()), int((~lows).sum()), float(levels[lows].mean()), float(gates[lows].mean()),
+                      float(currents[lows].mean() - currents[~lows].mean()), highest)
+
+
+def mode_result(waves, vdd, plan, level, windows=()):
     time, clock, output = waves.time, waves["v(clk)"], waves["v(out)"]
 
-    # the output period that holds the MC step is skipped, and divide-by-3 starts at the next OUT rise;
+    # the output period that holds the MC step is left out of the figures, and divide-by-3 starts at the next OUT rise;
     # each mode's lock runs from its first CLK rise to the OUT rise that starts its first exact full-swing period
-    windows = {"div2": (0.0, plan.switch), "div3": (plan.switch + mode_edge, None)}
+    spans = {"div2": (0.0, plan.switch), "div3": (plan.switch + mode_edge, None)}
     verdicts = {
         mode: bench.judge(time, clock, output, vdd, ratios[mode], mode_periods, level, start=start, stop=stop)
-        for mode, (start, stop) in windows.items()
+        for mode, (start, stop) in spans.items()
     }
 
+    # every output period from the first exact one on, the one that holds the MC step too, is of 2 or 3
+    every = ""
+    if verdicts["div2"].passed:
+        _, _, found = bench.output_periods(time, clock, output, vdd, level, start=verdicts["div2"].start)
+        every = next((text for period in found if (text := period.fault(vdd, tuple(ratios.values())))), "")
+
+    counts = {mode: list(verdict.counts) for mode, verdict in verdicts.items()}
+    for window in windows:
+        for mode, count in window.taken():
+            counts[mode].append(count)
+
     figures = {}
-    for mode, verdict in verdicts.items():
-        if verdict.counts:
-            figures[f"{mode}_periods_min"] = verdict.lowest
-            figures[f"{mode}_periods_max"] = verdict.highest
-    if all(verdict.passed for verdict in verdicts.values()):
+    for mode in ratios:
+        if counts[mode]:
+            figures[f"{mode}_periods_min"] = min(counts[mode])
+            figures[f"{mode}_periods_max"] = max(counts[mode])
+    passed = all(verdict.passed for verdict in verdicts.values()) and not every and all(window.passed for window in windows)
+    if passed:
         figures["lock_ns"] = max(verdict.lock for verdict in verdicts.values()) * 1e9
     for mode, verdict in verdicts.items():
         if verdict.passed:
@@ -131,7 +355,7 @@ def mode_result(waves, vdd, plan, level):
     for mode, verdict in verdicts.items():
         if verdict.passed:
             figures[f"clock_power_{mode}_uw"] = bench.clock_power(time, waves["i(vclk)"], clock, vdd, verdict.start, verdict.stop) * 1e6
-    return ModeResult(figures, verdicts)
+    return ModeResult(figures, verdicts, every, tuple(windows))
 
 
 mode_vectors = ("v(clk)", "v(mc)", "v(out)", "i(vdut)", "i(vclk)")
@@ -140,13 +364,34 @@ mode_vectors = ("v(clk)", "v(mc)", "v(out)", "i(vdut)", "i(vclk)")
 def mode_bench(conditions, divider):
     sine = bench.Sine.full(frequency, conditions.vdd)
     plan = ModePlan.at(frequency)
-    transient = bench.Transient("mode", circuit(divider, sine, plan.source(conditions.vdd)), plan.stop, sine.period / bench.samples_per_period, mode_vectors)
-    result = mode_result(bench.simulate(conditions, transient), conditions.vdd, plan, sine.level)
+    merged = divider.kind is not None and divider.kind.merged
+    inner = contention_nets(conditions, divider) if merged else {}
+    vectors = mode_vectors + tuple(f"v(xdut.{net})" for net in inner.values())
+    transient = bench.Transient("mode", circuit(divider, sine, plan.source(conditions.vdd)), plan.stop, sine.period / bench.samples_per_period, vectors)
+    waves = bench.simulate(conditions, transient)
+    first = mode_result(waves, conditions.vdd, plan, sine.level)
+
+    windows = []
+    if merged and first.passed:
+        setup, hold = window_limits(conditions, divider)
+        for case in window_cases(waves, conditions.vdd, plan, first.verdicts, setup, hold):
+            run = bench.Transient(f"window_{case.name}", circuit(divider, sine, case.source()), case.stop,
+                                  sine.period / bench.samples_per_period, ("v(clk)", "v(mc)", "v(out)"))
+            windows.append(case.judge(bench.simulate(conditions, run), conditions.vdd, sine.level))
+    result = mode_result(waves, conditions.vdd, plan, sine.level, windows)
+
     for name, verdict in result.verdicts.items():
         report(f"mode {name}: {verdict}")
-    report(f"mode: MC falls at {plan.switch * 1e9:.2f} ns, and the output period that holds its edge is not counted")
+    report(f"mode: MC falls at {plan.switch * 1e9:.2f} ns, and the output period that holds its edge is left out of the figures")
+    if result.every:
+        report(f"mode: every output period must hold 2 or 3 input periods with full swing, but {result.every}")
+    for window in result.windows:
+        report(f"window {window.case.name}: {window}")
+    if merged and first.verdicts["div2"].passed:
+        found = contention(waves, conditions.vdd, sine, inner, first.verdicts["div2"])
+        report(f"contention: {found}")
     if not result.passed:
-        report("mode: the run fails, so only the period counts are printed, and lock and power are left out where a mode failed")
+        report("mode: the run fails, so lock is left out, and power where a mode failed")
     return result.figures
 
 

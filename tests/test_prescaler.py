@@ -135,7 +135,7 @@ def test_swing_limits_in_each_mode(index, mode, level, passes):
 
 @pytest.mark.parametrize("div2, div3, lock", [
     ([1, 3] + [2] * 21, exact3, 4.3),
-    (exact2, [4] + [3] * 20, 6.3),
+    (exact2, [2, 2] + [3] * 20, 6.3),
 ])
 def test_lock_is_the_worse_mode_in_either_order(div2, div3, lock):
     found = figures(div2, div3)
@@ -143,13 +143,28 @@ def test_lock_is_the_worse_mode_in_either_order(div2, div3, lock):
     assert (found["div2_periods_min"], found["div3_periods_max"]) == (2, 3)
 
 
-@pytest.mark.parametrize("hold", [1, 2, 3, 4])
+@pytest.mark.parametrize("hold", [2, 3])
 def test_period_that_holds_the_mode_step_is_not_counted(hold):
     result = prescaler.mode_result(mode_waves(exact2, exact3, hold=hold), vdd, plan, vdd / 2)
-    assert result.passed
+    assert result.passed and not result.every
     assert len(result.verdicts["div2"].counts) == 23
     assert len(result.verdicts["div3"].counts) == 21
     assert result.figures["lock_ns"] == pytest.approx(hold - 0.7, abs=0.02)
+
+
+@pytest.mark.parametrize("hold", [1, 4])
+def test_period_that_holds_the_mode_step_must_hold_2_or_3(hold):
+    result = prescaler.mode_result(mode_waves(exact2, exact3, hold=hold), vdd, plan, vdd / 2)
+    assert not result.passed
+    assert f"holds {hold} input period" in result.every and "not 2 or 3" in result.every
+    assert result.verdicts["div2"].passed and result.verdicts["div3"].passed
+    assert "lock_ns" not in result.figures and "power_div2_uw" in result.figures
+    assert (result.figures["div2_periods_min"], result.figures["div3_periods_max"]) == (2, 3)
+
+
+def test_period_that_holds_the_mode_step_needs_full_swing():
+    result = prescaler.mode_result(mode_waves(exact2, exact3, hold=2, levels={len(exact2): (0.0, 0.85 * vdd)}), vdd, plan, vdd / 2)
+    assert not result.passed and "OUT swings only from" in result.every
 
 
 def test_too_few_periods_in_divide_by_3_fail():
@@ -680,3 +695,203 @@ def test_mode_change_gives_only_periods_of_2_or_3(name, before, after, ratio):
             found = periods_of(outs)
             assert set(found) <= {2, 3}, (start, held, found)
             assert set(periods_of(outs[held + 4:])) == {ratio}
+
+
+# the merged cell's MC window runs and contention
+
+def constraint_table():
+    return [0.01, 0.1, 0.7], [0.01, 0.1, 0.7], [[0.05, 0.06, 0.08], [0.07, 0.09, 0.12], [0.2, 0.25, 0.3]]
+
+
+@pytest.mark.parametrize("x, y, value", [(0.01, 0.01, 0.05), (0.7, 0.7, 0.3), (0.1, 0.01, 0.07), (0.055, 0.01, 0.06),
+                                         (0.1, 0.055, 0.08), (0.055, 0.055, (0.05 + 0.06 + 0.07 + 0.09) / 4)])
+def test_interpolate_is_bilinear_on_each_axis(x, y, value):
+    assert prescaler.interpolate(constraint_table(), x, y) == pytest.approx(value, rel=1e-9)
+
+
+@pytest.mark.parametrize("x, y", [(0.009, 0.05), (0.71, 0.05), (0.05, 0.009), (0.05, 0.71)])
+def test_interpolate_refuses_a_point_past_the_table(x, y):
+    with pytest.raises(bench.BenchError, match="outside the table"):
+        prescaler.interpolate(constraint_table(), x, y)
+
+
+def test_interpolate_refuses_a_garbled_table():
+    first, second, rows = constraint_table()
+    with pytest.raises(bench.BenchError, match="do not match"):
+        prescaler.interpolate((first, second, rows[:2]), 0.05, 0.05)
+
+
+def test_sine_slew_at_1_ghz():
+    # 20 to 80 % of a full-swing sine: 2 asin(0.6) / (2 pi f)
+    assert prescaler.sine_slew(1e9) == pytest.approx(204.8e-12, rel=1e-3)
+
+
+def merged_liberty(tmp_path, setup=60e-12, hold=-30e-12):
+    from test_characterise import corner, synthetic_merged_entry
+    from ulsca import characterise, liberty
+    entry = synthetic_merged_entry()
+    entry["setup"]["fall"] = [[setup] * 3] * 3
+    entry["hold"]["rise"] = [[hold] * 3] * 3
+    path = tmp_path / "merged.lib"
+    path.write_text(liberty.write(characterise.library_group(corner(), {"ulsca_div23_merged": entry})) + "\n")
+    return path
+
+
+def test_window_limits_come_from_the_liberty_of_the_corner(tmp_path):
+    path = merged_liberty(tmp_path, 61e-12, -33e-12)
+    setup, hold = prescaler.window_limits(conditions(tmp_path / "tt"), prescaler.divider("ulsca_div23_merged"), path)
+    assert setup == pytest.approx(61e-12, rel=1e-6) and hold == pytest.approx(-33e-12, rel=1e-6)
+    assert prescaler.corner_library("tt") == root / "lib/ulsca_typ_1p20V_25C.lib"
+    assert prescaler.corner_library("ss") == root / "lib/ulsca_slow_1p08V_125C.lib"
+    with pytest.raises(bench.BenchError, match="no corner nokit"):
+        prescaler.corner_library("nokit")
+
+
+def test_window_limits_refuse_a_liberty_without_the_falling_setup(tmp_path):
+    path = merged_liberty(tmp_path)
+    path.write_text(path.read_text().replace("setup_falling", "setup_rising"))
+    with pytest.raises(bench.BenchError, match="no setup_falling fall_constraint of MC"):
+        prescaler.window_limits(conditions(tmp_path / "tt"), prescaler.divider("ulsca_div23_merged"), path)
+    with pytest.raises(bench.BenchError, match="no Liberty file"):
+        prescaler.window_limits(conditions(tmp_path / "tt"), prescaler.divider("ulsca_div23_merged"), tmp_path / "none.lib")
+
+
+def test_deciding_rise_finds_the_first_out_rise_and_its_clock_edge():
+    time = numpy.arange(0, 12e-9, period / 100)
+    output = output_wave(time, [2] * 5, {}, 0.15)
+    begin, clock = prescaler.deciding_rise(output, time, vdd, 3e-9, 9e-9, period)
+    assert begin == pytest.approx(4.4e-9, abs=2e-12) and clock == pytest.approx(4.25e-9, abs=1e-15)
+    with pytest.raises(bench.BenchError, match="OUT never rises between"):
+        prescaler.deciding_rise(output, time, vdd, 4.5e-9, 6.3e-9, period)
+    late = output_wave(time, [2] * 5, {}, 0.6)
+    with pytest.raises(bench.BenchError, match="past the CLK fall that opens the MC window"):
+        prescaler.deciding_rise(late, time, vdd, 3e-9, 9e-9, period)
+
+
+def test_window_cases_sit_outside_the_liberty_window_by_the_margin():
+    waves = mode_waves(exact2, exact3, delay=0.15)
+    result = prescaler.mode_result(waves, vdd, plan, vdd / 2)
+    setup, hold = 70e-12, -20e-12
+    cases = {case.name: case for case in prescaler.window_cases(waves, vdd, plan, result.verdicts, setup, hold)}
+    assert sorted(cases) == ["hold", "inside", "setup"]
+
+    def crossings(case):
+        return [(begin + end) / 2 for (begin, _), (end, _) in zip(case.points[1::2], case.points[2::2])]
+
+    fall = cases["setup"].clock_rise + period / 2
+    assert crossings(cases["setup"]) == pytest.approx([fall - setup - prescaler.window_margin], abs=1e-15)
+    assert crossings(cases["inside"]) == pytest.approx([fall + period / 4], abs=1e-15)
+    assert cases["setup"].clock_rise < cases["setup"].begin < fall
+    assert cases["setup"].begin >= result.verdicts["div2"].start + 2 * period
+    rise = cases["hold"].clock_rise + period
+    assert crossings(cases["hold"]) == pytest.approx([plan.switch + prescaler.mode_edge / 2, rise + hold + prescaler.window_margin], abs=1e-15)
+    assert cases["hold"].begin >= result.verdicts["div3"].start + 3 * period
+    assert cases["setup"].expected == (3, 3, 3) and cases["hold"].expected == (3, 2, 2, 2) and cases["inside"].expected == ()
+    assert cases["setup"].source().startswith("vmc mc 0 pwl(0 1.2 ")
+
+
+def window_waves(counts, levels=None):
+    time = numpy.arange(0, 20e-9, period / 100)
+    return bench.Waveforms(time, {"v(clk)": clock_wave(time), "v(out)": output_wave(time, [2, 2] + counts, levels or {}, 0.15)})
+
+
+def window_case(expected, modes=None):
+    return prescaler.WindowCase("setup", ((0.0, vdd),), 4.4e-9, 4.25e-9, tuple(expected), tuple(modes or ["div3"] * len(expected)), 20e-9, "MC falls")
+
+
+def test_window_run_passes_with_the_expected_periods():
+    found = window_case([3, 3, 3]).judge(window_waves([3, 3, 3]), vdd, vdd / 2)
+    assert found.passed and found.counts == (3, 3, 3)
+    assert found.taken() == [("div3", 3)] * 3
+    assert "pass; MC falls: periods 3 3 3 from the OUT rise at 4.4" in str(found)
+
+
+@pytest.mark.parametrize("counts, says", [([2, 3, 3], "holds 2 input periods, not 3"), ([3, 3, 4], "holds 4 input periods, not 3"),
+                                          ([3, 3], "only 2 whole output periods")])
+def test_window_run_fails_on_a_wrong_or_missing_period(counts, says):
+    found = window_case([3, 3, 3]).judge(window_waves(counts), vdd, vdd / 2)
+    assert not found.passed and says in found.reason
+
+
+def test_window_run_needs_full_swing():
+    found = window_case([3, 3, 3]).judge(window_waves([3, 3, 3], levels={3: (0.0, 0.85 * vdd)}), vdd, vdd / 2)
+    assert not found.passed and "OUT swings only" in found.reason
+
+
+def test_reported_window_case_gates_nothing():
+    found = window_case([]).judge(window_waves([2, 2, 2]), vdd, vdd / 2)
+    assert found.passed and found.counts == (2,) and found.taken() == []
+    assert "reported as the cell's behaviour and not judged" in str(found)
+
+
+@pytest.mark.parametrize("counts, low, high", [([2, 3, 3], 2, 3), ([3, 3, 4], 3, 4)])
+def test_window_periods_join_the_mode_figures(counts, low, high):
+    window = window_case([3, 3, 3]).judge(window_waves(counts), vdd, vdd / 2)
+    result = prescaler.mode_result(mode_waves(exact2, exact3), vdd, plan, vdd / 2, [window])
+    assert (result.figures["div3_periods_min"], result.figures["div3_periods_max"]) == (low, high)
+    assert not result.passed and "lock_ns" not in result.figures
+
+
+def test_hold_window_periods_join_both_modes():
+    window = window_case([3, 2, 2, 2], ["div3", "div2", "div2", "div2"]).judge(window_waves([3, 2, 1, 2]), vdd, vdd / 2)
+    result = prescaler.mode_result(mode_waves(exact2, exact3), vdd, plan, vdd / 2, [window])
+    assert (result.figures["div2_periods_min"], result.figures["div3_periods_min"]) == (1, 3)
+
+
+def contention_waves(fought_first, level=0.46, current=190e-6):
+    time = numpy.arange(0, 12e-9, period / 100)
+    # S2A low in every second clock-high phase, S3 at its fought level then, and a standing 20 uA otherwise
+    phase = numpy.floor(time / period).astype(int) % 2 == (0 if fought_first else 1)
+    high = numpy.sin(2 * math.pi * (time / period - 0.25)) > 0
+    fought = phase & high
+    columns = {
+        "v(xdut.s3)": numpy.where(fought, level, 0.0),
+        "v(xdut.s2a)": numpy.where(fought, 0.0, vdd),
+        "i(vdut)": -numpy.where(fought, current + 20e-6, 20e-6),
+    }
+    return bench.Waveforms(time, columns)
+
+
+@pytest.mark.parametrize("fought_first", [True, False])
+def test_contention_reads_level_and_current_in_the_fought_periods(fought_first):
+    waves = contention_waves(fought_first)
+    verdict = bench.Judgement(2, (2,) * 4, 0.0, 1.1e-9, 10.9e-9, "")
+    found = prescaler.contention(waves, vdd, bench.Sine.full(1e9, vdd), {"output": "s3", "stage2": "s2a"}, verdict)
+    assert (found.fought, found.free) == (4, 4)
+    assert found.level == pytest.approx(0.46) and found.highest == pytest.approx(0.46) and found.gate == pytest.approx(0.0)
+    assert found.current == pytest.approx(190e-6, rel=1e-6)
+    assert "S3 at 460.0 mV with S2A at 0.0 mV" in str(found) and "190.00 uA" in str(found)
+
+
+def test_contention_takes_the_highest_fought_level_in_either_order():
+    waves = contention_waves(True)
+    for first, second in ((0.40, 0.50), (0.50, 0.40)):
+        levels = waves["v(xdut.s3)"].copy()
+        levels[(waves.time > 2.3e-9) & (waves.time < 2.4e-9)] = first
+        levels[(waves.time > 4.3e-9) & (waves.time < 4.4e-9)] = second
+        spoiled = bench.Waveforms(waves.time, dict(waves.columns, **{"v(xdut.s3)": levels}))
+        verdict = bench.Judgement(2, (2,) * 4, 0.0, 1.1e-9, 10.9e-9, "")
+        found = prescaler.contention(spoiled, vdd, bench.Sine.full(1e9, vdd), {"output": "s3", "stage2": "s2a"}, verdict)
+        assert found.highest == pytest.approx(0.50) and found.level == pytest.approx(0.46)
+
+
+def test_contention_needs_both_kinds_of_period():
+    waves = contention_waves(True)
+    waves.columns["v(xdut.s2a)"] = numpy.full_like(waves.time, vdd)
+    verdict = bench.Judgement(2, (2,) * 4, 0.0, 1.1e-9, 10.9e-9, "")
+    with pytest.raises(bench.BenchError, match="S2A is high in every input period"):
+        prescaler.contention(waves, vdd, bench.Sine.full(1e9, vdd), {"output": "s3", "stage2": "s2a"}, verdict)
+    with pytest.raises(bench.BenchError, match="no whole input period"):
+        prescaler.contention(waves, vdd, bench.Sine.full(1e9, vdd), {"output": "s3", "stage2": "s2a"},
+                             bench.Judgement(2, (2,), 0.0, 1.6e-9, 3.4e-9, ""))
+
+
+def test_contention_nets_follow_the_netlist_spelling(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ulsca_div23_merged CLK MC OUT VDD VSS\nX0 s3 MC VSS VSS sg13_lv_nmos w=0.6u l=0.13u\n"
+                       "X1 n3a s2a VSS VSS sg13_lv_nmos w=0.6u l=0.13u\n.ends\n")
+    told = conditions(tmp_path / "tt", netlist)
+    assert prescaler.contention_nets(told, prescaler.divider("ulsca_div23_merged")) == {"output": "s3", "stage2": "s2a"}
+    netlist.write_text(netlist.read_text().replace("s2a", "s2x"))
+    with pytest.raises(bench.BenchError, match="has no net S2A"):
+        prescaler.contention_nets(told, prescaler.divider("ulsca_div23_merged"))

@@ -206,30 +206,51 @@ class Judgement:
         return ("pass: " if self.passed else f"fail: {self.reason}; ") + counts + lock
 
 
-def judge(time, clock, output, vdd, ratio, periods, clock_level, start=0.0, stop=None):
+@dataclasses.dataclass(frozen=True)
+class Period:
+    begin: float
+    end: float
+    count: int
+    bottom: float
+    top: float
+
+    def fault(self, vdd, ratios):
+        """Why this output period is not exact with full swing for any of the ratios, or ''."""
+        if self.count not in ratios:
+            wanted = " or ".join(str(ratio) for ratio in ratios)
+            return f"the output period at {self.begin * 1e9:.3f} ns holds {self.count} input period{'s' * (self.count != 1)}, not {wanted}"
+        if self.bottom >= low_fraction * vdd or self.top <= high_fraction * vdd:
+            return f"OUT swings only from {self.bottom:.3f} to {self.top:.3f} V in the output period at {self.begin * 1e9:.3f} ns"
+        return ""
+
+
+def output_periods(time, clock, output, vdd, clock_level, start=0.0, stop=None):
+    """(the CLK rises from start on, the OUT rises between start and stop, and every whole output period from one
+    OUT rise to the next)."""
     stop = time[-1] if stop is None else stop
     clock_edges = crossings(time, clock, clock_level)
     clock_edges = clock_edges[clock_edges >= start]
     output_edges = crossings(time, output, vdd / 2)
     output_edges = output_edges[(output_edges >= start) & (output_edges <= stop)]
+    found = []
+    for begin, end in zip(output_edges[:-1], output_edges[1:]):
+        inside = (time >= begin) & (time <= end)
+        found.append(Period(begin, end, int(numpy.count_nonzero((clock_edges > begin) & (clock_edges <= end))),
+                            output[inside].min(), output[inside].max()))
+    return clock_edges, output_edges, found
+
+
+def judge(time, clock, output, vdd, ratio, periods, clock_level, start=0.0, stop=None):
+    stop = time[-1] if stop is None else stop
+    clock_edges, output_edges, found = output_periods(time, clock, output, vdd, clock_level, start, stop)
     if not len(clock_edges):
         return Judgement(ratio, (), math.inf, start, stop, "CLK never rises through its level")
     if len(output_edges) < 2:
         return Judgement(ratio, (), math.inf, start, stop, f"OUT rises {len(output_edges)} times, so no whole output period")
 
-    counts, good, reasons = [], [], []
-    for begin, end in zip(output_edges[:-1], output_edges[1:]):
-        count = int(numpy.count_nonzero((clock_edges > begin) & (clock_edges <= end)))
-        inside = (time >= begin) & (time <= end)
-        bottom, top = output[inside].min(), output[inside].max()
-        counts.append(count)
-        if count != ratio:
-            reasons.append(f"the output period at {begin * 1e9:.3f} ns holds {count} input period{'s' * (count != 1)}, not {ratio}")
-        elif bottom >= low_fraction * vdd or top <= high_fraction * vdd:
-            reasons.append(f"OUT swings only from {bottom:.3f} to {top:.3f} V in the output period at {begin * 1e9:.3f} ns")
-        else:
-            reasons.append("")
-        good.append(not reasons[-1])
+    counts = [period.count for period in found]
+    reasons = [period.fault(vdd, (ratio,)) for period in found]
+    good = [not reason for reason in reasons]
 
     if not any(good):
         return Judgement(ratio, tuple(counts), math.inf, start, stop, f"no output period is exact with full swing ({reasons[0]})")
