@@ -45,7 +45,19 @@ about = {
         "The Liberty describes the two bits with a statetable whose variables IQ1 and IQ2 are the data the flip-flops "
         "stored (Q1 = not IQ1, Q2 = not IQ2, OUT = IQ2), and MC has setup and hold against the rising CLK."
     ),
+    "ulsca_div23_merged": (
+        "A 2/3 prescaler of two TSPC flip-flops in which the first NOR is merged into flip-flop 1 and the second into "
+        "stage 1 of flip-flop 2, at the constant widths of the conventional cell (every NMOS 0.6 um, every PMOS 1.0 um). "
+        "An NMOS with its gate on MC pulls flip-flop 1's output S3 low, so S3 = Q1 and not MC, flip-flop 2 samples "
+        "NOR(S3, Q2), and D1 = OUT = not Q2. MC = 1 divides CLK by 2 and MC = 0 by 3. The cell has 23 devices where the "
+        "conventional cell has 31. In divide-by-2 the MC NMOS fights flip-flop 1's stage-3 pull-up in every second "
+        "clock-high phase, so S3 is a ratioed low there and the cell draws a static current while it lasts. "
+        "The Liberty statetable uses the data the flip-flops stored (S3 = not IQ1 while MC = 0, Q2 = not IQ2, OUT = IQ2)."
+    ),
 }
+constraint_labels = (("setup_rising", "setup"), ("setup_falling", "setup before the CLK fall"),
+                     ("hold_rising", "hold"), ("hold_falling", "hold after the CLK fall"))
+loop_frequencies = (1e9, 2e9, 3e9)
 
 
 class DatasheetError(RuntimeError):
@@ -202,6 +214,97 @@ def qn_lines(name):
             "| corner | highest (V) | lowest (V) |", "|---|---|---|", *rows, ""]
 
 
+window_benches = {"ulsca_div23_merged": "mode_merged"}
+
+
+def bench_log(name, corner):
+    log = root / "build/signoff/ulsca/spec" / window_benches[name] / corner / "command.log"
+    if not log.is_file():
+        raise DatasheetError(f"{log}: no mode bench output; run make check first")
+    return log.read_text(errors="replace")
+
+
+def constraint_table(group, kind, table):
+    for timing in group.first("pin", "MC").all("timing") if group.first("pin", "MC") else []:
+        if timing.get("timing_type") == kind and (found := timing.table(table)):
+            return found
+    raise DatasheetError(f"cell {group.name} has no {kind} {table} of MC")
+
+
+def fmax_values(name):
+    """{(mode, corner): GHz} of the cell's fmax rows."""
+    found = {}
+    for row, limit in spec_values(name):
+        if limit.get("figure", "").split(".")[-1] in ("fmax_div2_ghz", "fmax_div3_ghz"):
+            found[limit["figure"].split(".")[-1][5:9], row["where"].split()[0]] = float(row["value"])
+    return found
+
+
+def window_lines(name, groups):
+    """The MC window: its Liberty figures, the mode bench's runs at its edges, and the longest MC loop delay."""
+    setups = {corner: max(max(row) for row in constraint_table(group, "setup_falling", "fall_constraint")[2]) for corner, (_, group) in groups.items()}
+    holds = {corner: max(max(row) for row in constraint_table(group, "hold_rising", "rise_constraint")[2]) for corner, (_, group) in groups.items()}
+    delays = {}
+    for corner, (_, group) in groups.items():
+        timing = next(t for t in group.first("pin", "OUT").all("timing") if t.get("timing_type") == "rising_edge")
+        delays[corner] = table_at(timing, "cell_rise")
+    lines = ["## MC window", "",
+             "S3 is pulled low by the MC NMOS, and once CLK falls nothing raises it until the next rising edge. A fall of MC "
+             "while CLK is low is therefore not seen in that cycle, and the cell divides by 2 where the statetable divides by 3. "
+             "In the state that follows a rise of OUT, MC must settle before the CLK fall and hold through the next rising edge. "
+             "The Liberty times an MC fall against the falling CLK (setup_falling and hold_falling) and an MC rise against the "
+             "rising CLK (setup_rising and hold_rising). The Verilog model makes OUT unknown when MC moves from the setup before "
+             "the CLK fall to the hold after the next rise.", "",
+             "| figure | tt | ss |", "|---|---|---|",
+             f"| MC fall setup before the CLK fall, largest over the slews (ns) | {setups['tt']:.4g} | {setups['ss']:.4g} |",
+             f"| MC rise hold after the CLK rise, largest over the slews (ns) | {holds['tt']:.4g} | {holds['ss']:.4g} |",
+             f"| CLK to OUT rise delay, middle of the table (ns) | {delays['tt']:.4g} | {delays['ss']:.4g} |", ""]
+    fmax = fmax_values(name)
+    frequencies = sorted(set(loop_frequencies) | {value * 1e9 for (mode, corner), value in fmax.items()})
+    lines += ["A loop that changes MC from the CLK rise that raises OUT (a counter clocked by OUT) must bring MC to the "
+              "cell within half an input period less the setup. The table gives that longest loop delay, and what is left "
+              "of it after the cell's own CLK to OUT delay; a negative figure means that no loop fits.", "",
+              "| input frequency (GHz) | longest MC loop delay tt (ps) | after CLK to OUT tt (ps) | longest MC loop delay ss (ps) | after CLK to OUT ss (ps) |",
+              "|---|---|---|---|---|"]
+    for frequency in frequencies:
+        half = 0.5 / frequency * 1e9
+        cells = [f"{(half - setups[corner]) * 1e3:.0f} | {(half - setups[corner] - delays[corner]) * 1e3:.0f}" for corner in ("tt", "ss")]
+        names = [f"fmax_{mode} {corner}" for (mode, corner), value in fmax.items() if abs(value * 1e9 - frequency) < 1]
+        lines.append(f"| {frequency / 1e9:.4g}{' (' + ', '.join(names) + ')' if names else ''} | {cells[0]} | {cells[1]} |")
+    lines += ["", "The mode bench repeats its run with an MC fall just ahead of the setup before the CLK fall that follows an "
+              "OUT rise, and with an MC rise just past the hold after the next CLK rise, at the Liberty figures for its "
+              "1 GHz sine and 20 ps MC edge; the output periods that follow must be those of the mode MC held through the "
+              "window, and they join the mode's period figures. A third run moves MC inside the window, and its period is "
+              "the cell's behaviour, not a pass mark.", "", "```"]
+    for corner in ("tt", "ss"):
+        found = re.findall(r"(?m)^window (\w+): (.*)$", bench_log(name, corner))
+        if len(found) != 3:
+            raise DatasheetError(f"{name} at {corner}: {len(found)} window lines in the mode bench's output, three expected")
+        lines += [f"{corner} {case}: {said}" for case, said in found]
+    return lines + ["```", ""]
+
+
+def contention_lines(name):
+    rows = []
+    for corner in ("tt", "ss"):
+        found = re.findall(r"(?m)^contention: (.*)$", bench_log(name, corner))
+        if len(found) != 1:
+            raise DatasheetError(f"{name} at {corner}: {len(found)} contention lines in the mode bench's output, one expected")
+        rows.append(f"{corner}: {found[0]}")
+    lines = ["## Contention in divide-by-2", "",
+             "With MC = 1, flip-flop 1's stage-3 pull-up (gate S2A) turns on against the MC NMOS in every second clock-high "
+             "phase. The mode bench reads S3 and the supply current in its divide-by-2 run at 60 % of each input period, "
+             "where CLK is still high, and takes the fighting current as the difference between the periods with S2A low "
+             "and the others.", "", "```", *rows, "```", ""]
+    check = root / "build/bench/contention_check.txt"
+    if not check.is_file():
+        raise DatasheetError(f"{check}: no second method of the contention; run make check first")
+    lines += ["The second method (`python -m ulsca.contention_check` in `make check`) solves the DC operating point of the "
+              "two devices alone, with the pull-up's gate at the S2A level that the bench read.", "", "```",
+              *check.read_text().strip().splitlines(), "```", ""]
+    return lines
+
+
 def text(name, stamp):
     schematic = root / "cells" / name / f"{name}.cdl"
     circuit = cdl.subckt(schematic, name)
@@ -263,7 +366,7 @@ def text(name, stamp):
             values.append(f"{table_at(timing, kind):.4g}")
         lines.append(f"| {label} | {values[0]} | {values[1]} |")
     for pin_name in pins:
-        for kind, label in (("setup_rising", "setup"), ("hold_rising", "hold")):
+        for kind, label in constraint_labels:
             found = [worst_constraint(groups[corner][1].first("pin", pin_name), kind) for corner in corners]
             if found[0] is not None:
                 lines.append(f"| {pin_name} {label}, worst over the slews (ns) | {found[0]:.4g} | {found[1]:.4g} |")
@@ -307,6 +410,9 @@ def text(name, stamp):
                   "Measured on the extracted netlist by `python benches/etspc_states.py`: each ratioed state's level and static "
                   "current, and the lowest square clock at which the toggle still divides by 2 at 125 C.", ""]
         lines += states.read_text().strip().splitlines() + [""]
+    if name in window_benches:
+        lines += window_lines(name, groups)
+        lines += contention_lines(name)
     method = root / "build/bench/second_method.txt"
     if name == "ulsca_div23_conv":
         if not method.is_file():
