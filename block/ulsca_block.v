@@ -1,15 +1,17 @@
 // four shift registers of eight inverting TSPC flip-flops, joined by kit inverters and a buffer, so q is d
-// delayed by 32 clock edges, an E-TSPC flip-flop after them, and two 2/3 prescalers in a divider chain,
-// the second clocked from the first's output
-module ulsca_block (clk, d, mc, mc2, q, eq, div, div2);
+// delayed by 32 clock edges, an E-TSPC flip-flop after them, and three 2/3 prescalers in a divider chain,
+// each clocked from the one before, the last of them merged
+module ulsca_block (clk, d, mc, mc2, mcm, q, eq, div, div2, divm);
   input clk;
   input d;
   input mc;
   input mc2;
+  input mcm;
   output q;
   output eq;
   output div;
   output div2;
+  output divm;
 
   wire [8:0] s0, s1, s2, s3;
 
@@ -73,4 +75,8 @@ module ulsca_block (clk, d, mc, mc2, q, eq, div, div2);
   sg13g2_buf_1 mc2_buf (.A(mc2), .X(mc2_in));
   ulsca_div23_conv div23_conv2 (.CLK(div_out), .MC(mc2_in), .OUT(div2_out));
   sg13g2_buf_1 div2_buf (.A(div2_out), .X(div2));
+  wire mcm_in, divm_out;
+  sg13g2_buf_1 mcm_buf (.A(mcm), .X(mcm_in));
+  ulsca_div23_merged div23_merged (.CLK(div2_out), .MC(mcm_in), .OUT(divm_out));
+  sg13g2_buf_1 divm_buf (.A(divm_out), .X(divm));
 endmodule
