@@ -100,3 +100,27 @@ def test_supply_contacts_reach_their_rail():
     assert low == 0.0
     metal = db.Region(cell.begin_shapes_rec(layout.layer(*layers["Metal1"])))
     assert metal.interacting(db.Region(db.Box(round(x * 1000) - 1, 10, round(x * 1000) + 1, 12))).count() == 1
+
+
+def test_deep_bridge_passes_under_the_lines_between():
+    slice_, layout, cell = body()
+    slice_.chain("n", ["A", "MN1", "B", "MN2", "C", "MN3", "D"])
+    slice_.diffusion()
+    slice_.poly(bridges=[("deep", ("MN1", "MN3"))])
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(*layers["GatPoly"]))).merged()
+    assert poly.count() == 2
+    assert poly.space_check(180).is_empty()
+    assert not poly.space_check(181).is_empty()
+
+
+@pytest.mark.parametrize("pads, bridge, message", [
+    ({}, ("MN1", "MP1"), "NMOS lines only"),
+    ({"MN2": (1.0, "low")}, ("MN1", "MN3"), "meets the pad of MN2"),
+])
+def test_deep_bridge_is_refused(pads, bridge, message):
+    slice_, _, _ = body()
+    slice_.chain("n", ["A", "MN1", "B", "MN2", "C", "MN3", "D"])
+    slice_.chain("p", ["A", "MP1", "B"])
+    slice_.diffusion()
+    with pytest.raises(LayoutError, match=message):
+        slice_.poly({name: (slice_.gates[name], where) for name, (_, where) in pads.items()}, [("deep", bridge)])

@@ -295,8 +295,9 @@ class Slice:
 
     def poly(self, pads=None, bridges=()):
         """Gate lines, gate pads and poly bridges. pads maps a device to (x, where) or (x, where, y), where is
-        'channel', 'low' (under the NMOS band) or 'high' (over the PMOS band); a bridge is ('top', 'bottom' or
-        'channel', devices) and joins their lines above the PMOS band, under the NMOS band or in the channel."""
+        'channel', 'low' (under the NMOS band) or 'high' (over the PMOS band); a bridge is ('top', 'bottom', 'deep' or
+        'channel', devices) and joins their lines above the PMOS band, under the NMOS band or in the channel. A deep
+        bridge runs one poly space below a bottom one, so that it passes under the NMOS lines between."""
         canvas = self.canvas
         pads = pads or {}
         columns = {}
@@ -374,8 +375,20 @@ class Slice:
                 y1 = y2 - rules.gate_length_min
                 if y1 - rules.poly_activ_space < template.tap_height / 2 - 1e-9:
                     raise LayoutError(f"no room for a poly bridge below the NMOS band under {devices}")
+            elif side == "deep":
+                if any(self.kinds[device] != "n" for device in devices):
+                    raise LayoutError(f"a deep poly bridge joins NMOS lines only, not {devices}")
+                bottom = min(self.gate_span("n", device)[0] for device in inside if self.kinds[device] == "n")
+                y2 = bottom - rules.poly_endcap - rules.poly_space
+                y1 = y2 - rules.gate_length_min
+                if y1 - rules.poly_activ_space < template.tap_height / 2 - 1e-9:
+                    raise LayoutError(f"no room for a deep poly bridge below the NMOS band under {devices}")
+                clearance = template.gate_pad / 2 + rules.poly_space + max(self.l[device] for device in devices) / 2
+                for device, (pad_x, pad_y) in self.pads.items():
+                    if pad_y < template.nmos_top and x1 - clearance + 1e-9 < pad_x < x2 + clearance - 1e-9:
+                        raise LayoutError(f"the deep poly bridge under {devices} meets the pad of {device}")
             else:
-                raise LayoutError(f"bridge side {side!r}, not top, bottom or channel")
+                raise LayoutError(f"bridge side {side!r}, not top, bottom, deep or channel")
             for device in devices:
                 x = self.gates[device]
                 if side == "top":
@@ -383,6 +396,8 @@ class Slice:
                 elif side == "channel":
                     reach = template.nmos_top if self.kinds[device] == "n" else template.pmos_bottom
                     canvas.rect("GatPoly", x - self.l[device] / 2, min(y1, reach), x + self.l[device] / 2, max(y2, reach))
+                elif side == "deep":
+                    canvas.rect("GatPoly", x - self.l[device] / 2, y1, x + self.l[device] / 2, self.gate_span("n", device)[0])
                 else:
                     canvas.rect("GatPoly", x - self.l[device] / 2, y1, x + self.l[device] / 2, y2 + rules.poly_endcap)
             canvas.rect("GatPoly", x1 - length / 2, y1, x2 + length / 2, y2)
