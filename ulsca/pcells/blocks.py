@@ -1,7 +1,9 @@
-"""Device groups that several slices share, placed from an x position: the TSPC flip-flop, NOR2 and inverter."""
+"""Device groups that several slices share, placed from an x position: the TSPC flip-flops, NOR2 and inverter."""
+
+import math
 
 from ulsca import rules, template
-from ulsca.draw import Contact, Gate, strip_half, via_half, via_reach
+from ulsca.draw import Contact, Gate, grid, snap, strip_half, via_half, via_reach
 
 pad_y = template.gate_contact_y
 jog_low, jog_high = pad_y - strip_half, pad_y + strip_half
@@ -18,6 +20,9 @@ strip_to_via = strip_half + rules.metal1_space + via_half
 line_to_pad = rules.gate_length_min / 2 + rules.poly_space + template.gate_pad / 2
 pad_half_low = rules.contact / 2 + rules.metal1_endcap
 strip_to_pad = strip_half + rules.metal1_space + pad_half_low
+
+# two lines joined by a channel bridge but on other columns keep Gat.b across the corners of the bridge
+bridge_corner = math.ceil(math.sqrt(rules.poly_space ** 2 - rules.gate_length_min ** 2) / grid - 1e-9) * grid
 
 
 def join(canvas, via_x, via_y, pad_x, pad_y, along="y"):
@@ -44,16 +49,23 @@ class Tspc:
     MP2 takes CLK over a poly bridge above the PMOS band from MP3, MN4 over one below the NMOS band
     from MN3, so the one CLK pad sits on the MP3 and MN3 line. S1 reaches the gate of MN2 under the
     NMOS band, and S2 reaches the MP4 and MN5 line on Metal2, with its pad in the channel or, with
-    s2_pad 'high', over a PMOS short enough to leave the channel free for QN."""
+    s2_pad 'high', over a PMOS short enough to leave the channel free for QN.
+
+    With mc, the name of an NMOS from QN to VSS, stage 3's NMOS chain reads VSS | mc | QN | MN4 | MN5 | VSS
+    and goes on from stage 2's VSS contact. The mc pad lies under the NMOS band, reached from the Metal2
+    track mc_track, and MN4 then takes CLK over a poly bridge in the channel."""
 
     roles = ("MP1", "MP2", "MN1", "MP3", "MN2", "MN3", "MP4", "MN4", "MN5")
     s2_track = 7
 
-    def __init__(self, body, names=None, nets=None, s2_pad="channel"):
+    def __init__(self, body, names=None, nets=None, s2_pad="channel", mc=None, mc_track=template.mc_track):
         self.body = body
         self.s2_pad = s2_pad
         self.names = names or {role: role for role in self.roles}
         self.nets = {"D": "D", "S1": "S1", "S2": "S2", "QN": "QN", **(nets or {})}
+        self.mc = mc
+        self.mc_y = template.track_y(mc_track)
+        self.mc_pad = self.mc_via = None
         self.at = {}
 
     def place(self, left):
@@ -71,7 +83,10 @@ class Tspc:
         p2 = body.chain("p", [net["S2"], name["MP3"], "VDD"], after=n2[name["MN3"]] - template.contacted_gate_pitch / 2)
 
         # stage 3, with room over MP4 for the S2 drop
-        n3 = body.chain("n", [net["QN"], name["MN4"], name["MN5"], "VSS"])
+        if self.mc is None:
+            n3 = body.chain("n", [net["QN"], name["MN4"], name["MN5"], "VSS"])
+        else:
+            n3 = self.place_mc(n2["VSS"], p2[net["S2"]] + strip_to_clk_pad)
         drop = strip_to_via - template.contacted_gate_pitch / 2
         vdd = (strip_to_via if self.s2_pad == "channel" else strip_to_pad) - template.contacted_gate_pitch / 2
         p3 = body.chain("p", [net["QN"], Gate(name["MP4"], drop), Contact("VDD", vdd)],
@@ -82,6 +97,17 @@ class Tspc:
                 raise ValueError(f"{name[p]} and {name[n]} are off one line")
         return self
 
+    def place_mc(self, vss, clk_pad):
+        body, name, net = self.body, self.names, self.nets
+
+        # the mc line keeps Gat.b from the CLK pad, its pad keeps M1.b from the VSS strip and MN4 Gat.b from that pad
+        line = clk_pad + template.gate_pad / 2 + rules.poly_space + body.l[self.mc] / 2
+        self.mc_pad = snap(vss + strip_to_pad)
+        self.mc_via = snap(max(self.mc_pad, vss + strip_half + rules.metal1_space + clk_pad_half))
+        mn4 = self.mc_pad + template.gate_pad / 2 + rules.poly_space + body.l[name["MN4"]] / 2
+        qn_low = self.mc_y + via_half + rules.metal1_space + rules.metal1_endcap
+        return body.chain("n", ["VSS", Gate(self.mc, at=line), Contact(net["QN"], low=qn_low), Gate(name["MN4"], at=mn4), name["MN5"], "VSS"])
+
     def pads(self):
         gates, name = self.body.gates, self.names
         return {
@@ -89,11 +115,13 @@ class Tspc:
             name["MN3"]: (self.at["p2"][self.nets["S2"]] + strip_to_clk_pad, "channel"),
             **({name["MN5"]: (gates[name["MN4"]] + line_to_pad, "channel")} if self.s2_pad == "channel" else {name["MP4"]: (gates[name["MP4"]], "high")}),
             name["MN2"]: (gates[name["MN3"]] - line_to_pad, "low"),
+            **({self.mc: (self.mc_pad, "low")} if self.mc is not None else {}),
         }
 
     def bridges(self):
         name = self.names
-        return [("top", (name["MP2"], name["MP3"])), ("bottom", (name["MN3"], name["MN4"]))]
+        clock = "bottom" if self.mc is None else "channel"
+        return [("top", (name["MP2"], name["MP3"])), (clock, (name["MN3"], name["MN4"]))]
 
     def wire(self, canvas, d_top=None):
         body, name, net = self.body, self.names, self.nets
@@ -119,6 +147,11 @@ class Tspc:
         # QN: the jog through the channel
         n_qn, _ = cross(canvas, body, net["QN"])
 
+        # MC from its Metal2 track down to the pad under the band, the via clear of the VSS strip on its left
+        if self.mc is not None:
+            canvas.via1(self.mc_via, self.mc_y, along="x")
+            join(canvas, self.mc_via, self.mc_y, *pads[self.mc], "x")
+
         # CLK pad onto the spine, with the Metal1 area that M1.d asks of an island
         clk_x = pads[name["MN3"]][0]
         canvas.via1(clk_x, clk_y, along="x")
@@ -129,6 +162,92 @@ class Tspc:
         d_top = d_top if d_top is not None else template.track_y(6) + via_reach
         canvas.metal1(d_x - strip_half, pad_metal_low, d_x + strip_half, d_top)
         return {"D": (d_x, pad_metal_low, d_top), "QN": (n_qn[0], n_qn[1], jog_high)}
+
+
+class NorTspc:
+    """TSPC flip-flop whose stage 1 is a NOR2 of A and of the flip-flop's own output Q: stage 1 MP1 (A), MP2 (Q),
+    MP3 (CLK) in series and MN1 (A), MN2 (Q) in parallel, stage 2 MP4 MN3 MN4, stage 3 MP5 MN5 MN6.
+
+    Stage 2's NMOS stack stands mirrored (VSS | MN4 | MN3 | S2) and so does stage 3's (VSS | MN6 | MN5 | Q), so that
+    S1 runs through the channel to a pad of MN3 and S2 from its straight crossing to a pad of the MP5 and MN6 line.
+    The flip-flop has no CLK pad of its own: MP3 reaches MP4 over a poly bridge above the PMOS band and MN4 over
+    one in the channel, and MN4 and MN5 hang on a deep bridge under the NMOS band from clock_line, a CLK line
+    further left. A takes a pad in the channel at the left; Q reaches the pad over MP2 on Metal2 track q_track."""
+
+    roles = ("MP1", "MP2", "MP3", "MN1", "MN2", "MP4", "MN3", "MN4", "MP5", "MN5", "MN6")
+
+    def __init__(self, body, names, nets, clock_line, q_track=7):
+        self.body = body
+        self.names = names
+        self.nets = {"A": "A", "S1": "S1", "S2": "S2", "Q": "Q", **nets}
+        self.clock_line = clock_line
+        self.q_y = template.track_y(q_track)
+        self.at = {}
+
+    def place(self):
+        body, name, net = self.body, self.names, self.nets
+        series = template.contacted_gate_pitch - template.series_gate_pitch
+
+        # stage 1 goes on from the VDD and VSS contacts before it, MP2 on the MN2 line
+        p1 = body.chain("p", ["VDD", name["MP1"], Gate(name["MP2"], series), name["MP3"], net["S1"]])
+        n1 = body.chain("n", ["VSS", Gate(name["MN1"], at=body.gates[name["MP1"]]), net["S1"], name["MN2"], "VSS"])
+
+        # MN4 clear of MP3 round the channel bridge, and S2 clear of the S1 pad beside MN3
+        mn4 = snap(max(n1["VSS"] + body.pitch("n", Contact("VSS"), Gate(name["MN4"])),
+                       body.gates[name["MP3"]] + body.l[name["MP3"]] / 2 + bridge_corner + body.l[name["MN4"]] / 2))
+        self.s1_pad = snap(mn4 + body.l[name["MN4"]] / 2 + rules.poly_space + template.gate_pad / 2)
+        n2 = body.chain("n", ["VSS", Gate(name["MN4"], at=mn4), name["MN3"], Contact(net["S2"], at=self.s1_pad + strip_to_strip)])
+
+        # stages 2 and 3, S2 straight across the channel, MP5 on the MN6 line
+        n3 = body.chain("n", ["VSS", name["MN6"], name["MN5"], net["Q"]])
+        p2 = body.chain("p", [Contact(net["S2"], at=n2[net["S2"]]), name["MP4"], "VDD", Gate(name["MP5"], at=body.gates[name["MN6"]]), net["Q"]])
+        self.at = {"p1": p1, "n1": n1, "n2": n2, "n3": n3, "p2": p2}
+        for p, n in (("MP1", "MN1"), ("MP2", "MN2"), ("MP5", "MN6")):
+            if abs(body.gates[name[p]] - body.gates[name[n]]) > 1e-6:
+                raise ValueError(f"{name[p]} and {name[n]} are off one line")
+        if abs(p2[net["S2"]] - n2[net["S2"]]) > 1e-6:
+            raise ValueError(f"{net['S2']} does not cross the channel straight")
+        return self
+
+    def pads(self):
+        gates, name, net, at = self.body.gates, self.names, self.nets, self.at
+        pads = {
+            name["MN1"]: (min(gates[name["MN1"]], at["n1"][net["S1"]] - strip_to_strip), "channel"),
+            name["MP2"]: (min(gates[name["MP2"]], gates[name["MP3"]] - line_to_pad), "high"),
+            name["MN3"]: (self.s1_pad, "channel"),
+            name["MN6"]: (min(gates[name["MN6"]], at["p2"][net["Q"]] - strip_to_strip), "channel"),
+        }
+        if pads[name["MP2"]][0] < gates[name["MP1"]] + line_to_pad - 1e-6:
+            raise ValueError(f"the pad of {name['MP2']} has no room between {name['MP1']} and {name['MP3']}")
+        if pads[name["MN6"]][0] > gates[name["MN5"]] - line_to_pad + 1e-6:
+            raise ValueError(f"the pad of {name['MN6']} has no room beside {name['MN5']}")
+        return pads
+
+    def bridges(self):
+        name = self.names
+        return [("top", (name["MP3"], name["MP4"])), ("channel", (name["MP3"], name["MN4"])),
+                ("deep", (self.clock_line, name["MN4"], name["MN5"]))]
+
+    def wire(self, canvas):
+        body, name, net = self.body, self.names, self.nets
+        pads = body.pads
+
+        # S1: the jog through the channel, on to the pad of MN3
+        _, p_s1 = cross(canvas, body, net["S1"])
+        canvas.metal1(p_s1[0], jog_low, pads[name["MN3"]][0], jog_high)
+
+        # S2: straight across the channel, and along it to the MP5 and MN6 line
+        n_s2, _ = cross(canvas, body, net["S2"])
+        canvas.metal1(n_s2[0], jog_low, pads[name["MN6"]][0], jog_high)
+
+        # Q: the jog through the channel, and on Metal2 back to the pad over MP2
+        n_q, p_q = cross(canvas, body, net["Q"])
+        drop = pads[name["MP2"]][0]
+        canvas.via1(p_q[0], self.q_y)
+        canvas.metal2(self.q_y, drop, p_q[0])
+        canvas.via1(drop, self.q_y)
+        join(canvas, drop, self.q_y, *pads[name["MP2"]])
+        return n_q
 
 
 class Nor2:
@@ -210,6 +329,8 @@ class Inverter:
         p = body.chain("p", ["VDD", self.pmos, net["Y"]], after=after)
         n = body.chain("n", ["VSS", Gate(self.nmos, at=body.gates[self.pmos]), Contact(net["Y"], at=p[net["Y"]])])
         self.at = {"p": p, "n": n}
+        if abs(body.gates[self.nmos] - body.gates[self.pmos]) > 1e-6:
+            raise ValueError(f"{self.nmos} and {self.pmos} are off one line")
         return self
 
     def pads(self):
