@@ -3,10 +3,12 @@
 import klayout.db as db
 
 from ulsca.pcells.div23_conv import Div23Conv
+from ulsca.pcells.div23_merged import Div23Merged
 from ulsca.pcells.etspc_dff import EtspcDff
 from ulsca.pcells.tspc_dff import TspcDff
 
-cells = {"ulsca_tspc_dff": TspcDff, "ulsca_etspc_dff": EtspcDff, "ulsca_div23_conv": Div23Conv}
+cells = {"ulsca_tspc_dff": TspcDff, "ulsca_etspc_dff": EtspcDff, "ulsca_div23_conv": Div23Conv,
+         "ulsca_div23_merged": Div23Merged}
 
 
 class Library(db.Library):
