@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from ulsca import pcells, template
-from ulsca.build_gds import build
+from ulsca.build_gds import build, sizes_from_cdl
 from ulsca.draw import LayoutError
 from ulsca.layers import layers
 from conftest import root
@@ -71,4 +71,45 @@ def test_slice_that_does_not_fit_leaves_no_gds(tmp_path, monkeypatch):
     out = tmp_path / "out.gds"
     with pytest.raises(LayoutError, match="does not fit 7 sites"):
         build("ulsca_tspc_dff", out)
+    assert not out.exists()
+
+
+Div23Merged = pcells.cells["ulsca_div23_merged"]
+
+
+def test_merged_defaults_are_the_schematic_sizes():
+    parameters = sizes_from_cdl("ulsca_div23_merged", Div23Merged, root / "cells/ulsca_div23_merged/ulsca_div23_merged.cdl")
+    assert Div23Merged.validate(parameters) == Div23Merged.validate({})
+    assert len(Div23Merged.devices) == 23
+
+
+def test_built_merged_slice_follows_the_template(tmp_path):
+    path = build("ulsca_div23_merged", tmp_path / "ulsca_div23_merged.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell("ulsca_div23_merged")
+    boundary = db.Region(cell.begin_shapes_rec(layout.layer(*layers["prBoundary"]))).bbox()
+    assert boundary.height() * layout.dbu == pytest.approx(template.height)
+    assert boundary.width() * layout.dbu == pytest.approx(18 * template.site_width)
+    labels = {shape.text.string for shape in cell.shapes(layout.layer(*layers["Metal1.text"])).each()}
+    labels |= {shape.text.string for shape in cell.shapes(layout.layer(*layers["Metal2.text"])).each()}
+    assert labels == {"CLK", "MC", "OUT", "VDD", "VSS"}
+
+
+def test_merged_slice_leaves_the_tracks_beside_clk_free(tmp_path):
+    path = build("ulsca_div23_merged", tmp_path / "ulsca_div23_merged.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    metal2 = db.Region(layout.cell("ulsca_div23_merged").begin_shapes_rec(layout.layer(*layers["Metal2"])))
+    width = round(18 * template.site_width / layout.dbu)
+    for track in (template.clk_track - 1, template.clk_track + 1):
+        y = round(template.track_y(track) / layout.dbu)
+        assert (metal2 & db.Region(db.Box(0, y - 100, width, y + 100))).is_empty()
+
+
+def test_merged_slice_does_not_fit_one_site_less(tmp_path, monkeypatch):
+    monkeypatch.setattr(Div23Merged, "sites", 17)
+    out = tmp_path / "out.gds"
+    with pytest.raises(LayoutError, match="does not fit 17 sites"):
+        build("ulsca_div23_merged", out)
     assert not out.exists()
