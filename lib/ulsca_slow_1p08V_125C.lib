@@ -113,6 +113,32 @@ library (ulsca_slow_1p08V_125C) {
     variable_1 : input_transition_time;
     index_1 ("0.01, 0.03253, 0.1058, 0.3443, 1.12");
   }
+  lu_table_template (delay_ulsca_div23_merged) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03568, 0.1273, 0.4541, 1.62");
+    index_2 ("1, 2.378, 5.657, 13.45, 32");
+  }
+  lu_table_template (constraint_ulsca_div23_merged) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.01, 0.1273, 1.62");
+    index_2 ("0.01, 0.1273, 1.62");
+  }
+  lu_table_template (pulse_ulsca_div23_merged) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.01, 0.1273, 1.62");
+  }
+  power_lut_template (energy_ulsca_div23_merged) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03568, 0.1273, 0.4541, 1.62");
+    index_2 ("1, 2.378, 5.657, 13.45, 32");
+  }
+  power_lut_template (pin_energy_ulsca_div23_merged) {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.03568, 0.1273, 0.4541, 1.62");
+  }
   cell (ulsca_tspc_dff) {
     area : 16.3296;
     cell_leakage_power : 4173.37;
@@ -817,6 +843,255 @@ library (ulsca_slow_1p08V_125C) {
             "13.5697, 13.5795, 13.5934, 13.6404, 13.7805", \
             "13.4185, 13.4285, 13.447, 13.4645, 13.5087", \
             "14.0353, 14.0526, 14.0759, 14.1062, 14.1369" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulsca_div23_merged) {
+    area : 32.6592;
+    cell_leakage_power : 6.37209e+06;
+    leakage_power () {
+      when : "!CLK & !MC & OUT";
+      value : 21565.2;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !MC & !OUT";
+      value : 12668.8;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & MC & OUT";
+      value : 15693.4;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & MC & !OUT";
+      value : 13225.2;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !MC & OUT";
+      value : 1470.06;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !MC & !OUT";
+      value : 1758.02;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & MC & OUT";
+      value : 5.09086e+07;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & MC & !OUT";
+      value : 1758.04;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    statetable ("CLK MC", "IQ1 IQ2") {
+      table : "R L : L L : L H, \
+               R L : L H : H H, \
+               R L : H L : L H, \
+               R L : H H : H L, \
+               R H : L L : L H, \
+               R H : L H : H L, \
+               R H : H L : L H, \
+               R H : H H : H L, \
+               ~R - : - - : N N";
+    }
+    pin (MC) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 2.31751;
+      rise_capacitance : 2.32798;
+      fall_capacitance : 2.30703;
+      max_transition : 1.62;
+      internal_power () {
+        related_pg_pin : VDD;
+        rise_power (pin_energy_ulsca_div23_merged) {
+          index_1 ("0.01, 0.03568, 0.1273, 0.4541, 1.62");
+          values ("-0.608203, -1.70695, -5.61823, -19.5298, -69.1008");
+        }
+        fall_power (pin_energy_ulsca_div23_merged) {
+          index_1 ("0.01, 0.03568, 0.1273, 0.4541, 1.62");
+          values ("1.48502, 1.97937, 3.86434, 10.7743, 35.5685");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_ulsca_div23_merged) {
+          index_1 ("0.01, 0.1273, 1.62");
+          index_2 ("0.01, 0.1273, 1.62");
+          values ( \
+            "0.147201, 0.200733, 0.388672", \
+            "0.179688, 0.232076, 0.416727", \
+            "0.354663, 0.404722, 0.580078" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        fall_constraint (constraint_ulsca_div23_merged) {
+          index_1 ("0.01, 0.1273, 1.62");
+          index_2 ("0.01, 0.1273, 1.62");
+          values ( \
+            "-0.0136068, -0.0598962, -0.183", \
+            "-0.0485645, -0.0970316, -0.231515", \
+            "-0.00647786, -0.0411582, -0.172852" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_ulsca_div23_merged) {
+          index_1 ("0.01, 0.1273, 1.62");
+          index_2 ("0.01, 0.1273, 1.62");
+          values ( \
+            "-0.0940104, -0.145693, -0.314176", \
+            "-0.134362, -0.186061, -0.353275", \
+            "-0.126318, -0.171493, -0.320801" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        fall_constraint (constraint_ulsca_div23_merged) {
+          index_1 ("0.01, 0.1273, 1.62");
+          index_2 ("0.01, 0.1273, 1.62");
+          values ( \
+            "0.0222656, 0.0712279, 0.246159", \
+            "0.0566585, 0.105034, 0.284678", \
+            "0.0259115, 0.0583075, 0.224121" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 9.79271;
+      rise_capacitance : 9.79689;
+      fall_capacitance : 9.78854;
+      max_transition : 1.62;
+      internal_power () {
+        related_pg_pin : VDD;
+        rise_power (pin_energy_ulsca_div23_merged) {
+          index_1 ("0.01, 0.03568, 0.1273, 0.4541, 1.62");
+          values ("-0.908212, -1.0442, -1.20936, -1.29691, -1.05482");
+        }
+        fall_power (pin_energy_ulsca_div23_merged) {
+          index_1 ("0.01, 0.03568, 0.1273, 0.4541, 1.62");
+          values ("10.8437, 11.6479, 14.52, 24.134, 56.1208");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_ulsca_div23_merged) {
+          index_1 ("0.01, 0.1273, 1.62");
+          values ("0.172917, 0.24011, 1.77317");
+        }
+        fall_constraint (pulse_ulsca_div23_merged) {
+          index_1 ("0.01, 0.1273, 1.62");
+          values ("0.104167, 0.178729, 1.50237");
+        }
+      }
+    }
+    pin (OUT) {
+      direction : output;
+      state_function : "IQ2";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 32;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (delay_ulsca_div23_merged) {
+          index_1 ("0.01, 0.03568, 0.1273, 0.4541, 1.62");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.150781, 0.159244, 0.177636, 0.217312, 0.307302", \
+            "0.163717, 0.17228, 0.190888, 0.230915, 0.321111", \
+            "0.204383, 0.212904, 0.231558, 0.27201, 0.362976", \
+            "0.3237, 0.33258, 0.351794, 0.393136, 0.484895", \
+            "0.515413, 0.528202, 0.553499, 0.600173, 0.692893" \
+          );
+        }
+        rise_transition (delay_ulsca_div23_merged) {
+          index_1 ("0.01, 0.03568, 0.1273, 0.4541, 1.62");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.062372, 0.071363, 0.092979, 0.146048, 0.273406", \
+            "0.063076, 0.07209, 0.093615, 0.146371, 0.273442", \
+            "0.064066, 0.072956, 0.094388, 0.14688, 0.273542", \
+            "0.071949, 0.079744, 0.099841, 0.150094, 0.274567", \
+            "0.126962, 0.131835, 0.144142, 0.181329, 0.28927" \
+          );
+        }
+        cell_fall (delay_ulsca_div23_merged) {
+          index_1 ("0.01, 0.03568, 0.1273, 0.4541, 1.62");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.185439, 0.193248, 0.210452, 0.248919, 0.337459", \
+            "0.199169, 0.206923, 0.224081, 0.262429, 0.350864", \
+            "0.240001, 0.247734, 0.264857, 0.303061, 0.391193", \
+            "0.335687, 0.343481, 0.360714, 0.398808, 0.48642", \
+            "0.520028, 0.527868, 0.545315, 0.583581, 0.671187" \
+          );
+        }
+        fall_transition (delay_ulsca_div23_merged) {
+          index_1 ("0.01, 0.03568, 0.1273, 0.4541, 1.62");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.053815, 0.061731, 0.08066, 0.126857, 0.240949", \
+            "0.053816, 0.061731, 0.080666, 0.126893, 0.241", \
+            "0.053853, 0.061759, 0.080683, 0.126957, 0.241074", \
+            "0.054695, 0.062623, 0.081329, 0.127514, 0.241465", \
+            "0.057248, 0.064973, 0.083535, 0.129173, 0.243048" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : VDD;
+        rise_power (energy_ulsca_div23_merged) {
+          index_1 ("0.01, 0.03568, 0.1273, 0.4541, 1.62");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.539751, 3.24162, -0.694976, 0.698527, -0.433944", \
+            "-3.50982, -1.05408, -4.09027, -0.586511, -0.674262", \
+            "-12.3647, -17.0685, -13.8595, -12.8137, -17.2078", \
+            "-57.3466, -58.4323, -49.6578, -52.6386, -56.3778", \
+            "-162.568, -165.636, -168.211, -180.257, -178.03" \
+          );
+        }
+        fall_power (energy_ulsca_div23_merged) {
+          index_1 ("0.01, 0.03568, 0.1273, 0.4541, 1.62");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "8.48232, 8.53899, 8.63727, 8.81637, 9.08866", \
+            "8.10667, 8.16016, 8.25426, 8.41984, 8.6821", \
+            "7.60213, 7.65327, 7.74195, 7.88626, 8.10802", \
+            "7.52208, 7.5728, 7.65931, 7.77995, 7.9162", \
+            "8.64394, 8.68085, 8.75137, 8.84549, 8.95393" \
           );
         }
       }

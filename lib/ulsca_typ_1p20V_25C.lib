@@ -113,6 +113,32 @@ library (ulsca_typ_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.01, 0.02921, 0.08532, 0.2492, 0.728");
   }
+  lu_table_template (delay_ulsca_div23_merged) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03118, 0.09721, 0.3031, 0.945");
+    index_2 ("1, 2.378, 5.657, 13.45, 32");
+  }
+  lu_table_template (constraint_ulsca_div23_merged) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.01, 0.09721, 0.945");
+    index_2 ("0.01, 0.09721, 0.945");
+  }
+  lu_table_template (pulse_ulsca_div23_merged) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.01, 0.09721, 0.945");
+  }
+  power_lut_template (energy_ulsca_div23_merged) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03118, 0.09721, 0.3031, 0.945");
+    index_2 ("1, 2.378, 5.657, 13.45, 32");
+  }
+  power_lut_template (pin_energy_ulsca_div23_merged) {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.03118, 0.09721, 0.3031, 0.945");
+  }
   cell (ulsca_tspc_dff) {
     area : 16.3296;
     cell_leakage_power : 3788.1;
@@ -817,6 +843,255 @@ library (ulsca_typ_1p20V_25C) {
             "16.719, 16.7355, 16.7657, 16.8421, 17.0269", \
             "16.773, 16.7887, 16.8153, 16.8474, 16.9109", \
             "17.8639, 17.8824, 17.9147, 17.9563, 18.0011" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulsca_div23_merged) {
+    area : 32.6592;
+    cell_leakage_power : 1.26569e+07;
+    leakage_power () {
+      when : "!CLK & !MC & OUT";
+      value : 18983;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !MC & !OUT";
+      value : 10782;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & MC & OUT";
+      value : 13093;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & MC & !OUT";
+      value : 11047.3;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !MC & OUT";
+      value : 233.007;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !MC & !OUT";
+      value : 278.257;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & MC & OUT";
+      value : 1.012e+08;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & MC & !OUT";
+      value : 278.254;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    statetable ("CLK MC", "IQ1 IQ2") {
+      table : "R L : L L : L H, \
+               R L : L H : H H, \
+               R L : H L : L H, \
+               R L : H H : H L, \
+               R H : L L : L H, \
+               R H : L H : H L, \
+               R H : H L : L H, \
+               R H : H H : H L, \
+               ~R - : - - : N N";
+    }
+    pin (MC) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 2.36328;
+      rise_capacitance : 2.37472;
+      fall_capacitance : 2.35185;
+      max_transition : 0.945;
+      internal_power () {
+        related_pg_pin : VDD;
+        rise_power (pin_energy_ulsca_div23_merged) {
+          index_1 ("0.01, 0.03118, 0.09721, 0.3031, 0.945");
+          values ("-1.67035, -3.49358, -9.15435, -26.7573, -81.5906");
+        }
+        fall_power (pin_energy_ulsca_div23_merged) {
+          index_1 ("0.01, 0.03118, 0.09721, 0.3031, 0.945");
+          values ("2.50822, 3.3601, 6.14156, 14.9879, 42.7146");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_ulsca_div23_merged) {
+          index_1 ("0.01, 0.09721, 0.945");
+          index_2 ("0.01, 0.09721, 0.945");
+          values ( \
+            "0.0927734, 0.127753, 0.208679", \
+            "0.117107, 0.151599, 0.230507", \
+            "0.201188, 0.235071, 0.311279" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        fall_constraint (constraint_ulsca_div23_merged) {
+          index_1 ("0.01, 0.09721, 0.945");
+          index_2 ("0.01, 0.09721, 0.945");
+          values ( \
+            "-0.0111328, -0.0410634, -0.0963135", \
+            "-0.0304173, -0.0631663, -0.125523", \
+            "0.0149821, -0.00798785, -0.0549316" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_ulsca_div23_merged) {
+          index_1 ("0.01, 0.09721, 0.945");
+          index_2 ("0.01, 0.09721, 0.945");
+          values ( \
+            "-0.058138, -0.0927728, -0.163733", \
+            "-0.0836476, -0.117309, -0.190567", \
+            "-0.0609985, -0.0901486, -0.146484" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        fall_constraint (constraint_ulsca_div23_merged) {
+          index_1 ("0.01, 0.09721, 0.945");
+          index_2 ("0.01, 0.09721, 0.945");
+          values ( \
+            "0.0173177, 0.0501886, 0.131628", \
+            "0.0365008, 0.0685806, 0.15291", \
+            "0, 0.0216813, 0.0952148" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 10.1039;
+      rise_capacitance : 10.1057;
+      fall_capacitance : 10.1022;
+      max_transition : 0.945;
+      internal_power () {
+        related_pg_pin : VDD;
+        rise_power (pin_energy_ulsca_div23_merged) {
+          index_1 ("0.01, 0.03118, 0.09721, 0.3031, 0.945");
+          values ("-1.21121, -1.40308, -1.59449, -1.68671, -1.37796");
+        }
+        fall_power (pin_energy_ulsca_div23_merged) {
+          index_1 ("0.01, 0.03118, 0.09721, 0.3031, 0.945");
+          values ("14.2992, 15.6065, 19.6112, 31.4281, 66.4005");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_ulsca_div23_merged) {
+          index_1 ("0.01, 0.09721, 0.945");
+          values ("0.108333, 0.159335, 1.43647");
+        }
+        fall_constraint (pulse_ulsca_div23_merged) {
+          index_1 ("0.01, 0.09721, 0.945");
+          values ("0.065625, 0.119099, 0.744971");
+        }
+      }
+    }
+    pin (OUT) {
+      direction : output;
+      state_function : "IQ2";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 32;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (delay_ulsca_div23_merged) {
+          index_1 ("0.01, 0.03118, 0.09721, 0.3031, 0.945");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.0942503, 0.0996813, 0.111493, 0.136959, 0.194548", \
+            "0.104046, 0.109512, 0.121431, 0.147126, 0.204899", \
+            "0.131601, 0.136996, 0.148884, 0.174779, 0.233197", \
+            "0.197864, 0.203573, 0.215903, 0.242274, 0.301129", \
+            "0.287268, 0.294967, 0.310343, 0.339307, 0.398197" \
+          );
+        }
+        rise_transition (delay_ulsca_div23_merged) {
+          index_1 ("0.01, 0.03118, 0.09721, 0.3031, 0.945");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.040543, 0.046366, 0.060456, 0.09491, 0.176638", \
+            "0.040936, 0.046767, 0.06082, 0.095096, 0.176622", \
+            "0.04138, 0.04718, 0.061138, 0.095322, 0.176659", \
+            "0.047531, 0.052542, 0.06513, 0.09782, 0.177559", \
+            "0.076997, 0.080338, 0.088815, 0.113935, 0.184791" \
+          );
+        }
+        cell_fall (delay_ulsca_div23_merged) {
+          index_1 ("0.01, 0.03118, 0.09721, 0.3031, 0.945");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.116385, 0.121158, 0.131646, 0.154835, 0.207707", \
+            "0.126591, 0.131339, 0.141768, 0.164872, 0.217685", \
+            "0.152209, 0.156958, 0.167409, 0.190428, 0.243056", \
+            "0.201531, 0.206303, 0.216783, 0.239807, 0.292105", \
+            "0.290636, 0.295492, 0.306052, 0.3291, 0.381443" \
+          );
+        }
+        fall_transition (delay_ulsca_div23_merged) {
+          index_1 ("0.01, 0.03118, 0.09721, 0.3031, 0.945");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "0.033566, 0.038267, 0.049496, 0.076973, 0.145312", \
+            "0.033565, 0.038262, 0.049496, 0.077, 0.145344", \
+            "0.033578, 0.038263, 0.049482, 0.077023, 0.145389", \
+            "0.034116, 0.038811, 0.050071, 0.077476, 0.145747", \
+            "0.035498, 0.040101, 0.051145, 0.078328, 0.146313" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : VDD;
+        rise_power (energy_ulsca_div23_merged) {
+          index_1 ("0.01, 0.03118, 0.09721, 0.3031, 0.945");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "-3.88785, -6.66806, 2.76125, -0.561284, 0.969752", \
+            "-5.08121, -5.8852, -7.1677, -1.78688, -8.88031", \
+            "-20.4815, -20.8133, -25.0172, -24.9302, -22.0592", \
+            "-79.1159, -79.08, -81.7879, -79.6027, -75.0047", \
+            "-185.196, -187.774, -196.48, -219.761, -216.745" \
+          );
+        }
+        fall_power (energy_ulsca_div23_merged) {
+          index_1 ("0.01, 0.03118, 0.09721, 0.3031, 0.945");
+          index_2 ("1, 2.378, 5.657, 13.45, 32");
+          values ( \
+            "10.3205, 10.3935, 10.5276, 10.7673, 11.1162", \
+            "9.81861, 9.88712, 10.0115, 10.2304, 10.5658", \
+            "9.24988, 9.32002, 9.44519, 9.64169, 9.92261", \
+            "9.3758, 9.44113, 9.55527, 9.71186, 9.88859", \
+            "11.0236, 11.0742, 11.1623, 11.2896, 11.4318" \
           );
         }
       }
