@@ -44,3 +44,16 @@ def test_missing_layout_is_refused(tmp_path):
 def test_committed_lef_matches_the_layout(gds, tmp_path):
     built = lef.write("ulsca_tspc_dff", gds, tmp_path / "ulsca_tspc_dff.lef", schematic)
     assert built.read_text() == (root / "cells/ulsca_tspc_dff/ulsca_tspc_dff.lef").read_text()
+
+
+def test_via1_cuts_sit_in_their_pin_or_in_the_obstructions(gds, tmp_path):
+    text = lef.write("ulsca_tspc_dff", gds, tmp_path / "d.lef", schematic).read_text()
+    layout = db.Layout()
+    layout.read(str(gds))
+    cuts = db.Region(layout.cell("ulsca_tspc_dff").begin_shapes_rec(layout.layer(*layers["Via1"])))
+    clk = text.split("PIN CLK")[1].split("END CLK")[0]
+    obstructions = text.split("  OBS")[1]
+    listed = clk.split("LAYER Via1 ;")[1].count("RECT") + obstructions.split("LAYER Via1 ;")[1].split("LAYER")[0].count("RECT")
+    assert "LAYER Via1 ;" in clk and listed == cuts.count()
+    for port in ("D", "QN", "VDD", "VSS"):
+        assert "LAYER Via1 ;" not in text.split(f"PIN {port}\n")[1].split(f"END {port}")[0]

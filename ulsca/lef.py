@@ -63,6 +63,16 @@ def pins_and_obstructions(layout, cell, path):
         rest = drawn - taken
         if not rest.is_empty():
             obstructions[metal] = rest
+
+    # a router that sees no cut in the abstract drops its own Via1 onto a pin beside the cell's, and the two merge
+    cuts = db.Region(cell.begin_shapes_rec(layout.layer(*layers["Via1"])))
+    for name, shapes in pins.items():
+        under = cuts.interacting(sum(shapes.values(), db.Region()))
+        if not under.is_empty():
+            shapes["Via1"] = under
+            cuts -= under
+    if not cuts.is_empty():
+        obstructions["Via1"] = cuts
     return boundary.bbox(), pins, obstructions
 
 

@@ -15,6 +15,9 @@ MACRO ulsca_div23_conv
     PORT
       LAYER Metal2 ;
         RECT 0.105 1.58 11.895 1.78 ;
+      LAYER Via1 ;
+        RECT 2.235 1.585 2.425 1.775 ;
+        RECT 9.15 1.585 9.34 1.775 ;
     END
   END CLK
   PIN MC
@@ -23,6 +26,8 @@ MACRO ulsca_div23_conv
     PORT
       LAYER Metal2 ;
         RECT 0.105 0.74 11.895 0.94 ;
+      LAYER Via1 ;
+        RECT 4.435 0.745 4.625 0.935 ;
     END
   END MC
   PIN OUT
@@ -35,6 +40,10 @@ MACRO ulsca_div23_conv
         RECT 11.245 2.665 11.405 3.03 ;
       LAYER Metal2 ;
         RECT 0.48 2.42 11.47 2.62 ;
+      LAYER Via1 ;
+        RECT 0.53 2.425 0.72 2.615 ;
+        RECT 5.7 2.425 5.89 2.615 ;
+        RECT 11.23 2.425 11.42 2.615 ;
     END
   END OUT
   PIN VDD
@@ -129,6 +138,13 @@ MACRO ulsca_div23_conv
       RECT 1.78 2.84 3.655 3.04 ;
       RECT 4.775 2.84 6.42 3.04 ;
       RECT 8.695 2.84 10.57 3.04 ;
+    LAYER Via1 ;
+      RECT 1.83 2.845 2.02 3.035 ;
+      RECT 3.415 2.845 3.605 3.035 ;
+      RECT 4.825 2.845 5.015 3.035 ;
+      RECT 6.18 2.845 6.37 3.035 ;
+      RECT 8.745 2.845 8.935 3.035 ;
+      RECT 10.33 2.845 10.52 3.035 ;
   END
 END ulsca_div23_conv
 

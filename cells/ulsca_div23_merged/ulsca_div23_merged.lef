@@ -15,6 +15,8 @@ MACRO ulsca_div23_merged
     PORT
       LAYER Metal2 ;
         RECT 0.105 1.58 8.535 1.78 ;
+      LAYER Via1 ;
+        RECT 2.235 1.585 2.425 1.775 ;
     END
   END CLK
   PIN MC
@@ -23,6 +25,8 @@ MACRO ulsca_div23_merged
     PORT
       LAYER Metal2 ;
         RECT 0.105 0.74 8.535 0.94 ;
+      LAYER Via1 ;
+        RECT 2.745 0.745 2.935 0.935 ;
     END
   END MC
   PIN OUT
@@ -35,6 +39,9 @@ MACRO ulsca_div23_merged
         RECT 8.27 2.665 8.43 3.03 ;
       LAYER Metal2 ;
         RECT 0.48 2.42 8.495 2.62 ;
+      LAYER Via1 ;
+        RECT 0.53 2.425 0.72 2.615 ;
+        RECT 8.255 2.425 8.445 2.615 ;
     END
   END OUT
   PIN VDD
@@ -111,6 +118,11 @@ MACRO ulsca_div23_merged
     LAYER Metal2 ;
       RECT 1.78 2.84 3.69 3.04 ;
       RECT 4.47 2.84 7.165 3.04 ;
+    LAYER Via1 ;
+      RECT 1.83 2.845 2.02 3.035 ;
+      RECT 3.45 2.845 3.64 3.035 ;
+      RECT 4.52 2.845 4.71 3.035 ;
+      RECT 6.925 2.845 7.115 3.035 ;
   END
 END ulsca_div23_merged
 

@@ -23,6 +23,9 @@ MACRO ulsca_etspc_dff
     PORT
       LAYER Metal2 ;
         RECT 0.105 1.58 3.735 1.78 ;
+      LAYER Via1 ;
+        RECT 0.5 1.585 0.69 1.775 ;
+        RECT 3.03 1.585 3.22 1.775 ;
     END
   END CLK
   PIN QN

@@ -23,6 +23,8 @@ MACRO ulsca_tspc_dff
     PORT
       LAYER Metal2 ;
         RECT 0.105 1.58 4.215 1.78 ;
+      LAYER Via1 ;
+        RECT 2.235 1.585 2.425 1.775 ;
     END
   END CLK
   PIN QN
@@ -78,6 +80,9 @@ MACRO ulsca_tspc_dff
       RECT 3.43 1.88 3.59 2.795 ;
     LAYER Metal2 ;
       RECT 1.78 2.84 3.655 3.04 ;
+    LAYER Via1 ;
+      RECT 1.83 2.845 2.02 3.035 ;
+      RECT 3.415 2.845 3.605 3.035 ;
   END
 END ulsca_tspc_dff
 
