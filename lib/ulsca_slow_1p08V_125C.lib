@@ -931,27 +931,23 @@ library (ulsca_slow_1p08V_125C) {
       }
       timing () {
         related_pin : "CLK";
-        timing_type : setup_rising;
+        timing_type : setup_falling;
         rise_constraint (constraint_ulsca_div23_merged) {
           index_1 ("0.01, 0.1273, 1.62");
           index_2 ("0.01, 0.1273, 1.62");
           values ( \
-            "0.147201, 0.200733, 0.388672", \
-            "0.179688, 0.232076, 0.416727", \
-            "0.354663, 0.404722, 0.580078" \
+            "-0.0259766, -0.0760843, -0.195955", \
+            "-0.061515, -0.112036, -0.245234", \
+            "-0.0275309, -0.0617373, -0.197754" \
           );
         }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : setup_falling;
         fall_constraint (constraint_ulsca_div23_merged) {
           index_1 ("0.01, 0.1273, 1.62");
           index_2 ("0.01, 0.1273, 1.62");
           values ( \
-            "-0.0136068, -0.0598962, -0.183", \
-            "-0.0485645, -0.0970316, -0.231515", \
-            "-0.00647786, -0.0411582, -0.172852" \
+            "-0.0259766, -0.0760843, -0.195955", \
+            "-0.061515, -0.112036, -0.245234", \
+            "-0.0275309, -0.0617373, -0.197754" \
           );
         }
       }
@@ -967,17 +963,13 @@ library (ulsca_slow_1p08V_125C) {
             "-0.126318, -0.171493, -0.320801" \
           );
         }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : hold_falling;
         fall_constraint (constraint_ulsca_div23_merged) {
           index_1 ("0.01, 0.1273, 1.62");
           index_2 ("0.01, 0.1273, 1.62");
           values ( \
-            "0.0222656, 0.0712279, 0.246159", \
-            "0.0566585, 0.105034, 0.284678", \
-            "0.0259115, 0.0583075, 0.224121" \
+            "-0.0940104, -0.145693, -0.314176", \
+            "-0.134362, -0.186061, -0.353275", \
+            "-0.126318, -0.171493, -0.320801" \
           );
         }
       }

@@ -931,27 +931,23 @@ library (ulsca_typ_1p20V_25C) {
       }
       timing () {
         related_pin : "CLK";
-        timing_type : setup_rising;
+        timing_type : setup_falling;
         rise_constraint (constraint_ulsca_div23_merged) {
           index_1 ("0.01, 0.09721, 0.945");
           index_2 ("0.01, 0.09721, 0.945");
           values ( \
-            "0.0927734, 0.127753, 0.208679", \
-            "0.117107, 0.151599, 0.230507", \
-            "0.201188, 0.235071, 0.311279" \
+            "-0.0185547, -0.0517094, -0.103805", \
+            "-0.0395425, -0.0739949, -0.133511", \
+            "0.0021403, -0.0216813, -0.0714111" \
           );
         }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : setup_falling;
         fall_constraint (constraint_ulsca_div23_merged) {
           index_1 ("0.01, 0.09721, 0.945");
           index_2 ("0.01, 0.09721, 0.945");
           values ( \
-            "-0.0111328, -0.0410634, -0.0963135", \
-            "-0.0304173, -0.0631663, -0.125523", \
-            "0.0149821, -0.00798785, -0.0549316" \
+            "-0.0185547, -0.0517094, -0.103805", \
+            "-0.0395425, -0.0739949, -0.133511", \
+            "0.0021403, -0.0216813, -0.0714111" \
           );
         }
       }
@@ -967,17 +963,13 @@ library (ulsca_typ_1p20V_25C) {
             "-0.0609985, -0.0901486, -0.146484" \
           );
         }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : hold_falling;
         fall_constraint (constraint_ulsca_div23_merged) {
           index_1 ("0.01, 0.09721, 0.945");
           index_2 ("0.01, 0.09721, 0.945");
           values ( \
-            "0.0173177, 0.0501886, 0.131628", \
-            "0.0365008, 0.0685806, 0.15291", \
-            "0, 0.0216813, 0.0952148" \
+            "-0.058138, -0.0927728, -0.163733", \
+            "-0.0836476, -0.117309, -0.190567", \
+            "-0.0609985, -0.0901486, -0.146484" \
           );
         }
       }

@@ -427,9 +427,9 @@ def test_keeps_fails_just_past_settling_and_glitch_margin():
     assert not characterise.keeps(bench, past, after, 0, glitches, ["q1_"])
 
 
-def stored_state(one):
+def stored_state(one, first="xdut.q1"):
     """The state that a trial's .ic sets: each flip-flop output is the complement of its data."""
-    return tuple(int(one.initial[net] < 0.6) for net in ("xdut.q1", "xdut.q2"))
+    return tuple(int(one.initial[net] < 0.6) for net in (first, "xdut.q2"))
 
 
 def test_prescaler_arc_takes_the_worst_state_in_either_order():
@@ -923,7 +923,9 @@ def test_merged_machine_follows_its_netlist_equations():
 def test_merged_mc_decides_only_after_out_rose():
     assert characterise.deciding_states(MERGED) == [(0, 1)]
     assert MERGED.next_state((1, 0), 0)[1] == 1 and MERGED.next_state((1, 0), 1)[1] == 1
-    assert MERGED.mode_fall_edge == "fall" and CONVENTIONAL.mode_fall_edge == "rise"
+    assert MERGED.window == {"setup": 0, "hold": 1} and CONVENTIONAL.window is None
+    assert characterise.clock_edge(MERGED, "setup") == "falling" and characterise.clock_edge(MERGED, "hold") == "rising"
+    assert characterise.clock_edge(CONVENTIONAL, "setup") == "rising" and characterise.clock_edge(characterise.CELLS["ulsca_tspc_dff"], "setup") == "rising"
 
 
 def test_merged_s3_shows_the_state_only_with_mc_low():
@@ -948,7 +950,7 @@ def constraint_run(kind_name, mode_edge, bench, boundary):
         seen.append(one)
         clocks = sorted(at for pin, at, _ in one.events if pin == "CLK")
         moves = [at for pin, at, _ in one.events if pin == "MC"]
-        timed = clocks[0]
+        timed = clocks[-2] if len(clocks) == 3 else clocks[0]
         if not moves:
             taken = captured
         else:
@@ -964,31 +966,52 @@ def constraint_run(kind_name, mode_edge, bench, boundary):
     return found["key"], seen
 
 
-def test_merged_mc_fall_is_timed_against_the_falling_clock():
+def test_merged_setup_is_timed_against_the_falling_clock():
     bench = merged_bench()
-    for kind_name, boundary in (("setup", 30e-12), ("hold", -20e-12), ("setup", -40e-12), ("hold", 25e-12)):
-        limit, seen = constraint_run(kind_name, 0, bench, boundary)
+    for boundary in (30e-12, -40e-12):
+        limit, seen = constraint_run("setup", MERGED.window["setup"], bench, boundary)
         assert limit == pytest.approx(boundary, abs=characterise.RESOLUTION)
         for one in seen:
-            assert one.start["CLK"] == 1 and not one.edges[:-len(one.events)]
+            # the predecessor (1, 0) is set with the clock high, the clock falls, and a rising edge stores (0, 1)
+            assert one.start["CLK"] == 1 and stored_state(one, "xdut.s3") == (1, 0)
             clocks = sorted(at for pin, at, _ in one.events if pin == "CLK")
-            assert len(clocks) == 2 and clocks[1] - clocks[0] == pytest.approx(characterise.STEP)
-            assert one.info["reference"] == clocks[1]
+            assert len(clocks) == 3 and one.events[0][0] == "CLK"
+            assert clocks[1] - clocks[0] == pytest.approx(characterise.STEP) and clocks[2] - clocks[1] == pytest.approx(characterise.STEP)
+            assert one.info["reference"] == clocks[2]
 
 
-def test_merged_mc_rise_is_timed_against_the_rising_clock():
+def test_merged_hold_is_timed_against_the_rising_clock():
     bench = merged_bench()
-    limit, seen = constraint_run("setup", 1, bench, 45e-12)
-    assert limit == pytest.approx(45e-12, abs=characterise.RESOLUTION)
-    assert all(one.start["CLK"] == 1 and len([pin for pin, _, _ in one.events if pin == "CLK"]) == 1 for one in seen)
-    assert all(one.edges[0][0] == "CLK" for one in seen)
+    for boundary in (-20e-12, 25e-12):
+        limit, seen = constraint_run("hold", MERGED.window["hold"], bench, boundary)
+        assert limit == pytest.approx(boundary, abs=characterise.RESOLUTION)
+        assert all(one.start["CLK"] == 1 and len([pin for pin, _, _ in one.events if pin == "CLK"]) == 1 for one in seen)
+        assert all(one.edges[0][0] == "CLK" and stored_state(one, "xdut.s3") == (0, 1) for one in seen)
+
+
+def test_slow_clock_stretches_the_falling_setup_trial():
+    bench = merged_bench()
+    seen = []
+
+    def respond(one):
+        seen.append(one)
+        return {"lo": 1.2, "hi": 1.2, "fin": 1.2} | {key: None for key in ("d1", "dn", "a1", "an", "b1", "bn")}
+
+    slew = 1.5e-9
+    try:
+        drive(characterise.prescaler_constraint_task(bench, "setup", 0, slew, 20e-12, {}, "key"), respond)
+    except characterise.CharacteriseError:
+        pass
+    clocks = sorted(at for pin, at, _ in seen[0].events if pin == "CLK")
+    assert clocks[1] - clocks[0] == pytest.approx(characterise.ramp(slew) + characterise.STEP / 2)
+    assert clocks[2] - clocks[1] == pytest.approx(characterise.ramp(slew) + characterise.STEP / 2)
 
 
 def synthetic_merged_entry():
     entry = synthetic_prescaler_entry()
     entry["kind"] = MERGED
-    entry["setup"] = {"rise": [[140e-12] * 3] * 3, "fall": [[60e-12] * 3] * 3}
-    entry["hold"] = {"rise": [[-30e-12] * 3] * 3, "fall": [[25e-12] * 3] * 3}
+    entry["setup"] = {edge: [[60e-12] * 3] * 3 for edge in ("rise", "fall")}
+    entry["hold"] = {edge: [[-30e-12] * 3] * 3 for edge in ("rise", "fall")}
     return entry
 
 
@@ -996,20 +1019,30 @@ def merged_liberty_text():
     return liberty.write(characterise.library_group(corner(), {"ulsca_div23_merged": synthetic_merged_entry()})) + "\n"
 
 
-def test_merged_liberty_times_an_mc_fall_against_the_falling_clock():
+def test_merged_liberty_states_the_mc_window():
     cell = liberty.parse(merged_liberty_text()).first("cell", "ulsca_div23_merged")
     timings = {group.get("timing_type"): group for group in cell.first("pin", "MC").all("timing")}
-    assert sorted(timings) == ["hold_falling", "hold_rising", "setup_falling", "setup_rising"]
-    for timing_type, edge, value in (("setup_rising", "rise", 0.14), ("setup_falling", "fall", 0.06),
-                                     ("hold_rising", "rise", -0.03), ("hold_falling", "fall", 0.025)):
+    assert sorted(timings) == ["hold_rising", "setup_falling"]
+    for timing_type, value in (("setup_falling", 0.06), ("hold_rising", -0.03)):
         group = timings[timing_type]
         assert group.get("related_pin") == "CLK"
-        assert group.table(f"{edge}_constraint")[2][1][1] == pytest.approx(value, rel=1e-6, abs=0)
-        other = "fall" if edge == "rise" else "rise"
-        assert group.table(f"{other}_constraint") is None
+        for edge in ("rise", "fall"):
+            assert group.table(f"{edge}_constraint")[2][1][1] == pytest.approx(value, rel=1e-6, abs=0)
     rows = cell.first("statetable").get("table").split(",\n")
     assert rows[:4] == ["R L : L L : L H", "R L : L H : H H", "R L : H L : L H", "R L : H H : H L"]
     assert rows[4:8] == ["R H : L L : L H", "R H : L H : H L", "R H : H L : L H", "R H : H H : H L"]
+
+
+def test_window_entry_takes_each_side_from_its_own_mc_edge():
+    results = {"constraint_slews": [1e-11, 1e-10, 1e-9], "limit": 1e-9, "slews": [1e-11], "loads": [1e-15], "arcs": {}, "inputs": {},
+               "leakage": {}, "pulse": {(high, i, 0): 50e-12 for high in (True, False) for i in range(3)}}
+    results["setup"] = {(0, i, j): (10 * i + j) * 1e-12 for i in range(3) for j in range(3)} | {(1, 1, 1): 99e-12}
+    results["hold"] = {(1, i, j): -(10 * i + j) * 1e-12 for i in range(3) for j in range(3)} | {(0, 1, 1): 99e-12}
+    entry = characterise.entry_for(MERGED, 1.0, results)
+    assert entry["setup"]["rise"] == entry["setup"]["fall"] == [[(10 * i + j) * 1e-12 for j in range(3)] for i in range(3)]
+    assert entry["hold"]["rise"] == entry["hold"]["fall"] == [[-(10 * i + j) * 1e-12 for j in range(3)] for i in range(3)]
+    with pytest.raises(KeyError):
+        characterise.entry_for(MERGED, 1.0, {**results, "setup": {(1, i, j): 0.0 for i in range(3) for j in range(3)}})
 
 
 def test_conventional_liberty_times_both_mc_edges_against_the_rising_clock():

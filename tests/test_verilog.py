@@ -156,8 +156,8 @@ endmodule
 
 def test_merged_model_keeps_its_mc_window():
     text = written_merged()
-    assert "$setuphold(posedge CLK, posedge MC, 0.140, -0.030);" in text
-    assert "$setuphold(negedge CLK, negedge MC, 0.060, 0.025);" in text
+    assert "$setup(MC, negedge CLK, 0.060);" in text and "$hold(posedge CLK, MC, -0.030);" in text
+    assert "$setuphold" not in text
     assert "localparam real SETUP = 0.060;" in text and "localparam real HOLD = -0.030;" in text
     assert "IQ2 <= moved ? 1'bx : ~IQ2 | ~IQ1 & ~MC;" in text
 

@@ -211,10 +211,12 @@ class Prescaler:
         return tuple(sorted({self.next_state(state, mode) for state in ((0, 0), (0, 1), (1, 0), (1, 1)) for mode in (0, 1)}))
 
     @property
-    def mode_fall_edge(self):
-        """The clock edge that a fall of MC is timed against. A merged cell's S3, once pulled low by MC while the clock
-        is low, stays low until the next rising edge, so MC must fall before the clock falls."""
-        return "fall" if self.merged else "rise"
+    def window(self):
+        """{'setup': MC edge, 'hold': MC edge} of a cell whose MC must stand still from a setup before the clock's fall
+        to a hold after the next rise, naming the MC edge that sets each side of that window, or None where MC is
+        sampled at the rising edge alone. A merged cell's S3, once pulled low by MC while the clock is low, stays low
+        until the next rising edge, so a fall of MC sets the window's lead and a rise its trail."""
+        return {"setup": 0, "hold": 1} if self.merged else None
 
     def shown(self, mode):
         """The flip-flop outputs that show the stored state under this mode; MC = 1 holds a merged cell's S3 low."""
@@ -1175,25 +1177,34 @@ def prescaler_constraint_task(bench, kind_name, mode_edge, clock_slew, mode_slew
     """Setup or hold of an MC edge against the clock edge that times it, in each state where MC decides the output's
     next level, by the flip-flop's rule: where the output switches, its delay is pushed out by at most PUSH_OUT, and
     where it stands, its glitch grows by at most GLITCH_MARGIN. The worst of those states. An edge timed against the
-    falling clock starts with the clock high, and the clock rises to store STEP after it falls."""
+    falling clock follows a rising edge that stores the state from its predecessor, as in operation, since a state set
+    by .ic leaves a merged cell's S3 below the level that its fight reaches. The clock then stays high, and after its
+    fall low, for STEP or half a STEP past the end of a ramp where that is longer, and rises to store again."""
     kind, load = bench.kind, bench.kind.loads[0]
     captured = mode_edge if kind_name == "setup" else 1 - mode_edge
-    falling = not mode_edge and kind.mode_fall_edge == "fall"
-    clock_edges = [(kind.clock, 0.0, clock_slew)] + [(kind.clock, STEP, clock_slew)] * falling
+    falling = kind.window is not None and kind_name == "setup"
+    phase = max(STEP, ramp(clock_slew) + STEP / 2)
+    clock_edges = [(kind.clock, 0.0, clock_slew)] + [(kind.clock, phase, clock_slew)] * falling
+    storing = [(kind.clock, -phase, clock_slew)] if falling else []
     limits = []
     for state in deciding_states(kind):
         expected = kind.next_state(state, captured)[1]
         switching = expected != state[1]
         what = (f"{bench.cell} at {bench.corner.name}: the {kind_name} of {kind.mode} {('fall', 'rise')[mode_edge]} "
                 f"against the {'falling' if falling else 'rising'} clock from state {state}")
+        start = state
+        if falling:
+            before = [earlier for earlier in kind.reachable if all(kind.next_state(earlier, mode) == state for mode in (0, 1))]
+            if not before:
+                raise CharacteriseError(f"{what}: no state leads to it with MC at either level")
+            start = before[0]
 
-        def make(gap, state=state, expected=expected, switching=switching):
-            if kind_name == "setup":
-                events = [(kind.mode, 0.0, mode_slew)] + [(pin, gap + at, slew) for pin, at, slew in clock_edges]
-            else:
-                events = clock_edges + [(kind.mode, gap, mode_slew)]
-            one = prescaler_trial(bench, state, int(falling), 1 - mode_edge, events, load)
-            since = min(at - ramp(slew) / 2 for _, at, slew in one.events)
+        def make(gap, start=start, expected=expected, switching=switching):
+            shift, mode_at = (gap, 0.0) if kind_name == "setup" else (0.0, gap)
+            early = [(pin, shift + at, slew) for pin, at, slew in storing]
+            timed = [(pin, shift + at, slew) for pin, at, slew in clock_edges] + [(kind.mode, mode_at, mode_slew)]
+            one = prescaler_trial(bench, start, 0, 1 - mode_edge, early + timed, load)
+            since = min(at - ramp(slew) / 2 for _, at, slew in one.events[len(early):])
             one.info = {"reference": max(at for pin, at, _ in one.events if pin == kind.clock)}
             level_measures(bench, one, since)
             if switching:
@@ -1201,9 +1212,9 @@ def prescaler_constraint_task(bench, kind_name, mode_edge, clock_slew, mode_slew
                 one.optional |= {"d1", "dn", "a1", "an", "b1", "bn"}
             return [(bench, one)]
 
-        reference = prescaler_trial(bench, state, int(falling), captured, clock_edges, load)
+        reference = prescaler_trial(bench, start, 0, captured, storing + clock_edges, load)
         reference.info = {"reference": reference.events[-1][1]}
-        since = reference.events[0][1] - ramp(clock_slew) / 2
+        since = reference.events[len(storing)][1] - ramp(clock_slew) / 2
         level_measures(bench, reference, since)
         edge_measures(bench, reference, expected, since)
         reference.optional |= {"d1", "dn", "a1", "an", "b1", "bn"}
@@ -1350,14 +1361,11 @@ def cell_group(name, cell):
 
     data = input_pin(kind.constrained, False)
     for kind_name in ("setup", "hold"):
-        timings = {}
+        timing = Group("timing").set("related_pin", Quoted(kind.clock)).set("timing_type", f"{kind_name}_{clock_edge(kind, kind_name)}")
         for edge in ("rise", "fall"):
-            timing_type = f"{kind_name}_{'falling' if constraint_edge(kind, edge) == 'fall' else 'rising'}"
-            if timing_type not in timings:
-                timings[timing_type] = Group("timing").set("related_pin", Quoted(kind.clock)).set("timing_type", timing_type)
-            timings[timing_type].add(table_group(f"{edge}_constraint", f"constraint_{name}", [ns(slew) for slew in constraint_slews],
-                                                 cell[kind_name][edge], [ns(slew) for slew in constraint_slews]))
-        data.add(*timings.values())
+            timing.add(table_group(f"{edge}_constraint", f"constraint_{name}", [ns(slew) for slew in constraint_slews],
+                                   cell[kind_name][edge], [ns(slew) for slew in constraint_slews]))
+        data.add(timing)
     clock = input_pin(kind.clock, True)
     pulse = Group("timing").set("related_pin", Quoted(kind.clock)).set("timing_type", "min_pulse_width")
     for edge, level in (("rise", "high"), ("fall", "low")):
@@ -1378,10 +1386,10 @@ def cell_group(name, cell):
     return group
 
 
-def constraint_edge(kind, edge):
-    """The clock edge that a constrained input's edge is timed against: a merged prescaler's MC fall is timed against
-    the falling clock, every other against the rising clock."""
-    return kind.mode_fall_edge if isinstance(kind, Prescaler) and edge == "fall" else "rise"
+def clock_edge(kind, kind_name):
+    """The clock edge that a setup or hold is timed against: a windowed prescaler's setup against the falling clock,
+    which opens its window, every other against the rising clock."""
+    return "falling" if isinstance(kind, Prescaler) and kind.window is not None and kind_name == "setup" else "rising"
 
 
 def storage_group(kind):
@@ -1552,7 +1560,7 @@ def prescaler_tasks(bench, results):
     tasks = [prescaler_arc_task(bench, edge, slews, loads, results["arcs"]) for edge in (0, 1)]
     tasks += [prescaler_input_task(bench, slews, results["inputs"]), prescaler_leakage_task(bench, results["leakage"])]
     for kind_name in ("setup", "hold"):
-        for mode_edge in (0, 1):
+        for mode_edge in (bench.kind.window[kind_name],) if bench.kind.window else (0, 1):
             for i, clock_slew in enumerate(constraint_slews):
                 for j, mode_slew in enumerate(constraint_slews):
                     tasks.append(prescaler_constraint_task(bench, kind_name, mode_edge, clock_slew, mode_slew, results[kind_name], (mode_edge, i, j)))
@@ -1569,8 +1577,11 @@ def entry_for(kind, area, results):
     entry = {"kind": kind, "area": area, "max_transition": results["limit"], "slews": results["slews"], "loads": results["loads"],
              "constraint_slews": results["constraint_slews"], "arcs": results["arcs"], "inputs": results["inputs"],
              "leakage": results["leakage"]}
+    window = kind.window if isinstance(kind, Prescaler) else None
     for kind_name in ("setup", "hold"):
-        entry[kind_name] = {edge: constraint_table({key[1:]: value for key, value in results[kind_name].items() if key[0] == data_edge}, count)
+        # a window holds for both MC edges, with the figure of the edge that sets its side
+        entry[kind_name] = {edge: constraint_table({key[1:]: value for key, value in results[kind_name].items()
+                                                    if key[0] == (window[kind_name] if window else data_edge)}, count)
                             for edge, data_edge in (("rise", 1), ("fall", 0))}
     entry["pulse"] = {level: pulse_row(results["pulse"], high, count) for level, high in (("high", True), ("low", False))}
     return entry
