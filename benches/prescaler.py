@@ -148,22 +148,25 @@ def corner_library(name):
     return characterise.ROOT / "lib" / f"{chosen[0].library}.lib"
 
 
+limit_tables = {"setup": ("setup_falling", "fall_constraint"), "hold": ("hold_rising", "rise_constraint")}
+
+
 def window_limits(conditions, divider, path=None):
-    """(setup of an MC fall before the CLK fall, hold of an MC rise after the CLK rise) in seconds, from the Liberty of
-    the run's corner at the bench's CLK and MC slews."""
+    """{'setup': seconds, 'hold': seconds} of the MC window, the setup of an MC fall before the CLK fall and the hold of
+    an MC rise after the CLK rise, from the Liberty of the run's corner at the bench's CLK and MC slews."""
     path = path or corner_library(conditions.corner)
     try:
         _, cell = liberty.read_cell(path, divider.cell)
     except liberty.LibertyError as error:
         raise bench.BenchError(str(error)) from None
     timings = {group.get("timing_type"): group for group in (cell.first("pin", divider.kind.mode).all("timing") if cell.first("pin", divider.kind.mode) else [])}
-    found = []
-    for timing_type, table in (("setup_falling", "fall_constraint"), ("hold_rising", "rise_constraint")):
+    found = {}
+    for name, (timing_type, table) in limit_tables.items():
         entry = timings.get(timing_type) and timings[timing_type].table(table)
         if not entry:
             raise bench.BenchError(f"{path}: {divider.cell} has no {timing_type} {table} of {divider.kind.mode}")
-        found.append(interpolate(entry, sine_slew(frequency) * 1e9, 0.6 * mode_edge * 1e9) * 1e-9)
-    return tuple(found)
+        found[name] = interpolate(entry, sine_slew(frequency) * 1e9, 0.6 * mode_edge * 1e9) * 1e-9
+    return found
 
 
 @dataclasses.dataclass(frozen=True)
@@ -242,26 +245,29 @@ def mc_points(edges, vdd):
     return tuple(points)
 
 
-def window_cases(waves, vdd, plan, verdicts, setup, hold):
+def window_cases(waves, vdd, plan, verdicts, limits):
     """The window runs of a merged cell, placed from the mode run's OUT rises: an MC fall window_margin ahead of the
-    Liberty setup before the CLK fall after an OUT rise, an MC rise window_margin past the Liberty hold after the next
-    CLK rise, and an MC fall in the middle of the CLK low phase, inside the window."""
-    period, time, output = plan.period, waves.time, waves["v(out)"]
+    Liberty setup before the CLK fall that follows an OUT rise, an MC rise window_margin past the Liberty hold after the
+    next CLK rise, and an MC fall in the middle of the CLK low phase, inside the window, which is only reported."""
+    period, time, output, margin = plan.period, waves.time, waves["v(out)"], window_margin
     cases = []
+
+    def case(name, edges, begin, clock, expected, modes, text):
+        stop = begin + (sum(expected) + ratios["div3"] + 0.5) * period
+        cases.append(WindowCase(name, mc_points(edges, vdd), begin, clock, tuple(expected), tuple(modes), stop, text))
+
     begin, clock = deciding_rise(output, time, vdd, verdicts["div2"].start + 2 * period, plan.switch - 4 * period, period)
     fall = clock + period / 2
-    stop = begin + (ratios["div3"] * (window_periods + 1) + 0.5) * period
-    cases.append(WindowCase("setup", mc_points([fall - setup - window_margin], vdd), begin, clock, (3,) * window_periods,
-                            ("div3",) * window_periods, stop,
-                            f"MC falls {window_margin * 1e12:.0f} ps ahead of the Liberty setup of {setup * 1e12:.1f} ps before the CLK fall at {fall * 1e9:.3f} ns"))
-    cases.append(WindowCase("inside", mc_points([fall + period / 4], vdd), begin, clock, (), (), stop,
-                            f"MC falls {period / 4 * 1e12:.0f} ps after the CLK fall at {fall * 1e9:.3f} ns"))
+    at = f"the CLK fall at {fall * 1e9:.3f} ns"
+    case("setup", [fall - limits["setup"] - margin], begin, clock, (3,) * window_periods, ("div3",) * window_periods,
+         f"MC falls {margin * 1e12:.0f} ps ahead of the Liberty setup of {limits['setup'] * 1e12:.1f} ps before {at}")
+    case("inside", [fall + period / 4], begin, clock, (), (), f"MC falls {period / 4 * 1e12:.0f} ps after {at}")
+
     begin, clock = deciding_rise(output, time, vdd, verdicts["div3"].start + 3 * period, verdicts["div3"].stop, period)
     rise = clock + period
-    stop = begin + (ratios["div3"] + ratios["div2"] * (window_periods + 1) + 0.5) * period
-    cases.append(WindowCase("hold", mc_points([plan.switch + mode_edge / 2, rise + hold + window_margin], vdd), begin, clock,
-                            (3,) + (2,) * window_periods, ("div3",) + ("div2",) * window_periods, stop,
-                            f"MC rises {window_margin * 1e12:.0f} ps past the Liberty hold of {hold * 1e12:.1f} ps after the CLK rise at {rise * 1e9:.3f} ns"))
+    case("hold", [plan.switch + mode_edge / 2, rise + limits["hold"] + margin], begin, clock, (3,) + (2,) * window_periods,
+         ("div3",) + ("div2",) * window_periods,
+         f"MC rises {margin * 1e12:.0f} ps past the Liberty hold of {limits['hold'] * 1e12:.1f} ps after the CLK rise at {rise * 1e9:.3f} ns")
     return cases
 
 
@@ -277,7 +283,7 @@ def contention_nets(conditions, divider):
     return {role: words[net.lower()] for role, net in nets.items()}
 
 
-fight_phase = 0.6
+fight_phase = 0.7
 
 
 @dataclasses.dataclass(frozen=True)
@@ -373,8 +379,8 @@ def mode_bench(conditions, divider):
 
     windows = []
     if merged and first.passed:
-        setup, hold = window_limits(conditions, divider)
-        for case in window_cases(waves, conditions.vdd, plan, first.verdicts, setup, hold):
+        limits = window_limits(conditions, divider)
+        for case in window_cases(waves, conditions.vdd, plan, first.verdicts, limits):
             run = bench.Transient(f"window_{case.name}", circuit(divider, sine, case.source()), case.stop,
                                   sine.period / bench.samples_per_period, ("v(clk)", "v(mc)", "v(out)"))
             windows.append(case.judge(bench.simulate(conditions, run), conditions.vdd, sine.level))

@@ -4,7 +4,7 @@ import pytest
 
 from ulsca import contention_check, hand_power
 
-line = ("contention: at 60 % of the 22 input periods with S2A low, S3 at {level} mV with S2A at -80.4 mV, and the supply "
+line = ("contention: at 70 % of the 22 input periods with S2A low, S3 at {level} mV with S2A at -80.4 mV, and the supply "
         "current less that of the 23 others: {current} uA; S3's highest level while CLK is high in those periods: 624.3 mV")
 
 

@@ -726,12 +726,12 @@ def test_sine_slew_at_1_ghz():
     assert prescaler.sine_slew(1e9) == pytest.approx(204.8e-12, rel=1e-3)
 
 
-def merged_liberty(tmp_path, setup=60e-12, hold=-30e-12):
+def merged_liberty(tmp_path, setup=61e-12, hold=-33e-12):
     from test_characterise import corner, synthetic_merged_entry
     from ulsca import characterise, liberty
     entry = synthetic_merged_entry()
-    entry["setup"]["fall"] = [[setup] * 3] * 3
-    entry["hold"]["rise"] = [[hold] * 3] * 3
+    entry["setup"] = {edge: [[setup] * 3] * 3 for edge in ("rise", "fall")}
+    entry["hold"] = {edge: [[hold] * 3] * 3 for edge in ("rise", "fall")}
     path = tmp_path / "merged.lib"
     path.write_text(liberty.write(characterise.library_group(corner(), {"ulsca_div23_merged": entry})) + "\n")
     return path
@@ -739,19 +739,23 @@ def merged_liberty(tmp_path, setup=60e-12, hold=-30e-12):
 
 def test_window_limits_come_from_the_liberty_of_the_corner(tmp_path):
     path = merged_liberty(tmp_path, 61e-12, -33e-12)
-    setup, hold = prescaler.window_limits(conditions(tmp_path / "tt"), prescaler.divider("ulsca_div23_merged"), path)
-    assert setup == pytest.approx(61e-12, rel=1e-6) and hold == pytest.approx(-33e-12, rel=1e-6)
+    found = prescaler.window_limits(conditions(tmp_path / "tt"), prescaler.divider("ulsca_div23_merged"), path)
+    assert found == pytest.approx({"setup": 61e-12, "hold": -33e-12}, rel=1e-6)
     assert prescaler.corner_library("tt") == root / "lib/ulsca_typ_1p20V_25C.lib"
     assert prescaler.corner_library("ss") == root / "lib/ulsca_slow_1p08V_125C.lib"
     with pytest.raises(bench.BenchError, match="no corner nokit"):
         prescaler.corner_library("nokit")
 
 
-def test_window_limits_refuse_a_liberty_without_the_falling_setup(tmp_path):
+@pytest.mark.parametrize("timing_type", ["setup_falling", "hold_rising"])
+def test_window_limits_refuse_a_liberty_without_one_of_them(tmp_path, timing_type):
     path = merged_liberty(tmp_path)
-    path.write_text(path.read_text().replace("setup_falling", "setup_rising"))
-    with pytest.raises(bench.BenchError, match="no setup_falling fall_constraint of MC"):
+    path.write_text(path.read_text().replace(f"timing_type : {timing_type};", "timing_type : recovery_rising;"))
+    with pytest.raises(bench.BenchError, match=f"no {timing_type} "):
         prescaler.window_limits(conditions(tmp_path / "tt"), prescaler.divider("ulsca_div23_merged"), path)
+
+
+def test_window_limits_refuse_a_missing_liberty(tmp_path):
     with pytest.raises(bench.BenchError, match="no Liberty file"):
         prescaler.window_limits(conditions(tmp_path / "tt"), prescaler.divider("ulsca_div23_merged"), tmp_path / "none.lib")
 
@@ -771,22 +775,24 @@ def test_deciding_rise_finds_the_first_out_rise_and_its_clock_edge():
 def test_window_cases_sit_outside_the_liberty_window_by_the_margin():
     waves = mode_waves(exact2, exact3, delay=0.15)
     result = prescaler.mode_result(waves, vdd, plan, vdd / 2)
-    setup, hold = 70e-12, -20e-12
-    cases = {case.name: case for case in prescaler.window_cases(waves, vdd, plan, result.verdicts, setup, hold)}
+    cases = {case.name: case for case in prescaler.window_cases(waves, vdd, plan, result.verdicts, {"setup": 70e-12, "hold": -20e-12})}
     assert sorted(cases) == ["hold", "inside", "setup"]
 
     def crossings(case):
         return [(begin + end) / 2 for (begin, _), (end, _) in zip(case.points[1::2], case.points[2::2])]
 
+    margin = prescaler.window_margin
     fall = cases["setup"].clock_rise + period / 2
-    assert crossings(cases["setup"]) == pytest.approx([fall - setup - prescaler.window_margin], abs=1e-15)
+    assert crossings(cases["setup"]) == pytest.approx([fall - 70e-12 - margin], abs=1e-15)
     assert crossings(cases["inside"]) == pytest.approx([fall + period / 4], abs=1e-15)
     assert cases["setup"].clock_rise < cases["setup"].begin < fall
     assert cases["setup"].begin >= result.verdicts["div2"].start + 2 * period
     rise = cases["hold"].clock_rise + period
-    assert crossings(cases["hold"]) == pytest.approx([plan.switch + prescaler.mode_edge / 2, rise + hold + prescaler.window_margin], abs=1e-15)
+    assert crossings(cases["hold"]) == pytest.approx([plan.switch + prescaler.mode_edge / 2, rise - 20e-12 + margin], abs=1e-15)
     assert cases["hold"].begin >= result.verdicts["div3"].start + 3 * period
     assert cases["setup"].expected == (3, 3, 3) and cases["hold"].expected == (3, 2, 2, 2) and cases["inside"].expected == ()
+    assert cases["hold"].modes == ("div3", "div2", "div2", "div2")
+    assert all(case.stop >= case.begin + (sum(case.expected) + 3) * period for case in cases.values())
     assert cases["setup"].source().startswith("vmc mc 0 pwl(0 1.2 ")
 
 

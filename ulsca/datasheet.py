@@ -58,6 +58,8 @@ about = {
 constraint_labels = (("setup_rising", "setup"), ("setup_falling", "setup before the CLK fall"),
                      ("hold_rising", "hold"), ("hold_falling", "hold after the CLK fall"))
 loop_frequencies = (1e9, 2e9, 3e9)
+window_figures = (("MC setup before the CLK fall (the window's lead)", "setup_falling", "fall_constraint"),
+                  ("MC hold after the CLK rise (the window's trail)", "hold_rising", "rise_constraint"))
 
 
 class DatasheetError(RuntimeError):
@@ -242,8 +244,9 @@ def fmax_values(name):
 
 def window_lines(name, groups):
     """The MC window: its Liberty figures, the mode bench's runs at its edges, and the longest MC loop delay."""
-    setups = {corner: max(max(row) for row in constraint_table(group, "setup_falling", "fall_constraint")[2]) for corner, (_, group) in groups.items()}
-    holds = {corner: max(max(row) for row in constraint_table(group, "hold_rising", "rise_constraint")[2]) for corner, (_, group) in groups.items()}
+    figures = {label: {corner: max(max(row) for row in constraint_table(group, kind, table)[2]) for corner, (_, group) in groups.items()}
+               for label, kind, table in window_figures}
+    setups = figures[window_figures[0][0]]
     delays = {}
     for corner, (_, group) in groups.items():
         timing = next(t for t in group.first("pin", "OUT").all("timing") if t.get("timing_type") == "rising_edge")
@@ -252,12 +255,12 @@ def window_lines(name, groups):
              "S3 is pulled low by the MC NMOS, and once CLK falls nothing raises it until the next rising edge. A fall of MC "
              "while CLK is low is therefore not seen in that cycle, and the cell divides by 2 where the statetable divides by 3. "
              "In the state that follows a rise of OUT, MC must settle before the CLK fall and hold through the next rising edge. "
-             "The Liberty times an MC fall against the falling CLK (setup_falling and hold_falling) and an MC rise against the "
-             "rising CLK (setup_rising and hold_rising). The Verilog model makes OUT unknown when MC moves from the setup before "
-             "the CLK fall to the hold after the next rise.", "",
-             "| figure | tt | ss |", "|---|---|---|",
-             f"| MC fall setup before the CLK fall, largest over the slews (ns) | {setups['tt']:.4g} | {setups['ss']:.4g} |",
-             f"| MC rise hold after the CLK rise, largest over the slews (ns) | {holds['tt']:.4g} | {holds['ss']:.4g} |",
+             "The Liberty states this window for both MC edges: setup_falling gives its lead, the setup of an MC fall before "
+             "the CLK fall, and hold_rising its trail, the hold of an MC rise after the CLK rise. Each is the figure of the "
+             "MC edge that sets that side of the window, and it is taken for the other edge too, which needs less. The "
+             "Verilog model makes OUT unknown when MC moves inside the window.", "",
+             "| figure, largest over the slews (ns) | tt | ss |", "|---|---|---|",
+             *(f"| {label} | {values['tt']:.4g} | {values['ss']:.4g} |" for label, values in figures.items()),
              f"| CLK to OUT rise delay, middle of the table (ns) | {delays['tt']:.4g} | {delays['ss']:.4g} |", ""]
     fmax = fmax_values(name)
     frequencies = sorted(set(loop_frequencies) | {value * 1e9 for (mode, corner), value in fmax.items()})
@@ -271,11 +274,11 @@ def window_lines(name, groups):
         cells = [f"{(half - setups[corner]) * 1e3:.0f} | {(half - setups[corner] - delays[corner]) * 1e3:.0f}" for corner in ("tt", "ss")]
         names = [f"fmax_{mode} {corner}" for (mode, corner), value in fmax.items() if abs(value * 1e9 - frequency) < 1]
         lines.append(f"| {frequency / 1e9:.4g}{' (' + ', '.join(names) + ')' if names else ''} | {cells[0]} | {cells[1]} |")
-    lines += ["", "The mode bench repeats its run with an MC fall just ahead of the setup before the CLK fall that follows an "
-              "OUT rise, and with an MC rise just past the hold after the next CLK rise, at the Liberty figures for its "
-              "1 GHz sine and 20 ps MC edge; the output periods that follow must be those of the mode MC held through the "
-              "window, and they join the mode's period figures. A third run moves MC inside the window, and its period is "
-              "the cell's behaviour, not a pass mark.", "", "```"]
+    lines += ["", "The mode bench repeats its run with an MC fall 10 ps ahead of the setup before the CLK fall that follows "
+              "an OUT rise, and with an MC rise 10 ps past the hold after the next CLK rise, at the Liberty figures for its "
+              "1 GHz sine and 20 ps MC edge. The output periods that follow must be those of the mode MC held through the "
+              "window, and they join the mode's period figures. A third run moves MC in the middle of the CLK low phase, "
+              "and its period is the cell's behaviour, not a pass mark.", "", "```"]
     for corner in ("tt", "ss"):
         found = re.findall(r"(?m)^window (\w+): (.*)$", bench_log(name, corner))
         if len(found) != 3:
@@ -293,8 +296,8 @@ def contention_lines(name):
         rows.append(f"{corner}: {found[0]}")
     lines = ["## Contention in divide-by-2", "",
              "With MC = 1, flip-flop 1's stage-3 pull-up (gate S2A) turns on against the MC NMOS in every second clock-high "
-             "phase. The mode bench reads S3 and the supply current in its divide-by-2 run at 60 % of each input period, "
-             "where CLK is still high, and takes the fighting current as the difference between the periods with S2A low "
+             "phase. The mode bench reads S3 and the supply current in its divide-by-2 run at 70 % of each input period, "
+             "where CLK is still above VDD/2 and OUT has settled, and takes the fighting current as the difference between the periods with S2A low "
              "and the others.", "", "```", *rows, "```", ""]
     check = root / "build/bench/contention_check.txt"
     if not check.is_file():
