@@ -33,11 +33,15 @@ Findings of the design review
        ``ulsca_div23_balanced`` sizes the NMOS to hold S3 below 20 % of VDD
        at tt and ss, and its datasheet states the current. A gated cell is
        planned.
-     - Power rows of the mode bench, the power ratio goals, the contention
-       current in the datasheet and a unit test on the level of S3. Pending:
-       ``ulsca:spec:power_div2_merged*``,
+     - The mode bench of ``ulsca_div23_merged`` reads S3 and the fighting
+       current in its divide-by-2 run (``benches/prescaler.py``, with tests
+       of the reader in ``tests/test_prescaler.py``), its datasheet states
+       both at tt and ss, and ``python -m ulsca.contention_check`` in
+       ``make check`` compares them with a DC operating point of the two
+       devices. The power rows and the power ratio goal of the merged cell
+       are judged in every run, and ``power_ratio_div2_merged`` misses.
+       Pending: ``ulsca:goals:power_ratio_div2_merged``,
        ``ulsca:spec:power_div2_balanced*``,
-       ``ulsca:goals:power_ratio_div2_merged``,
        ``ulsca:goals:power_ratio_div2_balanced``,
        ``unbuilt:cell:ulsca_div23_balanced``,
        ``unbuilt:datasheet:all_cells``, ``unbuilt:later:gated_merged``.
@@ -73,8 +77,9 @@ Findings of the design review
      - Each fault patch edits the CDL and the PCell source together, so
        LVS still passes, and ties a cut input to a rail.
      - Faults ``cut_nor_nmos`` and ``cut_nor_node`` in signoff's faults
-       check. Pending: ``unbuilt:fault:cut_nor_nmos``,
-       ``unbuilt:fault:cut_nor_node``.
+       check. Each patch in ``tests/faults`` edits the schematic and the
+       PCell of ``ulsca_div23_merged``, and the faults check rebuilds the
+       layout, extracts it and runs the mode bench.
    * - R5
      - The requirement expects the divide-by-3 test to catch a removed
        embedding NMOS. That NMOS acts only in divide-by-2 mode, and
@@ -84,10 +89,9 @@ Findings of the design review
        here. ``cut_nor_nmos`` must fail the divide-by-2 period rows and
        ``cut_nor_node`` (S3 cut between the flip-flops) must fail the
        divide-by-3 period rows of ``ulsca_div23_merged``.
-     - signoff's faults check with both faults. Pending:
-       ``unbuilt:fault:cut_nor_nmos``, ``unbuilt:fault:cut_nor_node``,
-       ``ulsca:spec:div2_periods_min_merged*``,
-       ``ulsca:spec:div3_periods_min_merged*``.
+     - signoff's faults check with both faults: ``cut_nor_nmos`` turns
+       ``div2_periods_min_merged`` from pass to fail and ``cut_nor_node``
+       turns ``div3_periods_min_merged``.
    * - R6
      - The lowest working frequency was set at ss only, where it is lowest.
        A full-swing sine stops dividing at 50 to 100 MHz at ss and 125 C
@@ -181,14 +185,19 @@ by reading alone. Its cases 1 to 3 are C1 to C3.
        S3, so the cell gives a period of 2 where the equation
        S3 = q1 and not MC and the conventional cell give 3.
      - high
-     - The merged cells are not built. Their rule is that MC settles
-       before the CLK fall that follows a rise of OUT and holds through the
-       next rising edge. It stands in the description of the merged and
-       balanced cells, and their Verilog and Liberty will model it. Their
-       mode bench will switch MC both ways and judge every period.
-     - Pending: ``unbuilt:cell:ulsca_div23_merged``,
-       ``unbuilt:cell:ulsca_div23_balanced``, and the period rows of both
-       cells (for example ``ulsca:spec:div3_periods_max_merged*``).
+     - MC settles before the CLK fall that follows a rise of OUT and holds
+       through the next rising edge. The Liberty of ``ulsca_div23_merged``
+       states that window for both MC edges as a setup against the falling
+       CLK and a hold against the rising CLK, its Verilog model makes OUT
+       unknown when MC moves inside it, and signoff's logic check runs the
+       cell on its own vectors, which move MC only outside the window
+       (checked by ``tests/test_vectors.py``). With those vectors signoff
+       simulates none of the cell's constraints. The mode bench runs MC
+       edges 10 ps outside each edge of the window at the Liberty figures,
+       and one inside it whose period is reported.
+     - The mode bench's window runs and every output period of its main
+       run (``benches/prescaler.py``), ``tests/test_verilog.py`` for the
+       model. Pending: ``unbuilt:cell:ulsca_div23_balanced``.
    * - C2
      - With QN = 1 stored and CLK falling slowly, PMOS(CLK) lifts S2 while
        NMOS(CLK) still conducts, and QN discharges. The delay tables time
@@ -285,7 +294,8 @@ buffer. The design review of those changes lists the findings L1 to L5.
      - The merged datasheets state the longest MC loop delay that each
        frequency allows, and the mode bench runs MC edges just outside
        each edge of the window.
-     - Pending: ``unbuilt:cell:ulsca_div23_merged``,
+     - The datasheet of ``ulsca_div23_merged`` (its MC window section) and
+       the window runs of its mode bench. Pending:
        ``unbuilt:cell:ulsca_div23_balanced``.
    * - L5
      - The stage budgets summed to 58 minutes on 2 cores, leaving no time

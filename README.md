@@ -13,9 +13,11 @@ Both flip-flops are positive-edge and inverting (QN = not D after a rising CLK e
 | ulsca_tspc_dff | TSPC flip-flop | D CLK QN VDD VSS | built |
 | ulsca_etspc_dff | E-TSPC flip-flop | D CLK QN VDD VSS | built |
 | ulsca_div23_conv | conventional 2/3 prescaler, constant widths | CLK MC OUT VDD VSS | built |
-| ulsca_div23_merged | merged-NOR 2/3 prescaler, constant widths | CLK MC OUT VDD VSS | planned |
+| ulsca_div23_merged | merged-NOR 2/3 prescaler, constant widths | CLK MC OUT VDD VSS | built |
 | ulsca_div23_balanced | merged-NOR 2/3 prescaler, balanced widths | CLK MC OUT VDD VSS | planned |
 | ulsca_outbuf | output buffer slice | A Y VDD VSS | planned |
+
+A merged prescaler samples MC over a window, from a setup before the CLK fall that follows a rise of OUT to a hold after the next rising edge, where the conventional cell samples it at the rising edge alone. Its datasheet states the window and the longest MC loop delay that each input frequency allows.
 
 These six cells form the first release. A planned cell stands in signoff/pending as `unbuilt:cell:CELL` until it is built. Each cell's datasheet is cells/CELL/README.md.
 
@@ -63,4 +65,4 @@ The LEF, Verilog and Liberty views are committed under cells/ and lib/. They are
 
 CI runs .ci/run, which installs the Python requirements, builds every view and the routed block stage by stage, runs `make check`, and prints each stage's wall time and the core count.
 
-After the signoff run, `make check` also compares the toggle benches' power with a hand calculation of switched capacitance (and, for the E-TSPC cell, the static current of its ratioed states) with `python -m ulsca.hand_power`, recounts the prescaler's output periods and lock time from the mode bench's waveform with `python -m ulsca.second_method`, compares the Liberty leakage of one held state of each flip-flop with the off currents of its devices from single-device runs with `python -m ulsca.leakage_check`, and prints the core-minutes of every bench with `python -m ulsca.bench_times`. The second method also compares the mode bench's clock power with the Liberty CLK capacitance of the cell times VDD squared and 1 GHz. Each of them fails `make check` when its input is missing or the two methods disagree.
+After the signoff run, `make check` also compares the toggle benches' power with a hand calculation of switched capacitance (and, for the E-TSPC cell, the static current of its ratioed states) with `python -m ulsca.hand_power`, recounts the prescaler's output periods and lock time from the mode bench's waveform with `python -m ulsca.second_method`, compares the Liberty leakage of one held state of each flip-flop with the off currents of its devices from single-device runs with `python -m ulsca.leakage_check`, compares the merged prescaler's S3 level and fighting current in divide-by-2 with the DC operating point of the two devices that fight with `python -m ulsca.contention_check`, and prints the core-minutes of every bench with `python -m ulsca.bench_times`. The second method also compares the mode bench's clock power with the Liberty CLK capacitance of the cell times VDD squared and 1 GHz. Each of them fails `make check` when its input is missing or the two methods disagree.
