@@ -96,7 +96,7 @@ def test_missing_library_is_refused(tmp_path):
 def test_agreement_band(tmp_path, monkeypatch, ratio, agree):
     # the second method sums two devices of 40 and 60 pA at 1.2 V to 120 pW
     monkeypatch.setattr(leakage_check, "held_levels", lambda *args: {net.lower(): volts for net, volts in etspc_held.items()})
-    monkeypatch.setattr(leakage_check, "simulate", lambda text, work: "-i(vs0) = 4.0e-11\n-i(vs1) = 6.0e-11\n")
+    monkeypatch.setattr(leakage_check, "simulate", lambda text, work, name: "-i(vs0) = 4.0e-11\n-i(vs1) = 6.0e-11\n")
     path = library(tmp_path / "a.lib", entries=(("D & CLK & !QN", 120.0 * ratio),))
     corner = characterise.corners(characterise.read_config(cases / "corners_good.toml"))[0]
     found, lines = leakage_check.check("ulsca_etspc_dff", "D & CLK & !QN", corner, {}, path, tmp_path)
@@ -106,7 +106,7 @@ def test_agreement_band(tmp_path, monkeypatch, ratio, agree):
 
 def test_negative_device_current_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(leakage_check, "held_levels", lambda *args: {net.lower(): volts for net, volts in etspc_held.items()})
-    monkeypatch.setattr(leakage_check, "simulate", lambda text, work: "-i(vs0) = 4.0e-11\n-i(vs1) = -6.0e-11\n")
+    monkeypatch.setattr(leakage_check, "simulate", lambda text, work, name: "-i(vs0) = 4.0e-11\n-i(vs1) = -6.0e-11\n")
     corner = characterise.corners(characterise.read_config(cases / "corners_good.toml"))[0]
     with pytest.raises(leakage_check.CheckError, match="where an off current is positive"):
         leakage_check.check("ulsca_etspc_dff", "D & CLK & !QN", corner, {}, library(tmp_path / "a.lib"), tmp_path)
@@ -115,3 +115,47 @@ def test_negative_device_current_is_refused(tmp_path, monkeypatch):
 def test_library_without_the_cell_is_refused(tmp_path):
     with pytest.raises(leakage_check.CheckError, match="no cell ulsca_tspc_dff"):
         leakage_check.stated_leakage(library(tmp_path / "a.lib"), "ulsca_tspc_dff", "D & CLK & !QN")
+
+
+def test_deck_numbers_devices_from_its_first():
+    pmos = etspc.devices["MP3"]
+    text = leakage_check.device_deck(characterise.corners(characterise.read_config(cases / "corners_good.toml"))[0], {},
+                                     [(pmos, "source")], etspc_held, first=3)
+    assert "x3 d3 g3 s3 s3 sg13_lv_pmos" in text and "print -i(vs3)" in text and "x0 " not in text
+    assert ".option klu abstol=1e-16 reltol=1e-6" in text
+    assert leakage_check.currents("-i(vs3) = 5.0e-11\n", 4, "log", 3) == [5e-11]
+    with pytest.raises(leakage_check.CheckError, match="no current printed for device 3"):
+        leakage_check.currents("-i(vs0) = 5.0e-11\n", 4, "log", 3)
+
+
+@pytest.mark.parametrize("agree, listed, passed, says", [
+    (True, False, True, ""),
+    (False, False, False, ""),
+    (False, True, True, "a listed miss, which does not fail the check"),
+    (True, True, False, "take it off the list"),
+])
+def test_listed_miss_is_reported_and_an_agreeing_one_fails(agree, listed, passed, says):
+    misses = {("ulsca_tspc_dff", "!D & CLK & !QN"): "a reason"} if listed else {}
+    found, verdict = leakage_check.judged("ulsca_tspc_dff", "!D & CLK & !QN", agree, misses)
+    assert found == passed and says in verdict
+
+
+def test_every_listed_miss_is_a_checked_state():
+    assert set(leakage_check.misses) <= set(leakage_check.checked)
+
+
+def test_stepping_failure_is_no_operating_point(tmp_path, monkeypatch):
+    from ulsca import hand_power
+    import subprocess
+
+    class Done:
+        returncode = 0
+
+    def fake(*args, **kwargs):
+        kwargs["stdout"].write("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nNote: Transient op started\n"
+                               "-i(vs0) = -2.2e-09\n")
+        return Done()
+
+    monkeypatch.setattr(subprocess, "run", fake)
+    with pytest.raises(leakage_check.CheckError, match="did not converge"):
+        leakage_check.simulate("* deck\n", tmp_path)

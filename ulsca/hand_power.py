@@ -215,6 +215,10 @@ def operating_point(deck, work, name="states"):
     if done.returncode != 0 or (error := bench.ngspice_errors.search(text)):
         cause = error.group(0).strip() if done.returncode == 0 else f"exit code {done.returncode}"
         raise bench.BenchError(f"ngspice failed on {path} ({cause}); see {log}")
+    # after gmin and source stepping fail, ngspice settles the circuit by a transient and prints that point as the
+    # operating point, which is no solution of the DC equations
+    if re.search(r"(?im)^\s*warning: source stepping failed", text):
+        raise bench.BenchError(f"the operating point of {path} did not converge; see {log}")
     return text, path
 
 
