@@ -14,7 +14,7 @@ from ulsca import bench, characterise
 
 root = characterise.ROOT
 folder = root / "build/holding"
-cells = ("ulsca_tspc_dff", "ulsca_etspc_dff", "ulsca_div23_conv")
+cells = ("ulsca_tspc_dff", "ulsca_etspc_dff", "ulsca_div23_conv", "ulsca_div23_merged")
 watched = 20e-6
 band = 0.1
 longest_step = 20e-9
@@ -52,7 +52,7 @@ def cases(cell, label, corner, spice, nodes):
     if isinstance(kind, characterise.Prescaler):
         for clock in (0, 1):
             for mode in (0, 1):
-                for state in characterise.REACHABLE:
+                for state in kind.reachable:
                     initial, path = characterise.holding(bench_, state, clock, mode)
                     one = characterise.trial(kind.inputs, path, [], kind.loads[0])
                     text = f"{'' if clock else '!'}CLK & {'' if mode else '!'}MC & state {state[0]}{state[1]}"
