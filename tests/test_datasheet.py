@@ -102,3 +102,40 @@ def test_qn_levels_are_tabled_for_each_corner(tmp_path, monkeypatch):
         log.write_text(f"power at 1000.00 MHz: pass\npower run QN levels in the counted periods: highest {high:.4f} V, lowest -0.0312 V\n")
     lines = datasheet.qn_lines("ulsca_etspc_dff")
     assert "| tt | 1.321 | -0.031 |" in lines and "| ss | 1.204 | -0.031 |" in lines
+
+
+def values_file(root, rows):
+    path = root / "build/signoff/ulsca/spec/values.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},x,layout\n" for row, where, value in rows))
+
+
+def test_comparison_takes_each_variant_of_a_row(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "root", tmp_path)
+    values_file(tmp_path, [("fmax_div2_merged_tt", "tt", 4.9), ("fmax_div2_conv_tt", "tt", 4.1), ("fmax_div2_kit_tt", "tt", 2.5),
+                           ("power_div2_merged", "ss", 48.0), ("power_div2_merged", "tt", 80.8),
+                           ("area_merged", "the bounding box of ulsca_div23_merged", 40.04)])
+    lines = datasheet.comparison_lines("ulsca_div23_merged")
+    assert "| fmax divide-by-2, tt (GHz) | 4.9 | 4.1 | 2.5 |" in lines
+    assert "| supply power divide-by-2, 1 GHz, tt (uW) | 80.8 | - | - |" in lines
+    assert "| area, bounding box (um2) | 40.04 | - | - |" in lines
+
+
+def test_comparison_without_values_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "root", tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match="no spec values"):
+        datasheet.comparison_lines("ulsca_div23_merged")
+
+
+@pytest.mark.parametrize("count", [2, 4])
+def test_window_lines_need_three_runs_at_each_corner(tmp_path, monkeypatch, count):
+    monkeypatch.setattr(datasheet, "root", tmp_path)
+    for corner in ("tt", "ss"):
+        log = tmp_path / "build/signoff/ulsca/spec/mode_merged" / corner / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text("".join(f"window run{at}: pass\n" for at in range(count)))
+    from test_characterise import merged_liberty_text
+    from ulsca import liberty as reader
+    group = reader.parse(merged_liberty_text()).first("cell", "ulsca_div23_merged")
+    with pytest.raises(datasheet.DatasheetError, match=f"{count} window lines"):
+        datasheet.window_lines("ulsca_div23_merged", {"tt": (None, group), "ss": (None, group)})

@@ -242,6 +242,36 @@ def fmax_values(name):
     return found
 
 
+compared_rows = (("fmax_div2_{}_tt", "fmax divide-by-2, tt (GHz)"), ("fmax_div2_{}_ss", "fmax divide-by-2, ss (GHz)"),
+                 ("fmax_div3_{}_tt", "fmax divide-by-3, tt (GHz)"), ("fmax_div3_{}_ss", "fmax divide-by-3, ss (GHz)"),
+                 ("power_div2_{}", "supply power divide-by-2, 1 GHz, tt (uW)"), ("power_div3_{}", "supply power divide-by-3, 1 GHz, tt (uW)"),
+                 ("clock_power_div2_{}", "clock power divide-by-2, 1 GHz, tt (uW)"), ("area_{}", "area, bounding box (um2)"))
+
+
+def comparison_lines(name):
+    """The cell's main figures beside those of the conventional cell and the kit-cell divider, from the same run."""
+    path = root / values_path
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no spec values; run make check first")
+    with open(path) as stream:
+        found = {}
+        for row in csv.DictReader(stream):
+            found.setdefault(row["row"], {})[row["where"].split()[0]] = float(row["value"])
+    short = name.rsplit("_", 1)[-1]
+    lines = ["## Against the conventional cell and the kit divider", "",
+             "Figures of the same run, all after extraction and with the same drive, load and pass rule. The kit divider "
+             "is built from sg13g2_dfrbpq_1, sg13g2_nor2_1 and sg13g2_inv_1, and its fmax search has its own bracket.", "",
+             f"| figure | {name} | ulsca_div23_conv | kit divider |", "|---|---|---|---|"]
+    for row, label in compared_rows:
+        values = []
+        for variant in (short, "conv", "kit"):
+            entry = found.get(row.format(variant), {})
+            value = entry.get("tt", entry.get("ss", entry.get("the")))
+            values.append("-" if value is None else f"{value:.4g}")
+        lines.append(f"| {label} | {' | '.join(values)} |")
+    return lines + [""]
+
+
 def window_lines(name, groups):
     """The MC window: its Liberty figures, the mode bench's runs at its edges, and the longest MC loop delay."""
     figures = {label: {corner: max(max(row) for row in constraint_table(group, kind, table)[2]) for corner, (_, group) in groups.items()}
@@ -414,6 +444,7 @@ def text(name, stamp):
                   "current, and the lowest square clock at which the toggle still divides by 2 at 125 C.", ""]
         lines += states.read_text().strip().splitlines() + [""]
     if name in window_benches:
+        lines += comparison_lines(name)
         lines += window_lines(name, groups)
         lines += contention_lines(name)
     method = root / "build/bench/second_method.txt"
