@@ -43,6 +43,18 @@ def cross(canvas, body, net, low=None, high=None):
     return n, p
 
 
+def prescaler_output(canvas, out, d_x, track):
+    """OUT of a prescaler: the inverter's output strip out = (x, bottom, top) on Metal2 back to flip-flop 1's D strip
+    at d_x, with both the strip and the Metal2 as pins, so that a router reaches OUT from above, clear of the spines."""
+    out_y = template.track_y(track)
+    canvas.via1(out[0], out_y)
+    canvas.metal2(out_y, d_x, out[0])
+    canvas.via1(d_x, out_y)
+    canvas.pin("Metal1", "OUT", out[0] - strip_half, out[1], out[0] + strip_half, out[2], out[0], template.gate_contact_y)
+    half = rules.metal2_width / 2
+    canvas.pin("Metal2", "OUT", d_x - via_reach, out_y - half, out[0] + via_reach, out_y + half, (d_x + out[0]) / 2, out_y)
+
+
 class Tspc:
     """TSPC flip-flop: stage 1 MP1 MP2 MN1, stage 2 MP3 MN2 MN3, stage 3 MP4 MN4 MN5.
 

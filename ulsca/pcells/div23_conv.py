@@ -1,9 +1,9 @@
 """ulsca_div23_conv: the conventional TSPC 2/3 prescaler slice, constant widths."""
 
-from ulsca import rules, template
-from ulsca.draw import Slice, strip_half, via_reach
+from ulsca import template
+from ulsca.draw import Slice
 from ulsca.pcells.base import SlicePCell
-from ulsca.pcells.blocks import Inverter, Nor2, Tspc, jog_high, jog_low
+from ulsca.pcells.blocks import Inverter, Nor2, Tspc, jog_high, jog_low, prescaler_output
 
 flop_one = {role: role[:2] + "1" + role[2:] for role in Tspc.roles}
 flop_two = {role: role[:2] + "2" + role[2:] for role in Tspc.roles}
@@ -60,13 +60,4 @@ class Div23Conv(SlicePCell):
         canvas.metal1(body.strip("p", "Q2")[0], jog_low, pad["MN51"][0], jog_high)
 
         # OUT: the inverter's output on Metal2 back to NOR2's A pad and flip-flop 1's D strip
-        out_y = template.track_y(out_track)
-        d = pad["MN11"][0]
-        canvas.via1(out[0], out_y)
-        canvas.metal2(out_y, d, out[0])
-        canvas.via1(d, out_y)
-        canvas.pin("Metal1", "OUT", out[0] - strip_half, out[1], out[0] + strip_half, out[2], out[0], template.gate_contact_y)
-
-        # OUT's Metal2 is part of the pin, so that a router reaches OUT from above, clear of the spines
-        half = rules.metal2_width / 2
-        canvas.pin("Metal2", "OUT", d - via_reach, out_y - half, out[0] + via_reach, out_y + half, (d + out[0]) / 2, out_y)
+        prescaler_output(canvas, out, pad["MN11"][0], out_track)
