@@ -1,5 +1,6 @@
 """Second method for the merged prescaler's contention figures: S3's level and the fighting current from a DC operating
-point of the two devices that fight, against what the mode bench read at the CLK peaks of its divide-by-2 run."""
+point of the two devices that fight, against what the mode bench read late in the clock-high phases of its divide-by-2
+run."""
 
 import argparse
 import re

@@ -178,7 +178,7 @@ def check(cell, when, corner, spice, library, work):
     if not fed:
         raise CheckError(f"{cell}: no off device of the state {when} is fed by the supply")
     # one operating point for each device: with all of them in one deck the direct solution failed to converge, and
-    # ngspice's transient fallback gave currents a hundred times too large with the wrong sign
+    # ngspice's transient fallback gave nanoamperes of the wrong sign where the devices draw tens of picoamperes
     amps = []
     for at, entry in enumerate(fed):
         text = simulate(device_deck(corner, spice, [entry], volts, at), work / cell, f"device{at}")
