@@ -139,3 +139,13 @@ def test_window_lines_need_three_runs_at_each_corner(tmp_path, monkeypatch, coun
     group = reader.parse(merged_liberty_text()).first("cell", "ulsca_div23_merged")
     with pytest.raises(datasheet.DatasheetError, match=f"{count} window lines"):
         datasheet.window_lines("ulsca_div23_merged", {"tt": (None, group), "ss": (None, group)})
+
+
+def test_window_lines_need_both_window_tables(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "root", tmp_path)
+    from test_characterise import merged_liberty_text
+    from ulsca import liberty as reader
+    text = merged_liberty_text().replace("timing_type : hold_rising;", "timing_type : recovery_rising;")
+    group = reader.parse(text).first("cell", "ulsca_div23_merged")
+    with pytest.raises(datasheet.DatasheetError, match="no Liberty table for MC hold after the CLK rise"):
+        datasheet.window_lines("ulsca_div23_merged", {"tt": (None, group), "ss": (None, group)})

@@ -55,11 +55,10 @@ about = {
         "The Liberty statetable uses the data the flip-flops stored (S3 = not IQ1 while MC = 0, Q2 = not IQ2, OUT = IQ2)."
     ),
 }
-constraint_labels = (("setup_rising", "setup"), ("setup_falling", "setup before the CLK fall"),
-                     ("hold_rising", "hold"), ("hold_falling", "hold after the CLK fall"))
+constraint_labels = (("setup_rising", "setup"), ("setup_falling", "setup before the CLK fall"), ("hold_rising", "hold"))
 loop_frequencies = (1e9, 2e9, 3e9)
-window_figures = (("MC setup before the CLK fall (the window's lead)", "setup_falling", "fall_constraint"),
-                  ("MC hold after the CLK rise (the window's trail)", "hold_rising", "rise_constraint"))
+window_figures = (("MC setup before the CLK fall (the window's lead)", "setup_falling"),
+                  ("MC hold after the CLK rise (the window's trail)", "hold_rising"))
 
 
 class DatasheetError(RuntimeError):
@@ -226,13 +225,6 @@ def bench_log(name, corner):
     return log.read_text(errors="replace")
 
 
-def constraint_table(group, kind, table):
-    for timing in group.first("pin", "MC").all("timing") if group.first("pin", "MC") else []:
-        if timing.get("timing_type") == kind and (found := timing.table(table)):
-            return found
-    raise DatasheetError(f"cell {group.name} has no {kind} {table} of MC")
-
-
 def fmax_values(name):
     """{(mode, corner): GHz} of the cell's fmax rows."""
     found = {}
@@ -265,8 +257,9 @@ def comparison_lines(name):
     for row, label in compared_rows:
         values = []
         for variant in (short, "conv", "kit"):
+            # a row of one corner, or of none as the area, has a single value
             entry = found.get(row.format(variant), {})
-            value = entry.get("tt", entry.get("ss", entry.get("the")))
+            value = entry.get("tt", next(iter(entry.values())) if len(entry) == 1 else None)
             values.append("-" if value is None else f"{value:.4g}")
         lines.append(f"| {label} | {' | '.join(values)} |")
     return lines + [""]
@@ -274,8 +267,10 @@ def comparison_lines(name):
 
 def window_lines(name, groups):
     """The MC window: its Liberty figures, the mode bench's runs at its edges, and the longest MC loop delay."""
-    figures = {label: {corner: max(max(row) for row in constraint_table(group, kind, table)[2]) for corner, (_, group) in groups.items()}
-               for label, kind, table in window_figures}
+    figures = {label: {corner: worst_constraint(group.first("pin", "MC"), kind) for corner, (_, group) in groups.items()}
+               for label, kind in window_figures}
+    if missing := [f"{label} at {corner}" for label, values in figures.items() for corner, value in values.items() if value is None]:
+        raise DatasheetError(f"{name}: no Liberty table for {', '.join(missing)}")
     setups = figures[window_figures[0][0]]
     delays = {}
     for corner, (_, group) in groups.items():
