@@ -7,7 +7,6 @@ from ulsca import bench
 ratio = 2
 periods = 10
 settle = 4
-power_frequency = 1e9
 fmax_search = bench.Search("fmax", 1e9, 13e9, 8, passes_above=False)
 fmin_search = bench.Search("fmin", 25e6, 1.6e9, 4, passes_above=True, logarithmic=True)
 
@@ -41,9 +40,9 @@ def search(conditions, cell, plan):
 
 
 def power(conditions, cell):
-    waves, verdict = toggle(conditions, cell, "power", power_frequency)
+    waves, verdict = toggle(conditions, cell, "power", bench.power_frequency)
     if not verdict.passed:
-        raise bench.BenchError(f"the toggle fails at {power_frequency / 1e9:g} GHz, so its power is no figure: {verdict.reason}")
+        raise bench.BenchError(f"the toggle fails at {bench.power_frequency / 1e9:g} GHz, so its power is no figure: {verdict.reason}")
     print(bench.qn_levels_text(*bench.window_levels(waves.time, waves["v(qn)"], verdict.start, verdict.stop)), flush=True)
     return bench.supply_power(waves.time, waves["i(vdut)"], conditions.vdd, verdict.start, verdict.stop)
 

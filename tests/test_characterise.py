@@ -1049,3 +1049,10 @@ def test_conventional_liberty_times_both_mc_edges_against_the_rising_clock():
     cell = liberty.parse(prescaler_liberty_text()).first("cell", "ulsca_div23_conv")
     timings = [group.get("timing_type") for group in cell.first("pin", "MC").all("timing")]
     assert timings == ["setup_rising", "hold_rising"]
+
+
+def test_corner_library_follows_the_configuration():
+    assert characterise.corner_library("tt") == characterise.ROOT / "lib/ulsca_typ_1p20V_25C.lib"
+    assert characterise.corner_library("ss", "build/lib") == characterise.ROOT / "build/lib/ulsca_slow_1p08V_125C.lib"
+    with pytest.raises(characterise.CharacteriseError, match="no corner nokit"):
+        characterise.corner_library("nokit")

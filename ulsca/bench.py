@@ -14,6 +14,8 @@ import numpy
 low_fraction = 0.1
 high_fraction = 0.9
 samples_per_period = 100
+# power, lock and swing of every bench are taken at this clock
+power_frequency = 1e9
 
 ngspice_errors = re.compile(
     r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"

@@ -30,6 +30,9 @@ QUICK = 50e-12
 RIG_LOAD = 2e-15
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
+# liberty's slew thresholds, as shares of the swing
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
 FIRST_SLEW = 10e-12
 SLEW_SPAN = (FIRST_SLEW, 2.56e-9)
 SLEW_STEPS = 8
@@ -116,6 +119,14 @@ def corners(config):
     if not found:
         raise CharacteriseError(f"{where}: no [[corner]] with a lib")
     return found
+
+
+def corner_library(name, folder="lib", config_path=None):
+    """The Liberty file of a corner of the library's configuration, in lib/ or in build/lib."""
+    chosen = [corner for corner in corners(read_config(config_path or ROOT / "signoff/ulsca.toml")) if corner.name == name]
+    if len(chosen) != 1:
+        raise CharacteriseError(f"the configuration has no corner {name}")
+    return ROOT / folder / f"{chosen[0].library}.lib"
 
 
 def model_lines(corner):
@@ -295,8 +306,8 @@ def lef_area(cell, paths):
 # stimulus
 
 def ramp(slew):
-    """How long a straight 0 to 100 % edge lasts whose 20 to 80 % slew is this."""
-    return slew / 0.6
+    """How long a straight 0 to 100 % edge lasts whose SLEW_LOW to SLEW_HIGH slew is this."""
+    return slew / (SLEW_HIGH - SLEW_LOW)
 
 
 @dataclasses.dataclass
@@ -559,7 +570,7 @@ def edge_measures(bench, one, edge, since):
     """The output's crossings of 50 % for delay and of 20 and 80 % for slew, first and last."""
     net, vdd = node(bench.kind.output), bench.corner.vdd
     one.measures |= {"d1": crossing(net, vdd / 2, edge, 1, since), "dn": crossing(net, vdd / 2, edge, "last", since)}
-    low, high = (0.2, 0.8) if edge else (0.8, 0.2)
+    low, high = (SLEW_LOW, SLEW_HIGH) if edge else (SLEW_HIGH, SLEW_LOW)
     one.measures |= {"a1": crossing(net, low * vdd, edge, 1, since), "an": crossing(net, low * vdd, edge, "last", since),
                      "b1": crossing(net, high * vdd, edge, 1, since), "bn": crossing(net, high * vdd, edge, "last", since)}
 
@@ -1306,7 +1317,7 @@ def library_group(corner, cells):
     top.complex("voltage_map", "VDD", corner.vdd).complex("voltage_map", "VSS", 0)
     for edge in ("rise", "fall"):
         top.set(f"input_threshold_pct_{edge}", 50).set(f"output_threshold_pct_{edge}", 50)
-        top.set(f"slew_lower_threshold_pct_{edge}", 20).set(f"slew_upper_threshold_pct_{edge}", 80)
+        top.set(f"slew_lower_threshold_pct_{edge}", round(100 * SLEW_LOW)).set(f"slew_upper_threshold_pct_{edge}", round(100 * SLEW_HIGH))
     top.set("slew_derate_from_library", 1)
     top.set("default_cell_leakage_power", 0).set("default_fanout_load", 1)
     top.set("default_inout_pin_cap", 0).set("default_input_pin_cap", 0).set("default_output_pin_cap", 0)

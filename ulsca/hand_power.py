@@ -14,7 +14,7 @@ import numpy
 from ulsca import bench, characterise
 from ulsca.devices import kinds
 
-frequency = 1e9
+frequency = bench.power_frequency
 tolerance = (0.67, 1.5)
 nmos, pmos = kinds["sg13_lv_nmos"], kinds["sg13_lv_pmos"]
 

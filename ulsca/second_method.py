@@ -8,13 +8,12 @@ from pathlib import Path
 
 import numpy
 
-from ulsca import bench, liberty
+from ulsca import bench, characterise, liberty
 
 ratios = {"div2": 2, "div3": 3}
 clock_band = (0.25, 0.75)
 output_band = (0.1, 0.9)
 lock_tolerance = 0.025e-9
-frequency = 1e9
 clock_power_band = (0.75, 1.33)
 capacitance_units = {"ff": 1e-15, "pf": 1e-12}
 
@@ -109,10 +108,10 @@ def clock_capacitance(path, cell, vdd):
 
 def clock_power_lines(printed, capacitance, vdd):
     """(agree, report lines) for the printed clock power against C VDD^2 f of the Liberty CLK pin."""
-    expected = capacitance * vdd ** 2 * frequency * 1e6
+    expected = capacitance * vdd ** 2 * bench.power_frequency * 1e6
     low, high = clock_power_band
     lines = [f"Clock power from the Liberty CLK capacitance of {capacitance * 1e15:.3f} fF is C VDD^2 f = {expected:.2f} uW "
-             f"at {vdd:g} V and {frequency / 1e9:g} GHz. The bench's figure must lie within {low:g} to {high:g} times it.", "",
+             f"at {vdd:g} V and {bench.power_frequency / 1e9:g} GHz. The bench's figure must lie within {low:g} to {high:g} times it.", "",
              "| mode | bench uW | Liberty uW | ratio |", "|---|---|---|---|"]
     agree = True
     for mode in ratios:
@@ -197,12 +196,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ulsca.second_method")
     parser.add_argument("--run", default="build/signoff/ulsca.sim.mode_conv/spec/mode_conv/tt")
     parser.add_argument("--out", default="build/bench/second_method.txt")
-    parser.add_argument("--liberty", default="lib/ulsca_typ_1p20V_25C.lib")
+    parser.add_argument("--liberty", help="the Liberty file; the typical corner's in lib/ by default")
     parser.add_argument("--cell", default="ulsca_div23_conv")
     args = parser.parse_args(argv)
     try:
-        agree, text = compare(Path(args.run), Path(args.liberty), args.cell)
-    except (MethodError, OSError) as error:
+        liberty_path = Path(args.liberty) if args.liberty else characterise.corner_library("tt")
+        agree, text = compare(Path(args.run), liberty_path, args.cell)
+    except (MethodError, OSError, characterise.CharacteriseError) as error:
         print(f"second method failed: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)
