@@ -1,5 +1,4 @@
 import importlib.util
-import os
 import re
 
 import pytest
@@ -90,19 +89,9 @@ def test_printed_twice_fails():
 
 
 @pytest.fixture
-def ngspice(tmp_path, monkeypatch):
-    """A stand-in for ngspice on PATH, which prints the given text to each stream and exits with the given code."""
-    place = tmp_path / "bin"
-    place.mkdir()
-    monkeypatch.setenv("PATH", f"{place}:{os.environ['PATH']}")
+def ngspice(fake_ngspice, tmp_path, monkeypatch):
     monkeypatch.setattr(states, "folder", tmp_path / "decks")
-
-    def make(stdout, stderr, code):
-        script = place / "ngspice"
-        script.write_text(f"#!/bin/sh\ncat <<'END'\n{stdout}END\ncat >&2 <<'END'\n{stderr}END\nexit {code}\n")
-        script.chmod(0o755)
-
-    return make
+    return fake_ngspice
 
 
 def test_run_through_ngspice_takes_the_printed_measures(ngspice):

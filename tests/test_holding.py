@@ -101,3 +101,76 @@ def test_condition_without_a_state_at_a_clock_level_is_refused():
 def test_unknown_cell_is_refused():
     with pytest.raises(bench.BenchError, match="no holding bench for nokit_dff"):
         holding.main(["nokit_dff"])
+
+
+prescaler_nodes = ("s1a", "s2a", "q1", "s3", "s1b", "s2b", "q2", "n2a")
+
+
+@pytest.mark.parametrize("cell, reachable", [("ulsca_div23_conv", ("00", "01", "10")), ("ulsca_div23_merged", ("01", "10", "11"))])
+def test_prescaler_cases_stop_the_clock_low_and_high_in_each_mode_and_reachable_state(cell, reachable):
+    found = holding.cases(cell, "tt 25 C", corners["tt"], {}, prescaler_nodes)
+    assert sorted(case.state for case in found) == sorted(f"{clock}CLK & {mode}MC & state {state}" for clock in ("", "!")
+                                                          for mode in ("", "!") for state in reachable)
+    for case in found:
+        mode = int(not case.state.split(" & ")[1].startswith("!"))
+        # every state is stored with the clock high; a clock stopped low falls once, a step later, and the state is
+        # held from that fall
+        assert case.start == {"CLK": 1, "MC": mode}
+        if case.clock:
+            assert case.state.startswith("CLK") and case.edges == [] and case.set_at == 0
+        else:
+            assert case.state.startswith("!CLK") and case.edges == [("CLK", 2e-9, 50e-12)] and case.set_at == pytest.approx(2e-9)
+        assert case.initial and all(net.startswith("xdut.") for net in case.initial)
+
+
+def test_flip_flop_cases_are_set_when_the_last_input_moves():
+    found = {case.state: case for case in holding.cases("ulsca_tspc_dff", "tt 25 C", corners["tt"], {}, ())}
+    assert len(found) == 8
+    # QN stores 1 with D low at the rising edge at 2 ns, D rises at 4 ns, and CLK falls at 6 ns
+    assert found["D & !CLK & QN"].set_at == pytest.approx(6e-9)
+    assert [(pin, pytest.approx(at), slew) for pin, at, slew in found["D & !CLK & QN"].edges] == [
+        ("CLK", 2e-9, 50e-12), ("D", 4e-9, 50e-12), ("CLK", 6e-9, 50e-12)]
+    assert found["!D & CLK & QN"].set_at == pytest.approx(2e-9) and found["!D & CLK & QN"].clock == 1
+
+
+def prescaler_netlist(tmp_path):
+    path = tmp_path / "ulsca_div23_conv.spice"
+    path.write_text(".subckt ulsca_div23_conv CLK MC OUT VDD VSS\nX1 OUT CLK VSS VSS sg13_lv_nmos w=0.6u l=0.13u\n.ends\n")
+    return path
+
+
+def deck_sources(text):
+    return {words[0]: words for words in (line.split(maxsplit=3) for line in text.splitlines()) if words[0].startswith(("v", "c"))}
+
+
+@pytest.mark.parametrize("corner, volts", [("tt", 1.2), ("ss", 1.08)])
+def test_deck_feeds_the_supplies_and_drives_the_inputs_of_the_case(tmp_path, corner, volts):
+    case = next(case for case in holding.cases("ulsca_div23_conv", corner, corners[corner], {}, prescaler_nodes)
+                if case.state == "!CLK & MC & state 01")
+    text, probes = holding.deck(case, prescaler_netlist(tmp_path), ["s1a"], {}, "data.txt")
+    sources = deck_sources(text)
+    assert sources["vvdd"] == ["vvdd", "vdd", "0", f"{volts:.9g}"] and sources["vvss"] == ["vvss", "vss", "0", "0"]
+    assert sources["vmc"][:3] == ["vmc", "mc", "0"] and sources["cload"] == ["cload", "out", "0", "1e-15"]
+    clock = [float(word) for word in sources["vclk"][3].removeprefix("pwl(").removesuffix(")").split()]
+    points = list(zip(clock[::2], clock[1::2]))
+    ramp = 50e-12 / 0.6
+    assert points[0] == (0, pytest.approx(volts)) and points[1] == (pytest.approx(2e-9 - ramp / 2), pytest.approx(volts))
+    assert points[2] == (pytest.approx(2e-9 + ramp / 2), 0) and points[-1][1] == 0
+    mode = [float(word) for word in sources["vmc"][3].removeprefix("pwl(").removesuffix(")").split()]
+    assert mode[1::2] == [pytest.approx(volts)] * (len(mode) // 2)
+    # state 01 with MC = 1 stores 1 0: stage 2 holds the stored data and the output its complement
+    assert [line for line in text.splitlines() if line.startswith(".ic")] == [
+        ".ic v(xdut.s1a)=0", ".ic v(xdut.s2a)=0", f".ic v(xdut.q1)={volts:.9g}",
+        ".ic v(xdut.s1b)=0", f".ic v(xdut.s2b)={volts:.9g}", ".ic v(xdut.q2)=0"]
+    assert f"tran 1e-11 {2e-9 + 20e-6:.9g} 0 2e-08" in text
+    assert probes == ["v(xdut.s1a)", "v(out)", "i(vvdd)"]
+
+
+@pytest.mark.parametrize("stdout, stderr, code", [("", "", 1), ("", "Error: unknown subckt ulsca_div23_conv\n", 0),
+                                                  ("Error: no such vector v(out)\n", "", 0)])
+def test_run_fails_naming_the_deck_when_ngspice_fails(tmp_path, monkeypatch, fake_ngspice, stdout, stderr, code):
+    fake_ngspice(stdout, stderr, code)
+    monkeypatch.setattr(holding, "folder", tmp_path / "holding")
+    case = holding.cases("ulsca_div23_conv", "tt 25 C", corners["tt"], {}, prescaler_nodes)[0]
+    with pytest.raises(bench.BenchError, match=rf"{tmp_path}/holding/{case.name}/deck\.sp: ngspice failed"):
+        holding.run(case, prescaler_netlist(tmp_path), ["s1a"], {})
