@@ -73,3 +73,15 @@ def test_unprinted_operating_point_fails(tmp_path, monkeypatch):
 def test_main_fails_without_a_run(tmp_path, capsys):
     assert contention_check.main(["--run", str(tmp_path / "none"), "--out", str(tmp_path / "out.txt")]) == 1
     assert "contention check failed" in capsys.readouterr().err
+
+
+def test_main_reads_the_run_folders_it_is_given(tmp_path, operating_point, capsys):
+    first = run_folder(tmp_path / "one", level="590.0")
+    second = run_folder(tmp_path / "two", level="610.0", current="190.00")
+    second = second.rename(second.with_name("ss"))
+    out = tmp_path / "report" / "contention.txt"
+    assert contention_check.main(["--run", str(first), "--run", str(second), "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "contention, tt (1.2 V)" in text and "S3: 590.0 mV in the mode bench" in text
+    assert "contention, ss (1.2 V)" in text and "S3: 610.0 mV in the mode bench" in text and "190.00 uA in the mode bench" in text
+    assert len(operating_point) == 2
