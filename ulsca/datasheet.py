@@ -2,20 +2,22 @@
 
 import argparse
 import csv
+import math
 import os
 import re
 import sys
 import tomllib
 from pathlib import Path
 
-from ulsca import bench, cdl, liberty, template
-from ulsca.characterise import hand_check, wiring_capacitance
+from ulsca import bench, cdl, hand_power, leakage_check, liberty, template
+from ulsca.characterise import HAND_FACTOR, HELD_FROM, HELD_TO, hand_check, wiring_capacitance
 
 root = Path(__file__).resolve().parents[1]
 corners = {"tt": "lib/ulsca_typ_1p20V_25C.lib", "ss": "lib/ulsca_slow_1p08V_125C.lib"}
 values_path = "build/signoff/ulsca/spec/values.csv"
+values_columns = ("row", "where", "value", "unit")
 kit_cell = "sg13g2_dfrbpq_1"
-toggle_benches = {"ulsca_tspc_dff": "toggle_tspc", "ulsca_etspc_dff": "toggle_etspc"}
+conventional_cell = "ulsca_div23_conv"
 # the E-TSPC states in which no stage fights, so that their leakage is the off-state leakage alone
 quiet_states = {"ulsca_etspc_dff": ("D & CLK & !QN", "!D & CLK & !QN")}
 
@@ -111,42 +113,145 @@ def cell_group(path, name):
         raise DatasheetError(str(error)) from None
 
 
-def table_at(group, kind, row=None, column=None):
-    table = group.table(kind)
-    if table is None:
+def pin_group(group, name, corner):
+    found = group.first("pin", name)
+    if found is None:
+        raise DatasheetError(f"no pin {name} in the {corner} Liberty")
+    return found
+
+
+def timing_group(pin, related, sort, corner):
+    for timing in pin.all("timing"):
+        if timing.get("related_pin") == related and timing.get("timing_type") == sort:
+            return timing
+    raise DatasheetError(f"no {sort} timing of {pin.name} from {related} in the {corner} Liberty")
+
+
+def table(group, kind):
+    """(index_1, index_2 or None, rows) of a table in a timing group, or None where it has none. A table whose values
+    are not numbers or do not fill its indices fails."""
+    garbled = DatasheetError(f"garbled {kind} table in the {group.get('timing_type')} timing from {group.get('related_pin')}")
+    try:
+        found = group.table(kind)
+    except (TypeError, ValueError):
+        raise garbled from None
+    if found is None:
         return None
-    first, second, values = table
-    i = len(first) // 2 if row is None else row
-    j = (len(second) // 2 if second else 0) if column is None else column
+    first, second, rows = found
+    lengths = [len(row) for row in rows]
+    if second:
+        fits = lengths == [len(second)] * len(first)
+    elif first:
+        fits = lengths in ([len(first)], [1] * len(first))
+    else:
+        fits = lengths == [1]
+    if not fits or not all(math.isfinite(value) for row in rows for value in row):
+        raise garbled
+    return found
+
+
+def table_at(group, kind):
+    """The middle entry of a table: middle slew and middle load of a delay table."""
+    found = table(group, kind)
+    if found is None:
+        raise DatasheetError(f"no {kind} table in the {group.get('timing_type')} timing from {group.get('related_pin')}")
+    first, second, values = found
+    i = len(first) // 2
+    j = len(second) // 2 if second else 0
     return values[i][j] if second else values[0][i] if len(values) == 1 else values[i][0]
 
 
 def worst_constraint(pin, kind):
+    """The largest entry of every rise and fall constraint table of this timing type, or None where there is none."""
     worst = None
     for timing in pin.all("timing"):
         if timing.get("timing_type") == kind:
-            for table in ("rise_constraint", "fall_constraint"):
-                found = timing.table(table)
+            for name in ("rise_constraint", "fall_constraint"):
+                found = table(timing, name)
                 if found:
                     value = max(max(row) for row in found[2])
                     worst = value if worst is None else max(worst, value)
     return worst
 
 
-def spec_rows(name):
-    """The specification's rows for this cell, by row name."""
-    with open(root / "signoff/ulsca.limits.toml", "rb") as stream:
-        limits = tomllib.load(stream)
-    return {row["name"]: row for row in limits.get("spec", []) if row.get("cell") == name}
+def corner_constraints(groups, pin_name, kind):
+    """{corner: worst_constraint} of a pin, where a table at one corner must have its partner at the other."""
+    found = {corner: worst_constraint(pin_group(group, pin_name, corner), kind) for corner, (_, group) in groups.items()}
+    if None in found.values() and set(found.values()) != {None}:
+        raise DatasheetError(f"{pin_name} has a {kind} table at {', '.join(c for c, v in found.items() if v is not None)} "
+                             f"and none at {', '.join(c for c, v in found.items() if v is None)}")
+    return found
+
+
+def spec_rows():
+    """The specification's rows, by row name."""
+    path = root / "signoff/ulsca.limits.toml"
+    try:
+        with open(path, "rb") as stream:
+            limits = tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    return {row["name"]: row for row in limits.get("spec", [])}
+
+
+def read_values():
+    """The rows of signoff's spec/values.csv of the last make check, each value a finite number."""
+    path = root / values_path
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no spec values; run make check first")
+    rows = []
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if missing := [column for column in values_columns if column not in (reader.fieldnames or [])]:
+            raise DatasheetError(f"{path}: no column {', '.join(missing)}")
+        for row in reader:
+            try:
+                value = float(row["value"])
+            except (TypeError, ValueError):
+                value = math.nan
+            if not (math.isfinite(value) and row["row"] and row["where"]):
+                raise DatasheetError(f"{path}:{reader.line_num}: garbled row {row}")
+            rows.append(row | {"value": value})
+    if not rows:
+        raise DatasheetError(f"{path}: no rows")
+    return rows
 
 
 def spec_values(name):
-    path = root / values_path
+    """[(value row, specification row)] of every row of the specification that names this cell, each of which must
+    have a value."""
+    rows = {row_name: row for row_name, row in spec_rows().items() if row.get("cell") == name}
+    if not rows:
+        raise DatasheetError(f"{name}: no row of the specification names this cell")
+    found = [(row, rows[row["row"]]) for row in read_values() if row["row"] in rows]
+    if missing := sorted(set(rows) - {row["row"] for row, _ in found}):
+        raise DatasheetError(f"{root / values_path}: no value of {name}'s row {', '.join(missing)}")
+    return found
+
+
+def report(path, hint):
+    """The lines of a report that a check or bench of the project wrote."""
     if not path.is_file():
-        return []
-    rows = spec_rows(name)
-    with open(path) as stream:
-        return [(row, rows[row["row"]]) for row in csv.DictReader(stream) if row["row"] in rows]
+        raise DatasheetError(f"{path}: missing; {hint}")
+    lines = path.read_text(errors="replace").strip().splitlines()
+    if not lines:
+        raise DatasheetError(f"{path}: empty; {hint}")
+    return lines
+
+
+def stamped(path, command):
+    """The lines of a bench's report, which must name its command and commit once."""
+    lines = report(path, f"run {command.removeprefix('python ')} first")
+    found = [line for line in lines if re.fullmatch(rf"Run by `{re.escape(command)}` at commit [0-9a-f]{{7,40}}\+?\.", line)]
+    if len(found) != 1:
+        raise DatasheetError(f"{path}: {len(found)} lines 'Run by `{command}` at commit ...', one expected")
+    return lines
+
+
+def description(name):
+    if name not in about:
+        raise DatasheetError(f"{name}: no description; the datasheet writer knows {', '.join(about)}")
+    return about[name]
 
 
 def power(watts):
@@ -159,41 +264,46 @@ def power(watts):
 
 def state_leakage(group):
     """{when: watts} of a Liberty cell group, whose leakage unit is 1 pW."""
-    return {entry.get("when"): float(entry.get("value")) * 1e-12 for entry in group.all("leakage_power")}
+    return {entry.get("when"): entry.number("value") * 1e-12 for entry in group.all("leakage_power")}
 
 
 def leakage_lines(name, groups):
+    held = f"{HELD_FROM * 1e9:g} to {HELD_TO * 1e9:g} ns"
     lines = ["## Leakage and retention", "",
-             "The Liberty leakage of a state is VDD times the supply's mean current from 1 to 10 ns after the edge that set "
+             f"The Liberty leakage of a state is VDD times the supply's mean current from {held} after the edge that set "
              "the state, while the cell holds it. A ratioed state's fighting current is part of it, since that current is "
              "the state's static power.", "", "| state | tt | ss |", "|---|---|---|"]
     found = {corner: state_leakage(group) for corner, (_, group) in groups.items()}
+    if set(found["tt"]) != set(found["ss"]) or not found["tt"]:
+        raise DatasheetError(f"{name}: the leakage states differ between tt ({', '.join(found['tt']) or 'none'}) and ss "
+                             f"({', '.join(found['ss']) or 'none'})")
     for when in found["tt"]:
         lines.append(f"| {when} | {power(found['tt'][when])} | {power(found['ss'][when])} |")
     lines.append("")
     if name in quiet_states:
-        states = quiet_states[name]
+        if missing := [when for when in quiet_states[name] if when not in found["tt"]]:
+            raise DatasheetError(f"{name}: no Liberty leakage of the state {', '.join(missing)}")
         lines += ["The off-state leakage alone is that of the states in which no stage fights: "
-                  + " and ".join(f"{when} ({power(found['tt'][when])} at tt, {power(found['ss'][when])} at ss)" for when in states) + ".", ""]
-    holding = root / "build/holding" / f"{name}.md"
-    if not holding.is_file():
-        raise DatasheetError(f"{holding}: run benches/holding.py first")
+                  + " and ".join(f"{when} ({power(found['tt'][when])} at tt, {power(found['ss'][when])} at ss)" for when in quiet_states[name]) + ".", ""]
     lines += ["The holding bench (`python benches/holding.py`) sets each state as the characteriser does and stops the clock. "
-              "The first table gives the supply current 1 to 10 ns after the state was set, as the mean and the greatest over "
+              f"The first table gives the supply current {held} after the state was set, as the mean and the greatest over "
               "the states, and over its last nanosecond. Where the current over the last nanosecond is the lower, a node "
               "that a device in weak inversion charges is still settling, and the Liberty figure of those states lies above "
               "their current once settled. The second gives, for each dynamic node that stands within 10 % of a rail, the least time over "
               "the states until it leaves that band. The Liberty leakage holds only within that time, since a node that "
               "leaves its band can turn on both devices of the stage it drives.", ""]
-    lines += holding.read_text().strip().splitlines() + [""]
-    check = root / "build/bench/leakage_check.txt"
-    if not check.is_file():
-        raise DatasheetError(f"{check}: no second method of the leakage; run make check first")
-    part = [block for block in check.read_text().strip().split("\n\n") if block.startswith(name + ",")]
-    if part:
-        lines += ["The second method (`python -m ulsca.leakage_check` in `make check`) adds the off currents of the devices "
-                  "that the supply feeds in one state, each from a single-device run at the levels that the held state's nets stand at.",
-                  "", "```", *part[0].splitlines(), "```", ""]
+    lines += stamped(root / "build/holding" / f"{name}.md", "python benches/holding.py") + [""]
+    checked = [when for cell, when in leakage_check.checked if cell == name]
+    if checked:
+        path = root / "build/bench/leakage_check.txt"
+        blocks = "\n".join(report(path, "no second method of the leakage; run make check first")).split("\n\n")
+        for when in checked:
+            part = [block for block in blocks if block.startswith(f"{name}, {when}, ")]
+            if len(part) != 1:
+                raise DatasheetError(f"{path}: {len(part)} blocks of {name} in the state {when}, one expected")
+            lines += ["The second method (`python -m ulsca.leakage_check` in `make check`) adds the off currents of the devices "
+                      "that the supply feeds in one state, each from a single-device run at the levels that the held state's nets stand at.",
+                      "", "```", *part[0].splitlines(), "```", ""]
     return lines
 
 
@@ -201,7 +311,7 @@ def qn_lines(name):
     """QN's highest and lowest level over the counted periods of the toggle bench's 1 GHz power run."""
     rows = []
     for corner in corners:
-        log = root / "build/signoff/ulsca/spec" / toggle_benches[name] / corner / "command.log"
+        log = root / "build/signoff/ulsca/spec" / hand_power.flops[name].bench / corner / "command.log"
         if not log.is_file():
             raise DatasheetError(f"{log}: no toggle bench output; run make check first")
         try:
@@ -215,6 +325,15 @@ def qn_lines(name):
             "| corner | highest (V) | lowest (V) |", "|---|---|---|", *rows, ""]
 
 
+def hand_power_lines(name):
+    path = root / hand_power.flops[name].out
+    found = report(path, "no hand check of the toggle power; run make check first")
+    if not found[0].startswith(f"Toggle power of {name} "):
+        raise DatasheetError(f"{path}: not the hand check of {name}'s toggle power")
+    return ["## Hand check of the toggle power", "", "Written by `python -m ulsca.hand_power` after the toggle bench.", "", "```",
+            *found, "```", ""]
+
+
 window_benches = {"ulsca_div23_merged": "mode_merged"}
 
 
@@ -225,12 +344,12 @@ def bench_log(name, corner):
     return log.read_text(errors="replace")
 
 
-def fmax_values(name):
-    """{(mode, corner): GHz} of the cell's fmax rows."""
+def fmax_values(measured):
+    """{(mode, corner): GHz} of a cell's fmax rows among its spec values."""
     found = {}
-    for row, limit in spec_values(name):
+    for row, limit in measured:
         if limit.get("figure", "").split(".")[-1] in ("fmax_div2_ghz", "fmax_div3_ghz"):
-            found[limit["figure"].split(".")[-1][5:9], row["where"].split()[0]] = float(row["value"])
+            found[limit["figure"].split(".")[-1][5:9], row["where"].split()[0]] = row["value"]
     return found
 
 
@@ -241,41 +360,44 @@ compared_rows = (("fmax_div2_{}_tt", "fmax divide-by-2, tt (GHz)"), ("fmax_div2_
 
 
 def comparison_lines(name):
-    """The cell's main figures beside those of the conventional cell and the kit-cell divider, from the same run."""
-    path = root / values_path
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no spec values; run make check first")
-    with open(path) as stream:
-        found = {}
-        for row in csv.DictReader(stream):
-            found.setdefault(row["row"], {})[row["where"].split()[0]] = float(row["value"])
+    """The cell's main figures beside those of the conventional cell and the kit-cell divider, from the same run. A
+    figure that the specification has no row for is a dash, and a row without a value fails."""
+    rows = spec_rows()
+    found = {}
+    for row in read_values():
+        found.setdefault(row["row"], {})[row["where"].split()[0]] = row["value"]
     short = name.rsplit("_", 1)[-1]
     lines = ["## Against the conventional cell and the kit divider", "",
              "Figures of the same run, all after extraction and with the same drive, load and pass rule. The kit divider "
              "is built from sg13g2_dfrbpq_1, sg13g2_nor2_1 and sg13g2_inv_1, and its fmax search has its own bracket.", "",
-             f"| figure | {name} | ulsca_div23_conv | kit divider |", "|---|---|---|---|"]
+             f"| figure | {name} | {conventional_cell} | kit divider |", "|---|---|---|---|"]
     for row, label in compared_rows:
         values = []
         for variant in (short, "conv", "kit"):
+            key = row.format(variant)
+            if key not in rows:
+                values.append("-")
+                continue
+            if key not in found:
+                raise DatasheetError(f"{root / values_path}: no value of the specification's row {key}")
             # a row of one corner, or of none as the area, has a single value
-            entry = found.get(row.format(variant), {})
+            entry = found[key]
             value = entry.get("tt", next(iter(entry.values())) if len(entry) == 1 else None)
-            values.append("-" if value is None else f"{value:.4g}")
+            if value is None:
+                raise DatasheetError(f"{root / values_path}: row {key} has values at {', '.join(entry)} and none at tt")
+            values.append(f"{value:.4g}")
         lines.append(f"| {label} | {' | '.join(values)} |")
     return lines + [""]
 
 
-def window_lines(name, groups):
-    """The MC window: its Liberty figures, the mode bench's runs at its edges, and the longest MC loop delay."""
-    figures = {label: {corner: worst_constraint(group.first("pin", "MC"), kind) for corner, (_, group) in groups.items()}
-               for label, kind in window_figures}
+def window_lines(name, groups, measured):
+    """The MC window: its Liberty figures, the longest MC loop delay and the mode bench's runs at its edges."""
+    figures = {label: corner_constraints(groups, "MC", kind) for label, kind in window_figures}
     if missing := [f"{label} at {corner}" for label, values in figures.items() for corner, value in values.items() if value is None]:
         raise DatasheetError(f"{name}: no Liberty table for {', '.join(missing)}")
     setups = figures[window_figures[0][0]]
-    delays = {}
-    for corner, (_, group) in groups.items():
-        timing = next(t for t in group.first("pin", "OUT").all("timing") if t.get("timing_type") == "rising_edge")
-        delays[corner] = table_at(timing, "cell_rise")
+    delays = {corner: table_at(timing_group(pin_group(group, "OUT", corner), "CLK", "rising_edge", corner), "cell_rise")
+              for corner, (_, group) in groups.items()}
     lines = ["## MC window", "",
              "S3 is pulled low by the MC NMOS, and once CLK falls nothing raises it until the next rising edge. A fall of MC "
              "while CLK is low is therefore not seen in that cycle, and the cell divides by 2 where the statetable divides by 3. "
@@ -287,7 +409,7 @@ def window_lines(name, groups):
              "| figure, largest over the slews (ns) | tt | ss |", "|---|---|---|",
              *(f"| {label} | {values['tt']:.4g} | {values['ss']:.4g} |" for label, values in figures.items()),
              f"| CLK to OUT rise delay, middle of the table (ns) | {delays['tt']:.4g} | {delays['ss']:.4g} |", ""]
-    fmax = fmax_values(name)
+    fmax = fmax_values(measured)
     frequencies = sorted(set(loop_frequencies) | {value * 1e9 for (mode, corner), value in fmax.items()})
     lines += ["A loop that changes MC from the CLK rise that raises OUT (a counter clocked by OUT) must bring MC to the "
               "cell within half an input period less the setup. The table gives that longest loop delay, and what is left "
@@ -324,22 +446,33 @@ def contention_lines(name):
              "phase. The mode bench reads S3 and the supply current in its divide-by-2 run at 70 % of each input period, "
              "where CLK is still above VDD/2 and OUT has settled, and takes the fighting current as the difference between the periods with S2A low "
              "and the others.", "", "```", *rows, "```", ""]
-    check = root / "build/bench/contention_check.txt"
-    if not check.is_file():
-        raise DatasheetError(f"{check}: no second method of the contention; run make check first")
+    check = report(root / "build/bench/contention_check.txt", "no second method of the contention; run make check first")
     lines += ["The second method (`python -m ulsca.contention_check` in `make check`) solves the DC operating point of the "
-              "two devices alone, with the pull-up's gate at the S2A level that the bench read.", "", "```",
-              *check.read_text().strip().splitlines(), "```", ""]
+              "two devices alone, with the pull-up's gate at the S2A level that the bench read.", "", "```", *check, "```", ""]
     return lines
 
 
+def states_lines():
+    return ["## Ratioed states and square clock", "",
+            "Measured on the extracted netlist by `python benches/etspc_states.py`: each ratioed state's level and static "
+            "current, and the lowest square clock at which the toggle still divides by 2 at 125 C.", "",
+            *stamped(root / "build/etspc/states.md", "python benches/etspc_states.py"), ""]
+
+
+def second_method_lines():
+    return ["## Second method of the mode bench", "",
+            "Written by `python -m ulsca.second_method` in `make check`, from the waveform of the tt mode run.", "", "```",
+            *report(root / "build/bench/second_method.txt", "no second method of the mode bench; run make check first"), "```", ""]
+
+
 def text(name, stamp):
+    lines = [f"# {name}", "", description(name), ""]
     schematic = root / "cells" / name / f"{name}.cdl"
     circuit = cdl.subckt(schematic, name)
     groups = {corner: cell_group(path, name) for corner, path in corners.items()}
     _, typical = groups["tt"]
     pins = {pin.name: pin for pin in typical.all("pin")}
-    lines = [f"# {name}", "", about.get(name, ""), ""]
+    measured = spec_values(name)
 
     netlist = root / "build/extracted" / f"{name}.spice"
     if not netlist.is_file():
@@ -352,7 +485,7 @@ def text(name, stamp):
     for port in circuit.ports:
         if port in pins:
             pin = pins[port]
-            slow = groups["ss"][1].first("pin", port)
+            slow = pin_group(groups["ss"][1], port, "ss")
             capacitance = [pin.get("capacitance"), slow.get("capacitance")]
             limits = [pin.get("max_transition"), slow.get("max_transition")]
             lines.append(f"| {port} | {pin.get('direction')} | {capacitance[0] or '-'} | {capacitance[1] or '-'} | "
@@ -367,10 +500,10 @@ def text(name, stamp):
     sites = lef_sites(root / "cells" / name / f"{name}.lef", name)
     kit_devices, kit_sites = kit_density()
     count = len(circuit.devices)
-    area = f"Area: {float(typical.get('area')):.2f} um2 by the cell outline ({sites} sites of {template.site_width:g} um by {template.height:g} um), the figure of the LEF SIZE and of the Liberty area."
-    for row, limit in spec_values(name):
+    area = f"Area: {typical.number('area'):.2f} um2 by the cell outline ({sites} sites of {template.site_width:g} um by {template.height:g} um), the figure of the LEF SIZE and of the Liberty area."
+    for row, limit in measured:
         if limit.get("figure", "").endswith(".area_um2"):
-            area += (f" The specification's row {row['row']} is judged on signoff's own figure, {float(row['value']):.2f} um2, the bounding "
+            area += (f" The specification's row {row['row']} is judged on signoff's own figure, {row['value']:.2f} um2, the bounding "
                      "box of every drawn layer, which reaches past the outline where the supply rails, the N-well and the taps extend into the neighbouring row and cells, as they do in the kit's cells.")
     lines += ["", area, "",
               f"Density: {count} transistors in {sites} sites, {count / sites:.2f} a site. The kit's {kit_cell} places "
@@ -387,36 +520,29 @@ def text(name, stamp):
                 for kind, label in (("cell_rise", "rise"), ("cell_fall", "fall")):
                     rows.append((f"{related} to {pin.name} {label} delay (ns)", pin.name, related, timing.get("timing_type"), kind))
     for label, pin_name, related, sort, kind in rows:
-        values = []
-        for corner in corners:
-            pin = groups[corner][1].first("pin", pin_name)
-            timing = next(t for t in pin.all("timing") if t.get("related_pin") == related and t.get("timing_type") == sort)
-            values.append(f"{table_at(timing, kind):.4g}")
-        lines.append(f"| {label} | {values[0]} | {values[1]} |")
+        values = [table_at(timing_group(pin_group(groups[corner][1], pin_name, corner), related, sort, corner), kind) for corner in corners]
+        lines.append(f"| {label} | {values[0]:.4g} | {values[1]:.4g} |")
     for pin_name in pins:
         for kind, label in constraint_labels:
-            found = [worst_constraint(groups[corner][1].first("pin", pin_name), kind) for corner in corners]
-            if found[0] is not None:
-                lines.append(f"| {pin_name} {label}, worst over the slews (ns) | {found[0]:.4g} | {found[1]:.4g} |")
-    leakage = [float(groups[corner][1].get("cell_leakage_power")) * 1e-12 for corner in corners]
+            found = corner_constraints(groups, pin_name, kind)
+            if found["tt"] is not None:
+                lines.append(f"| {pin_name} {label}, worst over the slews (ns) | {found['tt']:.4g} | {found['ss']:.4g} |")
+    leakage = [groups[corner][1].number("cell_leakage_power") * 1e-12 for corner in corners]
     lines += [f"| cell leakage, mean of the states | {power(leakage[0])} | {power(leakage[1])} |", ""]
     lines += leakage_lines(name, groups)
-    if name in toggle_benches:
+    if name in hand_power.flops:
         lines += qn_lines(name)
 
-    measured = spec_values(name)
-    if measured:
-        lines += ["## Bench figures", "", "Measured by signoff's spec check on the extracted netlist, against the specification's limits.", "",
-                  "| row | figure | corner | value | limit |", "|---|---|---|---|---|"]
-        for row, limit in measured:
-            bound = " and ".join(f"{word} {limit[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in limit)
-            lines.append(f"| {row['row']} | {limit.get('about', '').split(': ', 1)[-1]} | {row['where']} | "
-                         f"{float(row['value']):.4g} {row['unit']} | {bound} {row['unit']} |")
-        lines.append("")
+    lines += ["## Bench figures", "", "Measured by signoff's spec check on the extracted netlist, against the specification's limits.", "",
+              "| row | figure | corner | value | limit |", "|---|---|---|---|---|"]
+    for row, limit in measured:
+        bound = " and ".join(f"{word} {limit[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in limit)
+        lines.append(f"| {row['row']} | {limit.get('about', '').split(': ', 1)[-1]} | {row['where']} | "
+                     f"{row['value']:.4g} {row['unit']} | {bound} {row['unit']} |")
+    lines.append("")
 
-    stated = {corner: (float(groups[corner][0].get("nom_voltage")),
-                       {pin: float(pins[pin].get("capacitance")) * 1e-15 if corner == "tt"
-                        else float(groups[corner][1].first("pin", pin).get("capacitance")) * 1e-15
+    stated = {corner: (groups[corner][0].number("nom_voltage"),
+                       {pin: pin_group(groups[corner][1], pin, corner).number("capacitance") * 1e-15
                         for pin in pins if pins[pin].get("direction") == "input"})
               for corner in corners}
     inputs = [pin for pin in pins if pins[pin].get("direction") == "input"]
@@ -425,35 +551,21 @@ def text(name, stamp):
               "Each gate counts Cox W L (VDD - |Vt|) / VDD plus its overlap on both sides, with the electrical oxide thickness, "
               "overlap capacitance and thresholds of the SG13G2 process specification, and the pin's net adds the wiring "
               "capacitance of the extracted netlist. A gate inside a series stack counts its overlap alone. "
-              "The characteriser refuses a Liberty whose pin capacitance is more than a factor 1.35 from this figure.", "", "```"]
+              f"The characteriser refuses a Liberty whose pin capacitance is more than a factor {HAND_FACTOR:g} from this figure.", "", "```"]
     lines += [line for line in check.splitlines() if line.strip() and "input capacitance from" not in line]
     lines += ["```", ""]
     if wrong:
         raise DatasheetError(f"{name}: hand check out of bounds for {', '.join(wrong)}")
-    states = root / "build/etspc/states.md"
     if name == "ulsca_etspc_dff":
-        if not states.is_file():
-            raise DatasheetError(f"{states}: run benches/etspc_states.py first")
-        lines += ["## Ratioed states and square clock", "",
-                  "Measured on the extracted netlist by `python benches/etspc_states.py`: each ratioed state's level and static "
-                  "current, and the lowest square clock at which the toggle still divides by 2 at 125 C.", ""]
-        lines += states.read_text().strip().splitlines() + [""]
+        lines += states_lines()
     if name in window_benches:
         lines += comparison_lines(name)
-        lines += window_lines(name, groups)
+        lines += window_lines(name, groups, measured)
         lines += contention_lines(name)
-    method = root / "build/bench/second_method.txt"
-    if name == "ulsca_div23_conv":
-        if not method.is_file():
-            raise DatasheetError(f"{method}: no second method of the mode bench; run make check first")
-        lines += ["## Second method of the mode bench", "",
-                  "Written by `python -m ulsca.second_method` in `make check`, from the waveform of the tt mode run.", "", "```"]
-        lines += method.read_text().strip().splitlines() + ["```", ""]
-    toggle_power = root / "build/bench" / {"ulsca_tspc_dff": "hand_power.txt", "ulsca_etspc_dff": "hand_power_etspc.txt"}.get(name, "none")
-    if toggle_power.is_file() and name in toggle_power.read_text():
-        lines += ["## Hand check of the toggle power", "", "Written by `python -m ulsca.hand_power` after the toggle bench.", "", "```"]
-        lines += toggle_power.read_text().strip().splitlines()
-        lines += ["```", ""]
+    if name == conventional_cell:
+        lines += second_method_lines()
+    if name in hand_power.flops:
+        lines += hand_power_lines(name)
     lines += ["## Run", "",
               f"Generated by `python -m ulsca.datasheet {name}` from lib/ (written by `make lib`) and {values_path}, "
               f"written by `make check` at commit {stamp}.", ""]
@@ -473,7 +585,7 @@ def main(argv=None):
         try:
             body = text(name, stamp)
         except (DatasheetError, cdl.CdlError, liberty.LibertyError) as error:
-            print(f"datasheet: {error}", file=sys.stderr)
+            print(f"datasheet: {name}: {error}", file=sys.stderr)
             return 1
         out = root / "cells" / name / "README.md"
         temporary = out.with_name("README.md.part")
