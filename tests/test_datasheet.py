@@ -459,3 +459,20 @@ def test_constraint_at_one_corner_only_fails(kinds, message):
     with pytest.raises(datasheet.DatasheetError, match=f"D has a setup_rising table {message}"):
         datasheet.corner_constraints(groups, "D", "setup_rising")
     assert datasheet.corner_constraints(groups, "D", "setup_falling") == {"tt": None, "ss": None}
+
+
+def test_merged_cell_gives_both_device_counts_from_the_cdls():
+    assert "The cell has 23 devices where the conventional cell has 28." in datasheet.description("ulsca_div23_merged")
+
+
+def test_device_counts_follow_the_cdls(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "root", tmp_path)
+    for cell, count in (("ulsca_div23_merged", 2), ("ulsca_div23_conv", 3)):
+        path = tmp_path / "cells" / cell / f"{cell}.cdl"
+        path.parent.mkdir(parents=True)
+        devices = "".join(f"MN{at} OUT CLK VSS VSS sg13_lv_nmos w=0.6u l=0.13u\n" for at in range(count))
+        path.write_text(f".SUBCKT {cell} CLK MC OUT VDD VSS\n{devices}.ENDS\n")
+    assert "The cell has 2 devices where the conventional cell has 3." in datasheet.description("ulsca_div23_merged")
+    (tmp_path / "cells/ulsca_div23_conv/ulsca_div23_conv.cdl").unlink()
+    with pytest.raises(datasheet.cdl.CdlError, match="ulsca_div23_conv.cdl: no such schematic"):
+        datasheet.description("ulsca_div23_merged")

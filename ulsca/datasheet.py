@@ -51,8 +51,8 @@ about = {
         "A 2/3 prescaler of two TSPC flip-flops in which the first NOR is merged into flip-flop 1 and the second into "
         "stage 1 of flip-flop 2, at the constant widths of the conventional cell (every NMOS 0.6 um, every PMOS 1.0 um). "
         "An NMOS with its gate on MC pulls flip-flop 1's output S3 low, so S3 = Q1 and not MC, flip-flop 2 samples "
-        "NOR(S3, Q2), and D1 = OUT = not Q2. MC = 1 divides CLK by 2 and MC = 0 by 3. The cell has 23 devices where the "
-        "conventional cell has 31. In divide-by-2 the MC NMOS fights flip-flop 1's stage-3 pull-up in every second "
+        "NOR(S3, Q2), and D1 = OUT = not Q2. MC = 1 divides CLK by 2 and MC = 0 by 3. The cell has {devices} devices where "
+        "the conventional cell has {conventional}. In divide-by-2 the MC NMOS fights flip-flop 1's stage-3 pull-up in every second "
         "clock-high phase, so S3 is a ratioed low there and the cell draws a static current while it lasts. "
         "The Liberty statetable uses the data the flip-flops stored (S3 = not IQ1 while MC = 0, Q2 = not IQ2, OUT = IQ2)."
     ),
@@ -248,10 +248,17 @@ def stamped(path, command):
     return lines
 
 
+def device_count(cell):
+    return len(cdl.subckt(root / "cells" / cell / f"{cell}.cdl", cell).devices)
+
+
 def description(name):
+    """The cell's paragraph, with its device counts taken from the CDLs."""
     if name not in about:
         raise DatasheetError(f"{name}: no description; the datasheet writer knows {', '.join(about)}")
-    return about[name]
+    counts = {key: device_count(cell) for key, cell in (("devices", name), ("conventional", conventional_cell))
+              if f"{{{key}}}" in about[name]}
+    return about[name].format(**counts)
 
 
 def power(watts):
