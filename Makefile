@@ -52,6 +52,7 @@ views: lef lib verilog
 datasheets: venv
 	$(PY) benches/etspc_states.py
 	$(PY) benches/holding.py
+	$(PY) benches/window_sweep.py
 	$(PY) -m ulsca.datasheet $(CELLS)
 
 block: gds

@@ -148,6 +148,7 @@ def test_window_lines_need_three_runs_at_each_corner(tmp_path, monkeypatch, coun
         log = tmp_path / "build/signoff/ulsca/spec/mode_merged" / corner / "command.log"
         log.parent.mkdir(parents=True)
         log.write_text("".join(f"window run{at}: pass\n" for at in range(count)))
+    sweep_file(tmp_path)
     group = liberty.parse(merged_liberty_text()).first("cell", "ulsca_div23_merged")
     with pytest.raises(datasheet.DatasheetError, match=f"{count} window lines"):
         datasheet.window_lines("ulsca_div23_merged", {"tt": (None, group), "ss": (None, group)}, [])
@@ -381,6 +382,24 @@ def test_contention_section_needs_the_mode_bench_and_the_second_method(tmp_path,
 def window_groups():
     group = liberty.parse(merged_liberty_text()).first("cell", "ulsca_div23_merged")
     return {"tt": (None, group), "ss": (None, group)}
+
+
+def test_window_section_includes_the_sweep_whole_with_its_guard_band(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "root", tmp_path)
+    mode_logs(tmp_path, "window setup: pass\nwindow inside: periods 2\nwindow hold: pass\n")
+    sweep_file(tmp_path)
+    lines = datasheet.window_lines("ulsca_div23_merged", window_groups(), [])
+    text = "\n".join(lines)
+    assert "\n" + sweep.strip() + "\n" in text
+    assert "The guard band is the distance from the flip point to the Liberty figure" in text
+    assert text.index("| MC setup before the CLK fall") < text.index(sweep.splitlines()[0]) < text.index("| input frequency (GHz)")
+
+
+def test_window_section_without_the_sweep_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "root", tmp_path)
+    mode_logs(tmp_path, "window setup: pass\nwindow inside: periods 2\nwindow hold: pass\n")
+    with pytest.raises(datasheet.DatasheetError, match="build/window/ulsca_div23_merged.md: missing; run benches/window_sweep.py first"):
+        datasheet.window_lines("ulsca_div23_merged", window_groups(), [])
 
 
 def timing(kind, **tables):

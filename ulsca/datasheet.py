@@ -398,7 +398,8 @@ def comparison_lines(name):
 
 
 def window_lines(name, groups, measured):
-    """The MC window: its Liberty figures, the longest MC loop delay and the mode bench's runs at its edges."""
+    """The MC window: its Liberty figures, the window sweep's guard band, the longest MC loop delay and the mode bench's
+    runs at its edges."""
     figures = {label: corner_constraints(groups, "MC", kind) for label, kind in window_figures}
     if missing := [f"{label} at {corner}" for label, values in figures.items() for corner, value in values.items() if value is None]:
         raise DatasheetError(f"{name}: no Liberty table for {', '.join(missing)}")
@@ -416,6 +417,11 @@ def window_lines(name, groups, measured):
              "| figure, largest over the slews (ns) | tt | ss |", "|---|---|---|",
              *(f"| {label} | {values['tt']:.4g} | {values['ss']:.4g} |" for label, values in figures.items()),
              f"| CLK to OUT rise delay, middle of the table (ns) | {delays['tt']:.4g} | {delays['ss']:.4g} |", ""]
+    lines += ["The window sweep (`python benches/window_sweep.py`) finds the flip point of each MC edge at each corner and MC "
+              "slew, the time of that edge against the clock edge of its Liberty figure at which the output periods first "
+              "differ from those of the mode held through the window. The guard band is the distance from the flip point "
+              "to the Liberty figure, the margin that the published window keeps beyond what the cell needs.", "",
+              *stamped(root / "build/window" / f"{name}.md", "python benches/window_sweep.py"), ""]
     fmax = fmax_values(measured)
     frequencies = sorted(set(loop_frequencies) | {value * 1e9 for (mode, corner), value in fmax.items()})
     lines += ["A loop that changes MC from the CLK rise that raises OUT (a counter clocked by OUT) must bring MC to the "
