@@ -495,3 +495,24 @@ def test_device_counts_follow_the_cdls(tmp_path, monkeypatch):
     (tmp_path / "cells/ulsca_div23_conv/ulsca_div23_conv.cdl").unlink()
     with pytest.raises(datasheet.cdl.CdlError, match="ulsca_div23_conv.cdl: no such schematic"):
         datasheet.description("ulsca_div23_merged")
+
+
+def port_groups(pins):
+    body = "".join(f"pin ({pin}) {{ direction : input; capacitance : 1.5; max_transition : 0.9; }} " for pin in pins)
+    group = liberty.parse(f"cell (ulsca_div23_conv) {{ {body} }}")
+    return {"tt": (None, group), "ss": (None, group)}
+
+
+def test_ports_list_each_pin_and_supply():
+    circuit = datasheet.cdl.Subckt("ulsca_div23_conv", ["CLK", "MC", "OUT", "VDD", "VSS"])
+    lines = datasheet.port_lines("ulsca_div23_conv", circuit, port_groups(["CLK", "MC", "OUT"]), {"CLK": 3e-15, "MC": 1e-15, "OUT": 2e-15})
+    assert "| MC | input | 1.5 | 1.5 | 1.00 | 0.9 / 0.9 |" in lines and "| VSS | supply | - | - | - | - |" in lines
+
+
+@pytest.mark.parametrize("ports, pins, unmatched", [(["CLK", "MC", "OUT", "VDD", "VSS"], ["CLK", "OUT"], "MC"),
+                                                    (["CLK", "OUT", "VDD", "VSS"], ["CLK", "MC", "OUT"], "MC"),
+                                                    (["CLK", "MC", "OUT", "VDD"], ["CLK", "MC", "OUT", "VSS"], "VSS")])
+def test_port_that_is_not_a_pin_or_pin_that_is_not_a_port_fails(ports, pins, unmatched):
+    circuit = datasheet.cdl.Subckt("ulsca_div23_conv", ports)
+    with pytest.raises(datasheet.DatasheetError, match=f"ulsca_div23_conv: {unmatched} not both a CDL port and a Liberty pin"):
+        datasheet.port_lines("ulsca_div23_conv", circuit, port_groups(pins), {pin: 1e-15 for pin in pins})

@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 from ulsca import bench, cdl, hand_power, leakage_check, liberty, template
-from ulsca.characterise import HAND_FACTOR, HELD_FROM, HELD_TO, hand_check, wiring_capacitance
+from ulsca.characterise import HAND_FACTOR, HELD_FROM, HELD_TO, RAIL, hand_check, wiring_capacitance
 
 root = Path(__file__).resolve().parents[1]
 corners = {"tt": "lib/ulsca_typ_1p20V_25C.lib", "ss": "lib/ulsca_slow_1p08V_125C.lib"}
@@ -178,8 +178,8 @@ def corner_constraints(groups, pin_name, kind):
     """{corner: worst_constraint} of a pin, where a table at one corner must have its partner at the other."""
     found = {corner: worst_constraint(pin_group(group, pin_name, corner), kind) for corner, (_, group) in groups.items()}
     if None in found.values() and set(found.values()) != {None}:
-        raise DatasheetError(f"{pin_name} has a {kind} table at {', '.join(c for c, v in found.items() if v is not None)} "
-                             f"and none at {', '.join(c for c, v in found.items() if v is None)}")
+        raise DatasheetError(f"{pin_name} has a {kind} table at {', '.join(corner for corner, value in found.items() if value is not None)} "
+                             f"and none at {', '.join(corner for corner, value in found.items() if value is None)}")
     return found
 
 
@@ -465,6 +465,28 @@ def contention_lines(name):
     return lines
 
 
+def port_lines(name, circuit, groups, wiring):
+    """The ports table. Every CDL port but the supplies must be a Liberty pin, and every Liberty pin a CDL port."""
+    pins = {pin.name: pin for pin in groups["tt"][1].all("pin")}
+    if unmatched := sorted((set(circuit.ports) ^ set(pins)) - {port for port in circuit.ports if RAIL.fullmatch(port)}):
+        raise DatasheetError(f"{name}: {', '.join(unmatched)} not both a CDL port and a Liberty pin")
+    lines = ["## Ports", "",
+             "The wiring capacitance is the sum of the extracted netlist's capacitors on the pin's net, to every other net.", "",
+             "| port | direction | capacitance tt (fF) | capacitance ss (fF) | wiring (fF) | max transition tt / ss (ns) |",
+             "|---|---|---|---|---|---|"]
+    for port in circuit.ports:
+        if port in pins:
+            pin = pins[port]
+            slow = pin_group(groups["ss"][1], port, "ss")
+            capacitance = [pin.get("capacitance"), slow.get("capacitance")]
+            limits = [pin.get("max_transition"), slow.get("max_transition")]
+            lines.append(f"| {port} | {pin.get('direction')} | {capacitance[0] or '-'} | {capacitance[1] or '-'} | "
+                         f"{wiring[port] * 1e15:.2f} | {limits[0] or '-'} / {limits[1] or '-'} |")
+        else:
+            lines.append(f"| {port} | supply | - | - | - | - |")
+    return lines + [""]
+
+
 def states_lines():
     return ["## Ratioed states and square clock", "",
             "Measured on the extracted netlist by `python benches/etspc_states.py`: each ratioed state's level and static "
@@ -490,22 +512,7 @@ def text(name, stamp):
     netlist = root / "build/extracted" / f"{name}.spice"
     if not netlist.is_file():
         raise DatasheetError(f"{netlist}: no extracted netlist; run make extract first")
-    wiring = wiring_capacitance(netlist, name, list(pins))
-    lines += ["## Ports", "",
-              "The wiring capacitance is the sum of the extracted netlist's capacitors on the pin's net, to every other net.", "",
-              "| port | direction | capacitance tt (fF) | capacitance ss (fF) | wiring (fF) | max transition tt / ss (ns) |",
-              "|---|---|---|---|---|---|"]
-    for port in circuit.ports:
-        if port in pins:
-            pin = pins[port]
-            slow = pin_group(groups["ss"][1], port, "ss")
-            capacitance = [pin.get("capacitance"), slow.get("capacitance")]
-            limits = [pin.get("max_transition"), slow.get("max_transition")]
-            lines.append(f"| {port} | {pin.get('direction')} | {capacitance[0] or '-'} | {capacitance[1] or '-'} | "
-                         f"{wiring[port] * 1e15:.2f} | {limits[0] or '-'} / {limits[1] or '-'} |")
-        else:
-            lines.append(f"| {port} | supply | - | - | - | - |")
-    lines.append("")
+    lines += port_lines(name, circuit, groups, wiring_capacitance(netlist, name, list(pins)))
 
     lines += ["## Devices", "", "| device | model | drain | gate | source | W | L |", "|---|---|---|---|---|---|---|"]
     for device in circuit.devices.values():
