@@ -126,13 +126,15 @@ def main():
     corners = characterise.corners(config)
     if not netlist.is_file():
         raise bench.BenchError(f"{netlist}: missing, run make extract first")
+    # the stamp names the code that runs, so it is taken before a commit made during the run can move HEAD
+    stamp = bench.commit_stamp()
     folder.mkdir(parents=True, exist_ok=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         levels = dict(zip([corner.name for corner in corners], pool.map(lambda corner: held_levels(corner, spice), corners)))
         squares = dict(zip([corner.name for corner in corners], pool.map(lambda corner: square_fmin(corner, spice), corners)))
     for _, record in squares.values():
         print("\n".join(record), file=sys.stderr)
-    text = tables(levels, squares) + f"\nRun by `python benches/etspc_states.py` at commit {bench.commit_stamp()}.\n"
+    text = tables(levels, squares) + f"\nRun by `python benches/etspc_states.py` at commit {stamp}.\n"
     out.write_text(text)
     print(text, end="")
 

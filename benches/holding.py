@@ -188,6 +188,8 @@ def main(argv):
     config = characterise.read_config(root / "signoff/ulsca.toml")
     spice = config.get("spice", {})
     corners = {corner.name: corner for corner in characterise.corners(config)}
+    # the stamp names the code that runs, so it is taken before a commit made during the run can move HEAD
+    stamp = bench.commit_stamp()
     folder.mkdir(parents=True, exist_ok=True)
     work, netlists, nodes = [], {}, {}
     for cell in chosen:
@@ -203,7 +205,6 @@ def main(argv):
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         found = list(pool.map(lambda case: run(case, netlists[case.cell], nodes[case.cell], spice), work))
     labels = [label for label, _ in conditions(corners)]
-    stamp = bench.commit_stamp()
     for cell in chosen:
         results = [(case, result) for case, result in zip(work, found) if case.cell == cell]
         text = tables(cell, results, labels) + f"\nRun by `python benches/holding.py` at commit {stamp}.\n"

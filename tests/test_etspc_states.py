@@ -111,14 +111,20 @@ def test_ngspice_failure_on_either_stream_fails_naming_the_deck(ngspice, stdout,
         states.held_levels(corners["tt"], {})
 
 
-def test_table_is_stamped_with_the_command_and_commit(tmp_path, monkeypatch):
+def test_table_is_stamped_with_the_command_and_the_commit_the_run_started_at(tmp_path, monkeypatch):
     found = bench.Found(2e6, 1.4e6, 2e6, ())
-    monkeypatch.setattr(states, "held_levels", lambda corner, spice: states.held(corner, printed(good), "levels.sp"))
+    head = {"commit": "abc1234+"}
+
+    def levels(corner, spice):
+        head["commit"] = "def5678"
+        return states.held(corner, printed(good), "levels.sp")
+
+    monkeypatch.setattr(states, "held_levels", levels)
     monkeypatch.setattr(states, "square_fmin", lambda corner, spice: (found, []))
     monkeypatch.setattr(states, "netlist", tmp_path / "ulsca_etspc_dff.spice")
     monkeypatch.setattr(states, "folder", tmp_path / "decks")
     monkeypatch.setattr(states, "out", tmp_path / "states.md")
-    monkeypatch.setattr(bench, "commit_stamp", lambda: "abc1234+")
+    monkeypatch.setattr(bench, "commit_stamp", lambda: head["commit"])
     (tmp_path / "ulsca_etspc_dff.spice").write_text("* netlist\n")
     states.main()
     text = (tmp_path / "states.md").read_text()
