@@ -9,17 +9,20 @@ import sys
 import tomllib
 from pathlib import Path
 
-from ulsca import bench, cdl, hand_power, leakage_check, liberty, template
+from ulsca import bench, cdl, characterise, hand_power, leakage_check, liberty, template
 from ulsca.characterise import HAND_FACTOR, HELD_FROM, HELD_TO, RAIL, hand_check, wiring_capacitance
 
 root = Path(__file__).resolve().parents[1]
-corners = {"tt": "lib/ulsca_typ_1p20V_25C.lib", "ss": "lib/ulsca_slow_1p08V_125C.lib"}
 values_path = "build/signoff/ulsca/spec/values.csv"
 values_columns = ("row", "where", "value", "unit")
 kit_cell = "sg13g2_dfrbpq_1"
 conventional_cell = "ulsca_div23_conv"
 # the E-TSPC states in which no stage fights, so that their leakage is the off-state leakage alone
 quiet_states = {"ulsca_etspc_dff": ("D & CLK & !QN", "!D & CLK & !QN")}
+
+
+def gigahertz(hertz):
+    return f"{hertz / 1e9:g} GHz"
 
 about = {
     "ulsca_tspc_dff": (
@@ -314,10 +317,19 @@ def leakage_lines(name, groups):
     return lines
 
 
+def liberty_files():
+    """{corner: its Liberty file in lib/, relative to the project} of every corner of the configuration."""
+    try:
+        return {corner.name: characterise.corner_library(corner.name).relative_to(characterise.ROOT)
+                for corner in characterise.corners(characterise.read_config(characterise.ROOT / "signoff/ulsca.toml"))}
+    except characterise.CharacteriseError as error:
+        raise DatasheetError(str(error)) from None
+
+
 def qn_lines(name):
-    """QN's highest and lowest level over the counted periods of the toggle bench's 1 GHz power run."""
+    """QN's highest and lowest level over the counted periods of the toggle bench's power run."""
     rows = []
-    for corner in corners:
+    for corner in liberty_files():
         log = root / "build/signoff/ulsca/spec" / hand_power.flops[name].bench / corner / "command.log"
         if not log.is_file():
             raise DatasheetError(f"{log}: no toggle bench output; run make check first")
@@ -327,7 +339,7 @@ def qn_lines(name):
             raise DatasheetError(str(error)) from None
         rows.append(f"| {corner} | {highest:.3f} | {lowest:.3f} |")
     return ["## Output levels", "",
-            "QN's highest and lowest level over the counted periods of the toggle bench's power run at 1 GHz, with QN fed back "
+            f"QN's highest and lowest level over the counted periods of the toggle bench's power run at {gigahertz(bench.power_frequency)}, with QN fed back "
             "to D and loaded by a second copy. Clock feed-through can carry QN past the rails.", "",
             "| corner | highest (V) | lowest (V) |", "|---|---|---|", *rows, ""]
 
@@ -362,8 +374,9 @@ def fmax_values(measured):
 
 compared_rows = (("fmax_div2_{}_tt", "fmax divide-by-2, tt (GHz)"), ("fmax_div2_{}_ss", "fmax divide-by-2, ss (GHz)"),
                  ("fmax_div3_{}_tt", "fmax divide-by-3, tt (GHz)"), ("fmax_div3_{}_ss", "fmax divide-by-3, ss (GHz)"),
-                 ("power_div2_{}", "supply power divide-by-2, 1 GHz, tt (uW)"), ("power_div3_{}", "supply power divide-by-3, 1 GHz, tt (uW)"),
-                 ("clock_power_div2_{}", "clock power divide-by-2, 1 GHz, tt (uW)"), ("area_{}", "area, bounding box (um2)"))
+                 ("power_div2_{}", f"supply power divide-by-2, {gigahertz(bench.power_frequency)}, tt (uW)"),
+                 ("power_div3_{}", f"supply power divide-by-3, {gigahertz(bench.power_frequency)}, tt (uW)"),
+                 ("clock_power_div2_{}", f"clock power divide-by-2, {gigahertz(bench.power_frequency)}, tt (uW)"), ("area_{}", "area, bounding box (um2)"))
 
 
 def comparison_lines(name):
@@ -504,7 +517,7 @@ def text(name, stamp):
     lines = [f"# {name}", "", description(name), ""]
     schematic = root / "cells" / name / f"{name}.cdl"
     circuit = cdl.subckt(schematic, name)
-    groups = {corner: cell_group(path, name) for corner, path in corners.items()}
+    groups = {corner: cell_group(path, name) for corner, path in liberty_files().items()}
     _, typical = groups["tt"]
     pins = {pin.name: pin for pin in typical.all("pin")}
     measured = spec_values(name)
@@ -540,14 +553,14 @@ def text(name, stamp):
                 for kind, label in (("cell_rise", "rise"), ("cell_fall", "fall")):
                     rows.append((f"{related} to {pin.name} {label} delay (ns)", pin.name, related, timing.get("timing_type"), kind))
     for label, pin_name, related, sort, kind in rows:
-        values = [table_at(timing_group(pin_group(groups[corner][1], pin_name, corner), related, sort, corner), kind) for corner in corners]
+        values = [table_at(timing_group(pin_group(groups[corner][1], pin_name, corner), related, sort, corner), kind) for corner in groups]
         lines.append(f"| {label} | {values[0]:.4g} | {values[1]:.4g} |")
     for pin_name in pins:
         for kind, label in constraint_labels:
             found = corner_constraints(groups, pin_name, kind)
             if found["tt"] is not None:
                 lines.append(f"| {pin_name} {label}, worst over the slews (ns) | {found['tt']:.4g} | {found['ss']:.4g} |")
-    leakage = [groups[corner][1].number("cell_leakage_power") * 1e-12 for corner in corners]
+    leakage = [groups[corner][1].number("cell_leakage_power") * 1e-12 for corner in groups]
     lines += [f"| cell leakage, mean of the states | {power(leakage[0])} | {power(leakage[1])} |", ""]
     lines += leakage_lines(name, groups)
     if name in hand_power.flops:
@@ -564,7 +577,7 @@ def text(name, stamp):
     stated = {corner: (groups[corner][0].number("nom_voltage"),
                        {pin: pin_group(groups[corner][1], pin, corner).number("capacitance") * 1e-15
                         for pin in pins if pins[pin].get("direction") == "input"})
-              for corner in corners}
+              for corner in groups}
     inputs = [pin for pin in pins if pins[pin].get("direction") == "input"]
     check, wrong = hand_check(name, schematic, stated, wiring_capacitance(netlist, name, inputs))
     lines += ["## Hand check of the input capacitance", "",

@@ -32,7 +32,7 @@ These six cells form the first release. A planned cell stands in signoff/pending
 | signoff/ | the configuration ulsca.toml, the locked limits ulsca.limits.toml, and pending |
 | block/ | the OpenROAD flow configuration and the netlist of the routed block |
 | doc/ | the design review table (design_review.rst) |
-| tests/ | unit tests (pytest), with inputs in tests/cases, files taken from elsewhere in tests/fixtures and planted-fault patches in tests/faults |
+| tests/ | unit tests (pytest), with the inputs that the project writes in tests/cases and planted-fault patches in tests/faults |
 | .ci/run | the CI entry, which runs `make check` |
 
 Everything built goes to build/, which is never committed.
