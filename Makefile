@@ -62,7 +62,7 @@ test: venv
 	$(PY) -m pytest -q tests
 
 check: test
-	mkdir -p build && { git rev-parse --short HEAD; git status --porcelain --untracked-files=no | head -1; } > build/check_commit.txt
+	rm -rf build/bench && mkdir -p build && { git rev-parse --short HEAD; git status --porcelain --untracked-files=no | head -1; } > build/check_commit.txt
 	signoff run $(CONFIG); status=$$?; \
 	$(PY) -m ulsca.hand_power --run build/signoff/ulsca/spec/toggle_tspc/tt || status=1; \
 	$(PY) -m ulsca.hand_power --cell ulsca_etspc_dff --run build/signoff/ulsca/spec/toggle_etspc/tt || status=1; \
