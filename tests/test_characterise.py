@@ -818,6 +818,41 @@ def test_constraint_lands_just_past_the_fake_boundary_with_the_output_on_either_
     assert boundary + 20e-12 <= found["key"] <= boundary + 20e-12 + 2 * characterise.RESOLUTION
 
 
+@pytest.mark.parametrize("kind_name", ["setup", "hold"])
+def test_constraint_steps_on_where_the_fine_step_moves_the_boundary(kind_name):
+    bench = flip_flop_bench()
+    boundary = 80e-12 if kind_name == "setup" else -40e-12
+    coarse, fine = fake_flip_flop(kind_name, boundary, 60e-12), fake_flip_flop(kind_name, boundary + 6e-12, 60e-12)
+    steps = set()
+
+    def respond(one):
+        steps.add(one.step)
+        return (fine if one.step else coarse)(one)
+
+    found = {}
+    drive(characterise.constraint_task(bench, kind_name, 1, 20e-12, 20e-12, found, "key"), respond)
+    assert steps == {0.0, characterise.FINE_STEP}
+    assert boundary + 26e-12 <= found["key"] <= boundary + 26e-12 + 2 * characterise.RESOLUTION
+
+
+def test_constraint_references_are_races_with_the_data_a_step_clear_of_the_clock():
+    bench = flip_flop_bench()
+    asked = []
+
+    def respond(one):
+        asked.append(one)
+        return fake_flip_flop("setup", 80e-12, 60e-12)(one)
+
+    drive(characterise.constraint_task(bench, "setup", 1, 20e-12, 20e-12, {}, "key"), respond)
+    first, second = asked[:2]
+    for one in (first, second):
+        (data, at_data, _), (clock, at_clock, _) = one.events
+        assert (data, clock) == ("D", "CLK") and at_clock - at_data == pytest.approx(characterise.STEP, rel=1e-9, abs=0)
+    assert first.info["switching"] and not second.info["switching"]
+    path = [[edge for edge in one.edges if edge[1] < one.watch] for one in (first, asked[2])]
+    assert first.start == asked[2].start and path[0] == path[1] and path[0]
+
+
 @pytest.mark.parametrize("delay", [60e-12, -30e-12])
 def test_pulse_lands_just_past_the_fake_boundary_with_the_output_on_either_side_of_the_clock(delay):
     bench = flip_flop_bench()
@@ -1056,3 +1091,13 @@ def test_corner_library_follows_the_configuration():
     assert characterise.corner_library("ss", "build/lib") == characterise.ROOT / "build/lib/ulsca_slow_1p08V_125C.lib"
     with pytest.raises(characterise.CharacteriseError, match="no corner nokit"):
         characterise.corner_library("nokit")
+
+
+def test_a_trial_with_a_step_of_its_own_runs_at_that_step(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    bench = flip_flop_bench("ulsca_tspc_dff")
+    one = characterise.trial(bench.inputs, characterise.stored_path(bench, 1, 0, 1), [("CLK", 0.0, 20e-12)], 1e-15)
+    fine = dataclasses.replace(one, step=characterise.FINE_STEP)
+    lines = [line for line in characterise.deck(bench, [one, fine], "steps").splitlines() if line.startswith("tran ")]
+    assert lines[0].endswith(f" {one.longest:.6g}") and lines[1].endswith(" 1e-12") and lines[1].startswith("tran 1e-13 ")
+    assert characterise.signature(one) != characterise.signature(fine)

@@ -42,6 +42,9 @@ PUSH_OUT = 0.10
 GLITCH_MARGIN = 0.10
 SETTLED = 0.10
 RESOLUTION = 2e-12
+# a flip-flop's constraint is confirmed at this longest step, since signoff's step of a twentieth of the watched span
+# left a ratioed output's end level up to 2 mV off
+FINE_STEP = 1e-12
 MOST_STEPS = 12
 FEWEST_TRIALS = 6
 SESSION_MINUTES = 10
@@ -327,6 +330,7 @@ class Trial:
     vectors: dict = dataclasses.field(default_factory=dict)
     initial: dict = dataclasses.field(default_factory=dict)
     options: str = ""
+    step: float = 0.0
 
     @property
     def longest(self):
@@ -430,7 +434,8 @@ def deck(bench, trials, title):
         if at:
             lines += [f"alter @v{names[pin]}[pwl] = [ {pwl(one.start[pin], one.edges, pin, corner.vdd, exact)} ]" for pin in bench.inputs]
             lines += [f"alter cload_{output} = {one.load:.9g}"]
-        lines += [f"tran {one.longest / 10:.6g} {one.end:.12g} {one.saved:.12g} {one.longest:.6g}"]
+        step = one.step or one.longest
+        lines += [f"tran {step / 10:.6g} {one.end:.12g} {one.saved:.12g} {step:.6g}"]
         lines += [f"let m{at}_{name} = {text}" for name, text in one.vectors.items()]
         lines += [f"meas tran m{at}_{name} {text.format(trial=f'm{at}')}" for name, text in one.measures.items()]
         lines += ["destroy all"]
@@ -557,7 +562,7 @@ class Pool:
 def signature(one):
     return (tuple(sorted(one.start.items())), tuple(one.edges), one.load, one.watch, one.end,
             tuple(sorted(one.measures.items())), tuple(sorted(one.vectors.items())),
-            tuple(sorted(one.initial.items())), one.options)
+            tuple(sorted(one.initial.items())), one.options, one.step)
 
 
 # measures
@@ -981,19 +986,22 @@ def leakage_task(bench, found):
 def constraint_task(bench, kind_name, data_edge, clock_slew, data_slew, found, key):
     """Setup or hold of a data edge against the rising clock: the least gap at which the output ends right with its
     delay pushed out by at most PUSH_OUT. Where the output should stand, its glitch may grow by at most GLITCH_MARGIN;
-    that race is checked at the switching race's figure and searched on from there only if it fails."""
+    that race is checked at the switching race's figure and searched on from there only if it fails. The references
+    are the races themselves with the data a whole STEP clear of the clock, so that the stored state meets the clock
+    edge as it does in a race. The figure is then confirmed at FINE_STEP against a reference at that step, and
+    searched on from there if it fails."""
     kind = bench.kind
     captured = data_edge if kind_name == "setup" else 1 - data_edge
     expected = 1 - captured
     what = f"{bench.cell} at {bench.corner.name}: the {kind_name} of {kind.data} {('fall', 'rise')[data_edge]}"
 
-    def make(gap, switching):
+    def make(gap, switching, step=0.0):
         path = stored_path(bench, captured if switching else expected, 0, 1 - data_edge)
         if kind_name == "setup":
             events = [(kind.data, 0.0, data_slew), (kind.clock, gap, clock_slew)]
         else:
             events = [(kind.clock, 0.0, clock_slew), (kind.data, gap, data_slew)]
-        one = trial(bench.inputs, path, events, bench.kind.loads[0])
+        one = dataclasses.replace(trial(bench.inputs, path, events, bench.kind.loads[0]), step=step)
         since = min(at - ramp(slew) / 2 for _, at, slew in one.events)
         one.info = {"reference": next(at for pin, at, _ in one.events if pin == kind.clock), "switching": switching}
         level_measures(bench, one, since)
@@ -1002,26 +1010,34 @@ def constraint_task(bench, kind_name, data_edge, clock_slew, data_slew, found, k
             one.optional |= {"d1", "dn", "a1", "an", "b1", "bn"}
         return [(bench, one)]
 
-    requests = [(bench, reference_trial(bench, captured, stored, clock_slew)) for stored in (captured, expected)]
-    references = yield requests
-    if not all(settles(bench, values, expected) for values in references) or delay_of(references[0], requests[0][1]) is None:
-        raise CharacteriseError(f"{what}: the clock edge alone leaves the output wrong")
-    limit, glitch = delay_of(references[0], requests[0][1]), deviation(bench, references[1], expected)
+    def references(step=0.0):
+        requests = make(STEP, True, step) + make(STEP, False, step)
+        values = yield requests
+        if not all(settles(bench, entry, expected) for entry in values) or delay_of(values[0], requests[0][1]) is None:
+            raise CharacteriseError(f"{what}: the clock edge alone leaves the output wrong")
+        return delay_of(values[0], requests[0][1]), deviation(bench, values[1], expected)
 
-    def judge(_, trials, results):
-        one, values = trials[0], results[0]
-        if not settles(bench, values, expected):
-            return False
-        if one.info["switching"]:
-            delay = delay_of(values, one)
-            return on_time(delay, limit)
-        return deviation(bench, values, expected) <= glitch + GLITCH_MARGIN
+    def judging(limit, glitch):
+        def judge(_, trials, results):
+            one, values = trials[0], results[0]
+            if not settles(bench, values, expected):
+                return False
+            if one.info["switching"]:
+                return on_time(delay_of(values, one), limit)
+            return deviation(bench, values, expected) <= glitch + GLITCH_MARGIN
+        return judge
 
+    judge = judging(*(yield from references()))
     span = (ramp(clock_slew) + ramp(data_slew)) / 4 + 150e-12
     value = yield from widening(-span, span, lambda gap: make(gap, True), judge, what)
     requests = make(value, False)
     if not judge(value, [requests[0][1]], (yield requests)):
         value = yield from stepping(value, 4 * RESOLUTION, lambda gap: make(gap, False), judge, what + " with the output standing")
+
+    fine = judging(*(yield from references(FINE_STEP)))
+    requests = make(value, True, FINE_STEP)
+    if not fine(value, [requests[0][1]], (yield requests)):
+        value = yield from stepping(value, RESOLUTION, lambda gap: make(gap, True, FINE_STEP), fine, what + " at the fine step")
     found[key] = value
 
 
