@@ -152,8 +152,12 @@ def test_report_names_the_item_and_every_figure_of_a_point():
     points = [Point(10 * ps, 20 * ps, 30 * ps, reference, working, held), Point(10 * ps, 200 * ps, 5 * ps, reference, held, held)]
     passed, lines = constraint_check.item_lines(setup_rise, etspc, corners["tt"], "lib/a.lib", "build/a.spice", points)
     assert not passed and lines[0] == "ulsca_etspc_dff/tt/setup/CLK-D/rise: fail"
-    assert lines[4] == "| 10.00 | 20.00 | 50.00 | 30.00 | 0.010 | 52.00 | +4.0 | 20.00 | 0.360 | 51.00 | +2.0 | pass |"
-    assert lines[5].startswith("| 10.00 | 200.00 | 50.00 | 5.00 | 0.360 | 51.00 | +2.0 | -5.00 | ") and lines[5].endswith("fail: disturbed at the figure |")
+    assert lines[1].endswith("QN falls and works when it ends at or below 0.12 V")
+    assert lines[4] == "| 10.00 | 20.00 | 50.00 | 30.00 | 0.0100 | 52.00 | +4.0 | 20.00 | 0.3600 | 51.00 | +2.0 | pass |"
+    assert lines[5].startswith("| 10.00 | 200.00 | 50.00 | 5.00 | 0.3600 | 51.00 | +2.0 | -5.00 | ") and lines[5].endswith("fail: disturbed at the figure |")
+    rising = constraint_check.item_lines(Item("ulsca_etspc_dff", "ss", "setup", "CLK", "D", "fall"), etspc, corners["ss"], "lib/a.lib",
+                                         "build/a.spice", points)[1]
+    assert rising[1].endswith("QN rises and works when it ends at or above 0.972 V")
 
 
 def fake_runs(monkeypatch, outcomes):

@@ -336,16 +336,18 @@ def item_lines(item, kind, corner, library, netlist, points):
     level = 1 - item.captured
     judged = [verdict(point, level, corner.vdd) for point in points]
     passed = all(good for good, _ in judged)
+    limit = (1 - characterise.SETTLED) * corner.vdd if level else characterise.SETTLED * corner.vdd
     lines = [f"{item.name}: {'pass' if passed else 'fail'}",
              f"{library} against {netlist} at {corner.name} ({corner.vdd:g} V, {corner.temp:g} C), {kind.output} loaded with "
-             f"{kind.loads[0] * 1e15:g} fF, {kind.output} {('falls', 'rises')[level]}",
+             f"{kind.loads[0] * 1e15:g} fF, {kind.output} {('falls', 'rises')[level]} and works when it ends "
+             f"{('at or below', 'at or above')[level]} {limit:.4g} V",
              f"| {item.related} slew ps | {item.constrained} slew ps | reference delay ps | figure ps | {kind.output} V | delay ps | "
              f"push-out % | disturbed ps | {kind.output} V | delay ps | push-out % | verdict |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for point, (good, reason) in zip(points, judged):
         runs = [(point.figure, point.at_figure), (point.disturbed, point.at_disturbed)]
         cells = [picoseconds(point.clock_slew), picoseconds(point.data_slew), picoseconds(point.reference.delay)]
-        cells += [part for at, run in runs for part in (picoseconds(at), f"{run.end:.3f}", picoseconds(run.delay), push_out(run, point.reference))]
+        cells += [part for at, run in runs for part in (picoseconds(at), f"{run.end:.4f}", picoseconds(run.delay), push_out(run, point.reference))]
         cells.append("pass" if good else f"fail: {reason}")
         lines.append(f"| {' | '.join(cells)} |")
     return passed, lines
