@@ -100,7 +100,7 @@ def deck_text(ports=("D", "CLK", "QN", "VDD", "VSS")):
 
 def test_deck_drives_the_inputs_by_pwl_from_power_up_and_loads_qn_with_the_first_load():
     text = deck_text()
-    assert text.startswith("* ulsca_etspc_dff at tt: a title\n")
+    assert text.startswith("* ulsca_etspc_dff at tt: a title, written by ulsca.constraint_check\n")
     assert "xdut d clk qn vdd vss ulsca_etspc_dff" in text and "cload qn 0 1e-15" in text
     assert "vd d 0 pwl(0 0 " in text and "vclk clk 0 pwl(0 0 " in text and "vvdd vdd 0 1.2" in text and "vvss vss 0 0" in text
     assert ".ic" not in text and "wrdata waves.txt v(clk) v(d) v(qn)" in text

@@ -230,7 +230,7 @@ def rail(port, vdd):
 def deck(item, kind, corner, spice, netlist, ports, clock_slew, data_slew, gap, title):
     """(the deck, the timed clock edge's 50 % time, the time from which QN is watched, the end of the run)."""
     start, edges, clock_at, opened, end = stimulus(item, kind, clock_slew, data_slew, gap)
-    lines = [f"* {item.cell} at {corner.name}: {title}", *characterise.header(corner, spice), f'.include "{netlist}"',
+    lines = [f"* {item.cell} at {corner.name}: {title}, written by ulsca.constraint_check", *characterise.header(corner, spice), f'.include "{netlist}"',
              f"xdut {' '.join(port.lower() for port in ports)} {item.cell}"]
     for port in ports:
         if port in start:
