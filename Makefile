@@ -68,6 +68,7 @@ check: test
 	$(PY) -m ulsca.hand_power --cell ulsca_etspc_dff --run build/signoff/ulsca/spec/toggle_etspc/tt || status=1; \
 	$(PY) -m ulsca.second_method --run build/signoff/ulsca/spec/mode_conv/tt || status=1; \
 	$(PY) -m ulsca.leakage_check || status=1; \
+	$(PY) -m ulsca.constraint_check || status=1; \
 	$(PY) -m ulsca.contention_check || status=1; \
 	$(PY) -m ulsca.bench_times || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -11,7 +11,6 @@ import sys
 import textwrap
 from pathlib import Path
 
-from benches.holding import commit
 from ulsca import bench, characterise, hand_power, liberty
 
 root = characterise.ROOT
@@ -407,14 +406,15 @@ def main(argv=None):
     if args.jobs < 1:
         parser.error("--jobs takes 1 or more")
     try:
+        stamp = bench.commit_stamp()
         config = characterise.read_config(root / args.config)
         corners = {corner.name: corner for corner in characterise.corners(config)}
-        libraries = {entry["name"]: Path(entry["lib"][0]) for entry in config["corner"]}
+        libraries = {name: characterise.corner_library(name, config_path=root / args.config).relative_to(characterise.ROOT) for name in corners}
         cells = config.get("library", {}).get("cells", [])
         items = read_items(root / args.pending, list(corners), cells)
         good, lines = check(items, corners, libraries, config.get("spice", {}), args.netlist, root / "build/constraint_check", args.jobs)
         lines = [*rule(), "", *lines]
-        lines.append(f"Run by `{command}` at commit {commit()}.")
+        lines.append(f"Run by `{command}` at commit {stamp}.")
     except (CheckError, characterise.CharacteriseError, bench.BenchError) as error:
         print(f"constraint check failed: {error}", file=sys.stderr)
         return 1
