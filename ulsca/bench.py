@@ -382,6 +382,18 @@ def report_cpu(stream=sys.stderr):
 figure_line = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
+def commit():
+    """The commit that the run is made at, with + where the tree has changes to tracked files."""
+    root = Path(__file__).resolve().parents[1]
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True, text=True,
+                                 check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise BenchError(f"git cannot name the commit of the run: {error}") from None
+    return head + "+" * bool(changed)
+
+
 def printed_figures(text, source):
     """{name: value} of the 'name = number' lines a bench printed; each must be a finite number, printed once."""
     found = {}
