@@ -1,6 +1,9 @@
+import itertools
+
+import numpy
 import pytest
 
-from ulsca import cdl, characterise, leakage_check
+from ulsca import bench, cdl, characterise, leakage_check
 from conftest import root
 
 cases = root / "tests/cases"
@@ -159,3 +162,233 @@ def test_stepping_failure_is_no_operating_point(tmp_path, monkeypatch):
     monkeypatch.setattr(subprocess, "run", fake)
     with pytest.raises(leakage_check.CheckError, match="did not converge"):
         leakage_check.simulate("* deck\n", tmp_path)
+
+
+# the stand-in for signoff's leakage items
+
+corners = {corner.name: corner for corner in characterise.corners(characterise.read_config(cases / "corners_good.toml"))}
+standin_library = cases / "leakage_standin.lib"
+
+
+def items_of(name):
+    return leakage_check.standing_items((cases / name).read_text(), list(corners), characterise.CELLS, name)
+
+
+def test_pending_rows_give_the_leakage_tool_items_in_order():
+    items, problems = items_of("leakage_pending.txt")
+    assert problems == []
+    assert [item.name for item in items][:2] == ["ulsca_tspc_dff/tt/leakage/D&CLK&!QN", "ulsca_tspc_dff/tt/leakage/!D&CLK&QN"]
+    assert len(items) == 10 and "ulsca_tspc_dff/tt/leakage/!D&CLK&!QN" not in [item.name for item in items]
+
+
+@pytest.mark.parametrize("row, says", [
+    ("ulsca_tspc_dff/leakage/D&CLK&!QN", "is not a leakage item"),
+    ("ulsca_nand9/tt/leakage/A&B&Y", "ulsca_nand9, which is no cell of the library"),
+    ("ulsca_tspc_dff/ff/leakage/D&CLK&!QN", "the corner ff, which the configuration lacks"),
+    ("ulsca_tspc_dff/tt/leakage/D|CLK|QN", "is not a leakage item"),
+])
+def test_garbled_row_unknown_cell_and_unknown_corner_fail(row, says):
+    _, problems = items_of("leakage_pending_bad.txt")
+    assert len(problems) == 4
+    assert any(row in problem and says in problem for problem in problems)
+
+
+def test_every_corner_row_stands_for_each_configured_corner():
+    items, _ = items_of("leakage_pending_bad.txt")
+    assert [(item.name, item.row) for item in items] == [
+        ("ulsca_etspc_dff/tt/leakage/D&CLK&!QN", "ulsca_etspc_dff/*/leakage/D&CLK&!QN"),
+        ("ulsca_etspc_dff/ss/leakage/D&CLK&!QN", "ulsca_etspc_dff/*/leakage/D&CLK&!QN")]
+
+
+def test_problem_rows_fail_the_stand_in(tmp_path):
+    good, lines = leakage_check.stand_in([], ["a problem"], {}, corners, {}, tmp_path, 2)
+    assert not good and lines == ["FAIL: a problem"]
+
+
+def test_stated_leakage_reads_the_when_without_spaces():
+    assert leakage_check.stated_leakage(standin_library, "ulsca_tspc_dff", "D&CLK&!QN") == pytest.approx(1e-9)
+
+
+@pytest.mark.parametrize("machine", [characterise.CONVENTIONAL, characterise.MERGED])
+def test_synchronising_sequence_brings_every_start_state_to_one(machine):
+    levels, state = leakage_check.synchronising(machine)
+    assert len(levels) == 3 and levels[0] == 1
+    for start in itertools.product((0, 1), repeat=2):
+        assert leakage_check.machine_state(machine, start, levels) == state
+
+
+@pytest.mark.parametrize("cell", ["ulsca_div23_conv", "ulsca_div23_merged"])
+def test_each_plan_leads_every_start_state_to_the_wanted_state(cell):
+    kind = characterise.CELLS[cell]
+    for clock, mode, out in itertools.product((0, 1), repeat=3):
+        plans = leakage_check.plans_of(cell, f"{'' if clock else '!'}CLK&{'' if mode else '!'}MC&{'' if out else '!'}OUT")
+        assert sorted(plan.state for plan in plans) == [state for state in kind.reachable if state[1] == out]
+        for plan in plans:
+            assert plan.levels[:leakage_check.warm_up] == (1,) * leakage_check.warm_up
+            for start in itertools.product((0, 1), repeat=2):
+                assert leakage_check.machine_state(kind, start, plan.levels) == plan.state
+            assert plan.last == mode and plan.clock == clock
+
+
+def test_merged_cell_shows_flip_flop_1_only_with_mc_low():
+    high = leakage_check.plans_of("ulsca_div23_merged", "CLK&MC&OUT")
+    low = leakage_check.plans_of("ulsca_div23_merged", "CLK&!MC&OUT")
+    assert {plan.state: plan.wanted for plan in high} == {(0, 1): (("OUT", 1), ("Q2", 0)), (1, 1): (("OUT", 1), ("Q2", 0))}
+    assert {plan.state: plan.wanted for plan in low} == {(0, 1): (("OUT", 1), ("S3", 1), ("Q2", 0)),
+                                                         (1, 1): (("OUT", 1), ("S3", 0), ("Q2", 0))}
+
+
+def test_flip_flop_plan_stores_the_level_with_a_toggle_and_leaves_the_inputs_at_the_state():
+    plan, = leakage_check.plans_of("ulsca_tspc_dff", "!D&!CLK&QN")
+    assert plan.levels == (1, 0, 1, 0) and plan.last == 0 and plan.clock == 0 and plan.wanted == (("QN", 1),)
+    plan, = leakage_check.plans_of("ulsca_tspc_dff", "!D&CLK&!QN")
+    assert plan.levels == (0, 1, 0, 1) and plan.last == 0 and plan.clock == 1 and plan.wanted == (("QN", 0),)
+
+
+@pytest.mark.parametrize("cell, when", [("ulsca_tspc_dff", "D&CLK"), ("ulsca_tspc_dff", "D&MC&QN"), ("ulsca_div23_conv", "CLK&MC&QN")])
+def test_when_that_misses_or_mistakes_a_pin_is_refused(cell, when):
+    with pytest.raises(leakage_check.CheckError, match="where the cell's are"):
+        leakage_check.plans_of(cell, when)
+
+
+@pytest.mark.parametrize("cell", ["ulsca_tspc_dff", "ulsca_div23_conv", "ulsca_div23_merged"])
+def test_stepped_pin_moves_only_while_the_clock_is_high(cell):
+    kind = characterise.CELLS[cell]
+    clock = kind.clock
+    for levels in itertools.product((0, 1), repeat=3):
+        when = "&".join(f"{'' if level else '!'}{pin}" for pin, level in zip(kind.inputs + [kind.output], levels))
+        for plan in leakage_check.plans_of(cell, when):
+            start, edges, set_at = leakage_check.timing(plan, clock)
+            rises = [at for pin, at, level in edges if pin == clock and level]
+            falls = [at for pin, at, level in edges if pin == clock and not level]
+            assert len(rises) == len(plan.levels) and start[clock] == 0 and start[plan.pin] == plan.levels[0]
+            for pin, at, level in edges:
+                if pin == plan.pin:
+                    rise = max(edge for edge in rises if edge < at)
+                    assert at - rise == pytest.approx(leakage_check.moved_after)
+                    after = [fall for fall in falls if fall > rise]
+                    assert not after or min(after) - at == pytest.approx(leakage_check.period / 2 - leakage_check.moved_after)
+            assert set_at == edges[-1][1] and (plan.clock or edges[-1][0] == clock)
+
+
+def waves(qn, current=-1e-9):
+    time = numpy.linspace(0, 20e-9, 201)
+    return bench.Waveforms(time, {"i(vvdd)": numpy.full(201, current), "v(qn)": numpy.full(201, qn)})
+
+
+def test_held_figures_are_the_supply_power_over_the_span():
+    plan, = leakage_check.plans_of("ulsca_tspc_dff", "D&CLK&!QN")
+    held = leakage_check.measured(waves(0.01), plan, {"": "i(vvdd)", "QN": "v(qn)"}, 2e-9, 1.2)
+    assert held.watts == pytest.approx(1.2e-9) and held.first == pytest.approx(1.2e-9) and held.last == pytest.approx(1.2e-9)
+
+
+@pytest.mark.parametrize("qn", [1.19, 0.6, 0.121])
+def test_reached_state_confirmation_refuses_a_wrong_state(qn):
+    plan, = leakage_check.plans_of("ulsca_tspc_dff", "D&CLK&!QN")
+    with pytest.raises(leakage_check.CheckError, match="did not reach the wanted state"):
+        leakage_check.measured(waves(qn), plan, {"": "i(vvdd)", "QN": "v(qn)"}, 2e-9, 1.2)
+
+
+def test_state_lost_before_the_end_of_the_span_is_refused():
+    plan, = leakage_check.plans_of("ulsca_tspc_dff", "D&CLK&!QN")
+    lost = waves(0.0)
+    lost.columns["v(qn)"][115:] = 0.6
+    with pytest.raises(leakage_check.CheckError, match="at the end of the span"):
+        leakage_check.measured(lost, plan, {"": "i(vvdd)", "QN": "v(qn)"}, 2e-9, 1.2)
+
+
+def test_held_deck_reaches_the_state_by_edges_at_the_held_tolerances(tmp_path):
+    kind = characterise.CELLS["ulsca_div23_merged"]
+    rig = characterise.Bench("ulsca_div23_merged", kind, corners["tt"], tmp_path / "netlist.spice", ["CLK", "MC", "OUT", "VDD", "VSS"],
+                             tmp_path, {}, ("q2", "s1a", "s3"))
+    plan = next(plan for plan in leakage_check.plans_of("ulsca_div23_merged", "CLK&!MC&OUT") if plan.state == (1, 1))
+    text, probes, set_at = leakage_check.held_deck(rig, plan, "test", "held.txt")
+    assert probes == {"": "i(vvdd)", "OUT": "v(out)", "S3": "v(xdut.s3)", "Q2": "v(xdut.q2)"}
+    assert ".ic" not in text and f".option noinit {characterise.HELD_OPTIONS}" in text
+    assert "vmc mc_source 0 pwl(0 1.2 " in text and "rmc mc_source mc 1" in text and "vvdd vdd_source 0 1.2" in text
+    assert "wrdata held.txt i(vvdd) v(out) v(xdut.s3) v(xdut.q2)" in text
+    assert set_at == pytest.approx(leakage_check.period / 2 + (len(plan.levels) - 1) * leakage_check.period)
+
+
+def fake_runs(monkeypatch, conventional):
+    """Every flip-flop state draws 1 nW; the conventional prescaler's states draw as conventional says."""
+    def run(cell, corner, plan, spice, folder):
+        watts = conventional[plan.state] if plan.state else 1e-9
+        return leakage_check.Held(watts, watts, watts)
+    monkeypatch.setattr(leakage_check, "held_run", run)
+
+
+@pytest.mark.parametrize("conventional", [{(0, 0): 100e-12, (1, 0): 300e-12}, {(0, 0): 300e-12, (1, 0): 100e-12}])
+def test_stand_in_judges_each_item_against_its_liberty_figure(tmp_path, monkeypatch, conventional):
+    fake_runs(monkeypatch, conventional)
+    items, problems = items_of("leakage_pending.txt")
+    good, lines = leakage_check.stand_in(items, problems, {"tt": standin_library}, corners, {}, tmp_path, 2)
+    heads = {line.split(" at ")[0].split(":")[0]: line for line in lines if not line.startswith("  ")}
+    verdicts = {name: ("pass" if line.endswith(", pass") else "FAIL") for name, line in heads.items()}
+    assert not good
+    assert verdicts == {
+        "ulsca_tspc_dff/tt/leakage/D&CLK&!QN": "pass",
+        "ulsca_tspc_dff/tt/leakage/!D&CLK&QN": "FAIL",
+        "ulsca_tspc_dff/tt/leakage/!D&!CLK&QN": "FAIL",
+        "ulsca_tspc_dff/tt/leakage/D&!CLK&QN": "pass",
+        "ulsca_tspc_dff/tt/leakage/D&!CLK&!QN": "FAIL",
+        "ulsca_tspc_dff/tt/leakage/!D&!CLK&!QN": "pass",
+        "ulsca_tspc_dff/tt/leakage/D&CLK&QN": "FAIL",
+        "ulsca_div23_conv/tt/leakage/!CLK&MC&!OUT": "pass",
+        "ulsca_div23_conv/tt/leakage/CLK&MC&!OUT": "FAIL",
+        "ulsca_div23_conv/tt/leakage/CLK&!MC&!OUT": "FAIL",
+    }
+    assert "0 leakage_power groups of ulsca_tspc_dff" in heads["ulsca_tspc_dff/tt/leakage/D&CLK&QN"]
+    assert "Liberty 200 pW, re-simulated 200 pW (mean of 2 states), ratio 1.000, pass" in heads["ulsca_div23_conv/tt/leakage/!CLK&MC&!OUT"]
+
+
+@pytest.mark.parametrize("ratio, passed", [(1.349, True), (1.351, False), (1 / 1.349, True), (1 / 1.351, False)])
+def test_stand_in_factor_is_signoffs(ratio, passed):
+    plan, = leakage_check.plans_of("ulsca_tspc_dff", "D&CLK&!QN")
+    item = leakage_check.Item("ulsca_tspc_dff/tt/leakage/D&CLK&!QN", "ulsca_tspc_dff", "tt", "D&CLK&!QN")
+    found, lines = leakage_check.judge_item(item, corners["tt"], 1e-9 * ratio, [plan], [leakage_check.Held(1e-9, 1e-9, 1e-9)])
+    assert found is passed and characterise.HAND_FACTOR == 1.35
+
+
+def test_mean_that_is_not_positive_fails():
+    plans = leakage_check.plans_of("ulsca_div23_conv", "!CLK&MC&!OUT")
+    item = leakage_check.Item("x", "ulsca_div23_conv", "tt", "!CLK&MC&!OUT")
+    found, lines = leakage_check.judge_item(item, corners["tt"], 1e-10, plans,
+                                            [leakage_check.Held(-2e-10, 0, 0), leakage_check.Held(1e-10, 0, 0)])
+    assert not found and "draws no mean current" in lines[0]
+
+
+def test_failed_run_fails_its_item(tmp_path, monkeypatch):
+    def run(cell, corner, plan, spice, folder):
+        raise leakage_check.CheckError("ngspice failed")
+    monkeypatch.setattr(leakage_check, "held_run", run)
+    item = leakage_check.Item("ulsca_tspc_dff/tt/leakage/D&CLK&!QN", "ulsca_tspc_dff", "tt", "D&CLK&!QN")
+    good, lines = leakage_check.stand_in([item], [], {"tt": standin_library}, corners, {}, tmp_path, 1)
+    assert not good and lines == ["ulsca_tspc_dff/tt/leakage/D&CLK&!QN: FAIL, ngspice failed"]
+
+
+@pytest.mark.parametrize("name", ["tt", "ss"])
+def test_corner_option_takes_each_configured_corner(name):
+    assert leakage_check.chosen_corner(corners, name).name == name
+
+
+def test_unknown_corner_is_refused(capsys):
+    with pytest.raises(leakage_check.CheckError, match="no corner ff"):
+        leakage_check.chosen_corner(corners, "ff")
+    assert leakage_check.main(["--corner", "ff"]) == 1
+    assert "no corner ff" in capsys.readouterr().err
+
+
+def test_corner_option_runs_both_parts_at_that_corner(tmp_path, monkeypatch):
+    seen = {}
+    monkeypatch.setattr(leakage_check, "second_method", lambda corner, spice, library, out: seen.update(second=(corner.name, library.name)) or True)
+
+    def stand_in(items, problems, libraries, corners, spice, work, jobs):
+        seen.update(items=[item.name for item in items], jobs=jobs)
+        return True, ["a line"]
+
+    monkeypatch.setattr(leakage_check, "stand_in", stand_in)
+    out = tmp_path / "standin.txt"
+    assert leakage_check.main(["--corner", "ss", "--pending", "tests/cases/leakage_pending_bad.txt", "--standin-out", str(out), "--jobs", "2"]) == 0
+    assert seen == {"second": ("ss", "ulsca_slow_1p08V_125C.lib"), "items": ["ulsca_etspc_dff/ss/leakage/D&CLK&!QN"], "jobs": 2}
+    assert out.read_text().startswith("Written by `python -m ulsca.leakage_check --corner ss") and out.read_text().endswith("a line\n")

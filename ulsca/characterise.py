@@ -1418,6 +1418,7 @@ def write_atomically(path, text):
 
 # hand check
 
+# signoff's factor for pin capacitance, leakage and energy, which the hand check and the leakage stand-in hold to
 HAND_FACTOR = 1.35
 RAIL = re.compile(r"(?i)vdd\w*|(vss|gnd)\w*")
 

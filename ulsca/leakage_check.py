@@ -1,10 +1,19 @@
-"""Second method for the Liberty leakage of a held state: the off currents of the devices that the supply feeds, each
-from a single-device ngspice run at the levels that the held state's nets stand at."""
+"""Checks of the Liberty leakage of held states. The stand-in re-simulates every state that a leakage 'tool:' row of
+signoff/pending names, reached by clock edges from power-up, and holds its Liberty figure to the supply's mean current
+over the characteriser's span within signoff's own factor. The second method adds the off currents of the devices that
+the supply feeds in one state of each cell, each from a single-device ngspice run at the levels that the held state's
+nets stand at."""
 
 import argparse
+import concurrent.futures
+import dataclasses
+import itertools
+import os
 import re
 import sys
 from pathlib import Path
+
+import numpy
 
 from ulsca import bench, cdl, characterise, hand_power, liberty
 
@@ -116,6 +125,10 @@ def currents(text, count, source, first=0):
     return [found[at] for at in range(first, count)]
 
 
+def spaceless(when):
+    return re.sub(r"\s+", "", str(when))
+
+
 def stated_leakage(path, cell, when):
     """The Liberty leakage_power of the cell in this state, in watts."""
     path = Path(path)
@@ -125,7 +138,7 @@ def stated_leakage(path, cell, when):
         match = re.fullmatch(r"(\d+(?:\.\d*)?)(pw|nw|uw|mw)", unit)
         if not match:
             raise CheckError(f"{path}: leakage_power_unit {unit!r} is not a number and pW, nW, uW or mW")
-        values = [entry.number("value") for entry in group.all("leakage_power") if entry.get("when") == when]
+        values = [entry.number("value") for entry in group.all("leakage_power") if spaceless(entry.get("when")) == spaceless(when)]
     except liberty.LibertyError as error:
         raise CheckError(str(error)) from None
     except ValueError as error:
@@ -213,31 +226,365 @@ def judged(cell, when, agree, listed=None):
     return True, f"a listed miss, which does not fail the check: {reason}"
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ulsca.leakage_check", description=__doc__)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--library", default="lib/ulsca_typ_1p20V_25C.lib")
-    parser.add_argument("--out", default="build/bench/leakage_check.txt")
-    args = parser.parse_args(argv)
+# the stand-in for signoff's leakage items
+
+period = 2 * characterise.STEP
+moved_after = 0.5e-9
+warm_up = 3
+longest_lead = 4
+leakage_row = re.compile(r"(?P<project>[^:\s]+):arcs:(?P<item>(?P<cell>\w+)/(?P<corner>\w+|\*)/leakage/(?P<when>!?\w+(?:&!?\w+)*))")
+
+
+@dataclasses.dataclass(frozen=True)
+class Item:
+    """A state that a leakage 'tool:' row stands for, at one corner. row is the pending key's item."""
+
+    row: str
+    cell: str
+    corner: str
+    when: str
+
+    @property
+    def name(self):
+        return f"{self.cell}/{self.corner}/leakage/{self.when}"
+
+
+def standing_items(text, corners, cells, source="signoff/pending", project="ulsca"):
+    """([Item], [problem]) of the leakage 'tool:' rows of a pending list, in its order. A * corner stands for every
+    corner. A row that cannot be read or names an unknown cell or corner is a problem."""
+    items, problems = [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split(None, 1)
+        if len(words) < 2 or not words[1].startswith("tool:") or "leakage" not in words[0]:
+            continue
+        match = leakage_row.fullmatch(words[0])
+        if not match or match["project"] != project:
+            problems.append(f"{source}:{number}: {words[0]!r} is not a leakage item {project}:arcs:CELL/CORNER/leakage/WHEN")
+        elif match["cell"] not in cells:
+            problems.append(f"{source}:{number}: {match['item']} names {match['cell']}, which is no cell of the library")
+        elif match["corner"] != "*" and match["corner"] not in corners:
+            problems.append(f"{source}:{number}: {match['item']} names the corner {match['corner']}, which the configuration lacks")
+        else:
+            for corner in corners if match["corner"] == "*" else [match["corner"]]:
+                item = Item(match["item"], match["cell"], corner, match["when"])
+                if item.name not in {other.name for other in items}:
+                    items.append(item)
+    return items, problems
+
+
+@dataclasses.dataclass(frozen=True)
+class Plan:
+    """How a held state is reached from power-up: the level of the stepped pin (D or MC) at each rising clock edge,
+    the level it moves to shortly after the last one, and the clock's level from then on. wanted is ((net, level), ...)
+    of the output and of each flip-flop output that shows the state, state the prescaler's (IQ1, IQ2)."""
+
+    pin: str
+    levels: tuple
+    last: int
+    clock: int
+    wanted: tuple
+    state: tuple = ()
+
+
+def machine_state(kind, state, levels):
+    """The prescaler's state after a rising clock edge at each MC level."""
+    for mode in levels:
+        state = kind.next_state(state, mode)
+    return state
+
+
+def synchronising(kind):
+    """(MC levels, the state they lead to): the shortest sequence whose rising edges bring every state of the machine
+    to one state, with MC = 1 tried first."""
+    everything = frozenset(itertools.product((0, 1), repeat=2))
+    queue, seen = [(everything, ())], {everything}
+    while queue:
+        states, levels = queue.pop(0)
+        if len(states) == 1:
+            return levels, next(iter(states))
+        for mode in (1, 0):
+            after = frozenset(kind.next_state(state, mode) for state in states)
+            if after not in seen:
+                seen.add(after)
+                queue.append((after, levels + (mode,)))
+    raise CheckError(f"{kind}: no MC sequence brings every state to one")
+
+
+def leading(kind, start, target, mode, before):
+    """The MC levels at the rising edges that lead from start to target, at most longest_lead of them. Where it can,
+    the last edge sees MC at mode, so that MC need not move after it; before is the level at the edge ahead of them."""
+    found = [levels for length in range(longest_lead + 1) for levels in itertools.product((mode, 1 - mode), repeat=length)
+             if machine_state(kind, start, levels) == target]
+    if not found:
+        raise CheckError(f"no MC sequence of at most {longest_lead} edges leads from state {start} to {target}")
+    return min(found, key=lambda levels: ((before,) + levels)[-1] != mode)
+
+
+def plans_of(cell, when):
+    """The plans of the states whose mean current the Liberty states for this when."""
+    kind = characterise.CELLS[cell]
+    levels = levels_of(when.replace("&", " & "))
+    pins = set(kind.inputs) | {kind.output}
+    if set(levels) != pins:
+        raise CheckError(f"{cell}: when {when} names {', '.join(sorted(levels))}, where the cell's are {', '.join(sorted(pins))}")
+    if not isinstance(kind, characterise.Prescaler):
+        stored = levels[kind.output]
+        count = warm_up + 1
+        stepped = tuple((1 - stored) ^ ((count - 1 - at) % 2) for at in range(count))
+        return [Plan(kind.data, stepped, levels[kind.data], levels[kind.clock], ((kind.output, stored),))]
+    mode = levels[kind.mode]
+    synced, start = synchronising(kind)
+    plans = []
+    for state in kind.reachable:
+        if state[1] != levels[kind.output]:
+            continue
+        stepped = (synced[0],) * warm_up + synced + leading(kind, start, state, mode, synced[-1])
+        wanted = ((kind.output, state[1]),) + tuple((kind.flip_flops[at - 1][2], 1 - state[at - 1]) for at in kind.shown(mode))
+        plans.append(Plan(kind.mode, stepped, mode, levels[kind.clock], wanted, state))
+    if not plans:
+        raise CheckError(f"{cell}: no reachable state shows {when}")
+    return plans
+
+
+def timing(plan, clock):
+    """(the levels at power-up {pin: level}, [(pin, time, level)] of every edge in time order, when the last edge
+    crosses 50 %). The clock rises once a period; D or MC moves only moved_after past a rising edge, while the clock is
+    high, which keeps MC out of the merged cell's window from the fall that follows an OUT rise to the next rise."""
+    rises = [period / 2 + at * period for at in range(len(plan.levels))]
+    edges = [(clock, rise, 1) for rise in rises] + [(clock, rise + period / 2, 0) for rise in rises[:-1]]
+    edges += [(plan.pin, rise + moved_after, level) for rise, level, before in zip(rises, plan.levels[1:], plan.levels) if level != before]
+    if plan.last != plan.levels[-1]:
+        edges.append((plan.pin, rises[-1] + moved_after, plan.last))
+    if not plan.clock:
+        edges.append((clock, rises[-1] + period / 2, 0))
+    edges.sort(key=lambda edge: edge[1])
+    return {clock: 0, plan.pin: plan.levels[0]}, edges, edges[-1][1]
+
+
+def points(level, edges, vdd):
+    half = characterise.ramp(characterise.QUICK) / 2
+    found = [(0.0, level)]
+    for at, new in edges:
+        found += [(at - half, level), (at + half, new)]
+        level = new
+    return " ".join(f"{at:.12g} {value * vdd:.9g}" for at, value in found)
+
+
+def probe(rig, net):
+    if net in rig.ports:
+        return f"v({characterise.node(net)})"
+    spelt = {name.lower(): name for name in rig.nodes}
+    if net.lower() not in spelt:
+        raise CheckError(f"{rig.netlist}: .subckt {rig.cell} has no net {net}")
+    return f"v(xdut.{spelt[net.lower()]})"
+
+
+def held_deck(rig, plan, title, data):
+    """(the deck, {net: probe} with the supply's current under '', when the last edge crosses 50 %): the plan's edges
+    from the operating point at power-up, then the span, each waveform written to data."""
+    kind, corner = rig.kind, rig.corner
+    start, edges, set_at = timing(plan, kind.clock)
+    names = {port: characterise.node(port) for port in rig.ports}
+    probes = {"": f"i(v{names[characterise.supply_port(rig)]})"} | {net: probe(rig, net) for net, _ in plan.wanted}
+    lines = [f"* {rig.cell} at {corner.name}: {title}", *characterise.header(corner, rig.spice), f'.include "{rig.netlist}"',
+             f"xdut {' '.join(names[port] for port in rig.ports)} {rig.cell}"]
+    sources = {port: f"{rig.supply(port):.9g}" for port in rig.ports if rig.supply(port) is not None}
+    sources |= {pin: f"pwl({points(start[pin], [(at, level) for name, at, level in edges if name == pin], corner.vdd)})"
+                for pin in kind.inputs}
+    # every source drives its pin through 1 ohm: with ideal sources the extracted capacitors between pins lie across
+    # them, and at HELD_OPTIONS ngspice cut its step below delmin at the corner of an MC edge
+    for port, value in sources.items():
+        lines += [f"v{names[port]} {names[port]}_source 0 {value}", f"r{names[port]} {names[port]}_source {names[port]} 1"]
+    lines += [f"cload {names[kind.output]} 0 {kind.loads[0]:.9g}"]
+    stop = set_at + characterise.HELD_TO
+    lines += [f".option noinit {characterise.HELD_OPTIONS}", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"save {' '.join(probes.values())}",
+              f"tran 1e-11 {stop + characterise.QUICK:.12g} 0 {(characterise.HELD_TO - characterise.HELD_FROM) / 20:.6g}",
+              f"wrdata {data} {' '.join(probes.values())}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines), probes, set_at
+
+
+@dataclasses.dataclass(frozen=True)
+class Held:
+    """VDD times the supply's mean current over the span, over its first and over its last nanosecond."""
+
+    watts: float
+    first: float
+    last: float
+
+
+def confirmed(found, wanted, vdd, when):
+    """Refuse a net that stands further than SETTLED of the swing from the rail of its wanted level."""
+    wrong = [f"{net} {volts:.3f} V" for net, volts in found.items()
+             if not (volts >= (1 - characterise.SETTLED) * vdd if wanted[net] else volts <= characterise.SETTLED * vdd)]
+    if wrong:
+        levels = ", ".join(f"{net} {'high' if level else 'low'}" for net, level in wanted.items())
+        raise CheckError(f"{when} the edges did not reach the wanted state ({levels}): {', '.join(wrong)}")
+
+
+def measured(waves, plan, probes, set_at, vdd):
+    """The plan's Held figures, once the flip-flop outputs show the wanted state at both ends of the span."""
+    start, stop = set_at + characterise.HELD_FROM, set_at + characterise.HELD_TO
+    for at, label in ((start, "at the start of the span"), (stop, "at the end of the span")):
+        found = {net: float(numpy.interp(at, waves.time, waves[probes[net]])) for net, _ in plan.wanted}
+        confirmed(found, dict(plan.wanted), vdd, label)
+    current = waves[probes[""]]
+    return Held(bench.supply_power(waves.time, current, vdd, start, stop), bench.supply_power(waves.time, current, vdd, start, start + 1e-9),
+                bench.supply_power(waves.time, current, vdd, stop - 1e-9, stop))
+
+
+def held_run(cell, corner, plan, spice, folder):
+    """The plan's Held figures from its own ngspice run in folder."""
+    source = root / f"build/extracted/{cell}.spice"
+    if not source.is_file():
+        raise CheckError(f"{source}: missing, run make extract first")
+    folder.mkdir(parents=True, exist_ok=True)
+    text = characterise.solvable(source.read_text(errors="replace"))
+    netlist = folder / "netlist.spice"
+    netlist.write_text(text)
+    ports = characterise.read_netlist(netlist, cell)
+    rig = characterise.Bench(cell, characterise.CELLS[cell], corner, netlist, ports, folder, spice,
+                             tuple(characterise.inner_nodes(text, cell, ports)))
+    deck, probes, set_at = held_deck(rig, plan, f"leakage stand-in, {described(plan)}", "held.txt")
+    (folder / "held.txt").unlink(missing_ok=True)
+    simulate(deck, folder, "held")
     try:
-        config = characterise.read_config(root / "signoff/ulsca.toml")
-        corner = {corner.name: corner for corner in characterise.corners(config)}.get(args.corner)
-        if corner is None:
-            raise CheckError(f"no corner {args.corner} in signoff/ulsca.toml")
+        waves = bench.read_waveforms(folder / "held.txt", list(probes.values()))
+        return measured(waves, plan, probes, set_at, corner.vdd)
+    except bench.BenchError as error:
+        raise CheckError(str(error)) from None
+
+
+def described(plan):
+    text = f"{plan.pin} at the rising edges {' '.join(map(str, plan.levels))}, then {plan.last}, CLK stopped {('low', 'high')[plan.clock]}"
+    return (f"state IQ1 IQ2 = {plan.state[0]} {plan.state[1]}, " if plan.state else "") + text
+
+
+def folder_name(item, plan):
+    name = item.when.replace("!", "n").replace("&", "_")
+    return name + (f"_state{plan.state[0]}{plan.state[1]}" if plan.state else "")
+
+
+def picowatts(watts):
+    return f"{watts * 1e12:.4g} pW"
+
+
+def judge_item(item, corner, stated, plans, helds, factor=characterise.HAND_FACTOR):
+    """(whether the item passes, its report lines): the Liberty figure against the mean of its states' figures."""
+    mean = characterise.mean(held.watts for held in helds)
+    ratio = stated / mean if mean > 0 else None
+    passed = ratio is not None and 1 / factor <= ratio <= factor
+    head = f"{item.name}" + (f" (row {item.row})" if item.row != item.name else "")
+    verdict = f"ratio {ratio:.3f}, {'pass' if passed else 'FAIL'}" if ratio is not None else "FAIL, the supply draws no mean current"
+    lines = [f"{head} at {corner.vdd:g} V, {corner.temp:g} C: Liberty {picowatts(stated)}, re-simulated {picowatts(mean)}"
+             + (f" (mean of {len(helds)} states)" if len(helds) > 1 else "") + f", {verdict}"]
+    for plan, held in zip(plans, helds):
+        lines.append(f"  {described(plan)}: {picowatts(held.watts)}, {held.watts / corner.vdd * 1e9:.4g} nA "
+                     f"(first nanosecond {picowatts(held.first)}, last {picowatts(held.last)})")
+    return passed, lines
+
+
+def stand_in(items, problems, libraries, corners, spice, work, jobs):
+    """(whether every item passes, the report lines). Each state runs in a folder of its own, jobs at a time."""
+    good, lines = not problems, [f"FAIL: {problem}" for problem in problems]
+    chosen, refused = {}, {}
+    for item in items:
+        try:
+            chosen[item] = (stated_leakage(libraries[item.corner], item.cell, item.when), plans_of(item.cell, item.when))
+        except CheckError as error:
+            refused[item] = error
+
+    def run(task):
+        item, plan = task
+        try:
+            return held_run(item.cell, corners[item.corner], plan, spice, work / item.cell / item.corner / folder_name(item, plan))
+        except (CheckError, characterise.CharacteriseError) as error:
+            return error
+
+    tasks = [(item, plan) for item, (_, plans) in chosen.items() for plan in plans]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = dict(zip(tasks, pool.map(run, tasks)))
+    for item in items:
+        errors = [refused[item]] if item in refused else [results[item, plan] for plan in chosen[item][1]
+                                                          if isinstance(results[item, plan], Exception)]
+        if errors:
+            good = False
+            lines.append(f"{item.name}: FAIL, {'; '.join(map(str, errors))}")
+            continue
+        stated, plans = chosen[item]
+        passed, text = judge_item(item, corners[item.corner], stated, plans, [results[item, plan] for plan in plans])
+        good &= passed
+        lines += text
+    if not items and not problems:
+        lines.append("no leakage 'tool:' row stands in the pending list, so no state is re-simulated")
+    return good, lines
+
+
+def second_method(corner, spice, library, out):
+    try:
         lines, good = [], True
         for cell, when in checked:
-            agree, text = check(cell, when, corner, config.get("spice", {}), root / args.library, root / "build/leakage_check")
+            agree, text = check(cell, when, corner, spice, library, root / "build/leakage_check")
             passed, verdict = judged(cell, when, agree)
             good &= passed
             lines += text + ([f"  {verdict}"] if verdict else []) + [""]
     except (CheckError, cdl.CdlError, characterise.CharacteriseError) as error:
         print(f"leakage check failed: {error}", file=sys.stderr)
-        return 1
-    out = root / args.out
+        return False
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines))
     print("\n".join(lines))
-    return 0 if good else 1
+    return good
+
+
+def chosen_corner(corners, name):
+    if name not in corners:
+        raise CheckError(f"no corner {name} in signoff/ulsca.toml, whose corners are {', '.join(corners)}")
+    return corners[name]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ulsca.leakage_check", description=__doc__)
+    parser.add_argument("--corner", help="one configured corner for both checks (default: the second method at tt, the "
+                                         "stand-in at every corner that its rows name)")
+    parser.add_argument("--library", help="the Liberty of that corner (default: its file in lib/)")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--out", default="build/bench/leakage_check.txt")
+    parser.add_argument("--standin-out", default="build/bench/leakage_standin.txt")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at a time, one thread each")
+    args = parser.parse_args(argv)
+    try:
+        config = characterise.read_config(root / "signoff/ulsca.toml")
+        corners = {corner.name: corner for corner in characterise.corners(config)}
+        chosen = chosen_corner(corners, args.corner or "tt")
+        if args.jobs < 1:
+            raise CheckError(f"--jobs {args.jobs}: at least one run must go at a time")
+        pending = root / args.pending
+        if not pending.is_file():
+            raise CheckError(f"{pending}: no pending list")
+        stamp = bench.commit()
+    except (CheckError, bench.BenchError, characterise.CharacteriseError) as error:
+        print(f"leakage check failed: {error}", file=sys.stderr)
+        return 1
+    libraries = {name: root / "lib" / f"{corner.library}.lib" for name, corner in corners.items()}
+    if args.library:
+        libraries[chosen.name] = root / args.library
+    spice = config.get("spice", {})
+    good = second_method(chosen, spice, libraries[chosen.name], root / args.out)
+
+    items, problems = standing_items(pending.read_text(errors="replace"), list(corners), characterise.CELLS, args.pending)
+    items = [item for item in items if args.corner is None or item.corner == args.corner]
+    passed, lines = stand_in(items, problems, libraries, corners, spice, root / "build/leakage_standin", args.jobs)
+    lines = [f"Written by `python -m ulsca.leakage_check{''.join(f' {word}' for word in (sys.argv[1:] if argv is None else argv))}` at commit {stamp}. "
+             f"Each state that a leakage 'tool:' row of {args.pending} names is reached by clock edges from power-up, and VDD "
+             f"times the supply's mean current from {characterise.HELD_FROM * 1e9:g} to {characterise.HELD_TO * 1e9:g} ns after "
+             f"the edge that set it must lie within a factor {characterise.HAND_FACTOR:g} of the Liberty leakage_power; the ratio "
+             "is Liberty over re-simulated.", ""] + lines
+    out = root / args.standin_out
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0 if good and passed else 1
 
 
 if __name__ == "__main__":
