@@ -181,17 +181,6 @@ def tables(cell, results, labels):
     return "\n".join(lines) + "\n"
 
 
-def commit():
-    """The commit that the run is made at, with + where the tree has changes to tracked files."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True, text=True,
-                                 check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise bench.BenchError(f"git cannot name the commit of the run: {error}") from None
-    return head + "+" * bool(changed)
-
-
 def main(argv):
     chosen = list(argv) or list(cells)
     if unknown := [cell for cell in chosen if cell not in cells]:
@@ -214,7 +203,7 @@ def main(argv):
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         found = list(pool.map(lambda case: run(case, netlists[case.cell], nodes[case.cell], spice), work))
     labels = [label for label, _ in conditions(corners)]
-    stamp = commit()
+    stamp = bench.commit_stamp()
     for cell in chosen:
         results = [(case, result) for case, result in zip(work, found) if case.cell == cell]
         text = tables(cell, results, labels) + f"\nRun by `python benches/holding.py` at commit {stamp}.\n"

@@ -1,4 +1,5 @@
 import math
+import subprocess
 from pathlib import Path
 
 import numpy
@@ -432,3 +433,29 @@ def test_printed_figures_reads_each_name_once():
 def test_printed_figures_refuses_a_garbled_or_repeated_line(text, says):
     with pytest.raises(bench.BenchError, match=says):
         bench.printed_figures(text, "log")
+
+
+def git(folder, *words):
+    subprocess.run(["git", "-c", "user.name=bench", "-c", "user.email=bench@localhost", *words], cwd=folder, check=True,
+                   capture_output=True)
+
+
+def test_stamp_names_the_commit_and_marks_a_changed_tree(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "root", tmp_path)
+    git(tmp_path, "init", "-q")
+    (tmp_path / "deck.sp").write_text("* one\n")
+    git(tmp_path, "add", "deck.sp")
+    git(tmp_path, "commit", "-q", "-m", "one")
+    head = bench.commit_stamp()
+    assert len(head) >= 7 and not head.endswith("+")
+    (tmp_path / "other.sp").write_text("* untracked\n")
+    assert bench.commit_stamp() == head
+    (tmp_path / "deck.sp").write_text("* two\n")
+    assert bench.commit_stamp() == head + "+"
+
+
+def test_stamp_outside_a_repository_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "root", tmp_path)
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    with pytest.raises(bench.BenchError, match="git cannot name the commit"):
+        bench.commit_stamp()

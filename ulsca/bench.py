@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy
 
+root = Path(__file__).resolve().parents[1]
 low_fraction = 0.1
 high_fraction = 0.9
 samples_per_period = 100
@@ -370,6 +371,17 @@ def bisect(search, passes):
         )
     value = min(passing) if search.passes_above else max(passing)
     return Found(value, low, high, tuple(trials))
+
+
+def commit_stamp():
+    """The commit that a run is made at, with + where the tree has changes to tracked files."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True, text=True,
+                                 check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise BenchError(f"git cannot name the commit of the run: {error}") from None
+    return head + "+" * bool(changed)
 
 
 def report_cpu(stream=sys.stderr):
