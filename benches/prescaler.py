@@ -16,7 +16,7 @@ search_periods = 10
 mode_edge = 20e-12
 ratios = {"div2": 2, "div3": 3}
 window_margin = 10e-12
-window_periods = 3
+window_periods = 2
 
 fmax_searches = {
     "cell": bench.Search("fmax", 1e9, 9e9, 8, passes_above=False),
@@ -151,9 +151,10 @@ def corner_library(name):
 limit_tables = {"setup": ("setup_falling", "fall_constraint"), "hold": ("hold_rising", "rise_constraint")}
 
 
-def window_limits(conditions, divider, path=None):
+def window_limits(conditions, divider, path=None, edge=mode_edge):
     """{'setup': seconds, 'hold': seconds} of the MC window, the setup of an MC fall before the CLK fall and the hold of
-    an MC rise after the CLK rise, from the Liberty of the run's corner at the bench's CLK and MC slews."""
+    an MC rise after the CLK rise, from the Liberty of the run's corner at the bench's CLK slew and the 20 to 80 % slew
+    of an MC ramp that takes edge from rail to rail."""
     path = path or corner_library(conditions.corner)
     try:
         _, cell = liberty.read_cell(path, divider.cell)
@@ -165,37 +166,64 @@ def window_limits(conditions, divider, path=None):
         entry = timings.get(timing_type) and timings[timing_type].table(table)
         if not entry:
             raise bench.BenchError(f"{path}: {divider.cell} has no {timing_type} {table} of {divider.kind.mode}")
-        found[name] = interpolate(entry, sine_slew(frequency) * 1e9, 0.6 * mode_edge * 1e9) * 1e-9
+        found[name] = interpolate(entry, sine_slew(frequency) * 1e9, 0.6 * edge * 1e9) * 1e-9
     return found
+
+
+disturbed_share = 0.3
+disturbed_least = 10e-12
+
+
+def disturbed(figure):
+    """A setup or hold moved to its disturbed point, by the larger of disturbed_share of its size and disturbed_least.
+    A shorter margin lets MC move later for a setup and earlier for a hold, so both figures fall."""
+    return figure - max(disturbed_share * abs(figure), disturbed_least)
+
+
+# the modes before and after each MC edge, and the CLK edge that times each side of the window, in input periods
+# after the CLK rise that raised OUT
+directions = {"fall": ("div2", "div3"), "rise": ("div3", "div2")}
+sides = {"setup": (0.5, "fall", "before"), "hold": (1.0, "rise", "after")}
+
+# A window side that one MC edge does not decide: its disturbed run is reported, decides as the run outside does,
+# and fails the bench once it decides otherwise, so that the list stays short.
+window_misses = {
+    ("setup", "rise"): "a rise of MC pulls S3 low at any time while CLK is low, so it is seen on either side of the CLK fall",
+    ("hold", "fall"): "a fall of MC after the CLK fall is seen only in the next cycle, so it is missed on either side of the CLK rise",
+}
 
 
 @dataclasses.dataclass(frozen=True)
 class WindowCase:
-    """A run that repeats the mode run up to one MC edge placed against the deciding cycle that starts at the OUT rise
-    `begin`. expected holds the counts of the output periods from that rise on, or is empty for a case that is only
-    reported. modes names the mode of each expected count."""
+    """A run that repeats the run it is placed in up to its own MC edge at `at`, against the deciding cycle that starts
+    at the OUT rise `begin`. expected holds the counts of the output periods from that rise on, the first of which
+    decides whether the edge was seen, and modes names the mode of each count. listed gives the reason of a listed
+    miss, or ''."""
 
     name: str
     points: tuple
+    at: float
     begin: float
     clock_rise: float
     expected: tuple
     modes: tuple
     stop: float
     text: str
+    listed: str = ""
 
     def source(self):
         return f"vmc mc 0 pwl({' '.join(f'{at:.12g} {level:.6g}' for at, level in self.points)})"
 
     def judge(self, waves, vdd, level):
         _, _, found = bench.output_periods(waves.time, waves["v(clk)"], waves["v(out)"], vdd, level, start=self.clock_rise)
-        wanted = self.expected or (None,)
-        periods = found[:len(wanted)]
+        periods = found[:len(self.expected)]
         reason = ""
-        if len(periods) < len(wanted):
-            reason = f"only {len(periods)} whole output periods after the MC edge, {len(wanted)} needed"
-        elif self.expected:
+        if len(periods) < len(self.expected):
+            reason = f"only {len(periods)} whole output periods after the MC edge, {len(self.expected)} needed"
+        else:
             reason = next((text for period, count in zip(periods, self.expected) if (text := period.fault(vdd, (count,)))), "")
+        if reason and self.listed and periods and periods[0].count != self.expected[0]:
+            reason += ", so this listed miss now decides otherwise than the run outside and must leave the list"
         return WindowResult(self, tuple(period.count for period in periods), periods[0].begin if periods else math.nan, reason)
 
 
@@ -212,15 +240,16 @@ class WindowResult:
 
     def taken(self):
         """(mode, count) of each judged output period, for the mode figures."""
-        return list(zip(self.case.modes, self.counts)) if self.case.expected else []
+        return list(zip(self.case.modes, self.counts))
 
     def __str__(self):
         counts = " ".join(str(count) for count in self.counts) or "none"
         at = f" from the OUT rise at {self.begin * 1e9:.3f} ns" if math.isfinite(self.begin) else ""
-        if not self.case.expected:
-            return f"{self.case.text}: periods {counts}{at}, reported as the cell's behaviour and not judged"
         wanted = " ".join(str(count) for count in self.case.expected)
-        return f"{'pass' if self.passed else 'fail: ' + self.reason}; {self.case.text}: periods {counts}{at}, {wanted} expected"
+        verdict = "pass" if self.passed else "fail: " + self.reason
+        if self.case.listed and self.passed:
+            verdict = f"a listed miss, which does not fail the bench: {self.case.listed}"
+        return f"{verdict}; {self.case.text}: periods {counts}{at}, {wanted} expected"
 
 
 def deciding_rise(output, time, vdd, after, before, period):
@@ -229,46 +258,76 @@ def deciding_rise(output, time, vdd, after, before, period):
     rises = bench.crossings(time, output, vdd / 2)
     rises = rises[(rises >= after) & (rises < before)]
     if not len(rises):
-        raise bench.BenchError(f"OUT never rises between {after * 1e9:.3f} and {before * 1e9:.3f} ns of the mode run")
+        raise bench.BenchError(f"OUT never rises between {after * 1e9:.3f} and {before * 1e9:.3f} ns of the run it is placed in")
     clock = period / 4 + math.floor((rises[0] - period / 4) / period) * period
     if rises[0] - clock >= period / 2:
         raise bench.BenchError(f"OUT rises {(rises[0] - clock) * 1e12:.0f} ps after CLK, past the CLK fall that opens the MC window")
     return rises[0], clock
 
 
-def mc_points(edges, vdd):
-    """PWL points of an MC that starts high and steps at each 50 % crossing in edges, each step mode_edge long."""
+def mc_points(edges, vdd, edge=mode_edge):
+    """PWL points of an MC that starts high and steps at each 50 % crossing in edges, each step edge long."""
     points, level = [(0.0, vdd)], vdd
     for at in edges:
-        points += [(at - mode_edge / 2, level), (at + mode_edge / 2, vdd - level)]
+        points += [(at - edge / 2, level), (at + edge / 2, vdd - level)]
         level = vdd - level
     return tuple(points)
 
 
-def window_cases(waves, vdd, plan, verdicts, limits):
-    """The window runs of a merged cell, placed from the mode run's OUT rises: an MC fall window_margin ahead of the
-    Liberty setup before the CLK fall that follows an OUT rise, an MC rise window_margin past the Liberty hold after the
-    next CLK rise, and an MC fall in the middle of the CLK low phase, inside the window, which is only reported."""
-    period, time, output, margin = plan.period, waves.time, waves["v(out)"], window_margin
+def window_cases(waves, vdd, period, limits, direction, after, before, earlier=()):
+    """The window runs of one MC direction, placed against the first OUT rise of waves between after and before: at
+    each side of the window an MC edge window_margin outside the Liberty figure and one at the disturbed figure. The
+    run outside sees an MC edge ahead of the setup in the deciding cycle and misses one past the hold, and the
+    disturbed run must decide the other way, unless its side is a listed miss. The deciding period and window_periods
+    more of the mode that MC selects are judged. Each run repeats MC's earlier edges."""
+    begin, clock = deciding_rise(waves["v(out)"], waves.time, vdd, after, before, period)
+    old, new = directions[direction]
+    verb = {"fall": "falls", "rise": "rises"}[direction]
     cases = []
-
-    def case(name, edges, begin, clock, expected, modes, text):
-        stop = begin + (sum(expected) + ratios["div3"] + 0.5) * period
-        cases.append(WindowCase(name, mc_points(edges, vdd), begin, clock, tuple(expected), tuple(modes), stop, text))
-
-    begin, clock = deciding_rise(output, time, vdd, verdicts["div2"].start + 2 * period, plan.switch - 4 * period, period)
-    fall = clock + period / 2
-    at = f"the CLK fall at {fall * 1e9:.3f} ns"
-    case("setup", [fall - limits["setup"] - margin], begin, clock, (3,) * window_periods, ("div3",) * window_periods,
-         f"MC falls {margin * 1e12:.0f} ps ahead of the Liberty setup of {limits['setup'] * 1e12:.1f} ps before {at}")
-    case("inside", [fall + period / 4], begin, clock, (), (), f"MC falls {period / 4 * 1e12:.0f} ps after {at}")
-
-    begin, clock = deciding_rise(output, time, vdd, verdicts["div3"].start + 3 * period, verdicts["div3"].stop, period)
-    rise = clock + period
-    case("hold", [plan.switch + mode_edge / 2, rise + limits["hold"] + margin], begin, clock, (3,) + (2,) * window_periods,
-         ("div3",) + ("div2",) * window_periods,
-         f"MC rises {margin * 1e12:.0f} ps past the Liberty hold of {limits['hold'] * 1e12:.1f} ps after the CLK rise at {rise * 1e9:.3f} ns")
+    for side, (delay, clock_edge, word) in sides.items():
+        timed = clock + delay * period
+        sign = -1 if side == "setup" else 1
+        for point in ("outside", "disturbed"):
+            listed = window_misses.get((side, direction), "") if point == "disturbed" else ""
+            figure = limits[side] + window_margin if point == "outside" else disturbed(limits[side])
+            at = timed + sign * figure
+            seen = side == "setup"
+            if point == "disturbed" and not listed:
+                seen = not seen
+            modes = (new if seen else old,) + (new,) * window_periods
+            stop = begin + (sum(ratios[mode] for mode in modes) + ratios["div3"] + 0.5) * period
+            clock_text = f"the CLK {clock_edge} at {timed * 1e9:.3f} ns"
+            if point == "outside":
+                text = (f"MC {verb} {window_margin * 1e12:.0f} ps {'ahead of' if side == 'setup' else 'past'} the Liberty "
+                        f"{side} of {limits[side] * 1e12:.1f} ps {word} {clock_text}")
+            else:
+                text = (f"MC {verb} at the disturbed {side} of {figure * 1e12:.1f} ps {word} {clock_text}, the Liberty "
+                        f"{limits[side] * 1e12:.1f} ps moved by {(limits[side] - figure) * 1e12:.1f} ps")
+            cases.append(WindowCase(f"{side}_{direction}_{point}", mc_points((*earlier, at), vdd), at, begin, clock,
+                                    tuple(ratios[mode] for mode in modes), modes, stop, text, listed))
     return cases
+
+
+def window_run(conditions, divider, sine, case):
+    """(the waveforms, the judged result) of one window run."""
+    run = bench.Transient(f"window_{case.name}", circuit(divider, sine, case.source()), case.stop, sine.period / bench.samples_per_period,
+                          ("v(clk)", "v(mc)", "v(out)"))
+    waves = bench.simulate(conditions, run)
+    return waves, case.judge(waves, conditions.vdd, sine.level)
+
+
+def window_results(conditions, divider, sine, waves, plan, verdicts):
+    """Every window run of a merged cell. The MC falls are placed in the mode run's divide-by-2 periods, and the MC
+    rises in the divide-by-3 periods of the run whose MC falls ahead of the setup, which reaches them sooner than the
+    mode run does."""
+    limits = window_limits(conditions, divider)
+    period = sine.period
+    falls = window_cases(waves, conditions.vdd, period, limits, "fall", verdicts["div2"].start + 2 * period, plan.switch - 4 * period)
+    runs = {case.name: window_run(conditions, divider, sine, case) for case in falls}
+    lead = next(case for case in falls if case.name == "setup_fall_outside")
+    rises = window_cases(runs[lead.name][0], conditions.vdd, period, limits, "rise", lead.begin + period, lead.stop, (lead.at,))
+    runs |= {case.name: window_run(conditions, divider, sine, case) for case in rises}
+    return [result for _, result in runs.values()]
 
 
 def contention_nets(conditions, divider):
@@ -377,13 +436,7 @@ def mode_bench(conditions, divider):
     waves = bench.simulate(conditions, transient)
     first = mode_result(waves, conditions.vdd, plan, sine.level)
 
-    windows = []
-    if merged and first.passed:
-        limits = window_limits(conditions, divider)
-        for case in window_cases(waves, conditions.vdd, plan, first.verdicts, limits):
-            run = bench.Transient(f"window_{case.name}", circuit(divider, sine, case.source()), case.stop,
-                                  sine.period / bench.samples_per_period, ("v(clk)", "v(mc)", "v(out)"))
-            windows.append(case.judge(bench.simulate(conditions, run), conditions.vdd, sine.level))
+    windows = window_results(conditions, divider, sine, waves, plan, first.verdicts) if merged and first.passed else []
     result = mode_result(waves, conditions.vdd, plan, sine.level, windows)
 
     for name, verdict in result.verdicts.items():

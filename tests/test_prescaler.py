@@ -772,28 +772,172 @@ def test_deciding_rise_finds_the_first_out_rise_and_its_clock_edge():
         prescaler.deciding_rise(late, time, vdd, 3e-9, 9e-9, period)
 
 
-def test_window_cases_sit_outside_the_liberty_window_by_the_margin():
+@pytest.mark.parametrize("figure, moved", [
+    (61e-12, 42.7e-12),
+    (34e-12, 23.8e-12),
+    (33e-12, 23e-12),
+    (2.14e-12, -7.86e-12),
+    (0.0, -10e-12),
+    (-33e-12, -43e-12),
+    (-34e-12, -44.2e-12),
+    (-81.5e-12, -105.95e-12),
+])
+def test_disturbed_point_moves_by_the_larger_of_30_percent_and_10_ps(figure, moved):
+    assert prescaler.disturbed(figure) == pytest.approx(moved, rel=1e-9, abs=0)
+
+
+def falls_and_rises(limits, flips=None):
+    """The window cases of both MC directions, the falls placed in a mode run and the rises in the lead run that a cell
+    model gives."""
     waves = mode_waves(exact2, exact3, delay=0.15)
-    result = prescaler.mode_result(waves, vdd, plan, vdd / 2)
-    cases = {case.name: case for case in prescaler.window_cases(waves, vdd, plan, result.verdicts, {"setup": 70e-12, "hold": -20e-12})}
-    assert sorted(cases) == ["hold", "inside", "setup"]
+    verdicts = prescaler.mode_result(waves, vdd, plan, vdd / 2).verdicts
+    falls = prescaler.window_cases(waves, vdd, period, limits, "fall", verdicts["div2"].start + 2 * period, plan.switch - 4 * period)
+    lead = next(case for case in falls if case.name == "setup_fall_outside")
+    lead_waves = CellModel(*(flips or (51e-12, -113e-12))).waves(lead.source(), lead.stop)
+    rises = prescaler.window_cases(lead_waves, vdd, period, limits, "rise", lead.begin + period, lead.stop, (lead.at,))
+    return verdicts, {case.name: case for case in falls + rises}
 
-    def crossings(case):
-        return [(begin + end) / 2 for (begin, _), (end, _) in zip(case.points[1::2], case.points[2::2])]
 
+def crossings_of(case):
+    return [(begin + end) / 2 for (begin, _), (end, _) in zip(case.points[1::2], case.points[2::2])]
+
+
+def test_window_cases_sit_outside_the_liberty_window_by_the_margin_and_at_the_disturbed_point():
+    verdicts, cases = falls_and_rises({"setup": 70e-12, "hold": -20e-12})
+    assert sorted(cases) == sorted(f"{side}_{direction}_{point}" for side in ("setup", "hold") for direction in ("fall", "rise")
+                                   for point in ("outside", "disturbed"))
     margin = prescaler.window_margin
-    fall = cases["setup"].clock_rise + period / 2
-    assert crossings(cases["setup"]) == pytest.approx([fall - 70e-12 - margin], abs=1e-15)
-    assert crossings(cases["inside"]) == pytest.approx([fall + period / 4], abs=1e-15)
-    assert cases["setup"].clock_rise < cases["setup"].begin < fall
-    assert cases["setup"].begin >= result.verdicts["div2"].start + 2 * period
-    rise = cases["hold"].clock_rise + period
-    assert crossings(cases["hold"]) == pytest.approx([plan.switch + prescaler.mode_edge / 2, rise - 20e-12 + margin], abs=1e-15)
-    assert cases["hold"].begin >= result.verdicts["div3"].start + 3 * period
-    assert cases["setup"].expected == (3, 3, 3) and cases["hold"].expected == (3, 2, 2, 2) and cases["inside"].expected == ()
-    assert cases["hold"].modes == ("div3", "div2", "div2", "div2")
+    fall = cases["setup_fall_outside"].clock_rise + period / 2
+    rise = cases["setup_fall_outside"].clock_rise + period
+    assert cases["setup_fall_outside"].clock_rise < cases["setup_fall_outside"].begin < fall
+    assert cases["setup_fall_outside"].begin >= verdicts["div2"].start + 2 * period
+    assert crossings_of(cases["setup_fall_outside"]) == pytest.approx([fall - 70e-12 - margin], rel=1e-12, abs=0)
+    assert crossings_of(cases["setup_fall_disturbed"]) == pytest.approx([fall - 49e-12], rel=1e-12, abs=0)
+    assert crossings_of(cases["hold_fall_outside"]) == pytest.approx([rise - 20e-12 + margin], rel=1e-12, abs=0)
+    assert crossings_of(cases["hold_fall_disturbed"]) == pytest.approx([rise - 30e-12], rel=1e-12, abs=0)
+
+    lead = cases["setup_fall_outside"]
+    later = cases["setup_rise_outside"]
+    assert later.begin == pytest.approx(lead.begin + 3 * period, rel=1e-6, abs=0)
+    fall, rise = later.clock_rise + period / 2, later.clock_rise + period
+    assert crossings_of(later) == pytest.approx([lead.at, fall - 70e-12 - margin], rel=1e-12, abs=0)
+    assert crossings_of(cases["setup_rise_disturbed"]) == pytest.approx([lead.at, fall - 49e-12], rel=1e-12, abs=0)
+    assert crossings_of(cases["hold_rise_outside"]) == pytest.approx([lead.at, rise - 20e-12 + margin], rel=1e-12, abs=0)
+    assert crossings_of(cases["hold_rise_disturbed"]) == pytest.approx([lead.at, rise - 30e-12], rel=1e-12, abs=0)
     assert all(case.stop >= case.begin + (sum(case.expected) + 3) * period for case in cases.values())
-    assert cases["setup"].source().startswith("vmc mc 0 pwl(0 1.2 ")
+    assert cases["setup_fall_outside"].source().startswith("vmc mc 0 pwl(0 1.2 ")
+
+
+def test_window_cases_expect_the_other_decision_at_the_disturbed_point_except_for_listed_misses():
+    _, cases = falls_and_rises({"setup": 70e-12, "hold": -20e-12})
+    expected = {
+        "setup_fall_outside": ((3, 3, 3), ("div3",) * 3), "setup_fall_disturbed": ((2, 3, 3), ("div2", "div3", "div3")),
+        "hold_fall_outside": ((2, 3, 3), ("div2", "div3", "div3")), "hold_fall_disturbed": ((2, 3, 3), ("div2", "div3", "div3")),
+        "setup_rise_outside": ((2, 2, 2), ("div2",) * 3), "setup_rise_disturbed": ((2, 2, 2), ("div2",) * 3),
+        "hold_rise_outside": ((3, 2, 2), ("div3", "div2", "div2")), "hold_rise_disturbed": ((2, 2, 2), ("div2",) * 3),
+    }
+    assert {name: (case.expected, case.modes) for name, case in cases.items()} == expected
+    assert {name for name, case in cases.items() if case.listed} == {"setup_rise_disturbed", "hold_fall_disturbed"}
+    assert set(prescaler.window_misses) == {("setup", "rise"), ("hold", "fall")}
+
+
+def test_window_case_text_gives_the_clock_edge_and_figures():
+    _, cases = falls_and_rises({"setup": 70e-12, "hold": -20e-12})
+    fall = cases["setup_fall_outside"].clock_rise + period / 2
+    rise = cases["hold_fall_outside"].clock_rise + period
+    assert cases["setup_fall_outside"].text == f"MC falls 10 ps ahead of the Liberty setup of 70.0 ps before the CLK fall at {fall * 1e9:.3f} ns"
+    assert cases["setup_fall_disturbed"].text == (f"MC falls at the disturbed setup of 49.0 ps before the CLK fall at {fall * 1e9:.3f} ns, "
+                                                  "the Liberty 70.0 ps moved by 21.0 ps")
+    assert cases["hold_fall_disturbed"].text == (f"MC falls at the disturbed hold of -30.0 ps after the CLK rise at {rise * 1e9:.3f} ns, "
+                                                 "the Liberty -20.0 ps moved by 10.0 ps")
+    assert f"{fall * 1e9:.3f}" != f"{rise * 1e9:.3f}"
+
+
+class CellModel:
+    """The merged cell at the level of its output periods. After OUT rises at a CLK rise, the output period holds 3
+    input periods where MC is low both at the flip point of a fall, after the CLK fall, and at that of a rise, after
+    the next CLK rise; otherwise it holds 2."""
+
+    def __init__(self, fall, rise):
+        self.fall, self.rise = fall, rise
+
+    def waves(self, source, stop):
+        numbers = [float(word) for word in re.search(r"pwl\(([^)]*)\)", source)[1].split()]
+        points = (numbers[0::2], numbers[1::2])
+        time = numpy.arange(0, stop, period / 100)
+        counts, rise = [], period / 4
+        while rise < stop + 3 * period:
+            low = all(numpy.interp(at, *points) < vdd / 2 for at in (rise + period / 2 + self.fall, rise + period + self.rise))
+            counts.append(3 if low else 2)
+            rise += counts[-1] * period
+        columns = {"v(clk)": clock_wave(time), "v(mc)": numpy.interp(time, *points), "v(out)": output_wave(time, counts, {}, 0.15)}
+        return bench.Waveforms(time, columns)
+
+    def simulate(self, conditions, transient):
+        source = next(line for line in transient.circuit if line.startswith("vmc "))
+        return self.waves(source, transient.stop)
+
+
+def run_windows(monkeypatch, tmp_path, setup, hold, flips=(51e-12, -113e-12)):
+    """The window runs of the bench against a cell model and a Liberty that states setup and hold, and the mode result
+    that they join."""
+    library = merged_liberty(tmp_path, setup, hold)
+    monkeypatch.setattr(prescaler, "corner_library", lambda name: library)
+    model = CellModel(*flips)
+    monkeypatch.setattr(bench, "simulate", model.simulate)
+    waves = mode_waves(exact2, exact3, delay=0.15)
+    verdicts = prescaler.mode_result(waves, vdd, plan, vdd / 2).verdicts
+    told = conditions(tmp_path / "tt")
+    windows = prescaler.window_results(told, prescaler.divider("ulsca_div23_merged"), bench.Sine.full(1 / period, vdd), waves, plan, verdicts)
+    return {window.case.name: window for window in windows}, prescaler.mode_result(waves, vdd, plan, vdd / 2, windows)
+
+
+def test_window_runs_pass_where_the_liberty_lies_between_the_outside_and_the_disturbed_point(monkeypatch, tmp_path):
+    windows, result = run_windows(monkeypatch, tmp_path, -45e-12, -100e-12)
+    assert all(window.passed for window in windows.values()), [str(window) for window in windows.values()]
+    assert windows["setup_fall_disturbed"].counts == (2, 3, 3) and windows["hold_rise_disturbed"].counts == (2, 2, 2)
+    assert windows["setup_fall_outside"].counts == (3, 3, 3) and windows["hold_rise_outside"].counts == (3, 2, 2)
+    assert "a listed miss, which does not fail the bench" in str(windows["hold_fall_disturbed"])
+    assert "a listed miss" not in str(windows["hold_fall_outside"])
+    assert result.passed and "lock_ns" in result.figures
+    assert (result.figures["div2_periods_max"], result.figures["div3_periods_min"]) == (2, 3)
+
+
+# the model's flip points lie 51 ps after the CLK fall and 113 ps ahead of the CLK rise, so a setup passes from
+# -61 ps (outside) to -40 ps (disturbed, -52 ps) and a hold from -123 ps (outside) to -87 ps (disturbed, -113.1 ps)
+@pytest.mark.parametrize("setup, hold, failed", [
+    (-45e-12, 300e-12, "hold_rise_disturbed"),
+    (-45e-12, -87e-12, None),
+    (-45e-12, -86e-12, "hold_rise_disturbed"),
+    (300e-12, -100e-12, "setup_fall_disturbed"),
+    (-40e-12, -100e-12, None),
+    (-39e-12, -100e-12, "setup_fall_disturbed"),
+    (-60e-12, -100e-12, None),
+    (-62e-12, -100e-12, "setup_fall_outside"),
+    (-45e-12, -122e-12, None),
+    (-45e-12, -124e-12, "hold_rise_outside"),
+])
+def test_liberty_figures_pass_only_between_the_run_outside_and_the_disturbed_point(monkeypatch, tmp_path, setup, hold, failed):
+    windows, result = run_windows(monkeypatch, tmp_path, setup, hold)
+    assert [name for name, window in windows.items() if not window.passed] == ([failed] if failed else [])
+    assert result.passed == (failed is None) and ("lock_ns" in result.figures) == (failed is None)
+    if failed and failed.endswith("disturbed"):
+        assert windows[failed].counts[0] == windows[failed.replace("disturbed", "outside")].counts[0]
+        assert "holds 3 input periods, not 2" in windows[failed].reason
+        assert result.figures["div2_periods_max"] == 3
+
+
+@pytest.mark.parametrize("setup, hold, flips, failed", [
+    (-45e-12, -400e-12, (51e-12, -455e-12), "setup_rise_disturbed"),
+    (-370e-12, -100e-12, (390e-12, -113e-12), "hold_fall_disturbed"),
+])
+def test_a_listed_miss_that_decides_otherwise_fails(monkeypatch, tmp_path, setup, hold, flips, failed):
+    # a rise that must come 455 ps ahead of the CLK rise has a flip point 45 ps after the CLK fall, and a fall seen
+    # until 390 ps after the CLK fall has one 110 ps ahead of the CLK rise
+    windows, result = run_windows(monkeypatch, tmp_path, setup, hold, flips)
+    assert windows[failed.replace("disturbed", "outside")].passed
+    assert not windows[failed].passed and "must leave the list" in windows[failed].reason
+    assert not result.passed and "lock_ns" not in result.figures
 
 
 def window_waves(counts, levels=None):
@@ -801,8 +945,9 @@ def window_waves(counts, levels=None):
     return bench.Waveforms(time, {"v(clk)": clock_wave(time), "v(out)": output_wave(time, [2, 2] + counts, levels or {}, 0.15)})
 
 
-def window_case(expected, modes=None):
-    return prescaler.WindowCase("setup", ((0.0, vdd),), 4.4e-9, 4.25e-9, tuple(expected), tuple(modes or ["div3"] * len(expected)), 20e-9, "MC falls")
+def window_case(expected, modes=None, listed=""):
+    return prescaler.WindowCase("setup_fall_outside", ((0.0, vdd),), 4.8e-9, 4.4e-9, 4.25e-9, tuple(expected),
+                                tuple(modes or ["div3"] * len(expected)), 20e-9, "MC falls", listed)
 
 
 def test_window_run_passes_with_the_expected_periods():
@@ -824,10 +969,24 @@ def test_window_run_needs_full_swing():
     assert not found.passed and "OUT swings only" in found.reason
 
 
-def test_reported_window_case_gates_nothing():
-    found = window_case([]).judge(window_waves([2, 2, 2]), vdd, vdd / 2)
-    assert found.passed and found.counts == (2,) and found.taken() == []
-    assert "reported as the cell's behaviour and not judged" in str(found)
+def test_disturbed_run_that_decides_as_the_run_outside_fails_and_shows_on_the_mode_figures():
+    disturbed = window_case([2, 3, 3], ["div2", "div3", "div3"]).judge(window_waves([3, 3, 3]), vdd, vdd / 2)
+    assert not disturbed.passed and "holds 3 input periods, not 2" in disturbed.reason
+    result = prescaler.mode_result(mode_waves(exact2, exact3), vdd, plan, vdd / 2, [disturbed])
+    assert not result.passed and "lock_ns" not in result.figures
+    assert (result.figures["div2_periods_max"], result.figures["div3_periods_min"]) == (3, 3)
+
+
+def test_listed_miss_passes_while_it_decides_as_the_run_outside_and_fails_once_it_does_not():
+    listed = window_case([2, 2, 2], ["div2"] * 3, listed="no flip point")
+    same = listed.judge(window_waves([2, 2, 2]), vdd, vdd / 2)
+    assert same.passed and str(same).startswith("a listed miss, which does not fail the bench: no flip point; MC falls")
+    other = listed.judge(window_waves([3, 2, 2]), vdd, vdd / 2)
+    assert not other.passed and "must leave the list" in other.reason
+    result = prescaler.mode_result(mode_waves(exact2, exact3), vdd, plan, vdd / 2, [other])
+    assert not result.passed and result.figures["div2_periods_max"] == 3
+    swing = listed.judge(window_waves([2, 2, 2], levels={3: (0.0, 0.85 * vdd)}), vdd, vdd / 2)
+    assert not swing.passed and "must leave the list" not in swing.reason
 
 
 @pytest.mark.parametrize("counts, low, high", [([2, 3, 3], 2, 3), ([3, 3, 4], 3, 4)])
