@@ -706,7 +706,7 @@ def constraint_table():
 @pytest.mark.parametrize("x, y, value", [(0.01, 0.01, 0.05), (0.7, 0.7, 0.3), (0.1, 0.01, 0.07), (0.055, 0.01, 0.06),
                                          (0.1, 0.055, 0.08), (0.055, 0.055, (0.05 + 0.06 + 0.07 + 0.09) / 4)])
 def test_interpolate_is_bilinear_on_each_axis(x, y, value):
-    assert prescaler.interpolate(constraint_table(), x, y) == pytest.approx(value, rel=1e-9)
+    assert prescaler.interpolate(constraint_table(), x, y) == pytest.approx(value, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("x, y", [(0.009, 0.05), (0.71, 0.05), (0.05, 0.009), (0.05, 0.71)])
@@ -723,7 +723,7 @@ def test_interpolate_refuses_a_garbled_table():
 
 def test_sine_slew_at_1_ghz():
     # 20 to 80 % of a full-swing sine: 2 asin(0.6) / (2 pi f)
-    assert prescaler.sine_slew(1e9) == pytest.approx(204.8e-12, rel=1e-3)
+    assert prescaler.sine_slew(1e9) == pytest.approx(204.8e-12, rel=1e-3, abs=0)
 
 
 def merged_liberty(tmp_path, setup=61e-12, hold=-33e-12):
@@ -740,7 +740,7 @@ def merged_liberty(tmp_path, setup=61e-12, hold=-33e-12):
 def test_window_limits_come_from_the_liberty_of_the_corner(tmp_path):
     path = merged_liberty(tmp_path, 61e-12, -33e-12)
     found = prescaler.window_limits(conditions(tmp_path / "tt"), prescaler.divider("ulsca_div23_merged"), path)
-    assert found == pytest.approx({"setup": 61e-12, "hold": -33e-12}, rel=1e-6)
+    assert found == pytest.approx({"setup": 61e-12, "hold": -33e-12}, rel=1e-6, abs=0)
     assert prescaler.corner_library("tt") == root / "lib/ulsca_typ_1p20V_25C.lib"
     assert prescaler.corner_library("ss") == root / "lib/ulsca_slow_1p08V_125C.lib"
     with pytest.raises(bench.BenchError, match="no corner nokit"):
