@@ -147,6 +147,20 @@ def test_window_leaves_out_earlier_periods():
     assert verdict.start >= 7 * period
 
 
+def test_clock_rise_on_an_output_rise_is_counted_in_exactly_one_period():
+    # both waveforms step from 0 to VDD between the same two samples, so their crossings fall on one instant
+    samples = 100
+    index = numpy.arange(12 * samples)
+    time = index * (period / samples)
+    clock = numpy.where(index % samples >= 26, vdd, 0.0) * (index % samples < 76)
+    output = numpy.where(index % (2 * samples) >= 26, vdd, 0.0) * (index % (2 * samples) < 126)
+    clock_edges, output_edges, found = bench.output_periods(time, clock, output, vdd, vdd / 2)
+    assert len(numpy.intersect1d(clock_edges, output_edges)) == len(output_edges) == 6
+    assert [output_period.count for output_period in found] == [2] * 5
+    inside = (clock_edges > output_edges[0]) & (clock_edges <= output_edges[-1])
+    assert sum(output_period.count for output_period in found) == numpy.count_nonzero(inside)
+
+
 # supply power
 
 def test_power_of_a_constant_current():

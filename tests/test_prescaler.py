@@ -191,6 +191,45 @@ def test_flat_output_prints_no_figure():
     assert prescaler.mode_result(waves, vdd, plan, vdd / 2).figures == {}
 
 
+def test_mode_source_steps_mc_from_vdd_to_0_at_the_switch():
+    source = plan.source(vdd)
+    assert source.startswith("vmc mc 0 pwl(")
+    numbers = [float(word) for word in re.search(r"pwl\(([^)]*)\)", source)[1].split()]
+    times, levels = numbers[0::2], numbers[1::2]
+    at = [0.0, plan.switch - 1e-12, plan.switch + prescaler.mode_edge / 2, plan.switch + prescaler.mode_edge, plan.stop]
+    assert list(numpy.interp(at, times, levels)) == pytest.approx([vdd, vdd, vdd / 2, 0.0, 0.0], rel=1e-9, abs=1e-12)
+
+
+def mode_waves_with_a_rise_at(at, delay=0.3):
+    """A mode run whose clock, a triangle, rises through its middle exactly at the sample `at`: 22 output periods of 2,
+    the period of 3 that holds the MC step, and 21 of 3."""
+    rises = at + period * numpy.arange(-60, 80)
+    knots = numpy.stack([rises, rises + period / 4, rises + period / 2, rises + 3 * period / 4], axis=1).ravel()
+    values = numpy.tile([vdd / 2, vdd, vdd / 2, 0.0], len(rises))
+    time = numpy.union1d(numpy.arange(0, plan.stop, period / 100), [at])
+    first = at - math.floor(at / period) * period
+    before = time < plan.switch
+    columns = {
+        "v(clk)": numpy.interp(time, knots, values),
+        "v(mc)": numpy.where(before, vdd, 0.0),
+        "v(out)": output_wave(time, [2] * 22 + [3] + [3] * 21, {}, first / period - 0.25 + delay),
+        "i(vdut)": numpy.where(before, -20e-6, -15e-6),
+        "i(vclk)": clock_current(time),
+    }
+    return bench.Waveforms(time, columns)
+
+
+@pytest.mark.parametrize("at, lock", [(plan.switch + prescaler.mode_edge, 1.3), (plan.switch, 0.3)])
+def test_lock_counts_a_clock_rise_at_the_end_of_the_mc_step_and_not_one_at_its_start(at, lock):
+    waves = mode_waves_with_a_rise_at(at)
+    assert at in waves.time and numpy.interp(at, waves.time, waves["v(clk)"]) == vdd / 2
+    result = prescaler.mode_result(waves, vdd, plan, vdd / 2)
+    assert result.passed, result.every
+    assert result.verdicts["div2"].lock == pytest.approx(0.3e-9, rel=1e-6, abs=0)
+    assert result.verdicts["div3"].lock == pytest.approx(lock * 1e-9, rel=1e-6, abs=0)
+    assert result.figures["lock_ns"] == pytest.approx(lock, rel=1e-6, abs=0)
+
+
 # search trials
 
 def search_waves(ratio, counts, levels=None):
