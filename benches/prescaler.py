@@ -212,7 +212,7 @@ class WindowCase:
     listed: str = ""
 
     def source(self):
-        return f"vmc mc 0 pwl({' '.join(f'{at:.12g} {level:.6g}' for at, level in self.points)})"
+        return mc_source(self.points)
 
     def judge(self, waves, vdd, level):
         _, _, found = bench.output_periods(waves.time, waves["v(clk)"], waves["v(out)"], vdd, level, start=self.clock_rise)
@@ -272,6 +272,10 @@ def mc_points(edges, vdd, edge=mode_edge):
         points += [(at - edge / 2, level), (at + edge / 2, vdd - level)]
         level = vdd - level
     return tuple(points)
+
+
+def mc_source(points):
+    return f"vmc mc 0 pwl({' '.join(f'{at:.12g} {level:.6g}' for at, level in points)})"
 
 
 def window_cases(waves, vdd, period, limits, direction, after, before, earlier=()):
