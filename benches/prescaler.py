@@ -16,7 +16,7 @@ search_periods = 10
 mode_edge = 20e-12
 ratios = {"div2": 2, "div3": 3}
 window_margin = 10e-12
-window_periods = 2
+window_periods = 3
 
 fmax_searches = {
     "cell": bench.Search("fmax", 1e9, 9e9, 8, passes_above=False),
@@ -299,7 +299,9 @@ def window_cases(waves, vdd, period, limits, direction, after, before, earlier=(
             if point == "disturbed" and not listed:
                 seen = not seen
             modes = (new if seen else old,) + (new,) * window_periods
-            stop = begin + (sum(ratios[mode] for mode in modes) + ratios["div3"] + 0.5) * period
+            # the run goes on one input period past the last OUT rise expected, so that a deciding period one longer
+            # than expected still ends inside it
+            stop = begin + (sum(ratios[mode] for mode in modes) + 1.5) * period
             clock_text = f"the CLK {clock_edge} at {timed * 1e9:.3f} ns"
             if point == "outside":
                 text = (f"MC {verb} {window_margin * 1e12:.0f} ps {'ahead of' if side == 'setup' else 'past'} the Liberty "

@@ -863,17 +863,17 @@ def test_window_cases_sit_outside_the_liberty_window_by_the_margin_and_at_the_di
     assert crossings_of(cases["setup_rise_disturbed"]) == pytest.approx([lead.at, fall - 49e-12], rel=1e-12, abs=0)
     assert crossings_of(cases["hold_rise_outside"]) == pytest.approx([lead.at, rise - 20e-12 + margin], rel=1e-12, abs=0)
     assert crossings_of(cases["hold_rise_disturbed"]) == pytest.approx([lead.at, rise - 30e-12], rel=1e-12, abs=0)
-    assert all(case.stop >= case.begin + (sum(case.expected) + 3) * period for case in cases.values())
+    assert all(case.stop == pytest.approx(case.begin + (sum(case.expected) + 1.5) * period, rel=1e-12, abs=0) for case in cases.values())
     assert cases["setup_fall_outside"].source().startswith("vmc mc 0 pwl(0 1.2 ")
 
 
 def test_window_cases_expect_the_other_decision_at_the_disturbed_point_except_for_listed_misses():
     _, cases = falls_and_rises({"setup": 70e-12, "hold": -20e-12})
     expected = {
-        "setup_fall_outside": ((3, 3, 3), ("div3",) * 3), "setup_fall_disturbed": ((2, 3, 3), ("div2", "div3", "div3")),
-        "hold_fall_outside": ((2, 3, 3), ("div2", "div3", "div3")), "hold_fall_disturbed": ((2, 3, 3), ("div2", "div3", "div3")),
-        "setup_rise_outside": ((2, 2, 2), ("div2",) * 3), "setup_rise_disturbed": ((2, 2, 2), ("div2",) * 3),
-        "hold_rise_outside": ((3, 2, 2), ("div3", "div2", "div2")), "hold_rise_disturbed": ((2, 2, 2), ("div2",) * 3),
+        "setup_fall_outside": ((3, 3, 3, 3), ("div3",) * 4), "setup_fall_disturbed": ((2, 3, 3, 3), ("div2",) + ("div3",) * 3),
+        "hold_fall_outside": ((2, 3, 3, 3), ("div2",) + ("div3",) * 3), "hold_fall_disturbed": ((2, 3, 3, 3), ("div2",) + ("div3",) * 3),
+        "setup_rise_outside": ((2, 2, 2, 2), ("div2",) * 4), "setup_rise_disturbed": ((2, 2, 2, 2), ("div2",) * 4),
+        "hold_rise_outside": ((3, 2, 2, 2), ("div3",) + ("div2",) * 3), "hold_rise_disturbed": ((2, 2, 2, 2), ("div2",) * 4),
     }
     assert {name: (case.expected, case.modes) for name, case in cases.items()} == expected
     assert {name for name, case in cases.items() if case.listed} == {"setup_rise_disturbed", "hold_fall_disturbed"}
@@ -934,8 +934,8 @@ def run_windows(monkeypatch, tmp_path, setup, hold, flips=(51e-12, -113e-12)):
 def test_window_runs_pass_where_the_liberty_lies_between_the_outside_and_the_disturbed_point(monkeypatch, tmp_path):
     windows, result = run_windows(monkeypatch, tmp_path, -45e-12, -100e-12)
     assert all(window.passed for window in windows.values()), [str(window) for window in windows.values()]
-    assert windows["setup_fall_disturbed"].counts == (2, 3, 3) and windows["hold_rise_disturbed"].counts == (2, 2, 2)
-    assert windows["setup_fall_outside"].counts == (3, 3, 3) and windows["hold_rise_outside"].counts == (3, 2, 2)
+    assert windows["setup_fall_disturbed"].counts == (2, 3, 3, 3) and windows["hold_rise_disturbed"].counts == (2, 2, 2, 2)
+    assert windows["setup_fall_outside"].counts == (3, 3, 3, 3) and windows["hold_rise_outside"].counts == (3, 2, 2, 2)
     assert "a listed miss, which does not fail the bench" in str(windows["hold_fall_disturbed"])
     assert "a listed miss" not in str(windows["hold_fall_outside"])
     assert result.passed and "lock_ns" in result.figures
