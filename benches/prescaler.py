@@ -148,13 +148,14 @@ def corner_library(name):
     return characterise.ROOT / "lib" / f"{chosen[0].library}.lib"
 
 
-limit_tables = {"setup": ("setup_falling", "fall_constraint"), "hold": ("hold_rising", "rise_constraint")}
+limit_tables = {"setup": "setup_falling", "hold": "hold_rising"}
+edge_tables = {"fall": "fall_constraint", "rise": "rise_constraint"}
 
 
 def window_limits(conditions, divider, path=None, edge=mode_edge):
-    """{'setup': seconds, 'hold': seconds} of the MC window, the setup of an MC fall before the CLK fall and the hold of
-    an MC rise after the CLK rise, from the Liberty of the run's corner at the bench's CLK slew and the 20 to 80 % slew
-    of an MC ramp that takes edge from rail to rail."""
+    """{(side, MC edge): seconds} of the MC window, the setup of each MC edge before the CLK fall and its hold after
+    the CLK rise, from the Liberty of the run's corner at the bench's CLK slew and the 20 to 80 % slew of an MC ramp
+    that takes edge from rail to rail."""
     path = path or corner_library(conditions.corner)
     try:
         _, cell = liberty.read_cell(path, divider.cell)
@@ -162,11 +163,12 @@ def window_limits(conditions, divider, path=None, edge=mode_edge):
         raise bench.BenchError(str(error)) from None
     timings = {group.get("timing_type"): group for group in (cell.first("pin", divider.kind.mode).all("timing") if cell.first("pin", divider.kind.mode) else [])}
     found = {}
-    for name, (timing_type, table) in limit_tables.items():
-        entry = timings.get(timing_type) and timings[timing_type].table(table)
-        if not entry:
-            raise bench.BenchError(f"{path}: {divider.cell} has no {timing_type} {table} of {divider.kind.mode}")
-        found[name] = interpolate(entry, sine_slew(frequency) * 1e9, 0.6 * edge * 1e9) * 1e-9
+    for side, timing_type in limit_tables.items():
+        for direction, table in edge_tables.items():
+            entry = timings.get(timing_type) and timings[timing_type].table(table)
+            if not entry:
+                raise bench.BenchError(f"{path}: {divider.cell} has no {timing_type} {table} of {divider.kind.mode}")
+            found[side, direction] = interpolate(entry, sine_slew(frequency) * 1e9, 0.6 * edge * 1e9) * 1e-9
     return found
 
 
@@ -293,7 +295,8 @@ def window_cases(waves, vdd, period, limits, direction, after, before, earlier=(
         sign = -1 if side == "setup" else 1
         for point in ("outside", "disturbed"):
             listed = window_misses.get((side, direction), "") if point == "disturbed" else ""
-            figure = limits[side] + window_margin if point == "outside" else disturbed(limits[side])
+            stated = limits[side, direction]
+            figure = stated + window_margin if point == "outside" else disturbed(stated)
             at = timed + sign * figure
             seen = side == "setup"
             if point == "disturbed" and not listed:
@@ -305,10 +308,10 @@ def window_cases(waves, vdd, period, limits, direction, after, before, earlier=(
             clock_text = f"the CLK {clock_edge} at {timed * 1e9:.3f} ns"
             if point == "outside":
                 text = (f"MC {verb} {window_margin * 1e12:.0f} ps {'ahead of' if side == 'setup' else 'past'} the Liberty "
-                        f"{side} of {limits[side] * 1e12:.1f} ps {word} {clock_text}")
+                        f"{side} of {stated * 1e12:.1f} ps {word} {clock_text}")
             else:
                 text = (f"MC {verb} at the disturbed {side} of {figure * 1e12:.1f} ps {word} {clock_text}, the Liberty "
-                        f"{limits[side] * 1e12:.1f} ps moved by {(limits[side] - figure) * 1e12:.1f} ps")
+                        f"{stated * 1e12:.1f} ps moved by {(stated - figure) * 1e12:.1f} ps")
             cases.append(WindowCase(f"{side}_{direction}_{point}", mc_points((*earlier, at), vdd), at, begin, clock,
                                     tuple(ratios[mode] for mode in modes), modes, stop, text, listed))
     return cases

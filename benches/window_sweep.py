@@ -146,7 +146,7 @@ def main(argv):
                 place = folder / f"{corner.name}_{side}_{edge * 1e12:.0f}ps"
                 place.mkdir(exist_ok=True)
                 conditions = bench.Conditions(corner.name, corner.vdd, corner.temp, place, header, netlist)
-                liberty = prescaler.window_limits(conditions, prescaler.divider(cell), edge=edge)[side]
+                liberty = prescaler.window_limits(conditions, prescaler.divider(cell), edge=edge)[side, sides[side][0]]
                 work.append((Sweep(conditions, side, edge), liberty))
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         flips = list(pool.map(lambda item: item[0].flip(item[1]), work))

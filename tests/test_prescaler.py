@@ -765,21 +765,26 @@ def test_sine_slew_at_1_ghz():
     assert prescaler.sine_slew(1e9) == pytest.approx(204.8e-12, rel=1e-3, abs=0)
 
 
-def merged_liberty(tmp_path, setup=61e-12, hold=-33e-12):
+def merged_liberty(tmp_path, setup=61e-12, hold=-33e-12, setup_rise=None, hold_fall=None):
+    """A Liberty of the merged cell whose window tables are flat, the setup of an MC rise and the hold of an MC fall
+    being copies of the other edge's unless given."""
     from test_characterise import corner, synthetic_merged_entry
     from ulsca import characterise, liberty
     entry = synthetic_merged_entry()
-    entry["setup"] = {edge: [[setup] * 3] * 3 for edge in ("rise", "fall")}
-    entry["hold"] = {edge: [[hold] * 3] * 3 for edge in ("rise", "fall")}
+    figures = {"setup": {"fall": setup, "rise": setup if setup_rise is None else setup_rise},
+               "hold": {"rise": hold, "fall": hold if hold_fall is None else hold_fall}}
+    for kind_name, edges in figures.items():
+        entry[kind_name] = {edge: [[figure] * 3] * 3 for edge, figure in edges.items()}
     path = tmp_path / "merged.lib"
     path.write_text(liberty.write(characterise.library_group(corner(), {"ulsca_div23_merged": entry})) + "\n")
     return path
 
 
 def test_window_limits_come_from_the_liberty_of_the_corner(tmp_path):
-    path = merged_liberty(tmp_path, 61e-12, -33e-12)
+    path = merged_liberty(tmp_path, 61e-12, -33e-12, 52e-12, -41e-12)
     found = prescaler.window_limits(conditions(tmp_path / "tt"), prescaler.divider("ulsca_div23_merged"), path)
-    assert found == pytest.approx({"setup": 61e-12, "hold": -33e-12}, rel=1e-6, abs=0)
+    assert found == pytest.approx({("setup", "fall"): 61e-12, ("setup", "rise"): 52e-12, ("hold", "rise"): -33e-12,
+                                   ("hold", "fall"): -41e-12}, rel=1e-6, abs=0)
     assert prescaler.corner_library("tt") == root / "lib/ulsca_typ_1p20V_25C.lib"
     assert prescaler.corner_library("ss") == root / "lib/ulsca_slow_1p08V_125C.lib"
     with pytest.raises(bench.BenchError, match="no corner nokit"):
@@ -791,6 +796,17 @@ def test_window_limits_refuse_a_liberty_without_one_of_them(tmp_path, timing_typ
     path = merged_liberty(tmp_path)
     path.write_text(path.read_text().replace(f"timing_type : {timing_type};", "timing_type : recovery_rising;"))
     with pytest.raises(bench.BenchError, match=f"no {timing_type} "):
+        prescaler.window_limits(conditions(tmp_path / "tt"), prescaler.divider("ulsca_div23_merged"), path)
+
+
+@pytest.mark.parametrize("timing_type, table", [("setup_falling", "rise_constraint"), ("hold_rising", "fall_constraint")])
+def test_window_limits_refuse_a_liberty_without_the_copy_for_the_other_edge(tmp_path, timing_type, table):
+    path = merged_liberty(tmp_path)
+    text = path.read_text()
+    start = text.index(f"timing_type : {timing_type};")
+    at = text.index(f"{table} (", start)
+    path.write_text(text[:at] + "timing_sense_" + text[at:])
+    with pytest.raises(bench.BenchError, match=f"no {timing_type} {table} of MC"):
         prescaler.window_limits(conditions(tmp_path / "tt"), prescaler.divider("ulsca_div23_merged"), path)
 
 
@@ -825,6 +841,10 @@ def test_disturbed_point_moves_by_the_larger_of_30_percent_and_10_ps(figure, mov
     assert prescaler.disturbed(figure) == pytest.approx(moved, rel=1e-9, abs=0)
 
 
+def flat_limits(setup, hold):
+    return {("setup", "fall"): setup, ("setup", "rise"): setup, ("hold", "rise"): hold, ("hold", "fall"): hold}
+
+
 def falls_and_rises(limits, flips=None):
     """The window cases of both MC directions, the falls placed in a mode run and the rises in the lead run that a cell
     model gives."""
@@ -842,7 +862,9 @@ def crossings_of(case):
 
 
 def test_window_cases_sit_outside_the_liberty_window_by_the_margin_and_at_the_disturbed_point():
-    verdicts, cases = falls_and_rises({"setup": 70e-12, "hold": -20e-12})
+    # each MC edge takes its own figure, though the Liberty states copies
+    limits = {("setup", "fall"): 70e-12, ("setup", "rise"): 60e-12, ("hold", "rise"): -20e-12, ("hold", "fall"): -30e-12}
+    verdicts, cases = falls_and_rises(limits)
     assert sorted(cases) == sorted(f"{side}_{direction}_{point}" for side in ("setup", "hold") for direction in ("fall", "rise")
                                    for point in ("outside", "disturbed"))
     margin = prescaler.window_margin
@@ -852,15 +874,15 @@ def test_window_cases_sit_outside_the_liberty_window_by_the_margin_and_at_the_di
     assert cases["setup_fall_outside"].begin >= verdicts["div2"].start + 2 * period
     assert crossings_of(cases["setup_fall_outside"]) == pytest.approx([fall - 70e-12 - margin], rel=1e-12, abs=0)
     assert crossings_of(cases["setup_fall_disturbed"]) == pytest.approx([fall - 49e-12], rel=1e-12, abs=0)
-    assert crossings_of(cases["hold_fall_outside"]) == pytest.approx([rise - 20e-12 + margin], rel=1e-12, abs=0)
-    assert crossings_of(cases["hold_fall_disturbed"]) == pytest.approx([rise - 30e-12], rel=1e-12, abs=0)
+    assert crossings_of(cases["hold_fall_outside"]) == pytest.approx([rise - 30e-12 + margin], rel=1e-12, abs=0)
+    assert crossings_of(cases["hold_fall_disturbed"]) == pytest.approx([rise - 40e-12], rel=1e-12, abs=0)
 
     lead = cases["setup_fall_outside"]
     later = cases["setup_rise_outside"]
     assert later.begin == pytest.approx(lead.begin + 3 * period, rel=1e-6, abs=0)
     fall, rise = later.clock_rise + period / 2, later.clock_rise + period
-    assert crossings_of(later) == pytest.approx([lead.at, fall - 70e-12 - margin], rel=1e-12, abs=0)
-    assert crossings_of(cases["setup_rise_disturbed"]) == pytest.approx([lead.at, fall - 49e-12], rel=1e-12, abs=0)
+    assert crossings_of(later) == pytest.approx([lead.at, fall - 60e-12 - margin], rel=1e-12, abs=0)
+    assert crossings_of(cases["setup_rise_disturbed"]) == pytest.approx([lead.at, fall - 42e-12], rel=1e-12, abs=0)
     assert crossings_of(cases["hold_rise_outside"]) == pytest.approx([lead.at, rise - 20e-12 + margin], rel=1e-12, abs=0)
     assert crossings_of(cases["hold_rise_disturbed"]) == pytest.approx([lead.at, rise - 30e-12], rel=1e-12, abs=0)
     assert all(case.stop == pytest.approx(case.begin + (sum(case.expected) + 1.5) * period, rel=1e-12, abs=0) for case in cases.values())
@@ -868,7 +890,7 @@ def test_window_cases_sit_outside_the_liberty_window_by_the_margin_and_at_the_di
 
 
 def test_window_cases_expect_the_other_decision_at_the_disturbed_point_except_for_listed_misses():
-    _, cases = falls_and_rises({"setup": 70e-12, "hold": -20e-12})
+    _, cases = falls_and_rises(flat_limits(70e-12, -20e-12))
     expected = {
         "setup_fall_outside": ((3, 3, 3, 3), ("div3",) * 4), "setup_fall_disturbed": ((2, 3, 3, 3), ("div2",) + ("div3",) * 3),
         "hold_fall_outside": ((2, 3, 3, 3), ("div2",) + ("div3",) * 3), "hold_fall_disturbed": ((2, 3, 3, 3), ("div2",) + ("div3",) * 3),
@@ -881,7 +903,7 @@ def test_window_cases_expect_the_other_decision_at_the_disturbed_point_except_fo
 
 
 def test_window_case_text_gives_the_clock_edge_and_figures():
-    _, cases = falls_and_rises({"setup": 70e-12, "hold": -20e-12})
+    _, cases = falls_and_rises(flat_limits(70e-12, -20e-12))
     fall = cases["setup_fall_outside"].clock_rise + period / 2
     rise = cases["hold_fall_outside"].clock_rise + period
     assert cases["setup_fall_outside"].text == f"MC falls 10 ps ahead of the Liberty setup of 70.0 ps before the CLK fall at {fall * 1e9:.3f} ns"
