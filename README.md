@@ -57,12 +57,23 @@ The Python requirements in requirements.txt (klayout, numpy and pytest) are all 
 | command | action |
 |---|---|
 | `make` | installs the Python requirements into build/venv, then builds every view, the routed block and the Liberty from source |
-| `make check` | runs the unit tests, then `signoff run signoff/ulsca.toml` whole, then the project's own checks of that run (the second methods of the bench figures and the bench time table), then prints signoff/pending |
+| `make check` | runs the unit tests, then `signoff run signoff/ulsca.toml` whole, then the project's own checks of that run (the stand-ins for the items that signoff cannot judge, the second methods of the bench figures and the bench time table), then prints signoff/pending |
 
 The last line of the signoff run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending, which names each figure not yet met and each cell, bench and fault not yet built, with its reason. A reason that starts with `tool:` marks an item that signoff itself cannot judge, and names the project's own check that stands in for it. The rows of the kit-cell comparison divider are stretch rows, because signoff binds no row of a bench that holds only kit cells. Their figures still enter the fmax and power ratio goals, which signoff computes and judges in every run.
 
-The LEF, Verilog and Liberty views are committed under cells/ and lib/. They are regenerated into build/ by `make` and copied in with `make views`, which also rewrites the template table in cells/README.md. signoff's rebuilt check compares every committed view with the one just built, so a view must be copied in again after each change to its source. Each cell's datasheet, cells/CELL/README.md, is written by `make datasheets` after `make check`, from the Liberty files, the schematic and the spec values of that run, and names the commit it was made at. It first runs two benches outside signoff: benches/etspc_states.py (the E-TSPC cell's ratioed levels and lowest square clock) and benches/holding.py (every cell's supply current with the clock stopped and the time each dynamic node keeps its level).
+The LEF, Verilog and Liberty views are committed under cells/ and lib/. They are regenerated into build/ by `make` and copied in with `make views`, which also rewrites the template table in cells/README.md. signoff's rebuilt check compares every committed view with the one just built, so a view must be copied in again after each change to its source. Each cell's datasheet, cells/CELL/README.md, is written by `make datasheets` after `make check`, from the Liberty files, the schematic and the spec values of that run, and names the commit it was made at. It first runs three benches outside signoff: benches/etspc_states.py (the E-TSPC cell's ratioed levels and lowest square clock), benches/holding.py (every cell's supply current with the clock stopped and the time each dynamic node keeps its level) and benches/window_sweep.py (the flip points of the merged prescaler's MC decision, beside its Liberty window). Each stamps its output with its command and commit, and the datasheet writer fails when an input is missing.
 
 CI runs .ci/run, which installs the Python requirements, builds every view and the routed block stage by stage, runs `make check`, and prints each stage's wall time and the core count.
 
-After the signoff run, `make check` also compares the toggle benches' power with a hand calculation of switched capacitance (and, for the E-TSPC cell, the static current of its ratioed states) with `python -m ulsca.hand_power`, recounts the prescaler's output periods and lock time from the mode bench's waveform with `python -m ulsca.second_method`, compares the Liberty leakage of one held state of each flip-flop with the off currents of its devices from single-device runs with `python -m ulsca.leakage_check`, compares the merged prescaler's S3 level and fighting current in divide-by-2 with the DC operating point of the two devices that fight with `python -m ulsca.contention_check`, and prints the core-minutes of every bench with `python -m ulsca.bench_times`. The second method also compares the mode bench's clock power with the Liberty CLK capacitance of the cell times VDD squared and 1 GHz. Each of them fails `make check` when its input is missing or the two methods disagree.
+After the signoff run, `make check` runs the project's own checks. Each fails `make check` when its input is missing, a run fails or the two figures disagree, and each writes its report to build/bench/, which `make check` empties first.
+
+| command | what it compares |
+|---|---|
+| `python -m ulsca.hand_power` | the toggle benches' power against a hand calculation of switched capacitance (and, for the E-TSPC cell, the static current of its ratioed states) |
+| `python -m ulsca.second_method` | the prescaler's output periods and lock time recounted from the mode bench's waveform, and the mode bench's clock power against the Liberty CLK capacitance times VDD squared and the bench clock |
+| `python -m ulsca.leakage_check` | every leakage state that a 'tool:' row of signoff/pending names, re-simulated at that row's corner from power-up by clock edges, against its Liberty figure within signoff's factor of 1.35; and, as a second method at one state of each cell, the Liberty leakage against the off currents of the devices from single-device runs |
+| `python -m ulsca.constraint_check` | every point of each setup or hold table that a 'tool:' row of signoff/pending names, re-simulated: the cell must work at the Liberty figure and be disturbed at the figure moved toward less margin by the larger of 30 % of it and 10 ps |
+| `python -m ulsca.contention_check` | the merged prescaler's S3 level and fighting current in divide-by-2 against the DC operating point of the two devices that fight |
+| `python -m ulsca.bench_times` | nothing; it prints the core-minutes of every bench for the budget table |
+
+The merged prescaler's MC window is judged inside signoff's run, by the mode bench's window runs, whose output periods enter the period and lock rows.
