@@ -34,7 +34,7 @@ def synthetic_entry():
 
     states = [f"{'' if d else '!'}D & {'' if c else '!'}CLK & {'' if q else '!'}QN" for c in (0, 1) for d in (0, 1) for q in (0, 1)]
     return {"kind": characterise.CELLS["ulsca_tspc_dff"], "area": 21.7728, "max_transition": 800e-12, "slews": slews,
-            "loads": loads, "constraint_slews": slews[::2], "arcs": {"rise": arc(60e-12), "fall": arc(40e-12)},
+            "loads": loads, "constraint_slews": slews[::2], "clock_slews": slews[::2], "arcs": {"rise": arc(60e-12), "fall": arc(40e-12)},
             "inputs": {"D": pin(2.8e-15), "CLK": pin(5.4e-15)},
             "leakage": {when: {"watts": (at + 1) * 1e-10} for at, when in enumerate(states)},
             "setup": {"rise": grid(-20e-12, 3), "fall": grid(80e-12, 3)}, "hold": {"rise": grid(50e-12, 3), "fall": grid(-50e-12, 3)},
@@ -827,7 +827,11 @@ def test_constraint_steps_on_where_the_fine_step_moves_the_boundary(kind_name):
 
     def respond(one):
         steps.add(one.step)
-        return (fine if one.step else coarse)(one)
+        if one.step:
+            return fine(one)
+        # an output that ends 3 mV inside its bound, which leaves the coarse verdict in doubt
+        values = coarse(one)
+        return values | {"fin": 0.117 if values["fin"] < 0.6 else 1.083}
 
     found = {}
     drive(characterise.constraint_task(bench, kind_name, 1, 20e-12, 20e-12, found, "key"), respond)
@@ -1069,13 +1073,14 @@ def test_merged_liberty_states_the_mc_window():
 
 
 def test_window_entry_takes_each_side_from_its_own_mc_edge():
-    results = {"constraint_slews": [1e-11, 1e-10, 1e-9], "limit": 1e-9, "slews": [1e-11], "loads": [1e-15], "arcs": {}, "inputs": {},
+    results = {"constraint_slews": [1e-11, 1e-10, 1e-9], "clock_slews": [1e-11, 3e-11, 1e-10, 3e-10, 1e-9], "limit": 1e-9,
+               "slews": [1e-11], "loads": [1e-15], "arcs": {}, "inputs": {},
                "leakage": {}, "pulse": {(high, i, 0): 50e-12 for high in (True, False) for i in range(3)}}
-    results["setup"] = {(0, i, j): (10 * i + j) * 1e-12 for i in range(3) for j in range(3)} | {(1, 1, 1): 99e-12}
-    results["hold"] = {(1, i, j): -(10 * i + j) * 1e-12 for i in range(3) for j in range(3)} | {(0, 1, 1): 99e-12}
+    results["setup"] = {(0, i, j): (10 * i + j) * 1e-12 for i in range(5) for j in range(3)} | {(1, 1, 1): 99e-12}
+    results["hold"] = {(1, i, j): -(10 * i + j) * 1e-12 for i in range(5) for j in range(3)} | {(0, 1, 1): 99e-12}
     entry = characterise.entry_for(MERGED, 1.0, results)
-    assert entry["setup"]["rise"] == entry["setup"]["fall"] == [[(10 * i + j) * 1e-12 for j in range(3)] for i in range(3)]
-    assert entry["hold"]["rise"] == entry["hold"]["fall"] == [[-(10 * i + j) * 1e-12 for j in range(3)] for i in range(3)]
+    assert entry["setup"]["rise"] == entry["setup"]["fall"] == [[(10 * i + j) * 1e-12 for j in range(3)] for i in range(5)]
+    assert entry["hold"]["rise"] == entry["hold"]["fall"] == [[-(10 * i + j) * 1e-12 for j in range(3)] for i in range(5)]
     with pytest.raises(KeyError):
         characterise.entry_for(MERGED, 1.0, {**results, "setup": {(1, i, j): 0.0 for i in range(3) for j in range(3)}})
 
@@ -1101,3 +1106,33 @@ def test_a_trial_with_a_step_of_its_own_runs_at_that_step(monkeypatch, tmp_path)
     lines = [line for line in characterise.deck(bench, [one, fine], "steps").splitlines() if line.startswith("tran ")]
     assert lines[0].endswith(f" {one.longest:.6g}") and lines[1].endswith(" 1e-12") and lines[1].startswith("tran 1e-13 ")
     assert characterise.signature(one) != characterise.signature(fine)
+
+
+def test_a_constraint_far_from_its_limits_runs_no_fine_trial():
+    steps = set()
+
+    def respond(one):
+        steps.add(one.step)
+        return fake_flip_flop("setup", 80e-12, 60e-12)(one)
+
+    drive(characterise.constraint_task(flip_flop_bench(), "setup", 1, 20e-12, 20e-12, {}, "key"), respond)
+    assert steps == {0.0}
+
+
+@pytest.mark.parametrize("level, delay, doubtful", [
+    (0.0, 60e-12, False), (0.1139, 60e-12, False), (0.1141, 60e-12, True), (1.2, 60e-12, False),
+    (0.0, 64.1e-12, False), (0.0, 64.3e-12, True), (0.0, None, True)])
+def test_doubt_lies_within_a_share_of_vdd_of_the_level_bound_and_of_the_reference_of_the_push_out_bound(level, delay, doubtful):
+    bench = flip_flop_bench()
+    one = characterise.trial(bench.inputs, characterise.stored_path(bench, 1, 0, 1), [("CLK", 0.0, 20e-12)], 1e-15)
+    one.info = {"reference": 1e-9}
+    values = {"fin": level, "dn": None if delay is None else 1e-9 + delay}
+    # a low output with the bound at 0.12 V and doubt below 6 mV from it; a 60 ps reference allows 66 ps, doubt within 1.8 ps
+    assert characterise.doubtful(bench, values, one, 0 if level < 0.6 else 1, 60e-12) == doubtful
+
+
+def test_only_a_window_takes_every_slew_on_the_clock_axis_of_its_constraints():
+    slews, constraint_slews = [1e-11, 3e-11, 1e-10, 3e-10, 1e-9], [1e-11, 1e-10, 1e-9]
+    assert characterise.clock_axis(MERGED, slews, constraint_slews) == slews
+    for cell in ("ulsca_tspc_dff", "ulsca_etspc_dff", "ulsca_div23_conv"):
+        assert characterise.clock_axis(characterise.CELLS[cell], slews, constraint_slews) == constraint_slews

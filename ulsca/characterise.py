@@ -42,9 +42,13 @@ PUSH_OUT = 0.10
 GLITCH_MARGIN = 0.10
 SETTLED = 0.10
 RESOLUTION = 2e-12
-# a flip-flop's constraint is confirmed at this longest step, since signoff's step of a twentieth of the watched span
-# left a ratioed output's end level up to 2 mV off
+# a flip-flop's constraint is confirmed at this longest step where it is in doubt, since signoff's step of a
+# twentieth of the watched span left a ratioed output's end level 2 mV off
 FINE_STEP = 1e-12
+# a race nearer its limits than these, as shares of VDD and of the reference delay, is run again at FINE_STEP; the
+# coarse step moved a ratioed level by 0.2 % of VDD
+LEVEL_DOUBT = 0.005
+PUSH_OUT_DOUBT = 0.03
 MOST_STEPS = 12
 FEWEST_TRIALS = 6
 SESSION_MINUTES = 10
@@ -1027,18 +1031,34 @@ def constraint_task(bench, kind_name, data_edge, clock_slew, data_slew, found, k
             return deviation(bench, values, expected) <= glitch + GLITCH_MARGIN
         return judge
 
-    judge = judging(*(yield from references()))
+    limit, glitch = yield from references()
+    judge = judging(limit, glitch)
     span = (ramp(clock_slew) + ramp(data_slew)) / 4 + 150e-12
     value = yield from widening(-span, span, lambda gap: make(gap, True), judge, what)
     requests = make(value, False)
     if not judge(value, [requests[0][1]], (yield requests)):
         value = yield from stepping(value, 4 * RESOLUTION, lambda gap: make(gap, False), judge, what + " with the output standing")
 
-    fine = judging(*(yield from references(FINE_STEP)))
-    requests = make(value, True, FINE_STEP)
-    if not fine(value, [requests[0][1]], (yield requests)):
-        value = yield from stepping(value, RESOLUTION, lambda gap: make(gap, True, FINE_STEP), fine, what + " at the fine step")
+    requests = make(value, True)
+    coarse, = yield requests
+    if doubtful(bench, coarse, requests[0][1], expected, limit):
+        fine = judging(*(yield from references(FINE_STEP)))
+        requests = make(value, True, FINE_STEP)
+        if not fine(value, [requests[0][1]], (yield requests)):
+            value = yield from stepping(value, RESOLUTION, lambda gap: make(gap, True, FINE_STEP), fine, what + " at the fine step")
     found[key] = value
+
+
+def doubtful(bench, values, one, expected, limit):
+    """Whether a switching race that passes lies so near the level or the push-out limit that signoff's coarse step
+    may have decided it: its end level within LEVEL_DOUBT of the SETTLED bound, or its delay within PUSH_OUT_DOUBT of
+    the reference's size of the PUSH_OUT bound."""
+    vdd, delay = bench.corner.vdd, delay_of(values, one)
+    bound = (1 - SETTLED) * vdd if expected else SETTLED * vdd
+    if abs(values["fin"] - bound) < LEVEL_DOUBT * vdd or delay is None or limit is None:
+        return True
+    allowed = limit + PUSH_OUT * abs(limit)
+    return allowed - delay < PUSH_OUT_DOUBT * abs(limit)
 
 
 def pulse_task(bench, high, slew, data, found, key):
@@ -1344,7 +1364,7 @@ def library_group(corner, cells):
     templates = {}
     for name, cell in cells.items():
         templates[f"delay_{name}"] = ("lu_table_template", [("input_net_transition", cell["slews"]), ("total_output_net_capacitance", cell["loads"])])
-        templates[f"constraint_{name}"] = ("lu_table_template", [("related_pin_transition", cell["constraint_slews"]),
+        templates[f"constraint_{name}"] = ("lu_table_template", [("related_pin_transition", cell["clock_slews"]),
                                                                   ("constrained_pin_transition", cell["constraint_slews"])])
         templates[f"pulse_{name}"] = ("lu_table_template", [("related_pin_transition", cell["constraint_slews"])])
         templates[f"energy_{name}"] = ("power_lut_template", [("input_transition_time", cell["slews"]), ("total_output_net_capacitance", cell["loads"])])
@@ -1390,7 +1410,7 @@ def cell_group(name, cell):
     for kind_name in ("setup", "hold"):
         timing = Group("timing").set("related_pin", Quoted(kind.clock)).set("timing_type", f"{kind_name}_{clock_edge(kind, kind_name)}")
         for edge in ("rise", "fall"):
-            timing.add(table_group(f"{edge}_constraint", f"constraint_{name}", [ns(slew) for slew in constraint_slews],
+            timing.add(table_group(f"{edge}_constraint", f"constraint_{name}", [ns(slew) for slew in cell["clock_slews"]],
                                    cell[kind_name][edge], [ns(slew) for slew in constraint_slews]))
         data.add(timing)
     clock = input_pin(kind.clock, True)
@@ -1558,8 +1578,14 @@ def clock_limit(edges):
     return round_down(least(entry["slew"] for entry in edges.values()))
 
 
-def constraint_table(results, count):
-    return [[results[i, j] for j in range(count)] for i in range(count)]
+def clock_axis(kind, slews, constraint_slews):
+    """The clock slews of a cell's constraint tables. A window's figures bend with the clock slew between the three
+    constraint points, so its tables take every slew of the delay tables on the clock's axis."""
+    return slews if isinstance(kind, Prescaler) and kind.window else constraint_slews
+
+
+def constraint_table(results, rows, columns):
+    return [[results[i, j] for j in range(columns)] for i in range(rows)]
 
 
 def pulse_row(results, high, count):
@@ -1589,7 +1615,7 @@ def prescaler_tasks(bench, results):
     tasks += [prescaler_input_task(bench, slews, results["inputs"]), prescaler_leakage_task(bench, results["leakage"])]
     for kind_name in ("setup", "hold"):
         for mode_edge in (bench.kind.window[kind_name],) if bench.kind.window else (0, 1):
-            for i, clock_slew in enumerate(constraint_slews):
+            for i, clock_slew in enumerate(results["clock_slews"]):
                 for j, mode_slew in enumerate(constraint_slews):
                     tasks.append(prescaler_constraint_task(bench, kind_name, mode_edge, clock_slew, mode_slew, results[kind_name], (mode_edge, i, j)))
     for high in (True, False):
@@ -1603,13 +1629,14 @@ def entry_for(kind, area, results):
     """What the Liberty writer needs of one cell at one corner."""
     count = len(results["constraint_slews"])
     entry = {"kind": kind, "area": area, "max_transition": results["limit"], "slews": results["slews"], "loads": results["loads"],
-             "constraint_slews": results["constraint_slews"], "arcs": results["arcs"], "inputs": results["inputs"],
-             "leakage": results["leakage"]}
+             "constraint_slews": results["constraint_slews"], "clock_slews": results["clock_slews"], "arcs": results["arcs"],
+             "inputs": results["inputs"], "leakage": results["leakage"]}
     window = kind.window if isinstance(kind, Prescaler) else None
     for kind_name in ("setup", "hold"):
         # a window holds for both MC edges, with the figure of the edge that sets its side
         entry[kind_name] = {edge: constraint_table({key[1:]: value for key, value in results[kind_name].items()
-                                                    if key[0] == (window[kind_name] if window else data_edge)}, count)
+                                                    if key[0] == (window[kind_name] if window else data_edge)},
+                                               len(results["clock_slews"]), count)
                             for edge, data_edge in (("rise", 1), ("fall", 0))}
     entry["pulse"] = {level: pulse_row(results["pulse"], high, count) for level, high in (("high", True), ("low", False))}
     return entry
@@ -1637,8 +1664,9 @@ def characterise(cells, jobs, config_path, netlist_pattern, lef_patterns):
             limit = clock_limit(results["max_transition"])
             slews = geometric(FIRST_SLEW, limit, TABLE_POINTS)
             constraint_slews = slews[::(TABLE_POINTS - 1) // (CONSTRAINT_POINTS - 1)]
+            clock_slews = clock_axis(bench.kind, slews, constraint_slews)
             loads = geometric(*bench.kind.loads, TABLE_POINTS)
-            results |= {"limit": limit, "slews": slews, "constraint_slews": constraint_slews, "loads": loads}
+            results |= {"limit": limit, "slews": slews, "constraint_slews": constraint_slews, "clock_slews": clock_slews, "loads": loads}
             tasks += (prescaler_tasks if isinstance(bench.kind, Prescaler) else flip_flop_tasks)(bench, results)
         pool.drive(tasks)
     finally:
