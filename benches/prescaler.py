@@ -189,29 +189,95 @@ def disturbed(figure):
 # after the CLK rise that raised OUT
 directions = {"fall": ("div2", "div3"), "rise": ("div3", "div2")}
 sides = {"setup": (0.5, "fall", "before"), "hold": (1.0, "rise", "after")}
+points = ("outside", "disturbed")
 
-# A window side that one MC edge does not decide: its disturbed run is reported, decides as the run outside does,
-# and fails the bench once it decides otherwise, so that the list stays short.
+# A window side that one MC edge does not decide: its disturbed run is judged as the run outside is, and fails the
+# bench once it decides otherwise or leaves the limits, so that the list stays short.
 window_misses = {
     ("setup", "rise"): "a rise of MC pulls S3 low at any time while CLK is low, so it is seen on either side of the CLK fall",
     ("hold", "fall"): "a fall of MC after the CLK fall is seen only in the next cycle, so it is missed on either side of the CLK rise",
 }
 
 
+def window_names():
+    """The name of every window run, in the order that the bench makes them."""
+    return [f"{side}_{direction}_{point}" for direction in directions for side in sides for point in points]
+
+
+@dataclasses.dataclass(frozen=True)
+class Decided:
+    """OUT at the CLK rise where a cycle that starts with an OUT rise shows its decided state: the delay from that CLK
+    rise to OUT's last fall before its next rise (None where it does not fall), and how far OUT strays from its high
+    level, as a share of VDD, from the CLK fall ahead of that rise to the CLK fall after it."""
+
+    rise: float
+    delay: float | None
+    stray: float
+
+    @property
+    def switching(self):
+        return self.stray > 0.5
+
+
+def decided(waves, vdd, level, begin, clock, period):
+    """The Decided of the cycle that starts with the OUT rise at begin and the CLK rise near clock, with CLK and OUT
+    taken at their 50 % crossings."""
+    time, output = waves.time, waves["v(out)"]
+    clock_rises = bench.crossings(time, waves["v(clk)"], level)
+    near = clock_rises[numpy.abs(clock_rises - clock - period) < period / 4]
+    if len(near) != 1:
+        raise bench.BenchError(f"CLK rises through its level {len(near)} times near {(clock + period) * 1e9:.3f} ns, once expected")
+    rises = bench.crossings(time, output, vdd / 2)
+    later = rises[rises > begin]
+    end = later[0] if len(later) else time[-1]
+    falls = bench.crossings(time, output, vdd / 2, rising=False)
+    falls = falls[(falls > begin) & (falls < end)]
+    _, lowest = bench.window_levels(time, output, clock + period / 2, clock + 1.5 * period)
+    return Decided(float(near[0]), float(falls[-1] - near[0]) if len(falls) else None, (vdd - lowest) / vdd)
+
+
+# whether OUT falls at the deciding CLK rise of each mode, where it rose one CLK rise before
+switches = {"div2": True, "div3": False}
+
+
+def references(waves, vdd, level, period, plan, verdicts):
+    """{mode: Decided} of the mode run's deciding cycles with MC held through the window, each the first that starts
+    two input periods or more after the mode's first exact output period. The MC falls of the window runs are placed in
+    the same divide-by-2 cycle."""
+    spans = {"div2": (verdicts["div2"].start + 2 * period, plan.switch - 4 * period),
+             "div3": (verdicts["div3"].start + 2 * period, verdicts["div3"].stop)}
+    found = {}
+    for mode, (after, before) in spans.items():
+        begin, clock = deciding_rise(waves["v(out)"], waves.time, vdd, after, before, period)
+        found[mode] = decided(waves, vdd, level, begin, clock, period)
+        if found[mode].switching != switches[mode]:
+            raise bench.BenchError(f"the {mode} reference's OUT {'stands' if switches[mode] else 'falls'} at the CLK rise at "
+                                   f"{found[mode].rise * 1e9:.3f} ns, where it should {'fall' if switches[mode] else 'stand'}")
+    return found
+
+
+def reference_text(mode, edge):
+    if edge.switching:
+        return f"reference {mode}: OUT falls {edge.delay * 1e12:.1f} ps after the CLK rise at {edge.rise * 1e9:.3f} ns"
+    return f"reference {mode}: OUT stands through the CLK rise at {edge.rise * 1e9:.3f} ns, straying {edge.stray * 100:.1f} % of VDD"
+
+
 @dataclasses.dataclass(frozen=True)
 class WindowCase:
     """A run that repeats the run it is placed in up to its own MC edge at `at`, against the deciding cycle that starts
-    at the OUT rise `begin`. expected holds the counts of the output periods from that rise on, the first of which
-    decides whether the edge was seen, and modes names the mode of each count. listed gives the reason of a listed
-    miss, or ''."""
+    at the OUT rise `begin` and the CLK rise `clock_rise`. held names the modes of the deciding output period and of
+    window_periods more where MC holds through the window, as the run outside must decide, and other those where the
+    deciding period goes the other way. listed gives the reason of a listed miss, or ''."""
 
     name: str
     points: tuple
     at: float
     begin: float
     clock_rise: float
-    expected: tuple
-    modes: tuple
+    period: float
+    held: tuple
+    other: tuple
+    disturbed: bool
     stop: float
     text: str
     listed: str = ""
@@ -219,25 +285,70 @@ class WindowCase:
     def source(self):
         return mc_source(self.points)
 
-    def judge(self, waves, vdd, level):
+    def judge(self, waves, vdd, level, found_references):
+        """The WindowResult of a run by the rule that sets the Liberty figure. A run decides as MC held through the
+        window where its deciding period holds as many input periods as that mode's, and it is disturbed where it
+        decides otherwise, where OUT's edge at the deciding CLK rise comes later than in the reference of that mode by
+        more than PUSH_OUT of the reference's delay, or where OUT, standing there, strays from its rail by more than
+        GLITCH_MARGIN of VDD beyond the reference. A disturbed run off the list must be disturbed, and every other
+        run must not."""
         _, _, found = bench.output_periods(waves.time, waves["v(clk)"], waves["v(out)"], vdd, level, start=self.clock_rise)
-        periods = found[:len(self.expected)]
-        reason = ""
-        if len(periods) < len(self.expected):
-            reason = f"only {len(periods)} whole output periods after the MC edge, {len(self.expected)} needed"
+        periods = found[:len(self.held)]
+        if not periods:
+            return WindowResult(self, self.held, (), math.nan, None, "", None, "no whole output period after the MC edge")
+
+        allowed = {ratios[self.held[0]]: self.held}
+        if self.disturbed and not self.listed:
+            allowed[ratios[self.other[0]]] = self.other
+        modes = allowed.get(periods[0].count, self.held)
+        reason = periods[0].fault(vdd, tuple(allowed))
+        reason = reason or next((text for period, mode in zip(periods[1:], modes[1:]) if (text := period.fault(vdd, (ratios[mode],)))), "")
+        if not reason and len(periods) < len(self.held):
+            reason = f"only {len(periods)} whole output periods after the MC edge, {len(self.held)} needed"
+
+        # the edge is compared with the reference of the mode that the deciding period shows
+        shown = next((mode for mode, ratio in ratios.items() if ratio == periods[0].count), modes[0])
+        edge = decided(waves, vdd, level, periods[0].begin, self.clock_rise, self.period)
+        reference = found_references[shown]
+        if periods[0].count != ratios[self.held[0]]:
+            disturbance = "its decision"
+        elif reference.switching and not characterise.on_time(edge.delay, reference.delay):
+            disturbance = "a push-out"
+        elif not reference.switching and edge.stray > reference.stray + characterise.GLITCH_MARGIN:
+            disturbance = "a glitch"
         else:
-            reason = next((text for period, count in zip(periods, self.expected) if (text := period.fault(vdd, (count,)))), "")
-        if reason and self.listed and periods and periods[0].count != self.expected[0]:
-            reason += ", so this listed miss now decides otherwise than the run outside and must leave the list"
-        return WindowResult(self, tuple(period.count for period in periods), periods[0].begin if periods else math.nan, reason)
+            disturbance = ""
+
+        if not reason and self.disturbed and not self.listed and not disturbance:
+            reason = "not disturbed, since it decides as MC held through the window does and stays within both limits"
+        elif not reason and (not self.disturbed or self.listed) and disturbance:
+            reason = {"a push-out": f"OUT is pushed out by {push_out(edge, reference) * 100:.1f} %, more than {characterise.PUSH_OUT * 100:g} %",
+                      "a glitch": f"OUT strays {edge.stray * 100:.1f} % of VDD, more than {(reference.stray + characterise.GLITCH_MARGIN) * 100:.1f} %"}[disturbance]
+        if reason and self.listed and disturbance:
+            reason += ", so this listed miss is now disturbed and must leave the list"
+        return WindowResult(self, modes, tuple(period.count for period in periods), periods[0].begin, edge, shown, reference,
+                            reason, disturbance)
+
+
+def push_out(edge, reference):
+    """How much later OUT's edge comes than the reference's, as a share of the reference delay, or infinity where
+    OUT does not fall."""
+    if edge.delay is None:
+        return math.inf
+    return (edge.delay - reference.delay) / abs(reference.delay)
 
 
 @dataclasses.dataclass(frozen=True)
 class WindowResult:
     case: WindowCase
+    modes: tuple
     counts: tuple
     begin: float
+    edge: Decided
+    shown: str
+    reference: Decided
     reason: str
+    disturbance: str = ""
 
     @property
     def passed(self):
@@ -245,16 +356,70 @@ class WindowResult:
 
     def taken(self):
         """(mode, count) of each judged output period, for the mode figures."""
-        return list(zip(self.case.modes, self.counts))
+        return list(zip(self.modes, self.counts))
+
+    def edge_text(self):
+        if self.edge is None:
+            return "no deciding output period"
+        at = f"the CLK rise at {self.edge.rise * 1e9:.3f} ns"
+        if self.reference.switching:
+            if self.edge.delay is None:
+                return f"OUT does not fall after {at}, {self.reference.delay * 1e12:.1f} ps in the {self.shown} reference"
+            return (f"OUT falls {self.edge.delay * 1e12:.1f} ps after {at}, {self.reference.delay * 1e12:.1f} ps in the {self.shown} "
+                    f"reference, a push-out of {push_out(self.edge, self.reference) * 100:.1f} % against a limit of "
+                    f"{characterise.PUSH_OUT * 100:g} %")
+        return (f"OUT stands through {at}, straying {self.edge.stray * 100:.1f} % of VDD, {self.reference.stray * 100:.1f} % in the "
+                f"{self.shown} reference, against a limit of {(self.reference.stray + characterise.GLITCH_MARGIN) * 100:.1f} %")
 
     def __str__(self):
+        if not self.passed:
+            verdict = "fail: " + self.reason
+        elif self.case.listed:
+            verdict = f"a listed miss, which does not fail the bench: {self.case.listed}"
+        elif self.case.disturbed:
+            verdict = f"pass, disturbed by {self.disturbance}"
+        else:
+            verdict = "pass"
         counts = " ".join(str(count) for count in self.counts) or "none"
         at = f" from the OUT rise at {self.begin * 1e9:.3f} ns" if math.isfinite(self.begin) else ""
-        wanted = " ".join(str(count) for count in self.case.expected)
-        verdict = "pass" if self.passed else "fail: " + self.reason
-        if self.case.listed and self.passed:
-            verdict = f"a listed miss, which does not fail the bench: {self.case.listed}"
-        return f"{verdict}; {self.case.text}: periods {counts}{at}, {wanted} expected"
+        held = " ".join(str(ratios[mode]) for mode in self.case.held)
+        return f"{verdict}; {self.case.text}; periods {counts}{at}, {held} with MC held through the window; {self.edge_text()}"
+
+
+window_line = re.compile(
+    r"^window (?P<name>\w+): (?P<verdict>pass(?:, disturbed by (?:its decision|a push-out|a glitch))?|fail: [^;]+|"
+    r"a listed miss, which does not fail the bench: [^;]+); "
+    r"MC (?:falls|rises) at an? (?:setup|hold) of (?P<figure>-?\d+\.\d) ps (?:before|after) the CLK (?:fall|rise) at \d+\.\d{3} ns, "
+    r"the Liberty (?P<stated>-?\d+\.\d) ps (?:plus|less) \d+\.\d ps; "
+    r"periods (?:(?P<counts>\d+(?: \d+)*) from the OUT rise at \d+\.\d{3} ns|none), (?P<held>\d+(?: \d+)*) with MC held through the window; "
+    r"(?P<edge>OUT falls (?P<delay>-?\d+\.\d) ps after the CLK rise at \d+\.\d{3} ns, (?P<reference>-?\d+\.\d) ps in the (?P<mode>div\d) "
+    r"reference, a push-out of (?P<push>-?\d+\.\d) % against a limit of \d+ %"
+    r"|OUT does not fall after the CLK rise at \d+\.\d{3} ns, -?\d+\.\d ps in the div\d reference"
+    r"|OUT stands through the CLK rise at \d+\.\d{3} ns, straying (?P<stray>\d+\.\d) % of VDD, (?P<standing>\d+\.\d) % in the "
+    r"(?P<standing_mode>div\d) reference, against a limit of \d+\.\d %"
+    r"|no deciding output period)$")
+
+
+def read_window_lines(text, source):
+    """{name: the named parts of its line} of every window run in a mode bench's output. A line that starts with
+    'window ' and does not parse, a run that the bench does not make, one that is printed twice and one that is
+    missing each fail."""
+    names, found = window_names(), {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("window "):
+            continue
+        match = window_line.match(line.rstrip())
+        if not match:
+            raise bench.BenchError(f"{source}:{number}: garbled window line {line[:100]!r}")
+        name = match["name"]
+        if name not in names:
+            raise bench.BenchError(f"{source}:{number}: window {name} is not one of the runs the bench makes")
+        if name in found:
+            raise bench.BenchError(f"{source}:{number}: window {name} printed twice")
+        found[name] = match.groupdict()
+    if missing := [name for name in names if name not in found]:
+        raise bench.BenchError(f"{source}: no window line of {', '.join(missing)}")
+    return {name: found[name] for name in names}
 
 
 def deciding_rise(output, time, vdd, after, before, period):
@@ -286,9 +451,9 @@ def mc_source(points):
 def window_cases(waves, vdd, period, limits, direction, after, before, earlier=()):
     """The window runs of one MC direction, placed against the first OUT rise of waves between after and before: at
     each side of the window an MC edge window_margin outside the Liberty figure and one at the disturbed figure. The
-    run outside sees an MC edge ahead of the setup in the deciding cycle and misses one past the hold, and the
-    disturbed run must decide the other way, unless its side is a listed miss. The deciding period and window_periods
-    more of the mode that MC selects are judged. Each run repeats MC's earlier edges."""
+    run outside sees an MC edge ahead of the setup in the deciding cycle and misses one past the hold, as MC held
+    through the window does, and the disturbed run must be disturbed, unless its side is a listed miss. The deciding
+    period and window_periods more are judged. Each run repeats MC's earlier edges."""
     begin, clock = deciding_rise(waves["v(out)"], waves.time, vdd, after, before, period)
     old, new = directions[direction]
     verb = {"fall": "falls", "rise": "rises"}[direction]
@@ -296,50 +461,46 @@ def window_cases(waves, vdd, period, limits, direction, after, before, earlier=(
     for side, (delay, clock_edge, word) in sides.items():
         timed = clock + delay * period
         sign = -1 if side == "setup" else 1
-        for point in ("outside", "disturbed"):
+        seen = side == "setup"
+        held = (new if seen else old,) + (new,) * window_periods
+        other = (old if seen else new,) + (new,) * window_periods
+        stated = limits[side, direction]
+        for point in points:
             listed = window_misses.get((side, direction), "") if point == "disturbed" else ""
-            stated = limits[side, direction]
             figure = stated + window_margin if point == "outside" else disturbed(stated)
             at = timed + sign * figure
-            seen = side == "setup"
-            if point == "disturbed" and not listed:
-                seen = not seen
-            modes = (new if seen else old,) + (new,) * window_periods
-            # the run goes on one input period past the last OUT rise expected, so that a deciding period one longer
-            # than expected still ends inside it
-            stop = begin + (sum(ratios[mode] for mode in modes) + 1.5) * period
-            clock_text = f"the CLK {clock_edge} at {timed * 1e9:.3f} ns"
-            if point == "outside":
-                text = (f"MC {verb} {window_margin * 1e12:.0f} ps {'ahead of' if side == 'setup' else 'past'} the Liberty "
-                        f"{side} of {stated * 1e12:.1f} ps {word} {clock_text}")
-            else:
-                text = (f"MC {verb} at the disturbed {side} of {figure * 1e12:.1f} ps {word} {clock_text}, the Liberty "
-                        f"{stated * 1e12:.1f} ps moved by {(stated - figure) * 1e12:.1f} ps")
-            cases.append(WindowCase(f"{side}_{direction}_{point}", mc_points((*earlier, at), vdd), at, begin, clock,
-                                    tuple(ratios[mode] for mode in modes), modes, stop, text, listed))
+            # the run goes on one input period past the last OUT rise that either decision gives, so that a deciding
+            # period one longer than expected still ends inside it
+            decisions = (held, other) if point == "disturbed" and not listed else (held,)
+            stop = begin + (max(sum(ratios[mode] for mode in modes) for modes in decisions) + 1.5) * period
+            text = (f"MC {verb} at a {side} of {figure * 1e12:.1f} ps {word} the CLK {clock_edge} at {timed * 1e9:.3f} ns, the Liberty "
+                    f"{stated * 1e12:.1f} ps {'plus' if figure > stated else 'less'} {abs(figure - stated) * 1e12:.1f} ps")
+            cases.append(WindowCase(f"{side}_{direction}_{point}", mc_points((*earlier, at), vdd), at, begin, clock, period, held, other,
+                                    point == "disturbed", stop, text, listed))
     return cases
 
 
-def window_run(conditions, divider, sine, case):
+def window_run(conditions, divider, sine, case, found_references):
     """(the waveforms, the judged result) of one window run."""
     run = bench.Transient(f"window_{case.name}", circuit(divider, sine, case.source()), case.stop, sine.period / bench.samples_per_period,
                           ("v(clk)", "v(mc)", "v(out)"))
     waves = bench.simulate(conditions, run)
-    return waves, case.judge(waves, conditions.vdd, sine.level)
+    return waves, case.judge(waves, conditions.vdd, sine.level, found_references)
 
 
 def window_results(conditions, divider, sine, waves, plan, verdicts):
-    """Every window run of a merged cell. The MC falls are placed in the mode run's divide-by-2 periods, and the MC
-    rises in the divide-by-3 periods of the run whose MC falls ahead of the setup, which reaches them sooner than the
-    mode run does."""
+    """(the references of the mode run, every window run of a merged cell). The MC falls are placed in the mode run's
+    divide-by-2 periods, and the MC rises in the divide-by-3 periods of the run whose MC falls ahead of the setup,
+    which reaches them sooner than the mode run does."""
     limits = window_limits(conditions, divider)
-    period = sine.period
-    falls = window_cases(waves, conditions.vdd, period, limits, "fall", verdicts["div2"].start + 2 * period, plan.switch - 4 * period)
-    runs = {case.name: window_run(conditions, divider, sine, case) for case in falls}
+    period, vdd = sine.period, conditions.vdd
+    found_references = references(waves, vdd, sine.level, period, plan, verdicts)
+    falls = window_cases(waves, vdd, period, limits, "fall", verdicts["div2"].start + 2 * period, plan.switch - 4 * period)
+    runs = {case.name: window_run(conditions, divider, sine, case, found_references) for case in falls}
     lead = next(case for case in falls if case.name == "setup_fall_outside")
-    rises = window_cases(runs[lead.name][0], conditions.vdd, period, limits, "rise", lead.begin + period, lead.stop, (lead.at,))
-    runs |= {case.name: window_run(conditions, divider, sine, case) for case in rises}
-    return [result for _, result in runs.values()]
+    rises = window_cases(runs[lead.name][0], vdd, period, limits, "rise", lead.begin + period, lead.stop, (lead.at,))
+    runs |= {case.name: window_run(conditions, divider, sine, case, found_references) for case in rises}
+    return found_references, [result for _, result in runs.values()]
 
 
 def contention_nets(conditions, divider):
@@ -448,7 +609,7 @@ def mode_bench(conditions, divider):
     waves = bench.simulate(conditions, transient)
     first = mode_result(waves, conditions.vdd, plan, sine.level)
 
-    windows = window_results(conditions, divider, sine, waves, plan, first.verdicts) if merged and first.passed else []
+    found_references, windows = window_results(conditions, divider, sine, waves, plan, first.verdicts) if merged and first.passed else ({}, [])
     result = mode_result(waves, conditions.vdd, plan, sine.level, windows)
 
     for name, verdict in result.verdicts.items():
@@ -456,6 +617,8 @@ def mode_bench(conditions, divider):
     report(f"mode: MC falls at {plan.switch * 1e9:.2f} ns, and the output period that holds its edge is left out of the figures")
     if result.every:
         report(f"mode: every output period must hold 2 or 3 input periods with full swing, but {result.every}")
+    for mode, edge in found_references.items():
+        report(reference_text(mode, edge))
     for window in result.windows:
         report(f"window {window.case.name}: {window}")
     if merged and first.verdicts["div2"].passed:

@@ -1,3 +1,4 @@
+import dataclasses
 import importlib.util
 import itertools
 import math
@@ -865,6 +866,7 @@ def test_window_cases_sit_outside_the_liberty_window_by_the_margin_and_at_the_di
     # each MC edge takes its own figure, though the Liberty states copies
     limits = {("setup", "fall"): 70e-12, ("setup", "rise"): 60e-12, ("hold", "rise"): -20e-12, ("hold", "fall"): -30e-12}
     verdicts, cases = falls_and_rises(limits)
+    assert list(cases) == prescaler.window_names()
     assert sorted(cases) == sorted(f"{side}_{direction}_{point}" for side in ("setup", "hold") for direction in ("fall", "rise")
                                    for point in ("outside", "disturbed"))
     margin = prescaler.window_margin
@@ -885,19 +887,34 @@ def test_window_cases_sit_outside_the_liberty_window_by_the_margin_and_at_the_di
     assert crossings_of(cases["setup_rise_disturbed"]) == pytest.approx([lead.at, fall - 42e-12], rel=1e-12, abs=0)
     assert crossings_of(cases["hold_rise_outside"]) == pytest.approx([lead.at, rise - 20e-12 + margin], rel=1e-12, abs=0)
     assert crossings_of(cases["hold_rise_disturbed"]) == pytest.approx([lead.at, rise - 30e-12], rel=1e-12, abs=0)
-    assert all(case.stop == pytest.approx(case.begin + (sum(case.expected) + 1.5) * period, rel=1e-12, abs=0) for case in cases.values())
     assert cases["setup_fall_outside"].source().startswith("vmc mc 0 pwl(0 1.2 ")
 
 
-def test_window_cases_expect_the_other_decision_at_the_disturbed_point_except_for_listed_misses():
+def periods_of_modes(modes):
+    return sum(prescaler.ratios[mode] for mode in modes)
+
+
+def test_window_runs_last_one_input_period_past_the_last_out_rise_of_either_decision_they_may_show():
     _, cases = falls_and_rises(flat_limits(70e-12, -20e-12))
+    for case in cases.values():
+        decisions = (case.held, case.other) if case.disturbed and not case.listed else (case.held,)
+        longest = max(periods_of_modes(modes) for modes in decisions)
+        assert case.stop == pytest.approx(case.begin + (longest + 1.5) * period, rel=1e-12, abs=0)
+    assert cases["setup_fall_disturbed"].stop == pytest.approx(cases["setup_fall_outside"].stop, rel=1e-12, abs=0)
+    assert cases["hold_rise_disturbed"].stop == pytest.approx(cases["hold_rise_outside"].stop, rel=1e-12, abs=0)
+
+
+def test_window_cases_hold_the_decision_of_mc_held_through_the_window_and_the_other_one():
+    _, cases = falls_and_rises(flat_limits(70e-12, -20e-12))
+    div2, div3 = "div2", "div3"
     expected = {
-        "setup_fall_outside": ((3, 3, 3, 3), ("div3",) * 4), "setup_fall_disturbed": ((2, 3, 3, 3), ("div2",) + ("div3",) * 3),
-        "hold_fall_outside": ((2, 3, 3, 3), ("div2",) + ("div3",) * 3), "hold_fall_disturbed": ((2, 3, 3, 3), ("div2",) + ("div3",) * 3),
-        "setup_rise_outside": ((2, 2, 2, 2), ("div2",) * 4), "setup_rise_disturbed": ((2, 2, 2, 2), ("div2",) * 4),
-        "hold_rise_outside": ((3, 2, 2, 2), ("div3",) + ("div2",) * 3), "hold_rise_disturbed": ((2, 2, 2, 2), ("div2",) * 4),
+        "setup_fall": ((div3,) * 4, (div2,) + (div3,) * 3), "hold_fall": ((div2,) + (div3,) * 3, (div3,) * 4),
+        "setup_rise": ((div2,) * 4, (div3,) + (div2,) * 3), "hold_rise": ((div3,) + (div2,) * 3, (div2,) * 4),
     }
-    assert {name: (case.expected, case.modes) for name, case in cases.items()} == expected
+    for name, case in cases.items():
+        pair, point = name.rsplit("_", 1)
+        assert (case.held, case.other) == expected[pair], name
+        assert case.disturbed == (point == "disturbed"), name
     assert {name for name, case in cases.items() if case.listed} == {"setup_rise_disturbed", "hold_fall_disturbed"}
     assert set(prescaler.window_misses) == {("setup", "rise"), ("hold", "fall")}
 
@@ -906,32 +923,63 @@ def test_window_case_text_gives_the_clock_edge_and_figures():
     _, cases = falls_and_rises(flat_limits(70e-12, -20e-12))
     fall = cases["setup_fall_outside"].clock_rise + period / 2
     rise = cases["hold_fall_outside"].clock_rise + period
-    assert cases["setup_fall_outside"].text == f"MC falls 10 ps ahead of the Liberty setup of 70.0 ps before the CLK fall at {fall * 1e9:.3f} ns"
-    assert cases["setup_fall_disturbed"].text == (f"MC falls at the disturbed setup of 49.0 ps before the CLK fall at {fall * 1e9:.3f} ns, "
-                                                  "the Liberty 70.0 ps moved by 21.0 ps")
-    assert cases["hold_fall_disturbed"].text == (f"MC falls at the disturbed hold of -30.0 ps after the CLK rise at {rise * 1e9:.3f} ns, "
-                                                 "the Liberty -20.0 ps moved by 10.0 ps")
+    assert cases["setup_fall_outside"].text == f"MC falls at a setup of 80.0 ps before the CLK fall at {fall * 1e9:.3f} ns, the Liberty 70.0 ps plus 10.0 ps"
+    assert cases["setup_fall_disturbed"].text == f"MC falls at a setup of 49.0 ps before the CLK fall at {fall * 1e9:.3f} ns, the Liberty 70.0 ps less 21.0 ps"
+    assert cases["hold_fall_outside"].text == f"MC falls at a hold of -10.0 ps after the CLK rise at {rise * 1e9:.3f} ns, the Liberty -20.0 ps plus 10.0 ps"
+    assert cases["hold_fall_disturbed"].text == f"MC falls at a hold of -30.0 ps after the CLK rise at {rise * 1e9:.3f} ns, the Liberty -20.0 ps less 10.0 ps"
     assert f"{fall * 1e9:.3f}" != f"{rise * 1e9:.3f}"
+
+
+model_delay = 0.15 * period
+
+
+def cell_output(time, cycles, delay=model_delay):
+    """OUT of the cell model, one output period for each (count, push, dips) in cycles from CLK rise 0 on, and a last
+    rise that closes them. OUT rises delay after a CLK rise, falls delay plus push after the CLK rise ahead of its next
+    rise, and dips by each (seconds after the CLK rise that raised it, share of VDD) in dips."""
+    ramp, notch = 0.05 * period, 0.02 * period
+    rise, points = period / 4, [(0.0, 0.0)]
+    for count, push, dips in cycles:
+        up, down = rise + delay, rise + (count - 1) * period + delay + push
+        points += [(up - ramp, 0.0), (up + ramp, vdd)]
+        for at, depth in sorted(dips):
+            points += [(rise + at - 2 * notch, vdd), (rise + at - notch, (1 - depth) * vdd), (rise + at + notch, (1 - depth) * vdd),
+                       (rise + at + 2 * notch, vdd)]
+        points += [(down - ramp, vdd), (down + ramp, 0.0)]
+        rise += count * period
+    points += [(rise + delay - ramp, 0.0), (rise + delay + ramp, vdd)]
+    return numpy.interp(time, *zip(*points))
 
 
 class CellModel:
     """The merged cell at the level of its output periods. After OUT rises at a CLK rise, the output period holds 3
     input periods where MC is low both at the flip point of a fall, after the CLK fall, and at that of a rise, after
-    the next CLK rise; otherwise it holds 2."""
+    the next CLK rise; otherwise it holds 2. glitch = (zone, depth) dips OUT by depth, a share of VDD, at the deciding
+    CLK rise of a period of 3 where an MC edge lies within zone of either flip point, and late = (start, end, share)
+    pushes OUT's fall in a period of 2 out by share of its delay where an MC edge lies between start and end after the
+    CLK rise that raised OUT."""
 
-    def __init__(self, fall, rise):
-        self.fall, self.rise = fall, rise
+    def __init__(self, fall, rise, glitch=None, late=None):
+        self.fall, self.rise, self.glitch, self.late = fall, rise, glitch, late
 
     def waves(self, source, stop):
         numbers = [float(word) for word in re.search(r"pwl\(([^)]*)\)", source)[1].split()]
         points = (numbers[0::2], numbers[1::2])
+        # each MC ramp crosses the middle halfway along
+        edges = [(begin + end) / 2 for begin, end, before, after in zip(points[0], points[0][1:], points[1], points[1][1:]) if before != after]
         time = numpy.arange(0, stop, period / 100)
-        counts, rise = [], period / 4
+        cycles, rise = [], period / 4
         while rise < stop + 3 * period:
-            low = all(numpy.interp(at, *points) < vdd / 2 for at in (rise + period / 2 + self.fall, rise + period + self.rise))
-            counts.append(3 if low else 2)
-            rise += counts[-1] * period
-        columns = {"v(clk)": clock_wave(time), "v(mc)": numpy.interp(time, *points), "v(out)": output_wave(time, counts, {}, 0.15)}
+            flips = (rise + period / 2 + self.fall, rise + period + self.rise)
+            count = 3 if all(numpy.interp(at, *points) < vdd / 2 for at in flips) else 2
+            push, dips = 0.0, ()
+            if count == 3 and self.glitch and any(abs(edge - flip) < self.glitch[0] for edge in edges for flip in flips):
+                dips = ((period + model_delay, self.glitch[1]),)
+            if count == 2 and self.late and any(rise + self.late[0] <= edge <= rise + self.late[1] for edge in edges):
+                push = self.late[2] * model_delay
+            cycles.append((count, push, dips))
+            rise += count * period
+        columns = {"v(clk)": clock_wave(time), "v(mc)": numpy.interp(time, *points), "v(out)": cell_output(time, cycles)}
         return bench.Waveforms(time, columns)
 
     def simulate(self, conditions, transient):
@@ -939,17 +987,18 @@ class CellModel:
         return self.waves(source, transient.stop)
 
 
-def run_windows(monkeypatch, tmp_path, setup, hold, flips=(51e-12, -113e-12)):
+def run_windows(monkeypatch, tmp_path, setup, hold, flips=(51e-12, -113e-12), **disturbances):
     """The window runs of the bench against a cell model and a Liberty that states setup and hold, and the mode result
     that they join."""
     library = merged_liberty(tmp_path, setup, hold)
     monkeypatch.setattr(prescaler, "corner_library", lambda name: library)
-    model = CellModel(*flips)
+    model = CellModel(*flips, **disturbances)
     monkeypatch.setattr(bench, "simulate", model.simulate)
     waves = mode_waves(exact2, exact3, delay=0.15)
     verdicts = prescaler.mode_result(waves, vdd, plan, vdd / 2).verdicts
     told = conditions(tmp_path / "tt")
-    windows = prescaler.window_results(told, prescaler.divider("ulsca_div23_merged"), bench.Sine.full(1 / period, vdd), waves, plan, verdicts)
+    found, windows = prescaler.window_results(told, prescaler.divider("ulsca_div23_merged"), bench.Sine.full(1 / period, vdd), waves, plan, verdicts)
+    assert set(found) == {"div2", "div3"}
     return {window.case.name: window for window in windows}, prescaler.mode_result(waves, vdd, plan, vdd / 2, windows)
 
 
@@ -958,10 +1007,27 @@ def test_window_runs_pass_where_the_liberty_lies_between_the_outside_and_the_dis
     assert all(window.passed for window in windows.values()), [str(window) for window in windows.values()]
     assert windows["setup_fall_disturbed"].counts == (2, 3, 3, 3) and windows["hold_rise_disturbed"].counts == (2, 2, 2, 2)
     assert windows["setup_fall_outside"].counts == (3, 3, 3, 3) and windows["hold_rise_outside"].counts == (3, 2, 2, 2)
+    assert str(windows["setup_fall_disturbed"]).startswith("pass, disturbed by its decision; ")
+    assert str(windows["setup_fall_outside"]).startswith("pass; ")
     assert "a listed miss, which does not fail the bench" in str(windows["hold_fall_disturbed"])
     assert "a listed miss" not in str(windows["hold_fall_outside"])
     assert result.passed and "lock_ns" in result.figures
     assert (result.figures["div2_periods_max"], result.figures["div3_periods_min"]) == (2, 3)
+
+
+def test_window_runs_report_the_deciding_edge_against_its_reference(monkeypatch, tmp_path):
+    windows, _ = run_windows(monkeypatch, tmp_path, -45e-12, -100e-12)
+    outside = windows["setup_fall_outside"]
+    rise = outside.case.clock_rise + period
+    assert outside.shown == "div3" and outside.edge.rise == pytest.approx(rise, rel=1e-9, abs=0)
+    assert str(outside).endswith(f"; periods 3 3 3 3 from the OUT rise at {outside.begin * 1e9:.3f} ns, 3 3 3 3 with MC held through the "
+                                 f"window; OUT stands through the CLK rise at {rise * 1e9:.3f} ns, straying 0.0 % of VDD, 0.0 % in the div3 "
+                                 "reference, against a limit of 10.0 %")
+    listed = windows["hold_fall_disturbed"]
+    assert listed.shown == "div2" and listed.edge.delay == pytest.approx(model_delay, rel=1e-6, abs=0)
+    assert str(listed).endswith(f"OUT falls 150.0 ps after the CLK rise at {rise * 1e9:.3f} ns, 150.0 ps in the div2 reference, a push-out "
+                                "of 0.0 % against a limit of 10 %")
+    assert windows["setup_fall_disturbed"].shown == "div2"
 
 
 # the model's flip points lie 51 ps after the CLK fall and 113 ps ahead of the CLK rise, so a setup passes from
@@ -983,9 +1049,10 @@ def test_liberty_figures_pass_only_between_the_run_outside_and_the_disturbed_poi
     assert [name for name, window in windows.items() if not window.passed] == ([failed] if failed else [])
     assert result.passed == (failed is None) and ("lock_ns" in result.figures) == (failed is None)
     if failed and failed.endswith("disturbed"):
-        assert windows[failed].counts[0] == windows[failed.replace("disturbed", "outside")].counts[0]
-        assert "holds 3 input periods, not 2" in windows[failed].reason
-        assert result.figures["div2_periods_max"] == 3
+        assert windows[failed].counts == windows[failed.replace("disturbed", "outside")].counts
+        assert windows[failed].reason.startswith("not disturbed, since it decides as MC held through the window does")
+    if failed and failed.endswith("outside"):
+        assert "input periods, not" in windows[failed].reason
 
 
 @pytest.mark.parametrize("setup, hold, flips, failed", [
@@ -1001,67 +1068,271 @@ def test_a_listed_miss_that_decides_otherwise_fails(monkeypatch, tmp_path, setup
     assert not result.passed and "lock_ns" not in result.figures
 
 
-def window_waves(counts, levels=None):
+# with a setup of -37 ps the disturbed MC fall lands 48.1 ps after the CLK fall, 2.9 ps short of the model's flip
+# point, so that the model dips OUT where it is given a zone of 5 ps
+@pytest.mark.parametrize("depth, passed", [(0.101, True), (0.099, False)])
+def test_a_disturbed_run_that_decides_as_held_passes_by_a_glitch_just_past_its_margin(monkeypatch, tmp_path, depth, passed):
+    windows, result = run_windows(monkeypatch, tmp_path, -37e-12, -100e-12, glitch=(5e-12, depth))
+    run = windows["setup_fall_disturbed"]
+    assert run.counts == (3, 3, 3, 3) and run.edge.stray == pytest.approx(depth, rel=1e-6, abs=0)
+    assert run.passed == passed and result.passed == passed
+    assert [name for name, window in windows.items() if not window.passed] == ([] if passed else ["setup_fall_disturbed"])
+    if passed:
+        assert str(run).startswith("pass, disturbed by a glitch; ")
+    assert f"straying {depth * 100:.1f} % of VDD, 0.0 % in the div3 reference, against a limit of 10.0 %" in str(run)
+
+
+def test_a_run_outside_that_glitches_past_its_margin_fails(monkeypatch, tmp_path):
+    # the MC fall outside lands 35 ps after the CLK fall, 16 ps ahead of the flip point
+    windows, result = run_windows(monkeypatch, tmp_path, -45e-12, -100e-12, glitch=(20e-12, 0.2))
+    assert [name for name, window in windows.items() if not window.passed] == ["setup_fall_outside"]
+    assert windows["setup_fall_outside"].counts == (3, 3, 3, 3)
+    assert windows["setup_fall_outside"].reason == "OUT strays 20.0 % of VDD, more than 10.0 %"
+    assert not result.passed and "lock_ns" not in result.figures
+
+
+# with a hold of -100 ps the MC fall of the listed hold run lands 130 ps ahead of the CLK rise, and the run outside
+# 90 ps ahead of it
+@pytest.mark.parametrize("share, passed", [(0.09, True), (0.11, False)])
+def test_a_listed_miss_that_is_pushed_out_past_the_limit_must_leave_the_list(monkeypatch, tmp_path, share, passed):
+    windows, result = run_windows(monkeypatch, tmp_path, -45e-12, -100e-12, late=(period - 140e-12, period - 120e-12, share))
+    listed = windows["hold_fall_disturbed"]
+    assert listed.counts == (2, 3, 3, 3) and listed.passed == passed and result.passed == passed
+    assert f"a push-out of {share * 100:.1f} % against a limit of 10 %" in str(listed)
+    if not passed:
+        assert listed.reason == f"OUT is pushed out by {share * 100:.1f} %, more than 10 %, so this listed miss is now disturbed and must leave the list"
+    assert windows["hold_rise_disturbed"].passed and windows["hold_rise_disturbed"].disturbance == "its decision"
+
+
+def test_a_run_outside_that_is_pushed_out_past_the_limit_fails(monkeypatch, tmp_path):
+    windows, result = run_windows(monkeypatch, tmp_path, -45e-12, -100e-12, late=(period - 95e-12, period - 85e-12, 0.11))
+    assert [name for name, window in windows.items() if not window.passed] == ["hold_fall_outside"]
+    assert windows["hold_fall_outside"].reason == "OUT is pushed out by 11.0 %, more than 10 %"
+    assert not result.passed
+
+
+def judge_waves(cycles):
+    """Waves of a run whose deciding output period, the third, starts at the OUT rise 4.4 ns, raised by the CLK rise at
+    4.25 ns, and whose deciding CLK rise is at 5.25 ns."""
     time = numpy.arange(0, 20e-9, period / 100)
-    return bench.Waveforms(time, {"v(clk)": clock_wave(time), "v(out)": output_wave(time, [2, 2] + counts, levels or {}, 0.15)})
+    return bench.Waveforms(time, {"v(clk)": clock_wave(time), "v(out)": cell_output(time, [(2, 0.0, ()), (2, 0.0, ()), *cycles])})
 
 
-def window_case(expected, modes=None, listed=""):
-    return prescaler.WindowCase("setup_fall_outside", ((0.0, vdd),), 4.8e-9, 4.4e-9, 4.25e-9, tuple(expected),
-                                tuple(modes or ["div3"] * len(expected)), 20e-9, "MC falls", listed)
+def plain(*counts):
+    return [(count, 0.0, ()) for count in counts]
+
+
+def window_case(held, other=None, disturbed=False, listed=""):
+    return prescaler.WindowCase("setup_fall_outside", ((0.0, vdd),), 4.8e-9, 4.4e-9, 4.25e-9, period, tuple(held), tuple(other or held),
+                                disturbed, 20e-9, "MC falls", listed)
+
+
+found_references = {"div2": prescaler.Decided(5.25e-9, model_delay, 1.0), "div3": prescaler.Decided(5.25e-9, period + model_delay, 0.0)}
+
+
+def judged(case, cycles):
+    return case.judge(judge_waves(cycles), vdd, vdd / 2, found_references)
 
 
 def test_window_run_passes_with_the_expected_periods():
-    found = window_case([3, 3, 3]).judge(window_waves([3, 3, 3]), vdd, vdd / 2)
+    found = judged(window_case(["div3"] * 3), plain(3, 3, 3))
     assert found.passed and found.counts == (3, 3, 3)
     assert found.taken() == [("div3", 3)] * 3
-    assert "pass; MC falls: periods 3 3 3 from the OUT rise at 4.4" in str(found)
+    assert str(found).startswith("pass; MC falls; periods 3 3 3 from the OUT rise at 4.4")
 
 
-@pytest.mark.parametrize("counts, says", [([2, 3, 3], "holds 2 input periods, not 3"), ([3, 3, 4], "holds 4 input periods, not 3"),
-                                          ([3, 3], "only 2 whole output periods")])
+@pytest.mark.parametrize("counts, says", [((2, 3, 3), "holds 2 input periods, not 3"), ((3, 3, 4), "holds 4 input periods, not 3"),
+                                          ((3, 3), "only 2 whole output periods")])
 def test_window_run_fails_on_a_wrong_or_missing_period(counts, says):
-    found = window_case([3, 3, 3]).judge(window_waves(counts), vdd, vdd / 2)
+    found = judged(window_case(["div3"] * 3), plain(*counts))
     assert not found.passed and says in found.reason
 
 
 def test_window_run_needs_full_swing():
-    found = window_case([3, 3, 3]).judge(window_waves([3, 3, 3], levels={3: (0.0, 0.85 * vdd)}), vdd, vdd / 2)
+    time = numpy.arange(0, 20e-9, period / 100)
+    waves = bench.Waveforms(time, {"v(clk)": clock_wave(time), "v(out)": output_wave(time, [2, 2, 3, 3, 3], {3: (0.0, 0.85 * vdd)}, 0.15)})
+    found = window_case(["div3"] * 3).judge(waves, vdd, vdd / 2, found_references)
     assert not found.passed and "OUT swings only" in found.reason
 
 
-def test_disturbed_run_that_decides_as_the_run_outside_fails_and_shows_on_the_mode_figures():
-    disturbed = window_case([2, 3, 3], ["div2", "div3", "div3"]).judge(window_waves([3, 3, 3]), vdd, vdd / 2)
-    assert not disturbed.passed and "holds 3 input periods, not 2" in disturbed.reason
+def test_window_run_without_any_output_period_fails():
+    time = numpy.arange(0, 20e-9, period / 100)
+    waves = bench.Waveforms(time, {"v(clk)": clock_wave(time), "v(out)": numpy.zeros_like(time)})
+    found = window_case(["div3"] * 3).judge(waves, vdd, vdd / 2, found_references)
+    assert not found.passed and found.reason == "no whole output period after the MC edge"
+    assert str(found).endswith("periods none, 3 3 3 with MC held through the window; no deciding output period")
+
+
+def test_disturbed_run_that_decides_as_the_run_outside_within_the_limits_fails():
+    disturbed = judged(window_case(["div3"] * 3, ["div2", "div3", "div3"], disturbed=True), plain(3, 3, 3))
+    assert not disturbed.passed and disturbed.reason.startswith("not disturbed")
     result = prescaler.mode_result(mode_waves(exact2, exact3), vdd, plan, vdd / 2, [disturbed])
     assert not result.passed and "lock_ns" not in result.figures
-    assert (result.figures["div2_periods_max"], result.figures["div3_periods_min"]) == (3, 3)
+    assert (result.figures["div2_periods_max"], result.figures["div3_periods_min"]) == (2, 3)
+
+
+def test_disturbed_run_that_decides_the_other_way_passes_and_takes_the_other_modes():
+    disturbed = judged(window_case(["div3"] * 3, ["div2", "div3", "div3"], disturbed=True), plain(2, 3, 3))
+    assert disturbed.passed and disturbed.disturbance == "its decision"
+    assert disturbed.taken() == [("div2", 2), ("div3", 3), ("div3", 3)]
+    assert disturbed.shown == "div2" and prescaler.push_out(disturbed.edge, disturbed.reference) == pytest.approx(0.0, abs=1e-6)
+
+
+# a switching decision held through the window, as an MC rise ahead of the setup makes, with its deciding OUT fall
+# pushed out by a share of the reference delay
+@pytest.mark.parametrize("share, passed", [(0.09, False), (0.11, True)])
+def test_disturbed_run_with_the_same_decision_passes_only_with_a_push_out_past_the_limit(share, passed):
+    case = window_case(["div2"] * 3, ["div3", "div2", "div2"], disturbed=True)
+    found = judged(case, [(2, share * model_delay, ())] + plain(2, 2))
+    assert found.counts == (2, 2, 2) and found.passed == passed
+    assert found.edge.delay == pytest.approx((1 + share) * model_delay, rel=1e-6, abs=0)
+    assert f"OUT falls {(1 + share) * model_delay * 1e12:.1f} ps after the CLK rise at 5.250 ns, 150.0 ps in the div2 reference, a push-out of {share * 100:.1f} %" in str(found)
+    assert str(found).startswith("pass, disturbed by a push-out; " if passed else "fail: not disturbed")
+
+
+@pytest.mark.parametrize("share, passed", [(0.09, True), (0.11, False)])
+def test_run_outside_passes_only_with_a_push_out_within_the_limit(share, passed):
+    found = judged(window_case(["div2"] * 3), [(2, share * model_delay, ())] + plain(2, 2))
+    assert found.passed == passed
+    if not passed:
+        assert found.reason == "OUT is pushed out by 11.0 %, more than 10 %"
+
+
+def test_push_out_is_taken_against_a_reference_of_either_sign():
+    later = prescaler.Decided(0.0, 165.1e-12, 1.0)
+    assert prescaler.push_out(later, prescaler.Decided(0.0, 150e-12, 1.0)) == pytest.approx(0.10067, rel=1e-3, abs=0)
+    # a negative reference delay still allows a later edge by a tenth of its size
+    assert prescaler.push_out(prescaler.Decided(0.0, -9e-12, 1.0), prescaler.Decided(0.0, -10e-12, 1.0)) == pytest.approx(0.1, rel=1e-9, abs=0)
+    assert prescaler.push_out(prescaler.Decided(0.0, None, 0.0), prescaler.Decided(0.0, 150e-12, 1.0)) == math.inf
+
+
+# a standing OUT that strays a share of VDD at the deciding CLK rise, against a reference that strays 2 %
+@pytest.mark.parametrize("depth, disturbed_passes, outside_passes", [(0.119, False, True), (0.121, True, False)])
+def test_standing_level_just_inside_and_just_past_its_margin(depth, disturbed_passes, outside_passes):
+    references = dict(found_references, div3=prescaler.Decided(5.25e-9, period + model_delay, 0.02))
+    cycles = [(3, 0.0, ((period + model_delay, depth),))] + plain(3, 3)
+    disturbed = window_case(["div3"] * 3, ["div2", "div3", "div3"], disturbed=True).judge(judge_waves(cycles), vdd, vdd / 2, references)
+    outside = window_case(["div3"] * 3).judge(judge_waves(cycles), vdd, vdd / 2, references)
+    assert disturbed.edge.stray == pytest.approx(depth, rel=1e-6, abs=0)
+    assert (disturbed.passed, outside.passed) == (disturbed_passes, outside_passes)
+    assert "2.0 % in the div3 reference, against a limit of 12.0 %" in str(outside)
+
+
+@pytest.mark.parametrize("first, second", [(0.06, 0.03), (0.03, 0.06)])
+def test_standing_level_takes_the_deepest_dip_in_either_order(first, second):
+    dips = ((0.6 * period, first), (1.3 * period, second))
+    edge = prescaler.decided(judge_waves([(3, 0.0, dips)] + plain(3, 3)), vdd, vdd / 2, 4.4e-9, 4.25e-9, period)
+    assert edge.stray == pytest.approx(0.06, rel=1e-6, abs=0) and not edge.switching
+
+
+def test_standing_level_is_read_from_the_clk_fall_ahead_to_the_clk_fall_after_the_deciding_rise():
+    # a dip just ahead of the window's CLK fall and one just after the next are left out
+    dips = ((0.45 * period, 0.3), (1.55 * period, 0.3), (1.0 * period, 0.05))
+    edge = prescaler.decided(judge_waves([(3, 0.0, dips)] + plain(3, 3)), vdd, vdd / 2, 4.4e-9, 4.25e-9, period)
+    assert edge.stray == pytest.approx(0.05, rel=1e-6, abs=0)
+
+
+def test_deciding_edge_needs_its_clk_rise():
+    time = numpy.arange(0, 20e-9, period / 100)
+    waves = bench.Waveforms(time, {"v(clk)": numpy.zeros_like(time), "v(out)": cell_output(time, plain(2, 2, 2))})
+    with pytest.raises(bench.BenchError, match="CLK rises through its level 0 times near 5.250 ns, once expected"):
+        prescaler.decided(waves, vdd, vdd / 2, 4.4e-9, 4.25e-9, period)
+
+
+def test_references_are_the_deciding_cycles_of_each_mode_in_the_mode_run():
+    waves = mode_waves(exact2, exact3, delay=0.15)
+    verdicts = prescaler.mode_result(waves, vdd, plan, vdd / 2).verdicts
+    found = prescaler.references(waves, vdd, vdd / 2, period, plan, verdicts)
+    assert found["div2"].switching and found["div2"].delay == pytest.approx(model_delay, rel=1e-6, abs=0)
+    assert found["div2"].rise == pytest.approx(3.25e-9, rel=1e-9, abs=0)
+    assert not found["div3"].switching and found["div3"].stray == pytest.approx(0.0, abs=1e-12)
+    assert found["div3"].rise > plan.switch
+    assert prescaler.reference_text("div2", found["div2"]) == "reference div2: OUT falls 150.0 ps after the CLK rise at 3.250 ns"
+    assert prescaler.reference_text("div3", found["div3"]).startswith("reference div3: OUT stands through the CLK rise at ")
+
+
+@pytest.mark.parametrize("div2, div3, says", [
+    (exact2, [2] * 31, "the div3 reference's OUT falls at the CLK rise"),
+    ([3] * 15, exact3, "the div2 reference's OUT stands at the CLK rise"),
+])
+def test_references_refuse_a_mode_run_whose_deciding_edge_is_the_other_mode_s(div2, div3, says):
+    verdicts = prescaler.mode_result(mode_waves(exact2, exact3, delay=0.15), vdd, plan, vdd / 2).verdicts
+    with pytest.raises(bench.BenchError, match=says):
+        prescaler.references(mode_waves(div2, div3, delay=0.15), vdd, vdd / 2, period, plan, verdicts)
 
 
 def test_listed_miss_passes_while_it_decides_as_the_run_outside_and_fails_once_it_does_not():
-    listed = window_case([2, 2, 2], ["div2"] * 3, listed="no flip point")
-    same = listed.judge(window_waves([2, 2, 2]), vdd, vdd / 2)
+    listed = window_case(["div2"] * 3, ["div3", "div2", "div2"], disturbed=True, listed="no flip point")
+    same = judged(listed, plain(2, 2, 2))
     assert same.passed and str(same).startswith("a listed miss, which does not fail the bench: no flip point; MC falls")
-    other = listed.judge(window_waves([3, 2, 2]), vdd, vdd / 2)
+    other = judged(listed, plain(3, 2, 2))
     assert not other.passed and "must leave the list" in other.reason
     result = prescaler.mode_result(mode_waves(exact2, exact3), vdd, plan, vdd / 2, [other])
     assert not result.passed and result.figures["div2_periods_max"] == 3
-    swing = listed.judge(window_waves([2, 2, 2], levels={3: (0.0, 0.85 * vdd)}), vdd, vdd / 2)
+    time = numpy.arange(0, 20e-9, period / 100)
+    swing = listed.judge(bench.Waveforms(time, {"v(clk)": clock_wave(time), "v(out)": output_wave(time, [2, 2, 2, 2, 2], {3: (0.0, 0.85 * vdd)}, 0.15)}),
+                         vdd, vdd / 2, found_references)
     assert not swing.passed and "must leave the list" not in swing.reason
 
 
-@pytest.mark.parametrize("counts, low, high", [([2, 3, 3], 2, 3), ([3, 3, 4], 3, 4)])
+@pytest.mark.parametrize("counts, low, high", [((2, 3, 3), 2, 3), ((3, 3, 4), 3, 4)])
 def test_window_periods_join_the_mode_figures(counts, low, high):
-    window = window_case([3, 3, 3]).judge(window_waves(counts), vdd, vdd / 2)
+    window = judged(window_case(["div3"] * 3), plain(*counts))
     result = prescaler.mode_result(mode_waves(exact2, exact3), vdd, plan, vdd / 2, [window])
     assert (result.figures["div3_periods_min"], result.figures["div3_periods_max"]) == (low, high)
     assert not result.passed and "lock_ns" not in result.figures
 
 
 def test_hold_window_periods_join_both_modes():
-    window = window_case([3, 2, 2, 2], ["div3", "div2", "div2", "div2"]).judge(window_waves([3, 2, 1, 2]), vdd, vdd / 2)
+    window = judged(window_case(["div3", "div2", "div2", "div2"]), plain(3, 2, 1, 2))
     result = prescaler.mode_result(mode_waves(exact2, exact3), vdd, plan, vdd / 2, [window])
     assert (result.figures["div2_periods_min"], result.figures["div3_periods_min"]) == (1, 3)
+
+
+def window_log(windows):
+    return "".join(f"window {window.case.name}: {window}\n" for window in windows.values())
+
+
+def test_window_lines_read_back_every_run(monkeypatch, tmp_path):
+    windows, _ = run_windows(monkeypatch, tmp_path, -45e-12, 300e-12)
+    text = "mode div2: pass\nreference div2: OUT falls 150.0 ps after the CLK rise at 3.250 ns\n" + window_log(windows)
+    found = prescaler.read_window_lines(text, "command.log")
+    assert list(found) == prescaler.window_names()
+    assert (found["setup_fall_outside"]["figure"], found["setup_fall_outside"]["stated"]) == ("-35.0", "-45.0")
+    assert found["setup_fall_outside"]["counts"] == "3 3 3 3" and found["setup_fall_outside"]["stray"] == "0.0"
+    assert found["hold_fall_outside"]["delay"] == "150.0" and found["hold_fall_outside"]["push"] == "0.0"
+    assert found["hold_rise_disturbed"]["verdict"].startswith("fail: not disturbed")
+    assert found["setup_fall_disturbed"]["verdict"] == "pass, disturbed by its decision"
+    assert found["hold_fall_disturbed"]["verdict"].startswith("a listed miss")
+
+
+def test_window_line_without_a_deciding_period_reads_back():
+    time = numpy.arange(0, 20e-9, period / 100)
+    case = dataclasses.replace(window_case(["div3"] * 3), text="MC falls at a setup of -25.0 ps before the CLK fall at 2.750 ns, the Liberty -35.0 ps plus 10.0 ps")
+    found = case.judge(bench.Waveforms(time, {"v(clk)": clock_wave(time), "v(out)": numpy.zeros_like(time)}), vdd, vdd / 2, found_references)
+    text = "".join(f"window {name}: {found}\n" for name in prescaler.window_names())
+    read = prescaler.read_window_lines(text, "command.log")
+    assert read["setup_fall_outside"]["counts"] is None and read["setup_fall_outside"]["edge"] == "no deciding output period"
+
+
+def spoiled_log(monkeypatch, tmp_path):
+    windows, _ = run_windows(monkeypatch, tmp_path, -45e-12, -100e-12)
+    return window_log(windows)
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda text: text.replace("window hold_rise_outside: ", "window hold_rise_inside: ", 1), "window hold_rise_inside is not one of the runs"),
+    (lambda text: "".join(line for line in text.splitlines(True) if not line.startswith("window hold_rise_outside")),
+     "no window line of hold_rise_outside"),
+    (lambda text: text + text.splitlines(True)[0], "window setup_fall_outside printed twice"),
+    (lambda text: text.replace("periods 3 3 3 3", "periods 3 3 x 3", 1), "garbled window line"),
+    (lambda text: text.replace("a push-out of", "a push out of", 1), "garbled window line"),
+    (lambda text: text.replace("straying 0.0 %", "straying nan %", 1), "garbled window line"),
+    (lambda text: "", "no window line of setup_fall_outside"),
+])
+def test_window_lines_refuse_a_missing_garbled_or_unknown_run(monkeypatch, tmp_path, change, says):
+    with pytest.raises(bench.BenchError, match=says):
+        prescaler.read_window_lines(change(spoiled_log(monkeypatch, tmp_path)), "command.log")
 
 
 def contention_waves(fought_first, level=0.46, current=190e-6):
