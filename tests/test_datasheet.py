@@ -141,17 +141,72 @@ def test_comparison_without_values_fails(tmp_path, monkeypatch):
         datasheet.comparison_lines("ulsca_div23_merged")
 
 
-@pytest.mark.parametrize("count", [2, 4])
-def test_window_lines_need_three_runs_at_each_corner(tmp_path, monkeypatch, count):
+window_log = (root / "tests/cases/mode_merged_windows.txt").read_text()
+
+
+def window_section(tmp_path, monkeypatch, log=window_log):
     monkeypatch.setattr(datasheet, "root", tmp_path)
-    for corner in ("tt", "ss"):
-        log = tmp_path / "build/signoff/ulsca/spec/mode_merged" / corner / "command.log"
-        log.parent.mkdir(parents=True)
-        log.write_text("".join(f"window run{at}: pass\n" for at in range(count)))
+    mode_logs(tmp_path, log)
     sweep_file(tmp_path)
-    group = liberty.parse(merged_liberty_text()).first("cell", "ulsca_div23_merged")
-    with pytest.raises(datasheet.DatasheetError, match=f"{count} window lines"):
-        datasheet.window_lines("ulsca_div23_merged", {"tt": (None, group), "ss": (None, group)}, [])
+    return datasheet.window_lines("ulsca_div23_merged", window_groups(), [])
+
+
+def drop_line(text, start):
+    return "".join(line for line in text.splitlines(True) if not line.startswith(start))
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda text: drop_line(text, "window hold_rise_disturbed"), "command.log: no window line of hold_rise_disturbed"),
+    (lambda text: drop_line(text, "window "), "command.log: no window line of setup_fall_outside, setup_fall_disturbed"),
+    (lambda text: text.replace("window setup_fall_outside:", "window inside:", 1), "command.log:6: window inside is not one of the runs"),
+    (lambda text: text + text.splitlines(True)[-1], "command.log:14: window hold_rise_disturbed printed twice"),
+    (lambda text: text.replace("straying 3.6 %", "straying 3,6 %", 1), "command.log:6: garbled window line"),
+    (lambda text: text.replace("window setup_fall_outside: pass;", "window setup_fall_outside: pass", 1), "command.log:6: garbled window line"),
+])
+def test_window_lines_need_every_run_of_the_bench_once_and_whole(tmp_path, monkeypatch, change, says):
+    with pytest.raises(datasheet.DatasheetError, match=re.escape(says)):
+        window_section(tmp_path, monkeypatch, change(window_log))
+
+
+def test_window_lines_need_the_mode_bench_output_of_each_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "root", tmp_path)
+    sweep_file(tmp_path)
+    log = tmp_path / "build/signoff/ulsca/spec/mode_merged/tt/command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(window_log)
+    with pytest.raises(datasheet.DatasheetError, match="mode_merged/ss/command.log: no mode bench output"):
+        datasheet.window_lines("ulsca_div23_merged", window_groups(), [])
+
+
+def test_window_runs_are_tabled_with_their_deciding_edges(tmp_path, monkeypatch):
+    lines = window_section(tmp_path, monkeypatch)
+    assert lines.count("| corner | run | Liberty figure (ps) | MC edge at (ps) | periods | periods with MC held | OUT at the deciding CLK rise | verdict |") == 1
+    rows = [line for line in lines if line.startswith(("| tt | setup, MC", "| tt | hold, MC", "| ss | setup, MC", "| ss | hold, MC"))]
+    assert len(rows) == 16
+    assert "| tt | setup, MC fall, outside | -35.0 | -25.0 | 3 3 3 3 | 3 3 3 3 | stands, straying 3.6 % of VDD (0.4 % in div3) | pass |" in rows
+    assert ("| tt | hold, MC fall, disturbed | -81.5 | -106.0 | 2 3 3 3 | 2 3 3 3 | falls 205.0 ps after CLK (205.3 ps in div2), a push-out "
+            "of -0.1 % | listed miss |") in rows
+    assert any(row.startswith("| tt | hold, MC rise, disturbed | -81.5 | -106.0 | 3 2 2 2 | 3 2 2 2 | stands, straying 0.4 % of VDD (0.4 % in div3) "
+                              "| fail: not disturbed") for row in rows)
+
+
+def test_window_runs_are_described_with_the_figures_of_their_homes(tmp_path, monkeypatch):
+    text = "\n".join(window_section(tmp_path, monkeypatch))
+    assert ("once 10 ps outside the Liberty figure and once at its disturbed point, where the figure is moved by the larger of 30 % of "
+            "its magnitude and 10 ps") in text
+    assert "the bench's 1 GHz sine and 20 ps MC edges" in text and "Its deciding output period and 3 more" in text
+    assert "by more than 10 % of the reference's CLK to OUT delay" in text and "plus 10 % of VDD" in text
+    assert "The setup of an MC rise has no flip point, because a rise of MC pulls S3 low" in text
+    assert "10 ps ahead of the setup" not in text and "A third run" not in text
+    for owner, name, value in ((datasheet.prescaler, "window_margin", 12e-12), (datasheet.prescaler, "disturbed_share", 0.25),
+                               (datasheet.prescaler, "disturbed_least", 15e-12), (datasheet.prescaler, "mode_edge", 30e-12),
+                               (datasheet.prescaler, "window_periods", 4), (datasheet.bench, "power_frequency", 2e9),
+                               (datasheet.characterise, "PUSH_OUT", 0.05), (datasheet.characterise, "GLITCH_MARGIN", 0.2)):
+        monkeypatch.setattr(owner, name, value)
+    text = "\n".join(window_section(tmp_path, monkeypatch))
+    assert "once 12 ps outside" in text and "larger of 25 % of its magnitude and 15 ps" in text
+    assert "the bench's 2 GHz sine and 30 ps MC edges" in text and "Its deciding output period and 4 more" in text
+    assert "by more than 5 % of the reference's CLK to OUT delay" in text and "plus 20 % of VDD" in text
 
 
 def test_window_lines_need_both_window_tables(tmp_path, monkeypatch):
@@ -385,19 +440,16 @@ def window_groups():
 
 
 def test_window_section_includes_the_sweep_whole_with_its_guard_band(tmp_path, monkeypatch):
-    monkeypatch.setattr(datasheet, "root", tmp_path)
-    mode_logs(tmp_path, "window setup: pass\nwindow inside: periods 2\nwindow hold: pass\n")
-    sweep_file(tmp_path)
-    lines = datasheet.window_lines("ulsca_div23_merged", window_groups(), [])
+    lines = window_section(tmp_path, monkeypatch)
     text = "\n".join(lines)
     assert "\n" + sweep.strip() + "\n" in text
-    assert "The guard band is the distance from the flip point to the Liberty figure" in text
+    assert "The guard band is the distance between the decision's flip point and the Liberty figure, which the characteriser sets by its push-out rule" in text
     assert text.index("| MC setup before the CLK fall") < text.index(sweep.splitlines()[0]) < text.index("| input frequency (GHz)")
 
 
 def test_window_section_without_the_sweep_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "root", tmp_path)
-    mode_logs(tmp_path, "window setup: pass\nwindow inside: periods 2\nwindow hold: pass\n")
+    mode_logs(tmp_path, window_log)
     with pytest.raises(datasheet.DatasheetError, match="build/window/ulsca_div23_merged.md: missing; run benches/window_sweep.py first"):
         datasheet.window_lines("ulsca_div23_merged", window_groups(), [])
 

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import importlib.util
 import math
 import os
 import re
@@ -68,6 +69,17 @@ window_figures = (("MC setup before the CLK fall (the window's lead)", "setup_fa
 
 class DatasheetError(RuntimeError):
     pass
+
+
+def bench_script(name):
+    """A bench script of benches/, for the figures and line formats that it owns."""
+    spec = importlib.util.spec_from_file_location(name, characterise.ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+prescaler = bench_script("prescaler")
 
 
 def run_stamp():
@@ -356,8 +368,12 @@ def hand_power_lines(name):
 window_benches = {"ulsca_div23_merged": "mode_merged"}
 
 
+def bench_log_path(name, corner):
+    return root / "build/signoff/ulsca/spec" / window_benches[name] / corner / "command.log"
+
+
 def bench_log(name, corner):
-    log = root / "build/signoff/ulsca/spec" / window_benches[name] / corner / "command.log"
+    log = bench_log_path(name, corner)
     if not log.is_file():
         raise DatasheetError(f"{log}: no mode bench output; run make check first")
     return log.read_text(errors="replace")
@@ -432,8 +448,9 @@ def window_lines(name, groups, measured):
              f"| CLK to OUT rise delay, middle of the table (ns) | {delays['tt']:.4g} | {delays['ss']:.4g} |", ""]
     lines += ["The window sweep (`python benches/window_sweep.py`) finds the flip point of each MC edge at each corner and MC "
               "slew, the time of that edge against the clock edge of its Liberty figure at which the output periods first "
-              "differ from those of the mode held through the window. The guard band is the distance from the flip point "
-              "to the Liberty figure, the margin that the published window keeps beyond what the cell needs.", "",
+              "differ from those of the mode held through the window. The guard band is the distance between the decision's "
+              "flip point and the Liberty figure, which the characteriser sets by its push-out rule, or by its glitch rule "
+              "where OUT stands, as it does on both sides of this window.", "",
               *stamped(root / "build/window" / f"{name}.md", "python benches/window_sweep.py"), ""]
     fmax = fmax_values(measured)
     frequencies = sorted(set(loop_frequencies) | {value * 1e9 for (mode, corner), value in fmax.items()})
@@ -447,17 +464,51 @@ def window_lines(name, groups, measured):
         cells = [f"{(half - setups[corner]) * 1e3:.0f} | {(half - setups[corner] - delays[corner]) * 1e3:.0f}" for corner in ("tt", "ss")]
         names = [f"fmax_{mode} {corner}" for (mode, corner), value in fmax.items() if abs(value * 1e9 - frequency) < 1]
         lines.append(f"| {frequency / 1e9:.4g}{' (' + ', '.join(names) + ')' if names else ''} | {cells[0]} | {cells[1]} |")
-    lines += ["", "The mode bench repeats its run with an MC fall 10 ps ahead of the setup before the CLK fall that follows "
-              "an OUT rise, and with an MC rise 10 ps past the hold after the next CLK rise, at the Liberty figures for its "
-              "1 GHz sine and 20 ps MC edge. The output periods that follow must be those of the mode MC held through the "
-              "window, and they join the mode's period figures. A third run moves MC in the middle of the CLK low phase, "
-              "and its period is the cell's behaviour, not a pass mark.", "", "```"]
-    for corner in ("tt", "ss"):
-        found = re.findall(r"(?m)^window (\w+): (.*)$", bench_log(name, corner))
-        if len(found) != 3:
-            raise DatasheetError(f"{name} at {corner}: {len(found)} window lines in the mode bench's output, three expected")
-        lines += [f"{corner} {case}: {said}" for case, said in found]
-    return lines + ["```", ""]
+    runs = {corner: window_runs(name, corner) for corner in ("tt", "ss")}
+    lines += ["", f"The mode bench repeats its run for each side of the window with an MC fall and an MC rise, once "
+              f"{prescaler.window_margin * 1e12:g} ps outside the Liberty figure and once at its disturbed point, where the figure is "
+              f"moved by the larger of {prescaler.disturbed_share * 100:g} % of its magnitude and {prescaler.disturbed_least * 1e12:g} ps "
+              f"in the direction that shortens the margin. The runs use the bench's {gigahertz(bench.power_frequency)} sine and "
+              f"{prescaler.mode_edge * 1e12:g} ps MC edges, and the Liberty figures are read at their slews. The MC falls are placed in "
+              "the divide-by-2 periods of the mode run, and the MC rises in the divide-by-3 periods that follow an MC fall ahead "
+              "of the setup.", "",
+              f"Each run is judged by the rule that sets the Liberty figure. Its deciding output period and "
+              f"{prescaler.window_periods} more are counted, and OUT at the CLK rise that shows the decision is compared with the "
+              "same edge of the mode run's cycle of that mode, in which MC holds through the window. A run is disturbed when its "
+              "deciding period differs from that of the run outside, when OUT's edge there comes later than in the reference by "
+              f"more than {characterise.PUSH_OUT * 100:g} % of the reference's CLK to OUT delay, or when OUT, standing there, "
+              f"strays from its rail by more than in the reference plus {characterise.GLITCH_MARGIN * 100:g} % of VDD. Delays are "
+              "taken at 50 % of CLK and OUT. The run outside must decide as MC held through the window does and stay within "
+              "both limits, and the disturbed run must be disturbed. The output periods of every run join the mode's period "
+              "figures.", "",
+              *(f"The {side} of an MC {direction} has no flip point, because {reason}. Its disturbed run is a listed miss, judged "
+                "as the run outside is." for (side, direction), reason in prescaler.window_misses.items()), "",
+              "| corner | run | Liberty figure (ps) | MC edge at (ps) | periods | periods with MC held | OUT at the deciding CLK rise | verdict |",
+              "|---|---|---|---|---|---|---|---|"]
+    for corner, found in runs.items():
+        lines += [window_row(corner, run, parts) for run, parts in found.items()]
+    return lines + [""]
+
+
+def window_runs(name, corner):
+    """{run: the parts of its line} of the mode bench's window runs at a corner, each run of the bench exactly once."""
+    try:
+        return prescaler.read_window_lines(bench_log(name, corner), bench_log_path(name, corner))
+    except bench.BenchError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def window_row(corner, run, parts):
+    side, direction, point = run.split("_")
+    if parts["delay"] is not None:
+        edge = f"falls {parts['delay']} ps after CLK ({parts['reference']} ps in {parts['mode']}), a push-out of {parts['push']} %"
+    elif parts["stray"] is not None:
+        edge = f"stands, straying {parts['stray']} % of VDD ({parts['standing']} % in {parts['standing_mode']})"
+    else:
+        edge = parts["edge"]
+    verdict = "listed miss" if parts["verdict"].startswith("a listed miss") else parts["verdict"]
+    return (f"| {corner} | {side}, MC {direction}, {point} | {parts['stated']} | {parts['figure']} | {parts['counts'] or 'none'} | "
+            f"{parts['held']} | {edge} | {verdict} |")
 
 
 def contention_lines(name):
