@@ -216,6 +216,7 @@ class Decided:
 
     @property
     def switching(self):
+        """Whether OUT falls through its middle between the two CLK falls, as it does where the decided state lowers it."""
         return self.stray > 0.5
 
 
