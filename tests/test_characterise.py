@@ -1,4 +1,5 @@
 import dataclasses
+import itertools
 import math
 from pathlib import Path
 
@@ -490,11 +491,12 @@ def test_prescaler_leakage_shares_a_when_by_the_mean():
     assert found["CLK & MC & !OUT"]["watts"] == pytest.approx(1.2e-9 * mean_of(111, 112), rel=1e-6, abs=0)
 
 
-def test_prescaler_state_whose_flip_flop_output_moves_fails():
+@pytest.mark.parametrize("spoil", [{"q2_fin": 0.6}, {"q1_first": 0.6}, {"first": 1.0}])
+def test_prescaler_state_whose_flip_flop_output_moves_fails(spoil):
     bench = prescaler_bench()
     found = {}
     with pytest.raises(characterise.CharacteriseError, match=r"state \(0, 0\) with !CLK & !MC & !OUT is not held"):
-        drive(characterise.prescaler_leakage_task(bench, found), lambda one: held_values(one, -1e-9, {"q2_fin": 0.6}))
+        drive(characterise.prescaler_leakage_task(bench, found), lambda one: held_values(one, -1e-9, spoil))
 
 
 def test_leakage_is_the_mean_supply_current_of_each_held_state():
@@ -532,6 +534,121 @@ def test_state_that_leaves_its_rail_within_the_span_fails(first, final, lost):
     else:
         drive(characterise.leakage_task(bench, found), respond)
         assert len(found) == 8
+
+
+def steps(path):
+    """(vector before, vector after, the pin that moved) of each step of a path, refusing a step that moves no pin or two."""
+    found = []
+    for before, after in zip(path, path[1:]):
+        moved = [pin for pin in after if after[pin] != before[pin]]
+        assert len(moved) == 1, f"{before} to {after} moves {moved}"
+        found.append((before, after, moved[0]))
+    return found
+
+
+@pytest.mark.parametrize("cell", ["ulsca_tspc_dff", "ulsca_etspc_dff"])
+@pytest.mark.parametrize("stored, clock, data", list(itertools.product((0, 1), repeat=3)))
+def test_flip_flop_leakage_path_switches_the_output_at_the_edge_that_stores_it(cell, stored, clock, data):
+    kind = characterise.CELLS[cell]
+    path = characterise.switched_path(kind, stored, clock, data)
+    assert path[0]["CLK"] == 0 and path[-1] == {"D": data, "CLK": clock}
+    output, switched = None, []
+    for before, after, pin in steps(path):
+        if pin == "D":
+            assert before["CLK"] == after["CLK"] == 1, "D moves while the clock is low"
+        elif after["CLK"]:
+            switched.append(output is not None and output != 1 - after["D"])
+            output = 1 - after["D"]
+    # a flip-flop stores the complement of D at each rising edge, and the first edge stores the other level
+    assert output == stored and switched == [False, True]
+
+
+@pytest.mark.parametrize("machine", [CONVENTIONAL, MERGED])
+def test_prescaler_leakage_path_leads_every_start_state_to_the_state_from_one_predecessor(machine):
+    for clock, mode, state in itertools.product((0, 1), (0, 1), machine.reachable):
+        path = characterise.reaching_path(machine, state, clock, mode)
+        assert path[0]["CLK"] == 0 and path[-1] == {"CLK": clock, "MC": mode}
+        modes = []
+        for before, after, pin in steps(path):
+            if pin == "MC":
+                assert before["CLK"] == after["CLK"] == 1, "MC moves while the clock is low"
+            elif after["CLK"]:
+                modes.append(after["MC"])
+        assert modes[:characterise.WARM_UP] == [1] * characterise.WARM_UP
+        ends = {characterise.machine_state(machine, start, modes) for start in itertools.product((0, 1), repeat=2)}
+        before = {characterise.machine_state(machine, start, modes[:-1]) for start in itertools.product((0, 1), repeat=2)}
+        assert ends == {state} and len(before) == 1
+        predecessor, = before
+        held = [earlier for earlier in machine.reachable if machine.next_state(earlier, mode) == state]
+        switching = [(earlier, level) for earlier in machine.reachable for level in (0, 1)
+                     if machine.next_state(earlier, level) == state and earlier[1] != state[1]]
+        # the last edge switches OUT wherever any predecessor allows it, and sees MC at its held level where the
+        # machine passes the state at that level
+        assert (predecessor[1] != state[1]) == bool(switching)
+        assert (modes[-1] == mode) == (state in characterise.passes(machine, characterise.synchronising(machine)[1], mode))
+        assert modes[-1] != mode or predecessor in held
+
+
+@pytest.mark.parametrize("machine, state, mode, modes, last", [
+    (CONVENTIONAL, (0, 1), 1, (1, 1, 0, 1, 1, 1), 1),
+    (CONVENTIONAL, (0, 1), 0, (1, 1, 0, 1, 0, 0, 0), 0),
+    (CONVENTIONAL, (0, 0), 1, (1, 1, 0, 1, 0, 0), 0),
+    (MERGED, (1, 0), 1, (1, 1, 0, 1, 1, 1), 1),
+    (MERGED, (1, 0), 0, (1, 1, 0, 1, 0, 0, 0), 0),
+    (MERGED, (1, 1), 1, (1, 1, 0, 1, 0, 0), 0),
+])
+def test_prescaler_state_is_entered_from_its_predecessor_in_the_held_mode_or_else_in_the_other(machine, state, mode, modes, last):
+    assert characterise.edge_modes(machine, state, mode) == (modes, last)
+
+
+def test_leakage_tasks_reach_each_state_by_its_path_without_ic():
+    asked = []
+
+    def respond(one):
+        asked.append(one)
+        return held_values(one, -1e-10)
+
+    bench = flip_flop_bench("ulsca_tspc_dff")
+    drive(characterise.leakage_task(bench, {}), respond)
+    states = [(data, clock, stored) for clock in (0, 1) for data in (0, 1) for stored in (0, 1)]
+    paths = [characterise.switched_path(bench.kind, stored, clock, data) for data, clock, stored in states]
+    assert [one.edges for one in asked] == [characterise.trial(bench.inputs, path, [], 1e-15).edges for path in paths]
+    asked.clear()
+    bench = prescaler_bench()
+    drive(characterise.prescaler_leakage_task(bench, {}), respond)
+    states = [(clock, mode, state) for clock in (0, 1) for mode in (0, 1) for state in CONVENTIONAL.reachable]
+    assert [(one.start, one.edges) for one in asked] == [
+        (path[0], characterise.trial(bench.inputs, path, [], 1e-15).edges)
+        for path in (characterise.reaching_path(CONVENTIONAL, state, clock, mode) for clock, mode, state in states)]
+    assert not any(one.initial for one in asked)
+
+
+def test_held_trials_drive_every_pin_through_the_series_resistance_in_sessions_of_their_own(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    bench = flip_flop_bench("ulsca_tspc_dff")
+    held = characterise.held_trial(bench, characterise.switched_path(bench.kind, 0, 1, 1), {"": 0})
+    edge = characterise.trial(bench.inputs, characterise.stored_path(bench, 1, 0, 1), [("CLK", 0.0, 20e-12)], 1e-15)
+    lines = characterise.deck(bench, [held], "held").splitlines()
+    assert held.series == characterise.HELD_SERIES == 1.0
+    assert {"vvdd vdd_source 0 1.2", "rvdd vdd_source vdd 1", "vvss vss_source 0 0", "rvss vss_source vss 1", "rclk clk_source clk 1",
+            "rd d_source d 1"} <= set(lines)
+    assert any(line.startswith("vclk clk_source 0 pwl(0 0 ") for line in lines)
+    lines = characterise.deck(bench, [edge], "edge").splitlines()
+    assert "vvdd vdd 0 1.2" in lines and not any("_source" in line for line in lines)
+    sessions = []
+    monkeypatch.setattr(characterise, "simulate", lambda bench, trials, title, folder: sessions.append(trials) or [{} for _ in trials])
+
+    bench = dataclasses.replace(bench, folder=Path("/nowhere"))
+
+    def task():
+        yield [(bench, held), (bench, dataclasses.replace(held, series=0.0))]
+
+    pool = characterise.Pool(1)
+    try:
+        pool.drive([task()])
+    finally:
+        pool.close()
+    assert sorted(one.series for session in sessions for one in session) == [0.0, 1.0] and len(sessions) == 2
 
 
 def mean_of(*values):

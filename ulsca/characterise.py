@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import itertools
 import json
 import math
 import os
@@ -54,6 +55,12 @@ SESSION_MINUTES = 10
 HELD_FROM = 1e-9
 HELD_TO = 10e-9
 HELD_OPTIONS = "klu method=gear reltol=1e-6 vntol=1e-9 abstol=1e-15 chgtol=1e-18 trtol=1"
+# every source drives its pin through this resistance in a held state's run: with ideal sources the extracted
+# capacitors between pins lie across them, and at HELD_OPTIONS ngspice cut its step below delmin at the corner of an
+# edge on the way to a held state
+HELD_SERIES = 1.0
+# rising edges at MC = 1 ahead of a prescaler's synchronising sequence, which holds only from logic levels
+WARM_UP = 1
 
 
 class CharacteriseError(Exception):
@@ -316,7 +323,7 @@ def ramp(slew):
 @dataclasses.dataclass
 class Trial:
     """One transient run: the inputs start at `start`, then each edge crosses 50 % at its time. `initial` holds the
-    .ic of inner nets, {net: volts}."""
+    .ic of inner nets, {net: volts}, and series the resistance through which each source drives its pin, or 0."""
 
     start: dict
     edges: list
@@ -331,6 +338,7 @@ class Trial:
     initial: dict = dataclasses.field(default_factory=dict)
     options: str = ""
     step: float = 0.0
+    series: float = 0.0
 
     @property
     def longest(self):
@@ -418,10 +426,15 @@ def deck(bench, trials, title):
     names = {port: node(port) for port in bench.ports}
     lines = [f"* {bench.cell} at {corner.name}: {title}", *header(corner, bench.spice), f'.include "{bench.netlist}"',
              f"xdut {' '.join(names[port] for port in bench.ports)} {bench.cell}"]
-    lines += [f"v{names[port]} {names[port]} 0 {bench.supply(port):.9g}" for port in bench.ports if bench.supply(port) is not None]
     first = trials[0]
     exact = kind.ratioed
-    lines += [f"v{names[pin]} {names[pin]} 0 pwl({pwl(first.start[pin], first.edges, pin, corner.vdd, exact)})" for pin in bench.inputs]
+    sources = [(names[port], f"{bench.supply(port):.9g}") for port in bench.ports if bench.supply(port) is not None]
+    sources += [(names[pin], f"pwl({pwl(first.start[pin], first.edges, pin, corner.vdd, exact)})") for pin in bench.inputs]
+    for name, value in sources:
+        if first.series:
+            lines += [f"v{name} {name}_source 0 {value}", f"r{name} {name}_source {name} {first.series:g}"]
+        else:
+            lines.append(f"v{name} {name} 0 {value}")
     output = names[kind.output]
     lines += [f"cload_{output} {output} 0 {first.load:.9g}"]
     lines += [f".ic v({net})={volts:.9g}" for net, volts in first.initial.items()]
@@ -523,8 +536,9 @@ class Pool:
                 for at, (bench, one) in enumerate(requests):
                     key = (bench.cell, bench.corner.name, signature(one))
                     if key not in wanted:
-                        # .ic and the options hold for every run of a session, so each power-up state and each set of options has sessions of its own
-                        group = (bench.cell, bench.corner.name, one.options, tuple(sorted(one.initial.items())))
+                        # .ic, the options and the sources hold for every run of a session, so each power-up state, each set of
+                        # options and each source resistance has sessions of its own
+                        group = (bench.cell, bench.corner.name, one.options, one.series, tuple(sorted(one.initial.items())))
                         groups.setdefault(group, (bench, []))[1].append((key, one))
                     wanted.setdefault(key, []).append((task, at))
             futures, answers = [], {task: [None] * len(requests) for task, requests in asked.items()}
@@ -562,7 +576,7 @@ class Pool:
 def signature(one):
     return (tuple(sorted(one.start.items())), tuple(one.edges), one.load, one.watch, one.end,
             tuple(sorted(one.measures.items())), tuple(sorted(one.vectors.items())),
-            tuple(sorted(one.initial.items())), one.options, one.step)
+            tuple(sorted(one.initial.items())), one.options, one.step, one.series)
 
 
 # measures
@@ -695,19 +709,36 @@ def geometric(first, last, count, digits=4):
 
 # the flip-flop's sequences
 
-def vector(bench, data, clock):
-    return {bench.kind.data: data, bench.kind.clock: clock}
+def vector(kind, data, clock):
+    return {kind.data: data, kind.clock: clock}
 
 
 def stored_path(bench, stored, clock, data):
     """The path from power-up to a state that signoff's breadth-first search takes: a rising clock stores the
     output's level, the data then changes while the clock is still high, and the clock falls last."""
     captured = 1 - stored
-    path = [vector(bench, captured, 0), vector(bench, captured, 1)]
+    path = [vector(bench.kind, captured, 0), vector(bench.kind, captured, 1)]
     if data != captured:
-        path.append(vector(bench, data, 1))
+        path.append(vector(bench.kind, data, 1))
     if clock == 0:
-        path.append(vector(bench, data, 0))
+        path.append(vector(bench.kind, data, 0))
+    return path
+
+
+def switched_path(kind, stored, clock, data):
+    """The path from power-up to a held state, in which the output switches at the edge that sets it, as it does in
+    operation: a rising clock stores the other level, the data moves to its complement while the clock is still high,
+    and the next rising clock stores this one. The data then moves to its own level while the clock is high, and the
+    clock falls last. Every stored level can also follow an edge at which the output stands, and the switching edge
+    is taken, since a standing output keeps the level that it floated to before the edge: after power-up that level
+    lies short of VDD and leaves stage 2 higher than operation does, and a low output couples stage 2 above VDD."""
+    captured = 1 - stored
+    path = [vector(kind, stored, 0), vector(kind, stored, 1), vector(kind, captured, 1), vector(kind, captured, 0),
+            vector(kind, captured, 1)]
+    if data != captured:
+        path.append(vector(kind, data, 1))
+    if clock == 0:
+        path.append(vector(kind, data, 0))
     return path
 
 
@@ -749,8 +780,8 @@ def reference_trial(bench, captured, stored, slew):
 
 # the prescaler's sequences
 
-def levels(bench, clock, mode):
-    return {bench.kind.clock: clock, bench.kind.mode: mode}
+def levels(kind, clock, mode):
+    return {kind.clock: clock, kind.mode: mode}
 
 
 def flip_flop_nets(bench):
@@ -782,7 +813,7 @@ def holding(bench, state, clock, mode):
     """(the .ic, the path) after which the cell holds this state with these inputs. The state is set with the clock
     high, and a clock that should be low falls once, which stores nothing but leaves the floating outputs where a
     falling clock leaves them in operation, past the rails by their coupling."""
-    path = [levels(bench, 1, mode)] + [levels(bench, 0, mode)] * (not clock)
+    path = [levels(bench.kind, 1, mode)] + [levels(bench.kind, 0, mode)] * (not clock)
     return power_up(bench, state, mode), path
 
 
@@ -791,6 +822,77 @@ def prescaler_trial(bench, state, clock, mode, events, load):
     one = trial(bench.inputs, path, events, load)
     one.initial = initial
     return one
+
+
+def machine_state(kind, state, modes):
+    """The prescaler's state after a rising clock edge at each MC level."""
+    for mode in modes:
+        state = kind.next_state(state, mode)
+    return state
+
+
+def synchronising(kind):
+    """(MC levels, the state they lead to): the shortest sequence whose rising edges bring every state of the machine
+    to one state, with MC = 1 tried first."""
+    everything = frozenset(itertools.product((0, 1), repeat=2))
+    queue, seen = [(everything, ())], {everything}
+    while queue:
+        states, modes = queue.pop(0)
+        if len(states) == 1:
+            return modes, next(iter(states))
+        for mode in (1, 0):
+            after = frozenset(kind.next_state(state, mode) for state in states)
+            if after not in seen:
+                seen.add(after)
+                queue.append((after, modes + (mode,)))
+    raise CharacteriseError(f"{kind}: no MC sequence brings every state to one")
+
+
+def passes(kind, start, mode):
+    """The states that the machine runs through from start with MC held at this level, in order, start last."""
+    found, state = [], start
+    for _ in range(4):
+        state = kind.next_state(state, mode)
+        found.append(state)
+        if state == start:
+            return found
+    raise CharacteriseError(f"{kind}: state {start} does not return to itself with {kind.mode} = {mode}")
+
+
+def edge_modes(kind, state, mode):
+    """The MC level at each rising edge of the path to a held state, and the level that the clock ran at last."""
+    synced, start = synchronising(kind)
+    run = mode if state in passes(kind, start, mode) else 1 - mode
+    cycle = passes(kind, start, run)
+    if state not in cycle:
+        raise CharacteriseError(f"{kind}: state {state} is on the cycle of neither {kind.mode} level")
+    return (1,) * WARM_UP + synced + (run,) * (cycle.index(state) + 1), run
+
+
+def reaching_path(kind, state, clock, mode):
+    """The path from power-up to a held state, by clock edges alone. WARM_UP rising edges at MC = 1 bring the
+    flip-flop outputs to the rails from the operating point at power-up, the synchronising MC sequence then brings
+    every start state to one, and the clock runs on at one MC level until the state is entered, at least one edge, so
+    that the last edge leaves a known state. That level is the held one where the machine passes the state at it,
+    so that the last edges move the cell as divide-by-2 or divide-by-3 operation does, and the other level
+    otherwise, with MC moving to the held level after the last edge. A state entered from more than one predecessor
+    is thus entered from the one that precedes it at that level. The output switches at the last edge wherever a
+    predecessor lets it: only the conventional cell's (0, 0) and the merged cell's (1, 1) are entered with OUT
+    standing, and they have no other way in. MC moves only while the clock is high, never between a fall and the
+    next rise, which keeps it out of the merged cell's window, and the clock falls last."""
+    modes, run = edge_modes(kind, state, mode)
+    path = [levels(kind, 0, modes[0])]
+    for at, level in enumerate(modes):
+        if at and level != modes[at - 1]:
+            path.append(levels(kind, 1, level))
+        if at:
+            path.append(levels(kind, 0, level))
+        path.append(levels(kind, 1, level))
+    if mode != run:
+        path.append(levels(kind, 1, mode))
+    if not clock:
+        path.append(levels(kind, 0, mode))
+    return path
 
 
 def expected_levels(kind, state, mode):
@@ -954,7 +1056,8 @@ def held_trial(bench, path, levels, nets=()):
     ends of that span. levels is {measure prefix: the level that net must hold}."""
     one = trial(bench.inputs, path, [], bench.kind.loads[0])
     edge = (len(path) - 1) * STEP
-    one = dataclasses.replace(one, watch=edge + HELD_FROM, end=edge + HELD_TO, options=HELD_OPTIONS, info={"levels": levels})
+    one = dataclasses.replace(one, watch=edge + HELD_FROM, end=edge + HELD_TO, options=HELD_OPTIONS, series=HELD_SERIES,
+                              info={"levels": levels})
     supply = node(supply_port(bench))
     one.measures = {"i": f"avg i(v{supply}) from={one.watch:.12g} to={finish(one):.12g}"}
     for prefix, net in [("", node(bench.kind.output)), *nets]:
@@ -970,10 +1073,11 @@ def held(bench, values, one):
 
 def leakage_task(bench, found):
     """Static power of each input level and stored value: the supply's mean current over a span from 1 to 10 ns after
-    the edge that set the state, while the output holds it. A ratioed state's fighting current is part of it."""
+    the edge that set the state, while the output holds it. Each state is reached by switched_path, so that the output
+    switched at the rising edge that stored it. A ratioed state's fighting current is part of it."""
     kind, vdd = bench.kind, bench.corner.vdd
     states = [(data, clock, stored) for clock in (0, 1) for data in (0, 1) for stored in (0, 1)]
-    trials = [held_trial(bench, stored_path(bench, stored, clock, data), {"": stored}) for data, clock, stored in states]
+    trials = [held_trial(bench, switched_path(kind, stored, clock, data), {"": stored}) for data, clock, stored in states]
     results = yield [(bench, one) for one in trials]
     for (data, clock, stored), one, values in zip(states, trials, results):
         when = " & ".join(f"{'' if level else '!'}{pin}" for pin, level in ((kind.data, data), (kind.clock, clock), (kind.output, stored)))
@@ -1175,19 +1279,17 @@ def prescaler_input_task(bench, slews, found):
 
 
 def prescaler_leakage_task(bench, found):
-    """Static power of each input level and reachable state, as for the flip-flop, from 1 to 10 ns after the state was
-    set (by .ic with the clock high) or after the clock fell. Liberty's when can name pins only, so states that show
-    the same output share one entry, the mean of theirs."""
+    """Static power of each input level and reachable state, as for the flip-flop, from 1 to 10 ns after the last
+    input moved on reaching_path, whose clock edges from power-up enter the state as operation does. Liberty's when
+    can name pins only, so states that show the same output share one entry, the mean of theirs."""
     kind, vdd = bench.kind, bench.corner.vdd
     states = [(clock, mode, state) for clock in (0, 1) for mode in (0, 1) for state in kind.reachable]
     nets = [(f"q{at}_", net) for at, net in enumerate(stored_nets(bench), 1)]
     trials = []
     for clock, mode, state in states:
-        initial, path = holding(bench, state, clock, mode)
-        levels = expected_levels(kind, state, mode)
-        one = held_trial(bench, path, levels, [(prefix, net) for prefix, net in nets if prefix in levels])
-        one.initial = initial
-        trials.append(one)
+        shown = expected_levels(kind, state, mode)
+        watched = [(prefix, net) for prefix, net in nets if prefix in shown]
+        trials.append(held_trial(bench, reaching_path(kind, state, clock, mode), shown, watched))
     results = yield [(bench, one) for one in trials]
     shared = {}
     for (clock, mode, state), one, values in zip(states, trials, results):
