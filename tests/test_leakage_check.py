@@ -209,25 +209,57 @@ def test_stated_leakage_reads_the_when_without_spaces():
     assert leakage_check.stated_leakage(standin_library, "ulsca_tspc_dff", "D&CLK&!QN") == pytest.approx(1e-9)
 
 
+def whens(cell):
+    kind = characterise.CELLS[cell]
+    return ["&".join(f"{'' if level else '!'}{pin}" for pin, level in zip(kind.inputs + [kind.output], levels))
+            for levels in itertools.product((0, 1), repeat=3)]
+
+
+def rising_levels(plan, clock, pin):
+    """The pin's level at each rising clock edge of the plan's path."""
+    vectors = [dict(vector) for vector in plan.path]
+    return tuple(after[pin] for before, after in zip(vectors, vectors[1:]) if after[clock] and not before[clock])
+
+
 @pytest.mark.parametrize("machine", [characterise.CONVENTIONAL, characterise.MERGED])
 def test_synchronising_sequence_brings_every_start_state_to_one(machine):
-    levels, state = leakage_check.synchronising(machine)
+    levels, state = characterise.synchronising(machine)
     assert len(levels) == 3 and levels[0] == 1
     for start in itertools.product((0, 1), repeat=2):
-        assert leakage_check.machine_state(machine, start, levels) == state
+        assert characterise.machine_state(machine, start, levels) == state
 
 
 @pytest.mark.parametrize("cell", ["ulsca_div23_conv", "ulsca_div23_merged"])
 def test_each_plan_leads_every_start_state_to_the_wanted_state(cell):
     kind = characterise.CELLS[cell]
+    synced, _ = characterise.synchronising(kind)
     for clock, mode, out in itertools.product((0, 1), repeat=3):
         plans = leakage_check.plans_of(cell, f"{'' if clock else '!'}CLK&{'' if mode else '!'}MC&{'' if out else '!'}OUT")
         assert sorted(plan.state for plan in plans) == [state for state in kind.reachable if state[1] == out]
         for plan in plans:
-            assert plan.levels[:leakage_check.warm_up] == (1,) * leakage_check.warm_up
+            levels = rising_levels(plan, "CLK", "MC")
+            assert levels[:characterise.WARM_UP + len(synced)] == (1,) * characterise.WARM_UP + synced
             for start in itertools.product((0, 1), repeat=2):
-                assert leakage_check.machine_state(kind, start, plan.levels) == plan.state
-            assert plan.last == mode and plan.clock == clock
+                assert characterise.machine_state(kind, start, levels) == plan.state
+            assert plan.path[-1] == (("CLK", clock), ("MC", mode))
+
+
+@pytest.mark.parametrize("cell", ["ulsca_tspc_dff", "ulsca_etspc_dff", "ulsca_div23_conv", "ulsca_div23_merged"])
+def test_stand_in_takes_the_characterisers_vectors(cell):
+    kind = characterise.CELLS[cell]
+    for when in whens(cell):
+        levels = leakage_check.levels_of(when.replace("&", " & "))
+        for plan in leakage_check.plans_of(cell, when):
+            if isinstance(kind, characterise.Prescaler):
+                path = characterise.reaching_path(kind, plan.state, levels["CLK"], levels["MC"])
+            else:
+                path = characterise.switched_path(kind, levels["QN"], levels["CLK"], levels["D"])
+            start, edges, _ = leakage_check.timing(plan, kind.clock)
+            replayed, now = [dict(start)], dict(start)
+            for pin, _, level in edges:
+                now[pin] = level
+                replayed.append(dict(now))
+            assert replayed == path
 
 
 def test_merged_cell_shows_flip_flop_1_only_with_mc_low():
@@ -238,11 +270,12 @@ def test_merged_cell_shows_flip_flop_1_only_with_mc_low():
                                                          (1, 1): (("OUT", 1), ("S3", 0), ("Q2", 0))}
 
 
-def test_flip_flop_plan_stores_the_level_with_a_toggle_and_leaves_the_inputs_at_the_state():
+def test_flip_flop_plan_switches_the_output_at_the_last_edge_and_leaves_the_inputs_at_the_state():
     plan, = leakage_check.plans_of("ulsca_tspc_dff", "!D&!CLK&QN")
-    assert plan.levels == (1, 0, 1, 0) and plan.last == 0 and plan.clock == 0 and plan.wanted == (("QN", 1),)
+    assert rising_levels(plan, "CLK", "D") == (1, 0) and plan.path[-1] == (("D", 0), ("CLK", 0)) and plan.wanted == (("QN", 1),)
     plan, = leakage_check.plans_of("ulsca_tspc_dff", "!D&CLK&!QN")
-    assert plan.levels == (0, 1, 0, 1) and plan.last == 0 and plan.clock == 1 and plan.wanted == (("QN", 0),)
+    assert rising_levels(plan, "CLK", "D") == (0, 1) and plan.path[-1] == (("D", 0), ("CLK", 1)) and plan.wanted == (("QN", 0),)
+    assert leakage_check.described(plan, "CLK") == "D at the rising edges 0 1, then 0, CLK stopped high"
 
 
 @pytest.mark.parametrize("cell, when", [("ulsca_tspc_dff", "D&CLK"), ("ulsca_tspc_dff", "D&MC&QN"), ("ulsca_div23_conv", "CLK&MC&QN")])
@@ -255,20 +288,38 @@ def test_when_that_misses_or_mistakes_a_pin_is_refused(cell, when):
 def test_stepped_pin_moves_only_while_the_clock_is_high(cell):
     kind = characterise.CELLS[cell]
     clock = kind.clock
-    for levels in itertools.product((0, 1), repeat=3):
-        when = "&".join(f"{'' if level else '!'}{pin}" for pin, level in zip(kind.inputs + [kind.output], levels))
+    stepped = kind.inputs[0] if kind.inputs[1] == clock else kind.inputs[1]
+    for when in whens(cell):
         for plan in leakage_check.plans_of(cell, when):
             start, edges, set_at = leakage_check.timing(plan, clock)
             rises = [at for pin, at, level in edges if pin == clock and level]
             falls = [at for pin, at, level in edges if pin == clock and not level]
-            assert len(rises) == len(plan.levels) and start[clock] == 0 and start[plan.pin] == plan.levels[0]
+            assert len(rises) == len(rising_levels(plan, clock, stepped)) and start == dict(plan.path[0]) and start[clock] == 0
+            assert rises == pytest.approx([leakage_check.period / 2 + at * leakage_check.period for at in range(len(rises))])
             for pin, at, level in edges:
-                if pin == plan.pin:
+                if pin == stepped:
                     rise = max(edge for edge in rises if edge < at)
                     assert at - rise == pytest.approx(leakage_check.moved_after)
                     after = [fall for fall in falls if fall > rise]
                     assert not after or min(after) - at == pytest.approx(leakage_check.period / 2 - leakage_check.moved_after)
-            assert set_at == edges[-1][1] and (plan.clock or edges[-1][0] == clock)
+            assert set_at == edges[-1][1] and (dict(plan.path[-1])[clock] or edges[-1][0] == clock)
+
+
+def flip_flop_vectors(*levels):
+    return tuple((("D", data), ("CLK", clock)) for data, clock in levels)
+
+
+@pytest.mark.parametrize("levels, says", [
+    (((0, 1), (0, 0)), "starts with CLK at 1"),
+    (((0, 0), (1, 0)), "moves D while CLK is low"),
+    (((0, 0), (0, 1), (1, 1), (0, 1)), "moves D twice while CLK is high"),
+    (((0, 0), (1, 1)), "moves D, CLK at one step"),
+    (((0, 0), (0, 0)), "moves nothing at one step"),
+    (((0, 0),), "moves no input"),
+])
+def test_path_that_the_stand_in_cannot_time_is_refused(levels, says):
+    with pytest.raises(leakage_check.CheckError, match=says):
+        leakage_check.timing(leakage_check.Plan(flip_flop_vectors(*levels), (("QN", 0),)), "CLK")
 
 
 def waves(qn, current=-1e-9):
@@ -307,7 +358,14 @@ def test_held_deck_reaches_the_state_by_edges_at_the_held_tolerances(tmp_path):
     assert ".ic" not in text and f".option noinit {characterise.HELD_OPTIONS}" in text
     assert "vmc mc_source 0 pwl(0 1.2 " in text and "rmc mc_source mc 1" in text and "vvdd vdd_source 0 1.2" in text
     assert "wrdata held.txt i(vvdd) v(out) v(xdut.s3) v(xdut.q2)" in text
-    assert set_at == pytest.approx(leakage_check.period / 2 + (len(plan.levels) - 1) * leakage_check.period)
+    # state 11 lies on the divide-by-3 cycle, so the path ends with the rising edge that enters it at MC = 0, while
+    # with MC held high MC moves after that edge
+    rises = len(rising_levels(plan, "CLK", "MC"))
+    assert set_at == pytest.approx(leakage_check.period / 2 + (rises - 1) * leakage_check.period)
+    plan = next(plan for plan in leakage_check.plans_of("ulsca_div23_merged", "CLK&MC&OUT") if plan.state == (1, 1))
+    _, _, set_at = leakage_check.held_deck(rig, plan, "test", "held.txt")
+    rises = len(rising_levels(plan, "CLK", "MC"))
+    assert set_at == pytest.approx(leakage_check.period / 2 + (rises - 1) * leakage_check.period + leakage_check.moved_after)
 
 
 def fake_runs(monkeypatch, conventional):

@@ -1,13 +1,12 @@
 """Checks of the Liberty leakage of held states. The stand-in re-simulates every state that a leakage 'tool:' row of
-signoff/pending names, reached by clock edges from power-up, and holds its Liberty figure to the supply's mean current
-over the characteriser's span within signoff's own factor. The second method adds the off currents of the devices that
-the supply feeds in one state of each cell, each from a single-device ngspice run at the levels that the held state's
-nets stand at."""
+signoff/pending names, reached by clock edges from power-up along the characteriser's own path in a deck and timing of
+its own, and holds its Liberty figure to the supply's mean current over the characteriser's span within signoff's own
+factor. The second method adds the off currents of the devices that the supply feeds in one state of each cell, each
+from a single-device ngspice run at the levels that the held state's nets stand at."""
 
 import argparse
 import concurrent.futures
 import dataclasses
-import itertools
 import os
 import re
 import sys
@@ -150,7 +149,7 @@ def stated_leakage(path, cell, when):
 
 def held_levels(cell, when, corner, spice, work):
     """{net: volts} of every net of the extracted cell halfway through the span in which the characteriser takes the
-    state's leakage."""
+    state's leakage, after the characteriser's path to it."""
     kind = characterise.CELLS[cell]
     state = levels_of(when)
     source = root / f"build/extracted/{cell}.spice"
@@ -167,12 +166,10 @@ def held_levels(cell, when, corner, spice, work):
         states = [found for found in kind.reachable if found[1] == state[kind.output]]
         if len(states) != 1:
             raise CheckError(f"{cell}: {len(states)} reachable states show {when}, where the check takes exactly one")
-        initial, path = characterise.holding(bench, states[0], state[kind.clock], state[kind.mode])
-        one = characterise.held_trial(bench, path, {"": state[kind.output]})
-        one.initial = initial
+        path = characterise.reaching_path(kind, states[0], state[kind.clock], state[kind.mode])
     else:
-        path = characterise.stored_path(bench, state[kind.output], state[kind.clock], state[kind.data])
-        one = characterise.held_trial(bench, path, {"": state[kind.output]})
+        path = characterise.switched_path(kind, state[kind.output], state[kind.clock], state[kind.data])
+    one = characterise.held_trial(bench, path, {"": state[kind.output]})
     middle = (one.watch + one.end) / 2
     one.measures |= {f"n{at}": f"find v(xdut.{net}) at={middle:.12g}" for at, net in enumerate(bench.nodes)}
     values = characterise.simulate(bench, [one], "held levels", work / "session")[0]
@@ -230,8 +227,6 @@ def judged(cell, when, agree, listed=None):
 
 period = 2 * characterise.STEP
 moved_after = 0.5e-9
-warm_up = 3
-longest_lead = 4
 leakage_row = re.compile(r"(?P<project>[^:\s]+):arcs:(?P<item>(?P<cell>\w+)/(?P<corner>\w+|\*)/leakage/(?P<when>!?\w+(?:&!?\w+)*))")
 
 
@@ -274,54 +269,18 @@ def standing_items(text, corners, cells, source="signoff/pending", project="ulsc
 
 @dataclasses.dataclass(frozen=True)
 class Plan:
-    """How a held state is reached from power-up: the level of the stepped pin (D or MC) at each rising clock edge,
-    the level it moves to shortly after the last one, and the clock's level from then on. wanted is ((net, level), ...)
-    of the output and of each flip-flop output that shows the state, state the prescaler's (IQ1, IQ2)."""
+    """How a held state is reached from power-up: path is the characteriser's path to it, ((pin, level), ...) for
+    each vector, wanted ((net, level), ...) of the output and of each flip-flop output that shows the state, and state
+    the prescaler's (IQ1, IQ2)."""
 
-    pin: str
-    levels: tuple
-    last: int
-    clock: int
+    path: tuple
     wanted: tuple
     state: tuple = ()
 
 
-def machine_state(kind, state, levels):
-    """The prescaler's state after a rising clock edge at each MC level."""
-    for mode in levels:
-        state = kind.next_state(state, mode)
-    return state
-
-
-def synchronising(kind):
-    """(MC levels, the state they lead to): the shortest sequence whose rising edges bring every state of the machine
-    to one state, with MC = 1 tried first."""
-    everything = frozenset(itertools.product((0, 1), repeat=2))
-    queue, seen = [(everything, ())], {everything}
-    while queue:
-        states, levels = queue.pop(0)
-        if len(states) == 1:
-            return levels, next(iter(states))
-        for mode in (1, 0):
-            after = frozenset(kind.next_state(state, mode) for state in states)
-            if after not in seen:
-                seen.add(after)
-                queue.append((after, levels + (mode,)))
-    raise CheckError(f"{kind}: no MC sequence brings every state to one")
-
-
-def leading(kind, start, target, mode, before):
-    """The MC levels at the rising edges that lead from start to target, at most longest_lead of them. Where it can,
-    the last edge sees MC at mode, so that MC need not move after it; before is the level at the edge ahead of them."""
-    found = [levels for length in range(longest_lead + 1) for levels in itertools.product((mode, 1 - mode), repeat=length)
-             if machine_state(kind, start, levels) == target]
-    if not found:
-        raise CheckError(f"no MC sequence of at most {longest_lead} edges leads from state {start} to {target}")
-    return min(found, key=lambda levels: ((before,) + levels)[-1] != mode)
-
-
 def plans_of(cell, when):
-    """The plans of the states whose mean current the Liberty states for this when."""
+    """The plans of the states whose mean current the Liberty states for this when, each on the path by which the
+    characteriser reaches it."""
     kind = characterise.CELLS[cell]
     levels = levels_of(when.replace("&", " & "))
     pins = set(kind.inputs) | {kind.output}
@@ -329,18 +288,15 @@ def plans_of(cell, when):
         raise CheckError(f"{cell}: when {when} names {', '.join(sorted(levels))}, where the cell's are {', '.join(sorted(pins))}")
     if not isinstance(kind, characterise.Prescaler):
         stored = levels[kind.output]
-        count = warm_up + 1
-        stepped = tuple((1 - stored) ^ ((count - 1 - at) % 2) for at in range(count))
-        return [Plan(kind.data, stepped, levels[kind.data], levels[kind.clock], ((kind.output, stored),))]
-    mode = levels[kind.mode]
-    synced, start = synchronising(kind)
+        path = characterise.switched_path(kind, stored, levels[kind.clock], levels[kind.data])
+        return [Plan(tuple(tuple(vector.items()) for vector in path), ((kind.output, stored),))]
     plans = []
     for state in kind.reachable:
         if state[1] != levels[kind.output]:
             continue
-        stepped = (synced[0],) * warm_up + synced + leading(kind, start, state, mode, synced[-1])
-        wanted = ((kind.output, state[1]),) + tuple((kind.flip_flops[at - 1][2], 1 - state[at - 1]) for at in kind.shown(mode))
-        plans.append(Plan(kind.mode, stepped, mode, levels[kind.clock], wanted, state))
+        path = characterise.reaching_path(kind, state, levels[kind.clock], levels[kind.mode])
+        shown = tuple((kind.flip_flops[at - 1][2], 1 - state[at - 1]) for at in kind.shown(levels[kind.mode]))
+        plans.append(Plan(tuple(tuple(vector.items()) for vector in path), ((kind.output, state[1]),) + shown, state))
     if not plans:
         raise CheckError(f"{cell}: no reachable state shows {when}")
     return plans
@@ -348,17 +304,34 @@ def plans_of(cell, when):
 
 def timing(plan, clock):
     """(the levels at power-up {pin: level}, [(pin, time, level)] of every edge in time order, when the last edge
-    crosses 50 %). The clock rises once a period; D or MC moves only moved_after past a rising edge, while the clock is
-    high, which keeps MC out of the merged cell's window from the fall that follows an OUT rise to the next rise."""
-    rises = [period / 2 + at * period for at in range(len(plan.levels))]
-    edges = [(clock, rise, 1) for rise in rises] + [(clock, rise + period / 2, 0) for rise in rises[:-1]]
-    edges += [(plan.pin, rise + moved_after, level) for rise, level, before in zip(rises, plan.levels[1:], plan.levels) if level != before]
-    if plan.last != plan.levels[-1]:
-        edges.append((plan.pin, rises[-1] + moved_after, plan.last))
-    if not plan.clock:
-        edges.append((clock, rises[-1] + period / 2, 0))
-    edges.sort(key=lambda edge: edge[1])
-    return {clock: 0, plan.pin: plan.levels[0]}, edges, edges[-1][1]
+    crosses 50 %) of the plan's path. The clock rises once a period and falls half a period later, and D or MC moves
+    moved_after past the rising edge before it, while the clock is high, which keeps MC out of the merged cell's window
+    from the fall that follows an OUT rise to the next rise. A path that moves an input while the clock is low, moves
+    one twice in a clock phase or two at once is refused."""
+    vectors = [dict(vector) for vector in plan.path]
+    if vectors[0].get(clock) != 0:
+        raise CheckError(f"the path starts with {clock} at {vectors[0].get(clock)}, where power-up has it low")
+    edges, rise, moved = [], None, False
+    for before, after in zip(vectors, vectors[1:]):
+        changed = [pin for pin in after if after[pin] != before.get(pin)]
+        if len(changed) != 1:
+            raise CheckError(f"the path moves {', '.join(changed) or 'nothing'} at one step, where one input moves at a time")
+        pin, = changed
+        if pin == clock and after[pin]:
+            rise, moved = (period / 2 if rise is None else rise + period), False
+            edges.append((clock, rise, 1))
+        elif pin == clock:
+            edges.append((clock, rise + period / 2, 0))
+        elif not before[clock]:
+            raise CheckError(f"the path moves {pin} while {clock} is low")
+        elif moved:
+            raise CheckError(f"the path moves {pin} twice while {clock} is high")
+        else:
+            edges.append((pin, rise + moved_after, after[pin]))
+            moved = True
+    if not edges:
+        raise CheckError("the path moves no input")
+    return vectors[0], edges, edges[-1][1]
 
 
 def points(level, edges, vdd):
@@ -445,7 +418,7 @@ def held_run(cell, corner, plan, spice, folder):
     ports = characterise.read_netlist(netlist, cell)
     rig = characterise.Bench(cell, characterise.CELLS[cell], corner, netlist, ports, folder, spice,
                              tuple(characterise.inner_nodes(text, cell, ports)))
-    deck, probes, set_at = held_deck(rig, plan, f"leakage stand-in, {described(plan)}", "held.txt")
+    deck, probes, set_at = held_deck(rig, plan, f"leakage stand-in, {described(plan, rig.kind.clock)}", "held.txt")
     (folder / "held.txt").unlink(missing_ok=True)
     simulate(deck, folder, "held")
     try:
@@ -455,8 +428,12 @@ def held_run(cell, corner, plan, spice, folder):
         raise CheckError(str(error)) from None
 
 
-def described(plan):
-    text = f"{plan.pin} at the rising edges {' '.join(map(str, plan.levels))}, then {plan.last}, CLK stopped {('low', 'high')[plan.clock]}"
+def described(plan, clock):
+    vectors = [dict(vector) for vector in plan.path]
+    pin = next(name for name in vectors[0] if name != clock)
+    rises = [after[pin] for before, after in zip(vectors, vectors[1:]) if after[clock] and not before[clock]]
+    text = (f"{pin} at the rising edges {' '.join(map(str, rises))}, then {vectors[-1][pin]}, {clock} stopped "
+            f"{('low', 'high')[vectors[-1][clock]]}")
     return (f"state IQ1 IQ2 = {plan.state[0]} {plan.state[1]}, " if plan.state else "") + text
 
 
@@ -478,8 +455,9 @@ def judge_item(item, corner, stated, plans, helds, factor=characterise.HAND_FACT
     verdict = f"ratio {ratio:.3f}, {'pass' if passed else 'FAIL'}" if ratio is not None else "FAIL, the supply draws no mean current"
     lines = [f"{head} at {corner.vdd:g} V, {corner.temp:g} C: Liberty {picowatts(stated)}, re-simulated {picowatts(mean)}"
              + (f" (mean of {len(helds)} states)" if len(helds) > 1 else "") + f", {verdict}"]
+    clock = characterise.CELLS[item.cell].clock
     for plan, held in zip(plans, helds):
-        lines.append(f"  {described(plan)}: {picowatts(held.watts)}, {held.watts / corner.vdd * 1e9:.4g} nA "
+        lines.append(f"  {described(plan, clock)}: {picowatts(held.watts)}, {held.watts / corner.vdd * 1e9:.4g} nA "
                      f"(first nanosecond {picowatts(held.first)}, last {picowatts(held.last)})")
     return passed, lines
 
@@ -491,7 +469,7 @@ def stand_in(items, problems, libraries, corners, spice, work, jobs):
     for item in items:
         try:
             chosen[item] = (stated_leakage(libraries[item.corner], item.cell, item.when), plans_of(item.cell, item.when))
-        except CheckError as error:
+        except (CheckError, characterise.CharacteriseError) as error:
             refused[item] = error
 
     def run(task):
