@@ -29,7 +29,6 @@ class Case:
     clock: int
     start: dict
     edges: list
-    initial: dict
     set_at: float
 
     @property
@@ -44,27 +43,26 @@ def conditions(corners):
     return [(f"{corner.name} {corner.temp:g} C", corner) for corner in chosen]
 
 
-def cases(cell, label, corner, spice, nodes):
-    """Each clock-stopped state of the cell, set as the characteriser sets it for its leakage."""
+def cases(cell, label, corner):
+    """Each clock-stopped state of the cell, reached by the path on which the characteriser takes its leakage."""
     kind = characterise.CELLS[cell]
-    bench_ = characterise.Bench(cell, kind, corner, None, [], None, spice, tuple(nodes))
     found = []
     if isinstance(kind, characterise.Prescaler):
         for clock in (0, 1):
             for mode in (0, 1):
                 for state in kind.reachable:
-                    initial, path = characterise.holding(bench_, state, clock, mode)
+                    path = characterise.reaching_path(kind, state, clock, mode)
                     one = characterise.trial(kind.inputs, path, [], kind.loads[0])
                     text = f"{'' if clock else '!'}CLK & {'' if mode else '!'}MC & state {state[0]}{state[1]}"
-                    found.append(Case(cell, label, corner, text, clock, one.start, one.edges, initial, (len(path) - 1) * characterise.STEP))
+                    found.append(Case(cell, label, corner, text, clock, one.start, one.edges, (len(path) - 1) * characterise.STEP))
         return found
     for clock in (0, 1):
         for data in (0, 1):
             for stored in (0, 1):
-                path = characterise.stored_path(bench_, stored, clock, data)
+                path = characterise.switched_path(kind, stored, clock, data)
                 one = characterise.trial(kind.inputs, path, [], kind.loads[0])
                 text = f"{'' if data else '!'}D & {'' if clock else '!'}CLK & {'' if stored else '!'}QN"
-                found.append(Case(cell, label, corner, text, clock, one.start, one.edges, {}, (len(path) - 1) * characterise.STEP))
+                found.append(Case(cell, label, corner, text, clock, one.start, one.edges, (len(path) - 1) * characterise.STEP))
     return found
 
 
@@ -80,7 +78,6 @@ def deck(case, netlist, nodes, spice, data):
     lines += [f"v{names[port]} {names[port]} 0 {volts:.9g}" for port, volts in supplies.items()]
     lines += [f"v{names[pin]} {names[pin]} 0 pwl({characterise.pwl(case.start[pin], case.edges, pin, vdd)})" for pin in kind.inputs]
     lines += [f"cload {names[kind.output]} 0 {kind.loads[0]:.9g}"]
-    lines += [f".ic v({net})={volts:.9g}" for net, volts in case.initial.items()]
     lines += [f".option noinit {characterise.HELD_OPTIONS}", ".control", "set wr_singlescale", "set wr_vecnames",
               f"save {' '.join(probes)}",
               f"tran 1e-11 {case.set_at + watched:.9g} 0 {longest_step:.6g}",
@@ -201,7 +198,7 @@ def main(argv):
         netlists[cell].write_text(text)
         nodes[cell] = characterise.inner_nodes(text, cell, characterise.read_netlist(netlists[cell], cell))
         for label, corner in conditions(corners):
-            work += cases(cell, label, corner, spice, nodes[cell])
+            work += cases(cell, label, corner)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         found = list(pool.map(lambda case: run(case, netlists[case.cell], nodes[case.cell], spice), work))
     labels = [label for label, _ in conditions(corners)]

@@ -23,7 +23,7 @@ def test_conditions_are_tt_cold_and_hot_and_ss_hot():
 
 
 def test_measure_takes_the_mean_supply_current_of_the_span_and_of_its_last_nanosecond():
-    case = holding.Case("ulsca_tspc_dff", "tt 25 C", corners["tt"], "a", 0, {}, [], {}, 2e-9)
+    case = holding.Case("ulsca_tspc_dff", "tt 25 C", corners["tt"], "a", 0, {}, [], 2e-9)
     time = numpy.array([0.0, 2e-9, 3e-9, 11e-9, 12e-9])
     # the supply delivers 4 nA falling to 1 nA over the span, so ngspice reads the current negative
     supply = -numpy.array([0.0, 4e-9, 4e-9, 1e-9, 1e-9])
@@ -35,7 +35,7 @@ def test_measure_takes_the_mean_supply_current_of_the_span_and_of_its_last_nanos
 
 
 def test_measure_outside_the_run_is_refused():
-    case = holding.Case("ulsca_tspc_dff", "tt 25 C", corners["tt"], "a", 0, {}, [], {}, 2e-9)
+    case = holding.Case("ulsca_tspc_dff", "tt 25 C", corners["tt"], "a", 0, {}, [], 2e-9)
     waves = bench.Waveforms(numpy.array([0.0, 5e-9]), {"i(vvdd)": numpy.zeros(2), "v(qn)": numpy.zeros(2)})
     with pytest.raises(bench.BenchError, match="outside the run"):
         holding.measure(case, waves, [])
@@ -72,7 +72,7 @@ def test_units():
 
 
 def fake(label, clock, state, amps, decay):
-    case = holding.Case("ulsca_tspc_dff", label, corners["tt"], state, clock, {}, [], {}, 2e-9)
+    case = holding.Case("ulsca_tspc_dff", label, corners["tt"], state, clock, {}, [], 2e-9)
     return case, {"amps": amps, "late": amps / 2, "decay": decay}
 
 
@@ -103,34 +103,42 @@ def test_unknown_cell_is_refused():
         holding.main(["nokit_dff"])
 
 
-prescaler_nodes = ("s1a", "s2a", "q1", "s3", "s1b", "s2b", "q2", "n2a")
+def replayed(case):
+    """The input levels of a case after each edge, in time order, from its levels at power-up."""
+    levels, found = dict(case.start), [dict(case.start)]
+    for pin, _, _ in sorted(case.edges, key=lambda edge: edge[1]):
+        levels[pin] = 1 - levels[pin]
+        found.append(dict(levels))
+    return found
 
 
-@pytest.mark.parametrize("cell, reachable", [("ulsca_div23_conv", ("00", "01", "10")), ("ulsca_div23_merged", ("01", "10", "11"))])
-def test_prescaler_cases_stop_the_clock_low_and_high_in_each_mode_and_reachable_state(cell, reachable):
-    found = holding.cases(cell, "tt 25 C", corners["tt"], {}, prescaler_nodes)
-    assert sorted(case.state for case in found) == sorted(f"{clock}CLK & {mode}MC & state {state}" for clock in ("", "!")
-                                                          for mode in ("", "!") for state in reachable)
+@pytest.mark.parametrize("cell", ["ulsca_div23_conv", "ulsca_div23_merged"])
+def test_prescaler_cases_stop_the_clock_low_and_high_in_each_mode_and_reachable_state(cell):
+    kind = characterise.CELLS[cell]
+    found = holding.cases(cell, "tt 25 C", corners["tt"])
+    assert sorted(case.state for case in found) == sorted(f"{clock}CLK & {mode}MC & state {state[0]}{state[1]}" for clock in ("", "!")
+                                                          for mode in ("", "!") for state in kind.reachable)
     for case in found:
-        mode = int(not case.state.split(" & ")[1].startswith("!"))
-        # every state is stored with the clock high; a clock stopped low falls once, a step later, and the state is
-        # held from that fall
-        assert case.start == {"CLK": 1, "MC": mode}
-        if case.clock:
-            assert case.state.startswith("CLK") and case.edges == [] and case.set_at == 0
-        else:
-            assert case.state.startswith("!CLK") and case.edges == [("CLK", 2e-9, 50e-12)] and case.set_at == pytest.approx(2e-9)
-        assert case.initial and all(net.startswith("xdut.") for net in case.initial)
+        clock, mode = (int(not term.startswith("!")) for term in case.state.split(" & ")[:2])
+        state = tuple(int(digit) for digit in case.state.split()[-1])
+        # every state is reached by clock edges from power-up, as the characteriser reaches it for its leakage, and is
+        # held from the last edge of that path
+        path = characterise.reaching_path(kind, state, clock, mode)
+        assert replayed(case) == path and case.clock == clock
+        assert case.start == {"CLK": 0, "MC": 1} and case.set_at == pytest.approx((len(path) - 1) * characterise.STEP)
+        assert max(at for _, at, _ in case.edges) == pytest.approx(case.set_at)
 
 
 def test_flip_flop_cases_are_set_when_the_last_input_moves():
-    found = {case.state: case for case in holding.cases("ulsca_tspc_dff", "tt 25 C", corners["tt"], {}, ())}
+    found = {case.state: case for case in holding.cases("ulsca_tspc_dff", "tt 25 C", corners["tt"])}
     assert len(found) == 8
-    # QN stores 1 with D low at the rising edge at 2 ns, D rises at 4 ns, and CLK falls at 6 ns
-    assert found["D & !CLK & QN"].set_at == pytest.approx(6e-9)
+    # QN stores 0 with D high at the rising edge at 2 ns, D falls at 4 ns and CLK at 6 ns, QN rises to 1 at the rising
+    # edge at 8 ns, D rises at 10 ns, and CLK falls at 12 ns
+    assert found["D & !CLK & QN"].set_at == pytest.approx(12e-9)
     assert [(pin, pytest.approx(at), slew) for pin, at, slew in found["D & !CLK & QN"].edges] == [
-        ("CLK", 2e-9, 50e-12), ("D", 4e-9, 50e-12), ("CLK", 6e-9, 50e-12)]
-    assert found["!D & CLK & QN"].set_at == pytest.approx(2e-9) and found["!D & CLK & QN"].clock == 1
+        ("CLK", 2e-9, 50e-12), ("D", 4e-9, 50e-12), ("CLK", 6e-9, 50e-12), ("CLK", 8e-9, 50e-12), ("D", 10e-9, 50e-12), ("CLK", 12e-9, 50e-12)]
+    assert found["D & !CLK & QN"].start == {"D": 1, "CLK": 0}
+    assert found["!D & CLK & QN"].set_at == pytest.approx(8e-9) and found["!D & CLK & QN"].clock == 1
 
 
 def prescaler_netlist(tmp_path):
@@ -145,8 +153,7 @@ def deck_sources(text):
 
 @pytest.mark.parametrize("corner, volts", [("tt", 1.2), ("ss", 1.08)])
 def test_deck_feeds_the_supplies_and_drives_the_inputs_of_the_case(tmp_path, corner, volts):
-    case = next(case for case in holding.cases("ulsca_div23_conv", corner, corners[corner], {}, prescaler_nodes)
-                if case.state == "!CLK & MC & state 01")
+    case = next(case for case in holding.cases("ulsca_div23_conv", corner, corners[corner]) if case.state == "!CLK & MC & state 01")
     text, probes = holding.deck(case, prescaler_netlist(tmp_path), ["s1a"], {}, "data.txt")
     sources = deck_sources(text)
     assert sources["vvdd"] == ["vvdd", "vdd", "0", f"{volts:.9g}"] and sources["vvss"] == ["vvss", "vss", "0", "0"]
@@ -154,15 +161,13 @@ def test_deck_feeds_the_supplies_and_drives_the_inputs_of_the_case(tmp_path, cor
     clock = [float(word) for word in sources["vclk"][3].removeprefix("pwl(").removesuffix(")").split()]
     points = list(zip(clock[::2], clock[1::2]))
     ramp = 50e-12 / 0.6
-    assert points[0] == (0, pytest.approx(volts)) and points[1] == (pytest.approx(2e-9 - ramp / 2), pytest.approx(volts))
-    assert points[2] == (pytest.approx(2e-9 + ramp / 2), 0) and points[-1][1] == 0
+    assert points[0] == (0, 0) and points[1] == (pytest.approx(2e-9 - ramp / 2), 0)
+    assert points[2] == (pytest.approx(2e-9 + ramp / 2), pytest.approx(volts)) and points[-1][1] == 0
     mode = [float(word) for word in sources["vmc"][3].removeprefix("pwl(").removesuffix(")").split()]
-    assert mode[1::2] == [pytest.approx(volts)] * (len(mode) // 2)
-    # state 01 with MC = 1 stores 1 0: stage 2 holds the stored data and the output its complement
-    assert [line for line in text.splitlines() if line.startswith(".ic")] == [
-        ".ic v(xdut.s1a)=0", ".ic v(xdut.s2a)=0", f".ic v(xdut.q1)={volts:.9g}",
-        ".ic v(xdut.s1b)=0", f".ic v(xdut.s2b)={volts:.9g}", ".ic v(xdut.q2)=0"]
-    assert f"tran 1e-11 {2e-9 + 20e-6:.9g} 0 2e-08" in text
+    assert mode[1] == pytest.approx(volts) and mode[-1] == pytest.approx(volts)
+    # the state is reached by edges from the operating point at power-up, never set by .ic
+    assert not [line for line in text.splitlines() if line.startswith(".ic")]
+    assert f"tran 1e-11 {case.set_at + 20e-6:.9g} 0 2e-08" in text
     assert probes == ["v(xdut.s1a)", "v(out)", "i(vvdd)"]
 
 
@@ -171,6 +176,6 @@ def test_deck_feeds_the_supplies_and_drives_the_inputs_of_the_case(tmp_path, cor
 def test_run_fails_naming_the_deck_when_ngspice_fails(tmp_path, monkeypatch, fake_ngspice, stdout, stderr, code):
     fake_ngspice(stdout, stderr, code)
     monkeypatch.setattr(holding, "folder", tmp_path / "holding")
-    case = holding.cases("ulsca_div23_conv", "tt 25 C", corners["tt"], {}, prescaler_nodes)[0]
+    case = holding.cases("ulsca_div23_conv", "tt 25 C", corners["tt"])[0]
     with pytest.raises(bench.BenchError, match=rf"{tmp_path}/holding/{case.name}/deck\.sp: ngspice failed"):
         holding.run(case, prescaler_netlist(tmp_path), ["s1a"], {})
