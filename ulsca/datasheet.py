@@ -80,6 +80,7 @@ def bench_script(name):
 
 
 prescaler = bench_script("prescaler")
+holding = bench_script("holding")
 
 
 def run_stamp():
@@ -294,7 +295,10 @@ def leakage_lines(name, groups):
     lines = ["## Leakage and retention", "",
              f"The Liberty leakage of a state is VDD times the supply's mean current from {held} after the edge that set "
              "the state, while the cell holds it. A ratioed state's fighting current is part of it, since that current is "
-             "the state's static power.", "", "| state | tt | ss |", "|---|---|---|"]
+             "the state's static power. Each state is reached by clock edges from power-up, as in operation: a flip-flop's "
+             "by a rising edge at which its output switches, a prescaler's through a synchronising MC sequence and the edges "
+             "that enter the state, with MC moving only while CLK is high. Where several states of a prescaler show the same "
+             "pins, the figure is the mean of theirs.", "", "| state | tt | ss |", "|---|---|---|"]
     found = {corner: state_leakage(group) for corner, (_, group) in groups.items()}
     if set(found["tt"]) != set(found["ss"]) or not found["tt"]:
         raise DatasheetError(f"{name}: the leakage states differ between tt ({', '.join(found['tt']) or 'none'}) and ss "
@@ -311,7 +315,7 @@ def leakage_lines(name, groups):
               f"The first table gives the supply current {held} after the state was set, as the mean and the greatest over "
               "the states, and over its last nanosecond. Where the current over the last nanosecond is the lower, a node "
               "that a device in weak inversion charges is still settling, and the Liberty figure of those states lies above "
-              "their current once settled. The second gives, for each dynamic node that stands within 10 % of a rail, the least time over "
+              f"their current once settled. The second gives, for each dynamic node that stands within {holding.band * 100:g} % of a rail, the least time over "
               "the states until it leaves that band. The Liberty leakage holds only within that time, since a node that "
               "leaves its band can turn on both devices of the stage it drives.", ""]
     lines += stamped(root / "build/holding" / f"{name}.md", "python benches/holding.py") + [""]
