@@ -52,17 +52,17 @@ def cases(cell, label, corner):
             for mode in (0, 1):
                 for state in kind.reachable:
                     path = characterise.reaching_path(kind, state, clock, mode)
-                    one = characterise.trial(kind.inputs, path, [], kind.loads[0])
+                    one = characterise.trial(kind.inputs, path, [], kind.loads[0], spacing=characterise.HELD_SPACING)
                     text = f"{'' if clock else '!'}CLK & {'' if mode else '!'}MC & state {state[0]}{state[1]}"
-                    found.append(Case(cell, label, corner, text, clock, one.start, one.edges, (len(path) - 1) * characterise.STEP))
+                    found.append(Case(cell, label, corner, text, clock, one.start, one.edges, (len(path) - 1) * characterise.HELD_SPACING))
         return found
     for clock in (0, 1):
         for data in (0, 1):
             for stored in (0, 1):
                 path = characterise.switched_path(kind, stored, clock, data)
-                one = characterise.trial(kind.inputs, path, [], kind.loads[0])
+                one = characterise.trial(kind.inputs, path, [], kind.loads[0], spacing=characterise.HELD_SPACING)
                 text = f"{'' if data else '!'}D & {'' if clock else '!'}CLK & {'' if stored else '!'}QN"
-                found.append(Case(cell, label, corner, text, clock, one.start, one.edges, (len(path) - 1) * characterise.STEP))
+                found.append(Case(cell, label, corner, text, clock, one.start, one.edges, (len(path) - 1) * characterise.HELD_SPACING))
     return found
 
 

@@ -612,13 +612,14 @@ def test_leakage_tasks_reach_each_state_by_its_path_without_ic():
     drive(characterise.leakage_task(bench, {}), respond)
     states = [(data, clock, stored) for clock in (0, 1) for data in (0, 1) for stored in (0, 1)]
     paths = [characterise.switched_path(bench.kind, stored, clock, data) for data, clock, stored in states]
-    assert [one.edges for one in asked] == [characterise.trial(bench.inputs, path, [], 1e-15).edges for path in paths]
+    spacing = characterise.HELD_SPACING
+    assert [one.edges for one in asked] == [characterise.trial(bench.inputs, path, [], 1e-15, spacing=spacing).edges for path in paths]
     asked.clear()
     bench = prescaler_bench()
     drive(characterise.prescaler_leakage_task(bench, {}), respond)
     states = [(clock, mode, state) for clock in (0, 1) for mode in (0, 1) for state in CONVENTIONAL.reachable]
     assert [(one.start, one.edges) for one in asked] == [
-        (path[0], characterise.trial(bench.inputs, path, [], 1e-15).edges)
+        (path[0], characterise.trial(bench.inputs, path, [], 1e-15, spacing=spacing).edges)
         for path in (characterise.reaching_path(CONVENTIONAL, state, clock, mode) for clock, mode, state in states)]
     assert not any(one.initial for one in asked)
 
@@ -1238,13 +1239,13 @@ def test_a_constraint_far_from_its_limits_runs_no_fine_trial():
 
 @pytest.mark.parametrize("level, delay, doubtful", [
     (0.0, 60e-12, False), (0.1139, 60e-12, False), (0.1141, 60e-12, True), (1.2, 60e-12, False),
-    (0.0, 64.1e-12, False), (0.0, 64.3e-12, True), (0.0, None, True)])
+    (0.0, 65.8e-12, False), (0.0, 65.9e-12, True), (0.0, None, True)])
 def test_doubt_lies_within_a_share_of_vdd_of_the_level_bound_and_of_the_reference_of_the_push_out_bound(level, delay, doubtful):
     bench = flip_flop_bench()
     one = characterise.trial(bench.inputs, characterise.stored_path(bench, 1, 0, 1), [("CLK", 0.0, 20e-12)], 1e-15)
     one.info = {"reference": 1e-9}
     values = {"fin": level, "dn": None if delay is None else 1e-9 + delay}
-    # a low output with the bound at 0.12 V and doubt below 6 mV from it; a 60 ps reference allows 66 ps, doubt within 1.8 ps
+    # a low output with the bound at 0.12 V and doubt below 6 mV from it; a 60 ps reference allows 66 ps, doubt within 0.12 ps
     assert characterise.doubtful(bench, values, one, 0 if level < 0.6 else 1, 60e-12) == doubtful
 
 

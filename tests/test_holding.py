@@ -125,20 +125,20 @@ def test_prescaler_cases_stop_the_clock_low_and_high_in_each_mode_and_reachable_
         # held from the last edge of that path
         path = characterise.reaching_path(kind, state, clock, mode)
         assert replayed(case) == path and case.clock == clock
-        assert case.start == {"CLK": 0, "MC": 1} and case.set_at == pytest.approx((len(path) - 1) * characterise.STEP)
+        assert case.start == {"CLK": 0, "MC": 1} and case.set_at == pytest.approx((len(path) - 1) * characterise.HELD_SPACING, rel=1e-9, abs=0)
         assert max(at for _, at, _ in case.edges) == pytest.approx(case.set_at)
 
 
 def test_flip_flop_cases_are_set_when_the_last_input_moves():
     found = {case.state: case for case in holding.cases("ulsca_tspc_dff", "tt 25 C", corners["tt"])}
     assert len(found) == 8
-    # QN stores 0 with D high at the rising edge at 2 ns, D falls at 4 ns and CLK at 6 ns, QN rises to 1 at the rising
-    # edge at 8 ns, D rises at 10 ns, and CLK falls at 12 ns
-    assert found["D & !CLK & QN"].set_at == pytest.approx(12e-9)
-    assert [(pin, pytest.approx(at), slew) for pin, at, slew in found["D & !CLK & QN"].edges] == [
-        ("CLK", 2e-9, 50e-12), ("D", 4e-9, 50e-12), ("CLK", 6e-9, 50e-12), ("CLK", 8e-9, 50e-12), ("D", 10e-9, 50e-12), ("CLK", 12e-9, 50e-12)]
+    # QN stores 0 with D high at the rising edge at 1 ns, D falls at 2 ns and CLK at 3 ns, QN rises to 1 at the rising
+    # edge at 4 ns, D rises at 5 ns, and CLK falls at 6 ns
+    assert found["D & !CLK & QN"].set_at == pytest.approx(6e-9, rel=1e-9, abs=0)
+    assert [(pin, pytest.approx(at, rel=1e-9, abs=0), slew) for pin, at, slew in found["D & !CLK & QN"].edges] == [
+        ("CLK", 1e-9, 50e-12), ("D", 2e-9, 50e-12), ("CLK", 3e-9, 50e-12), ("CLK", 4e-9, 50e-12), ("D", 5e-9, 50e-12), ("CLK", 6e-9, 50e-12)]
     assert found["D & !CLK & QN"].start == {"D": 1, "CLK": 0}
-    assert found["!D & CLK & QN"].set_at == pytest.approx(8e-9) and found["!D & CLK & QN"].clock == 1
+    assert found["!D & CLK & QN"].set_at == pytest.approx(4e-9, rel=1e-9, abs=0) and found["!D & CLK & QN"].clock == 1
 
 
 def prescaler_netlist(tmp_path):
@@ -161,8 +161,8 @@ def test_deck_feeds_the_supplies_and_drives_the_inputs_of_the_case(tmp_path, cor
     clock = [float(word) for word in sources["vclk"][3].removeprefix("pwl(").removesuffix(")").split()]
     points = list(zip(clock[::2], clock[1::2]))
     ramp = 50e-12 / 0.6
-    assert points[0] == (0, 0) and points[1] == (pytest.approx(2e-9 - ramp / 2), 0)
-    assert points[2] == (pytest.approx(2e-9 + ramp / 2), pytest.approx(volts)) and points[-1][1] == 0
+    assert points[0] == (0, 0) and points[1] == (pytest.approx(characterise.HELD_SPACING - ramp / 2, rel=1e-9, abs=0), 0)
+    assert points[2] == (pytest.approx(characterise.HELD_SPACING + ramp / 2, rel=1e-9, abs=0), pytest.approx(volts)) and points[-1][1] == 0
     mode = [float(word) for word in sources["vmc"][3].removeprefix("pwl(").removesuffix(")").split()]
     assert mode[1] == pytest.approx(volts) and mode[-1] == pytest.approx(volts)
     # the state is reached by edges from the operating point at power-up, never set by .ic

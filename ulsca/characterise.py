@@ -47,9 +47,9 @@ RESOLUTION = 2e-12
 # twentieth of the watched span left a ratioed output's end level 2 mV off
 FINE_STEP = 1e-12
 # a race nearer its limits than these, as shares of VDD and of the reference delay, is run again at FINE_STEP; the
-# coarse step moved a ratioed level by 0.2 % of VDD
+# coarse step moved a ratioed level by 0.2 % of VDD and its delay by 0.06 % of the reference
 LEVEL_DOUBT = 0.005
-PUSH_OUT_DOUBT = 0.03
+PUSH_OUT_DOUBT = 0.002
 MOST_STEPS = 12
 FEWEST_TRIALS = 6
 SESSION_MINUTES = 10
@@ -59,6 +59,9 @@ SESSION_MINUTES = 10
 HELD_FROM = 1e-9
 HELD_TO = 10e-9
 HELD_OPTIONS = "klu method=gear reltol=1e-6 vntol=1e-9 abstol=1e-15 chgtol=1e-18 trtol=1"
+# a held state's path puts its vectors this far apart, half a step, since every vector of a prescaler's path from
+# power-up is run at HELD_OPTIONS
+HELD_SPACING = 1e-9
 # every source drives its pin through this resistance in a held state's run: with ideal sources the extracted
 # capacitors between pins lie across them, and at HELD_OPTIONS ngspice cut its step below delmin at the corner of an
 # edge on the way to a held state
@@ -355,12 +358,13 @@ class Trial:
         return max(0.0, self.watch - self.longest)
 
 
-def trial(inputs, path, events, load, settle=STEP):
-    """signoff's trial: the path's vectors a step apart from the operating point of the first, then the events,
-    each (pin, time after the first, slew). With no events, the last 0.5 ns of a step after the path is watched."""
-    edges = [(pin, at * STEP, QUICK) for at in range(1, len(path)) for pin in inputs if path[at][pin] != path[at - 1][pin]]
+def trial(inputs, path, events, load, settle=STEP, spacing=STEP):
+    """signoff's trial: the path's vectors spacing apart (a step, as signoff takes them) from the operating point of
+    the first, then the events, each (pin, time after the first, slew). With no events, the last 0.5 ns of a spacing
+    after the path is watched."""
+    edges = [(pin, at * spacing, QUICK) for at in range(1, len(path)) for pin in inputs if path[at][pin] != path[at - 1][pin]]
     if not events:
-        end = len(path) * STEP
+        end = len(path) * spacing
         return Trial(dict(path[0]), edges, load, end - 0.5e-9, end, [])
     longest = max(ramp(slew) for _, _, slew in events)
     watch = (len(path) if len(path) > 1 else 0.02) * STEP
@@ -1058,8 +1062,8 @@ def held_trial(bench, path, levels, nets=()):
     """The path run on to HELD_TO after its last edge, the one that set the state (or after the start, for a path of one
     vector): the supply's mean current from HELD_FROM to HELD_TO, and the levels of the output and of nets at both
     ends of that span. levels is {measure prefix: the level that net must hold}."""
-    one = trial(bench.inputs, path, [], bench.kind.loads[0])
-    edge = (len(path) - 1) * STEP
+    one = trial(bench.inputs, path, [], bench.kind.loads[0], spacing=HELD_SPACING)
+    edge = (len(path) - 1) * HELD_SPACING
     one = dataclasses.replace(one, watch=edge + HELD_FROM, end=edge + HELD_TO, options=HELD_OPTIONS, series=HELD_SERIES,
                               info={"levels": levels})
     supply = node(supply_port(bench))
