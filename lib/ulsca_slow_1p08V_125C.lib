@@ -122,7 +122,7 @@ library (ulsca_slow_1p08V_125C) {
   lu_table_template (constraint_ulsca_div23_merged) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.01, 0.1273, 1.62");
+    index_1 ("0.01, 0.03568, 0.1273, 0.4541, 1.62");
     index_2 ("0.01, 0.1273, 1.62");
   }
   lu_table_template (pulse_ulsca_div23_merged) {
@@ -141,45 +141,45 @@ library (ulsca_slow_1p08V_125C) {
   }
   cell (ulsca_tspc_dff) {
     area : 16.3296;
-    cell_leakage_power : 4173.37;
+    cell_leakage_power : 4726.5;
     leakage_power () {
       when : "!D & !CLK & !QN";
-      value : 5520.38;
+      value : 5541.88;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & !CLK & QN";
-      value : 137.722;
+      value : 142.671;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & !CLK & !QN";
-      value : 6707.53;
+      value : 8427.61;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & !CLK & QN";
-      value : 2924.62;
+      value : 2940.44;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & CLK & !QN";
-      value : 1593.75;
+      value : 2770.12;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & CLK & QN";
-      value : 9665.55;
+      value : 9679.45;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & CLK & !QN";
-      value : 1456.22;
+      value : 2294.27;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & CLK & QN";
-      value : 5381.22;
+      value : 6015.59;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -231,7 +231,7 @@ library (ulsca_slow_1p08V_125C) {
           values ( \
             "0.0828776, 0.117117, 0.290625", \
             "0.109412, 0.143914, 0.288261", \
-            "0.257812, 0.282022, 0.393677" \
+            "0.257812, 0.282022, 0.394694" \
           );
         }
       }
@@ -242,8 +242,8 @@ library (ulsca_slow_1p08V_125C) {
           index_1 ("0.01, 0.1034, 1.07");
           index_2 ("0.01, 0.1034, 1.07");
           values ( \
-            "0.0494792, 0.0308203, 0.100781", \
-            "0.0909199, 0.071957, 0.155986", \
+            "0.0494792, 0.0308203, 0.0972656", \
+            "0.0909199, 0.071957, 0.15349", \
             "0.270703, 0.243337, 0.268555" \
           );
         }
@@ -375,45 +375,45 @@ library (ulsca_slow_1p08V_125C) {
   }
   cell (ulsca_etspc_dff) {
     area : 14.5152;
-    cell_leakage_power : 1.8423e+07;
+    cell_leakage_power : 1.84219e+07;
     leakage_power () {
       when : "!D & !CLK & !QN";
-      value : 2.78306e+07;
+      value : 2.78275e+07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & !CLK & QN";
-      value : 2.78252e+07;
+      value : 2.78221e+07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & !CLK & !QN";
-      value : 1.80145e+07;
+      value : 1.80137e+07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & !CLK & QN";
-      value : 1.80115e+07;
+      value : 1.80106e+07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & CLK & !QN";
-      value : 1146.17;
+      value : 2330.6;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & CLK & QN";
-      value : 2.78304e+07;
+      value : 2.78287e+07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & CLK & !QN";
-      value : 1129.88;
+      value : 2185.89;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & CLK & QN";
-      value : 2.78696e+07;
+      value : 2.78679e+07;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -455,17 +455,17 @@ library (ulsca_slow_1p08V_125C) {
           index_2 ("0.01, 0.1192, 1.42");
           values ( \
             "0.00247396, 0.0414036, 0.420988", \
-            "0.014332, 0.0506458, 0.340026", \
-            "0.218411, 0.243014, 0.298458" \
+            "0.014332, 0.0508958, 0.340026", \
+            "0.218805, 0.243107, 0.297573" \
           );
         }
         fall_constraint (constraint_ulsca_etspc_dff) {
           index_1 ("0.01, 0.1192, 1.42");
           index_2 ("0.01, 0.1192, 1.42");
           values ( \
-            "0.128646, 0.0971393, 0.0160238", \
-            "0.184724, 0.151938, 0.132919", \
-            "0.716699, 0.68778, 0.64974" \
+            "0.128646, 0.0971393, 0.0162738", \
+            "0.184724, 0.151937, 0.134465", \
+            "0.718449, 0.68778, 0.648938" \
           );
         }
       }
@@ -477,7 +477,7 @@ library (ulsca_slow_1p08V_125C) {
           index_2 ("0.01, 0.1192, 1.42");
           values ( \
             "0.059375, 0.0238867, -0.00582682", \
-            "0.0636979, 0.0292188, 0.0602773", \
+            "0.0636979, 0.0292187, 0.0618229", \
             "0.113623, 0.0772786, -0.0208333" \
           );
         }
@@ -487,7 +487,7 @@ library (ulsca_slow_1p08V_125C) {
           values ( \
             "-0.00989583, 0.0254792, 0.365633", \
             "-0.0573281, -0.0214271, 0.265839", \
-            "-0.1413, -0.10819, -0.0664062" \
+            "-0.1413, -0.10819, -0.0661562" \
           );
         }
       }
@@ -609,45 +609,45 @@ library (ulsca_slow_1p08V_125C) {
   }
   cell (ulsca_div23_conv) {
     area : 45.36;
-    cell_leakage_power : 7938.89;
+    cell_leakage_power : 20480.6;
     leakage_power () {
       when : "!CLK & !MC & !OUT";
-      value : 10857.8;
+      value : 13162.5;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !MC & OUT";
-      value : 15094;
+      value : 25069.9;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & MC & !OUT";
-      value : 13885;
+      value : 13675.7;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & MC & OUT";
-      value : 14558.5;
+      value : 25297.8;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !MC & !OUT";
-      value : 2316.49;
+      value : 21842.9;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !MC & OUT";
-      value : 2498.17;
+      value : 25646.6;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & MC & !OUT";
-      value : 2143.92;
+      value : 16564.1;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & MC & OUT";
-      value : 2157.14;
+      value : 22585.4;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -850,45 +850,45 @@ library (ulsca_slow_1p08V_125C) {
   }
   cell (ulsca_div23_merged) {
     area : 32.6592;
-    cell_leakage_power : 6.37209e+06;
+    cell_leakage_power : 7.3e+06;
     leakage_power () {
       when : "!CLK & !MC & OUT";
-      value : 21565.2;
+      value : 20787.1;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !MC & !OUT";
-      value : 12668.8;
+      value : 12874.9;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & MC & OUT";
-      value : 15693.4;
+      value : 15065.5;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & MC & !OUT";
-      value : 13225.2;
+      value : 13345.5;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !MC & OUT";
-      value : 1470.06;
+      value : 5282.13;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !MC & !OUT";
-      value : 1758.02;
+      value : 10914.9;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & MC & OUT";
-      value : 5.09086e+07;
+      value : 5.83109e+07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & MC & !OUT";
-      value : 1758.04;
+      value : 10828.2;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -933,20 +933,24 @@ library (ulsca_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_falling;
         rise_constraint (constraint_ulsca_div23_merged) {
-          index_1 ("0.01, 0.1273, 1.62");
+          index_1 ("0.01, 0.03568, 0.1273, 0.4541, 1.62");
           index_2 ("0.01, 0.1273, 1.62");
           values ( \
             "-0.0259766, -0.0760843, -0.195955", \
+            "-0.036976, -0.0868229, -0.211607", \
             "-0.061515, -0.112036, -0.245234", \
+            "-0.0938916, -0.140965, -0.291189", \
             "-0.0275309, -0.0617373, -0.197754" \
           );
         }
         fall_constraint (constraint_ulsca_div23_merged) {
-          index_1 ("0.01, 0.1273, 1.62");
+          index_1 ("0.01, 0.03568, 0.1273, 0.4541, 1.62");
           index_2 ("0.01, 0.1273, 1.62");
           values ( \
             "-0.0259766, -0.0760843, -0.195955", \
+            "-0.036976, -0.0868229, -0.211607", \
             "-0.061515, -0.112036, -0.245234", \
+            "-0.0938916, -0.140965, -0.291189", \
             "-0.0275309, -0.0617373, -0.197754" \
           );
         }
@@ -955,20 +959,24 @@ library (ulsca_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_ulsca_div23_merged) {
-          index_1 ("0.01, 0.1273, 1.62");
+          index_1 ("0.01, 0.03568, 0.1273, 0.4541, 1.62");
           index_2 ("0.01, 0.1273, 1.62");
           values ( \
             "-0.0940104, -0.145693, -0.314176", \
+            "-0.104325, -0.156622, -0.324792", \
             "-0.134362, -0.186061, -0.353275", \
+            "-0.181077, -0.231366, -0.402118", \
             "-0.126318, -0.171493, -0.320801" \
           );
         }
         fall_constraint (constraint_ulsca_div23_merged) {
-          index_1 ("0.01, 0.1273, 1.62");
+          index_1 ("0.01, 0.03568, 0.1273, 0.4541, 1.62");
           index_2 ("0.01, 0.1273, 1.62");
           values ( \
             "-0.0940104, -0.145693, -0.314176", \
+            "-0.104325, -0.156622, -0.324792", \
             "-0.134362, -0.186061, -0.353275", \
+            "-0.181077, -0.231366, -0.402118", \
             "-0.126318, -0.171493, -0.320801" \
           );
         }

@@ -122,7 +122,7 @@ library (ulsca_typ_1p20V_25C) {
   lu_table_template (constraint_ulsca_div23_merged) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.01, 0.09721, 0.945");
+    index_1 ("0.01, 0.03118, 0.09721, 0.3031, 0.945");
     index_2 ("0.01, 0.09721, 0.945");
   }
   lu_table_template (pulse_ulsca_div23_merged) {
@@ -141,45 +141,45 @@ library (ulsca_typ_1p20V_25C) {
   }
   cell (ulsca_tspc_dff) {
     area : 16.3296;
-    cell_leakage_power : 3788.1;
+    cell_leakage_power : 4130.84;
     leakage_power () {
       when : "!D & !CLK & !QN";
-      value : 4776.15;
+      value : 4800.74;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & !CLK & QN";
-      value : 2077.57;
+      value : 1996.24;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & !CLK & !QN";
-      value : 5321.59;
+      value : 6786.54;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & !CLK & QN";
-      value : 3682.42;
+      value : 3623.79;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & CLK & !QN";
-      value : 345.743;
+      value : 978.644;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & CLK & QN";
-      value : 8468.09;
+      value : 8438.23;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & CLK & !QN";
-      value : 254.423;
+      value : 680.898;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & CLK & QN";
-      value : 5378.82;
+      value : 5741.68;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -242,8 +242,8 @@ library (ulsca_typ_1p20V_25C) {
           index_1 ("0.01, 0.08173, 0.668");
           index_2 ("0.01, 0.08173, 0.668");
           values ( \
-            "0.0296875, 0.0205867, 0.0675781", \
-            "0.0573485, 0.0494152, 0.108372", \
+            "0.0296875, 0.0205867, 0.0658887", \
+            "0.0575985, 0.0494152, 0.108372", \
             "0.152051, 0.135465, 0.155964" \
           );
         }
@@ -375,45 +375,45 @@ library (ulsca_typ_1p20V_25C) {
   }
   cell (ulsca_etspc_dff) {
     area : 14.5152;
-    cell_leakage_power : 3.89055e+07;
+    cell_leakage_power : 3.8901e+07;
     leakage_power () {
       when : "!D & !CLK & !QN";
-      value : 6.01007e+07;
+      value : 6.00904e+07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & !CLK & QN";
-      value : 6.00967e+07;
+      value : 6.00863e+07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & !CLK & !QN";
-      value : 3.53801e+07;
+      value : 3.53777e+07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & !CLK & QN";
-      value : 3.53787e+07;
+      value : 3.53762e+07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & CLK & !QN";
-      value : 222.972;
+      value : 829.562;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D & CLK & QN";
-      value : 6.01006e+07;
+      value : 6.00949e+07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & CLK & !QN";
-      value : 202.929;
+      value : 721.194;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D & CLK & QN";
-      value : 6.01867e+07;
+      value : 6.01811e+07;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -456,7 +456,7 @@ library (ulsca_typ_1p20V_25C) {
           values ( \
             "0.0061849, 0.0294095, 0.172324", \
             "0.0132343, 0.0340794, 0.130046", \
-            "0.0957148, 0.107922, 0.106276" \
+            "0.0964727, 0.107341, 0.109036" \
           );
         }
         fall_constraint (constraint_ulsca_etspc_dff) {
@@ -465,7 +465,7 @@ library (ulsca_typ_1p20V_25C) {
           values ( \
             "0.0804036, 0.0647009, 0.0489941", \
             "0.117638, 0.102238, 0.108372", \
-            "0.386885, 0.372077, 0.386458" \
+            "0.386885, 0.372077, 0.385828" \
           );
         }
       }
@@ -609,45 +609,45 @@ library (ulsca_typ_1p20V_25C) {
   }
   cell (ulsca_div23_conv) {
     area : 45.36;
-    cell_leakage_power : 6143.17;
+    cell_leakage_power : 17570.9;
     leakage_power () {
       when : "!CLK & !MC & !OUT";
-      value : 9927.16;
+      value : 12072.4;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !MC & OUT";
-      value : 12646.5;
+      value : 21683.7;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & MC & !OUT";
-      value : 12558.6;
+      value : 12606.9;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & MC & OUT";
-      value : 12600.4;
+      value : 22432.8;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !MC & !OUT";
-      value : 398.628;
+      value : 17477.8;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !MC & OUT";
-      value : 339.58;
+      value : 21788.1;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & MC & !OUT";
-      value : 364.031;
+      value : 12921.1;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & MC & OUT";
-      value : 310.544;
+      value : 19584.1;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -850,45 +850,45 @@ library (ulsca_typ_1p20V_25C) {
   }
   cell (ulsca_div23_merged) {
     area : 32.6592;
-    cell_leakage_power : 1.26569e+07;
+    cell_leakage_power : 1.46035e+07;
     leakage_power () {
       when : "!CLK & !MC & OUT";
-      value : 18983;
+      value : 18131.9;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !MC & !OUT";
-      value : 10782;
+      value : 10956.6;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & MC & OUT";
-      value : 13093;
+      value : 12460.7;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & MC & !OUT";
-      value : 11047.3;
+      value : 11105.9;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !MC & OUT";
-      value : 233.007;
+      value : 4323.07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !MC & !OUT";
-      value : 278.257;
+      value : 9065.82;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & MC & OUT";
-      value : 1.012e+08;
+      value : 1.16753e+08;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & MC & !OUT";
-      value : 278.254;
+      value : 8975.73;
       related_pg_pin : VDD;
     }
     pg_pin (VDD) {
@@ -933,20 +933,24 @@ library (ulsca_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_falling;
         rise_constraint (constraint_ulsca_div23_merged) {
-          index_1 ("0.01, 0.09721, 0.945");
+          index_1 ("0.01, 0.03118, 0.09721, 0.3031, 0.945");
           index_2 ("0.01, 0.09721, 0.945");
           values ( \
             "-0.0185547, -0.0517094, -0.103805", \
+            "-0.0261185, -0.058823, -0.114176", \
             "-0.0395425, -0.0739949, -0.133511", \
+            "-0.0525859, -0.0829114, -0.151806", \
             "0.0021403, -0.0216813, -0.0714111" \
           );
         }
         fall_constraint (constraint_ulsca_div23_merged) {
-          index_1 ("0.01, 0.09721, 0.945");
+          index_1 ("0.01, 0.03118, 0.09721, 0.3031, 0.945");
           index_2 ("0.01, 0.09721, 0.945");
           values ( \
             "-0.0185547, -0.0517094, -0.103805", \
+            "-0.0261185, -0.058823, -0.114176", \
             "-0.0395425, -0.0739949, -0.133511", \
+            "-0.0525859, -0.0829114, -0.151806", \
             "0.0021403, -0.0216813, -0.0714111" \
           );
         }
@@ -955,20 +959,24 @@ library (ulsca_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_ulsca_div23_merged) {
-          index_1 ("0.01, 0.09721, 0.945");
+          index_1 ("0.01, 0.03118, 0.09721, 0.3031, 0.945");
           index_2 ("0.01, 0.09721, 0.945");
           values ( \
             "-0.058138, -0.0927728, -0.163733", \
+            "-0.0652962, -0.100158, -0.171807", \
             "-0.0836476, -0.117309, -0.190567", \
+            "-0.104076, -0.137361, -0.212005", \
             "-0.0609985, -0.0901486, -0.146484" \
           );
         }
         fall_constraint (constraint_ulsca_div23_merged) {
-          index_1 ("0.01, 0.09721, 0.945");
+          index_1 ("0.01, 0.03118, 0.09721, 0.3031, 0.945");
           index_2 ("0.01, 0.09721, 0.945");
           values ( \
             "-0.058138, -0.0927728, -0.163733", \
+            "-0.0652962, -0.100158, -0.171807", \
             "-0.0836476, -0.117309, -0.190567", \
+            "-0.104076, -0.137361, -0.212005", \
             "-0.0609985, -0.0901486, -0.146484" \
           );
         }
