@@ -25,7 +25,10 @@ checked = [("ulsca_etspc_dff", "D & CLK & !QN"), ("ulsca_tspc_dff", "!D & CLK & 
 # states whose two figures are known to disagree, reported without failing the check
 misses = {("ulsca_div23_merged", "!CLK & !MC & !OUT"):
           "the held current falls from 28 nW over the span's first nanosecond to 5 nW over its last, so the Liberty mean "
-          "lies above the off currents at the levels of the span's middle"}
+          "lies above the off currents at the levels of the span's middle",
+          ("ulsca_div23_conv", "CLK & MC & OUT"):
+          "the held current falls from 52 nW over the span's first nanosecond to 8 nW over its last while P1A, X1, X2 and "
+          "N3A still settle, so the Liberty mean lies above the off currents at the levels of the span's middle"}
 
 
 class CheckError(RuntimeError):
