@@ -75,8 +75,13 @@ def deck(case, netlist, nodes, spice, data):
     probes = [f"v(xdut.{net})" for net in nodes] + [f"v({names[kind.output]})", f"i(v{names['VDD']})"]
     lines = [f"* {case.cell} {case.state} held at {case.label}", *characterise.header(corner, spice), f'.include "{netlist}"',
              f"xdut {' '.join(names[port] for port in ports)} {case.cell}"]
-    lines += [f"v{names[port]} {names[port]} 0 {volts:.9g}" for port, volts in supplies.items()]
-    lines += [f"v{names[pin]} {names[pin]} 0 pwl({characterise.pwl(case.start[pin], case.edges, pin, vdd)})" for pin in kind.inputs]
+    sources = {port: f"{volts:.9g}" for port, volts in supplies.items()}
+    sources |= {pin: f"pwl({characterise.pwl(case.start[pin], case.edges, pin, vdd)})" for pin in kind.inputs}
+    # every source drives its pin through the characteriser's held series resistance, as in its leakage runs, since
+    # at the held tolerances an input edge across the extracted pin capacitors cut ngspice's step below delmin
+    for port, value in sources.items():
+        lines += [f"v{names[port]} {names[port]}_source 0 {value}",
+                  f"r{names[port]} {names[port]}_source {names[port]} {characterise.HELD_SERIES:g}"]
     lines += [f"cload {names[kind.output]} 0 {kind.loads[0]:.9g}"]
     lines += [f".option noinit {characterise.HELD_OPTIONS}", ".control", "set wr_singlescale", "set wr_vecnames",
               f"save {' '.join(probes)}",

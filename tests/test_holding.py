@@ -148,7 +148,7 @@ def prescaler_netlist(tmp_path):
 
 
 def deck_sources(text):
-    return {words[0]: words for words in (line.split(maxsplit=3) for line in text.splitlines()) if words[0].startswith(("v", "c"))}
+    return {words[0]: words for words in (line.split(maxsplit=3) for line in text.splitlines()) if words[0].startswith(("v", "c", "r"))}
 
 
 @pytest.mark.parametrize("corner, volts", [("tt", 1.2), ("ss", 1.08)])
@@ -156,8 +156,10 @@ def test_deck_feeds_the_supplies_and_drives_the_inputs_of_the_case(tmp_path, cor
     case = next(case for case in holding.cases("ulsca_div23_conv", corner, corners[corner]) if case.state == "!CLK & MC & state 01")
     text, probes = holding.deck(case, prescaler_netlist(tmp_path), ["s1a"], {}, "data.txt")
     sources = deck_sources(text)
-    assert sources["vvdd"] == ["vvdd", "vdd", "0", f"{volts:.9g}"] and sources["vvss"] == ["vvss", "vss", "0", "0"]
-    assert sources["vmc"][:3] == ["vmc", "mc", "0"] and sources["cload"] == ["cload", "out", "0", "1e-15"]
+    assert sources["vvdd"] == ["vvdd", "vdd_source", "0", f"{volts:.9g}"] and sources["vvss"] == ["vvss", "vss_source", "0", "0"]
+    assert sources["rvdd"] == ["rvdd", "vdd_source", "vdd", f"{characterise.HELD_SERIES:g}"]
+    assert sources["rclk"] == ["rclk", "clk_source", "clk", f"{characterise.HELD_SERIES:g}"]
+    assert sources["vmc"][:3] == ["vmc", "mc_source", "0"] and sources["cload"] == ["cload", "out", "0", "1e-15"]
     clock = [float(word) for word in sources["vclk"][3].removeprefix("pwl(").removesuffix(")").split()]
     points = list(zip(clock[::2], clock[1::2]))
     ramp = 50e-12 / 0.6
