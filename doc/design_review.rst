@@ -31,7 +31,9 @@ Findings of the design review
        PMOS of flip-flop 1 in every second clock-high phase. At constant
        widths the review put S3 near 0.46 V at tt and found that
        divide-by-2 power roughly doubles. The mode bench of the extracted
-       cell gives @S3@.
+       cell gives 587.5 mV at tt and 598.1 mV at ss at 70 % of the clock
+       period (``python -m ulsca.contention_check`` in ``make check`` at
+       ``1d01d68``).
      - high
      - ``ulsca_div23_merged`` keeps the contention as a stated property.
        ``ulsca_div23_balanced`` sizes the NMOS to hold S3 below 20 % of VDD
@@ -152,7 +154,8 @@ Findings of the design review
        CI.
      - ``.ci/run``, which prints each stage's wall time and the core count,
        and the bench time table of ``python -m ulsca.bench_times`` in
-       ``make check``. @R9@
+       ``make check``. In ``make check`` at ``1d01d68`` the benches took
+       29.74 core-minutes, inside their budget of 50.
    * - R10
      - The review found that 7 by 7 tables, 3 by 3 constraints and
        prescaler states reached by clocking cost 191 core-minutes.
@@ -162,7 +165,12 @@ Findings of the design review
        later became tables under C3, the merged cell's window tables take
        5 clock slews, and leakage states are set by clock edges under M1.
      - The characteriser (``ulsca/characterise.py``) and the
-       characterisation stage time printed by ``.ci/run``. @R10@
+       characterisation stage time printed by ``.ci/run``. ``make lib``
+       at ``c6e12f6`` took 3038 core-seconds (50.6 core-minutes) for the
+       four cells at both corners, over the budget of 20. The leakage states
+       reached by clock edges at the held tolerances and the fine-step
+       confirmations of the flip-flops' constraints account for most of the
+       rise from 837 s on 2 cores in CI at ``8f6cbc6``.
    * - R11
      - The review estimated that the datasheet comparison fault, a full
        fmax bisection that signoff runs twice in series, takes 7 to 10
