@@ -61,64 +61,65 @@ Delays are at the middle point of the tables (input slew and load), constraints 
 | CLK to OUT fall delay (ns) | 0.1613 | 0.2551 |
 | MC setup, worst over the slews (ns) | 0.3754 | 0.6316 |
 | MC hold, worst over the slews (ns) | 0.06791 | 0.1297 |
-| cell leakage, mean of the states | 6.14 nW | 7.94 nW |
+| cell leakage, mean of the states | 17.6 nW | 20.5 nW |
 
 ## Leakage and retention
 
-The Liberty leakage of a state is VDD times the supply's mean current from 1 to 10 ns after the edge that set the state, while the cell holds it. A ratioed state's fighting current is part of it, since that current is the state's static power.
+The Liberty leakage of a state is VDD times the supply's mean current from 1 to 10 ns after the edge that set the state, while the cell holds it. A ratioed state's fighting current is part of it, since that current is the state's static power. Each state is reached by clock edges from power-up, as in operation: a flip-flop's by a rising edge at which its output switches, a prescaler's through a synchronising MC sequence and the edges that enter the state, with MC moving only while CLK is high. Where several states of a prescaler show the same pins, the figure is the mean of theirs.
 
 | state | tt | ss |
 |---|---|---|
-| !CLK & !MC & !OUT | 9.93 nW | 10.9 nW |
-| !CLK & !MC & OUT | 12.6 nW | 15.1 nW |
-| !CLK & MC & !OUT | 12.6 nW | 13.9 nW |
-| !CLK & MC & OUT | 12.6 nW | 14.6 nW |
-| CLK & !MC & !OUT | 399 pW | 2.32 nW |
-| CLK & !MC & OUT | 340 pW | 2.5 nW |
-| CLK & MC & !OUT | 364 pW | 2.14 nW |
-| CLK & MC & OUT | 311 pW | 2.16 nW |
+| !CLK & !MC & !OUT | 12.1 nW | 13.2 nW |
+| !CLK & !MC & OUT | 21.7 nW | 25.1 nW |
+| !CLK & MC & !OUT | 12.6 nW | 13.7 nW |
+| !CLK & MC & OUT | 22.4 nW | 25.3 nW |
+| CLK & !MC & !OUT | 17.5 nW | 21.8 nW |
+| CLK & !MC & OUT | 21.8 nW | 25.6 nW |
+| CLK & MC & !OUT | 12.9 nW | 16.6 nW |
+| CLK & MC & OUT | 19.6 nW | 22.6 nW |
 
 The holding bench (`python benches/holding.py`) sets each state as the characteriser does and stops the clock. The first table gives the supply current 1 to 10 ns after the state was set, as the mean and the greatest over the states, and over its last nanosecond. Where the current over the last nanosecond is the lower, a node that a device in weak inversion charges is still settling, and the Liberty figure of those states lies above their current once settled. The second gives, for each dynamic node that stands within 10 % of a rail, the least time over the states until it leaves that band. The Liberty leakage holds only within that time, since a node that leaves its band can turn on both devices of the stage it drives.
 
 | condition | clock stopped low, 1 to 10 ns, mean (greatest) | 9 to 10 ns, mean | clock stopped high, 1 to 10 ns, mean (greatest) | 9 to 10 ns, mean |
 |---|---|---|---|---|
-| tt 25 C | 9.71 nA (10.5 nA) | 4.11 nA | 302 pA (358 pA) | 302 pA |
-| tt 125 C | 15.4 nA (18.9 nA) | 9.01 nA | 13.7 nA (15.7 nA) | 13.8 nA |
-| ss 125 C | 12.2 nA (13.9 nA) | 5.14 nA | 2.1 nA (2.31 nA) | 2.1 nA |
+| tt 25 C | 12.9 nA (18.6 nA) | 5.57 nA | 14.1 nA (18.7 nA) | 6.82 nA |
+| tt 125 C | 18.5 nA (26.4 nA) | 10.2 nA | 55.5 nA (112 nA) | 45.2 nA |
+| ss 125 C | 16 nA (23.3 nA) | 6.83 nA | 19.2 nA (24.6 nA) | 10.1 nA |
 
 | node | tt 25 C, least time (state) | tt 125 C, least time (state) | ss 125 C, least time (state) |
 |---|---|---|---|
-| OUT | 18.2 us (CLK & !MC & state 01) | 330 ns (CLK & !MC & state 01) | 2.15 us (CLK & !MC & state 01) |
-| D2 | 18.2 us (CLK & !MC & state 01) | 331 ns (CLK & MC & state 01) | 2.16 us (CLK & MC & state 01) |
-| N1 | 18.5 us (CLK & !MC & state 10) | 336 ns (CLK & !MC & state 10) | 2.19 us (CLK & !MC & state 10) |
-| N2A | beyond 20 us | 1.79 us (!CLK & !MC & state 01) | 10.1 us (!CLK & !MC & state 01) |
+| OUT | beyond 20 us | 420 ns (CLK & !MC & state 01) | 2.77 us (CLK & !MC & state 01) |
+| D2 | beyond 20 us | 390 ns (CLK & !MC & state 10) | 2.61 us (CLK & !MC & state 10) |
+| N1 | beyond 20 us | 387 ns (CLK & !MC & state 10) | 2.6 us (CLK & !MC & state 10) |
+| N2A | beyond 20 us | 1.79 us (!CLK & MC & state 01) | 10.2 us (!CLK & MC & state 01) |
 | N2B | beyond 20 us | beyond 20 us | beyond 20 us |
-| N3A | 17.1 us (CLK & !MC & state 10) | 310 ns (CLK & !MC & state 10) | 2.04 us (CLK & MC & state 10) |
-| N3B | 16.9 us (CLK & MC & state 01) | 306 ns (CLK & MC & state 01) | 2.02 us (CLK & MC & state 01) |
-| P1A | 18.2 us (CLK & !MC & state 01) | 331 ns (CLK & !MC & state 01) | 2.15 us (CLK & !MC & state 01) |
-| P1B | beyond 20 us | 718 ns (CLK & MC & state 01) | 4.45 us (CLK & MC & state 01) |
-| Q1 | 13.4 us (!CLK & !MC & state 10) | 279 ns (!CLK & !MC & state 10) | 1.76 us (!CLK & !MC & state 10) |
-| Q2 | 13.2 us (!CLK & MC & state 01) | 276 ns (!CLK & MC & state 01) | 1.74 us (!CLK & !MC & state 01) |
-| S1A | 12.9 us (CLK & !MC & state 10) | 165 ns (CLK & !MC & state 10) | 911 ns (CLK & !MC & state 10) |
-| S1B | 12.6 us (CLK & !MC & state 01) | 161 ns (CLK & MC & state 01) | 890 ns (CLK & !MC & state 01) |
-| S2A | 8.2 us (CLK & MC & state 10) | 158 ns (CLK & MC & state 10) | 1.1 us (CLK & !MC & state 10) |
-| S2B | 8.09 us (CLK & MC & state 01) | 156 ns (CLK & MC & state 01) | 1.08 us (CLK & !MC & state 01) |
-| X1 | 18.5 us (CLK & !MC & state 10) | 337 ns (CLK & !MC & state 10) | 2.19 us (CLK & !MC & state 10) |
-| X2 | beyond 20 us | 1.9 us (CLK & !MC & state 00) | 10.6 us (CLK & !MC & state 00) |
+| N3A | 19.9 us (CLK & MC & state 10) | 359 ns (CLK & MC & state 10) | 2.44 us (CLK & MC & state 10) |
+| N3B | beyond 20 us | 395 ns (CLK & !MC & state 01) | 2.63 us (CLK & !MC & state 01) |
+| P1A | beyond 20 us | 420 ns (CLK & !MC & state 01) | 2.77 us (CLK & !MC & state 01) |
+| P1B | beyond 20 us | 808 ns (CLK & !MC & state 01) | 5.06 us (CLK & !MC & state 01) |
+| Q1 | 12.8 us (!CLK & !MC & state 10) | 265 ns (!CLK & !MC & state 10) | 1.69 us (!CLK & !MC & state 10) |
+| Q2 | 13.4 us (!CLK & MC & state 01) | 280 ns (!CLK & MC & state 01) | 1.77 us (!CLK & MC & state 01) |
+| S1A | 16.9 us (CLK & MC & state 10) | 242 ns (CLK & MC & state 10) | 1.46 us (CLK & MC & state 10) |
+| S1B | 18 us (CLK & !MC & state 01) | 248 ns (CLK & !MC & state 01) | 1.49 us (CLK & !MC & state 01) |
+| S2A | 11.5 us (CLK & MC & state 01) | 207 ns (CLK & MC & state 01) | 1.46 us (CLK & MC & state 01) |
+| S2B | 13.3 us (CLK & !MC & state 01) | 248 ns (CLK & !MC & state 01) | 1.72 us (CLK & !MC & state 01) |
+| X1 | beyond 20 us | 388 ns (CLK & !MC & state 10) | 2.6 us (CLK & !MC & state 10) |
+| X2 | beyond 20 us | 2.02 us (CLK & MC & state 00) | 11.4 us (CLK & MC & state 00) |
 
-Run by `python benches/holding.py` at commit 6502ed6.
+Run by `python benches/holding.py` at commit 8c31951.
 
 The second method (`python -m ulsca.leakage_check` in `make check`) adds the off currents of the devices that the supply feeds in one state, each from a single-device run at the levels that the held state's nets stand at.
 
 ```
 ulsca_div23_conv, CLK & MC & OUT, at tt (1.2 V, 25 C): off devices fed by the supply, at the levels of the held state
-  MP13 sg13_lv_pmos W 1.0u L 0.13u, gate CLK 1.200 V, source VDD 1.200 V, drain S2A 0.000 V: 41.18 pA
-  MN15 sg13_lv_nmos W 0.6u L 0.13u, gate S2A 0.000 V, drain N3A 1.031 V, source VSS 0.000 V: 10.93 pA
-  MP41 sg13_lv_pmos W 1.0u L 0.13u, gate OUT 1.200 V, source VDD 1.200 V, drain X2 0.189 V: 34.46 pA
-  MP22 sg13_lv_pmos W 1.0u L 0.13u, gate CLK 1.200 V, source P1B 1.200 V, drain S1B 0.000 V: 41.18 pA
-  MP24 sg13_lv_pmos W 1.0u L 0.13u, gate S2B 1.200 V, source VDD 1.200 V, drain Q2 0.000 V: 41.21 pA
+  MP13 sg13_lv_pmos W 1.0u L 0.13u, gate CLK 1.200 V, source VDD 1.200 V, drain S2A -0.016 V: 41.83 pA
+  MN15 sg13_lv_nmos W 0.6u L 0.13u, gate S2A -0.016 V, drain N3A 0.861 V, source VSS 0.000 V: 6.251 pA
+  MP41 sg13_lv_pmos W 1.0u L 0.13u, gate OUT 1.200 V, source VDD 1.200 V, drain X2 0.348 V: 29.72 pA
+  MP22 sg13_lv_pmos W 1.0u L 0.13u, gate CLK 1.200 V, source P1B 1.200 V, drain S1B -0.122 V: 46.59 pA
+  MP24 sg13_lv_pmos W 1.0u L 0.13u, gate S2B 1.258 V, source VDD 1.200 V, drain Q2 0.000 V: 9.698 pA
   MN51 sg13_lv_nmos W 0.6u L 0.13u, gate Q2 0.000 V, drain OUT 1.200 V, source VSS 0.000 V: 12.4 pA
-  VDD times their sum: 217.6 pW; Liberty: 310.5 pW; ratio 1.427, inside 0.667 to 1.5
+  VDD times their sum: 175.8 pW; Liberty: 1.958e+04 pW; ratio 111.415, outside 0.667 to 1.5
+  a listed miss, which does not fail the check: the held current falls from 52 nW over the span's first nanosecond to 8 nW over its last while P1A, X1, X2 and N3A still settle, so the Liberty mean lies above the off currents at the levels of the span's middle
 ```
 
 ## Bench figures
@@ -214,4 +215,4 @@ The methods agree.
 
 ## Run
 
-Generated by `python -m ulsca.datasheet ulsca_div23_conv` from lib/ (written by `make lib`) and build/signoff/ulsca/spec/values.csv, written by `make check` at commit 6502ed6.
+Generated by `python -m ulsca.datasheet ulsca_div23_conv` from lib/ (written by `make lib`) and build/signoff/ulsca/spec/values.csv, written by `make check` at commit 1d01d68.

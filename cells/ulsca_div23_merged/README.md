@@ -1,6 +1,6 @@
 # ulsca_div23_merged
 
-A 2/3 prescaler of two TSPC flip-flops in which the first NOR is merged into flip-flop 1 and the second into stage 1 of flip-flop 2, at the constant widths of the conventional cell (every NMOS 0.6 um, every PMOS 1.0 um). An NMOS with its gate on MC pulls flip-flop 1's output S3 low, so S3 = Q1 and not MC, flip-flop 2 samples NOR(S3, Q2), and D1 = OUT = not Q2. MC = 1 divides CLK by 2 and MC = 0 by 3. The cell has 23 devices where the conventional cell has 31. In divide-by-2 the MC NMOS fights flip-flop 1's stage-3 pull-up in every second clock-high phase, so S3 is a ratioed low there and the cell draws a static current while it lasts. The Liberty statetable uses the data the flip-flops stored (S3 = not IQ1 while MC = 0, Q2 = not IQ2, OUT = IQ2).
+A 2/3 prescaler of two TSPC flip-flops in which the first NOR is merged into flip-flop 1 and the second into stage 1 of flip-flop 2, at the constant widths of the conventional cell (every NMOS 0.6 um, every PMOS 1.0 um). An NMOS with its gate on MC pulls flip-flop 1's output S3 low, so S3 = Q1 and not MC, flip-flop 2 samples NOR(S3, Q2), and D1 = OUT = not Q2. MC = 1 divides CLK by 2 and MC = 0 by 3. The cell has 23 devices where the conventional cell has 28. In divide-by-2 the MC NMOS fights flip-flop 1's stage-3 pull-up in every second clock-high phase, so S3 is a ratioed low there and the cell draws a static current while it lasts. The Liberty statetable uses the data the flip-flops stored (S3 = not IQ1 while MC = 0, Q2 = not IQ2, OUT = IQ2).
 
 ## Ports
 
@@ -56,49 +56,49 @@ Delays are at the middle point of the tables (input slew and load), constraints 
 | CLK to OUT fall delay (ns) | 0.1674 | 0.2649 |
 | MC setup before the CLK fall, worst over the slews (ns) | 0.00214 | -0.02598 |
 | MC hold, worst over the slews (ns) | -0.05814 | -0.09401 |
-| cell leakage, mean of the states | 12.7 uW | 6.37 uW |
+| cell leakage, mean of the states | 14.6 uW | 7.3 uW |
 
 ## Leakage and retention
 
-The Liberty leakage of a state is VDD times the supply's mean current from 1 to 10 ns after the edge that set the state, while the cell holds it. A ratioed state's fighting current is part of it, since that current is the state's static power.
+The Liberty leakage of a state is VDD times the supply's mean current from 1 to 10 ns after the edge that set the state, while the cell holds it. A ratioed state's fighting current is part of it, since that current is the state's static power. Each state is reached by clock edges from power-up, as in operation: a flip-flop's by a rising edge at which its output switches, a prescaler's through a synchronising MC sequence and the edges that enter the state, with MC moving only while CLK is high. Where several states of a prescaler show the same pins, the figure is the mean of theirs.
 
 | state | tt | ss |
 |---|---|---|
-| !CLK & !MC & OUT | 19 nW | 21.6 nW |
-| !CLK & !MC & !OUT | 10.8 nW | 12.7 nW |
-| !CLK & MC & OUT | 13.1 nW | 15.7 nW |
-| !CLK & MC & !OUT | 11 nW | 13.2 nW |
-| CLK & !MC & OUT | 233 pW | 1.47 nW |
-| CLK & !MC & !OUT | 278 pW | 1.76 nW |
-| CLK & MC & OUT | 101 uW | 50.9 uW |
-| CLK & MC & !OUT | 278 pW | 1.76 nW |
+| !CLK & !MC & OUT | 18.1 nW | 20.8 nW |
+| !CLK & !MC & !OUT | 11 nW | 12.9 nW |
+| !CLK & MC & OUT | 12.5 nW | 15.1 nW |
+| !CLK & MC & !OUT | 11.1 nW | 13.3 nW |
+| CLK & !MC & OUT | 4.32 nW | 5.28 nW |
+| CLK & !MC & !OUT | 9.07 nW | 10.9 nW |
+| CLK & MC & OUT | 117 uW | 58.3 uW |
+| CLK & MC & !OUT | 8.98 nW | 10.8 nW |
 
 The holding bench (`python benches/holding.py`) sets each state as the characteriser does and stops the clock. The first table gives the supply current 1 to 10 ns after the state was set, as the mean and the greatest over the states, and over its last nanosecond. Where the current over the last nanosecond is the lower, a node that a device in weak inversion charges is still settling, and the Liberty figure of those states lies above their current once settled. The second gives, for each dynamic node that stands within 10 % of a rail, the least time over the states until it leaves that band. The Liberty leakage holds only within that time, since a node that leaves its band can turn on both devices of the stage it drives.
 
 | condition | clock stopped low, 1 to 10 ns, mean (greatest) | 9 to 10 ns, mean | clock stopped high, 1 to 10 ns, mean (greatest) | 9 to 10 ns, mean |
 |---|---|---|---|---|
-| tt 25 C | 11.8 nA (20.3 nA) | 5.14 nA | 28.1 uA (169 uA) | 28.1 uA |
-| tt 125 C | 21 nA (23.2 nA) | 12 nA | 26.4 uA (159 uA) | 26.4 uA |
-| ss 125 C | 15.5 nA (25.5 nA) | 6.9 nA | 15.7 uA (94.3 uA) | 15.7 uA |
+| tt 25 C | 11.5 nA (20.3 nA) | 5.08 nA | 32.4 uA (195 uA) | 32.4 uA |
+| tt 125 C | 20.7 nA (23.3 nA) | 12.1 nA | 29.7 uA (178 uA) | 29.6 uA |
+| ss 125 C | 15.1 nA (25.4 nA) | 6.83 nA | 18 uA (108 uA) | 18 uA |
 
 | node | tt 25 C, least time (state) | tt 125 C, least time (state) | ss 125 C, least time (state) |
 |---|---|---|---|
-| OUT | beyond 20 us | 1.68 us (CLK & !MC & state 10) | 9.35 us (CLK & !MC & state 10) |
+| OUT | beyond 20 us | 1.72 us (CLK & !MC & state 10) | 9.69 us (CLK & !MC & state 10) |
 | N2A | beyond 20 us | 2.93 us (!CLK & !MC & state 01) | 16.8 us (!CLK & !MC & state 01) |
 | N2B | beyond 20 us | beyond 20 us | beyond 20 us |
-| N3A | 17.1 us (CLK & !MC & state 10) | 310 ns (CLK & !MC & state 10) | 2.04 us (CLK & !MC & state 10) |
-| N3B | 17.3 us (CLK & MC & state 11) | 322 ns (CLK & MC & state 11) | 2.09 us (CLK & MC & state 11) |
+| N3A | beyond 20 us | 392 ns (CLK & !MC & state 10) | 2.63 us (CLK & !MC & state 10) |
+| N3B | beyond 20 us | 401 ns (CLK & MC & state 11) | 2.66 us (CLK & MC & state 11) |
 | P1A | beyond 20 us | beyond 20 us | beyond 20 us |
-| P1B | beyond 20 us | 1.7 us (CLK & !MC & state 10) | 9.39 us (CLK & !MC & state 10) |
-| P2B | beyond 20 us | 1.42 us (!CLK & !MC & state 11) | 8.62 us (!CLK & !MC & state 11) |
-| Q2 | 12.1 us (!CLK & !MC & state 11) | 306 ns (!CLK & !MC & state 11) | 1.93 us (!CLK & !MC & state 11) |
-| S1A | 12.8 us (CLK & !MC & state 10) | 164 ns (CLK & !MC & state 10) | 909 ns (CLK & MC & state 10) |
-| S1B | 15.1 us (CLK & MC & state 11) | 195 ns (CLK & MC & state 11) | 1.02 us (CLK & MC & state 11) |
-| S2A | 7.25 us (CLK & MC & state 01) | 111 ns (CLK & MC & state 01) | 793 ns (CLK & MC & state 01) |
-| S2B | 8.15 us (CLK & MC & state 11) | 160 ns (CLK & !MC & state 11) | 1.11 us (CLK & MC & state 11) |
-| S3 | 8.41 us (!CLK & !MC & state 11) | 180 ns (!CLK & !MC & state 11) | 1.17 us (!CLK & !MC & state 11) |
+| P1B | beyond 20 us | 1.74 us (CLK & !MC & state 10) | 9.6 us (!CLK & !MC & state 11) |
+| P2B | beyond 20 us | 1.41 us (!CLK & !MC & state 11) | 8.53 us (!CLK & !MC & state 11) |
+| Q2 | 12 us (!CLK & !MC & state 11) | 303 ns (!CLK & !MC & state 11) | 1.92 us (!CLK & !MC & state 11) |
+| S1A | 17.6 us (CLK & !MC & state 10) | 250 ns (CLK & !MC & state 10) | 1.51 us (CLK & !MC & state 10) |
+| S1B | 19.7 us (CLK & MC & state 11) | 272 ns (CLK & MC & state 11) | 1.57 us (CLK & MC & state 11) |
+| S2A | 12.5 us (CLK & !MC & state 10) | 235 ns (CLK & !MC & state 10) | 1.68 us (CLK & !MC & state 10) |
+| S2B | 11.8 us (CLK & !MC & state 10) | 232 ns (CLK & !MC & state 10) | 1.5 us (CLK & !MC & state 10) |
+| S3 | 7.36 us (!CLK & !MC & state 11) | 159 ns (!CLK & !MC & state 11) | 1.06 us (!CLK & !MC & state 11) |
 
-Run by `python benches/holding.py` at commit 6502ed6.
+Run by `python benches/holding.py` at commit 8c31951.
 
 The second method (`python -m ulsca.leakage_check` in `make check`) adds the off currents of the devices that the supply feeds in one state, each from a single-device run at the levels that the held state's nets stand at.
 
@@ -106,11 +106,11 @@ The second method (`python -m ulsca.leakage_check` in `make check`) adds the off
 ulsca_div23_merged, !CLK & !MC & !OUT, at tt (1.2 V, 25 C): off devices fed by the supply, at the levels of the held state
   MN11 sg13_lv_nmos W 0.6u L 0.13u, gate OUT 0.000 V, drain S1A 1.200 V, source VSS 0.000 V: 12.4 pA
   MN13 sg13_lv_nmos W 0.6u L 0.13u, gate CLK 0.000 V, drain N2A 0.860 V, source VSS 0.000 V: 9.493 pA
-  MP14 sg13_lv_pmos W 1.0u L 0.13u, gate S2A 1.200 V, source VDD 1.200 V, drain S3 -0.089 V: 45 pA
-  MP22 sg13_lv_pmos W 1.0u L 0.13u, gate Q2 1.241 V, source P1B 1.200 V, drain P2B 0.341 V: 10.51 pA
-  MN23 sg13_lv_nmos W 0.6u L 0.13u, gate S1B 0.000 V, drain S2B 1.200 V, source N2B -0.171 V: 2814 pA
-  MP51 sg13_lv_pmos W 1.0u L 0.13u, gate Q2 1.241 V, source VDD 1.200 V, drain OUT 0.000 V: 14.62 pA
-  VDD times their sum: 3487 pW; Liberty: 1.078e+04 pW; ratio 3.092, outside 0.667 to 1.5
+  MP14 sg13_lv_pmos W 1.0u L 0.13u, gate S2A 1.200 V, source VDD 1.200 V, drain S3 -0.086 V: 44.85 pA
+  MP22 sg13_lv_pmos W 1.0u L 0.13u, gate Q2 1.240 V, source P1B 1.200 V, drain P2B 0.341 V: 10.78 pA
+  MN23 sg13_lv_nmos W 0.6u L 0.13u, gate S1B 0.000 V, drain S2B 1.200 V, source N2B -0.171 V: 2840 pA
+  MP51 sg13_lv_pmos W 1.0u L 0.13u, gate Q2 1.240 V, source VDD 1.200 V, drain OUT 0.000 V: 14.99 pA
+  VDD times their sum: 3518 pW; Liberty: 1.096e+04 pW; ratio 3.114, outside 0.667 to 1.5
   a listed miss, which does not fail the check: the held current falls from 28 nW over the span's first nanosecond to 5 nW over its last, so the Liberty mean lies above the off currents at the levels of the span's middle
 ```
 
@@ -202,6 +202,21 @@ S3 is pulled low by the MC NMOS, and once CLK falls nothing raises it until the 
 | MC hold after the CLK rise (the window's trail) | -0.05814 | -0.09401 |
 | CLK to OUT rise delay, middle of the table (ns) | 0.1489 | 0.2316 |
 
+The window sweep (`python benches/window_sweep.py`) finds the flip point of each MC edge at each corner and MC slew, the time of that edge against the clock edge of its Liberty figure at which the output periods first differ from those of the mode held through the window. The guard band is the distance between the decision's flip point and the Liberty figure, which the characteriser sets by its push-out rule, or by its glitch rule where OUT stands, as it does on both sides of this window.
+
+| corner | MC edge | MC slew | flip point (ps) | Liberty figure (ps) | guard band, Liberty less flip point (ps) |
+|---|---|---|---|---|---|
+| tt | fall, setup before the CLK fall | 20 ps, 0 to 100 % (12 ps, 20 to 80 %) | -50.7 ± 0.2 | -47.1 | 3.6 |
+| tt | rise, hold after the CLK rise | 20 ps, 0 to 100 % (12 ps, 20 to 80 %) | -112.2 ± 0.2 | -95.1 | 17.1 |
+| tt | fall, setup before the CLK fall | 50 ps, 0 to 100 % (30 ps, 20 to 80 %) | -57.6 ± 0.2 | -53.8 | 3.8 |
+| tt | rise, hold after the CLK rise | 50 ps, 0 to 100 % (30 ps, 20 to 80 %) | -120.5 ± 0.2 | -102.0 | 18.5 |
+| ss | fall, setup before the CLK fall | 20 ps, 0 to 100 % (12 ps, 20 to 80 %) | -77.6 ± 0.2 | -70.0 | 7.5 |
+| ss | rise, hold after the CLK rise | 20 ps, 0 to 100 % (12 ps, 20 to 80 %) | -170.8 ± 0.2 | -146.3 | 24.4 |
+| ss | fall, setup before the CLK fall | 50 ps, 0 to 100 % (30 ps, 20 to 80 %) | -84.9 ± 0.2 | -77.7 | 7.2 |
+| ss | rise, hold after the CLK rise | 50 ps, 0 to 100 % (30 ps, 20 to 80 %) | -179.5 ± 0.2 | -154.2 | 25.3 |
+
+Run by `python benches/window_sweep.py` at commit 7365c78.
+
 A loop that changes MC from the CLK rise that raises OUT (a counter clocked by OUT) must bring MC to the cell within half an input period less the setup. The table gives that longest loop delay, and what is left of it after the cell's own CLK to OUT delay; a negative figure means that no loop fits.
 
 | input frequency (GHz) | longest MC loop delay tt (ps) | after CLK to OUT tt (ps) | longest MC loop delay ss (ps) | after CLK to OUT ss (ps) |
@@ -213,16 +228,31 @@ A loop that changes MC from the CLK rise that raises OUT (a counter clocked by O
 | 4.344 (fmax_div3 tt) | 113 | -36 | 141 | -90 |
 | 4.938 (fmax_div2 tt) | 99 | -50 | 127 | -104 |
 
-The mode bench repeats its run with an MC fall 10 ps ahead of the setup before the CLK fall that follows an OUT rise, and with an MC rise 10 ps past the hold after the next CLK rise, at the Liberty figures for its 1 GHz sine and 20 ps MC edge. The output periods that follow must be those of the mode MC held through the window, and they join the mode's period figures. A third run moves MC in the middle of the CLK low phase, and its period is the cell's behaviour, not a pass mark.
+The mode bench repeats its run for each side of the window with an MC fall and an MC rise, once 10 ps outside the Liberty figure and once at its disturbed point, where the figure is moved by the larger of 30 % of its magnitude and 10 ps in the direction that shortens the margin. The runs use the bench's 1 GHz sine and 20 ps MC edges, and the Liberty figures are read at their slews. The MC falls are placed in the divide-by-2 periods of the mode run, and the MC rises in the divide-by-3 periods that follow an MC fall ahead of the setup.
 
-```
-tt setup: pass; MC falls 10 ps ahead of the Liberty setup of -35.0 ps before the CLK fall at 2.750 ns: periods 3 3 3 from the OUT rise at 2.449 ns, 3 3 3 expected
-tt inside: MC falls 250 ps after the CLK fall at 2.750 ns: periods 2 from the OUT rise at 2.449 ns, reported as the cell's behaviour and not judged
-tt hold: pass; MC rises 10 ps past the Liberty hold of -81.5 ps after the CLK rise at 56.250 ns: periods 3 2 2 2 from the OUT rise at 55.449 ns, 3 2 2 2 expected
-ss setup: pass; MC falls 10 ps ahead of the Liberty setup of -60.6 ps before the CLK fall at 2.750 ns: periods 3 3 3 from the OUT rise at 2.533 ns, 3 3 3 expected
-ss inside: MC falls 250 ps after the CLK fall at 2.750 ns: periods 2 from the OUT rise at 2.533 ns, reported as the cell's behaviour and not judged
-ss hold: pass; MC rises 10 ps past the Liberty hold of -134.8 ps after the CLK rise at 56.250 ns: periods 3 2 2 2 from the OUT rise at 55.533 ns, 3 2 2 2 expected
-```
+Each run is judged by the rule that sets the Liberty figure. Its deciding output period and 3 more are counted, and OUT at the CLK rise that shows the decision is compared with the same edge of the mode run's cycle of that mode, in which MC holds through the window. A run is disturbed when its deciding period differs from that of the run outside, when OUT's edge there comes later than in the reference by more than 10 % of the reference's CLK to OUT delay, or when OUT, standing there, strays from its rail by more than in the reference plus 10 % of VDD. Delays are taken at 50 % of CLK and OUT. The run outside must decide as MC held through the window does and stay within both limits, and the disturbed run must be disturbed. The output periods of every run join the mode's period figures.
+
+The setup of an MC rise has no flip point, because a rise of MC pulls S3 low at any time while CLK is low, so it is seen on either side of the CLK fall. Its disturbed run is a listed miss, judged as the run outside is.
+The hold of an MC fall has no flip point, because a fall of MC after the CLK fall is seen only in the next cycle, so it is missed on either side of the CLK rise. Its disturbed run is a listed miss, judged as the run outside is.
+
+| corner | run | Liberty figure (ps) | MC edge at (ps) | periods | periods with MC held | OUT at the deciding CLK rise | verdict |
+|---|---|---|---|---|---|---|---|
+| tt | setup, MC fall, outside | -47.1 | -37.1 | 3 3 3 3 | 3 3 3 3 | stands, straying 3.5 % of VDD (0.4 % in div3) | pass |
+| tt | setup, MC fall, disturbed | -47.1 | -61.2 | 2 3 3 3 | 3 3 3 3 | falls 207.0 ps after CLK (205.3 ps in div2), a push-out of 0.8 % | pass, disturbed by its decision |
+| tt | hold, MC fall, outside | -95.1 | -85.1 | 2 3 3 3 | 2 3 3 3 | falls 205.0 ps after CLK (205.3 ps in div2), a push-out of -0.1 % | pass |
+| tt | hold, MC fall, disturbed | -95.1 | -123.6 | 2 3 3 3 | 2 3 3 3 | falls 205.0 ps after CLK (205.3 ps in div2), a push-out of -0.1 % | listed miss |
+| tt | setup, MC rise, outside | -47.1 | -37.1 | 2 2 2 2 | 2 2 2 2 | falls 205.0 ps after CLK (205.3 ps in div2), a push-out of -0.1 % | pass |
+| tt | setup, MC rise, disturbed | -47.1 | -61.2 | 2 2 2 2 | 2 2 2 2 | falls 204.9 ps after CLK (205.3 ps in div2), a push-out of -0.2 % | listed miss |
+| tt | hold, MC rise, outside | -95.1 | -85.1 | 3 2 2 2 | 3 2 2 2 | stands, straying 0.5 % of VDD (0.4 % in div3) | pass |
+| tt | hold, MC rise, disturbed | -95.1 | -123.6 | 2 2 2 2 | 3 2 2 2 | falls 349.2 ps after CLK (205.3 ps in div2), a push-out of 70.1 % | pass, disturbed by its decision |
+| ss | setup, MC fall, outside | -70.0 | -60.0 | 3 3 3 3 | 3 3 3 3 | stands, straying 5.8 % of VDD (1.8 % in div3) | pass |
+| ss | setup, MC fall, disturbed | -70.0 | -91.1 | 2 3 3 3 | 3 3 3 3 | falls 309.8 ps after CLK (306.9 ps in div2), a push-out of 0.9 % | pass, disturbed by its decision |
+| ss | hold, MC fall, outside | -146.3 | -136.3 | 2 3 3 3 | 2 3 3 3 | falls 306.2 ps after CLK (306.9 ps in div2), a push-out of -0.2 % | pass |
+| ss | hold, MC fall, disturbed | -146.3 | -190.2 | 2 3 3 3 | 2 3 3 3 | falls 306.3 ps after CLK (306.9 ps in div2), a push-out of -0.2 % | listed miss |
+| ss | setup, MC rise, outside | -70.0 | -60.0 | 2 2 2 2 | 2 2 2 2 | falls 306.4 ps after CLK (306.9 ps in div2), a push-out of -0.2 % | pass |
+| ss | setup, MC rise, disturbed | -70.0 | -91.1 | 2 2 2 2 | 2 2 2 2 | falls 306.3 ps after CLK (306.9 ps in div2), a push-out of -0.2 % | listed miss |
+| ss | hold, MC rise, outside | -146.3 | -136.3 | 3 2 2 2 | 3 2 2 2 | stands, straying 0.9 % of VDD (1.8 % in div3) | pass |
+| ss | hold, MC rise, disturbed | -146.3 | -190.2 | 2 2 2 2 | 3 2 2 2 | falls 398.9 ps after CLK (306.9 ps in div2), a push-out of 30.0 % | pass, disturbed by its decision |
 
 ## Contention in divide-by-2
 
@@ -249,4 +279,4 @@ ulsca_div23_merged contention, ss (1.08 V): MP14 with its gate at S2A's -77.5 mV
 
 ## Run
 
-Generated by `python -m ulsca.datasheet ulsca_div23_merged` from lib/ (written by `make lib`) and build/signoff/ulsca/spec/values.csv, written by `make check` at commit 6502ed6.
+Generated by `python -m ulsca.datasheet ulsca_div23_merged` from lib/ (written by `make lib`) and build/signoff/ulsca/spec/values.csv, written by `make check` at commit 1d01d68.

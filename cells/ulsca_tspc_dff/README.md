@@ -40,51 +40,51 @@ Delays are at the middle point of the tables (input slew and load), constraints 
 |---|---|---|
 | CLK to QN rise delay (ns) | 0.1091 | 0.1702 |
 | CLK to QN fall delay (ns) | 0.07198 | 0.1073 |
-| D setup, worst over the slews (ns) | 0.2208 | 0.3937 |
+| D setup, worst over the slews (ns) | 0.2208 | 0.3947 |
 | D hold, worst over the slews (ns) | 0.156 | 0.2707 |
-| cell leakage, mean of the states | 3.79 nW | 4.17 nW |
+| cell leakage, mean of the states | 4.13 nW | 4.73 nW |
 
 ## Leakage and retention
 
-The Liberty leakage of a state is VDD times the supply's mean current from 1 to 10 ns after the edge that set the state, while the cell holds it. A ratioed state's fighting current is part of it, since that current is the state's static power.
+The Liberty leakage of a state is VDD times the supply's mean current from 1 to 10 ns after the edge that set the state, while the cell holds it. A ratioed state's fighting current is part of it, since that current is the state's static power. Each state is reached by clock edges from power-up, as in operation: a flip-flop's by a rising edge at which its output switches, a prescaler's through a synchronising MC sequence and the edges that enter the state, with MC moving only while CLK is high. Where several states of a prescaler show the same pins, the figure is the mean of theirs.
 
 | state | tt | ss |
 |---|---|---|
-| !D & !CLK & !QN | 4.78 nW | 5.52 nW |
-| !D & !CLK & QN | 2.08 nW | 138 pW |
-| D & !CLK & !QN | 5.32 nW | 6.71 nW |
-| D & !CLK & QN | 3.68 nW | 2.92 nW |
-| !D & CLK & !QN | 346 pW | 1.59 nW |
-| !D & CLK & QN | 8.47 nW | 9.67 nW |
-| D & CLK & !QN | 254 pW | 1.46 nW |
-| D & CLK & QN | 5.38 nW | 5.38 nW |
+| !D & !CLK & !QN | 4.8 nW | 5.54 nW |
+| !D & !CLK & QN | 2 nW | 143 pW |
+| D & !CLK & !QN | 6.79 nW | 8.43 nW |
+| D & !CLK & QN | 3.62 nW | 2.94 nW |
+| !D & CLK & !QN | 979 pW | 2.77 nW |
+| !D & CLK & QN | 8.44 nW | 9.68 nW |
+| D & CLK & !QN | 681 pW | 2.29 nW |
+| D & CLK & QN | 5.74 nW | 6.02 nW |
 
 The holding bench (`python benches/holding.py`) sets each state as the characteriser does and stops the clock. The first table gives the supply current 1 to 10 ns after the state was set, as the mean and the greatest over the states, and over its last nanosecond. Where the current over the last nanosecond is the lower, a node that a device in weak inversion charges is still settling, and the Liberty figure of those states lies above their current once settled. The second gives, for each dynamic node that stands within 10 % of a rail, the least time over the states until it leaves that band. The Liberty leakage holds only within that time, since a node that leaves its band can turn on both devices of the stage it drives.
 
 | condition | clock stopped low, 1 to 10 ns, mean (greatest) | 9 to 10 ns, mean | clock stopped high, 1 to 10 ns, mean (greatest) | 9 to 10 ns, mean |
 |---|---|---|---|---|
-| tt 25 C | 3.28 nA (4.44 nA) | 1.02 nA | 2.98 nA (7 nA) | 1.3 nA |
-| tt 125 C | 3.99 nA (11 nA) | 2.99 nA | 10.8 nA (13.8 nA) | 8.96 nA |
-| ss 125 C | 3.52 nA (6.21 nA) | 1.01 nA | 4.19 nA (8.93 nA) | 2.24 nA |
+| tt 25 C | 3.58 nA (5.65 nA) | 1.17 nA | 3.29 nA (7.02 nA) | 1.53 nA |
+| tt 125 C | 4.34 nA (12.3 nA) | 3.14 nA | 15.9 nA (24.7 nA) | 13.8 nA |
+| ss 125 C | 3.93 nA (7.82 nA) | 1.2 nA | 4.79 nA (8.98 nA) | 2.72 nA |
 
 | node | tt 25 C, least time (state) | tt 125 C, least time (state) | ss 125 C, least time (state) |
 |---|---|---|---|
-| QN | 13.4 us (!D & !CLK & !QN) | 214 ns (!D & !CLK & !QN) | 1.38 us (!D & !CLK & !QN) |
+| QN | 13.2 us (!D & !CLK & !QN) | 210 ns (!D & !CLK & !QN) | 1.36 us (!D & !CLK & !QN) |
 | N2 | beyond 20 us | beyond 20 us | beyond 20 us |
-| N3 | beyond 20 us | 383 ns (!D & CLK & !QN) | 2.56 us (!D & CLK & !QN) |
+| N3 | beyond 20 us | 375 ns (!D & CLK & !QN) | 2.51 us (!D & CLK & !QN) |
 | P1 | beyond 20 us | beyond 20 us | beyond 20 us |
-| S1 | beyond 20 us | 257 ns (!D & CLK & !QN) | 1.5 us (!D & CLK & !QN) |
-| S2 | 10.9 us (!D & CLK & !QN) | 208 ns (!D & CLK & !QN) | 1.5 us (!D & CLK & !QN) |
+| S1 | 19.7 us (!D & CLK & !QN) | 255 ns (!D & CLK & !QN) | 1.49 us (!D & CLK & !QN) |
+| S2 | 8.91 us (!D & CLK & !QN) | 186 ns (!D & CLK & !QN) | 1.37 us (!D & CLK & !QN) |
 
-Run by `python benches/holding.py` at commit 6502ed6.
+Run by `python benches/holding.py` at commit 8c31951.
 
 The second method (`python -m ulsca.leakage_check` in `make check`) adds the off currents of the devices that the supply feeds in one state, each from a single-device run at the levels that the held state's nets stand at.
 
 ```
 ulsca_tspc_dff, !D & CLK & !QN, at tt (1.2 V, 25 C): off devices fed by the supply, at the levels of the held state
-  MP2 sg13_lv_pmos W 1.12u L 0.13u, gate CLK 1.200 V, source p1 1.200 V, drain S1 -0.123 V: 51.11 pA
-  MP4 sg13_lv_pmos W 1.12u L 0.13u, gate S2 1.132 V, source VDD 1.200 V, drain QN 0.000 V: 257.2 pA
-  VDD times their sum: 370 pW; Liberty: 345.7 pW; ratio 0.934, inside 0.667 to 1.5
+  MP2 sg13_lv_pmos W 1.12u L 0.13u, gate CLK 1.200 V, source p1 1.200 V, drain S1 -0.124 V: 51.13 pA
+  MP4 sg13_lv_pmos W 1.12u L 0.13u, gate S2 1.089 V, source VDD 1.200 V, drain QN 0.000 V: 784.9 pA
+  VDD times their sum: 1003 pW; Liberty: 978.6 pW; ratio 0.976, inside 0.667 to 1.5
 ```
 
 ## Output levels
@@ -172,4 +172,4 @@ The methods agree.
 
 ## Run
 
-Generated by `python -m ulsca.datasheet ulsca_tspc_dff` from lib/ (written by `make lib`) and build/signoff/ulsca/spec/values.csv, written by `make check` at commit 6502ed6.
+Generated by `python -m ulsca.datasheet ulsca_tspc_dff` from lib/ (written by `make lib`) and build/signoff/ulsca/spec/values.csv, written by `make check` at commit 1d01d68.
