@@ -1100,8 +1100,9 @@ def constraint_task(bench, kind_name, data_edge, clock_slew, data_slew, found, k
     delay pushed out by at most PUSH_OUT. Where the output should stand, its glitch may grow by at most GLITCH_MARGIN;
     that race is checked at the switching race's figure and searched on from there only if it fails. The references
     are the races themselves with the data a whole STEP clear of the clock, so that the stored state meets the clock
-    edge as it does in a race. The figure is then confirmed at FINE_STEP against a reference at that step, and
-    searched on from there if it fails."""
+    edge as it does in a race. Where the switching race at the figure lies so near its limits that the coarse step
+    may have decided it (doubtful), the figure is confirmed at FINE_STEP against a reference at that step, and searched
+    on from there if it fails."""
     kind = bench.kind
     captured = data_edge if kind_name == "setup" else 1 - data_edge
     expected = 1 - captured
