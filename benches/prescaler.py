@@ -175,14 +175,6 @@ def window_limits(conditions, divider, path=None, edge=mode_edge):
     return found
 
 
-disturbed_share = 0.3
-disturbed_least = 10e-12
-
-
-def disturbed(figure):
-    """A setup or hold moved to its disturbed point, by the larger of disturbed_share of its size and disturbed_least.
-    A shorter margin lets MC move later for a setup and earlier for a hold, so both figures fall."""
-    return figure - max(disturbed_share * abs(figure), disturbed_least)
 
 
 # the modes before and after each MC edge, and the CLK edge that times each side of the window, in input periods
@@ -468,7 +460,7 @@ def window_cases(waves, vdd, period, limits, direction, after, before, earlier=(
         stated = limits[side, direction]
         for point in points:
             listed = window_misses.get((side, direction), "") if point == "disturbed" else ""
-            figure = stated + window_margin if point == "outside" else disturbed(stated)
+            figure = stated + window_margin if point == "outside" else characterise.disturbed(stated)
             at = timed + sign * figure
             # the run goes on one input period past the last OUT rise that either decision gives, so that a deciding
             # period one longer than expected still ends inside it

@@ -31,7 +31,7 @@ def level_at(start, edges, pin, time):
     (33.0, 23.0), (33.6, 23.52), (-33.0, -43.0), (-33.6, -43.68),
 ])
 def test_disturbed_point_moves_by_the_larger_of_30_percent_and_10_ps(figure, moved):
-    assert constraint_check.disturbed_point(figure * ps) == pytest.approx(moved * ps)
+    assert characterise.disturbed(figure * ps) == pytest.approx(moved * ps)
 
 
 @pytest.mark.parametrize("kind_name", ["setup", "hold"])
@@ -43,7 +43,7 @@ def test_disturbed_point_moves_the_data_toward_less_margin(kind_name, figure):
         _, edges, clock_at, _, _ = constraint_check.stimulus(item, etspc, 20 * ps, 20 * ps, gap)
         return edges[-2][1] - clock_at
 
-    moved = data_after_clock(constraint_check.disturbed_point(figure * ps)) - data_after_clock(figure * ps)
+    moved = data_after_clock(characterise.disturbed(figure * ps)) - data_after_clock(figure * ps)
     assert moved > 0 if kind_name == "setup" else moved < 0
 
 

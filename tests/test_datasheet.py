@@ -198,8 +198,8 @@ def test_window_runs_are_described_with_the_figures_of_their_homes(tmp_path, mon
     assert "by more than 10 % of the reference's CLK to OUT delay" in text and "plus 10 % of VDD" in text
     assert "The setup of an MC rise has no flip point, because a rise of MC pulls S3 low" in text
     assert "10 ps ahead of the setup" not in text and "A third run" not in text
-    for owner, name, value in ((datasheet.prescaler, "window_margin", 12e-12), (datasheet.prescaler, "disturbed_share", 0.25),
-                               (datasheet.prescaler, "disturbed_least", 15e-12), (datasheet.prescaler, "mode_edge", 30e-12),
+    for owner, name, value in ((datasheet.prescaler, "window_margin", 12e-12), (datasheet.characterise, "DISTURBED_SHARE", 0.25),
+                               (datasheet.characterise, "DISTURBED_LEAST", 15e-12), (datasheet.prescaler, "mode_edge", 30e-12),
                                (datasheet.prescaler, "window_periods", 4), (datasheet.bench, "power_frequency", 2e9),
                                (datasheet.characterise, "PUSH_OUT", 0.05), (datasheet.characterise, "GLITCH_MARGIN", 0.2)):
         monkeypatch.setattr(owner, name, value)

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from ulsca import bench, cdl, second_method
+from ulsca import bench, cdl, characterise, second_method
 from conftest import root
 
 spec = importlib.util.spec_from_file_location("prescaler", root / "benches/prescaler.py")
@@ -839,7 +839,7 @@ def test_deciding_rise_finds_the_first_out_rise_and_its_clock_edge():
     (-81.5e-12, -105.95e-12),
 ])
 def test_disturbed_point_moves_by_the_larger_of_30_percent_and_10_ps(figure, moved):
-    assert prescaler.disturbed(figure) == pytest.approx(moved, rel=1e-9, abs=0)
+    assert characterise.disturbed(figure) == pytest.approx(moved, rel=1e-9, abs=0)
 
 
 def flat_limits(setup, hold):

@@ -40,6 +40,10 @@ SLEW_STEPS = 8
 CONSTRAINT_POINTS = 3
 TABLE_POINTS = 5
 PUSH_OUT = 0.10
+# a constraint that signoff does not simulate is judged disturbed at its figure moved by the larger of these toward less
+# margin, so that near-zero and negative figures have a defined point
+DISTURBED_SHARE = 0.30
+DISTURBED_LEAST = 10e-12
 GLITCH_MARGIN = 0.10
 SETTLED = 0.10
 RESOLUTION = 2e-12
@@ -1156,6 +1160,12 @@ def constraint_task(bench, kind_name, data_edge, clock_slew, data_slew, found, k
         if not fine(value, [requests[0][1]], (yield requests)):
             value = yield from stepping(value, RESOLUTION, lambda gap: make(gap, True, FINE_STEP), fine, what + " at the fine step")
     found[key] = value
+
+
+def disturbed(figure):
+    """A setup or hold moved to its disturbed point, by the larger of DISTURBED_SHARE of its magnitude and
+    DISTURBED_LEAST toward less margin: later data for a setup, earlier for a hold, a smaller figure in both."""
+    return figure - max(DISTURBED_SHARE * abs(figure), DISTURBED_LEAST)
 
 
 def doubtful(bench, values, one, expected, limit):

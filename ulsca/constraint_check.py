@@ -14,8 +14,6 @@ from pathlib import Path
 from ulsca import bench, characterise, hand_power, liberty
 
 root = characterise.ROOT
-share = 0.30
-least_move = 10e-12
 settle = 2e-9
 preparing_slew = 50e-12
 first_edge = 1e-9
@@ -76,16 +74,10 @@ class Point:
 
     @property
     def disturbed(self):
-        return disturbed_point(self.figure)
+        return characterise.disturbed(self.figure)
 
 
 # items
-
-def disturbed_point(figure):
-    """The figure moved by the larger of 30 % of its magnitude and 10 ps toward less margin: later data for a setup,
-    earlier data for a hold, which is a smaller figure in both."""
-    return figure - max(share * abs(figure), least_move)
-
 
 def read_items(path, corners, cells):
     """The items of every setup and hold row of signoff/pending whose reason starts with 'tool:', each corner named
@@ -313,7 +305,7 @@ def verdict(point, level, vdd):
 def rule():
     text = (f"Each grid point of a table is run three times on the extracted netlist: a reference with the data at its captured "
             f"level long before the clock, a run at the Liberty figure, and a run at the disturbed point, the figure less the "
-            f"larger of {share * 100:g} % of its magnitude and {least_move * 1e12:g} ps. A run works when QN ends within "
+            f"larger of {characterise.DISTURBED_SHARE * 100:g} % of its magnitude and {characterise.DISTURBED_LEAST * 1e12:g} ps. A run works when QN ends within "
             f"{characterise.SETTLED * 100:g} % of its rail and its delay from the clock's 50 % point is pushed out past the "
             f"reference's by at most {characterise.PUSH_OUT * 100:g} % of the reference's magnitude. A point passes when the "
             "run at the figure works and the disturbed run does not.")
@@ -378,7 +370,7 @@ def check(items, corners, libraries, spice, netlist_pattern, work, jobs):
         folder = work / item.cell / item.corner / f"{item.kind}_{item.related}_{item.constrained}_{item.edge}"
         for i, clock_slew in enumerate(first):
             for j, data_slew in enumerate(second):
-                for run, gap in (("reference", None), ("figure", rows[i][j]), ("disturbed", disturbed_point(rows[i][j]))):
+                for run, gap in (("reference", None), ("figure", rows[i][j]), ("disturbed", characterise.disturbed(rows[i][j]))):
                     runs[item, i, j, run] = Job(item, corners[item.corner], spice, *netlists[item.cell][:2], clock_slew, data_slew,
                                                 gap, run, folder / f"point{i}_{j}_{run}")
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:

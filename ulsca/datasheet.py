@@ -471,7 +471,7 @@ def window_lines(name, groups, measured):
     runs = {corner: window_runs(name, corner) for corner in ("tt", "ss")}
     lines += ["", f"The mode bench repeats its run for each side of the window with an MC fall and an MC rise, once "
               f"{prescaler.window_margin * 1e12:g} ps outside the Liberty figure and once at its disturbed point, where the figure is "
-              f"moved by the larger of {prescaler.disturbed_share * 100:g} % of its magnitude and {prescaler.disturbed_least * 1e12:g} ps "
+              f"moved by the larger of {characterise.DISTURBED_SHARE * 100:g} % of its magnitude and {characterise.DISTURBED_LEAST * 1e12:g} ps "
               f"in the direction that shortens the margin. The runs use the bench's {gigahertz(bench.power_frequency)} sine and "
               f"{prescaler.mode_edge * 1e12:g} ps MC edges, and the Liberty figures are read at their slews. The MC falls are placed in "
               "the divide-by-2 periods of the mode run, and the MC rises in the divide-by-3 periods that follow an MC fall ahead "
