@@ -660,7 +660,106 @@ def fmin_bench(conditions, divider):
     return {f"fmin_{mode}_mhz": search(conditions, divider, fmin_search, mode, lambda point: bench.Sine.full(point, conditions.vdd)) / 1e6 for mode in ratios}
 
 
-benches = {"mode": mode_bench, "fmax": fmax_bench, "swing": swing_bench, "fmin": fmin_bench}
+# the MC hold at the last point of both slew indexes, where the clock edges are slowest
+hold_steps = (2e-12, 1e-12)
+hold_warm_up = 3
+
+
+@dataclasses.dataclass(frozen=True)
+class HoldPoint:
+    clock_slew: float
+    mode_slew: float
+    figure: float
+
+
+def hold_point(conditions, divider, path=None):
+    """The HoldPoint of the last entry of the hold_rising rise_constraint table of MC in the Liberty of the run's
+    corner, in seconds."""
+    path = path or corner_library(conditions.corner)
+    try:
+        _, cell = liberty.read_cell(path, divider.cell)
+    except liberty.LibertyError as error:
+        raise bench.BenchError(str(error)) from None
+    pin = cell.first("pin", divider.kind.mode)
+    timing = next((group for group in (pin.all("timing") if pin else []) if group.get("timing_type") == limit_tables["hold"]), None)
+    entry = timing and timing.table(edge_tables["rise"])
+    if not entry:
+        raise bench.BenchError(f"{path}: {divider.cell} has no {limit_tables['hold']} {edge_tables['rise']} of {divider.kind.mode}")
+    first, second, rows = entry
+    if not first or not second or len(rows) != len(first) or any(len(row) != len(second) for row in rows):
+        raise bench.BenchError(f"{path}: the {limit_tables['hold']} table of {divider.cell} has indexes and values that do not match")
+    return HoldPoint(first[-1] * 1e-9, second[-1] * 1e-9, rows[-1][-1] * 1e-9)
+
+
+def ramp_clock(slew, count, vdd):
+    """(the PWL source of a CLK that rises count times, every edge a straight ramp of this slew and each one
+    characterise.clock_phase after the last, the 50 % points of its rises)."""
+    phase, half = characterise.clock_phase(slew), characterise.ramp(slew) / 2
+    rises = [phase * (1 + 2 * k) for k in range(count)]
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - half, 0.0), (rise + half, vdd), (rise + phase - half, vdd), (rise + phase + half, 0.0)]
+    return f"vclk clk 0 pwl({' '.join(f'{at:.12g} {level:.6g}' for at, level in points)})", rises
+
+
+def hold_circuit(divider, clock, mode):
+    # at a 2 ps step and the bench's own options, ngspice cut its step below delmin at the corner where a slow CLK
+    # ramp starts, so the runs take the characteriser's solver options
+    return (*divider.definition, "vdut vdd_dut 0 {vdd}", clock, mode, f"xdut clk mc out vdd_dut 0 {divider.cell}",
+            f"cout out 0 {divider.kind.loads[0]:.6g}", f".option {characterise.OPTIONS}")
+
+
+def hold_taken(waves, vdd, begin, period):
+    """Whether the cell took the MC rise at the CLK rise after the OUT rise at begin: the output period that starts
+    there holds 2 input periods where it did and 3 where it did not, each with full swing."""
+    _, _, found = bench.output_periods(waves.time, waves["v(clk)"], waves["v(out)"], vdd, vdd / 2, start=begin - period / 4)
+    if not found or abs(found[0].begin - begin) > period / 4:
+        raise bench.BenchError(f"OUT does not rise again within {ratios['div3']} input periods of its rise at {begin * 1e9:.3f} ns")
+    if reason := found[0].fault(vdd, (ratios["div2"], ratios["div3"])):
+        raise bench.BenchError(reason)
+    return found[0].count == ratios["div2"]
+
+
+def hold_bench(conditions, divider):
+    """The merged cell in divide-by-3 from power-up on a clock whose edges all have the table's last CLK slew, with MC
+    rising once near the CLK rise that ends the state after an OUT rise: at the Liberty hold and at its disturbed point,
+    each at both steps of hold_steps, which must decide alike. OUT carries the characteriser's load alone."""
+    if divider.kind is None or not divider.kind.window:
+        raise bench.BenchError(f"{divider.cell} samples MC at the rising edge alone and has no MC window to hold")
+    point = hold_point(conditions, divider)
+    vdd, phase = conditions.vdd, characterise.clock_phase(point.clock_slew)
+    clock, rises = ramp_clock(point.clock_slew, hold_warm_up + 6, vdd)
+    low = "vmc mc 0 0"
+    reference = bench.simulate(conditions, bench.Transient("hold_reference", hold_circuit(divider, clock, low), rises[hold_warm_up + 3],
+                                                           hold_steps[0], ("v(clk)", "v(out)")))
+    out_rises = bench.crossings(reference.time, reference["v(out)"], vdd / 2)
+    out_rises = out_rises[out_rises > rises[hold_warm_up] - phase / 2]
+    if not len(out_rises):
+        raise bench.BenchError(f"OUT never rises from CLK rise {hold_warm_up + 1} to {hold_warm_up + 3} with MC low")
+    begin = out_rises[0]
+    # OUT rises again one period after the deciding CLK rise where the cell takes the MC rise and two where it does not
+    deciding = next(rise for rise in rises if rise > begin + phase / 2)
+    stop = deciding + 5 * phase
+    report(f"hold: CLK slew {point.clock_slew * 1e12:.1f} ps, MC slew {point.mode_slew * 1e12:.1f} ps, Liberty hold "
+           f"{point.figure * 1e12:.1f} ps; OUT rises at {begin * 1e9:.3f} ns and the CLK rise at {deciding * 1e9:.3f} ns decides")
+
+    figures = {}
+    for name, figure in (("mc_taken_at_hold", point.figure), ("mc_taken_at_disturbed", characterise.disturbed(point.figure))):
+        edge = characterise.ramp(point.mode_slew)
+        mode = bench.step_source("vmc", "mc", 0.0, vdd, deciding + figure - edge / 2, edge)
+        decisions = []
+        for step in hold_steps:
+            run = bench.Transient(f"hold_{name}_{step * 1e12:g}ps", hold_circuit(divider, clock, mode), stop, step, ("v(clk)", "v(out)"))
+            decisions.append(hold_taken(bench.simulate(conditions, run), vdd, begin, 2 * phase))
+            report(f"hold: MC rises {figure * 1e12:.1f} ps from the deciding CLK rise, at a {step * 1e12:g} ps step: "
+                   f"{'taken' if decisions[-1] else 'not taken'}")
+        if len(set(decisions)) != 1:
+            raise bench.BenchError(f"the decision at an MC rise {figure * 1e12:.1f} ps from the CLK rise changes when the step is halved")
+        figures[name] = int(decisions[0])
+    return figures
+
+
+benches = {"mode": mode_bench, "fmax": fmax_bench, "swing": swing_bench, "fmin": fmin_bench, "hold": hold_bench}
 
 
 def main(argv):

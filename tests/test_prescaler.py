@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from ulsca import bench, cdl, characterise, second_method
+from ulsca import bench, cdl, characterise, liberty, second_method
 from conftest import root
 
 spec = importlib.util.spec_from_file_location("prescaler", root / "benches/prescaler.py")
@@ -1392,3 +1392,129 @@ def test_contention_nets_follow_the_netlist_spelling(tmp_path):
     netlist.write_text(netlist.read_text().replace("s2a", "s2x"))
     with pytest.raises(bench.BenchError, match="has no net S2A"):
         prescaler.contention_nets(told, prescaler.divider("ulsca_div23_merged"))
+
+
+# hold bench
+
+def pwl_points(line):
+    words = re.search(r"pwl\(([^)]*)\)", line)[1].split()
+    return [float(word) for word in words[0::2]], [float(word) for word in words[1::2]]
+
+
+def fake_hold_cell(boundary, shift=None, count=None):
+    """A stand-in merged cell in divide-by-3 whose OUT rises 100 ps after CLK rises 1, 4, 7 and so on, and takes an MC
+    rise whose 50 % point comes before the CLK rise after an OUT rise plus boundary (plus shift(step) where given). count
+    replaces the period of the deciding cycle."""
+
+    def simulate(conditions, transient):
+        lines = {line.split()[0]: line for line in transient.circuit if line.split() and line.split()[0] in ("vclk", "vmc")}
+        times, levels = pwl_points(lines["vclk"])
+        time = numpy.arange(0.0, transient.stop, 2e-12)
+        clock = numpy.interp(time, times, levels)
+        rises = bench.crossings(time, clock, vdd / 2)
+        mode = None
+        if "pwl(" in lines["vmc"]:
+            points, _ = pwl_points(lines["vmc"])
+            mode = (points[1] + points[2]) / 2
+        edges, at = [], 1
+        while at < len(rises):
+            edges.append(at)
+            deciding = at + 1
+            taken = mode is not None and deciding < len(rises) and mode < rises[deciding] + boundary + (shift(transient.step) if shift else 0.0)
+            at += count if count and mode is not None and deciding < len(rises) and abs(mode - rises[deciding]) < 1e-9 else 2 if taken else 3
+        points = [(0.0, 0.0)]
+        for index in edges:
+            start = rises[index] + 100e-12
+            points += [(start - 20e-12, 0.0), (start + 20e-12, vdd), (start + 1.5e-9, vdd), (start + 1.54e-9, 0.0)]
+        output = numpy.interp(time, *zip(*points))
+        return bench.Waveforms(time, {"v(clk)": clock, "v(out)": output})
+
+    return simulate
+
+
+def hold_run(monkeypatch, tmp_path, hold, simulate, cell="ulsca_div23_merged"):
+    path = merged_liberty(tmp_path, hold=hold)
+    monkeypatch.setattr(prescaler, "corner_library", lambda name: path)
+    monkeypatch.setattr(bench, "simulate", simulate)
+    return prescaler.hold_bench(conditions(tmp_path / "tt"), prescaler.divider(cell))
+
+
+@pytest.mark.parametrize("boundary, taken", [(-99e-12, 1), (-101e-12, 0)])
+def test_hold_bench_fails_a_figure_just_past_the_cell(monkeypatch, tmp_path, boundary, taken):
+    found = hold_run(monkeypatch, tmp_path, -100e-12, fake_hold_cell(boundary))
+    assert found == {"mc_taken_at_hold": taken, "mc_taken_at_disturbed": 1}
+
+
+def test_hold_bench_shows_a_figure_too_far_from_the_cell_at_its_disturbed_point(monkeypatch, tmp_path):
+    # the disturbed point of -100 ps lies 30 ps earlier
+    assert hold_run(monkeypatch, tmp_path, -100e-12, fake_hold_cell(-129e-12))["mc_taken_at_disturbed"] == 1
+    assert hold_run(monkeypatch, tmp_path, -100e-12, fake_hold_cell(-131e-12))["mc_taken_at_disturbed"] == 0
+
+
+def test_hold_bench_fails_where_halving_the_step_changes_the_decision(monkeypatch, tmp_path):
+    for shift in (lambda step: 2e-12 if step > 1.5e-12 else 0.0, lambda step: 0.0 if step > 1.5e-12 else 2e-12):
+        with pytest.raises(bench.BenchError, match="changes when the step is halved"):
+            hold_run(monkeypatch, tmp_path, -100e-12, fake_hold_cell(-101e-12, shift))
+
+
+def test_hold_bench_takes_the_last_entry_of_the_table(tmp_path):
+    path = merged_liberty(tmp_path, hold=-50e-12)
+    text = path.read_text()
+    start = text.index("timing_type : hold_rising;")
+    at = text.index("values", text.index("rise_constraint (", start))
+    end = text.index(");", at)
+    # only the last value of the last row moves
+    cut = text.rindex("-0.05", at, end)
+    path.write_text(text[:cut] + "-0.123" + text[cut + len("-0.05"):])
+    point = prescaler.hold_point(conditions(tmp_path / "tt"), prescaler.divider("ulsca_div23_merged"), path)
+    first, second, _ = liberty.read_cell(path, "ulsca_div23_merged")[1].first("pin", "MC").all("timing")[1].table("rise_constraint")
+    assert point.figure == pytest.approx(-123e-12, rel=1e-9, abs=0)
+    assert (point.clock_slew, point.mode_slew) == pytest.approx((first[-1] * 1e-9, second[-1] * 1e-9), rel=1e-12, abs=0)
+
+
+def test_hold_bench_refuses_a_liberty_without_the_table_or_with_a_garbled_one(monkeypatch, tmp_path):
+    path = merged_liberty(tmp_path)
+    text = path.read_text()
+    path.write_text(text.replace("timing_type : hold_rising;", "timing_type : removal_rising;"))
+    with pytest.raises(bench.BenchError, match="no hold_rising rise_constraint of MC"):
+        prescaler.hold_point(conditions(tmp_path / "tt"), prescaler.divider("ulsca_div23_merged"), path)
+    start = text.index("timing_type : hold_rising;")
+    at = text.index("index_2", text.index("rise_constraint (", start))
+    end = text.index(");", at)
+    path.write_text(text[:at] + 'index_2 ("0.01, 0.1")' + text[end + 1:])
+    with pytest.raises(bench.BenchError, match="do not match"):
+        prescaler.hold_point(conditions(tmp_path / "tt"), prescaler.divider("ulsca_div23_merged"), path)
+    with pytest.raises(bench.BenchError, match="no Liberty file"):
+        prescaler.hold_point(conditions(tmp_path / "tt"), prescaler.divider("ulsca_div23_merged"), tmp_path / "none.lib")
+
+
+def test_hold_bench_refuses_a_cell_without_a_window_and_a_wrong_period(monkeypatch, tmp_path):
+    with pytest.raises(bench.BenchError, match="no MC window"):
+        hold_run(monkeypatch, tmp_path, -100e-12, fake_hold_cell(-101e-12), "ulsca_div23_conv")
+    with pytest.raises(bench.BenchError, match="holds 1 input period, not 2 or 3"):
+        hold_run(monkeypatch, tmp_path, -100e-12, fake_hold_cell(-101e-12, count=1))
+    with pytest.raises(bench.BenchError, match="OUT does not rise again within 3 input periods of its rise at"):
+        hold_run(monkeypatch, tmp_path, -100e-12, fake_hold_cell(-101e-12, count=4))
+
+
+def test_hold_bench_fails_where_out_never_rises(monkeypatch, tmp_path):
+    def still(conditions, transient):
+        time = numpy.arange(0.0, transient.stop, 5e-12)
+        return bench.Waveforms(time, {"v(clk)": numpy.zeros_like(time), "v(out)": numpy.zeros_like(time)})
+
+    with pytest.raises(bench.BenchError, match="OUT never rises from CLK rise 4 to 6 with MC low"):
+        hold_run(monkeypatch, tmp_path, -100e-12, still)
+
+
+def test_ramp_clock_crosses_its_middle_at_each_rise_with_the_slew_asked():
+    slew = 945e-12
+    line, rises = prescaler.ramp_clock(slew, 3, vdd)
+    times, levels = pwl_points(line)
+    time = numpy.arange(0.0, times[-1], 0.1e-12)
+    clock = numpy.interp(time, times, levels)
+    assert bench.crossings(time, clock, vdd / 2) == pytest.approx(rises, abs=0.2e-12)
+    low, high = (bench.crossings(time, clock, share * vdd) for share in (characterise.SLEW_LOW, characterise.SLEW_HIGH))
+    assert high - low == pytest.approx([slew] * 3, abs=0.3e-12)
+    phase = characterise.clock_phase(slew)
+    assert numpy.diff(rises) == pytest.approx([2 * phase] * 2, rel=1e-9, abs=0)
+    assert bench.crossings(time, clock, vdd / 2, rising=False) == pytest.approx([rise + phase for rise in rises], abs=0.2e-12)

@@ -1337,6 +1337,12 @@ def prescaler_leakage_task(bench, found):
         found[when] = {"watts": mean(entries)}
 
 
+def clock_phase(slew):
+    """The time from one clock edge's 50 % point to the next in a prescaler's constraint trial: STEP, or half a STEP
+    past the end of a ramp of this slew where that is longer."""
+    return max(STEP, ramp(slew) + STEP / 2)
+
+
 def prescaler_constraint_task(bench, kind_name, mode_edge, clock_slew, mode_slew, found, key):
     """Setup or hold of an MC edge against the clock edge that times it, in each state where MC decides the output's
     next level, by the flip-flop's rule: where the output switches, its delay is pushed out by at most PUSH_OUT, and
@@ -1347,7 +1353,7 @@ def prescaler_constraint_task(bench, kind_name, mode_edge, clock_slew, mode_slew
     kind, load = bench.kind, bench.kind.loads[0]
     captured = mode_edge if kind_name == "setup" else 1 - mode_edge
     falling = kind.window is not None and kind_name == "setup"
-    phase = max(STEP, ramp(clock_slew) + STEP / 2)
+    phase = clock_phase(clock_slew)
     clock_edges = [(kind.clock, 0.0, clock_slew)] + [(kind.clock, phase, clock_slew)] * falling
     storing = [(kind.clock, -phase, clock_slew)] if falling else []
     limits = []
