@@ -662,7 +662,7 @@ def fake_race(kind_name, boundary, delay=150e-12):
     output's edge is pushed out by 20 % and a standing output dips to 80 %."""
 
     def respond(one):
-        clock = clock_edges(one)[0]
+        clock = clock_edges(one)[-1]
         moves = [at for pin, at, _ in one.events if pin == "MC"]
         taken, near = one.start["MC"], False
         if moves:
@@ -1107,7 +1107,7 @@ def constraint_run(kind_name, mode_edge, bench, boundary):
         seen.append(one)
         clocks = sorted(at for pin, at, _ in one.events if pin == "CLK")
         moves = [at for pin, at, _ in one.events if pin == "MC"]
-        timed = clocks[-2] if len(clocks) == 3 else clocks[0]
+        timed = clocks[-2] if kind_name == "setup" else clocks[-1]
         if not moves:
             taken = captured
         else:
@@ -1142,8 +1142,65 @@ def test_merged_hold_is_timed_against_the_rising_clock():
     for boundary in (-20e-12, 25e-12):
         limit, seen = constraint_run("hold", MERGED.window["hold"], bench, boundary)
         assert limit == pytest.approx(boundary, abs=characterise.RESOLUTION)
-        assert all(one.start["CLK"] == 1 and len([pin for pin, _, _ in one.events if pin == "CLK"]) == 1 for one in seen)
-        assert all(one.edges[0][0] == "CLK" and stored_state(one, "xdut.s3") == (0, 1) for one in seen)
+        for one in seen:
+            # the predecessor (1, 0) is set with the clock high, the clock falls, a rising edge stores (0, 1), the
+            # clock falls again and the timed edge rises, every edge of the clock's slew
+            assert one.start["CLK"] == 1 and one.edges[0][0] == "CLK" and stored_state(one, "xdut.s3") == (1, 0)
+            clocks = [(at, slew) for pin, at, slew in one.events if pin == "CLK"]
+            assert len(clocks) == 3 and all(slew == 20e-12 for _, slew in clocks)
+            assert [later - at for (at, _), (later, _) in zip(clocks, clocks[1:])] == pytest.approx([characterise.STEP] * 2)
+            assert one.info["reference"] == clocks[2][0] and one.step in (0.0, characterise.CONSTRAINT_STEP)
+
+
+@pytest.mark.parametrize("moved", [5e-12, -5e-12])
+def test_merged_hold_is_confirmed_at_the_confirming_step(moved):
+    """The stand-in's boundary lies moved later at CONSTRAINT_STEP than at signoff's step: a later one is searched
+    on at the confirming step, and an earlier one leaves the figure that the coarse search found."""
+    bench = merged_bench()
+    boundary, seen = -20e-12, []
+
+    def respond(one):
+        seen.append(one.step)
+        clocks = sorted(at for pin, at, _ in one.events if pin == "CLK")
+        moves = [at for pin, at, _ in one.events if pin == "MC"]
+        taken = 0 if not moves or moves[0] - clocks[-1] > boundary + (moved if one.step else 0.0) else 1
+        level = MERGED.next_state((0, 1), taken)[1]
+        return {"lo": 1.2 * level, "hi": 1.2 * level, "fin": 1.2 * level} | {
+            key: (clocks[-1] + 100e-12 if level != 1 else None) for key in ("d1", "dn", "a1", "an", "b1", "bn")}
+
+    found = {}
+    drive(characterise.prescaler_constraint_task(bench, "hold", 1, 20e-12, 20e-12, found, "key"), respond)
+    assert set(seen) == {0.0, characterise.CONSTRAINT_STEP}
+    if moved > 0:
+        assert boundary + moved <= found["key"] <= boundary + moved + 2 * characterise.RESOLUTION
+        assert seen.count(characterise.CONSTRAINT_STEP) > 2
+    else:
+        assert boundary <= found["key"] <= boundary + characterise.RESOLUTION
+        assert seen.count(characterise.CONSTRAINT_STEP) == 2
+
+
+def test_conventional_constraint_stores_its_state_on_a_clock_of_the_table_slew():
+    bench = prescaler_bench()
+    seen = []
+
+    def respond(one):
+        seen.append(one)
+        return state_values({"": 1}) | {key: clock_edges(one)[-1] + 100e-12 for key in ("d1", "dn", "a1", "an", "b1", "bn")}
+
+    slew = 1.5e-9
+    try:
+        drive(characterise.prescaler_constraint_task(bench, "hold", 1, slew, 20e-12, {}, "key"), respond)
+    except characterise.CharacteriseError:
+        pass
+    assert seen
+    for one in seen:
+        # (0, 1) leads to the deciding state (1, 0) at either MC level
+        assert stored_state(one) == (0, 1)
+        clocks = [(at, edge) for pin, at, edge in one.events if pin == "CLK"]
+        assert len(clocks) == 3 and all(edge == slew for _, edge in clocks)
+        phase = characterise.ramp(slew) + characterise.STEP / 2
+        assert [later - at for (at, _), (later, _) in zip(clocks, clocks[1:])] == pytest.approx([phase] * 2)
+        assert one.step == 0.0 and characterise.CONSTRAINT_STEP < one.longest
 
 
 def test_slow_clock_stretches_the_falling_setup_trial():

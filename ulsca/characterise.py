@@ -54,6 +54,9 @@ FINE_STEP = 1e-12
 # coarse step moved a ratioed level by 0.2 % of VDD and its delay by 0.06 % of the reference
 LEVEL_DOUBT = 0.005
 PUSH_OUT_DOUBT = 0.002
+# a prescaler's constraint is confirmed at this longest step, since signoff's step of a twentieth of the watched
+# span moved the merged cell's MC hold by 1.8 ps at tt and 2.9 ps at ss, and halving this one moved no MC figure
+CONSTRAINT_STEP = 10e-12
 MOST_STEPS = 12
 FEWEST_TRIALS = 6
 SESSION_MINUTES = 10
@@ -1346,34 +1349,35 @@ def clock_phase(slew):
 def prescaler_constraint_task(bench, kind_name, mode_edge, clock_slew, mode_slew, found, key):
     """Setup or hold of an MC edge against the clock edge that times it, in each state where MC decides the output's
     next level, by the flip-flop's rule: where the output switches, its delay is pushed out by at most PUSH_OUT, and
-    where it stands, its glitch grows by at most GLITCH_MARGIN. The worst of those states. An edge timed against the
-    falling clock follows a rising edge that stores the state from its predecessor, as in operation, since a state set
-    by .ic leaves a merged cell's S3 below the level that its fight reaches. The clock then stays high, and after its
-    fall low, for STEP or half a STEP past the end of a ramp where that is longer, and rises to store again."""
+    where it stands, its glitch grows by at most GLITCH_MARGIN. The worst of those states. Every clock edge of the trial
+    has the table's clock slew, as a clock net of that slew gives in operation: the state is stored from its
+    predecessor by a rising edge, the clock then stays high, and after its fall low, each for clock_phase, and the timed
+    edge is the fall or the next rise. A state set by .ic, or a clock that falls at QUICK ahead of the timed rise,
+    leaves the floating S3 and Q2 of a merged cell off the levels that operation leaves. The search runs at signoff's
+    step, and its figure is confirmed at CONSTRAINT_STEP against a reference at that step, and searched on from there
+    if it fails."""
     kind, load = bench.kind, bench.kind.loads[0]
     captured = mode_edge if kind_name == "setup" else 1 - mode_edge
     falling = kind.window is not None and kind_name == "setup"
     phase = clock_phase(clock_slew)
     clock_edges = [(kind.clock, 0.0, clock_slew)] + [(kind.clock, phase, clock_slew)] * falling
-    storing = [(kind.clock, -phase, clock_slew)] if falling else []
+    storing = [(kind.clock, -phase, clock_slew)] if falling else [(kind.clock, -2 * phase, clock_slew), (kind.clock, -phase, clock_slew)]
     limits = []
     for state in deciding_states(kind):
         expected = kind.next_state(state, captured)[1]
         switching = expected != state[1]
         what = (f"{bench.cell} at {bench.corner.name}: the {kind_name} of {kind.mode} {('fall', 'rise')[mode_edge]} "
                 f"against the {'falling' if falling else 'rising'} clock from state {state}")
-        start = state
-        if falling:
-            before = [earlier for earlier in kind.reachable if all(kind.next_state(earlier, mode) == state for mode in (0, 1))]
-            if not before:
-                raise CharacteriseError(f"{what}: no state leads to it with MC at either level")
-            start = before[0]
+        before = [earlier for earlier in kind.reachable if all(kind.next_state(earlier, mode) == state for mode in (0, 1))]
+        if not before:
+            raise CharacteriseError(f"{what}: no state leads to it with MC at either level")
+        start = before[0]
 
-        def make(gap, start=start, expected=expected, switching=switching):
+        def make(gap, step=0.0, start=start, expected=expected, switching=switching):
             shift, mode_at = (gap, 0.0) if kind_name == "setup" else (0.0, gap)
             early = [(pin, shift + at, slew) for pin, at, slew in storing]
             timed = [(pin, shift + at, slew) for pin, at, slew in clock_edges] + [(kind.mode, mode_at, mode_slew)]
-            one = prescaler_trial(bench, start, 0, 1 - mode_edge, early + timed, load)
+            one = dataclasses.replace(prescaler_trial(bench, start, 0, 1 - mode_edge, early + timed, load), step=step)
             since = min(at - ramp(slew) / 2 for _, at, slew in one.events[len(early):])
             one.info = {"reference": max(at for pin, at, _ in one.events if pin == kind.clock)}
             level_measures(bench, one, since)
@@ -1382,28 +1386,38 @@ def prescaler_constraint_task(bench, kind_name, mode_edge, clock_slew, mode_slew
                 one.optional |= {"d1", "dn", "a1", "an", "b1", "bn"}
             return [(bench, one)]
 
-        reference = prescaler_trial(bench, start, 0, captured, storing + clock_edges, load)
-        reference.info = {"reference": reference.events[-1][1]}
-        since = reference.events[len(storing)][1] - ramp(clock_slew) / 2
-        level_measures(bench, reference, since)
-        edge_measures(bench, reference, expected, since)
-        reference.optional |= {"d1", "dn", "a1", "an", "b1", "bn"}
-        values, = yield [(bench, reference)]
-        limit, glitch = delay_of(values, reference), deviation(bench, values, expected)
-        if not settles(bench, values, expected) or switching and limit is None:
-            raise CharacteriseError(f"{what}: the clock edge alone leaves the output wrong")
+        def references(step=0.0, start=start, expected=expected, switching=switching, what=what):
+            one = dataclasses.replace(prescaler_trial(bench, start, 0, captured, storing + clock_edges, load), step=step)
+            one.info = {"reference": one.events[-1][1]}
+            since = one.events[len(storing)][1] - ramp(clock_slew) / 2
+            level_measures(bench, one, since)
+            edge_measures(bench, one, expected, since)
+            one.optional |= {"d1", "dn", "a1", "an", "b1", "bn"}
+            values, = yield [(bench, one)]
+            limit = delay_of(values, one)
+            if not settles(bench, values, expected) or switching and limit is None:
+                raise CharacteriseError(f"{what}: the clock edge alone leaves the output wrong")
+            return limit, deviation(bench, values, expected)
 
-        def judge(_, trials, results, expected=expected, switching=switching, limit=limit, glitch=glitch):
-            one, values = trials[0], results[0]
-            if not settles(bench, values, expected):
-                return False
-            if switching:
-                delay = delay_of(values, one)
-                return on_time(delay, limit)
-            return deviation(bench, values, expected) <= glitch + GLITCH_MARGIN
+        def judging(limit, glitch, expected=expected, switching=switching):
+            def judge(_, trials, results):
+                one, values = trials[0], results[0]
+                if not settles(bench, values, expected):
+                    return False
+                if switching:
+                    return on_time(delay_of(values, one), limit)
+                return deviation(bench, values, expected) <= glitch + GLITCH_MARGIN
+            return judge
 
+        judge = judging(*(yield from references()))
         span = (ramp(clock_slew) + ramp(mode_slew)) / 4 + 150e-12
-        limits.append((yield from widening(-span, span, make, judge, what)))
+        value = yield from widening(-span, span, make, judge, what)
+
+        fine = judging(*(yield from references(CONSTRAINT_STEP)))
+        requests = make(value, CONSTRAINT_STEP)
+        if not fine(value, [requests[0][1]], (yield requests)):
+            value = yield from stepping(value, RESOLUTION, lambda gap: make(gap, CONSTRAINT_STEP), fine, what + " at the confirming step")
+        limits.append(value)
     found[key] = worst(limits)
 
 
