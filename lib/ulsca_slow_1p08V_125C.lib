@@ -696,17 +696,17 @@ library (ulsca_slow_1p08V_125C) {
           index_2 ("0.01, 0.1058, 1.12");
           values ( \
             "0.11875, 0.161078, 0.374683", \
-            "0.0867344, 0.128387, 0.34199", \
-            "-0.0388021, 0.00387158, 0.218994" \
+            "0.0851855, 0.126526, 0.340699", \
+            "-0.0485026, -0.00645264, 0.209473" \
           );
         }
         fall_constraint (constraint_ulsca_div23_conv) {
           index_1 ("0.01, 0.1058, 1.12");
           index_2 ("0.01, 0.1058, 1.12");
           values ( \
-            "0.191732, 0.227678, 0.437736", \
-            "0.227678, 0.264216, 0.473624", \
-            "0.390446, 0.424583, 0.631592" \
+            "0.190495, 0.226129, 0.435311", \
+            "0.230775, 0.266077, 0.474914", \
+            "0.406209, 0.44007, 0.647961" \
           );
         }
       }
@@ -719,16 +719,16 @@ library (ulsca_slow_1p08V_125C) {
           values ( \
             "-0.0878255, -0.128553, -0.341943", \
             "-0.044916, -0.0874518, -0.300693", \
-            "0.129744, 0.0877559, -0.128011" \
+            "0.131207, 0.0903369, -0.125895" \
           );
         }
         fall_constraint (constraint_ulsca_div23_conv) {
           index_1 ("0.01, 0.1058, 1.12");
           index_2 ("0.01, 0.1058, 1.12");
           values ( \
-            "-0.170703, -0.205994, -0.412272", \
-            "-0.202896, -0.238167, -0.443941", \
-            "-0.230387, -0.264558, -0.470785" \
+            "-0.169466, -0.204445, -0.41106", \
+            "-0.204445, -0.240027, -0.445232", \
+            "-0.232812, -0.267139, -0.4729" \
           );
         }
       }
@@ -962,22 +962,22 @@ library (ulsca_slow_1p08V_125C) {
           index_1 ("0.01, 0.03568, 0.1273, 0.4541, 1.62");
           index_2 ("0.01, 0.1273, 1.62");
           values ( \
-            "-0.0940104, -0.145693, -0.314176", \
-            "-0.104325, -0.156622, -0.324792", \
-            "-0.134362, -0.186061, -0.353275", \
-            "-0.181077, -0.231366, -0.402118", \
-            "-0.126318, -0.171493, -0.320801" \
+            "-0.0940104, -0.145693, -0.312557", \
+            "-0.103005, -0.154919, -0.323152", \
+            "-0.134362, -0.186061, -0.346415", \
+            "-0.181077, -0.231366, -0.388252", \
+            "-0.11984, -0.162918, -0.279785" \
           );
         }
         fall_constraint (constraint_ulsca_div23_merged) {
           index_1 ("0.01, 0.03568, 0.1273, 0.4541, 1.62");
           index_2 ("0.01, 0.1273, 1.62");
           values ( \
-            "-0.0940104, -0.145693, -0.314176", \
-            "-0.104325, -0.156622, -0.324792", \
-            "-0.134362, -0.186061, -0.353275", \
-            "-0.181077, -0.231366, -0.402118", \
-            "-0.126318, -0.171493, -0.320801" \
+            "-0.0940104, -0.145693, -0.312557", \
+            "-0.103005, -0.154919, -0.323152", \
+            "-0.134362, -0.186061, -0.346415", \
+            "-0.181077, -0.231366, -0.388252", \
+            "-0.11984, -0.162918, -0.279785" \
           );
         }
       }

@@ -696,17 +696,17 @@ library (ulsca_typ_1p20V_25C) {
           index_2 ("0.01, 0.08532, 0.728");
           values ( \
             "0.0717448, 0.102269, 0.21624", \
-            "0.0503935, 0.0811852, 0.194789", \
-            "-0.0196582, 0.0095485, 0.125618" \
+            "0.0489113, 0.0794578, 0.194789", \
+            "-0.0250195, 0.0057291, 0.121185" \
           );
         }
         fall_constraint (constraint_ulsca_div23_conv) {
           index_1 ("0.01, 0.08532, 0.728");
           index_2 ("0.01, 0.08532, 0.728");
           values ( \
-            "0.123698, 0.149698, 0.266279", \
-            "0.148216, 0.176189, 0.290274", \
-            "0.235898, 0.261629, 0.375378" \
+            "0.121224, 0.149698, 0.264492", \
+            "0.149698, 0.176189, 0.292184", \
+            "0.250195, 0.274997, 0.390156" \
           );
         }
       }
@@ -719,16 +719,16 @@ library (ulsca_typ_1p20V_25C) {
           values ( \
             "-0.0531901, -0.0844832, -0.196582", \
             "-0.0251967, -0.055275, -0.169963", \
-            "0.0679102, 0.038194, -0.076849" \
+            "0.0696973, 0.038194, -0.076849" \
           );
         }
         fall_constraint (constraint_ulsca_div23_conv) {
           index_1 ("0.01, 0.08532, 0.728");
           index_2 ("0.01, 0.08532, 0.728");
           values ( \
-            "-0.10638, -0.133395, -0.248408", \
-            "-0.127466, -0.155461, -0.267358", \
-            "-0.119736, -0.145137, -0.260104" \
+            "-0.10638, -0.133395, -0.246621", \
+            "-0.128948, -0.155461, -0.269268", \
+            "-0.119736, -0.147047, -0.260104" \
           );
         }
       }
@@ -962,22 +962,22 @@ library (ulsca_typ_1p20V_25C) {
           index_1 ("0.01, 0.03118, 0.09721, 0.3031, 0.945");
           index_2 ("0.01, 0.09721, 0.945");
           values ( \
-            "-0.058138, -0.0927728, -0.163733", \
-            "-0.0652962, -0.100158, -0.171807", \
-            "-0.0836476, -0.117309, -0.190567", \
-            "-0.104076, -0.137361, -0.212005", \
-            "-0.0609985, -0.0901486, -0.146484" \
+            "-0.058138, -0.0927728, -0.165873", \
+            "-0.0652962, -0.100158, -0.172894", \
+            "-0.0836476, -0.117309, -0.187144", \
+            "-0.104076, -0.137361, -0.205462", \
+            "-0.0556478, -0.0833019, -0.117187" \
           );
         }
         fall_constraint (constraint_ulsca_div23_merged) {
           index_1 ("0.01, 0.03118, 0.09721, 0.3031, 0.945");
           index_2 ("0.01, 0.09721, 0.945");
           values ( \
-            "-0.058138, -0.0927728, -0.163733", \
-            "-0.0652962, -0.100158, -0.171807", \
-            "-0.0836476, -0.117309, -0.190567", \
-            "-0.104076, -0.137361, -0.212005", \
-            "-0.0609985, -0.0901486, -0.146484" \
+            "-0.058138, -0.0927728, -0.165873", \
+            "-0.0652962, -0.100158, -0.172894", \
+            "-0.0836476, -0.117309, -0.187144", \
+            "-0.104076, -0.137361, -0.205462", \
+            "-0.0556478, -0.0833019, -0.117187" \
           );
         }
       }
