@@ -7,8 +7,9 @@ The design review of the architecture lists the findings R1 to R11, its
 review of the template, leakage and comparison changes the findings L1 to L5,
 and its review of the test-chip cells and the stand-ins the findings T1 to
 T5. A second review gave the cases C1 to C3, and a third review of the
-measurement code the findings M1 to M8. Each table keeps a finding with its
-fix and the test or run that covers it.
+measurement code the findings M1 to M8, beside which the later finding M9
+stands. Each table keeps a finding with its fix and the test or run that
+covers it.
 
 Where that test or run is not built yet, the row of ``signoff/pending`` that
 stands for it is named. A key that contains ``*`` stands for every pending row
@@ -402,7 +403,8 @@ Findings of the third review
 
 A review of the measurement code, tests and documents at ``8f6cbc6`` ran an
 independent harness on the extracted netlists and drew 40 mutants of the
-measurement code. Its findings are M1 to M8.
+measurement code. Its findings are M1 to M8. M9, a fault of the constraint
+characterisation found after that review, stands in the same table.
 
 .. list-table::
    :header-rows: 1
@@ -513,3 +515,10 @@ measurement code. Its findings are M1 to M8.
        ``tests/test_holding.py``, ``tests/test_etspc_states.py``,
        ``tests/test_leakage_check.py`` and
        ``tests/test_contention_check.py``.
+   * - M9
+     - At the largest slews the merged cell took an MC rise at its Liberty
+       hold, at tt and ss.
+     - high
+     - Constraint trials clock every edge at the table's slew, confirmed at
+       a 10 ps step.
+     - Rows ``mc_hold_merged`` and ``mc_hold_disturbed_merged``.

@@ -370,6 +370,7 @@ def hand_power_lines(name):
 
 
 window_benches = {"ulsca_div23_merged": "mode_merged"}
+hold_bench = "hold_merged"
 
 
 def bench_log_path(name, corner):
@@ -450,6 +451,16 @@ def window_lines(name, groups, measured):
              "| figure, largest over the slews (ns) | tt | ss |", "|---|---|---|",
              *(f"| {label} | {values['tt']:.4g} | {values['ss']:.4g} |" for label, values in figures.items()),
              f"| CLK to OUT rise delay, middle of the table (ns) | {delays['tt']:.4g} | {delays['ss']:.4g} |", ""]
+    lines += [f"The MC tables are taken with every CLK edge at the table's CLK slew. A rising edge stores the state from its "
+              f"predecessor, and CLK falls and rises again, each edge {characterise.STEP * 1e9:g} ns after the last, or "
+              f"{characterise.STEP / 2 * 1e9:g} ns past the end of its ramp where that is later. A CLK that stays low longer "
+              "before the timed rise lets the floating S3 droop and Q2 fall further below ground, which moves the hold later.", "",
+              f"The hold bench (`{hold_bench}`) runs the cell in divide-by-3 from power-up on such a clock at the last point of "
+              f"both slew indexes of the hold table, with {characterise.MERGED.loads[0] * 1e15:g} fF on OUT. MC rises once at "
+              "the Liberty hold and once at its disturbed point, against the CLK rise that ends the state after a rise of OUT, "
+              f"and each run is made at a {prescaler.hold_steps[0] * 1e12:g} ps and a {prescaler.hold_steps[1] * 1e12:g} ps "
+              "longest step, which must decide alike. The cell must not take the MC rise at the hold and must take it at the "
+              "disturbed point. Its rows are in the bench figures.", ""]
     lines += ["The window sweep (`python benches/window_sweep.py`) finds the flip point of each MC edge at each corner and MC "
               "slew, the time of that edge against the clock edge of its Liberty figure at which the output periods first "
               "differ from those of the mode held through the window. The guard band is the distance between the decision's "

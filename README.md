@@ -76,4 +76,4 @@ After the signoff run, `make check` runs the project's own checks. Each fails `m
 | `python -m ulsca.contention_check` | the merged prescaler's S3 level and fighting current in divide-by-2 against the DC operating point of the two devices that fight |
 | `python -m ulsca.bench_times` | nothing; it prints the core-minutes of every bench for the budget table |
 
-The merged prescaler's MC window is judged inside signoff's run, by the mode bench's window runs, whose output periods enter the period and lock rows.
+The merged prescaler's MC window is judged inside signoff's run, by the mode bench's window runs, whose output periods enter the period and lock rows. Its MC hold at the last point of both slew indexes, on a clock of that slew, is judged by the hold bench, whose rows mc_hold_merged and mc_hold_disturbed_merged stand in signoff/benches_div23.toml.
