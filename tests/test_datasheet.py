@@ -295,6 +295,25 @@ def test_row_of_the_cell_without_a_value_fails(tmp_path, monkeypatch):
         datasheet.spec_values("ulsca_tspc_dff")
 
 
+def test_spec_rows_of_the_project_files_join_those_of_the_specification(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "root", tmp_path)
+    limits_file(tmp_path, ["fmax_div2_merged_tt"])
+    own = tmp_path / "signoff/benches_div23.toml"
+    own.write_text('[[bench]]\nname = "hold_merged"\n\n[[spec]]\nname = "mc_hold_merged"\nfigure = "hold_merged.mc_taken_at_hold"\n'
+                   'max = 0\ncell = "ulsca_div23_merged"\n')
+    assert sorted(datasheet.spec_rows()) == ["fmax_div2_merged_tt", "mc_hold_merged"]
+    own.write_text(own.read_text() + '\n[[spec]]\nname = "fmax_div2_merged_tt"\nfigure = "x.y"\nmax = 1\n')
+    with pytest.raises(datasheet.DatasheetError, match="spec row fmax_div2_merged_tt stands in another file too"):
+        datasheet.spec_rows()
+    own.write_text("[[spec]\n")
+    with pytest.raises(datasheet.DatasheetError, match="benches_div23.toml"):
+        datasheet.spec_rows()
+    (tmp_path / "signoff/ulsca.limits.toml").unlink()
+    own.unlink()
+    with pytest.raises(datasheet.DatasheetError, match="no specification limits"):
+        datasheet.spec_rows()
+
+
 def test_cell_without_rows_in_the_specification_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "root", tmp_path)
     limits_file(tmp_path, ["power_uw"], cell="ulsca_tspc_dff")

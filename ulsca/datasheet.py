@@ -200,14 +200,23 @@ def corner_constraints(groups, pin_name, kind):
 
 
 def spec_rows():
-    """The specification's rows, by row name."""
+    """The spec rows of the specification's limits and of the project's other configuration files in signoff/, by
+    row name."""
     path = root / "signoff/ulsca.limits.toml"
-    try:
-        with open(path, "rb") as stream:
-            limits = tomllib.load(stream)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"{path}: {error}") from None
-    return {row["name"]: row for row in limits.get("spec", [])}
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no specification limits")
+    found = {}
+    for path in sorted((root / "signoff").glob("*.toml")):
+        try:
+            with open(path, "rb") as stream:
+                rows = tomllib.load(stream).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        for row in rows:
+            if row["name"] in found:
+                raise DatasheetError(f"{path}: spec row {row['name']} stands in another file too")
+            found[row["name"]] = row
+    return found
 
 
 def read_values():
@@ -632,12 +641,12 @@ def text(name, stamp):
     if name in hand_power.flops:
         lines += qn_lines(name)
 
-    lines += ["## Bench figures", "", "Measured by signoff's spec check on the extracted netlist, against the specification's limits.", "",
+    lines += ["## Bench figures", "", "Measured by signoff's spec check on the extracted netlist, against each row's limit.", "",
               "| row | figure | corner | value | limit |", "|---|---|---|---|---|"]
     for row, limit in measured:
         bound = " and ".join(f"{word} {limit[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in limit)
         lines.append(f"| {row['row']} | {limit.get('about', '').split(': ', 1)[-1]} | {row['where']} | "
-                     f"{row['value']:.4g} {row['unit']} | {bound} {row['unit']} |")
+                     f"{row['value']:.4g} {row['unit']}".rstrip() + f" | {bound} {row['unit']}".rstrip() + " |")
     lines.append("")
 
     stated = {corner: (groups[corner][0].number("nom_voltage"),

@@ -55,7 +55,7 @@ Delays are at the middle point of the tables (input slew and load), constraints 
 | CLK to OUT rise delay (ns) | 0.1489 | 0.2316 |
 | CLK to OUT fall delay (ns) | 0.1674 | 0.2649 |
 | MC setup before the CLK fall, worst over the slews (ns) | 0.00214 | -0.02598 |
-| MC hold, worst over the slews (ns) | -0.05814 | -0.09401 |
+| MC hold, worst over the slews (ns) | -0.05565 | -0.09401 |
 | cell leakage, mean of the states | 14.6 uW | 7.3 uW |
 
 ## Leakage and retention
@@ -98,7 +98,7 @@ The holding bench (`python benches/holding.py`) sets each state as the character
 | S2B | 11.8 us (CLK & !MC & state 10) | 232 ns (CLK & !MC & state 10) | 1.5 us (CLK & !MC & state 10) |
 | S3 | 7.36 us (!CLK & !MC & state 11) | 159 ns (!CLK & !MC & state 11) | 1.06 us (!CLK & !MC & state 11) |
 
-Run by `python benches/holding.py` at commit 8c31951.
+Run by `python benches/holding.py` at commit c50178c.
 
 The second method (`python -m ulsca.leakage_check` in `make check`) adds the off currents of the devices that the supply feeds in one state, each from a single-device run at the levels that the held state's nets stand at.
 
@@ -116,7 +116,7 @@ ulsca_div23_merged, !CLK & !MC & !OUT, at tt (1.2 V, 25 C): off devices fed by t
 
 ## Bench figures
 
-Measured by signoff's spec check on the extracted netlist, against the specification's limits.
+Measured by signoff's spec check on the extracted netlist, against each row's limit.
 
 | row | figure | corner | value | limit |
 |---|---|---|---|---|
@@ -151,6 +151,10 @@ Measured by signoff's spec check on the extracted netlist, against the specifica
 | fmin_div3_merged | lowest full-swing sine input frequency that still divides, at 125 C | tt temp=125 | 336.4 MHz | at most 1000 MHz |
 | fmin_div3_merged | lowest full-swing sine input frequency that still divides, at 125 C | ss temp=125 | 91.7 MHz | at most 1000 MHz |
 | area_merged | cell area | the bounding box of ulsca_div23_merged | 40.04 um2 | at most 60 um2 |
+| mc_hold_merged | an MC rise at the Liberty hold of the last table point, taken at the CLK rise it trails (1) or not (0) | tt | 0 | at most 0 |
+| mc_hold_merged | an MC rise at the Liberty hold of the last table point, taken at the CLK rise it trails (1) or not (0) | ss | 0 | at most 0 |
+| mc_hold_disturbed_merged | an MC rise at the disturbed point of that hold, taken (1) or not (0) | tt | 1 | at least 1 |
+| mc_hold_disturbed_merged | an MC rise at the disturbed point of that hold, taken (1) or not (0) | ss | 1 | at least 1 |
 
 ## Hand check of the input capacitance
 
@@ -199,8 +203,12 @@ S3 is pulled low by the MC NMOS, and once CLK falls nothing raises it until the 
 | figure, largest over the slews (ns) | tt | ss |
 |---|---|---|
 | MC setup before the CLK fall (the window's lead) | 0.00214 | -0.02598 |
-| MC hold after the CLK rise (the window's trail) | -0.05814 | -0.09401 |
+| MC hold after the CLK rise (the window's trail) | -0.05565 | -0.09401 |
 | CLK to OUT rise delay, middle of the table (ns) | 0.1489 | 0.2316 |
+
+The MC tables are taken with every CLK edge at the table's CLK slew. A rising edge stores the state from its predecessor, and CLK falls and rises again, each edge 2 ns after the last, or 1 ns past the end of its ramp where that is later. A CLK that stays low longer before the timed rise lets the floating S3 droop and Q2 fall further below ground, which moves the hold later.
+
+The hold bench (`hold_merged`) runs the cell in divide-by-3 from power-up on such a clock at the last point of both slew indexes of the hold table, with 1 fF on OUT. MC rises once at the Liberty hold and once at its disturbed point, against the CLK rise that ends the state after a rise of OUT, and each run is made at a 2 ps and a 1 ps longest step, which must decide alike. The cell must not take the MC rise at the hold and must take it at the disturbed point. Its rows are in the bench figures.
 
 The window sweep (`python benches/window_sweep.py`) finds the flip point of each MC edge at each corner and MC slew, the time of that edge against the clock edge of its Liberty figure at which the output periods first differ from those of the mode held through the window. The guard band is the distance between the decision's flip point and the Liberty figure, which the characteriser sets by its push-out rule, or by its glitch rule where OUT stands, as it does on both sides of this window.
 
@@ -215,7 +223,7 @@ The window sweep (`python benches/window_sweep.py`) finds the flip point of each
 | ss | fall, setup before the CLK fall | 50 ps, 0 to 100 % (30 ps, 20 to 80 %) | -84.9 ± 0.2 | -77.7 | 7.2 |
 | ss | rise, hold after the CLK rise | 50 ps, 0 to 100 % (30 ps, 20 to 80 %) | -179.5 ± 0.2 | -154.2 | 25.3 |
 
-Run by `python benches/window_sweep.py` at commit 7365c78.
+Run by `python benches/window_sweep.py` at commit c50178c.
 
 A loop that changes MC from the CLK rise that raises OUT (a counter clocked by OUT) must bring MC to the cell within half an input period less the setup. The table gives that longest loop delay, and what is left of it after the cell's own CLK to OUT delay; a negative figure means that no loop fits.
 
@@ -279,4 +287,4 @@ ulsca_div23_merged contention, ss (1.08 V): MP14 with its gate at S2A's -77.5 mV
 
 ## Run
 
-Generated by `python -m ulsca.datasheet ulsca_div23_merged` from lib/ (written by `make lib`) and build/signoff/ulsca/spec/values.csv, written by `make check` at commit 1d01d68.
+Generated by `python -m ulsca.datasheet ulsca_div23_merged` from lib/ (written by `make lib`) and build/signoff/ulsca/spec/values.csv, written by `make check` at commit c50178c.
