@@ -418,7 +418,8 @@ def comparison_lines(name):
         found.setdefault(row["row"], {})[row["where"].split()[0]] = row["value"]
     short = name.rsplit("_", 1)[-1]
     lines = ["## Against the conventional cell and the kit divider", "",
-             "Figures of the same run, all after extraction and with the same drive, load and pass rule. The kit divider "
+             "Figures of the same run, all after extraction and with the same drive and pass rule, each divider driving the "
+             "CLK input of a copy of itself. The kit divider "
              "is built from sg13g2_dfrbpq_1, sg13g2_nor2_1 and sg13g2_inv_1, and its fmax search has its own bracket.", "",
              f"| figure | {name} | {conventional_cell} | kit divider |", "|---|---|---|---|"]
     for row, label in compared_rows:
@@ -641,8 +642,14 @@ def text(name, stamp):
     if name in hand_power.flops:
         lines += qn_lines(name)
 
-    lines += ["## Bench figures", "", "Measured by signoff's spec check on the extracted netlist, against each row's limit.", "",
-              "| row | figure | corner | value | limit |", "|---|---|---|---|---|"]
+    lines += ["## Bench figures", "", "Measured by signoff's spec check on the extracted netlist, against each row's limit.", ""]
+    if isinstance(characterise.CELLS.get(name), characterise.Prescaler):
+        lines += ["The bench figures are measured with a full-swing sine from an ideal source and OUT driving the CLK input of "
+                  "one more cell of the same kind, whose MC is at the same level. OUT also drives the cell's own first "
+                  "flip-flop, so a heavier OUT load lowers fmax and moves fmin. With 32 fF, the Liberty's max_capacitance, and "
+                  "a flip-flop on OUT, the conventional cell in both modes and the merged cell in divide-by-3 fail the "
+                  "specification's fmax limits at tt and ss.", ""]
+    lines += ["| row | figure | corner | value | limit |", "|---|---|---|---|---|"]
     for row, limit in measured:
         bound = " and ".join(f"{word} {limit[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in limit)
         lines.append(f"| {row['row']} | {limit.get('about', '').split(': ', 1)[-1]} | {row['where']} | "

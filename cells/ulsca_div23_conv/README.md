@@ -126,6 +126,8 @@ ulsca_div23_conv, CLK & MC & OUT, at tt (1.2 V, 25 C): off devices fed by the su
 
 Measured by signoff's spec check on the extracted netlist, against each row's limit.
 
+The bench figures are measured with a full-swing sine from an ideal source and OUT driving the CLK input of one more cell of the same kind, whose MC is at the same level. OUT also drives the cell's own first flip-flop, so a heavier OUT load lowers fmax and moves fmin. With 32 fF, the Liberty's max_capacitance, and a flip-flop on OUT, the conventional cell in both modes and the merged cell in divide-by-3 fail the specification's fmax limits at tt and ss.
+
 | row | figure | corner | value | limit |
 |---|---|---|---|---|
 | div2_periods_min_conv | fewest input periods in one output period at 1 GHz | tt | 2 periods | at least 2 and at most 2 periods |

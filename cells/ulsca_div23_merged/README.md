@@ -118,6 +118,8 @@ ulsca_div23_merged, !CLK & !MC & !OUT, at tt (1.2 V, 25 C): off devices fed by t
 
 Measured by signoff's spec check on the extracted netlist, against each row's limit.
 
+The bench figures are measured with a full-swing sine from an ideal source and OUT driving the CLK input of one more cell of the same kind, whose MC is at the same level. OUT also drives the cell's own first flip-flop, so a heavier OUT load lowers fmax and moves fmin. With 32 fF, the Liberty's max_capacitance, and a flip-flop on OUT, the conventional cell in both modes and the merged cell in divide-by-3 fail the specification's fmax limits at tt and ss.
+
 | row | figure | corner | value | limit |
 |---|---|---|---|---|
 | div2_periods_min_merged | fewest input periods in one output period at 1 GHz | tt | 2 periods | at least 2 and at most 2 periods |
@@ -183,7 +185,7 @@ each gate: Cox W L (VDD - |Vt|) / VDD + 2 Cmiller W, in a stack 2 Cmiller W; pas
 
 ## Against the conventional cell and the kit divider
 
-Figures of the same run, all after extraction and with the same drive, load and pass rule. The kit divider is built from sg13g2_dfrbpq_1, sg13g2_nor2_1 and sg13g2_inv_1, and its fmax search has its own bracket.
+Figures of the same run, all after extraction and with the same drive and pass rule, each divider driving the CLK input of a copy of itself. The kit divider is built from sg13g2_dfrbpq_1, sg13g2_nor2_1 and sg13g2_inv_1, and its fmax search has its own bracket.
 
 | figure | ulsca_div23_merged | ulsca_div23_conv | kit divider |
 |---|---|---|---|
