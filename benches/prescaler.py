@@ -155,26 +155,33 @@ limit_tables = {"setup": "setup_falling", "hold": "hold_rising"}
 edge_tables = {"fall": "fall_constraint", "rise": "rise_constraint"}
 
 
-def window_limits(conditions, divider, path=None, edge=mode_edge):
-    """{(side, MC edge): seconds} of the MC window, the setup of each MC edge before the CLK fall and its hold after
-    the CLK rise, from the Liberty of the run's corner at the bench's CLK slew and the 20 to 80 % slew of an MC ramp
-    that takes edge from rail to rail."""
-    path = path or corner_library(conditions.corner)
+def window_tables(path, divider):
+    """{(side, MC edge): (index_1, index_2, rows)} of the MC window's Liberty tables, in ns."""
     try:
         _, cell = liberty.read_cell(path, divider.cell)
     except liberty.LibertyError as error:
         raise bench.BenchError(str(error)) from None
-    timings = {group.get("timing_type"): group for group in (cell.first("pin", divider.kind.mode).all("timing") if cell.first("pin", divider.kind.mode) else [])}
+    pin = cell.first("pin", divider.kind.mode)
+    timings = {group.get("timing_type"): group for group in (pin.all("timing") if pin else [])}
     found = {}
     for side, timing_type in limit_tables.items():
         for direction, table in edge_tables.items():
             entry = timings.get(timing_type) and timings[timing_type].table(table)
             if not entry:
                 raise bench.BenchError(f"{path}: {divider.cell} has no {timing_type} {table} of {divider.kind.mode}")
-            found[side, direction] = interpolate(entry, sine_slew(frequency) * 1e9, edge_slew(edge) * 1e9) * 1e-9
+            first, second, rows = entry
+            if not first or not second or len(rows) != len(first) or any(len(row) != len(second) for row in rows):
+                raise bench.BenchError(f"{path}: the {timing_type} {table} of {divider.cell} has indexes and values that do not match")
+            found[side, direction] = entry
     return found
 
 
+def window_limits(conditions, divider, path=None, edge=mode_edge):
+    """{(side, MC edge): seconds} of the MC window, the setup of each MC edge before the CLK fall and its hold after
+    the CLK rise, from the Liberty of the run's corner at the bench's CLK slew and the 20 to 80 % slew of an MC ramp
+    that takes edge from rail to rail."""
+    tables = window_tables(path or corner_library(conditions.corner), divider)
+    return {key: interpolate(entry, sine_slew(frequency) * 1e9, edge_slew(edge) * 1e9) * 1e-9 for key, entry in tables.items()}
 
 
 # the modes before and after each MC edge, and the CLK edge that times each side of the window, in input periods
@@ -675,19 +682,7 @@ class HoldPoint:
 def hold_point(conditions, divider, path=None):
     """The HoldPoint of the last entry of the hold_rising rise_constraint table of MC in the Liberty of the run's
     corner, in seconds."""
-    path = path or corner_library(conditions.corner)
-    try:
-        _, cell = liberty.read_cell(path, divider.cell)
-    except liberty.LibertyError as error:
-        raise bench.BenchError(str(error)) from None
-    pin = cell.first("pin", divider.kind.mode)
-    timing = next((group for group in (pin.all("timing") if pin else []) if group.get("timing_type") == limit_tables["hold"]), None)
-    entry = timing and timing.table(edge_tables["rise"])
-    if not entry:
-        raise bench.BenchError(f"{path}: {divider.cell} has no {limit_tables['hold']} {edge_tables['rise']} of {divider.kind.mode}")
-    first, second, rows = entry
-    if not first or not second or len(rows) != len(first) or any(len(row) != len(second) for row in rows):
-        raise bench.BenchError(f"{path}: the {limit_tables['hold']} table of {divider.cell} has indexes and values that do not match")
+    first, second, rows = window_tables(path or corner_library(conditions.corner), divider)["hold", "rise"]
     return HoldPoint(first[-1] * 1e-9, second[-1] * 1e-9, rows[-1][-1] * 1e-9)
 
 

@@ -1476,7 +1476,7 @@ def test_hold_bench_refuses_a_liberty_without_the_table_or_with_a_garbled_one(mo
     path = merged_liberty(tmp_path)
     text = path.read_text()
     path.write_text(text.replace("timing_type : hold_rising;", "timing_type : removal_rising;"))
-    with pytest.raises(bench.BenchError, match="no hold_rising rise_constraint of MC"):
+    with pytest.raises(bench.BenchError, match="no hold_rising (rise|fall)_constraint of MC"):
         prescaler.hold_point(conditions(tmp_path / "tt"), prescaler.divider("ulsca_div23_merged"), path)
     start = text.index("timing_type : hold_rising;")
     at = text.index("index_2", text.index("rise_constraint (", start))
