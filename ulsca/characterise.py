@@ -55,7 +55,8 @@ FINE_STEP = 1e-12
 LEVEL_DOUBT = 0.005
 PUSH_OUT_DOUBT = 0.002
 # a prescaler's constraint is confirmed at this longest step, since signoff's step of a twentieth of the watched
-# span moved the merged cell's MC hold by 1.8 ps at tt and 2.9 ps at ss, and halving this one moved no MC figure
+# span moved the merged cell's MC hold by 1.8 ps at tt and 2.9 ps at ss, and halving this one moved no MC figure by
+# more than RESOLUTION
 CONSTRAINT_STEP = 10e-12
 MOST_STEPS = 12
 FEWEST_TRIALS = 6
